@@ -1,0 +1,1 @@
+"""cideq: clock-divider cells and checks for IHP SG13G2."""

@@ -1,0 +1,104 @@
+"""cideq command line.  Every error is one line on stderr and a non-zero exit."""
+import argparse
+import sys
+from pathlib import Path
+
+from . import kit
+
+
+class UserError(Exception):
+    pass
+
+
+def _existing(p):
+    path = Path(p)
+    if not path.exists():
+        raise UserError(f"no such file or folder: {p}")
+    return path
+
+
+def cmd_rules(a):
+    from . import rules
+    if a.action == "show":
+        if not a.name:
+            raise UserError("usage: cideq rules show NAME")
+        try:
+            print(rules.show(a.name))
+        except rules.RuleError as e:
+            raise UserError(e.args[0])
+    elif a.action == "fill":
+        print(rules.fill())
+    elif a.action == "drift":
+        d = rules.drift()
+        for name, old, new in d:
+            print(f"{name}: table {old} kit {new}")
+        return 1 if d else 0
+
+
+def cmd_draw(a):
+    from . import draw
+    if a.template != "tall":
+        raise UserError(f"unknown template {a.template!r} (known: tall)")
+    _existing(a.cells)
+    for p in draw.draw_all(Path(a.cells), Path(a.out)):
+        print(p)
+
+
+def cmd_check(a):
+    from .checks import tall
+    gds = _existing(a.gds)
+    if a.kind == "tall":
+        n = tall.run(gds, a.cell, Path(a.report) if a.report else None)
+        return 1 if n else 0
+    raise UserError(f"unknown check {a.kind!r} (known: tall)")
+
+
+def build_parser():
+    p = argparse.ArgumentParser(prog="cideq", description=__doc__)
+    sub = p.add_subparsers(dest="cmd", required=True)
+
+    r = sub.add_parser("rules", help="the rule table")
+    r.add_argument("action", choices=["show", "fill", "drift"])
+    r.add_argument("name", nargs="?")
+    r.set_defaults(func=cmd_rules)
+
+    d = sub.add_parser("draw", help="draw every cell from the rule table")
+    d.add_argument("--template", default="tall")
+    d.add_argument("--out", default="build")
+    d.add_argument("cells")
+    d.set_defaults(func=cmd_draw)
+
+    c = sub.add_parser("check", help="cideq's own layout checks")
+    c.add_argument("kind")
+    c.add_argument("gds")
+    c.add_argument("--cell", help="check this cell only (default: every cell of the library)")
+    c.add_argument("--report", help="lyrdb path (default: beside the GDS)")
+    c.set_defaults(func=cmd_check)
+    return p
+
+
+class _Parser(argparse.ArgumentParser):
+    pass
+
+
+def main(argv=None):
+    parser = build_parser()
+
+    def one_line_error(message):
+        sys.stderr.write(f"cideq: {message.splitlines()[-1]}\n")
+        sys.exit(2)
+
+    parser.error = one_line_error
+    for action in parser._subparsers._group_actions:
+        for sp in action.choices.values():
+            sp.error = one_line_error
+    a = parser.parse_args(argv)
+    try:
+        return a.func(a) or 0
+    except (UserError, kit.NoKit) as e:
+        sys.stderr.write(f"cideq: {e}\n")
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

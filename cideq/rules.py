@@ -1,0 +1,201 @@
+"""The one rule table (rules/rules.csv).
+
+Kit rows are read by script from the kit's own files; project rows carry
+source `cideq` and say why in their meaning.  `fill()` rewrites the kit rows
+and keeps the project rows as they are; `drift()` re-reads the kit and lists
+every kit row whose value or text differs from the committed table.
+"""
+import csv
+import json
+import re
+from pathlib import Path
+
+from . import kit
+
+TABLE = Path(__file__).resolve().parent.parent / "rules" / "rules.csv"
+COLUMNS = ["rule", "value", "unit", "source", "reference", "meaning"]
+_JSON_NAME = "sg13g2_tech_default.json"
+
+
+class RuleError(KeyError):
+    pass
+
+
+# ---------------------------------------------------------------- reading the kit
+def _deck_texts():
+    """{rule name: message} from the `.output("Rule", "message")` calls of every deck.
+
+    Interpolations like #{gat_a_value} are resolved to the JSON key the deck
+    assigned them from, and shown as that key's value.
+    """
+    values = json.loads(kit.path(kit.RULE_JSON).read_text())["drc_rules"]
+    texts = {}
+    decks = sorted(kit.path(kit.RULE_DECKS).rglob("*.drc"))
+    assign = re.compile(r"(\w+)\s*=\s*drc_rules\[['\"](\w+)['\"]\]")
+    out = re.compile(r"""\.output\(\s*['"]([A-Za-z0-9_.]+)['"]\s*,\s*\n?\s*(['"])(.*?)\2\s*\)""", re.S)
+    for deck in decks:
+        src = deck.read_text(errors="replace")
+        var = {m.group(1): m.group(2) for m in assign.finditer(src)}
+        for m in out.finditer(src):
+            name, msg = m.group(1), " ".join(m.group(3).split())
+
+            def sub(mm):
+                key = var.get(mm.group(1))
+                return str(values.get(key, mm.group(0))) if key else mm.group(0)
+
+            msg = re.sub(r"#\{(\w+)\}", sub, msg)
+            # main-deck texts read the JSON; keep the first one found per rule
+            texts.setdefault(name, (msg, deck.relative_to(kit.root()).as_posix()))
+    return texts
+
+
+def _unit(key, text):
+    if key.endswith("_nr") or "number" in text.lower():
+        return "count"
+    if "µm²" in text or "um²" in text or "area" in text.lower():
+        return "um2"
+    return "um"
+
+
+def _rule_name(key):
+    return key.replace("_", ".", 1)
+
+
+def _lef_rows():
+    rows = []
+    tech = kit.path(kit.TECH_LEF)
+    layer = None
+    for line in tech.read_text().splitlines():
+        w = line.split()
+        if not w:
+            continue
+        if w[0] == "LAYER" and len(w) == 2:
+            layer = w[1]
+        elif w[0] == "END" and layer and len(w) == 2 and w[1] == layer:
+            layer = None
+        elif layer in ("Metal1", "Metal2", "Metal3") and w[0] in ("PITCH", "WIDTH", "OFFSET", "DIRECTION"):
+            val = w[1].rstrip(";")
+            unit = "" if w[0] == "DIRECTION" else "um"
+            rows.append([f"LEF.{layer}.{w[0].lower()}", val, unit, "kit",
+                         f"{kit.TECH_LEF}:LAYER {layer} {w[0]}",
+                         f"tech LEF: {layer} routing {w[0].lower()}"])
+        elif layer in ("Via1", "Cont") and w[0] == "WIDTH":
+            rows.append([f"LEF.{layer}.width", w[1].rstrip(";"), "um", "kit",
+                         f"{kit.TECH_LEF}:LAYER {layer} WIDTH", f"tech LEF: {layer} cut width"])
+    src = kit.path(kit.CELL_LEF).read_text()
+    m = re.search(r"SITE\s+(\w+).*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", src, re.S)
+    rows.append(["LEF.CoreSite.width", m.group(2), "um", "kit", f"{kit.CELL_LEF}:SITE {m.group(1)} SIZE",
+                 "kit standard-cell site width"])
+    rows.append(["LEF.CoreSite.height", m.group(3), "um", "kit", f"{kit.CELL_LEF}:SITE {m.group(1)} SIZE",
+                 "kit standard-cell site height (row height of sg13g2_stdcell)"])
+    return rows
+
+
+def _layer_rows():
+    lyp = kit.path("libs.tech/klayout/tech/sg13g2.lyp").read_text()
+    wanted = {"Activ.drawing", "GatPoly.drawing", "Cont.drawing", "Metal1.drawing", "Metal1.pin",
+              "Metal1.text", "Via1.drawing", "Metal2.drawing", "Metal2.pin", "Metal2.text", "pSD.drawing",
+              "NWell.drawing", "ThickGateOx.drawing", "prBoundary.drawing", "prBoundary.boundary",
+              "TEXT.drawing", "Metal1.filler", "Metal2.filler"}
+    rows = []
+    for name, src in re.findall(r"<name>([^<]+)</name>\s*<source>([^<]+)</source>", lyp):
+        if name in wanted:
+            rows.append([f"layer.{name}", src.split("@")[0].strip(), "gds", "kit",
+                         "libs.tech/klayout/tech/sg13g2.lyp:" + name, f"GDS layer/datatype of {name}"])
+    return rows
+
+
+def kit_rows():
+    values = json.loads(kit.path(kit.RULE_JSON).read_text())["drc_rules"]
+    texts = _deck_texts()
+    rows, seen = [], set()
+    for key, val in values.items():
+        name = _rule_name(key)
+        text, deck = texts.get(name, ("", ""))
+        ref = f"{kit.RULE_JSON.split('/')[-1]}:{key}" + (f"; {deck}" if deck else "")
+        rows.append([name, str(val), _unit(key, text), "kit", ref, text])
+        seen.add(name)
+    for name, (text, deck) in sorted(texts.items()):
+        if name in seen:
+            continue
+        m = re.search(r"=\s*([0-9.]+)\s*$", text)   # maximal-deck texts state their number
+        val = m.group(1) if m else ""
+        rows.append([name, val, _unit(name, text) if val else "", "kit", deck, text])
+    return rows + _lef_rows() + _layer_rows()
+
+
+# ---------------------------------------------------------------- the table
+def read(table=TABLE):
+    with open(table, newline="") as f:
+        return list(csv.DictReader(f))
+
+
+def write(rows, table=TABLE):
+    table.parent.mkdir(parents=True, exist_ok=True)
+    with open(table, "w", newline="") as f:
+        w = csv.writer(f, lineterminator="\n")
+        w.writerow(COLUMNS)
+        w.writerows(rows)
+
+
+def fill(table=TABLE):
+    """Rewrite the kit rows from the kit; keep the project rows as committed."""
+    project = []
+    if table.exists():
+        project = [[r[c] for c in COLUMNS] for r in read(table) if r["source"] != "kit"]
+    write(kit_rows() + project, table)
+    return table
+
+
+def drift(table=TABLE):
+    """Kit rows whose committed value/text no longer equals the kit's."""
+    fresh = {r[0]: r for r in kit_rows()}
+    old = {r["rule"]: r for r in read(table) if r["source"] == "kit"}
+    diffs = []
+    for name in sorted(set(fresh) | set(old)):
+        a, b = old.get(name), fresh.get(name)
+        if a is None or b is None:
+            diffs.append((name, a and a["value"], b and b[1]))
+        elif [a[c] for c in COLUMNS] != b:
+            diffs.append((name, a["value"], b[1]))
+    return diffs
+
+
+class Rules:
+    """Lookup by deck name (Gat.a) or JSON key (Gat_a); numbers in µm."""
+
+    def __init__(self, table=TABLE):
+        self.rows = {r["rule"]: r for r in read(table)}
+
+    def row(self, name):
+        if name in self.rows:
+            return self.rows[name]
+        alt = _rule_name(name)
+        if alt in self.rows:
+            return self.rows[alt]
+        raise RuleError(f"no rule named {name!r} in {TABLE.name}")
+
+    def __call__(self, name) -> float:
+        r = self.row(name)
+        if r["value"] == "":
+            raise RuleError(f"rule {name} has no number: {r['meaning']}")
+        return float(r["value"])
+
+    def nm(self, name) -> int:
+        """Value in database units (1 nm)."""
+        return round(self(name) * 1000)
+
+    def text(self, name) -> str:
+        return self.row(name)["value"]
+
+    def layer(self, name):
+        """(layer, datatype) of a kit layer, e.g. 'Activ' or 'Metal1.pin'."""
+        key = name if "." in name else name + ".drawing"
+        l, d = self.row("layer." + key)["value"].split("/")
+        return int(l), int(d)
+
+
+def show(name, table=TABLE):
+    r = Rules(table).row(name)
+    val = f"{r['value']} {r['unit']}".strip() if r["value"] else "(no number)"
+    return f"{r['rule']}: {val}\n  {r['meaning']}\n  source: {r['source']}  reference: {r['reference']}"
