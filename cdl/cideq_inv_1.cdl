@@ -1,0 +1,5 @@
+* cideq_inv_1 -- hand-written schematic (not extracted)
+.SUBCKT cideq_inv_1 A Y VDD VSS
+MN0 Y A VSS VSS sg13_lv_nmos w=0.70u l=0.13u
+MP0 Y A VDD VDD sg13_lv_pmos w=1.00u l=0.13u
+.ENDS cideq_inv_1

@@ -1,0 +1,175 @@
+"""A cell being drawn on the tall template: shapes per kit layer, pins, rails, wells.
+
+Cells compose the pure functions of geom.py; this class only collects them
+and writes them into a klayout.db Layout.
+"""
+import klayout.db as db
+
+from . import geom as g
+from .template import Tall
+
+
+class CellDraw:
+    def __init__(self, name: str, sites: int, t: Tall):
+        self.name, self.t, self.R = name, t, t.R
+        self.w = round(sites * t.site, 3)
+        self.shapes = {}
+        self.texts = []          # (layer, text, x_nm, y_nm)
+        self.pins = []           # (name, layer, Box)
+
+    # ------------------------------------------------------------ composition
+    def add(self, *parts):
+        for p in parts:
+            for k, v in p.items():
+                if k.startswith("_text:"):
+                    for text, x, y in v:
+                        self.texts.append((k[6:], text, x, y))
+                else:
+                    self.shapes.setdefault(k, []).extend(v)
+        return self
+
+    @property
+    def pin_w(self):
+        """Metal1 pin bar width: a Via1 with its side enclosure (V1.a + 2 V1.c)."""
+        return self.R("V1.a") + 2 * self.R("V1.c")
+
+    def pin(self, name, k, y0, y1, track_y=None):
+        """Metal1 pin bar on Metal2 track k, from y0 to y1; label on a Metal1 track inside it."""
+        t = self.t
+        x = t.m2_track(k)
+        b = g.box(x - self.pin_w / 2, y0, x + self.pin_w / 2, y1)
+        self.add({"Metal1": [b], "Metal1.pin": [b]})
+        if track_y is None:
+            track_y = next(t.m1_track(i) for i in range(int(t.R("tall.tracks")) + 1)
+                           if y0 <= t.m1_track(i) <= y1)
+        self.add(g.label("Metal1.text", x, track_y, name))
+        self.pins.append((name, "Metal1", b))
+        return x
+
+    def rails(self):
+        t, hw = self.t, self.t.rail_w / 2
+        for name, y in (("VSS", 0.0), ("VDD", t.H)):
+            b = g.box(0, y - hw, self.w, y + hw)
+            self.add({"Metal1": [b], "Metal1.pin": [b]}, g.label("Metal1.text", self.w / 2, y, name))
+            self.pins.append((name, "Metal1", b))
+
+    def wells(self):
+        """NWell over the PMOS half (beyond the cell edge by NW.e so that ties stay enclosed alone)
+        and the pSD band over the PMOS band, edge to edge so that abutting cells merge it.
+        The band starts at the ring's pSD so the two never stand closer than pSD.b."""
+        t, R = self.t, self.R
+        e = R("NW.e")
+        self.add(g.rect("NWell", -e, t.nwell_y0, self.w + e, t.nwell_y1))
+        self.add(g.rect("pSD", 0, t.psd_y0, self.w, t.psd_y1))
+
+    def ptap_strip(self, x0=None, x1=None):
+        """Abutted substrate tie under the VSS rail, contacted at every site centre."""
+        t = self.t
+        x0 = 0 if x0 is None else x0
+        x1 = self.w if x1 is None else x1
+        strip = g.rect("Activ", x0, -t.tie_half, x1, t.tie_half)
+        c1 = self.R("pSD.c1")
+        wide = x1 - x0 + 2 * c1                     # a lone one-site tie still meets pSD.k
+        half = max(t.tie_half + c1, g._snap(self.R("pSD.k") / wide / 2 + 0.0049))
+        self.add(strip, g.rect("pSD", x0 - c1, -half, x1 + c1, half))
+        self._tie_contacts(0.0, x0, x1)
+
+    def ntap_strip(self):
+        t = self.t
+        self.add(g.rect("Activ", 0, t.H - t.tie_half, self.w, t.H + t.tie_half))
+        self._tie_contacts(t.H, 0, self.w)
+
+    def _tie_contacts(self, y, x0, x1):
+        a = self.R("Cnt.a")
+        for i in range(int(round(self.w / self.t.site))):
+            x = self.t.m2_track(i)
+            if x0 + a / 2 + self.R("Cnt.c") <= x <= x1 - a / 2 - self.R("Cnt.c"):
+                self.add(g.rect("Cont", x - a / 2, y - a / 2, x + a / 2, y + a / 2))
+
+    def guard_ring(self, x0=0.0, x1=None):
+        """Closed ptap ring from x0 to x1: the VSS tie strip is its bottom bar."""
+        t, R = self.t, self.R
+        x1 = self.w if x1 is None else x1
+        w = t.ring_w
+        ring = g.merge(g.rect("Activ", x0, -t.tie_half, x1, t.tie_half),
+                       g.rect("Activ", x0, -t.tie_half, x0 + w, t.ring_top[1]),
+                       g.rect("Activ", x1 - w, -t.tie_half, x1, t.ring_top[1]),
+                       g.rect("Activ", x0, t.ring_top[0], x1, t.ring_top[1]))
+        self.add(ring, g.grow(ring, "Activ", R("pSD.c1"), "pSD"))
+        self._tie_contacts(0.0, x0, x1)
+
+    # ------------------------------------------------------------ output
+    def make(self, layout: db.Layout) -> db.Cell:
+        cell = layout.create_cell(self.name)
+        for name, boxes in sorted(self.shapes.items()):
+            li = layout.layer(*self.R.layer(name))
+            reg = db.Region()
+            for b in boxes:
+                reg.insert(b)
+            if not name.endswith(".pin"):
+                reg.merge()
+            cell.shapes(li).insert(reg)
+        for lname, text, x, y in self.texts:
+            cell.shapes(layout.layer(*self.R.layer(lname))).insert(db.Text(text, db.Trans(x, y)))
+        bnd = layout.layer(*self.R.layer("prBoundary.boundary"))
+        cell.shapes(bnd).insert(g.box(0, 0, self.w, self.t.H))
+        return cell
+
+
+class Pitch:
+    """Horizontal spacings of the tall cells, each derived from the rule table (µm)."""
+
+    def __init__(self, t: Tall):
+        R = t.R
+        s = g._snap
+        self.edge = R("Act.b")                                       # Activ to cell edge (half of Act.b each side, and a ring next door)
+        self.act_cont = s(R("Cnt.c") + R("Cnt.a") / 2)               # Activ edge to contact centre
+        self.cont_gate = s(R("Cnt.a") / 2 + R("Cnt.f") + t.gate_l / 2)  # contact centre to gate centre
+        self.stripe_pad = s(R("Cnt.a") / 2 + R("M1.b") + R("M1.a") / 2)  # Metal1 stripe beside a pad's Metal1
+        self.stripe_via = s(R("V1.a") / 2 + R("V1.c") + R("M1.b") + R("M1.a") / 2)  # stripe beside a Via1 landing
+        self.pad_gap = s(g.pad_half(R) + R("Gat.b") + t.gate_l / 2)  # pad centre to a bare gate line
+        self.pad_pitch = t.pad_pitch                                 # two padded gates in one pad row
+        self.act_act = R("Act.b")
+        # a pad in the NMOS pad row beside a contact stripe that ends below it (corner to corner M1.b)
+        top = g.sd_contact(R, 0.0, t.n_bot, t.n_top)["Metal1"][0].top / 1000
+        dy = t.npad_y - R("Cnt.a") / 2 - R("M1.c1") - top
+        dx = max(0.0, R("M1.b") ** 2 - dy ** 2) ** 0.5
+        self.stripe_pad_low = max(self.cont_gate, _up(R("M1.a") / 2 + dx + R("Cnt.a") / 2))
+        self.ring_in = s(t.ring_w + R("pSD.c1") + R("pSD.d"))        # ring outer edge to N+ Activ inside
+        self.ring_out = s(max(R("Act.b"), R("pSD.c1") + R("pSD.d")))  # N+ Activ outside a ring to the ring
+
+
+def _up(v):
+    import math
+    return math.ceil(round(v * 1000, 6) / g.GRID_NM) * g.GRID_NM / 1000
+
+
+def band(t: Tall, kind):
+    return (t.n_bot, t.n_top) if kind == "n" else (t.p_bot, t.p_top)
+
+
+def mos_row(c: CellDraw, kind, x0, x1, contacts):
+    """One Activ strip of the NMOS ('n') or PMOS ('p') band from x0 to x1, contacted at `contacts`."""
+    y0, y1 = band(c.t, kind)
+    c.add(g.rect("Activ", x0, y0, x1, y1))
+    for x in contacts:
+        c.add(g.sd_contact(c.R, x, y0, y1))
+
+
+def contact_span(c: CellDraw, kind):
+    """(bottom, top) of the Metal1 of a source/drain contact column in a band."""
+    y0, y1 = band(c.t, kind)
+    col = g.sd_contact(c.R, 0.0, y0, y1)["Metal1"][0]
+    return col.bottom / 1000, col.top / 1000
+
+
+def gate_line(c: CellDraw, x, y0, y1):
+    c.add(g.gate(c.R, x, y0, y1, c.t.gate_l))
+
+
+def m1(c: CellDraw, *points, width=None):
+    c.add(g.wire("Metal1", list(points), width or c.R("M1.a")))
+
+
+def m2(c: CellDraw, *points, width=None):
+    c.add(g.wire("Metal2", list(points), width or c.R("Mn.a")))

@@ -1,0 +1,364 @@
+"""Checks on the committed Liberty file.
+
+(a) resim_arc(lib, cell, arc, index) -> (committed, measured)
+    re-simulates one table point; `arc_ok` applies max(5 %, 2 ps).
+(b) regen_compare(old_lib, new_lib) -> [difference, ...]  (empty = equal):
+    times 1 % or 0.5 ps; capacitances 1 % or 1e-5 pF (0.01 fF); internal
+    energy 1 % or 1e-5 pJ (0.01 fJ); leakage 1 % or 0.5 pW; other numbers 1 %.
+(c) sta_check(lib) -> (ok, log): OpenSTA reads the file, reports every cell,
+    links a divider -> inverter netlist and times it; any warning or error fails.
+(d) verilog_delays / sync_verilog(lib, vfile) / verilog_matches(lib, vfile):
+    the `specify` numbers of cells/<cell>/<cell>.v are the Liberty cell_rise,
+    cell_fall at the middle table point (index n//2 on both axes).
+
+    python -m cideq.liberty.check sta LIB
+    python -m cideq.liberty.check resim LIB CELL ARC I J     (ARC like CK->Q:cell_rise)
+    python -m cideq.liberty.check regen OLD NEW
+    python -m cideq.liberty.check verilog LIB VFILE... [--write]
+"""
+from __future__ import annotations
+
+import math
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+from . import char
+from .write import Group, Simple, Complex, numbers, read, table
+
+# ------------------------------------------------------------------ common --
+
+TIME_TABLES = {"cell_rise", "cell_fall", "rise_transition", "fall_transition",
+               "rise_constraint", "fall_constraint"}
+POWER_TABLES = {"rise_power", "fall_power"}
+RESIM_REL, RESIM_ABS_NS = 0.05, 0.002
+
+
+def _lib(lib) -> Group:
+    return lib if isinstance(lib, Group) else read(lib)
+
+
+def _source(lib: Group) -> str:
+    m = re.search(r"source=([\w-]+)", lib.get("comment", "") or "")
+    return m.group(1) if m else "extracted"
+
+
+def parse_arc(arc) -> tuple[str, str, str]:
+    """'A->Y:cell_rise' or ('A', 'Y', 'cell_rise') -> (related, pin, table)."""
+    if isinstance(arc, (tuple, list)):
+        return tuple(arc)
+    m = re.fullmatch(r"\s*(\w+)\s*->\s*(\w+)\s*:\s*(\w+)\s*", arc)
+    if not m:
+        raise ValueError(f"arc {arc!r}: expected RELATED->PIN:table, e.g. A->Y:cell_rise")
+    return m.group(1), m.group(2), m.group(3)
+
+
+def arc_table(lib: Group, cell: str, arc) -> Group:
+    related, pin, name = parse_arc(arc)
+    p = lib.one("cell", cell).one("pin", pin)
+    kind = "internal_power" if name in POWER_TABLES else "timing"
+    for g in p.find(kind):
+        if (g.get("related_pin") or "").strip('"') == related:
+            return g.one(name)
+    raise KeyError(f"{cell}: no {kind} {related}->{pin} with {name}")
+
+
+# -------------------------------------------------------------- (a) resim --
+
+def resim_arc(lib, cell: str, arc, index, run_root: Path = char.RUN_ROOT,
+              source: str | None = None) -> tuple[float, float]:
+    """Re-simulate table point `index` = (i, j) of `arc`; (committed, measured)."""
+    g = _lib(lib)
+    t = arc_table(g, cell, arc)
+    i1, i2, rows = table(t)
+    i, j = index
+    committed = rows[i][j]
+    cdef = char.CELLS[cell]
+    src = source or _source(g)
+    nl = char.prepare_netlist(cdef, src, run_root)
+    folder = char.point_dir(cell, i, j, run_root, tag="resim_")
+    measured = char.sim_point(cdef, nl, i1[i], i2[j], folder)[parse_arc(arc)[2]]
+    return committed, measured
+
+
+def arc_ok(committed: float, measured: float, rel=RESIM_REL, abs_=RESIM_ABS_NS) -> bool:
+    """The CI rule for one re-simulated point: within max(5 %, 2 ps)."""
+    return abs(committed - measured) <= max(rel * abs(measured), abs_)
+
+
+# -------------------------------------------------------------- (b) regen --
+
+TOL_TIME = (0.01, 0.5e-3)        # ns
+TOL_CAP = (0.01, 1e-5)           # pF
+TOL_ENERGY = (0.01, 1e-5)        # pJ
+TOL_LEAK = (0.01, 0.5)           # pW
+TOL_OTHER = (0.01, 1e-9)
+IGNORED = {"comment", "date", "revision"}
+CAP_ATTRS = {"capacitance", "rise_capacitance", "fall_capacitance", "min_capacitance",
+             "max_capacitance", "default_inout_pin_cap", "default_input_pin_cap",
+             "default_output_pin_cap"}
+
+
+def _tol(path: list[str], group: Group, attr: str):
+    gtype = group.type
+    if gtype in TIME_TABLES:
+        if attr == "index_2":
+            return TOL_CAP
+        return TOL_TIME
+    if gtype in POWER_TABLES:
+        if attr == "index_2":
+            return TOL_CAP
+        if attr == "index_1":
+            return TOL_TIME
+        return TOL_ENERGY
+    if gtype in ("lu_table_template", "power_lut_template"):
+        return TOL_CAP if attr == "index_2" else TOL_TIME
+    if attr in CAP_ATTRS:
+        return TOL_CAP
+    if gtype == "leakage_power" or attr in ("cell_leakage_power",):
+        return TOL_LEAK
+    if "transition" in attr:
+        return TOL_TIME
+    return TOL_OTHER
+
+
+def _numeric(s: str):
+    try:
+        return numbers(s)
+    except ValueError:
+        return None
+
+
+def _cmp_value(where, old, new, tol, out):
+    ov = _numeric(old if isinstance(old, str) else " ".join(old))
+    nv = _numeric(new if isinstance(new, str) else " ".join(new))
+    if ov is None or nv is None or not ov:
+        if old != new:
+            out.append(f"{where}: {old!r} != {new!r}")
+        return
+    if len(ov) != len(nv):
+        out.append(f"{where}: {len(ov)} numbers, now {len(nv)}")
+        return
+    rel, abs_ = tol
+    for k, (a, b) in enumerate(zip(ov, nv)):
+        if abs(a - b) > max(rel * max(abs(a), abs(b)), abs_) or math.isnan(a) != math.isnan(b):
+            out.append(f"{where}[{k}]: committed {a:g}, regenerated {b:g}")
+
+
+def _cmp_group(path, old: Group, new: Group, out):
+    where = "/".join(path)
+    oa = [(n, v) for n, v in old.attrs if n not in IGNORED]
+    na = [(n, v) for n, v in new.attrs if n not in IGNORED]
+    if [n for n, _ in oa] != [n for n, _ in na]:
+        out.append(f"{where}: attributes {[n for n, _ in oa]} != {[n for n, _ in na]}")
+    else:
+        for (n, ov), (_, nv) in zip(oa, na):
+            a = ov.value if isinstance(ov, Simple) else ov.args
+            b = nv.value if isinstance(nv, Simple) else nv.args
+            _cmp_value(f"{where}.{n}", a, b, _tol(path, old, n), out)
+    ok = [(g.type, g.args) for g in old.groups]
+    nk = [(g.type, g.args) for g in new.groups]
+    if ok != nk:
+        out.append(f"{where}: groups {ok} != {nk}")
+        return
+    for og, ng in zip(old.groups, new.groups):
+        label = og.type + (f"({','.join(og.args)})" if og.args else "")
+        if og.type == "timing" or og.type == "internal_power":
+            label += f"[{(og.get('related_pin') or '').strip(chr(34))}]"
+        _cmp_group(path + [label], og, ng, out)
+
+
+def regen_compare(old_lib, new_lib) -> list[str]:
+    """Every difference beyond the stated tolerances (empty list = same library)."""
+    out: list[str] = []
+    _cmp_group([_lib(old_lib).type], _lib(old_lib), _lib(new_lib), out)
+    return out
+
+
+# --------------------------------------------------------------- (c) sta --
+
+_PROBE_V = """module cideq_sta_probe (clk, out);
+  input clk;
+  output out;
+  wire q;
+  cideq_tspc_div2 u_div (.CK(clk), .Q(q));
+  cideq_inv_1 u_inv (.A(q), .Y(out));
+endmodule
+"""
+
+
+def sta_check(lib, sta: str = "sta") -> tuple[bool, str]:
+    """OpenSTA reads `lib` (a path), reports every cell and, when the library has
+    the divider and the inverter, times clk -> divider -> inverter -> out.
+    ok is False on any line with 'warning' or 'error', or a missing path."""
+    lib = Path(lib).resolve()
+    g = read(lib)
+    name = g.name
+    cells = [c.name for c in g.find("cell")]
+    with tempfile.TemporaryDirectory(prefix="cideq_sta_") as d:
+        d = Path(d)
+        lines = [f"read_liberty {lib}"]
+        lines += [f"report_lib_cell {name}/{c}" for c in cells]
+        probe = {"cideq_tspc_div2", "cideq_inv_1"} <= set(cells)
+        if probe:
+            (d / "probe.v").write_text(_PROBE_V)
+            lines += [f"read_verilog {d / 'probe.v'}", "link_design cideq_sta_probe",
+                      "create_clock -name clk -period 1.0 [get_ports clk]",
+                      "set_input_transition 0.05 [get_ports clk]",
+                      "set_load 0.01 [get_ports out]",
+                      "set_output_delay 0 -clock clk [get_ports out]",
+                      "report_checks -path_delay max -fields {slew cap} -digits 4",
+                      "report_power -digits 6"]
+        (d / "check.tcl").write_text("\n".join(lines) + "\n")
+        r = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(d / "check.tcl")],
+                           capture_output=True, text=True, timeout=120)
+    log = r.stdout + r.stderr
+    bad = [x for x in log.splitlines() if re.search(r"\b(warning|error)\b", x, re.I)]
+    ok = r.returncode == 0 and not bad
+    if probe and "u_div/Q" not in log.replace("u_div/Q ", "u_div/Q"):
+        ok = False
+        log += "\ncideq: the timed path does not go through u_div CK->Q\n"
+    return ok, log
+
+
+# ------------------------------------------------------------ (d) verilog --
+
+_SPEC = re.compile(
+    r"(\(\s*(?:(?P<edge>posedge|negedge)\s+)?(?P<src>\w+)\s*=>\s*"
+    r"(?:\(\s*(?P<dst1>\w+)\s*[+-]?:\s*[^()]*\)|(?P<dst2>\w+))\s*\)\s*=\s*\(\s*)"
+    r"(?P<rise>[^,()]+?)(\s*,\s*)(?P<fall>[^,()]+?)(\s*\)\s*;)")
+_TS = re.compile(r"`timescale\s+(\d+)\s*(s|ms|us|ns|ps|fs)\s*/\s*(\d+)\s*(s|ms|us|ns|ps|fs)")
+_NS = {"s": 1e9, "ms": 1e6, "us": 1e3, "ns": 1.0, "ps": 1e-3, "fs": 1e-6}
+
+
+def _timescale(text: str) -> tuple[float, int]:
+    """(unit in ns, decimals) from `timescale; default 1ns/1ps."""
+    m = _TS.search(text)
+    if not m:
+        return 1.0, 3
+    unit = int(m.group(1)) * _NS[m.group(2)]
+    prec = int(m.group(3)) * _NS[m.group(4)]
+    return unit, max(0, round(math.log10(unit / prec)))
+
+
+def verilog_delays(lib, cell: str) -> dict[tuple[str, str], tuple[float, float]]:
+    """(related, pin) -> (cell_rise, cell_fall) in ns at the middle table point."""
+    g = _lib(lib)
+    out = {}
+    for p in g.one("cell", cell).find("pin"):
+        for t in p.find("timing"):
+            if (t.get("timing_type") or "combinational") in ("min_pulse_width",):
+                continue
+            if not t.find("cell_rise"):
+                continue
+            vals = []
+            for key in ("cell_rise", "cell_fall"):
+                i1, i2, rows = table(t.one(key))
+                vals.append(rows[len(i1) // 2][len(i2) // 2 if i2 else 0])
+            out[((t.get("related_pin") or "").strip('"'), p.name)] = tuple(vals)
+    return out
+
+
+def _module(text: str) -> str:
+    m = re.search(r"\bmodule\s+(\w+)", text)
+    if not m:
+        raise ValueError("no module in Verilog file")
+    return m.group(1)
+
+
+def _rewrite(lib, text: str) -> tuple[str, list[str]]:
+    cell = _module(text)
+    delays = verilog_delays(lib, cell)
+    unit, dec = _timescale(text)
+    problems, seen = [], set()
+
+    def sub(m):
+        dst = m.group("dst1") or m.group("dst2")
+        key = (m.group("src"), dst)
+        if key not in delays:
+            problems.append(f"{cell}: specify path {key[0]} => {key[1]} has no Liberty arc")
+            return m.group(0)
+        seen.add(key)
+        r, f = (f"{v / unit:.{dec}f}" for v in delays[key])
+        return m.group(1) + r + m.group(6) + f + m.group(8)
+
+    new = _SPEC.sub(sub, text)
+    for key in delays:
+        if key not in seen:
+            problems.append(f"{cell}: Liberty arc {key[0]} -> {key[1]} has no specify path")
+    return new, problems
+
+
+def sync_verilog(lib, vfile) -> bool:
+    """Rewrite the specify numbers of `vfile` from the Liberty; True if changed."""
+    vfile = Path(vfile)
+    text = vfile.read_text()
+    new, problems = _rewrite(lib, text)
+    if problems:
+        raise ValueError("; ".join(problems))
+    if new != text:
+        vfile.write_text(new)
+        return True
+    return False
+
+
+def verilog_matches(lib, vfile) -> bool:
+    """True when every specify number equals the Liberty value as sync_verilog writes it."""
+    text = Path(vfile).read_text()
+    new, problems = _rewrite(lib, text)
+    if problems:
+        return False
+    # compare numerically, so 0.10 and 0.1 are the same number
+    a = [m.group("rise", "fall") for m in _SPEC.finditer(text)]
+    b = [m.group("rise", "fall") for m in _SPEC.finditer(new)]
+    if not a:
+        return False
+    try:
+        return all(float(x) == float(y) for p, q in zip(a, b) for x, y in zip(p, q))
+    except ValueError:
+        return False
+
+
+# ------------------------------------------------------------------- CLI --
+
+def main(argv=None) -> int:
+    argv = list(sys.argv[1:] if argv is None else argv)
+    if not argv:
+        print(__doc__)
+        return 2
+    cmd, rest = argv[0], argv[1:]
+    if cmd == "sta":
+        ok, log = sta_check(rest[0])
+        print(log)
+        return 0 if ok else 1
+    if cmd == "resim":
+        lib, cell, arc, i, j = rest[:5]
+        c, m = resim_arc(lib, cell, arc, (int(i), int(j)))
+        ok = arc_ok(c, m)
+        print(f"{cell} {arc} [{i},{j}]: committed {c:.6g}, measured {m:.6g} "
+              f"({'ok' if ok else 'FAIL'})")
+        return 0 if ok else 1
+    if cmd == "regen":
+        d = regen_compare(rest[0], rest[1])
+        for x in d:
+            print(x)
+        return 1 if d else 0
+    if cmd == "verilog":
+        write = "--write" in rest
+        files = [x for x in rest[1:] if x != "--write"]
+        bad = 0
+        for f in files:
+            if write:
+                print(f"{f}: {'updated' if sync_verilog(rest[0], f) else 'unchanged'}")
+            elif not verilog_matches(rest[0], f):
+                print(f"{f}: specify delays differ from {rest[0]}")
+                bad += 1
+        return 1 if bad else 0
+    print(f"unknown command {cmd!r}\n{__doc__}", file=sys.stderr)
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,39 @@
+"""python -m cideq.signoff [xor|drc|lvs|all] [--gds build/lib.gds] [--cdl cdl] [--tap cideq_tap]
+[--cell NAME ...] [--tap-every 20] [--rows 2] [--jobs 2]
+
+Prints one line per check and exits 1 unless everything passes (2 on a crashed run).
+"""
+import argparse
+import sys
+
+from .. import kit
+from . import REPO, SignoffError
+from .library import format_report, signoff
+
+
+def main(argv=None):
+    p = argparse.ArgumentParser(prog="python -m cideq.signoff")
+    p.add_argument("step", nargs="?", default="all", choices=["xor", "drc", "lvs", "all"])
+    p.add_argument("--gds", default=str(REPO / "build" / "lib.gds"))
+    p.add_argument("--cdl", default=str(REPO / "cdl"))
+    p.add_argument("--tap", default="cideq_tap")
+    p.add_argument("--cell", action="append")
+    p.add_argument("--tap-every", type=float, default=20.0)
+    p.add_argument("--rows", type=int, default=2)
+    p.add_argument("--jobs", type=int, default=2)
+    a = p.parse_args(argv)
+    steps = ("xor", "drc", "lvs") if a.step == "all" else (a.step,)
+    try:
+        res = signoff(a.gds, a.cdl, a.tap, a.cell, steps, a.tap_every, a.rows, a.jobs)
+    except kit.NoKit as e:
+        print(e, file=sys.stderr)
+        return 2
+    except (SignoffError, FileNotFoundError, ValueError) as e:
+        print(f"signoff error: {e}", file=sys.stderr)
+        return 2
+    print(format_report(res))
+    return 0 if res["ok"] else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

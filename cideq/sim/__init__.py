@@ -1,0 +1,1 @@
+"""Post-layout simulation of divider cells: Magic extraction, ngspice benches, Verilog models."""

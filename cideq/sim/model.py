@@ -1,0 +1,84 @@
+"""Run a cell's Verilog model with iverilog/vvp and return Q once per input cycle.
+
+Testbench: CK starts low, rising edge k at T/2 + k*T; Q is printed SAMPLE_BEFORE*T before
+edge k+1 (the value after edge k), the same sampling as the SPICE bench.  Specify delays
+are on (-gspecify); the default period (10 ns) is long compared to them.  Only the CK and Q
+ports are connected (supply ports, if any, are left open).
+x/z samples are returned as -1: a model must leave x by itself (e.g. an `initial` block).
+"""
+import functools
+import threading
+import shutil
+import subprocess
+from pathlib import Path
+
+from .extract import repo_root
+
+PERIOD_NS = 10.0
+SAMPLE_BEFORE = 0.02
+
+
+_LOCK = threading.Lock()
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+_TB = """\
+`timescale 1ns/1ps
+module cideq_tb;
+  reg CK = 1'b0;
+  wire Q;
+  {module} dut (.{ck}(CK), .{q}(Q));
+  integer k;
+  initial begin
+    #({half:.6f});
+    for (k = 0; k < {cycles}; k = k + 1) begin
+      CK = 1'b1;
+      #({half:.6f}) CK = 1'b0;
+      #({wait:.6f}) $display("Q %0d %b", k, Q);
+      #({rest:.6f});
+    end
+    $finish;
+  end
+endmodule
+"""
+
+
+def q_sequence(vfile, module, cycles, ck="CK", q="Q", period_ns=PERIOD_NS, run_dir=None):
+    vfile = Path(vfile).resolve()
+    if not vfile.is_file():
+        raise ModelError(f"no such Verilog model: {vfile}")
+    with _LOCK:
+        return list(_cached(str(vfile), vfile.stat().st_mtime_ns, module, cycles, ck, q,
+                            period_ns, str(run_dir) if run_dir else None))
+
+
+@functools.lru_cache(maxsize=64)
+def _cached(vfile, _mtime, module, cycles, ck, q, period_ns, run_dir):
+    half = period_ns / 2
+    wait = half - SAMPLE_BEFORE * period_ns
+    run = Path(run_dir) if run_dir else repo_root() / "build" / "run" / "model" / module
+    if run.exists():
+        shutil.rmtree(run)
+    run.mkdir(parents=True)
+    tb = run / "tb.v"
+    tb.write_text(_TB.format(module=module, ck=ck, q=q, half=half, wait=wait,
+                             rest=SAMPLE_BEFORE * period_ns, cycles=cycles))
+    p = subprocess.run(["iverilog", "-gspecify", "-s", "cideq_tb", "-o", str(run / "tb.vvp"),
+                        str(tb), vfile], capture_output=True, text=True, cwd=run)
+    if p.returncode != 0:
+        raise ModelError(f"iverilog failed on {vfile}: {p.stderr.strip()}")
+    p = subprocess.run(["vvp", "-n", str(run / "tb.vvp")], capture_output=True, text=True,
+                       cwd=run)
+    if p.returncode != 0:
+        raise ModelError(f"vvp failed on {vfile}: {p.stderr.strip()}")
+    seq = []
+    for line in p.stdout.splitlines():
+        t = line.split()
+        if len(t) == 3 and t[0] == "Q":
+            seq.append(int(t[2]) if t[2] in "01" else -1)
+    if len(seq) != cycles:
+        raise ModelError(f"model printed {len(seq)} samples, expected {cycles}")
+    return tuple(seq)

@@ -1,0 +1,47 @@
+# ORFS design config for the cideq div16 block.  Used by run.sh, which sets
+# CIDEQ_FLOW_DIR (this folder) and CIDEQ_PLATFORM (the platform copy made at run
+# time under build/run/flow/platform, holding cideq/ with our LEF, Liberty, GDS).
+export DESIGN_NAME     = div16
+export DESIGN_NICKNAME = div16
+export PLATFORM        = ihp-sg13g2
+export PLATFORM_DIR    = $(CIDEQ_PLATFORM)
+
+# Hand-written structural netlist, read as is: no synthesis, no remapping.
+export VERILOG_FILES       = $(CIDEQ_FLOW_DIR)/div16.v
+export SYNTH_NETLIST_FILES = $(CIDEQ_FLOW_DIR)/div16.v
+export SDC_FILE            = $(CIDEQ_FLOW_DIR)/constraint.sdc
+
+# Our cells, beside the kit's (the kit LEF/Liberty stay loaded; run.sh fails if
+# any kit cell ends up in the final netlist).
+export ADDITIONAL_LEFS     = $(CIDEQ_PLATFORM)/cideq/cideq_tall.lef
+export ADDITIONAL_TYP_LIBS = $(CIDEQ_PLATFORM)/cideq/cideq_tall_tt.lib
+export ADDITIONAL_GDS      = $(CIDEQ_PLATFORM)/cideq/cideq_lib.gds
+
+# Our site, tracks, taps, fill and power grid.
+override export PLACE_SITE = CideqTallSite
+override export FILL_CELLS = cideq_fill_1
+export MAKE_TRACKS = $(CIDEQ_FLOW_DIR)/make_tracks.tcl
+export TAPCELL_TCL = $(CIDEQ_FLOW_DIR)/tapcell.tcl
+export PDN_TCL     = $(CIDEQ_FLOW_DIR)/pdn.tcl
+export CIDEQ_TAP_DISTANCE ?= 15
+export CIDEQ_STRAP_PITCH  ?= 9.6
+export CIDEQ_STRAP_OFFSET ?= 1.92
+
+# Keep every instance and net as drawn: no buffers, no resizing, no clock tree.
+export PRE_FLOORPLAN_TCL = $(CIDEQ_FLOW_DIR)/dont_touch.tcl
+export SKIP_CTS_REPAIR_TIMING = 1
+export SKIP_INCREMENTAL_REPAIR = 1
+export SKIP_LAST_GASP = 1
+export DONT_BUFFER_PORTS = 1
+export TNS_END_PERCENT = 0
+
+# Floorplan: die at 0 0; core origin on the 0.48 x 0.42 grid, rows of 5.04.
+# CIDEQ_ROWS rows of CIDEQ_CORE_W um (set by run.sh from the cell widths).
+export DIE_AREA  = 0 0 $(CIDEQ_DIE_W) $(CIDEQ_DIE_H)
+export CORE_AREA = $(CIDEQ_CORE_X) $(CIDEQ_CORE_Y) $(CIDEQ_CORE_X2) $(CIDEQ_CORE_Y2)
+export PLACE_DENSITY = 0.60
+
+# Pins of the block on Metal2 (vertical) / Metal3 (horizontal); route Metal2..Metal5.
+export MIN_ROUTING_LAYER = Metal2
+export MAX_ROUTING_LAYER = Metal5
+export USE_FILL = 0
