@@ -47,9 +47,13 @@ def cmd_draw(a):
 def cmd_check(a):
     from .checks import tall
     gds = _existing(a.gds)
-    if a.kind == "tall":
-        n = tall.run(gds, a.cell, Path(a.report) if a.report else None)
-        return 1 if n else 0
+    from .checks.base import BadInput
+    try:
+        if a.kind == "tall":
+            n = tall.run(gds, a.cell, Path(a.report) if a.report else None, clk=a.clk)
+            return 1 if n else 0
+    except BadInput as e:
+        raise UserError(str(e))
     raise UserError(f"unknown check {a.kind!r} (known: tall)")
 
 
@@ -73,12 +77,9 @@ def build_parser():
     c.add_argument("gds")
     c.add_argument("--cell", help="check this cell only (default: every cell of the library)")
     c.add_argument("--report", help="lyrdb path (default: beside the GDS)")
+    c.add_argument("--clk", default="CK", help="clock pin name (default CK)")
     c.set_defaults(func=cmd_check)
     return p
-
-
-class _Parser(argparse.ArgumentParser):
-    pass
 
 
 def main(argv=None):

@@ -156,28 +156,49 @@ def _copy_labels(lay, cell, top, trans):
                 top.shapes(li).insert(s.text.transformed(trans))
 
 
-def tap_wrap(lib_gds, cell, tap_cell, out_gds, labels=True) -> Path:
+def _label_names(lay, cell):
+    return {s.text.string for li in lay.layer_indexes()
+            if lay.get_info(li).datatype == LABEL_DATATYPE
+            for s in cell.shapes(li).each() if s.is_text()}
+
+
+def tap_wrap(lib_gds, cell, tap_cell, out_gds, labels=True, companions=()) -> Path:
     """Write out_gds with top cell `<cell>_tapwrap`: tap | cell | tap abutted on
     their prBoundary boxes, lower-left at (0, 0).  With labels=True the cell's
     pin texts (x/25) are repeated in the top cell: without them the top circuit
     of a deep LVS has no pins and the kit's strict port check fails.
+
+    `companions` (cell names) are placed after the cell, before the right tap,
+    with their labels too: LVS of a cell without devices (fill) runs beside one
+    with devices, since KLayout drops a device-less netlist altogether.  Only
+    the supply names may be shared between cell and companions.
     Returns out_gds."""
     lay = _read(lib_gds)
     c, t = _cell(lay, cell, lib_gds), _cell(lay, tap_cell, lib_gds)
-    cb, tb = boundary_box(lay, c), boundary_box(lay, t)
-    if cb.height() != tb.height():
-        raise ValueError(f"{cell} height {cb.height()} != {tap_cell} height {tb.height()} (dbu)")
+    row = [c] + [_cell(lay, n, lib_gds) for n in companions]
+    boxes = [boundary_box(lay, x) for x in row]
+    tb = boundary_box(lay, t)
+    for x, b in zip(row, boxes):
+        if b.height() != tb.height():
+            raise ValueError(f"{x.name} height {b.height()} != {tap_cell} height {tb.height()} (dbu)")
+    supplies = _label_names(lay, t)
+    seen = set()
+    for x in row:
+        clash = (_label_names(lay, x) & seen) - supplies
+        if clash:
+            raise ValueError(f"companion {x.name} repeats pin names {sorted(clash)}")
+        seen |= _label_names(lay, x)
     name = f"{cell}_tapwrap"
     if lay.cell(name) is not None:
         raise ValueError(f"{lib_gds} already holds a cell {name}")
     top = lay.create_cell(name)
     x = 0
-    for cc, bb in ((t, tb), (c, cb), (t, tb)):
+    for cc, bb in [(t, tb)] + list(zip(row, boxes)) + [(t, tb)]:
         _place(top, cc, bb, x, 0)
-        if labels and cc is c:
-            _copy_labels(lay, c, top, db.Trans(x - bb.left, -bb.bottom))
+        if labels and cc is not t:
+            _copy_labels(lay, cc, top, db.Trans(x - bb.left, -bb.bottom))
         x += bb.width()
-    _add_boundary(lay, top, db.Box(0, 0, x, cb.height()))
+    _add_boundary(lay, top, db.Box(0, 0, x, tb.height()))
     return _write_top(lay, top, out_gds)
 
 

@@ -1,0 +1,114 @@
+"""cideq check tall: the tall template, guard rings, tap distance and pin tracks.
+
+One rule, one block, each named after its rule; values read from the rule
+table; every finding goes into a KLayout report database (.lyrdb).
+"""
+from pathlib import Path
+
+import klayout.db as db
+
+from ..rules import Rules
+from .base import BadInput, Layers, Report, foreign_layers, load, net_of_label, ring_holes
+
+POWER = ("VDD", "VSS")
+
+
+def _um(R, name):
+    return R.nm(name)
+
+
+def check_cell(ly, cell, R: Rules, rep: Report, clk="CK"):
+    L = Layers(ly, cell, R)
+    name = cell.name
+    H, site = _um(R, "tall.height"), _um(R, "tall.site_width")
+
+    # Rule tall.a: the cell boundary is a whole number of sites wide and one row high, at the origin
+    bnd = L["prBoundary.boundary"]
+    if bnd.is_empty():
+        rep.flag("tall.a", "tall.a: cell has no prBoundary", name, [L["Metal1"].bbox()])
+    else:
+        b = bnd.bbox()
+        if b.left != 0 or b.bottom != 0 or b.height() != H or b.width() % site:
+            rep.flag("tall.a", f"tall.a: boundary must be n × {R('tall.site_width')} by "
+                     f"{R('tall.height')} µm at the origin", name, [b])
+
+    # Rule tall.b: Metal1 VDD and VSS rails of tall.rail_width run the full width on tracks 0 and tall.tracks
+    if not bnd.is_empty():
+        b, hw = bnd.bbox(), _um(R, "tall.rail_width") // 2
+        for pname, y in (("VSS", 0), ("VDD", H)):
+            want = db.Region(db.Box(b.left, y - hw, b.right, y + hw))
+            got = L["Metal1"] & want
+            if not (want - got).is_empty():
+                rep.flag("tall.b", f"tall.b: {pname} rail must cover Metal1 {R('tall.rail_width')} µm wide "
+                         f"across the cell", name, (want - got))
+
+    # Rule tall.c: every clocked NMOS gate lies inside a closed ptap ring
+    net = net_of_label(L, clk)
+    if net is not None:
+        clocked = L.ngate.interacting(net["GatPoly"])
+        inside = ring_holes(L.ptap)
+        bad = clocked - clocked.inside(inside)
+        if not bad.is_empty():
+            rep.flag("tall.c", f"tall.c: clocked NMOS ({clk}) not inside a closed ptap guard ring",
+                     name, bad)
+
+    # Rule tall.d: N+ Activ within tall.tap_distance of a ptap, P+ Activ in NWell within it of an ntap
+    # (a cell with no tie of a kind is tapless for it by policy: it is checked where it is placed)
+    d = _um(R, "tall.tap_distance")
+    for kind, act, tie in (("ptap", L.nplus, L.ptap), ("ntap", L.pplus, L.ntap)):
+        if tie.is_empty() or act.is_empty():
+            continue
+        far = act - tie.sized(d)
+        if not far.is_empty():
+            rep.flag("tall.d", f"tall.d: Activ farther than {R('tall.tap_distance')} µm from a {kind}",
+                     name, far)
+
+    # Rule tall.e: signal pins are Metal1 bars centred on a Metal2 track holding a Via1 on a Metal1 track
+    pitch1, off1 = _um(R, "LEF.Metal1.pitch"), _um(R, "tall.m1_track_offset")
+    off2 = _um(R, "tall.m2_track_offset")
+    end = _um(R, "V1.a") // 2 + _um(R, "V1.c1")
+    side = _um(R, "V1.a") // 2 + _um(R, "V1.c")
+    pins = L["Metal1.pin"]
+    labels = L.texts("Metal1.text")
+    for text, pt in labels:
+        if text in POWER:
+            continue
+        shapes = [p for p in pins.each() if p.inside(pt) or p.bbox().contains(pt)]
+        if not shapes:
+            rep.flag("tall.e", f"tall.e: label {text} is not on a Metal1 pin shape", name,
+                     [db.Box(pt.x - 10, pt.y - 10, pt.x + 10, pt.y + 10)])
+            continue
+        for p in shapes:
+            bb = p.bbox()
+            cx = (bb.left + bb.right) // 2
+            on_m2 = (cx - off2) % site == 0 and bb.width() >= 2 * side
+            tracks = [y for y in range(off1, H + 1, pitch1) if bb.bottom + end <= y <= bb.top - end]
+            if not on_m2 or not tracks:
+                rep.flag("tall.e", f"tall.e: pin {text} must be centred on a Metal2 track "
+                         f"(x = {R('tall.m2_track_offset')} + k·{R('tall.site_width')}) and hold a Via1 "
+                         f"on a Metal1 track (y = k·{R('LEF.Metal1.pitch')})", name, [bb])
+    return L
+
+
+def run(gds: Path, cell_name=None, report: Path = None, clk="CK") -> int:
+    """Check every top cell of gds (or one); write the report; return the number of findings."""
+    R = Rules()
+    ly = load(gds)
+    foreign = foreign_layers(ly, R)
+    if foreign:
+        raise BadInput(f"{gds}: layers not in the kit layer table: {foreign}")
+    cells = [ly.cell(cell_name)] if cell_name else list(ly.top_cells())
+    if cell_name and cells[0] is None:
+        raise BadInput(f"{gds}: no cell named {cell_name}")
+    if not cells:
+        raise BadInput(f"{gds}: no top cell")
+    rep = Report("cideq check tall", gds, ly)
+    for c in cells:
+        check_cell(ly, c, R, rep, clk)
+    path = Path(report) if report else Path(gds).with_suffix(".tall.lyrdb")
+    rep.save(path)
+    for rule, n in sorted(rep.counts.items()):
+        if n:
+            print(f"{rule}: {n}")
+    print(f"cideq check tall: {len(cells)} cell(s), {rep.total()} finding(s), report {path}")
+    return rep.total()
