@@ -42,20 +42,24 @@ def _drc_array(lib_gds, cells, tap_cell, tap_every, rows):
     return run_drc(gds, ARRAY, rd)
 
 
-def _lvs_one(lib_gds, cell, tap_cell, cdl_dir):
+def _lvs_one(lib_gds, cell, tap_cell, cdl_dir, companion):
     cdl = Path(cdl_dir) / f"{cell}.cdl"
     if not cdl.is_file():
         return False, f"FAIL {cell}: no schematic {cdl}"
     tap_cdl = Path(cdl_dir) / f"{tap_cell}.cdl"
+    comp = None
+    if companion and companion != cell:
+        comp = (companion, Path(cdl_dir) / f"{companion}.cdl")
     return lvs_tapwrapped(lib_gds, cell, tap_cell, cdl,
-                          tap_cdl=tap_cdl if tap_cdl.is_file() else None)
+                          tap_cdl=tap_cdl if tap_cdl.is_file() else None, companion=comp)
 
 
 def signoff(lib_gds, cdl_dir, tap_cell="cideq_tap", cells=None, steps=("xor", "drc", "lvs"),
-            tap_every=20.0, rows=2, jobs=2) -> dict:
+            tap_every=20.0, rows=2, jobs=2, companion="cideq_inv_1") -> dict:
     """Run the sign-off steps; returns
     {"xor": [twins], "drc": {name: {rule: count}}, "lvs": {cell: (ok, summary)}, "ok": bool}.
-    A kit run that crashes raises SignoffError (it is neither pass nor fail)."""
+    A kit run that crashes raises SignoffError (it is neither pass nor fail).
+    Cells whose schematic has no devices (fill) are LVS'd beside `companion`."""
     cells = list(cells) if cells else library_cells(lib_gds, tap_cell)
     out = {}
     if "xor" in steps:
@@ -66,7 +70,7 @@ def signoff(lib_gds, cdl_dir, tap_cell="cideq_tap", cells=None, steps=("xor", "d
             futs[ARRAY] = ex.submit(_drc_array, lib_gds, cells, tap_cell, tap_every, rows)
             out["drc"] = {k: f.result() for k, f in futs.items()}
         if "lvs" in steps:
-            futs = {c: ex.submit(_lvs_one, lib_gds, c, tap_cell, cdl_dir) for c in cells}
+            futs = {c: ex.submit(_lvs_one, lib_gds, c, tap_cell, cdl_dir, companion) for c in cells}
             out["lvs"] = {k: f.result() for k, f in futs.items()}
     out["ok"] = (not out.get("xor")
                  and all(not v for v in out.get("drc", {}).values())

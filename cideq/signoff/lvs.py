@@ -115,18 +115,34 @@ def read_subckt(cdl, name=None):
 
 # ------------------------------------------------------------------ tap-wrapped LVS
 SCH_SUFFIX = "__sch"
+_DEVICE = re.compile(r"^\s*[MXRCDQLmxrcdql]\S*\s", re.M)
 
 
-def tapwrap_cdl(cell, cell_cdl, tap_cell, out_cdl, tap_cdl=None) -> Path:
+def has_devices(subckt_text) -> bool:
+    """True when the subckt body holds a device or instance line."""
+    return bool(_DEVICE.search("\n".join(subckt_text.splitlines()[1:])))
+
+
+def _renamed(text, name):
+    """The subckt text under `<name>__sch`, devices untouched."""
+    body = text.rstrip().splitlines()
+    m = _SUBCKT.match(body[0])
+    body[0] = " ".join([".SUBCKT", name + SCH_SUFFIX, *m.group(2).split()])
+    body[-1] = ".ENDS"
+    return "\n".join(body)
+
+
+def tapwrap_cdl(cell, cell_cdl, tap_cell, out_cdl, tap_cdl=None, companions=()) -> Path:
     """Write the schematic of `<cell>_tapwrap` (the layout of drc.tap_wrap).
 
-    The wrapper has the cell's pins in the cell's order and instantiates the
-    tap, the cell's own hand-written subckt (from `cell_cdl`) and the tap again,
+    The wrapper has the pins of the cell (then the companions' other pins), in
+    order, and instantiates the tap, the cell's own hand-written subckt (from
+    `cell_cdl`), the companions (`[(name, cdl), ...]`) and the tap again,
     every pin joined to the wrapper net of the same name.
 
-    The cell's subckt is written as `<cell>__sch` (its devices untouched).  The
-    rename is what makes deep LVS work: a tapless cell's extracted circuit has
-    two more pins than its schematic (the substrate under its NMOS and its
+    Each cell's subckt is written as `<cell>__sch` (its devices untouched).
+    The rename is what makes deep LVS work: a tapless cell's extracted circuit
+    has two more pins than its schematic (the substrate under its NMOS and its
     NWell, tied to VSS/VDD only through the taps in the wrapper), so a
     cell-level comparison can never match.  With no same-named partner, the
     kit deck's `align` flattens the cell on both sides into the wrapper and the
@@ -134,39 +150,56 @@ def tapwrap_cdl(cell, cell_cdl, tap_cell, out_cdl, tap_cdl=None) -> Path:
     them.  The tap subckt comes from `tap_cdl` when given, else it is an empty
     `.SUBCKT <tap> VDD VSS`; a device-less circuit is dropped on both sides.
     """
-    name, pins, text = read_subckt(cell_cdl, cell)
-    body = text.splitlines()
-    m = _SUBCKT.match(body[0])
-    body[0] = " ".join([".SUBCKT", name + SCH_SUFFIX, *m.group(2).split()])
+    parts = [(cell, cell_cdl)] + list(companions)
+    subs = []
+    pins = []
+    for name, cdl in parts:
+        n, p, text = read_subckt(cdl, name)
+        subs.append((n, p, text))
+        pins += [x for x in p if x not in pins]
     if tap_cdl:
         tname, tpins, ttext = read_subckt(tap_cdl, tap_cell)
     else:
         tname, tpins = tap_cell, ["VDD", "VSS"]
         ttext = f".SUBCKT {tap_cell} VDD VSS\n.ENDS\n"
-    missing = [p for p in tpins if p not in pins]
+    missing = [p for p in tpins if p not in subs[0][1]]
     if missing:
-        raise ValueError(f"tap pins {missing} are not pins of {cell} ({pins})")
+        raise ValueError(f"tap pins {missing} are not pins of {cell} ({subs[0][1]})")
     top = f"{cell}_tapwrap"
-    out = [f"* {top}: tap | {cell} | tap, written by cideq.signoff.lvs.tapwrap_cdl",
-           ttext.rstrip(), "\n".join(body).rstrip(),
-           f".SUBCKT {top} {' '.join(pins)}",
-           f"XTAPL {' '.join(tpins)} {tname}",
-           f"XCELL {' '.join(pins)} {name}{SCH_SUFFIX}",
-           f"XTAPR {' '.join(tpins)} {tname}",
-           ".ENDS", ""]
+    out = [f"* {top}: tap | {' | '.join(n for n, _ in parts)} | tap, "
+           "written by cideq.signoff.lvs.tapwrap_cdl", ttext.rstrip()]
+    out += [_renamed(text, n) for n, _, text in subs]
+    out.append(f".SUBCKT {top} {' '.join(pins)}")
+    out.append(f"XTAPL {' '.join(tpins)} {tname}")
+    for k, (n, p, _) in enumerate(subs):
+        out.append(f"X{'CELL' if k == 0 else f'COMP{k}'} {' '.join(p)} {n}{SCH_SUFFIX}")
+    out += [f"XTAPR {' '.join(tpins)} {tname}", ".ENDS", ""]
     out_cdl = Path(out_cdl)
     out_cdl.parent.mkdir(parents=True, exist_ok=True)
     out_cdl.write_text("\n".join(out))
     return out_cdl
 
 
-def lvs_tapwrapped(lib_gds, cell, tap_cell, cell_cdl, run_dir=None, tap_cdl=None):
+def lvs_tapwrapped(lib_gds, cell, tap_cell, cell_cdl, run_dir=None, tap_cdl=None, companion=None):
     """LVS of one tapless cell: tap-wrap it (drc.tap_wrap), write the wrapper
     schematic (tapwrap_cdl) and run the kit LVS on `<cell>_tapwrap`, all in
-    run_dir (default build/run/lvs/<cell>/).  Returns (ok, summary)."""
+    run_dir (default build/run/lvs/<cell>/).  Returns (ok, summary).
+
+    A cell whose schematic has no devices (fill) is checked beside `companion`
+    = (name, cdl) of a cell with devices: alone, KLayout would drop both empty
+    netlists and fail on the ports; beside it, a supply short or a stray device
+    in the fill still fails.  Without a companion such a cell is a ValueError.
+    """
     from .drc import tap_wrap
+    _, _, text = read_subckt(cell_cdl, cell)
+    comps = []
+    if not has_devices(text):
+        if companion is None:
+            raise ValueError(f"{cell} has no devices: give a companion cell for its LVS")
+        comps = [tuple(companion)]
     run_dir = Path(run_dir) if run_dir else run_dir_for("lvs", cell)
     run_dir.mkdir(parents=True, exist_ok=True)
-    gds = tap_wrap(lib_gds, cell, tap_cell, run_dir / f"{cell}_tapwrap.gds")
-    cdl = tapwrap_cdl(cell, cell_cdl, tap_cell, run_dir / f"{cell}_tapwrap.cdl", tap_cdl)
+    gds = tap_wrap(lib_gds, cell, tap_cell, run_dir / f"{cell}_tapwrap.gds",
+                   companions=[n for n, _ in comps])
+    cdl = tapwrap_cdl(cell, cell_cdl, tap_cell, run_dir / f"{cell}_tapwrap.cdl", tap_cdl, comps)
     return run_lvs(gds, cdl, f"{cell}_tapwrap", run_dir)
