@@ -47,6 +47,24 @@ def test_wrapper_cdl(tmp_path):
     assert len(re.findall(r"^XTAP[LR] VDD VSS t$", text, re.M)) == 2
 
 
+def test_deviceless_cell_needs_a_companion(tmp_path):
+    cdl = tmp_path / "f.cdl"
+    cdl.write_text("* fill\n.SUBCKT f VDD VSS\n.ENDS f\n")
+    assert not lvs.has_devices(lvs.read_subckt(cdl)[2])
+    assert lvs.has_devices(".SUBCKT c A\nMN0 A A VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ENDS\n")
+    with pytest.raises(ValueError, match="companion"):
+        lvs.lvs_tapwrapped(tmp_path / "none.gds", "f", "t", cdl)
+    text = lvs.tapwrap_cdl("f", cdl, "t", tmp_path / "w.cdl", companions=[("f2", _inv(tmp_path))]).read_text()
+    assert ".SUBCKT f_tapwrap VDD VSS Y A" in text
+    assert re.search(r"^XCOMP1 Y A VDD VSS f2__sch$", text, re.M)
+
+
+def _inv(tmp_path):
+    p = tmp_path / "f2.cdl"
+    p.write_text(".SUBCKT f2 Y A VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u\n.ENDS\n")
+    return p
+
+
 def test_correct_cells_pass(lib):
     gds, d = lib
     for cell in ("inv_1_notap", "nand2_1_notap"):
@@ -63,7 +81,7 @@ def test_swapped_inputs_fail(lib, tmp_path):
     (tmp_path / "nand2_1_notap.cdl").write_text(bad)
     ok, summary = _run(gds, "nand2_1_notap", tmp_path / "nand2_1_notap.cdl", "test_swapped")
     assert not ok, summary
-    assert "pin A/B" in summary, summary
+    assert "pin A/B (names differ)" in summary, summary
 
 
 def test_removed_gate_contact_fails(lib, tmp_path):

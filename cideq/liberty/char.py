@@ -262,12 +262,14 @@ def _spiceinit(folder: Path):
     (folder / ".spiceinit").write_text(src + "\nset num_threads=1\n")
 
 
-# integration options tried in order when ngspice stops with "timestep too small"
-TRAN_OPTIONS = {"timing": ("method=trap", "method=gear reltol=1e-4"),
-                "static": ("method=gear reltol=1e-4", "method=trap")}
+# (integration option, print step / maxstep) tried in order when ngspice stops with
+# "timestep too small" (seen at PWL corners with tstep = maxstep / 2)
+TRAN_OPTIONS = {"timing": (("method=trap", 1.0), ("method=gear reltol=1e-4", 1.0),
+                           ("method=trap", 0.4)),
+                "static": (("method=gear reltol=1e-4", 1.0), ("method=trap", 1.0))}
 
 
-def run_spice(body: str, folder: Path, tran: str, vectors: list[str],
+def run_spice(body: str, folder: Path, tstop: float, maxstep: float, vectors: list[str],
               kind: str = "timing") -> dict[str, list[float]]:
     """Run one ngspice (one thread) in `folder`; return the wrdata vectors.
 
@@ -275,7 +277,8 @@ def run_spice(body: str, folder: Path, tran: str, vectors: list[str],
     cancels in the energy integrals); "static" (leakage holds): Gear, which
     does not ring, so a 2 ns mean of the VDD current is the leakage."""
     last = None
-    for opt in TRAN_OPTIONS[kind]:
+    for opt, f in TRAN_OPTIONS[kind]:
+        tran = f"tran {maxstep * f:.4e} {tstop:.6e} 0 {maxstep:.4e}"
         try:
             return _run_spice(body, folder, tran, vectors, opt)
         except CharError as e:
@@ -382,10 +385,6 @@ def pwl_clock(toggles, tr, start_high=False) -> str:
     return "PWL(" + " ".join(f"{a:.6e} {b:.6g}" for a, b in pts) + ")"
 
 
-def _tran(tstop, maxstep) -> str:
-    return f"tran {maxstep / 2:.4e} {tstop:.6e} 0 {maxstep:.4e}"
-
-
 def _inst(nl: Netlist, conn: dict) -> str:
     missing = [p for p in nl.ports if p not in conn]
     if missing:
@@ -409,7 +408,7 @@ def sim_comb_point(nl: Netlist, slew_ns: float, load_pf: float, folder: Path) ->
             + f"Va a 0 {pwl_clock([t1, t2], tr)}\n"
             + f"Cload y 0 {c:.6e}\n")
     maxstep = min(2e-12, tr / 20)
-    d = run_spice(body, folder, _tran(tstop, maxstep), ["v(a)", "v(y)", "i(vvdd)", "i(va)"])
+    d = run_spice(body, folder, tstop, maxstep, ["v(a)", "v(y)", "i(vvdd)", "i(va)"])
     t, a, y, ivdd, ia = d["time"], d["v(a)"], d["v(y)"], d["i(vvdd)"], d["i(va)"]
     ra, fa = t1 - tr / 2, t2 - tr / 2        # ramp starts
     ta_r, _ = edge(t, a, ra, True)
@@ -439,7 +438,7 @@ def sim_comb_leakage(nl: Netlist, folder: Path) -> dict:
     hold, tr = LEAK_HOLD, 50e-12
     body = (_inst(nl, {"A": "a", "Y": "y", "VDD": "nvdd", "VSS": "0"})
             + f"Va a 0 {pwl_clock([hold], tr)}\n")
-    d = run_spice(body, folder, _tran(2 * hold, 20e-9), ["v(a)", "v(y)", "i(vvdd)"],
+    d = run_spice(body, folder, 2 * hold, 20e-9, ["v(a)", "v(y)", "i(vvdd)"],
                   kind="static")
     t, ivdd = d["time"], d["i(vvdd)"]
     p0 = -VDD * mean(t, ivdd, hold - LEAK_AVG, hold - tr) * 1e12
@@ -483,7 +482,7 @@ def sim_div_point(nl: Netlist, slew_ns: float, load_pf: float, folder: Path) -> 
             + f"Vck ck 0 {pwl_clock(toggles, tr)}\n"
             + f"Cload q 0 {c:.6e}\n")
     maxstep = min(2e-12, tr / 20)
-    d = run_spice(body, folder, _tran(tstop, maxstep), ["v(ck)", "v(q)", "i(vvdd)", "i(vck)"])
+    d = run_spice(body, folder, tstop, maxstep, ["v(ck)", "v(q)", "i(vvdd)", "i(vck)"])
     t, ck, q, ivdd, ick = d["time"], d["v(ck)"], d["v(q)"], d["i(vvdd)"], d["i(vck)"]
     rises = toggles[0::2]
     # Q sampled just before each rising edge from the second: must alternate
@@ -523,7 +522,7 @@ def sim_div_leakage(nl: Netlist, folder: Path) -> dict:
     body = (_inst(nl, {"CK": "ck", "Q": "q", "VDD": "nvdd", "VSS": "0"})
             + f"Vck ck 0 {pwl_clock(toggles, tr)}\n")
     tstop = hold * 6
-    d = run_spice(body, folder, _tran(tstop, 20e-9), ["v(ck)", "v(q)", "i(vvdd)"],
+    d = run_spice(body, folder, tstop, 20e-9, ["v(ck)", "v(q)", "i(vvdd)"],
                   kind="static")
     t, ck, q, ivdd = d["time"], d["v(ck)"], d["v(q)"], d["i(vvdd)"]
     res: dict[str, list] = {}
@@ -549,7 +548,7 @@ def _mpw_pass(nl: Netlist, slew_ns: float, width: float, high: bool, folder: Pat
     tstop = toggles[-1] + h
     body = (_inst(nl, {"CK": "ck", "Q": "q", "VDD": "nvdd", "VSS": "0"})
             + f"Vck ck 0 {pwl_clock(toggles, tr)}\n")
-    d = run_spice(body, folder, _tran(tstop, min(2e-12, tr / 20)), ["v(ck)", "v(q)"])
+    d = run_spice(body, folder, tstop, min(5e-12, tr / 10), ["v(ck)", "v(q)"])
     t, ck, q = d["time"], d["v(ck)"], d["v(q)"]
     rises = [x for k, x in enumerate(toggles) if k % 2 == 0]
     samples = [r - tr / 2 - 1e-12 for r in rises[1:]] + [tstop]

@@ -41,7 +41,8 @@ def lvsdb_summary(path) -> str:
                 elif kind == "pin" and (x is None or y is None or nx.upper() != ny.upper()):
                     # what flag_missing_ports rejects: a top pin without a
                     # labelled partner, or paired with a differently named one
-                    bad.append(f"pin {nx}/{ny} (names differ)")
+                    bad.append(f"pin {nx}/{ny} " + ("(unpaired)" if x is None or y is None
+                                                     else "(names differ)"))
         st = cp.status()
         stname = {db.NetlistCrossReference.Match: "match",
                   db.NetlistCrossReference.MatchWithWarning: "match(warn)",
