@@ -57,3 +57,20 @@ def test_extract_missing_cell(tmp_path):
     _kit()
     with pytest.raises(extract.ExtractError):
         extract.magic_extract(kit.path(kit.STDCELL_GDS), "no_such_cell_xyz", tmp_path)
+
+
+def test_tie_floating_wells(tmp_path):
+    f = tmp_path / "a.spice"
+    f.write_text("* head\n.subckt c A Y VSS VDD\n"
+                 "X0 Y A VDD w_1# sg13_lv_pmos w=1u l=0.13u\n"
+                 "X1 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\n"
+                 "X2 n1 A VDD nb sg13_lv_pmos w=1u l=0.13u\n"
+                 "X3 nb A VSS VSS sg13_lv_nmos w=1u l=0.13u\n"
+                 "C0 w_1# VDD 0.3f\nC1 w_1# Y 0.1f\n.ends\n")
+    assert extract.floating_wells(f, "c") == ["w_1#"]     # nb is a drain: not a well
+    assert extract.tie_floating_wells(f, "c", "VDD") == ["w_1#"]
+    text = f.read_text()
+    assert "w_1#" not in text.split("\n", 2)[2]
+    assert "X0 Y A VDD VDD sg13_lv_pmos" in text and "C1 VDD Y 0.1f" in text
+    assert "C0 " not in text                                 # VDD-VDD cap dropped
+    assert extract.floating_wells(f, "c") == []

@@ -262,11 +262,13 @@ def _spiceinit(folder: Path):
     (folder / ".spiceinit").write_text(src + "\nset num_threads=1\n")
 
 
-# (integration option, print step / maxstep) tried in order when ngspice stops with
-# "timestep too small" (seen at PWL corners with tstep = maxstep / 2)
-TRAN_OPTIONS = {"timing": (("method=trap", 1.0), ("method=gear reltol=1e-4", 1.0),
-                           ("method=trap", 0.4)),
-                "static": (("method=gear reltol=1e-4", 1.0), ("method=trap", 1.0))}
+# (integration option, maxstep factor) tried in order when ngspice stops with
+# "timestep too small": seen at PWL corners for some maxstep values (the time
+# grid lands ~1e-24 s before a breakpoint); a slightly different maxstep avoids it.
+TRAN_OPTIONS = {"timing": (("method=trap", 1.0), ("method=trap", 0.9), ("method=trap", 0.75),
+                           ("method=gear reltol=1e-4", 0.6)),
+                "static": (("method=gear reltol=1e-4", 1.0), ("method=gear reltol=1e-4", 0.9),
+                           ("method=trap", 0.75))}
 
 
 def run_spice(body: str, folder: Path, tstop: float, maxstep: float, vectors: list[str],
@@ -278,7 +280,7 @@ def run_spice(body: str, folder: Path, tstop: float, maxstep: float, vectors: li
     does not ring, so a 2 ns mean of the VDD current is the leakage."""
     last = None
     for opt, f in TRAN_OPTIONS[kind]:
-        tran = f"tran {maxstep * f:.4e} {tstop:.6e} 0 {maxstep:.4e}"
+        tran = f"tran {maxstep * f:.4e} {tstop:.6e} 0 {maxstep * f:.4e}"
         try:
             return _run_spice(body, folder, tran, vectors, opt)
         except CharError as e:

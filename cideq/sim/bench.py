@@ -34,7 +34,7 @@ SAMPLE_BEFORE = 0.02  # sample Q this fraction of a period before each rising ed
 MAX_PHASE = 8        # phase offsets tried against the model
 BISECT_STEPS = 12
 F_LO = 100e6
-F_HI = 8e9
+F_HI = 20e9
 E_FREQ = 4e9
 
 CORNERS = {"tt": ("mos_tt", 27.0, 1.2), "ss": ("mos_ss", 125.0, 1.08)}
@@ -163,7 +163,10 @@ def simulate(netlist, subckt, pins, corner, temp, vdd, freq, label=None,
             pass
     need = [f"q_{k}" for k in range(cycles)] + ["qsup"]
     if p.returncode != 0 or any(n not in vals for n in need):
-        raise SimError(f"ngspice failed (rc {p.returncode}); see {folder / 'ngspice.log'}")
+        why = re.search(r"^.*(?:Timestep too small|[Ee]rror).*$", p.stdout + p.stderr, re.M)
+        raise SimError(f"ngspice failed (rc {p.returncode}"
+                       f"{': ' + why.group(0).strip() if why else ''}); "
+                       f"see {folder / 'ngspice.log'}")
     q = [1 if vals[f"q_{k}"] > vdd / 2 else 0 for k in range(settle, cycles)]
     energy = -vdd * vals["qsup"] / (cycles - settle)
     return Run(q, energy, folder)

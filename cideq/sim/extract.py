@@ -35,11 +35,13 @@ quit -noprompt
 """
 
 
-def magic_extract(gds, cell: str, run_dir=None) -> Path:
+def magic_extract(gds, cell: str, run_dir=None, tie_wells="VDD") -> Path:
     """Extract `cell` from `gds` with coupling and area caps (cthresh 0).
 
     Returns the .spice path (run_dir/<cell>.spice, default build/run/pex/<cell>/)
-    with `pre_layout=0` on every sg13_lv_nmos/pmos device.
+    with `pre_layout=0` on every sg13_lv_nmos/pmos device.  tie_wells: a port name;
+    a PMOS body net that is not a port and touches no drain/source/gate (an NWell
+    without an ntap, tapped in a row by the tap cells) is renamed to it.  None: leave it.
     """
     rc = kit.path(kit.MAGICRC)
     gds = Path(gds).resolve()
@@ -64,7 +66,63 @@ def magic_extract(gds, cell: str, run_dir=None) -> Path:
     n = add_pre_layout(out)
     if n == 0:
         raise ExtractError(f"no transistors extracted for {cell} (see {run / 'magic.log'})")
+    if tie_wells:
+        tie_floating_wells(out, cell, tie_wells)
     return out
+
+
+def _logical_lines(text):
+    out = []
+    for line in text.splitlines():
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:]
+        else:
+            out.append(line)
+    return out
+
+
+def floating_wells(spice, cell) -> list:
+    """PMOS body nets of `cell` that are not ports and no device's drain, gate or source."""
+    ports = {p.lower() for p in subckt_ports(spice, cell)}
+    bodies, used = set(), set()
+    inside = False
+    for line in _logical_lines(Path(spice).read_text()):
+        t = line.split()
+        if not t:
+            continue
+        if t[0].lower() == ".subckt":
+            inside = len(t) > 1 and t[1].lower() == cell.lower()
+            continue
+        if t[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside or t[0][:1].upper() not in "XM":
+            continue
+        nets = [x for x in t[1:] if "=" not in x]
+        if len(nets) >= 5 and nets[4].lower() == "sg13_lv_pmos":
+            bodies.add(nets[3])
+            used.update(nets[:3])
+        else:
+            used.update(nets[:-1])
+    return sorted(b for b in bodies if b.lower() not in ports and b not in used)
+
+
+def tie_floating_wells(spice, cell, port="VDD") -> list:
+    """Rename every floating PMOS well net of `cell` to `port`; return the renamed nets."""
+    spice = Path(spice)
+    wells = floating_wells(spice, cell)
+    if not wells:
+        return []
+    text = spice.read_text()
+    for w in wells:
+        text = re.sub(rf"(?<!\S){re.escape(w)}(?!\S)", port, text)
+    # a coupling cap between the well and the port is now a self-loop: drop it
+    lines = [l for l in text.splitlines()
+             if not (l[:1].upper() == "C" and len(l.split()) >= 3 and l.split()[1] == l.split()[2])]
+    lines.insert(1, f"* cideq: floating PMOS well net(s) {' '.join(wells)} tied to {port} "
+                    "(no ntap in the cell; the row's tap cells tie it)")
+    spice.write_text("\n".join(lines) + "\n")
+    return wells
 
 
 def add_pre_layout(spice) -> int:
@@ -84,14 +142,7 @@ def add_pre_layout(spice) -> int:
 
 def subckt_ports(netlist, subckt: str) -> list:
     """Port order of `.subckt <subckt>` in a SPICE file (continuation lines joined)."""
-    text = Path(netlist).read_text()
-    logical = []
-    for line in text.splitlines():
-        if line.startswith("+") and logical:
-            logical[-1] += " " + line[1:]
-        else:
-            logical.append(line)
-    for line in logical:
+    for line in _logical_lines(Path(netlist).read_text()):
         toks = line.split()
         if len(toks) >= 2 and toks[0].lower() == ".subckt" and toks[1].lower() == subckt.lower():
             return [t for t in toks[2:] if "=" not in t and t.lower() != "params:"]
