@@ -1,7 +1,6 @@
 """Liberty writer/reader, regen comparison, OpenSTA and Verilog sync on a
 synthetic library (no simulation, no kit): the checks themselves are tested."""
 import copy
-from pathlib import Path
 
 from cideq.liberty import char, check, write
 

@@ -11,6 +11,6 @@ module cideq_tspc_div2 (CK, Q);
   always @(posedge CK) q <= ~q;
   buf (Q, q);
   specify
-    (posedge CK => (Q +: 1'b1)) = (0.000, 0.000);
+    (posedge CK => (Q +: 1'b1)) = (0.206, 0.210);
   endspecify
 endmodule

@@ -46,7 +46,6 @@ import argparse
 import bisect
 import os
 import re
-import shutil
 import subprocess
 import sys
 import time
@@ -200,23 +199,22 @@ quit -noprompt
 
 
 def extract(gds: Path, top: str, run_dir: Path) -> tuple[Path, str]:
-    """Extracted netlist with parasitic C: the project's extractor when it gives a
-    .subckt with capacitors, else a minimal Magic call of our own."""
+    """Extracted netlist with parasitic C and pre_layout=0: the project's
+    extractor (cideq.sim.extract.magic_extract, which also ties a tapless NWell
+    to VDD); a minimal Magic call of our own only when that module is absent."""
     try:
-        from ..sim.extract import magic_extract  # written by another part of the project
+        from ..sim.extract import magic_extract
     except ImportError:
-        magic_extract = None
-    if magic_extract is not None:
-        try:
-            p = Path(magic_extract(gds, top, run_dir / "sim_extract"))
-            t = p.read_text()
-            if re.search(rf"^\.subckt\s+{re.escape(top)}\s", t, re.M | re.I) and \
-                    re.search(r"^C\S*\s", t, re.M):
-                return p, "cideq.sim.extract.magic_extract"
-        except Exception as e:  # noqa: BLE001 - fall back, record why
-            (run_dir).mkdir(parents=True, exist_ok=True)
-            (run_dir / "sim_extract_error.txt").write_text(repr(e))
-    return _own_magic_extract(gds, top, run_dir / "magic"), "magic (cideq.liberty.char)"
+        return _own_magic_extract(gds, top, run_dir / "magic"), "magic (cideq.liberty.char)"
+    try:
+        p = Path(magic_extract(gds, top, run_dir / "pex"))
+    except Exception as e:  # ExtractError and kit errors: one message
+        if isinstance(e, kit.NoKit):
+            raise
+        raise CharError(f"extraction of {top} from {gds} failed: {e}") from e
+    if not re.search(r"^C\S*\s", p.read_text(), re.M):
+        raise CharError(f"{p}: no parasitic capacitors in the extracted netlist")
+    return p, "cideq.sim.extract.magic_extract"
 
 
 def prepare_netlist(cell: CellDef, source: str, run_root: Path = RUN_ROOT) -> Netlist:
@@ -277,7 +275,7 @@ def run_spice(body: str, folder: Path, tstop: float, maxstep: float, vectors: li
 
     kind "timing": trapezoidal (its step-to-step ringing on supply currents
     cancels in the energy integrals); "static" (leakage holds): Gear, which
-    does not ring, so a 2 ns mean of the VDD current is the leakage."""
+    does not ring, so a 0.2 µs mean of the VDD current is the leakage."""
     last = None
     for opt, f in TRAN_OPTIONS[kind]:
         tran = f"tran {maxstep * f:.4e} {tstop:.6e} 0 {maxstep * f:.4e}"
@@ -307,9 +305,12 @@ def _run_spice(body, folder, tran, vectors, option):
             ".endc\n.end\n")
     (folder / "deck.cir").write_text(deck)
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    t0 = time.time()
     r = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, env=env,
                        capture_output=True, text=True, timeout=NGSPICE_TIMEOUT)
     (folder / "ngspice.log").write_text(r.stdout + r.stderr)
+    (folder / "run.txt").write_text(f"{option}\n{tran}\nrc {r.returncode}\n"
+                                    f"seconds {time.time() - t0:.2f}\n")
     out = folder / "out.txt"
     if r.returncode != 0 or not out.exists():
         log = (r.stdout + r.stderr).splitlines()
@@ -376,15 +377,32 @@ def edge(t, v, t_from, rising):
 
 
 def pwl_clock(toggles, tr, start_high=False) -> str:
-    """PWL text: a clock toggling at the 50 % times `toggles` (s), ramps of tr (s)."""
+    """PWL text: a clock whose 50 % crossings are `toggles` (s), linear ramps of
+    0-100 % duration tr.  Ramps closer than tr meet half-way: a runt pulse."""
     level = VDD if start_high else 0.0
     pts = [(0.0, level)]
-    for x in toggles:
+    for k, x in enumerate(toggles):
         new = 0.0 if level else VDD
-        pts.append((x - tr / 2, level))
-        pts.append((x + tr / 2, new))
+        slope = (new - level) / tr
+        start, end = (x - tr / 2, level), (x + tr / 2, new)
+        if k > 0 and x - toggles[k - 1] < tr:           # meets the previous ramp
+            m = (x + toggles[k - 1]) / 2
+            start = (m, VDD / 2 + slope * (m - x))
+            pts[-1] = start
+        else:
+            pts.append(start)
+        if k + 1 < len(toggles) and toggles[k + 1] - x < tr:
+            m = (x + toggles[k + 1]) / 2
+            end = (m, VDD / 2 + slope * (m - x))
+        pts.append(end)
         level = new
     return "PWL(" + " ".join(f"{a:.6e} {b:.6g}" for a, b in pts) + ")"
+
+
+def _maxstep(tr: float, load_pf: float) -> float:
+    """Largest ngspice step (s): fine for fast edges, coarser for slow ones
+    (the output edge slows with load); 0.5 ps delay accuracy on the kit dfrbp_1."""
+    return max(1e-12, min(tr / 20, 2e-12 + 1e-10 * load_pf))
 
 
 def _inst(nl: Netlist, conn: dict) -> str:
@@ -409,7 +427,7 @@ def sim_comb_point(nl: Netlist, slew_ns: float, load_pf: float, folder: Path) ->
     body = (_inst(nl, {"A": "a", "Y": "y", "VDD": "nvdd", "VSS": "0"})
             + f"Va a 0 {pwl_clock([t1, t2], tr)}\n"
             + f"Cload y 0 {c:.6e}\n")
-    maxstep = min(2e-12, tr / 20)
+    maxstep = _maxstep(tr, load_pf)
     d = run_spice(body, folder, tstop, maxstep, ["v(a)", "v(y)", "i(vvdd)", "i(va)"])
     t, a, y, ivdd, ia = d["time"], d["v(a)"], d["v(y)"], d["i(vvdd)"], d["i(va)"]
     ra, fa = t1 - tr / 2, t2 - tr / 2        # ramp starts
@@ -483,7 +501,7 @@ def sim_div_point(nl: Netlist, slew_ns: float, load_pf: float, folder: Path) -> 
     body = (_inst(nl, {"CK": "ck", "Q": "q", "VDD": "nvdd", "VSS": "0"})
             + f"Vck ck 0 {pwl_clock(toggles, tr)}\n"
             + f"Cload q 0 {c:.6e}\n")
-    maxstep = min(2e-12, tr / 20)
+    maxstep = _maxstep(tr, load_pf)
     d = run_spice(body, folder, tstop, maxstep, ["v(ck)", "v(q)", "i(vvdd)", "i(vck)"])
     t, ck, q, ivdd, ick = d["time"], d["v(ck)"], d["v(q)"], d["i(vvdd)"], d["i(vck)"]
     rises = toggles[0::2]
@@ -686,9 +704,7 @@ def _cell_group(r: Result) -> Group:
         g.set("dont_touch", "true").set("dont_use", "true")
         if c.kind == "fill":
             g.set("is_filler_cell", "true")
-        else:
-            # no Liberty flag for well taps that OpenSTA reads; the LEF marks it
-            g.set("is_physical_only", "true")
+        # a tap has no standard Liberty flag: dont_use/dont_touch, the LEF marks it
         return g
     mid = r.points[(MID, MID)]
     if c.kind == "comb":

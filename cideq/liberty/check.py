@@ -26,7 +26,7 @@ import tempfile
 from pathlib import Path
 
 from . import char
-from .write import Group, Simple, Complex, numbers, read, table
+from .write import Group, Simple, numbers, read, table
 
 # ------------------------------------------------------------------ common --
 
@@ -226,9 +226,9 @@ def sta_check(lib, sta: str = "sta") -> tuple[bool, str]:
 # ------------------------------------------------------------ (d) verilog --
 
 _SPEC = re.compile(
-    r"(\(\s*(?:(?P<edge>posedge|negedge)\s+)?(?P<src>\w+)\s*=>\s*"
+    r"(?P<pre>\(\s*(?:(?P<edge>posedge|negedge)\s+)?(?P<src>\w+)\s*=>\s*"
     r"(?:\(\s*(?P<dst1>\w+)\s*[+-]?:\s*[^()]*\)|(?P<dst2>\w+))\s*\)\s*=\s*\(\s*)"
-    r"(?P<rise>[^,()]+?)(\s*,\s*)(?P<fall>[^,()]+?)(\s*\)\s*;)")
+    r"(?P<rise>[^,()]+?)(?P<sep>\s*,\s*)(?P<fall>[^,()]+?)(?P<post>\s*\)\s*;)")
 _TS = re.compile(r"`timescale\s+(\d+)\s*(s|ms|us|ns|ps|fs)\s*/\s*(\d+)\s*(s|ms|us|ns|ps|fs)")
 _NS = {"s": 1e9, "ms": 1e6, "us": 1e3, "ns": 1.0, "ps": 1e-3, "fs": 1e-6}
 
@@ -282,7 +282,7 @@ def _rewrite(lib, text: str) -> tuple[str, list[str]]:
             return m.group(0)
         seen.add(key)
         r, f = (f"{v / unit:.{dec}f}" for v in delays[key])
-        return m.group(1) + r + m.group(6) + f + m.group(8)
+        return m.group("pre") + r + m.group("sep") + f + m.group("post")
 
     new = _SPEC.sub(sub, text)
     for key in delays:

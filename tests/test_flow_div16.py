@@ -1,0 +1,67 @@
+"""flow/div16/check.py: the pass/fail readers of the div16 block run."""
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("div16_check", ROOT / "flow" / "div16" / "check.py")
+check = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(check)
+
+DEF = """VERSION 5.8 ;
+DESIGN div16 ;
+COMPONENTS 4 ;
+    - TAP_0_0 cideq_tap + FIRM ( 2400 5040 ) N ;
+    - u_div1 cideq_tspc_div2 + PLACED ( 4320 10080 ) FS ;
+    - FILLER_0_1 cideq_fill_1 + SOURCE DIST + PLACED ( 3360 5040 ) N ;
+    - u_inv cideq_inv_1 + PLACED ( 4320 10080 ) FS ;
+END COMPONENTS
+"""
+
+
+def test_masters_pass(tmp_path, capsys):
+    (tmp_path / "a.def").write_text(DEF)
+    assert check.cmd_masters(tmp_path / "a.def") == 0
+    assert "cideq_fill_1=1 cideq_inv_1=1 cideq_tap=1 cideq_tspc_div2=1" in capsys.readouterr().out
+
+
+def test_masters_kit_cell_fails(tmp_path, capsys):
+    (tmp_path / "a.def").write_text(DEF.replace("    - u_inv", "    - clkbuf_0 sg13g2_buf_1 + PLACED ( 0 0 ) N ;\n    - u_inv"))
+    assert check.cmd_masters(tmp_path / "a.def") == 1
+    assert "sg13g2_buf_1" in capsys.readouterr().out
+
+
+def test_route_drc(tmp_path):
+    rpt = tmp_path / "r.rpt"
+    rpt.write_text("")
+    assert check.cmd_route_drc(rpt) == 0
+    rpt.write_text("violation type: Short\n\tsrcs: a b\n\tbbox = ( 1, 2 ) - ( 3, 4 ) on Layer Metal2\n")
+    assert check.cmd_route_drc(rpt) == 1
+    assert check.cmd_route_drc(tmp_path / "missing.rpt") == 1
+
+
+def test_lvs_reads_the_log_not_the_exit_code(tmp_path):
+    log = tmp_path / "lvs.log"
+    log.write_text("INFO : Congratulations! Netlists match.\n| Outcome | Comparison mode: PASS (netlists match). |\n")
+    assert check.cmd_lvs(log) == 0
+    log.write_text("ERROR : Netlists don't match\n| Outcome | Comparison mode: FAIL (netlists do not match). |\n")
+    assert check.cmd_lvs(log) == 1
+
+
+def test_floorplan_on_grid(tmp_path, capsys):
+    lef = tmp_path / "c.lef"
+    lef.write_text("".join(f"MACRO {n}\n  SIZE {w:.3f} BY 5.040 ;\nEND {n}\n" for n, w in
+                           [("cideq_inv_1", 1.44), ("cideq_tspc_div2", 3.84), ("cideq_tap", 0.96)]))
+    assert check.cmd_floorplan(lef, ROOT / "flow" / "div16" / "div16.v") == 0
+    vals = dict(kv.split("=") for kv in capsys.readouterr().out.split())
+    for k in ("CIDEQ_CORE_X", "CIDEQ_CORE_X2"):
+        assert round(float(vals[k]) * 100) % 48 == 0
+    for k in ("CIDEQ_CORE_Y", "CIDEQ_CORE_Y2"):
+        assert round(float(vals[k]) * 100) % 504 == 0
+
+
+def test_floorplan_unknown_cell(tmp_path):
+    lef = tmp_path / "c.lef"
+    lef.write_text("MACRO cideq_inv_1\n  SIZE 1.440 BY 5.040 ;\nEND cideq_inv_1\n")
+    assert check.cmd_floorplan(lef, ROOT / "flow" / "div16" / "div16.v") == 1
