@@ -5,11 +5,19 @@ come from it.  Needs the kit (`nokit`) and the built GDS in build/."""
 import copy
 import re
 
+import pytest
+
 from cideq import kit
 from cideq.liberty import char, check, write
 
 LIB = char.LIB_PATH
 ARCS = (("cideq_inv_1", "A->Y:cell_fall"), ("cideq_tspc_div2", "CK->Q:cell_rise"))
+
+
+@pytest.fixture(autouse=True, scope="module")
+def _drawn(lib_gds):
+    """The cells drawn from source into build/ (the extraction reads them)."""
+    return lib_gds
 
 
 def _lib():
@@ -68,3 +76,12 @@ def test_verilog_delays_come_from_liberty():
         v = _vfile(cell)
         assert check.verilog_matches(lib, v), \
             f"{v}: specify delays differ; run python -m cideq.liberty.check verilog {LIB} {v} --write"
+
+
+def test_committed_lib_equals_a_regeneration():
+    """Every committed figure within 1 % (or 0.5 ps) of a fresh characterization."""
+    lib = _lib()
+    new = char.REPO / "build" / "run" / "char_regen" / LIB.name
+    char.characterize(new, run_root=new.parent / "run", workers=2, log=lambda *a: None)
+    diffs = check.regen_compare(lib, write.read(new))
+    assert diffs == [], diffs[:10]
