@@ -91,8 +91,13 @@ def tall(R: Rules = None) -> Tall:
     # the PMOS gate keeps pSD.i inside pSD, which stops pSD.d1 short of the ntap
     assert p_top + R("pSD.i") + R("pSD.d1") <= ntap0 + 1e-9, "PMOS band too close to the ntap"
     assert max(tpad_y + pad_h, tb1) + R("Gat.d") <= ntap0 + 1e-9, "top pads too close to the ntap"
+    # the NWell and pSD edges are rows of the table; the derivation must agree with them
+    for row, derived in (("tall.nwell_bottom", nw0), ("tall.nwell_top", nw1),
+                         ("tall.psd_bottom", _s(r0 - R("pSD.c1"))), ("tall.psd_top", _s(p_top + R("pSD.i")))):
+        if abs(R(row) - derived) > 1e-9:
+            raise ValueError(f"rule table row {row} = {R(row)} but the template derives {derived}")
     return Tall(R=R, H=H, site=R("tall.site_width"), rail_w=R("tall.rail_width"), tie_half=tie_half,
                 ring_w=ring_w, bridge_y=(b0, b1), n_bot=n_bot, n_top=n_top, npad_y=npad_y,
-                ring_top=(r0, r1), nwell_y0=nw0, ppad_y=ppad_y, p_bot=p_bot, p_top=p_top,
-                tpad_y=tpad_y, tbridge_y=(tb0, tb1), nwell_y1=nw1,
-                psd_y0=_s(r0 - R("pSD.c1")), psd_y1=_s(p_top + R("pSD.i")), gate_l=gl, wn=wn, wp=wp)
+                ring_top=(r0, r1), nwell_y0=R("tall.nwell_bottom"), ppad_y=ppad_y, p_bot=p_bot, p_top=p_top,
+                tpad_y=tpad_y, tbridge_y=(tb0, tb1), nwell_y1=R("tall.nwell_top"),
+                psd_y0=R("tall.psd_bottom"), psd_y1=R("tall.psd_top"), gate_l=gl, wn=wn, wp=wp)

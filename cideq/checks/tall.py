@@ -42,6 +42,20 @@ def check_cell(ly, cell, R: Rules, rep: Report, clk="CK"):
                 rep.flag("tall.b", f"tall.b: {pname} rail must cover Metal1 {R('tall.rail_width')} µm wide "
                          f"across the cell", name, (want - got))
 
+    # Rule tall.f: NWell and the pSD band span the cell at the template's edges
+    if not bnd.is_empty():
+        b = bnd.bbox()
+        for layer, lo, hi in (("NWell", "tall.nwell_bottom", "tall.nwell_top"),
+                              ("pSD", "tall.psd_bottom", "tall.psd_top")):
+            band = db.Region(db.Box(b.left, _um(R, lo), b.right, _um(R, hi)))
+            miss = band - L[layer]
+            # and NWell never reaches down into the NMOS half
+            stray = (L[layer] & db.Region(db.Box(b.left, b.bottom, b.right, _um(R, lo)))
+                     if layer == "NWell" else db.Region())
+            if not miss.is_empty() or not stray.is_empty():
+                rep.flag("tall.f", f"tall.f: {layer} must span the cell from {R(lo)} to {R(hi)} µm",
+                         name, miss + stray)
+
     # Rule tall.c: every clocked NMOS gate lies inside a closed ptap ring
     net = net_of_label(L, clk)
     if net is not None:
