@@ -57,6 +57,13 @@ def cmd_check(a):
     raise UserError(f"unknown check {a.kind!r} (known: tall)")
 
 
+def cmd_lef(a):
+    from . import lef
+    gds = _existing(a.gds)
+    lib = _existing(a.liberty)
+    print(lef.write_lef(gds, Path(a.out), liberty=lib))
+
+
 def build_parser():
     p = argparse.ArgumentParser(prog="cideq", description=__doc__)
     sub = p.add_subparsers(dest="cmd", required=True)
@@ -79,6 +86,11 @@ def build_parser():
     c.add_argument("--report", help="lyrdb path (default: beside the GDS)")
     c.add_argument("--clk", default="CK", help="clock pin name (default CK)")
     c.set_defaults(func=cmd_check)
+    f = sub.add_parser("lef", help="write the cell LEF from the built GDS")
+    f.add_argument("gds", nargs="?", default="build/lib.gds")
+    f.add_argument("--liberty", default="lib/cideq_tall_tt_1p20V_27C.lib")
+    f.add_argument("--out", default="lef/cideq_tall.lef")
+    f.set_defaults(func=cmd_lef)
     return p
 
 

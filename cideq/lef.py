@@ -5,32 +5,30 @@ with the site and one MACRO per cell:
 
 * SIZE from the prBoundary (189/4) bounding box, ORIGIN 0 0, SYMMETRY X Y.
 * PINs from the pin shapes (Metal1.pin, Metal2.pin), each named by the text
-  label (Metal1.text, Metal2.text) that lies on it.  VDD / VSS are
+  label (Metal1.text, Metal2.text) that lies on it, with all the Metal1 and
+  Metal2 of their net (through Via1) as the PORT.  VDD / VSS are
   POWER / GROUND INOUT with SHAPE ABUTMENT; signal pins take their direction
   from the Liberty (or a table given as argument).
-* OBS: Metal1 (Metal2) not covered by pin shapes, plus every Via1, merged
-  and cut into rectangles.
+* OBS: Metal1 (Metal2) of no pin's net, plus every Via1, merged and cut
+  into rectangles.
 
 Every number has three decimals and everything is sorted, so the committed
 LEF can be regenerated and compared byte for byte.
 
 `lef_pin_check` reads a LEF back and lists every pin rectangle that does not
-lie on a GDS pin shape of the same name (a damaged or stale LEF).
+lie on GDS metal of the pin's net (a damaged or stale LEF).
 """
 import re
-import sys
 from pathlib import Path
 
 import klayout.db as db
 
-from .rules import Rules, RuleError
+from .rules import Rules
 
-SITE_NAME = "CideqTallSite"
+SITE_NAME = None          # None: the rule row tall.site_name (CideqTallSite)
 POWER = {"VDD": "POWER", "VSS": "GROUND"}
 # (routing layer name in the tech LEF, rule-table layer prefix)
 PIN_LAYERS = [("Metal1", "Metal1"), ("Metal2", "Metal2")]
-# fallbacks used only while the rule table lacks the rows (a warning says so)
-_SITE_FALLBACK = {"tall.site_width": 0.48, "tall.height": 5.04}
 
 
 class LefError(ValueError):
@@ -40,15 +38,6 @@ class LefError(ValueError):
 # ---------------------------------------------------------------- helpers
 def _um(v, dbu):
     return f"{v * dbu:.3f}"
-
-
-def _rule(rules, name):
-    try:
-        return rules(name)
-    except RuleError:
-        val = _SITE_FALLBACK[name]
-        print(f"cideq.lef: rule {name} not in the rule table, using {val}", file=sys.stderr)
-        return val
 
 
 def default_class(cell_name):
@@ -118,8 +107,13 @@ def _rects(region):
 
 
 def _cell_pins(cell, layout, rules):
-    """{pin name: {lef layer: [Box]}} from pin shapes and their labels."""
-    pins = {}
+    """{pin name: {lef layer: [Box]}}: the labelled pin shapes and all the metal of their net.
+
+    A pin is found by its pin shape (Metal1.pin / Metal2.pin) and the label on
+    it; its PORT is every Metal1 and Metal2 shape connected to that shape
+    through Via1, as in the kit's LEF: same-net metal is access, not obstruction.
+    """
+    seeds = {}
     for lef_layer, prefix in PIN_LAYERS:
         shapes = _region(cell, layout, rules.layer(prefix + ".pin")).merged()
         labels = _labels(cell, layout, rules.layer(prefix + ".text"))
@@ -131,21 +125,51 @@ def _cell_pins(cell, layout, rules):
             if len(names) > 1:
                 raise LefError(f"{cell.name}: {prefix}.pin shape at {poly.bbox()} has labels {names}")
             used.add(names[0])
-            pins.setdefault(names[0], {}).setdefault(lef_layer, db.Region()).insert(poly)
+            seeds.setdefault(names[0], {}).setdefault(lef_layer, db.Region()).insert(poly)
         for n, p in labels:
             if n not in used:
                 raise LefError(f"{cell.name}: label {n} at {p} on {prefix}.text lies on no {prefix}.pin shape")
-    return {n: {l: _rects(r) for l, r in by_layer.items()} for n, by_layer in pins.items()}
+    metal = {l: _region(cell, layout, rules.layer(prefix)).merged() for l, prefix in PIN_LAYERS}
+    via = _region(cell, layout, rules.layer("Via1")).merged()
+    pins, owner = {}, {}
+    for name, by_layer in seeds.items():
+        net = _net_metal(metal, via, by_layer)
+        for l, reg in net.items():
+            for other, oreg in owner.get(l, []):
+                if not (oreg & reg).is_empty():
+                    raise LefError(f"{cell.name}: pins {other} and {name} share {l} metal (a short)")
+            owner.setdefault(l, []).append((name, reg))
+        pins[name] = {l: _rects(r) for l, r in net.items() if not r.is_empty()}
+    return pins
+
+
+def _net_metal(metal, via, seeds):
+    """Metal1/Metal2 connected to the seed shapes through Via1 (bounded flood)."""
+    net = {l: metal[l].interacting(seeds.get(l, db.Region())) + seeds.get(l, db.Region())
+           for l in metal}
+    for _ in range(64):
+        cuts = via.interacting(net["Metal1"]).interacting(net["Metal2"]) + \
+            via.interacting(net["Metal1"]) + via.interacting(net["Metal2"])
+        grown = {l: (net[l] + metal[l].interacting(cuts)).merged() for l in metal}
+        if all(grown[l].area() == net[l].merged().area() for l in metal):
+            break
+        net = grown
+    return {l: r.merged() for l, r in net.items()}
 
 
 def _on_edge(poly, p):
     return any(e.contains(p) for e in poly.each_edge())
 
 
-def _obs(cell, layout, rules):
+def _obs(cell, layout, rules, pins):
+    """Metal not in any pin's net, and every Via1, as rectangles."""
     obs = []
     for lef_layer, prefix in PIN_LAYERS:
-        metal = _region(cell, layout, rules.layer(prefix)) - _region(cell, layout, rules.layer(prefix + ".pin"))
+        taken = db.Region()
+        for by_layer in pins.values():
+            for b in by_layer.get(lef_layer, []):
+                taken.insert(b)
+        metal = _region(cell, layout, rules.layer(prefix)) - taken
         if not metal.is_empty():
             obs.append((lef_layer, _rects(metal)))
         if prefix == "Metal1":
@@ -178,7 +202,8 @@ def lef_text(lib_gds, site=SITE_NAME, liberty=None, directions=None, classes=Non
     lib_pins = read_liberty_pins(liberty) if liberty else {}
     directions = directions or {}
     classes = classes or {}
-    sw, sh = site_size or (_rule(rules, "tall.site_width"), _rule(rules, "tall.height"))
+    sw, sh = site_size or (rules("tall.site_width"), rules("tall.height"))
+    site = site or rules.text("tall.site_name")
 
     out = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
            f"SITE {site}", "  CLASS CORE ;", "  SYMMETRY Y ;", f"  SIZE {sw:.3f} BY {sh:.3f} ;",
@@ -218,7 +243,7 @@ def lef_text(lib_gds, site=SITE_NAME, liberty=None, directions=None, classes=Non
                     out += [f"        RECT {_um(b.left, dbu)} {_um(b.bottom, dbu)} {_um(b.right, dbu)} {_um(b.top, dbu)} ;"
                             for b in pins[pin][lef_layer]]
             out += ["    END", f"  END {pin}"]
-        obs = _obs(cell, layout, rules)
+        obs = _obs(cell, layout, rules, pins)
         if obs:
             out.append("  OBS")
             for lef_layer, boxes in obs:
@@ -244,14 +269,14 @@ def write_lef(lib_gds, out_lef, site=SITE_NAME, liberty=None, directions=None, c
 
 # ---------------------------------------------------------------- reading a LEF back
 def read_lef(lef):
-    """{macro: {'size': (w, h), 'pins': {pin: [(layer, (x1, y1, x2, y2))]}}} from a cell LEF."""
+    """{macro: {'size': (w, h), 'pins': {pin: [(layer, (x1, y1, x2, y2))]}, 'obs': [(layer, rect)]}}."""
     macros, macro, pin, layer, in_obs = {}, None, None, None, False
     for raw in Path(lef).read_text().splitlines():
         w = raw.replace(";", " ").split()
         if not w:
             continue
         if w[0] == "MACRO":
-            macro = macros.setdefault(w[1], {"size": None, "pins": {}})
+            macro = macros.setdefault(w[1], {"size": None, "pins": {}, "obs": []})
         elif macro is None:
             continue
         elif w[0] == "SIZE" and pin is None:
@@ -265,6 +290,8 @@ def read_lef(lef):
             layer = w[1]
         elif w[0] == "RECT" and pin is not None and not in_obs:
             macro["pins"][pin].append((layer, tuple(float(v) for v in w[1:5])))
+        elif w[0] == "RECT" and in_obs:
+            macro["obs"].append((layer, tuple(float(v) for v in w[1:5])))
         elif w[0] == "END" and len(w) == 2 and pin is not None and w[1] == pin:
             pin = None
         elif w[0] == "END" and len(w) == 1 and in_obs:
@@ -321,3 +348,81 @@ def lef_pin_check(lib_gds, lef, rules=None):
     for name in sorted(set(macros) - {c.name for c in layout.top_cells()}):
         problems.append(f"{name}: MACRO has no cell in the GDS")
     return problems
+
+
+# ---------------------------------------------------------------- pin access
+def _box_nm(rect):
+    return db.Box(*(round(v * 1000) for v in rect))
+
+
+def pin_access(lef, rules=None):
+    """On-grid access points of every signal pin of a cell LEF.
+
+    {macro: {pin: [(x, y, how)]}} in um.  A point is a crossing of a Metal1
+    track (y = tall.m1_track_offset + k * LEF.Metal1.pitch) and a Metal2 track
+    (x = tall.m2_track_offset + k * tall.site_width) inside the pin's Metal1,
+    where a Via1 (V1.a) fits: its Metal1 pad (V1.c / V1.c1 in either
+    orientation) is on the pin or keeps M1.b from every other Metal1 of the
+    cell (OBS and other pins), its Metal2 pad (M2.c / M2.c1) keeps Mn.b from
+    every Metal2 that is not the pin's, and the cut keeps V1.b from OBS cuts
+    (how = "via1").  A Metal2 track that runs over a Metal2 pin shape is a
+    point too (how = "m2").  What the router sees is the LEF, so this reads it.
+    """
+    rules = rules or Rules()
+    nm = rules.nm
+    p1, p2 = nm("LEF.Metal1.pitch"), nm("tall.site_width")
+    o1, o2 = nm("tall.m1_track_offset"), nm("tall.m2_track_offset")
+    half = nm("V1.a") // 2
+    m1_pads = [(nm("V1.c"), nm("V1.c1")), (nm("V1.c1"), nm("V1.c"))]
+    m2_pads = [(nm("M2.c"), nm("M2.c1")), (nm("M2.c1"), nm("M2.c"))]
+    m1_space, m2_space, v1_space = nm("M1.b"), nm("Mn.b"), nm("V1.b")
+    m2_half_w = nm("Mn.a") // 2
+    out = {}
+    for name, m in sorted(read_lef(lef).items()):
+        w, h = (round(v * 1000) for v in m["size"])
+        layer_of = lambda rects, layer: db.Region([_box_nm(r) for l, r in rects if l == layer])
+        obs = {l: layer_of(m["obs"], l) for l in ("Metal1", "Metal2", "Via1")}
+        res = {}
+        for pin in sorted(m["pins"]):
+            if pin in POWER:
+                continue
+            own1, own2 = layer_of(m["pins"][pin], "Metal1"), layer_of(m["pins"][pin], "Metal2")
+            others = [r for p, rr in m["pins"].items() if p != pin for r in rr]
+            block1 = obs["Metal1"] + layer_of(others, "Metal1")
+            block2 = obs["Metal2"] + layer_of(others, "Metal2")
+            points = []
+            for x in range(o2, w + 1, p2):
+                for y in range(o1, h + 1, p1):
+                    if not own1.interacting(db.Region(db.Box(x, y, x, y).enlarged(1, 1))).is_empty() and \
+                            _via_fits(x, y, half, own1, own2, block1, block2, obs["Via1"], m1_pads, m2_pads,
+                                      m1_space, m2_space, v1_space):
+                        points.append((x / 1000, y / 1000, "via1"))
+                if not own2.is_empty():
+                    track = db.Region(db.Box(x - m2_half_w, 0, x + m2_half_w, h))
+                    for b in (own2 & track).each():
+                        if b.bbox().width() >= 2 * m2_half_w:
+                            points.append((x / 1000, b.bbox().center().y / 1000, "m2"))
+            res[pin] = points
+        out[name] = res
+    return out
+
+
+def _via_fits(x, y, half, own1, own2, block1, block2, cuts, m1_pads, m2_pads, s1, s2, sv):
+    cut = db.Box(x - half, y - half, x + half, y + half)
+    if not (db.Region(cut.enlarged(sv - 1, sv - 1)) & cuts).is_empty():
+        return False
+    ok1 = any(_clear(db.Region(cut.enlarged(ex, ey)) - own1, block1, s1) for ex, ey in m1_pads)
+    ok2 = any(_clear(db.Region(cut.enlarged(ex, ey)) - own2, block2, s2) for ex, ey in m2_pads)
+    return ok1 and ok2
+
+
+def _clear(extra, block, space):
+    """The pad's part off the pin neither overlaps nor comes closer than `space` (Euclidean) to block."""
+    return (extra & block).is_empty() and extra.separation_check(block, space).is_empty()
+
+
+def pin_access_problems(lef, rules=None):
+    """One line per signal pin of the LEF without an on-grid access point."""
+    return [f"{macro}: pin {pin} has no on-grid access point (Metal1 x Metal2 track crossing with a clean Via1, "
+            f"or Metal2 track over a Metal2 pin)"
+            for macro, pins in pin_access(lef, rules).items() for pin, pts in pins.items() if not pts]

@@ -64,7 +64,7 @@ def _rule_name(key):
 def _lef_rows():
     rows = []
     tech = kit.path(kit.TECH_LEF)
-    layer = None
+    layer, seen = None, set()
     for line in tech.read_text().splitlines():
         w = line.split()
         if not w:
@@ -73,13 +73,17 @@ def _lef_rows():
             layer = w[1]
         elif w[0] == "END" and layer and len(w) == 2 and w[1] == layer:
             layer = None
+        elif (layer, w[0]) in seen:
+            continue            # a spacing table repeats WIDTH: the first one is the layer's
         elif layer in ("Metal1", "Metal2", "Metal3") and w[0] in ("PITCH", "WIDTH", "OFFSET", "DIRECTION"):
+            seen.add((layer, w[0]))
             val = w[1].rstrip(";")
             unit = "" if w[0] == "DIRECTION" else "um"
             rows.append([f"LEF.{layer}.{w[0].lower()}", val, unit, "kit",
                          f"{kit.TECH_LEF}:LAYER {layer} {w[0]}",
                          f"tech LEF: {layer} routing {w[0].lower()}"])
         elif layer in ("Via1", "Cont") and w[0] == "WIDTH":
+            seen.add((layer, w[0]))
             rows.append([f"LEF.{layer}.width", w[1].rstrip(";"), "um", "kit",
                          f"{kit.TECH_LEF}:LAYER {layer} WIDTH", f"tech LEF: {layer} cut width"])
     src = kit.path(kit.CELL_LEF).read_text()

@@ -52,7 +52,7 @@ def _rails(cell, sites):
 def _pin(cell, name, x, y, ld="Metal1"):
     r = Rules()
     for l in (r.layer(ld), r.layer(ld + ".pin")):
-        _box(cell, l, x - 160, y - 80, x + 160, y + 80)
+        _box(cell, l, x - 160, y - 160, x + 160, y + 160)
     _label(cell, r.layer(ld + ".text"), name, x, y)
 
 
@@ -110,13 +110,16 @@ def test_lef_content(lib, tmp_path):
            "        RECT 0.000 4.880 1.440 5.200 ;" in text
     assert "  PIN VSS\n    DIRECTION INOUT ;\n    USE GROUND ;\n    SHAPE ABUTMENT ;" in text
     assert "  PIN A\n    DIRECTION INPUT ;\n    USE SIGNAL ;\n    PORT\n      LAYER Metal1 ;\n" \
-           "        RECT 0.080 1.600 0.400 1.760 ;" in text
+           "        RECT 0.080 1.520 0.400 1.840 ;" in text
     assert "  PIN CK\n    DIRECTION INPUT ;\n    USE CLOCK ;" in text
     assert "  PIN Q\n    DIRECTION OUTPUT ;" in text
-    # OBS: metal not covered by pins, Via1, Metal2
+    # Q's metal beyond its pin shape is part of Q's PORT (same net), not OBS
     div = text.split("MACRO t_div")[1].split("END t_div")[0]
+    q_port = div.split("  PIN Q\n")[1].split("  END Q")[0]
+    assert "1.840 3.600 ;" in q_port
+    # OBS: metal of no pin's net, Via1, Metal2
     obs = div.split("  OBS\n")[1]
-    assert "LAYER Metal1 ;\n      RECT 1.520 3.440 1.840 3.600 ;" in obs
+    assert "LAYER Metal1" not in obs
     assert "LAYER Via1 ;\n      RECT 0.670 2.000 0.860 2.190 ;" in obs
     assert "LAYER Metal2 ;\n      RECT 0.620 1.900 0.910 3.000 ;" in obs
     inv = text.split("MACRO t_inv")[1].split("END t_inv")[0]
@@ -173,7 +176,7 @@ def test_damaged_copy_is_caught(lib, tmp_path):
     macro, pin = res.stdout.split()
     assert (macro, pin) == ("t_div", "CK")
     problems = lef.lef_pin_check(gds, bad)
-    assert len(problems) == 1 and problems[0].startswith("t_div: LEF pin CK RECT 0.080 1.180 0.400 1.340")
+    assert len(problems) == 1 and problems[0].startswith("t_div: LEF pin CK RECT 0.080 1.100 0.400 1.420")
 
 
 def test_damaged_named_pin_and_missing_pin(lib, tmp_path):
@@ -214,14 +217,63 @@ def test_committed_lef_pins_on_gds_pins(tmp_path):
 def test_every_signal_pin_on_a_track_crossing():
     """Each signal pin covers an M1 track (y = k*0.42) x M2 track (x = 0.24 + k*0.48) crossing."""
     r = Rules()
-    p1, p2 = r.nm("LEF.Metal1.pitch"), r.nm("LEF.Metal2.pitch")
+    p1, p2 = r.nm("LEF.Metal1.pitch"), r.nm("tall.site_width")
+    o2 = r.nm("tall.m2_track_offset")
     for name, m in lef.read_lef(LIB_LEF).items():
         for pin, rects in m["pins"].items():
             if pin in lef.POWER:
                 continue
             hit = False
             for _, (x1, y1, x2, y2) in rects:
-                xs = [x for x in range(p2 // 2, round(x2 * 1000) + 1, p2) if x >= round(x1 * 1000)]
+                xs = [x for x in range(o2, round(x2 * 1000) + 1, p2) if x >= round(x1 * 1000)]
                 ys = [y for y in range(0, round(y2 * 1000) + 1, p1) if y >= round(y1 * 1000)]
                 hit = hit or (xs and ys)
             assert hit, f"{name}.{pin} covers no track crossing"
+
+
+# ---------------------------------------------------------------- pin access
+def test_pin_access_points(lib, tmp_path):
+    gds, liberty = lib
+    out = lef.write_lef(gds, tmp_path / "t.lef", liberty=liberty, site_size=(0.48, 5.04))
+    acc = lef.pin_access(out)
+    assert acc["t_tap"] == {}
+    assert (0.24, 1.68, "via1") in acc["t_inv"]["A"]
+    assert (1.2, 2.52, "via1") in acc["t_inv"]["Y"]
+    assert (0.24, 0.84, "via1") in acc["t_div"]["CK"]
+    assert lef.pin_access_problems(out) == []
+
+
+def test_pin_under_metal2_has_no_access(lib, tmp_path):
+    """A Metal2 wire of the cell over a pin's only track crossing (tspc_div2's CK, first draft)."""
+    gds, liberty = lib
+    ly = db.Layout()
+    ly.read(str(gds))
+    c = ly.cell("t_inv")
+    _box(c, Rules().layer("Metal2"), 90, 1500, 700, 2300)      # over A's crossing at y 1.68
+    ly.write(str(tmp_path / "m2.gds"))
+    out = lef.write_lef(tmp_path / "m2.gds", tmp_path / "t.lef", liberty=liberty, site_size=(0.48, 5.04))
+    assert lef.pin_access(out)["t_inv"]["A"] == []
+    assert lef.pin_access_problems(out) == [
+        "t_inv: pin A has no on-grid access point (Metal1 x Metal2 track crossing with a clean Via1, "
+        "or Metal2 track over a Metal2 pin)"]
+
+
+def test_metal2_pin_is_access(lib, tmp_path):
+    gds, liberty = lib
+    ly = db.Layout()
+    ly.read(str(gds))
+    c = ly.cell("t_inv")
+    r = Rules()
+    _box(c, r.layer("Metal2"), 90, 1500, 700, 2300)
+    _box(c, r.layer("Metal2.pin"), 90, 1500, 700, 2300)
+    _label(c, r.layer("Metal2.text"), "A", 500, 1900)
+    ly.write(str(tmp_path / "m2.gds"))
+    out = lef.write_lef(tmp_path / "m2.gds", tmp_path / "t.lef", liberty=liberty, site_size=(0.48, 5.04))
+    assert "LAYER Metal2 ;\n        RECT 0.090 1.500 0.700 2.300 ;" in out.read_text()
+    assert any(how == "m2" for _, _, how in lef.pin_access(out)["t_inv"]["A"])
+    assert lef.lef_pin_check(tmp_path / "m2.gds", out) == []
+
+
+@needs_lib
+def test_every_signal_pin_has_access():
+    assert lef.pin_access_problems(LIB_LEF) == []

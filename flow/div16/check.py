@@ -1,10 +1,11 @@
 """Helpers of run.sh for the div16 block (python check.py COMMAND ...).
 
-  lef LIB_GDS LIBERTY COMMITTED_LEF OUT_LEF   write the LEF, compare, pin-check
+  lef LIB_GDS LIBERTY COMMITTED_LEF OUT_LEF   write the LEF, compare, pin-check, pin access
   floorplan LEF NETLIST                        print CIDEQ_* floorplan variables
   masters DEF                                  instance masters; fails on non-cideq cells
   route_drc RPT                                count router DRC violations
   drc LYRDB [LOG]                              count kit DRC items by category (LOG: maximal deck ran)
+  lvs_gds GDS OUT TOP                          LVS copy: cells flattened, their labels dropped
   lvs LOG                                      read the LVS result
 Each prints one summary line and exits non-zero on a miss.
 """
@@ -41,7 +42,14 @@ def cmd_lef(lib_gds, liberty, committed, out):
     for p in problems:
         print("lef: " + p)
     print(f"lef: {used} pin check: {len(problems)} problem(s)")
-    return 1 if problems else 0
+    access = lef.pin_access(used)
+    for macro, pins in access.items():
+        for pin, pts in pins.items():
+            print(f"lef: access {macro}.{pin}: {len(pts)} point(s) " + " ".join(f"({x:.2f},{y:.2f},{how})" for x, y, how in pts))
+    blocked = lef.pin_access_problems(used)
+    for p in blocked:
+        print("lef: " + p)
+    return 1 if problems or blocked else 0
 
 
 def cmd_floorplan(lef_path, netlist):
@@ -62,7 +70,9 @@ def cmd_floorplan(lef_path, netlist):
     x1, y1 = x0 + core_w, y0 + ROWS * ROW_H
     die_w, die_h = x1 + MARGIN_X, y1 + MARGIN_Y
     f = lambda v: f"{v:.2f}"
-    print(f"CIDEQ_CORE_X={f(x0)} CIDEQ_CORE_Y={f(y0)} CIDEQ_CORE_X2={f(x1)} CIDEQ_CORE_Y2={f(y1)} "
+    from cideq.rules import Rules
+    tap_distance = 2 * Rules()("tall.tap_distance")    # tall.tap_policy: a tap cell every 2 x tall.tap_distance
+    print(f"CIDEQ_TAP_DISTANCE={f(tap_distance)} CIDEQ_CORE_X={f(x0)} CIDEQ_CORE_Y={f(y0)} CIDEQ_CORE_X2={f(x1)} CIDEQ_CORE_Y2={f(y1)} "
           f"CIDEQ_DIE_W={f(die_w)} CIDEQ_DIE_H={f(die_h)}")
     return 0
 
@@ -105,6 +115,50 @@ def cmd_drc(lyrdb, log=None):
     return 1 if n else 0
 
 
+def cmd_lvs_gds(gds, out, top):
+    """A copy of the routed GDS for LVS: every cell flattened into TOP, with the
+    labels of the cells (not those of TOP) removed; the geometry stays the same
+    (checked layer by layer).
+
+    Our cells have no taps: their NMOS/PMOS bodies reach VSS/VDD only through
+    cideq_tap in the block, so each cell extracted alone has floating body nets
+    that its CDL does not have, and hierarchical LVS fails on every cell.  Flat,
+    the cells' pin labels (A, Y, CK, Q on every instance) would become extra
+    top-level ports.  Flattened without them, the block is compared device by
+    device against the CDL (whose cell subcircuits the kit deck flattens to
+    match) and the ports come only from the block's own labels.
+    """
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    t = ly.cell(top)
+    if t is None:
+        print(f"lvs_gds: no cell {top} in {gds}")
+        return 1
+    before = {li: kdb.Region(t.begin_shapes_rec(li)).merged() for li in ly.layer_indexes()}
+    dropped = 0
+    for c in ly.each_cell():
+        if c.cell_index() == t.cell_index():
+            continue
+        for li in ly.layer_indexes():
+            texts = [s for s in c.shapes(li).each() if s.is_text()]
+            dropped += len(texts)
+            for s in texts:
+                c.shapes(li).erase(s)
+    t.flatten(-1, True)
+    for c in [c for c in ly.each_cell() if c.cell_index() != t.cell_index()]:
+        ly.delete_cell(c.cell_index())
+    for li in ly.layer_indexes():
+        after = kdb.Region(t.shapes(li)).merged()
+        if not (after ^ before[li]).is_empty():
+            info = ly.get_info(li)
+            print(f"lvs_gds: geometry of layer {info.layer}/{info.datatype} changed")
+            return 1
+    ly.write(str(out))
+    print(f"lvs_gds: {out}: flattened, {dropped} cell label(s) dropped, geometry identical")
+    return 0
+
+
 def cmd_lvs(log):
     text = Path(log).read_text(errors="replace") if Path(log).exists() else ""
     ok = "Congratulations! Netlists match." in text and "Comparison mode: PASS" in text
@@ -114,7 +168,7 @@ def cmd_lvs(log):
 
 def main(argv):
     cmds = {"lef": cmd_lef, "floorplan": cmd_floorplan, "masters": cmd_masters, "route_drc": cmd_route_drc,
-            "drc": cmd_drc, "lvs": cmd_lvs}
+            "drc": cmd_drc, "lvs": cmd_lvs, "lvs_gds": cmd_lvs_gds}
     if len(argv) < 2 or argv[1] not in cmds:
         print(__doc__, file=sys.stderr)
         return 2

@@ -23,7 +23,7 @@ override export FILL_CELLS = cideq_fill_1
 export MAKE_TRACKS = $(CIDEQ_FLOW_DIR)/make_tracks.tcl
 export TAPCELL_TCL = $(CIDEQ_FLOW_DIR)/tapcell.tcl
 export PDN_TCL     = $(CIDEQ_FLOW_DIR)/pdn.tcl
-export CIDEQ_TAP_DISTANCE ?= 15
+export CIDEQ_TAP_DISTANCE ?= 30   # run.sh sets 2 x tall.tap_distance (rules/rules.csv)
 export CIDEQ_STRAP_PITCH  ?= 9.6
 export CIDEQ_STRAP_OFFSET ?= 1.92
 

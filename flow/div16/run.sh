@@ -78,17 +78,27 @@ cat "$PLAT/cideq/cideq_cells.cdl" "$RUN/div16_block.cdl" > "$RUN/div16.cdl"
 
 # ---- 5. kit DRC, full deck (main + maximal), no density.  --mp=1: one KLayout
 # runs all rule tables; on a block this small it is ~4x faster than --mp=2.
-mkdir -p "$RUN/drc"
-"$KPY" "$KIT/libs.tech/klayout/tech/drc/run_drc.py" --path="$GDS" --topcell=div16 --run_mode=deep \
-  --no_density --mp="${DRC_MP:-1}" --run_dir="$RUN/drc" > "$RUN/drc.log" 2>&1 || true
+# --density_thr sets the threads of every deck (default: all cores of the machine).
+# KLayout 0.30 has crashed (signal 11) once at the exit of the maximal deck after
+# writing its report; then run_drc.py writes no full report: run it once more.
+LYRDB=
+for attempt in 1 2; do
+  rm -rf "$RUN/drc"; mkdir -p "$RUN/drc"
+  "$KPY" "$KIT/libs.tech/klayout/tech/drc/run_drc.py" --path="$GDS" --topcell=div16 --run_mode=deep \
+    --no_density --mp="${DRC_MP:-1}" --density_thr="$NUM_CORES" --run_dir="$RUN/drc" > "$RUN/drc.log" 2>&1 || true
+  LYRDB=$(ls "$RUN"/drc/*_full.lyrdb 2>/dev/null | head -1 || true)
+  [ -n "$LYRDB" ] && break
+  echo "div16: kit DRC attempt $attempt wrote no full report: $(grep -m1 -o 'Signal number: [0-9]*' "$RUN/drc.log" || tail -1 "$RUN/drc.log")"
+done
 T3=$(now)
-LYRDB=$(ls "$RUN"/drc/*_full.lyrdb 2>/dev/null | head -1)
 [ -n "$LYRDB" ] || fail "kit DRC wrote no report (log: $RUN/drc.log)"
 "$PY" "$HERE/check.py" drc "$LYRDB" "$RUN/drc.log" || status=1
 
-# ---- 6. kit LVS (exit code says nothing: read the result)
+# ---- 6. kit LVS on a flattened copy without the cells' labels (check.py lvs_gds
+# says why); the exit code says nothing: read the result
 mkdir -p "$RUN/lvs"
-"$KPY" "$KIT/libs.tech/klayout/tech/lvs/run_lvs.py" --layout="$GDS" --netlist="$RUN/div16.cdl" --topcell=div16 \
+"$PY" "$HERE/check.py" lvs_gds "$GDS" "$RUN/lvs/div16_flat.gds" div16 || fail "LVS copy"
+"$KPY" "$KIT/libs.tech/klayout/tech/lvs/run_lvs.py" --layout="$RUN/lvs/div16_flat.gds" --netlist="$RUN/div16.cdl" --topcell=div16 \
   --run_mode=deep --run_dir="$RUN/lvs" > "$RUN/lvs.log" 2>&1 || true
 T4=$(now)
 "$PY" "$HERE/check.py" lvs "$RUN/lvs.log" || status=1

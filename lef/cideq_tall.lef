@@ -1,0 +1,191 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+SITE CideqTallSite
+  CLASS CORE ;
+  SYMMETRY Y ;
+  SIZE 0.480 BY 5.040 ;
+END CideqTallSite
+
+MACRO cideq_fill_1
+  CLASS CORE SPACER ;
+  ORIGIN 0 0 ;
+  FOREIGN cideq_fill_1 0 0 ;
+  SIZE 0.480 BY 5.040 ;
+  SYMMETRY X Y ;
+  SITE CideqTallSite ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.880 0.480 5.200 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.160 0.480 0.160 ;
+    END
+  END VSS
+END cideq_fill_1
+
+MACRO cideq_inv_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN cideq_inv_1 0 0 ;
+  SIZE 1.440 BY 5.040 ;
+  SYMMETRY X Y ;
+  SITE CideqTallSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.135 1.570 0.345 2.020 ;
+        RECT 0.535 1.970 0.695 2.230 ;
+        RECT 0.135 2.020 0.535 2.180 ;
+        RECT 0.135 2.180 0.345 2.580 ;
+    END
+  END A
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.280 2.760 0.440 4.880 ;
+        RECT 0.000 4.880 1.440 5.200 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.160 1.440 0.160 ;
+        RECT 0.280 0.160 0.440 1.390 ;
+    END
+  END VSS
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.790 0.790 0.950 1.630 ;
+        RECT 0.790 1.630 1.305 1.790 ;
+        RECT 1.095 1.790 1.305 2.410 ;
+        RECT 0.790 2.410 1.305 2.570 ;
+        RECT 0.790 2.570 0.950 3.700 ;
+    END
+  END Y
+END cideq_inv_1
+
+MACRO cideq_tap
+  CLASS CORE WELLTAP ;
+  ORIGIN 0 0 ;
+  FOREIGN cideq_tap 0 0 ;
+  SIZE 0.480 BY 5.040 ;
+  SYMMETRY X Y ;
+  SITE CideqTallSite ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.880 0.480 5.200 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.160 0.480 0.160 ;
+    END
+  END VSS
+END cideq_tap
+
+MACRO cideq_tspc_div2
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN cideq_tspc_div2 0 0 ;
+  SIZE 5.760 BY 5.040 ;
+  SYMMETRY X Y ;
+  SITE CideqTallSite ;
+  PIN CK
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.075 1.530 3.235 2.255 ;
+        RECT 1.575 2.230 1.785 2.665 ;
+        RECT 2.795 2.255 3.235 2.545 ;
+      LAYER Metal2 ;
+        RECT 1.580 2.255 1.780 2.300 ;
+        RECT 2.800 2.255 3.000 2.545 ;
+        RECT 1.580 2.300 2.800 2.500 ;
+        RECT 1.580 2.500 1.780 2.545 ;
+    END
+  END CK
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.280 0.790 0.440 3.700 ;
+        RECT 0.135 1.570 0.280 2.580 ;
+    END
+  END Q
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.790 2.760 0.950 4.880 ;
+        RECT 2.820 2.760 2.980 4.880 ;
+        RECT 3.925 2.760 4.085 4.880 ;
+        RECT 0.000 4.880 5.760 5.200 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.160 5.760 0.160 ;
+        RECT 0.790 0.160 0.950 1.390 ;
+        RECT 2.320 0.160 2.480 1.390 ;
+        RECT 3.925 0.160 4.085 1.390 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 1.300 0.790 1.460 1.580 ;
+      RECT 3.415 0.790 3.575 1.950 ;
+      RECT 4.850 0.790 5.010 1.950 ;
+      RECT 2.595 1.530 2.755 1.790 ;
+      RECT 4.200 1.530 4.360 2.530 ;
+      RECT 1.300 1.580 2.595 1.740 ;
+      RECT 1.965 1.740 2.125 3.700 ;
+      RECT 3.415 1.950 4.200 2.110 ;
+      RECT 4.540 1.950 5.010 2.110 ;
+      RECT 3.415 2.110 3.575 3.700 ;
+      RECT 4.540 2.110 4.700 4.370 ;
+    LAYER Via1 ;
+      RECT 1.585 2.305 1.775 2.495 ;
+      RECT 2.805 2.305 2.995 2.495 ;
+  END
+END cideq_tspc_div2
+
+END LIBRARY
