@@ -1,11 +1,22 @@
-# cideq: build the tall library and sign it off.  `make signoff` is the main job, `make test` the tests.
+# cideq: build the tall library and sign it off.
+#   make setup && make signoff   main job: draw, views, sign-off reports under build/
+#   make setup && make test      the tests (CI): every sign-off step, each failing on a miss
 SHELL := /bin/bash
 PY    := .venv/bin/python
 CIDEQ := .venv/bin/cideq
 JOBS  ?= 2
-export PDK ?= ihp-sg13g2
+LIB   := lib/cideq_tall_tt_1p20V_27C.lib
+LEF   := lef/cideq_tall.lef
+VERILOG := $(wildcard cells/*/*.v)
+export PDK := ihp-sg13g2
+export TMPDIR := /tmp
 
-.PHONY: setup draw check drc lvs xor pex sim views lef lib block signoff test temp-sweep clean
+# central cells and the routed block first, then sequential cells with their arcs, then the rest
+TESTS ?= tests/test_rules.py tests/test_template_doc.py tests/test_check_tall.py \
+	tests/test_signoff_xor.py tests/test_signoff_lib.py tests/test_flow_div16.py \
+	tests/test_signoff_sim.py tests/test_liberty_committed.py tests/test_lef.py tests
+
+.PHONY: setup draw check signoff-cells sim block views-check signoff views test clean
 
 setup: .venv/.stamp
 .venv/.stamp: requirements.txt pyproject.toml
@@ -19,6 +30,33 @@ draw: setup
 
 check: draw
 	$(CIDEQ) check tall build/lib.gds --report build/run/drc/lib/cideq_tall.lyrdb
+
+signoff-cells: draw           # XOR against the kit, kit DRC and LVS of every cell and the array
+	$(PY) -m cideq.signoff all --gds build/lib.gds --cdl cdl --tap cideq_tap --jobs $(JOBS)
+
+sim: draw                     # extracted TSPC divider and the kit flip-flop, tt and ss
+	mkdir -p build/reports
+	{ $(PY) -m cideq.sim.report --gds build/tspc_div2.gds --cell cideq_tspc_div2 --workers $(JOBS) && \
+	  $(PY) -m cideq.sim.report --kit-reference --no-header --workers $(JOBS); } | tee build/reports/div2_figures.csv
+
+views-check: draw             # committed LEF, Liberty and Verilog equal their regeneration
+	$(CIDEQ) lef build/lib.gds --liberty $(LIB) --out build/views/cideq_tall.lef
+	diff -u $(LEF) build/views/cideq_tall.lef
+	$(PY) -m cideq.liberty.char --out build/views/$(notdir $(LIB)) --workers $(JOBS)
+	$(PY) -m cideq.liberty.check regen $(LIB) build/views/$(notdir $(LIB))
+	$(PY) -m cideq.liberty.check sta $(LIB)
+	$(PY) -m cideq.liberty.check verilog $(LIB) $(filter-out %tap.v %fill_1.v,$(VERILOG))
+
+block: draw                   # div16 through ORFS, kit DRC and LVS of the merged GDS
+	NUM_CORES=$(JOBS) bash flow/div16/run.sh
+
+signoff: check signoff-cells sim views-check block
+	@echo "signoff: all steps passed"
+
+views: draw                   # rewrite the committed views from the cells (then review the diff)
+	$(PY) -m cideq.liberty.char --out $(LIB) --workers $(JOBS)
+	$(CIDEQ) lef build/lib.gds --liberty $(LIB) --out $(LEF)
+	$(PY) -m cideq.liberty.check verilog $(LIB) $(filter-out %tap.v %fill_1.v,$(VERILOG)) --write
 
 test: setup
 	$(PY) -m pytest -q -p no:cacheprovider $(TESTS)

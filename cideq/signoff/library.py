@@ -55,12 +55,15 @@ def _lvs_one(lib_gds, cell, tap_cell, cdl_dir, companion):
 
 
 def signoff(lib_gds, cdl_dir, tap_cell="cideq_tap", cells=None, steps=("xor", "drc", "lvs"),
-            tap_every=20.0, rows=2, jobs=2, companion="cideq_inv_1") -> dict:
+            tap_every=None, rows=2, jobs=2, companion="cideq_inv_1") -> dict:
     """Run the sign-off steps; returns
     {"xor": [twins], "drc": {name: {rule: count}}, "lvs": {cell: (ok, summary)}, "ok": bool}.
     A kit run that crashes raises SignoffError (it is neither pass nor fail).
     Cells whose schematic has no devices (fill) are LVS'd beside `companion`."""
     cells = list(cells) if cells else library_cells(lib_gds, tap_cell)
+    if tap_every is None:
+        from ..rules import Rules
+        tap_every = 2 * Rules()("tall.tap_distance")    # the tap policy of the table
     out = {}
     if "xor" in steps:
         out["xor"] = kit_twins(lib_gds, cells=cells + [tap_cell])
