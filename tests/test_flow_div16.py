@@ -65,3 +65,16 @@ def test_floorplan_unknown_cell(tmp_path):
     lef = tmp_path / "c.lef"
     lef.write_text("MACRO cideq_inv_1\n  SIZE 1.440 BY 5.040 ;\nEND cideq_inv_1\n")
     assert check.cmd_floorplan(lef, ROOT / "flow" / "div16" / "div16.v") == 1
+
+
+def test_div16_block_routes_and_passes_kit_drc_and_lvs(lib_gds):
+    """The block itself: ORFS on CideqTallSite, then the kit DRC and LVS of its merged GDS."""
+    import os
+    import subprocess
+    env = dict(os.environ, NUM_CORES=os.environ.get("NUM_CORES", "2"))
+    out = subprocess.run(["bash", str(ROOT / "flow" / "div16" / "run.sh")], capture_output=True,
+                         text=True, env=env)
+    log = out.stdout + out.stderr
+    assert out.returncode == 0 and "div16: PASS" in out.stdout, log[-4000:]
+    assert "drc: 0 violation(s)" in out.stdout and "lvs: PASS" in out.stdout, log[-4000:]
+    print(log)

@@ -194,27 +194,27 @@ def test_damaged_named_pin_and_missing_pin(lib, tmp_path):
 
 
 # ---------------------------------------------------------------- the real library
-needs_lib = pytest.mark.skipif(not (LIB_GDS.exists() and LIB_LIB.exists()),
-                               reason="build/lib.gds or the Liberty not built yet")
+@pytest.fixture
+def needs_lib(lib_gds):
+    """The library drawn from source (build/lib.gds) and the committed Liberty."""
+    assert LIB_LIB.exists(), f"{LIB_LIB} is not committed"
+    return lib_gds
 
 
-@needs_lib
-def test_committed_lef_regenerates_byte_for_byte(tmp_path):
+def test_committed_lef_regenerates_byte_for_byte(needs_lib, tmp_path):
     out = lef.write_lef(LIB_GDS, tmp_path / "cideq_tall.lef", liberty=LIB_LIB)
     assert LIB_LEF.exists(), "lef/cideq_tall.lef is not committed"
     assert out.read_bytes() == LIB_LEF.read_bytes()
 
 
-@needs_lib
-def test_committed_lef_pins_on_gds_pins(tmp_path):
+def test_committed_lef_pins_on_gds_pins(needs_lib, tmp_path):
     assert lef.lef_pin_check(LIB_GDS, LIB_LEF) == []
     bad = tmp_path / "bad.lef"
     subprocess.run([sys.executable, str(DAMAGE), str(LIB_LEF), str(bad)], check=True, capture_output=True)
     assert lef.lef_pin_check(LIB_GDS, bad), "a pin moved by one track was not caught"
 
 
-@needs_lib
-def test_every_signal_pin_on_a_track_crossing():
+def test_every_signal_pin_on_a_track_crossing(needs_lib):
     """Each signal pin covers an M1 track (y = k*0.42) x M2 track (x = 0.24 + k*0.48) crossing."""
     r = Rules()
     p1, p2 = r.nm("LEF.Metal1.pitch"), r.nm("tall.site_width")
@@ -274,6 +274,5 @@ def test_metal2_pin_is_access(lib, tmp_path):
     assert lef.lef_pin_check(tmp_path / "m2.gds", out) == []
 
 
-@needs_lib
-def test_every_signal_pin_has_access():
+def test_every_signal_pin_has_access(needs_lib):
     assert lef.pin_access_problems(LIB_LEF) == []

@@ -84,9 +84,11 @@ cat "$PLAT/cideq/cideq_cells.cdl" "$RUN/div16_block.cdl" > "$RUN/div16.cdl"
 LYRDB=
 for attempt in 1 2; do
   rm -rf "$RUN/drc"; mkdir -p "$RUN/drc"
+  drc_rc=0   # 1 on violations as well as on a crash: the report decides, not the code
   "$KPY" "$KIT/libs.tech/klayout/tech/drc/run_drc.py" --path="$GDS" --topcell=div16 --run_mode=deep \
-    --no_density --mp="${DRC_MP:-1}" --density_thr="$NUM_CORES" --run_dir="$RUN/drc" > "$RUN/drc.log" 2>&1 || true
-  LYRDB=$(ls "$RUN"/drc/*_full.lyrdb 2>/dev/null | head -1 || true)
+    --no_density --mp="${DRC_MP:-1}" --density_thr="$NUM_CORES" --run_dir="$RUN/drc" > "$RUN/drc.log" 2>&1 || drc_rc=$?
+  echo "div16: kit DRC exit code $drc_rc"
+  LYRDB=$(find "$RUN/drc" -maxdepth 1 -name '*_full.lyrdb' | sort | head -1)
   [ -n "$LYRDB" ] && break
   echo "div16: kit DRC attempt $attempt wrote no full report: $(grep -m1 -o 'Signal number: [0-9]*' "$RUN/drc.log" || tail -1 "$RUN/drc.log")"
 done
@@ -98,8 +100,10 @@ T3=$(now)
 # says why); the exit code says nothing: read the result
 mkdir -p "$RUN/lvs"
 "$PY" "$HERE/check.py" lvs_gds "$GDS" "$RUN/lvs/div16_flat.gds" div16 || fail "LVS copy"
+lvs_rc=0   # run_lvs.py exits 0 on a mismatch too: the log decides
 "$KPY" "$KIT/libs.tech/klayout/tech/lvs/run_lvs.py" --layout="$RUN/lvs/div16_flat.gds" --netlist="$RUN/div16.cdl" --topcell=div16 \
-  --run_mode=deep --run_dir="$RUN/lvs" > "$RUN/lvs.log" 2>&1 || true
+  --run_mode=deep --run_dir="$RUN/lvs" > "$RUN/lvs.log" 2>&1 || lvs_rc=$?
+echo "div16: kit LVS exit code $lvs_rc"
 T4=$(now)
 "$PY" "$HERE/check.py" lvs "$RUN/lvs.log" || status=1
 
