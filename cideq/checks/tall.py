@@ -22,20 +22,21 @@ def check_cell(ly, cell, R: Rules, rep: Report, clk="CK"):
     name = cell.name
     H, site = _um(R, "tall.height"), _um(R, "tall.site_width")
 
-    # Rule tall.a: the cell boundary is a whole number of sites wide and one row high, at the origin
+    # Rule tall.a: the boundary is a whole number of sites wide and of rows high, at the origin
     bnd = L["prBoundary.boundary"]
     if bnd.is_empty():
         rep.flag("tall.a", "tall.a: cell has no prBoundary", name, [L["Metal1"].bbox()])
     else:
         b = bnd.bbox()
-        if b.left != 0 or b.bottom != 0 or b.height() != H or b.width() % site:
+        if b.left != 0 or b.bottom != 0 or b.height() % H or b.width() % site:
             rep.flag("tall.a", f"tall.a: boundary must be n × {R('tall.site_width')} by "
-                     f"{R('tall.height')} µm at the origin", name, [b])
+                     f"m × {R('tall.height')} µm at the origin", name, [b])
 
-    # Rule tall.b: Metal1 VDD and VSS rails of tall.rail_width run the full width on tracks 0 and tall.tracks
+    # Rule tall.b: Metal1 rails of tall.rail_width run the full width on every row edge (VSS, VDD, VSS, ...)
     if not bnd.is_empty():
         b, hw = bnd.bbox(), _um(R, "tall.rail_width") // 2
-        for pname, y in (("VSS", 0), ("VDD", H)):
+        rails = [("VSS" if (y // H) % 2 == 0 else "VDD", y) for y in range(0, b.top + 1, H)]
+        for pname, y in rails:
             want = db.Region(db.Box(b.left, y - hw, b.right, y + hw))
             got = L["Metal1"] & want
             if not (want - got).is_empty():
@@ -96,7 +97,8 @@ def check_cell(ly, cell, R: Rules, rep: Report, clk="CK"):
             bb = p.bbox()
             cx = (bb.left + bb.right) // 2
             on_m2 = (cx - off2) % site == 0 and bb.width() >= 2 * side
-            tracks = [y for y in range(off1, H + 1, pitch1) if bb.bottom + end <= y <= bb.top - end]
+            first = off1 + -(-(bb.bottom + end - off1) // pitch1) * pitch1   # lowest track above the end cap
+            tracks = [y for y in range(first, bb.top - end + 1, pitch1)]
             if not on_m2 or not tracks:
                 rep.flag("tall.e", f"tall.e: pin {text} must be centred on a Metal2 track "
                          f"(x = {R('tall.m2_track_offset')} + k·{R('tall.site_width')}) and hold a Via1 "
@@ -104,8 +106,9 @@ def check_cell(ly, cell, R: Rules, rep: Report, clk="CK"):
     return L
 
 
-def run(gds: Path, cell_name=None, report: Path = None, clk="CK") -> int:
-    """Check every top cell of gds (or one); write the report; return the number of findings."""
+def run(gds: Path, cell_name=None, report: Path = None, clk="CK", quiet=False):
+    """Check every top cell of gds (or one); write the report; return the number of findings
+    (with quiet=True: {rule: count}, printing nothing)."""
     R = Rules()
     ly = load(gds)
     foreign = foreign_layers(ly, R)
@@ -121,6 +124,8 @@ def run(gds: Path, cell_name=None, report: Path = None, clk="CK") -> int:
         check_cell(ly, c, R, rep, clk)
     path = Path(report) if report else Path(gds).with_suffix(".tall.lyrdb")
     rep.save(path)
+    if quiet:
+        return dict(rep.counts)
     for rule, n in sorted(rep.counts.items()):
         if n:
             print(f"{rule}: {n}")

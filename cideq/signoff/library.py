@@ -26,20 +26,27 @@ def library_cells(lib_gds, tap_cell):
     return [n for n in names if n != tap_cell]
 
 
+def _with_tall(gds, top, rd, counts):
+    """The kit's counts plus cideq check tall on the same layout; its .lyrdb beside the kit's."""
+    from ..checks import tall
+    rep = tall.run(gds, top, rd / "cideq_tall.lyrdb", quiet=True)
+    return dict(counts, **{f"cideq {k}": v for k, v in rep.items() if v})
+
+
 def _drc_one(lib_gds, cell, tap_cell):
     rd = run_dir_for("drc", cell)
     rd.mkdir(parents=True, exist_ok=True)
     if cell == tap_cell:
-        return run_drc(lib_gds, cell, rd)
+        return _with_tall(lib_gds, cell, rd, run_drc(lib_gds, cell, rd))
     gds = tap_wrap(lib_gds, cell, tap_cell, rd / f"{cell}_tapwrap.gds")
-    return run_drc(gds, f"{cell}_tapwrap", rd)
+    return _with_tall(gds, f"{cell}_tapwrap", rd, run_drc(gds, f"{cell}_tapwrap", rd))
 
 
 def _drc_array(lib_gds, cells, tap_cell, tap_every, rows):
     rd = run_dir_for("drc", ARRAY)
     rd.mkdir(parents=True, exist_ok=True)
     gds = abut_array(lib_gds, cells, tap_cell, rd / f"{ARRAY}.gds", rows=rows, tap_every=tap_every)
-    return run_drc(gds, ARRAY, rd)
+    return _with_tall(gds, ARRAY, rd, run_drc(gds, ARRAY, rd))
 
 
 def _lvs_one(lib_gds, cell, tap_cell, cdl_dir, companion):
