@@ -54,6 +54,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import kit
+from ..sim.extract import logical_lines
 from .write import Group, num_list, write_file, fmt
 
 REPO = Path(__file__).resolve().parents[2]
@@ -140,18 +141,8 @@ def area(cell: CellDef, source: str) -> float:
     return round(w * HEIGHT, 6)
 
 
-def _joined_lines(text: str) -> list[str]:
-    out = []
-    for line in text.splitlines():
-        if line.startswith("+") and out:
-            out[-1] += " " + line[1:]
-        else:
-            out.append(line)
-    return out
-
-
 def _subckt_text(text: str, name: str) -> tuple[str, list[str]]:
-    lines = _joined_lines(text)
+    lines = logical_lines(text)
     for k, line in enumerate(lines):
         tok = line.split()
         if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == name:
@@ -165,7 +156,7 @@ def _subckt_text(text: str, name: str) -> tuple[str, list[str]]:
 
 def _pre_layout0(text: str) -> str:
     out = []
-    for line in _joined_lines(text):
+    for line in logical_lines(text):
         tok = line.split()
         if (tok and tok[0][:1] in "XxMm" and any(t.startswith("sg13_lv_") for t in tok)
                 and "pre_layout" not in line):
@@ -174,38 +165,10 @@ def _pre_layout0(text: str) -> str:
     return "\n".join(out) + "\n"
 
 
-def _own_magic_extract(gds: Path, top: str, run_dir: Path) -> Path:
-    gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
-    run_dir.mkdir(parents=True, exist_ok=True)
-    out = run_dir / f"{top}.spice"
-    script = run_dir / "extract.tcl"
-    script.write_text(f"""gds read {gds}
-load {top}
-select top cell
-extract path {run_dir}
-extract all
-ext2spice format ngspice
-ext2spice cthresh 0
-ext2spice subcircuit top on
-ext2spice -p {run_dir} -o {out}
-quit -noprompt
-""")
-    r = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.path(kit.MAGICRC)),
-                        str(script)], cwd=run_dir, capture_output=True, text=True, timeout=300)
-    (run_dir / "magic.log").write_text(r.stdout + r.stderr)
-    if not out.exists():
-        raise CharError(f"Magic extraction of {top} wrote no netlist; see {run_dir}/magic.log")
-    return out
-
-
 def extract(gds: Path, top: str, run_dir: Path) -> tuple[Path, str]:
-    """Extracted netlist with parasitic C and pre_layout=0: the project's
-    extractor (cideq.sim.extract.magic_extract, which also ties a tapless NWell
-    to VDD); a minimal Magic call of our own only when that module is absent."""
-    try:
-        from ..sim.extract import magic_extract
-    except ImportError:
-        return _own_magic_extract(gds, top, run_dir / "magic"), "magic (cideq.liberty.char)"
+    """Extracted netlist with parasitic C and pre_layout=0, by the project's extractor
+    (cideq.sim.extract.magic_extract, which also ties a tapless NWell to VDD)."""
+    from ..sim.extract import magic_extract
     try:
         p = Path(magic_extract(gds, top, run_dir / "pex"))
     except Exception as e:  # ExtractError and kit errors: one message
@@ -233,7 +196,7 @@ def prepare_netlist(cell: CellDef, source: str, run_root: Path = RUN_ROOT) -> Ne
             inner, iports = _subckt_text(kit.path(kit.STDCELL_SPICE).read_text(), cell.stand_in)
             extractor = "kit schematic netlist"
         else:
-            p = _own_magic_extract(kit.path(kit.STDCELL_GDS), cell.stand_in, d / "magic")
+            p, _ = extract(kit.path(kit.STDCELL_GDS), cell.stand_in, d)
             inner, iports = _subckt_text(p.read_text(), cell.stand_in)
             inner = _pre_layout0(inner)
             extractor = "magic on kit GDS"

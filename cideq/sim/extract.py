@@ -71,7 +71,8 @@ def magic_extract(gds, cell: str, run_dir=None, tie_wells="VDD") -> Path:
     return out
 
 
-def _logical_lines(text):
+def logical_lines(text):
+    """SPICE lines with their '+' continuations joined."""
     out = []
     for line in text.splitlines():
         if line.startswith("+") and out:
@@ -86,7 +87,7 @@ def floating_wells(spice, cell) -> list:
     ports = {p.lower() for p in subckt_ports(spice, cell)}
     bodies, used = set(), set()
     inside = False
-    for line in _logical_lines(Path(spice).read_text()):
+    for line in logical_lines(Path(spice).read_text()):
         t = line.split()
         if not t:
             continue
@@ -142,7 +143,7 @@ def add_pre_layout(spice) -> int:
 
 def subckt_ports(netlist, subckt: str) -> list:
     """Port order of `.subckt <subckt>` in a SPICE file (continuation lines joined)."""
-    for line in _logical_lines(Path(netlist).read_text()):
+    for line in logical_lines(Path(netlist).read_text()):
         toks = line.split()
         if len(toks) >= 2 and toks[0].lower() == ".subckt" and toks[1].lower() == subckt.lower():
             return [t for t in toks[2:] if "=" not in t and t.lower() != "params:"]
