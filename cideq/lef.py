@@ -9,6 +9,8 @@ with the site and one MACRO per cell:
   Metal2 of their net (through Via1) as the PORT.  VDD / VSS are
   POWER / GROUND INOUT with SHAPE ABUTMENT; signal pins take their direction
   from the Liberty (or a table given as argument).
+* Signal pins carry ANTENNAGATEAREA (gates contacted from the pin's net) and
+  ANTENNADIFFAREA (source/drain contacted from it), OXIDE1, as the kit's LEF.
 * OBS: Metal1 (Metal2) of no pin's net, plus every Via1, merged and cut
   into rectangles.
 
@@ -157,6 +159,26 @@ def _net_metal(metal, via, seeds):
     return {l: r.merged() for l, r in net.items()}
 
 
+def _antenna(cell, layout, rules, pins):
+    """{pin: (gate area, diffusion area)} in µm² seen from the pin's Metal1.
+
+    Gate: GatPoly over Activ of every gate whose poly has a Cont under the
+    pin's Metal1.  Diffusion: Activ (off the gates) under a Cont under it.
+    """
+    reg = lambda name: _region(cell, layout, rules.layer(name)).merged()
+    act, poly, cont = reg("Activ"), reg("GatPoly"), reg("Cont")
+    sd = act - poly
+    dbu2 = layout.dbu ** 2
+    out = {}
+    for name, by_layer in pins.items():
+        m1 = db.Region(by_layer.get("Metal1", []))
+        cuts = cont.interacting(m1)
+        gates = poly.interacting(cuts & poly) & act
+        diff = sd.interacting(cuts - poly)
+        out[name] = (gates.area() * dbu2, diff.area() * dbu2)
+    return out
+
+
 def _on_edge(poly, p):
     return any(e.contains(p) for e in poly.each_edge())
 
@@ -218,6 +240,7 @@ def lef_text(lib_gds, site=SITE_NAME, liberty=None, directions=None, classes=Non
         if round(box.width() * dbu * 1000) % round(sw * 1000):
             raise LefError(f"{name}: width {box.width() * dbu:.3f} is not a multiple of the site width {sw:.3f}")
         pins = _cell_pins(cell, layout, rules)
+        antenna = _antenna(cell, layout, rules, pins)
         out += [f"MACRO {name}", f"  CLASS {classes.get(name, default_class(name))} ;", "  ORIGIN 0 0 ;",
                 f"  FOREIGN {name} 0 0 ;", f"  SIZE {_um(box.width(), dbu)} BY {_um(box.height(), dbu)} ;",
                 "  SYMMETRY X Y ;", f"  SITE {site} ;"]
@@ -236,6 +259,11 @@ def lef_text(lib_gds, site=SITE_NAME, liberty=None, directions=None, classes=Non
                 if d not in ("INPUT", "OUTPUT", "INOUT"):
                     raise LefError(f"{name}: pin {pin} has direction {d!r}")
                 out += [f"    DIRECTION {d} ;", f"    USE {'CLOCK' if clock else 'SIGNAL'} ;"]
+                gate, diff = antenna[pin]
+                if diff:
+                    out.append(f"    ANTENNADIFFAREA {diff:.4f} LAYER Metal1 ;")
+                if gate:
+                    out += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {gate:.4f} LAYER Metal1 ;"]
             out.append("    PORT")
             for lef_layer, _ in PIN_LAYERS:
                 if lef_layer in pins[pin]:

@@ -45,6 +45,8 @@ MACRO cideq_inv_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2210 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.135 1.570 0.345 2.020 ;
@@ -76,6 +78,7 @@ MACRO cideq_inv_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.5780 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.790 0.790 0.950 1.630 ;
@@ -124,6 +127,8 @@ MACRO cideq_tspc_div2
   PIN CK
     DIRECTION INPUT ;
     USE CLOCK ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.4420 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 3.075 1.530 3.235 2.255 ;
@@ -139,6 +144,7 @@ MACRO cideq_tspc_div2
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.5780 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.280 0.790 0.440 3.700 ;
