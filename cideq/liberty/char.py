@@ -67,7 +67,6 @@ TEMP = 27.0
 HEIGHT = 5.04                      # tall template, µm
 SLEW_LO, SLEW_HI, DELAY_TH = 0.2, 0.8, 0.5
 SOURCES = ("extracted", "kit-schematic", "kit-extracted")
-NGSPICE_TIMEOUT = 600
 
 # table indices (ns, pF); 5 × 5 keeps a full run to a few minutes on 2 cores
 INV_SLEWS = (0.0186, 0.0966, 0.3294, 0.6408, 1.263)
@@ -270,7 +269,7 @@ def _run_spice(body, folder, tran, vectors, option):
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     t0 = time.time()
     r = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, env=env,
-                       capture_output=True, text=True, timeout=NGSPICE_TIMEOUT)
+                       capture_output=True, text=True)
     (folder / "ngspice.log").write_text(r.stdout + r.stderr)
     (folder / "run.txt").write_text(f"{option}\n{tran}\nrc {r.returncode}\n"
                                     f"seconds {time.time() - t0:.2f}\n")

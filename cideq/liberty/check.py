@@ -213,7 +213,7 @@ def sta_check(lib, sta: str = "sta") -> tuple[bool, str]:
                       "report_power -digits 6"]
         (d / "check.tcl").write_text("\n".join(lines) + "\n")
         r = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(d / "check.tcl")],
-                           capture_output=True, text=True, timeout=120)
+                           capture_output=True, text=True)
     log = r.stdout + r.stderr
     bad = [x for x in log.splitlines() if re.search(r"\b(warning|error)\b", x, re.I)]
     ok = r.returncode == 0 and not bad
