@@ -656,6 +656,33 @@ def _arc_tables(tg: Group, pg: Group, r: Result):
         pg.add(_table(key, _pw(c), c.slews, c.loads, _grid(r.points, key, n1, n2)))
 
 
+def _output_arc(g, c, r, pin, function, related, sense, kind):
+    """Output pin with its one timing arc and internal power from `related`."""
+    o = g.add(Group("pin", (pin,)))
+    o.set("direction", '"output"').set("function", function)
+    o.set("min_capacitance", min(c.loads)).set("max_capacitance", max(c.loads))
+    tg = o.add(Group("timing"))
+    tg.set("related_pin", f'"{related}"').set("timing_sense", sense)
+    tg.set("timing_type", kind)
+    pg = Group("internal_power")
+    pg.set("related_pin", f'"{related}"')
+    _arc_tables(tg, pg, r)
+    o.add(pg)
+    return o
+
+
+def _input_pin(g, c, mid, pin, clock=False):
+    """Input pin with its capacitances at the mid-table point."""
+    i = g.add(Group("pin", (pin,)))
+    if clock:
+        i.set("clock", "true")
+    i.set("direction", '"input"').set("max_transition", max(c.slews))
+    i.set("capacitance", (mid["rise_capacitance"] + mid["fall_capacitance"]) / 2)
+    i.set("rise_capacitance", mid["rise_capacitance"])
+    i.set("fall_capacitance", mid["fall_capacitance"])
+    return i
+
+
 def _cell_group(r: Result) -> Group:
     c = r.cell
     g = Group("cell", (c.name,))
@@ -672,42 +699,16 @@ def _cell_group(r: Result) -> Group:
     if c.kind == "comb":
         g.set("cell_footprint", '"inv"')
         _leak(g, r.leakage)
-        y = g.add(Group("pin", ("Y",)))
-        y.set("direction", '"output"').set("function", '"!(A)"')
-        y.set("min_capacitance", min(c.loads)).set("max_capacitance", max(c.loads))
-        tg = y.add(Group("timing"))
-        tg.set("related_pin", '"A"').set("timing_sense", "negative_unate")
-        tg.set("timing_type", "combinational")
-        pg = Group("internal_power")
-        pg.set("related_pin", '"A"')
-        _arc_tables(tg, pg, r)
-        y.add(pg)
-        a = g.add(Group("pin", ("A",)))
-        a.set("direction", '"input"').set("max_transition", max(c.slews))
-        a.set("capacitance", (mid["rise_capacitance"] + mid["fall_capacitance"]) / 2)
-        a.set("rise_capacitance", mid["rise_capacitance"])
-        a.set("fall_capacitance", mid["fall_capacitance"])
+        _output_arc(g, c, r, "Y", '"!(A)"', "A", "negative_unate", "combinational")
+        _input_pin(g, c, mid, "A")
         return g
     # div2: a rising-edge flip-flop whose D is its own IQN
     g.set("cell_footprint", '"tspc_div2"')
     _leak(g, r.leakage)
     ff = g.add(Group("ff", ("IQ", "IQN")))
     ff.set("clocked_on", '"CK"').set("next_state", '"IQN"')
-    q = g.add(Group("pin", ("Q",)))
-    q.set("direction", '"output"').set("function", '"IQ"')
-    q.set("min_capacitance", min(c.loads)).set("max_capacitance", max(c.loads))
-    tg = q.add(Group("timing"))
-    tg.set("related_pin", '"CK"').set("timing_sense", "non_unate")
-    tg.set("timing_type", "rising_edge")
-    pg = Group("internal_power")
-    pg.set("related_pin", '"CK"')
-    _arc_tables(tg, pg, r)
-    q.add(pg)
-    ck = g.add(Group("pin", ("CK",)))
-    ck.set("clock", "true").set("direction", '"input"').set("max_transition", max(c.slews))
-    ck.set("capacitance", (mid["rise_capacitance"] + mid["fall_capacitance"]) / 2)
-    ck.set("rise_capacitance", mid["rise_capacitance"])
-    ck.set("fall_capacitance", mid["fall_capacitance"])
+    _output_arc(g, c, r, "Q", '"IQ"', "CK", "non_unate", "rising_edge")
+    ck = _input_pin(g, c, mid, "CK", clock=True)
     if r.mpw:
         m = ck.add(Group("timing"))
         m.set("related_pin", '"CK"').set("timing_type", "min_pulse_width")
