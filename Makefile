@@ -14,9 +14,10 @@ export TMPDIR := /tmp
 # central cells and the routed block first, then sequential cells with their arcs, then the rest
 TESTS ?= tests/test_rules.py tests/test_template_doc.py tests/test_check_tall.py \
 	tests/test_signoff_xor.py tests/test_signoff_lib.py tests/test_flow_div16.py \
-	tests/test_signoff_sim.py tests/test_liberty_committed.py tests/test_lef.py tests
+	tests/test_divbench_gates.py tests/test_bench_report.py tests/test_xcheck.py \
+	tests/test_liberty_committed.py tests/test_lef.py tests
 
-.PHONY: setup draw check signoff-cells sim block views-check signoff views test clean
+.PHONY: setup draw check signoff-cells sim temp-sweep block views-check signoff views test clean
 
 setup: .venv/.stamp
 .venv/.stamp: requirements.txt pyproject.toml
@@ -34,10 +35,11 @@ check: draw
 signoff-cells: draw           # XOR against the kit, kit DRC and LVS of every cell and the array
 	$(PY) -m cideq.signoff all --gds build/lib.gds --cdl cdl --tap cideq_tap --jobs $(JOBS)
 
-sim: draw                     # extracted TSPC divider and the kit flip-flop, tt and ss
-	mkdir -p build/reports
-	{ $(PY) -m cideq.sim.report --gds build/tspc_div2.gds --cell cideq_tspc_div2 --workers $(JOBS) && \
-	  $(PY) -m cideq.sim.report --kit-reference --no-header --workers $(JOBS); } | tee build/reports/div2_figures.csv
+sim: draw                     # the divider bench (docs/bench.md) against the committed report
+	$(PY) -m pytest -q -p no:cacheprovider tests/test_bench_report.py tests/test_xcheck.py
+
+temp-sweep: draw              # every clocked cell and the kit flip-flop, 3 corners x 3 temperatures
+	$(PY) -m cideq.sim.sweep --jobs $(JOBS) --out reports/temp_sweep.csv --png-dir build/reports
 
 views-check: draw             # committed LEF, Liberty and Verilog equal their regeneration
 	$(CIDEQ) lef build/lib.gds --liberty $(LIB) --out build/views/cideq_tall.lef

@@ -194,4 +194,93 @@ MACRO cideq_tspc_div2
   END
 END cideq_tspc_div2
 
+MACRO cideq_tspc_div2_2
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN cideq_tspc_div2_2 0 0 ;
+  SIZE 8.160 BY 5.040 ;
+  SYMMETRY X Y ;
+  SITE CideqTallSite ;
+  PIN CK
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.4420 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.075 1.530 3.235 2.255 ;
+        RECT 1.095 2.230 1.305 2.665 ;
+        RECT 2.795 2.255 3.235 2.545 ;
+      LAYER Metal2 ;
+        RECT 1.055 2.300 3.045 2.500 ;
+    END
+  END CK
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.6460 LAYER Metal1 ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.0910 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 7.130 0.790 7.290 3.700 ;
+        RECT 5.325 1.530 5.485 1.580 ;
+        RECT 7.290 1.570 7.545 2.580 ;
+        RECT 5.325 1.580 7.130 1.740 ;
+        RECT 5.325 1.740 5.485 1.790 ;
+    END
+  END Q
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.280 2.760 0.440 4.880 ;
+        RECT 2.820 2.760 2.980 4.880 ;
+        RECT 4.200 2.760 4.360 4.880 ;
+        RECT 5.220 2.760 5.380 4.880 ;
+        RECT 6.620 2.760 6.780 4.880 ;
+        RECT 7.640 2.760 7.800 4.880 ;
+        RECT 0.000 4.880 8.160 5.200 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.160 8.160 0.160 ;
+        RECT 0.280 0.160 0.440 1.390 ;
+        RECT 1.045 0.160 1.460 0.610 ;
+        RECT 2.320 0.160 2.480 1.390 ;
+        RECT 3.925 0.160 4.085 1.390 ;
+        RECT 6.620 0.160 6.780 1.390 ;
+        RECT 7.640 0.160 7.800 1.390 ;
+        RECT 1.300 0.610 1.460 1.390 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 4.475 0.395 5.600 0.555 ;
+      RECT 5.600 0.395 5.760 1.390 ;
+      RECT 4.475 0.555 4.635 1.390 ;
+      RECT 0.790 0.790 0.950 1.580 ;
+      RECT 3.415 0.790 3.575 1.950 ;
+      RECT 4.985 0.790 5.145 2.320 ;
+      RECT 2.595 1.530 2.755 1.790 ;
+      RECT 4.200 1.530 4.360 2.530 ;
+      RECT 0.790 1.580 2.595 1.740 ;
+      RECT 1.485 1.740 1.645 3.700 ;
+      RECT 3.415 1.950 4.200 2.110 ;
+      RECT 3.415 2.110 3.575 3.700 ;
+      RECT 4.710 2.320 5.145 2.480 ;
+      RECT 4.710 2.480 4.870 4.370 ;
+    LAYER Via1 ;
+      RECT 1.105 2.305 1.295 2.495 ;
+      RECT 2.805 2.305 2.995 2.495 ;
+  END
+END cideq_tspc_div2_2
+
 END LIBRARY

@@ -11,7 +11,8 @@ from cideq import kit
 from cideq.liberty import char, check, write
 
 LIB = char.LIB_PATH
-ARCS = (("cideq_inv_1", "A->Y:cell_fall"), ("cideq_tspc_div2", "CK->Q:cell_rise"))
+ARCS = (("cideq_inv_1", "A->Y:cell_fall"), ("cideq_tspc_div2", "CK->Q:cell_rise"),
+        ("cideq_tspc_div2_2", "CK->Q:cell_fall"))
 
 
 @pytest.fixture(autouse=True, scope="module")

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from cideq.sim import bench, model
+from cideq.sim import divbench, model
 
 CASES = Path(__file__).parent / "cases"
 
@@ -16,7 +16,7 @@ def test_test_model_toggles_every_cycle():
 
 
 def test_reference_model_matches_test_model():
-    ref = model.q_sequence(bench.repo_root() / bench.REF_MODEL, bench.REF_MODULE, 12)
+    ref = model.q_sequence(divbench.repo_root() / divbench.REF_MODEL, divbench.REF_MODULE, 12)
     assert ref == model.q_sequence(CASES / "test_div2.v", "test_div2", 12)
 
 
@@ -35,10 +35,10 @@ def test_bad_model_raises(tmp_path):
 
 
 def test_matches_any_phase():
-    ref = bench.reference(CASES / "test_div2.v", "test_div2")
-    n = bench.CYCLES - bench.SETTLE
-    assert bench.matches(ref[:n], ref)
-    assert bench.matches(ref[1:n + 1], ref)            # the other initial state
-    assert not bench.matches([1] * n, ref)             # stuck
-    assert not bench.matches(([1, 1, 0, 0] * n)[:n], ref)  # divide-by-4
-    assert not bench.matches(([0, 1, 0] * n)[:n], ref)     # divide-by-3
+    n = divbench.NCYC
+    ref = list(model.q_sequence(CASES / "test_div2.v", "test_div2", n + divbench.MAX_PHASE))
+    assert divbench.matches(ref[:n], ref)
+    assert divbench.matches(ref[1:n + 1], ref)                # the other initial state
+    assert not divbench.matches([1] * n, ref)                 # stuck
+    assert not divbench.matches(([1, 1, 0, 0] * n)[:n], ref)  # divide-by-4
+    assert not divbench.matches(([0, 1, 0] * n)[:n], ref)     # divide-by-3

@@ -6,6 +6,6 @@ module cideq_inv_1 (A, Y);
   output Y;
   not (Y, A);
   specify
-    (A => Y) = (0.217, 0.181);
+    (A => Y) = (0.217, 0.199);
   endspecify
 endmodule

@@ -23,6 +23,7 @@ from cideq import geom as g
 from cideq.cell import CellDraw, Pitch, mos_row, gate_line, m1, m2, contact_span
 
 CELL = "cideq_tspc_div2"
+DYNAMIC = True           # floating nodes: the bench measures its lowest toggle rate
 PINS = {"CK": "input", "Q": "output", "VDD": "inout", "VSS": "inout"}
 SITES = 12
 

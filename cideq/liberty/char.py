@@ -95,6 +95,8 @@ CELLS = {
                            stand_in="sg13g2_inv_1"),
     "cideq_tspc_div2": CellDef("cideq_tspc_div2", "tspc_div2", "div2", ("CK", "Q"), CK_SLEWS,
                                stand_in="sg13g2_dfrbp_1"),
+    "cideq_tspc_div2_2": CellDef("cideq_tspc_div2_2", "tspc_div2_2", "div2", ("CK", "Q"),
+                                 CK_SLEWS, stand_in="sg13g2_dfrbp_1"),
     "cideq_tap": CellDef("cideq_tap", "tap", "tap", stand_in="sg13g2_fill_2"),
     "cideq_fill_1": CellDef("cideq_fill_1", "fill_1", "fill", stand_in="sg13g2_fill_1"),
 }

@@ -35,13 +35,16 @@ quit -noprompt
 """
 
 
-def magic_extract(gds, cell: str, run_dir=None, tie_wells="VDD") -> Path:
+def magic_extract(gds, cell: str, run_dir=None, tie_wells="VDD", tie_substrate="VSS") -> Path:
     """Extract `cell` from `gds` with coupling and area caps (cthresh 0).
 
     Returns the .spice path (run_dir/<cell>.spice, default build/run/pex/<cell>/)
     with `pre_layout=0` on every sg13_lv_nmos/pmos device.  tie_wells: a port name;
     a PMOS body net that is not a port and touches no drain/source/gate (an NWell
-    without an ntap, tapped in a row by the tap cells) is renamed to it.  None: leave it.
+    without an ntap, tapped in a row by the tap cells) is renamed to it.  tie_substrate:
+    likewise for an NMOS body net (the substrate of a cell without a ptap, which the
+    row's taps tie to VSS; left floating it is a node held by capacitors alone).
+    None: leave it.
     """
     rc = kit.path(kit.MAGICRC)
     gds = Path(gds).resolve()
@@ -68,6 +71,9 @@ def magic_extract(gds, cell: str, run_dir=None, tie_wells="VDD") -> Path:
         raise ExtractError(f"no transistors extracted for {cell} (see {run / 'magic.log'})")
     if tie_wells:
         tie_floating_wells(out, cell, tie_wells)
+    if tie_substrate:
+        tie_floating_wells(out, cell, tie_substrate, model="sg13_lv_nmos",
+                           what="substrate", tie="ptap")
     return out
 
 
@@ -82,46 +88,55 @@ def logical_lines(text):
     return out
 
 
-def floating_wells(spice, cell) -> list:
-    """PMOS body nets of `cell` that are not ports and no device's drain, gate or source."""
-    ports = {p.lower() for p in subckt_ports(spice, cell)}
-    bodies, used = set(), set()
-    inside = False
+def subckt_elements(spice, cell) -> list:
+    """[(element name, [nets], model)] of the X/M lines of `.subckt cell` (continuations
+    joined; parameters dropped; model = the last net-like token)."""
+    out, inside = [], False
     for line in logical_lines(Path(spice).read_text()):
         t = line.split()
         if not t:
             continue
         if t[0].lower() == ".subckt":
             inside = len(t) > 1 and t[1].lower() == cell.lower()
-            continue
-        if t[0].lower() == ".ends":
+        elif t[0].lower() == ".ends":
             inside = False
-            continue
-        if not inside or t[0][:1].upper() not in "XM":
-            continue
-        nets = [x for x in t[1:] if "=" not in x]
-        if len(nets) >= 5 and nets[4].lower() == "sg13_lv_pmos":
-            bodies.add(nets[3])
+        elif inside and t[0][:1].upper() in "XM":
+            nets = [x for x in t[1:] if "=" not in x]
+            out.append((t[0], nets[:-1], nets[-1] if nets else ""))
+    return out
+
+
+def floating_wells(spice, cell, model="sg13_lv_pmos") -> list:
+    """Body nets of `model` devices of `cell` that are not ports and no device's drain,
+    gate or source (PMOS: an NWell without an ntap; NMOS: a substrate without a ptap)."""
+    ports = {p.lower() for p in subckt_ports(spice, cell)}
+    bodies, used = set(), set()
+    for _, nets, m in subckt_elements(spice, cell):
+        if m.lower() in MOS_MODELS and len(nets) >= 4:
+            if m.lower() == model:
+                bodies.add(nets[3])
             used.update(nets[:3])
         else:
-            used.update(nets[:-1])
+            used.update(nets)
     return sorted(b for b in bodies if b.lower() not in ports and b not in used)
 
 
-def tie_floating_wells(spice, cell, port="VDD") -> list:
-    """Rename every floating PMOS well net of `cell` to `port`; return the renamed nets."""
+def tie_floating_wells(spice, cell, port="VDD", model="sg13_lv_pmos", what="PMOS well",
+                       tie="ntap") -> list:
+    """Rename every floating body net of `model` devices of `cell` (default: the PMOS
+    wells) to `port`; return the renamed nets."""
     spice = Path(spice)
-    wells = floating_wells(spice, cell)
+    wells = floating_wells(spice, cell, model)
     if not wells:
         return []
     text = spice.read_text()
     for w in wells:
         text = re.sub(rf"(?<!\S){re.escape(w)}(?!\S)", port, text)
-    # a coupling cap between the well and the port is now a self-loop: drop it
+    # a coupling cap between the body and the port is now a self-loop: drop it
     lines = [l for l in text.splitlines()
              if not (l[:1].upper() == "C" and len(l.split()) >= 3 and l.split()[1] == l.split()[2])]
-    lines.insert(1, f"* cideq: floating PMOS well net(s) {' '.join(wells)} tied to {port} "
-                    "(no ntap in the cell; the row's tap cells tie it)")
+    lines.insert(1, f"* cideq: floating {what} net(s) {' '.join(wells)} tied to {port} "
+                    f"(no {tie} in the cell; the row's tap cells tie it)")
     spice.write_text("\n".join(lines) + "\n")
     return wells
 

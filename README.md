@@ -31,6 +31,8 @@ Tests — everything CI runs (sign-off steps included; each fails on a miss):
     cideq rules drift                 # kit rows whose value changed in the kit
     cideq draw --template tall cells/ # every cell → build/<cell>.gds and build/lib.gds
     cideq check tall build/lib.gds    # template, guard ring, tap distance, pin tracks → .lyrdb
+    make temp-sweep JOBS=N            # the divider bench at 3 corners x 3 temperatures → reports/temp_sweep.csv
+    python -m cideq.sim.xcheck reports/temp_sweep.csv   # the independent bench confirms the report (tt, ss)
 
 `check dyn`, `check sym`, `lvs-extra`, `qa` and `report --kit` come with the
 next cells (prescalers, static and CML dividers).
@@ -41,6 +43,8 @@ next cells (prescalers, static and CML dividers).
 |---|---|
 | `rules/rules.csv` | the one rule table: kit rows (read by `cideq rules fill` from the rule-deck JSON, the decks' messages, the tech LEF, the layer properties) and `tall.*` project rows that say why |
 | `docs/template.md` | the tall template's arithmetic |
+| `docs/bench.md` | the divider bench: driver, loads, criteria, numerics, figures, targets |
+| `reports/temp_sweep.csv` | the divider figures, written by `make temp-sweep`, committed; CI measures part of it again |
 | `cells/<name>/` | a cell's generator (`<name>.py`) and Verilog model (`<name>.v`) |
 | `cdl/` | hand-written schematics, one per cell |
 | `lef/`, `lib/` | generated LEF and Liberty, committed; CI regenerates and compares |
@@ -56,21 +60,44 @@ next cells (prescalers, static and CML dividers).
 | `cideq_tap` | 1 | 0.48 × 5.04 | ptap under VSS, ntap under VDD |
 | `cideq_fill_1` | 1 | 0.48 × 5.04 | filler |
 | `cideq_inv_1` | 3 | 1.44 × 5.04 | inverter, N 0.70 / P 1.00 |
-| `cideq_tspc_div2` | 12 | 5.76 × 5.04 | TSPC divide-by-2 (CK → Q), clocked NMOS in a ptap ring |
+| `cideq_tspc_div2` | 12 | 5.76 × 5.04 | TSPC divide-by-2 (CK → Q), clocked NMOS in a ptap ring; minimum size, for the slower stages |
+| `cideq_tspc_div2_2` | 17 | 8.16 × 5.04 | TSPC divide-by-2 for the input rate: stage-3 pull-up and output inverter ×2, a Q-gated keeper on QB and a leaker on A (lowest toggle rate at ff 125 °C under 1 MHz) |
 
 Areas against the kit: `cideq_inv_1` 7.26 µm² (kit `sg13g2_inv_1` 5.44 µm²,
-the tall row costs 33 %); `cideq_tspc_div2` 29.03 µm² (kit `sg13g2_dfrbp_1`
-52.6 µm², 55 %).
+the tall row costs 33 %); `cideq_tspc_div2` 29.03 µm² and `cideq_tspc_div2_2`
+41.13 µm² (kit `sg13g2_dfrbp_1` 52.6 µm², 55 % and 78 %).
 
-Measured after Magic extraction (pre_layout=0), divider bench of
-`cideq.sim.bench` (ideal clock, an inv_1-sized load on Q, 12-step bisection
-between 100 MHz and 20 GHz); the kit flip-flop is wired as a divider (Q_N→D)
-in the same bench:
+## Divider figures
 
-| | tt 27 °C 1.2 V | ss 125 °C 1.08 V | energy per input cycle at 4 GHz, tt |
-|---|---|---|---|
-| `cideq_tspc_div2` | 8.24 GHz | 5.14 GHz | 18.7 fJ |
-| kit `sg13g2_dfrbp_1` | 3.00 GHz | 1.82 GHz | does not divide at 4 GHz |
+Every figure below comes from the divider bench of [docs/bench.md](docs/bench.md)
+after Magic extraction (pre_layout=0): a 20 ps-edge source through a chain of
+extracted `cideq_inv_1` sized for the cell's clock pin, four extracted
+`cideq_inv_1` inputs on every output, full-swing criterion (each Q swing
+reaches 10 % and 90 % of VDD, one Q event per CK edge over 64 cycles, the Q
+sequence equal to the Verilog model), 12-step bisections confirmed 1 % beyond.
+The kit's `sg13g2_dfrbp_1` is wired as a divider (Q_N→D, RESET_B high) in the
+same bench.  fmax is the full-swing figure with the 50 %-crossing figure in
+brackets; fmin the lowest toggle rate from either start (dynamic cells);
+energy per input cycle from the cell's own supply plus the clock driver's.
+The table is `python -m cideq.sim.sweep --table reports/temp_sweep.csv`:
+
+| cell | corner | fmax -40 °C (50 %) | fmax 27 °C (50 %) | fmax 125 °C (50 %) | fmin -40 °C | fmin 27 °C | fmin 125 °C | E_dut + E_clk at 4 GHz, 27 °C |
+|---|---|---|---|---|---|---|---|---|
+| `cideq_tspc_div2` | tt | 5.945 GHz (6.784) | 5.787 GHz (6.632) | 5.506 GHz (6.365) | <0.01 MHz | <0.01 MHz | 0.2387 MHz | 24.13 + 17.82 fJ |
+| `cideq_tspc_div2` | ss | 3.734 GHz (4.201) | 3.695 GHz (4.176) | 3.653 GHz (4.156) | <0.01 MHz | <0.01 MHz | 0.04217 MHz | does not divide |
+| `cideq_tspc_div2` | ff | 8.667 GHz (9.992) | 8.286 GHz (9.622) | 7.629 GHz (8.970) | <0.01 MHz | 0.04521 MHz | 1.389 MHz | 30.18 + 22.15 fJ |
+| `cideq_tspc_div2_2` | tt | 6.206 GHz (6.586) | 6.106 GHz (6.469) | 5.887 GHz (6.304) | <0.01 MHz | <0.01 MHz | 0.1489 MHz | 31.14 + 17.75 fJ |
+| `cideq_tspc_div2_2` | ss | 3.553 GHz (3.605) | 3.726 GHz (3.801) | 3.784 GHz (4.004) | <0.01 MHz | <0.01 MHz | 0.02858 MHz | does not divide |
+| `cideq_tspc_div2_2` | ff | 9.248 GHz (9.864) | 8.909 GHz (9.515) | 8.286 GHz (8.867) | <0.01 MHz | 0.03134 MHz | 0.8186 MHz | 39.13 + 22.16 fJ |
+| `sg13g2_dfrbp_1` | tt | 2.653 GHz (2.653) | 2.630 GHz (2.630) | 2.588 GHz (2.588) | static | static | static | does not divide |
+| `sg13g2_dfrbp_1` | ss | 1.550 GHz (1.550) | 1.569 GHz (1.569) | 1.611 GHz (1.611) | static | static | static | does not divide |
+| `sg13g2_dfrbp_1` | ff | 4.107 GHz (4.107) | 3.995 GHz (3.995) | 3.795 GHz (3.795) | static | static | static | does not divide |
+
+Targets of docs/bench.md not yet met are the rows of `tests/unmet.csv`
+(`python -m cideq.sim.sweep --unmet reports/temp_sweep.csv`): the 6 GHz
+highest toggle rate at ss 125 °C, and the 1 MHz lowest toggle rate of the ×1
+divider at ff 125 °C.  The highest toggle rate of `cideq_tspc_div2_2` is at
+least 1.8 × the kit flip-flop's at every corner and temperature.
 
 ## Sign-off steps (each fails CI on a miss)
 
@@ -81,13 +108,15 @@ in the same bench:
 | kit DRC | `run_drc.py --no_density` full deck on every cell between two taps and on a two-row MX-flipped abutment array; `cideq check tall` writes its `.lyrdb` beside each kit report | `cideq.signoff`, build/run/drc/<cell>/ |
 | kit LVS | `run_lvs.py --run_mode=deep` against `cdl/`, pass read from the log | `cideq.signoff`, build/run/lvs/<cell>/ |
 | no kit copy | XOR of Activ, GatPoly, Metal1 against every sg13g2_stdcell cell | `cideq.signoff.xor` |
-| extraction + ngspice | Magic extraction, tt and ss: Q sequence equals the Verilog model, fmax against the kit flip-flop | tests/test_signoff_sim.py |
+| extraction + ngspice | Magic extraction, the divider bench (docs/bench.md): every clocked cell divides like its Verilog model at tt 27 °C and ss 125 °C; fmax at tt 27 °C and ss 125 °C and fmin at ff 125 °C measured again within 1 % of the committed report; its bisection, criteria and driver rule gated on synthetic waveforms | tests/test_bench_report.py, tests/test_divbench_gates.py |
+| independent cross-check | `cideq.sim.xcheck`, a separately written bench (own PWL stimulus, `.meas` measurement): every figure of the report at tt and ss confirmed; damaged copies (a figure doubled, a delay from the falling CK edge, fmin in place of fmax, values just past each tolerance) fail, values just inside pass | tests/test_xcheck.py, tests/cases/damage_report.py |
 | LEF | regenerated from the GDS, equal byte for byte; pins on their net's metal; every signal pin has an on-grid access point | tests/test_lef.py |
 | Liberty | OpenSTA reads it; one arc per cell re-simulated within max(5 %, 2 ps); a fresh characterization within 1 % (0.5 ps); Verilog `specify` delays from it | tests/test_liberty_*.py |
-| block | div16 (inverter + four TSPC stages, taps, fill) through ORFS on `CideqTallSite`; merged GDS clean in the kit DRC and matching in the kit LVS | flow/div16/run.sh, tests/test_flow_div16.py |
+| block | div16 (inverter, `cideq_tspc_div2_2`, three `cideq_tspc_div2`, taps, fill) through ORFS on `CideqTallSite`; merged GDS clean in the kit DRC and matching in the kit LVS | flow/div16/run.sh, tests/test_flow_div16.py |
 
-Notes: the cells are tapless for NWell, so Magic's extraction of a lone cell
-ties its floating NWell to VDD (as the row's tap cells do).  The block's LVS
+Notes: the cells are tapless, so Magic's extraction of a lone cell ties its
+floating NWell to VDD and its floating substrate to VSS (as the row's tap
+cells do).  The block's LVS
 runs on a flattened copy of the routed GDS without the cells' own labels
 (every transistor and net of the block is compared; the cells' ports are
 compared in the per-cell LVS).
