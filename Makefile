@@ -5,7 +5,10 @@ SHELL := /bin/bash
 PY    := .venv/bin/python
 CIDEQ := .venv/bin/cideq
 JOBS  ?= 2
-LIB   := lib/cideq_tall_tt_1p20V_27C.lib
+# Liberty per corner (typical: the Verilog specify delays, the LEF)
+LIB   := lib/cideq_tall_typ_1p20V_27C.lib
+CORNER_LIBS := tt:lib/cideq_tall_typ_1p20V_27C.lib ss:lib/cideq_tall_slow_1p08V_125C.lib \
+	ff:lib/cideq_tall_fast_1p32V_m40C.lib
 LEF   := lef/cideq_tall.lef
 VERILOG := $(wildcard cells/*/*.v)
 export PDK := ihp-sg13g2
@@ -13,9 +16,11 @@ export TMPDIR := /tmp
 
 # central cells and the routed block first, then sequential cells with their arcs, then the rest
 TESTS ?= tests/test_rules.py tests/test_template_doc.py tests/test_check_tall.py \
+	tests/test_check_tall_block.py tests/test_flow_taps.py \
 	tests/test_signoff_xor.py tests/test_signoff_lib.py tests/test_flow_div16.py \
-	tests/test_divbench_gates.py tests/test_bench_report.py tests/test_xcheck.py \
-	tests/test_liberty_committed.py tests/test_lef.py tests
+	tests/test_div16_spec.py tests/test_divbench_gates.py tests/test_bench_report.py \
+	tests/test_xcheck.py tests/test_liberty_committed.py tests/test_liberty_limits.py \
+	tests/test_liberty_xsim.py tests/test_lef.py tests
 
 .PHONY: setup draw check signoff-cells sim temp-sweep block views-check signoff views test clean
 
@@ -41,12 +46,13 @@ sim: draw                     # the divider bench (docs/bench.md) against the co
 temp-sweep: draw              # every clocked cell and the kit flip-flop, 3 corners x 3 temperatures
 	$(PY) -m cideq.sim.sweep --jobs $(JOBS) --out reports/temp_sweep.csv --png-dir build/reports
 
-views-check: draw             # committed LEF, Liberty and Verilog equal their regeneration
+views-check: draw             # committed LEF, Liberty (3 corners) and Verilog equal their regeneration
 	$(CIDEQ) lef build/lib.gds --liberty $(LIB) --out build/views/cideq_tall.lef
 	diff -u $(LEF) build/views/cideq_tall.lef
-	$(PY) -m cideq.liberty.char --out build/views/$(notdir $(LIB)) --workers $(JOBS)
-	$(PY) -m cideq.liberty.check regen $(LIB) build/views/$(notdir $(LIB))
-	$(PY) -m cideq.liberty.check sta $(LIB)
+	set -e; for cl in $(CORNER_LIBS); do c=$${cl%%:*}; f=$${cl#*:}; \
+	  $(PY) -m cideq.liberty.char --corner $$c --out build/views/$$(basename $$f) --workers $(JOBS); \
+	  $(PY) -m cideq.liberty.check regen $$f build/views/$$(basename $$f); \
+	  $(PY) -m cideq.liberty.check sta $$f; done
 	$(PY) -m cideq.liberty.check verilog $(LIB) $(filter-out %tap.v %fill_1.v,$(VERILOG))
 
 block: draw                   # div16 through ORFS, kit DRC and LVS of the merged GDS
@@ -56,7 +62,8 @@ signoff: check signoff-cells sim views-check block
 	@echo "signoff: all steps passed"
 
 views: draw                   # rewrite the committed views from the cells (then review the diff)
-	$(PY) -m cideq.liberty.char --out $(LIB) --workers $(JOBS)
+	set -e; for cl in $(CORNER_LIBS); do \
+	  $(PY) -m cideq.liberty.char --corner $${cl%%:*} --out $${cl#*:} --workers $(JOBS); done
 	$(CIDEQ) lef build/lib.gds --liberty $(LIB) --out $(LEF)
 	$(PY) -m cideq.liberty.check verilog $(LIB) $(filter-out %tap.v %fill_1.v,$(VERILOG)) --write
 

@@ -88,7 +88,7 @@ def build_parser():
     c.set_defaults(func=cmd_check)
     f = sub.add_parser("lef", help="write the cell LEF from the built GDS")
     f.add_argument("gds", nargs="?", default="build/lib.gds")
-    f.add_argument("--liberty", default="lib/cideq_tall_tt_1p20V_27C.lib")
+    f.add_argument("--liberty", default="lib/cideq_tall_typ_1p20V_27C.lib")
     f.add_argument("--out", default="lef/cideq_tall.lef")
     f.set_defaults(func=cmd_lef)
     return p

@@ -101,6 +101,10 @@ def _layer_rows():
               "Metal1.text", "Via1.drawing", "Metal2.drawing", "Metal2.pin", "Metal2.text", "pSD.drawing",
               "NWell.drawing", "ThickGateOx.drawing", "prBoundary.drawing", "prBoundary.boundary",
               "TEXT.drawing", "Metal1.filler", "Metal2.filler"}
+    # the routing, pin and label layers above Metal2 that a routed block carries (ORFS, kit pdn.tcl)
+    for m in ("Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"):
+        wanted |= {f"{m}.drawing", f"{m}.pin", f"{m}.text"}
+    wanted |= {"Via2.drawing", "Via3.drawing", "Via4.drawing", "TopVia1.drawing", "TopVia2.drawing"}
     rows = []
     for name, src in re.findall(r"<name>([^<]+)</name>\s*<source>([^<]+)</source>", lyp):
         if name in wanted:

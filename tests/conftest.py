@@ -34,3 +34,17 @@ def run_dir(request):
     shutil.rmtree(d, ignore_errors=True)
     d.mkdir(parents=True)
     return d
+
+
+@pytest.fixture(scope="session")
+def div16_run(lib_gds):
+    """flow/div16/run.sh once per session (ORFS, kit DRC/LVS, check tall, STA at the
+    spec's corners): the CompletedProcess.  The run folder goes first, so that a run
+    that stops early leaves nothing of an earlier one."""
+    import os
+    import shutil
+    import subprocess
+    shutil.rmtree(BUILD / "run" / "flow" / "div16", ignore_errors=True)
+    env = dict(os.environ, NUM_CORES=os.environ.get("NUM_CORES", "2"))
+    return subprocess.run(["bash", str(ROOT / "flow" / "div16" / "run.sh")], capture_output=True,
+                          text=True, env=env)

@@ -42,3 +42,24 @@ def test_foreign_layer_is_refused(lib_gds, run_dir):
     ly.write(str(p))
     with pytest.raises(tall.BadInput):
         tall.run(p)
+
+
+def test_markers_keep_their_exact_coordinates(tmp_path):
+    """A marker is saved at its own coordinates, not rounded to whole microns."""
+    import klayout.db as db
+    import klayout.rdb as rdb
+    from cideq.checks.base import Report
+    ly = db.Layout()
+    ly.dbu = 0.001
+    ly.create_cell("top")
+    rep = Report("t", tmp_path / "t.gds", ly)
+    rep.flag("tall.x", "test", "top", [db.Polygon(db.Box(1230, 2730, 1500, 3005)),
+                                       db.Box(10, 20, 490, 5040),
+                                       db.EdgePair(db.Edge(0, 0, 0, 170), db.Edge(150, 0, 150, 170))])
+    path = rep.save(tmp_path / "t.lyrdb")
+    back = rdb.ReportDatabase("t")
+    back.load(str(path))
+    got = sorted(str(v) for it in back.each_item() for v in it.each_value())
+    assert got == sorted(["polygon: (1.23,2.73;1.23,3.005;1.5,3.005;1.5,2.73)",
+                          "box: (0.01,0.02;0.49,5.04)",
+                          "edge-pair: (0,0;0,0.17)/(0.15,0;0.15,0.17)"]), got

@@ -68,14 +68,17 @@ def test_floorplan_unknown_cell(tmp_path):
     assert check.cmd_floorplan(lef, ROOT / "flow" / "div16" / "div16.v") == 1
 
 
-def test_div16_block_routes_and_passes_kit_drc_and_lvs(lib_gds):
+def test_div16_block_routes_and_passes_kit_drc_and_lvs(div16_run):
     """The block itself: ORFS on CideqTallSite, then the kit DRC and LVS of its merged GDS."""
-    import os
-    import subprocess
-    env = dict(os.environ, NUM_CORES=os.environ.get("NUM_CORES", "2"))
-    out = subprocess.run(["bash", str(ROOT / "flow" / "div16" / "run.sh")], capture_output=True,
-                         text=True, env=env)
+    out = div16_run
     log = out.stdout + out.stderr
     assert out.returncode == 0 and "div16: PASS" in out.stdout, log[-4000:]
     assert "drc: 0 violation(s)" in out.stdout and "lvs: PASS" in out.stdout, log[-4000:]
+    assert "check tall: 0 finding(s)" in out.stdout, log[-4000:]
+    for corner in ("ss", "tt", "ff"):      # the STA step (issue 6): every check ran at every corner
+        assert f"sta: {corner} setup/hold: no data paths" in out.stdout, log[-4000:]
+        assert f"sta: {corner} min_period worst slack" in out.stdout, log[-4000:]
+        assert f"sta: {corner} max_slew worst slack" in out.stdout, log[-4000:]
+    assert "of the STA step against spec.csv: 0 problem(s)" in out.stdout, log[-4000:]
+    assert "; 0 check(s) missing" in out.stdout and "VIOLATION not in" not in out.stdout, log[-4000:]
     print(log)

@@ -12,7 +12,7 @@ from cideq.rules import Rules
 ROOT = Path(__file__).resolve().parents[1]
 DAMAGE = ROOT / "tests" / "cases" / "lef_pin_moved.py"
 LIB_GDS = ROOT / "build" / "lib.gds"
-LIB_LIB = ROOT / "lib" / "cideq_tall_tt_1p20V_27C.lib"
+LIB_LIB = ROOT / "lib" / "cideq_tall_typ_1p20V_27C.lib"
 LIB_LEF = ROOT / "lef" / "cideq_tall.lef"
 
 W, H = 480, 5040          # site width, row height in nm

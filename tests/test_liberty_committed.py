@@ -1,7 +1,8 @@
-"""The committed Liberty file lib/cideq_tall_tt_1p20V_27C.lib against our cells:
-OpenSTA reads it, one arc per timed cell re-simulates on the extracted netlist
-within max(5 %, 2 ps), areas come from the GDS, the Verilog specify delays
-come from it.  Needs the kit (`nokit`) and the built GDS in build/."""
+"""The committed Liberty files lib/cideq_tall_{typ,slow,fast}_*.lib against our
+cells, at each corner: OpenSTA reads it, one arc per timed cell re-simulates on
+the extracted netlist within max(5 %, 2 ps), areas come from the GDS, a fresh
+characterization agrees within 1 % (0.5 ps); the Verilog specify delays come
+from the typical file.  Needs the kit (`nokit`) and the built GDS in build/."""
 import copy
 import re
 
@@ -10,7 +11,8 @@ import pytest
 from cideq import kit
 from cideq.liberty import char, check, write
 
-LIB = char.LIB_PATH
+LIB = char.LIB_PATH                 # typical: the Verilog specify delays
+CORNERS = sorted(char.CORNERS)
 ARCS = (("cideq_inv_1", "A->Y:cell_fall"), ("cideq_tspc_div2", "CK->Q:cell_rise"),
         ("cideq_tspc_div2_2", "CK->Q:cell_fall"))
 
@@ -21,28 +23,36 @@ def _drawn(lib_gds):
     return lib_gds
 
 
-def _lib():
+def _lib(corner="tt"):
     kit.root()
-    assert LIB.exists(), f"missing {LIB}: run python -m cideq.liberty.char --out {LIB}"
-    return write.read(LIB)
+    path = char.CORNERS[corner].path
+    assert path.exists(), f"missing {path}: run python -m cideq.liberty.char --corner {corner}"
+    return write.read(path)
 
 
-def test_opensta_reads_committed_lib():
-    _lib()
-    ok, log = check.sta_check(LIB)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_opensta_reads_committed_lib(corner):
+    _lib(corner)
+    ok, log = check.sta_check(char.CORNERS[corner].path)
     assert ok, log
 
 
-def test_committed_lib_is_from_extraction():
-    lib = _lib()
+@pytest.mark.parametrize("corner", CORNERS)
+def test_committed_lib_is_from_extraction_at_its_corner(corner):
+    lib, cn = _lib(corner), char.CORNERS[corner]
     assert re.search(r"source=extracted\b", lib.get("comment")), lib.get("comment")
+    assert f"corner={cn.model} " in lib.get("comment"), lib.get("comment")
+    assert lib.name == cn.lib_name
+    assert float(lib.get("nom_voltage")) == cn.vdd and float(lib.get("nom_temperature")) == cn.temp
     assert {c.name for c in lib.find("cell")} == set(char.CELLS)
 
 
-def test_one_arc_per_cell_resimulates():
-    lib = _lib()
+@pytest.mark.parametrize("corner", CORNERS)
+def test_one_arc_per_cell_resimulates(corner):
+    lib = _lib(corner)
     for cell, arc in ARCS:
-        committed, measured = check.resim_arc(lib, cell, arc, (char.MID, char.MID))
+        committed, measured = check.resim_arc(lib, cell, arc, (char.MID, char.MID),
+                                              run_root=char.RUN_ROOT / "resim" / corner)
         assert check.arc_ok(committed, measured), (cell, arc, committed, measured)
         # the CI damage: a Liberty delay halved is caught
         assert not check.arc_ok(committed / 2, measured)
@@ -55,8 +65,9 @@ def test_one_arc_per_cell_resimulates():
         assert check.regen_compare(lib, damaged)
 
 
-def test_areas_from_gds():
-    lib = _lib()
+@pytest.mark.parametrize("corner", CORNERS)
+def test_areas_from_gds(corner):
+    lib = _lib(corner)
     for name, cdef in char.CELLS.items():
         want = round(char.cell_width(char.gds_for(cdef), name) * char.HEIGHT, 6)
         got = float(lib.one("cell", name).get("area"))
@@ -79,10 +90,29 @@ def test_verilog_delays_come_from_liberty():
             f"{v}: specify delays differ; run python -m cideq.liberty.check verilog {LIB} {v} --write"
 
 
-def test_committed_lib_equals_a_regeneration():
+@pytest.mark.parametrize("corner", CORNERS)
+def test_committed_lib_equals_a_regeneration(corner):
     """Every committed figure within 1 % (or 0.5 ps) of a fresh characterization."""
-    lib = _lib()
-    new = char.REPO / "build" / "run" / "char_regen" / LIB.name
-    char.characterize(new, run_root=new.parent / "run", workers=2, log=lambda *a: None)
+    import os
+    lib, cn = _lib(corner), char.CORNERS[corner]
+    new = char.REPO / "build" / "run" / "char_regen" / cn.path.name
+    char.characterize(new, run_root=new.parent / "run" / corner, log=lambda *a: None,
+                      workers=int(os.environ.get("CIDEQ_JOBS", "2")), corner=cn)
     diffs = check.regen_compare(lib, write.read(new))
     assert diffs == [], diffs[:10]
+
+
+def test_characterization_refuses_a_floating_body(lib_gds, tmp_path):
+    """Every body is tied as the row ties it (NMOS to VSS, PMOS to VDD) before a point
+    is simulated: the inverter extracted with its substrate left floating is refused."""
+    from cideq.sim import extract
+    kit.root()
+    cell = char.CELLS["cideq_inv_1"]
+    tied = extract.magic_extract(char.gds_for(cell), cell.name, tmp_path / "tied")
+    assert extract.body_tie_problems(tied, cell.name) == []
+    floating = extract.magic_extract(char.gds_for(cell), cell.name, tmp_path / "floating",
+                                     tie_substrate=None)
+    bad = extract.body_tie_problems(floating, cell.name)
+    assert bad and all("sg13_lv_nmos" in b and "not VSS" in b for b in bad), bad
+    with pytest.raises(char.CharError, match="untied body"):
+        char.check_bodies(floating, cell.name)

@@ -29,9 +29,12 @@ def fake_library():
         elif c.kind == "div2":
             r.points = _fake_points(c, scale)
             r.leakage = {"!CK&!Q": 600.0, "!CK&Q": 650.0}
-            r.mpw = {(True, 0): 0.1, (True, 1): 0.3, (False, 0): 0.12, (False, 1): 0.35}
+            r.pmin = {i: 0.2 + 2 * s for i, s in enumerate(c.slews)}
+            r.min_period = 0.2
+            r.max_slew = 1.0
         res.append(r)
-    return char.library(res, "kit-schematic", {"x": "synthetic"})
+    out_slew = char.apply_output_limit(res)
+    return char.library(res, "kit-schematic", {"x": "synthetic"}, out_slew=out_slew)
 
 
 def test_roundtrip_and_regen(tmp_path):
@@ -127,3 +130,23 @@ def test_verilog_sync(tmp_path):
         body = v.read_text()
         assert f"({rise:.3f}, {fall:.3f});" in body, body
         assert "module" in body and "endspecify" in body
+
+
+def test_clock_limits_are_written():
+    """min_period, min_pulse_width (high = low, 5 slews), CK max_transition and the
+    outputs' max_capacitance come from the limit results, not from the table ends."""
+    lib = fake_library()
+    ck = lib.one("cell", "cideq_tspc_div2").one("pin", "CK")
+    assert float(ck.get("min_period")) == 0.2
+    assert float(ck.get("max_transition")) == round(1.0 / char.SLEW_MARGIN, 4)
+    mpw = [t for t in ck.find("timing") if t.get("timing_type") == "min_pulse_width"][0]
+    for key in ("rise_constraint", "fall_constraint"):
+        i1, _, rows = write.table(mpw.one(key))
+        assert len(i1) == 5
+        assert rows[0] == [round(char.PERIOD_MARGIN * (0.2 + 2 * s) / 2, 4) for s in i1]
+    limit = float(lib.get("comment").split("output_slew_limit=")[1].split("ns")[0])
+    # the slew at which min_pulse_width reaches min_period: 1.1 (0.2 + 2 s) / 2 = 0.2
+    assert abs(limit - (0.2 / char.PERIOD_MARGIN * 2 - 0.2) / 2) < 2e-4, limit
+    for cell, pin in (("cideq_tspc_div2", "Q"), ("cideq_inv_1", "Y")):
+        c = float(lib.one("cell", cell).one("pin", pin).get("max_capacitance"))
+        assert 0.001 < c < 0.18, (cell, c)

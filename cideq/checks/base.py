@@ -163,11 +163,9 @@ class Report:
             items = [db.Box()]
         for s in items:
             item = self.db.create_item(cell.rdb_id(), cat.rdb_id())
-            if isinstance(s, db.Polygon):
-                item.add_value(db.DPolygon(s.to_dtype(self.dbu)))
-            elif isinstance(s, db.Box):
-                item.add_value(db.DBox(s.to_dtype(self.dbu)))
-            elif isinstance(s, db.EdgePair):
+            if isinstance(s, (db.Polygon, db.Box, db.Edge, db.EdgePair)):
+                # the micron shape itself: wrapping it again (db.DPolygon(...)) rounds
+                # the marker to whole microns
                 item.add_value(s.to_dtype(self.dbu))
             else:
                 item.add_value(str(s))

@@ -2,6 +2,14 @@
 
 One rule, one block, each named after its rule; values read from the rule
 table; every finding goes into a KLayout report database (.lyrdb).
+
+A top cell is checked as a cell (lib.gds: every rule on its own geometry) or,
+when it places library cells (child cells with their own prBoundary, e.g. the
+routed div16 block), as a block: every rule on each placed cell once, and
+tall.d, the only rule that depends on where the cells stand, on the whole
+flattened block.  The template rules (tall.a, b, e, f) describe one cell and are
+not asked of the block's own outline: its boundary is the die, its rails are
+the power grid's follow-pins, its pins are on the routing layers.
 """
 from pathlib import Path
 
@@ -69,14 +77,7 @@ def check_cell(ly, cell, R: Rules, rep: Report, clk="CK"):
 
     # Rule tall.d: N+ Activ within tall.tap_distance of a ptap, P+ Activ in NWell within it of an ntap
     # (a cell with no tie of a kind is tapless for it by policy: it is checked where it is placed)
-    d = _um(R, "tall.tap_distance")
-    for kind, act, tie in (("ptap", L.nplus, L.ptap), ("ntap", L.pplus, L.ntap)):
-        if tie.is_empty() or act.is_empty():
-            continue
-        far = act - tie.sized(d)
-        if not far.is_empty():
-            rep.flag("tall.d", f"tall.d: Activ farther than {R('tall.tap_distance')} µm from a {kind}",
-                     name, far)
+    tap_distance(L, R, rep, name, tapless_ok=True)
 
     # Rule tall.e: signal pins are Metal1 bars centred on a Metal2 track holding a Via1 on a Metal1 track
     pitch1, off1 = _um(R, "LEF.Metal1.pitch"), _um(R, "tall.m1_track_offset")
@@ -106,6 +107,54 @@ def check_cell(ly, cell, R: Rules, rep: Report, clk="CK"):
     return L
 
 
+def _grown_inside(reg: db.Region, inside: db.Region, dist: int, step: int) -> db.Region:
+    """reg grown by dist without leaving `inside`, in steps (the kit's ext_enlarge_inside, rule LU.a:
+    a tie reaches through its own NWell only)."""
+    out = reg & inside
+    while dist > 0:
+        out = out.sized(min(step, dist)) & inside
+        dist -= step
+    return out
+
+
+def tap_distance(L, R: Rules, rep: Report, name, tapless_ok):
+    """Rule tall.d on L: every N+ Activ within tall.tap_distance of a ptap (through the substrate,
+    as LU.b), every P+ Activ in NWell within it of an ntap of the same NWell (as LU.a).  With
+    tapless_ok (one library cell) a cell without ties of a kind is skipped for that kind; in a block
+    it is not: Activ with no tie at all is flagged."""
+    d = _um(R, "tall.tap_distance")
+    # steps below NW.b: growth cannot jump from one NWell to another (they are NW.b apart or merged)
+    step = _um(R, "NW.b") // 2
+    for kind, act, tie in (("ptap", L.nplus, L.ptap), ("ntap", L.pplus, L.ntap)):
+        if act.is_empty() or (tapless_ok and tie.is_empty()):
+            continue
+        reach = tie.sized(d) if kind == "ptap" else _grown_inside(tie, L["NWell"], d, step)
+        far = act - reach
+        if not far.is_empty():
+            rep.flag("tall.d", f"tall.d: Activ farther than {R('tall.tap_distance')} µm from a {kind}",
+                     name, far)
+
+
+def placed_cells(ly: db.Layout, top: db.Cell, R: Rules):
+    """The library cells a block places: called cells with a prBoundary of their own ([] for a cell)."""
+    l, d = R.layer("prBoundary.boundary")
+    li = ly.find_layer(l, d)
+    if li is None:
+        return []
+    return sorted((ly.cell(ci) for ci in top.called_cells() if not ly.cell(ci).shapes(li).is_empty()),
+                  key=lambda c: c.name)
+
+
+def check_block(ly, top, cells, R: Rules, rep: Report, clk="CK"):
+    """Every rule on each placed cell (once per cell, reported under its name); tall.d on the whole
+    flattened block with no tapless exemption (reported under the block's name)."""
+    for c in cells:
+        check_cell(ly, c, R, rep, clk)
+    L = Layers(ly, top, R)
+    tap_distance(L, R, rep, top.name, tapless_ok=False)
+    return L
+
+
 def run(gds: Path, cell_name=None, report: Path = None, clk="CK", quiet=False):
     """Check every top cell of gds (or one); write the report; return the number of findings
     (with quiet=True: {rule: count}, printing nothing)."""
@@ -120,8 +169,14 @@ def run(gds: Path, cell_name=None, report: Path = None, clk="CK", quiet=False):
     if not cells:
         raise BadInput(f"{gds}: no top cell")
     rep = Report("cideq check tall", gds, ly)
+    blocks = []
     for c in cells:
-        check_cell(ly, c, R, rep, clk)
+        placed = placed_cells(ly, c, R)
+        if placed:
+            check_block(ly, c, placed, R, rep, clk)
+            blocks.append(f"{c.name}: block of {len(placed)} placed cell(s)")
+        else:
+            check_cell(ly, c, R, rep, clk)
     path = Path(report) if report else Path(gds).with_suffix(".tall.lyrdb")
     rep.save(path)
     if quiet:
@@ -129,5 +184,6 @@ def run(gds: Path, cell_name=None, report: Path = None, clk="CK", quiet=False):
     for rule, n in sorted(rep.counts.items()):
         if n:
             print(f"{rule}: {n}")
-    print(f"cideq check tall: {len(cells)} cell(s), {rep.total()} finding(s), report {path}")
+    kinds = f" ({'; '.join(blocks)})" if blocks else ""
+    print(f"cideq check tall: {len(cells)} cell(s){kinds}, {rep.total()} finding(s), report {path}")
     return rep.total()

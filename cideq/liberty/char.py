@@ -1,15 +1,17 @@
 """Liberty characterization of the cideq cells from ngspice on extracted netlists.
 
-    python -m cideq.liberty.char --out lib/cideq_tall_tt_1p20V_27C.lib [--workers 2]
-        [--source extracted|kit-schematic|kit-extracted] [--cells cideq_inv_1,...]
+    python -m cideq.liberty.char --corner tt|ss|ff [--out FILE] [--workers 2]
+        [--source extracted|kit-schematic|kit-extracted] [--cells cideq_inv_1,...] [--no-limits]
 
-Method (stated once, used everywhere):
+Method (stated once, used everywhere; docs/liberty.md):
 
-* corner mos_tt, VDD 1.2 V, 27 °C; thresholds: delay 50 %, slew 20-80 % of VDD
+* corners (CORNERS): tt mos_tt 1.20 V 27 °C, ss mos_ss 1.08 V 125 °C, ff mos_ff
+  1.32 V -40 °C, one file each, named like the kit's (lib/cideq_tall_typ_1p20V_27C.lib,
+  ..._slow_1p08V_125C.lib, ..._fast_1p32V_m40C.lib); thresholds: delay 50 %, slew 20-80 % of VDD
   with slew_derate_from_library 1 (the kit's convention).  An input slew `s`
   is a linear ramp of 0-100 % duration s/0.6.
 * one ngspice process per table point, one thread (`set num_threads=1` in the
-  `.spiceinit` copied beside the deck), in build/run/char/<cell>/<point>/;
+  `.spiceinit` copied beside the deck), in build/run/char/<corner>/<cell>/<point>/;
   at most `workers` processes at a time.
 * cideq_inv_1: each point is one transient (A rises, settles, falls, settles)
   with Y loaded by C to ground.  cell_fall/fall_transition from the A rise,
@@ -25,13 +27,13 @@ Method (stated once, used everywhere):
   energy of that CK-rise half-period.  The CK falling half-period's energy is
   the CK pin's fall_power (rise_power 0: the Q arc carries it).  CK pin
   capacitance from the CK source charge at the middle point.
-  min_pulse_width: bisection on one narrow high (low) CK pulse inside a normal
-  train; pass = Q keeps toggling once per rising edge, at the first and last
-  table slew.
-* leakage: holds of 2 µs per input state in a (Gear) transient; VDD times the
-  mean VDD current over the last 0.2 µs of each hold, in pW.  (The current
-  after an edge has a subthreshold tail decaying about as 1/t: after 20 ns
-  it is still several times the DC value; after 2 µs within a few %.)
+  Clock limits (min_period, min_pulse_width, CK max_transition, output
+  max_capacitance): see the "clock limits" section below.  The CK table's last
+  slew is the corner's CK max_transition.
+* leakage: holds of 2 µs per state in a Gear transient (reltol 1e-5); the
+  floor of the supply power in the state (the smallest 0.1 µs running mean from
+  0.1 µs after entering it), in pW; dividers: the mean of two occurrences of
+  each (CK, Q) state after the first clock cycle (docs/liberty.md says why).
 * areas: prBoundary (189/4) width of the cell's GDS × 5.04 µm.
 
 Netlist sources:  `extracted` (default) = Magic extraction of build/<short>.gds
@@ -50,7 +52,7 @@ import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from .. import kit
@@ -58,12 +60,33 @@ from ..sim.extract import logical_lines
 from .write import Group, num_list, write_file, fmt
 
 REPO = Path(__file__).resolve().parents[2]
-LIB_NAME = "cideq_tall_tt_1p20V_27C"
-LIB_PATH = REPO / "lib" / f"{LIB_NAME}.lib"
 RUN_ROOT = REPO / "build" / "run" / "char"
-CORNER = "mos_tt"
-VDD = 1.2
-TEMP = 27.0
+REPORT = REPO / "reports" / "temp_sweep.csv"      # the divider bench's figures (min_period)
+
+
+@dataclass(frozen=True)
+class Corner:
+    """One characterization corner: MOS model section, supply, temperature, file name
+    (named like the kit's sg13g2_stdcell_{typ,slow,fast}_*.lib)."""
+    key: str
+    model: str
+    vdd: float
+    temp: float
+    lib_name: str
+
+    @property
+    def path(self) -> Path:
+        return REPO / "lib" / f"{self.lib_name}.lib"
+
+
+CORNERS = {
+    "tt": Corner("tt", "mos_tt", 1.20, 27.0, "cideq_tall_typ_1p20V_27C"),
+    "ss": Corner("ss", "mos_ss", 1.08, 125.0, "cideq_tall_slow_1p08V_125C"),
+    "ff": Corner("ff", "mos_ff", 1.32, -40.0, "cideq_tall_fast_1p32V_m40C"),
+}
+TT = CORNERS["tt"]
+LIB_NAME = TT.lib_name             # the typical file: Verilog specify delays, the block's tt corner
+LIB_PATH = TT.path
 HEIGHT = 5.04                      # tall template, µm
 SLEW_LO, SLEW_HI, DELAY_TH = 0.2, 0.8, 0.5
 SOURCES = ("extracted", "kit-schematic", "kit-extracted")
@@ -106,10 +129,13 @@ CELLS = {
 
 @dataclass
 class Netlist:
+    """An extracted (or stand-in) subcircuit and the corner it is simulated at."""
     path: Path
     subckt: str
     ports: list
     extractor: str = ""
+    corner: Corner = TT
+    source: str = "extracted"
 
 
 def gds_for(cell: CellDef) -> Path:
@@ -181,7 +207,18 @@ def extract(gds: Path, top: str, run_dir: Path) -> tuple[Path, str]:
     return p, "cideq.sim.extract.magic_extract"
 
 
-def prepare_netlist(cell: CellDef, source: str, run_root: Path = RUN_ROOT) -> Netlist:
+def check_bodies(spice: Path, name: str):
+    """Refuse a netlist with a body not tied as the row ties it (NMOS to VSS, PMOS to
+    VDD): a floating substrate reads the inverter's fall 8-10 % fast and its
+    leakage 1.7x high (KIT_NOTES)."""
+    from ..sim.extract import body_tie_problems
+    bad = body_tie_problems(spice, name)
+    if bad:
+        raise CharError(f"{spice}: {len(bad)} device(s) with an untied body, e.g. {bad[0]}")
+
+
+def prepare_netlist(cell: CellDef, source: str, run_root: Path = RUN_ROOT,
+                    corner: Corner = TT) -> Netlist:
     """A netlist file with `.subckt <cell.name>` (ports by name), ready to include."""
     if source not in SOURCES:
         raise CharError(f"unknown source {source!r} (known: {', '.join(SOURCES)})")
@@ -192,6 +229,7 @@ def prepare_netlist(cell: CellDef, source: str, run_root: Path = RUN_ROOT) -> Ne
         p, extractor = extract(gds_for(cell), cell.name, d)
         body, ports = _subckt_text(p.read_text(), cell.name)
         text = _pre_layout0(body)
+        check_bodies(p, cell.name)
     else:
         if source == "kit-schematic":
             inner, iports = _subckt_text(kit.path(kit.STDCELL_SPICE).read_text(), cell.stand_in)
@@ -214,7 +252,7 @@ def prepare_netlist(cell: CellDef, source: str, run_root: Path = RUN_ROOT) -> Ne
                 f"X0 {' '.join(conn[p] for p in iports)} {cell.stand_in}\n.ends\n")
     out = d / f"{cell.name}.spice"
     out.write_text(f"* {cell.name} from {source} ({extractor})\n" + text)
-    return Netlist(out, cell.name, ports, extractor)
+    return Netlist(out, cell.name, ports, extractor, corner, source)
 
 
 # ================================================================ ngspice ===
@@ -227,24 +265,24 @@ def _spiceinit(folder: Path):
 # (integration option, maxstep factor) tried in order when ngspice stops with
 # "timestep too small": seen at PWL corners for some maxstep values (the time
 # grid lands ~1e-24 s before a breakpoint); a slightly different maxstep avoids it.
+LEAK_OPTION = "method=gear reltol=1e-5"    # leakage holds; at 1e-4 a hold could read 2-4x high
 TRAN_OPTIONS = {"timing": (("method=trap", 1.0), ("method=trap", 0.9), ("method=trap", 0.75),
                            ("method=gear reltol=1e-4", 0.6)),
-                "static": (("method=gear reltol=1e-4", 1.0), ("method=gear reltol=1e-4", 0.9),
-                           ("method=trap", 0.75))}
+                "leakage": ((LEAK_OPTION, 1.0), (LEAK_OPTION, 0.9), (LEAK_OPTION, 0.75))}
 
 
 def run_spice(body: str, folder: Path, tstop: float, maxstep: float, vectors: list[str],
-              kind: str = "timing") -> dict[str, list[float]]:
+              kind: str = "timing", corner: Corner = TT) -> dict[str, list[float]]:
     """Run one ngspice (one thread) in `folder`; return the wrdata vectors.
 
     kind "timing": trapezoidal (its step-to-step ringing on supply currents
-    cancels in the energy integrals); "static" (leakage holds): Gear, which
-    does not ring, so a 0.2 µs mean of the VDD current is the leakage."""
+    cancels in the energy integrals); "leakage" (held states): Gear, reltol 1e-5,
+    which does not ring, so a running mean of the VDD current is the leakage."""
     last = None
     for opt, f in TRAN_OPTIONS[kind]:
         tran = f"tran {maxstep * f:.4e} {tstop:.6e} 0 {maxstep * f:.4e}"
         try:
-            return _run_spice(body, folder, tran, vectors, opt)
+            return _run_spice(body, folder, tran, vectors, opt, corner)
         except CharError as e:
             last = e
             if "timestep too small" not in str(e).lower():
@@ -252,15 +290,15 @@ def run_spice(body: str, folder: Path, tstop: float, maxstep: float, vectors: li
     raise last
 
 
-def _run_spice(body, folder, tran, vectors, option):
+def _run_spice(body, folder, tran, vectors, option, corner: Corner = TT):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     _spiceinit(folder)
     for f in ("out.txt",):
         (folder / f).unlink(missing_ok=True)
     deck = (f"* cideq liberty characterization\n"
-            f".lib '{kit.path(kit.MOS_LIB)}' {CORNER}\n"
-            f".temp {fmt(TEMP)}\n"
+            f".lib '{kit.path(kit.MOS_LIB)}' {corner.model}\n"
+            f".temp {fmt(corner.temp)}\n"
             f".option {option}\n"
             f"{body}\n"
             ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\n"
@@ -327,10 +365,10 @@ def mean(t, y, a, b) -> float:
     return integral(t, y, a, b) / (b - a)
 
 
-def edge(t, v, t_from, rising):
+def edge(t, v, t_from, rising, vdd):
     """(50 % time, 20-80 % transition) of the first edge after t_from, seconds."""
-    lo, hi = SLEW_LO * VDD, SLEW_HI * VDD
-    t50 = cross(t, v, DELAY_TH * VDD, t_from, rising)
+    lo, hi = SLEW_LO * vdd, SLEW_HI * vdd
+    t50 = cross(t, v, DELAY_TH * vdd, t_from, rising)
     if rising:
         a = cross(t, v, lo, t_from, True)
         b = cross(t, v, hi, a, True)
@@ -340,24 +378,24 @@ def edge(t, v, t_from, rising):
     return t50, b - a
 
 
-def pwl_clock(toggles, tr, start_high=False) -> str:
+def pwl_clock(toggles, tr, vdd, start_high=False) -> str:
     """PWL text: a clock whose 50 % crossings are `toggles` (s), linear ramps of
     0-100 % duration tr.  Ramps closer than tr meet half-way: a runt pulse."""
-    level = VDD if start_high else 0.0
+    level = vdd if start_high else 0.0
     pts = [(0.0, level)]
     for k, x in enumerate(toggles):
-        new = 0.0 if level else VDD
+        new = 0.0 if level else vdd
         slope = (new - level) / tr
         start, end = (x - tr / 2, level), (x + tr / 2, new)
         if k > 0 and x - toggles[k - 1] < tr:           # meets the previous ramp
             m = (x + toggles[k - 1]) / 2
-            start = (m, VDD / 2 + slope * (m - x))
+            start = (m, vdd / 2 + slope * (m - x))
             pts[-1] = start
         else:
             pts.append(start)
         if k + 1 < len(toggles) and toggles[k + 1] - x < tr:
             m = (x + toggles[k + 1]) / 2
-            end = (m, VDD / 2 + slope * (m - x))
+            end = (m, vdd / 2 + slope * (m - x))
         pts.append(end)
         level = new
     return "PWL(" + " ".join(f"{a:.6e} {b:.6g}" for a, b in pts) + ")"
@@ -375,13 +413,14 @@ def _inst(nl: Netlist, conn: dict) -> str:
         raise CharError(f"{nl.subckt}: unexpected ports {missing} (known: {sorted(conn)})")
     return (f".include '{nl.path}'\n"
             f"X1 {' '.join(conn[p] for p in nl.ports)} {nl.subckt}\n"
-            f"Vvdd nvdd 0 {VDD}\n")
+            f"Vvdd nvdd 0 {nl.corner.vdd}\n")
 
 
 # ------------------------------------------------------------- inverter ---
 
 def sim_comb_point(nl: Netlist, slew_ns: float, load_pf: float, folder: Path) -> dict:
     """All figures of cideq_inv_1 at one (input slew, load) point (ns, pF, pJ)."""
+    vdd = nl.corner.vdd
     tr = slew_ns * 1e-9 / (SLEW_HI - SLEW_LO)
     c = load_pf * 1e-12
     hold = 1e-9 + 2 * tr + 20e-9 * load_pf
@@ -389,45 +428,62 @@ def sim_comb_point(nl: Netlist, slew_ns: float, load_pf: float, folder: Path) ->
     t2 = t1 + tr + hold                      # A fall (50 %)
     tstop = t2 + tr + hold
     body = (_inst(nl, {"A": "a", "Y": "y", "VDD": "nvdd", "VSS": "0"})
-            + f"Va a 0 {pwl_clock([t1, t2], tr)}\n"
+            + f"Va a 0 {pwl_clock([t1, t2], tr, vdd)}\n"
             + f"Cload y 0 {c:.6e}\n")
     maxstep = _maxstep(tr, load_pf)
-    d = run_spice(body, folder, tstop, maxstep, ["v(a)", "v(y)", "i(vvdd)", "i(va)"])
+    d = run_spice(body, folder, tstop, maxstep, ["v(a)", "v(y)", "i(vvdd)", "i(va)"],
+                  corner=nl.corner)
     t, a, y, ivdd, ia = d["time"], d["v(a)"], d["v(y)"], d["i(vvdd)"], d["i(va)"]
     ra, fa = t1 - tr / 2, t2 - tr / 2        # ramp starts
-    ta_r, _ = edge(t, a, ra, True)
-    ty_f, tf = edge(t, y, ra, False)
-    ta_f, _ = edge(t, a, fa, False)
-    ty_r, trr = edge(t, y, fa, True)
-    for when, lvl in ((fa, 0.0), (tstop, VDD)):
-        if abs(value_at(t, y, when) - lvl) > 0.01 * VDD:
+    ta_r, _ = edge(t, a, ra, True, vdd)
+    ty_f, tf = edge(t, y, ra, False, vdd)
+    ta_f, _ = edge(t, a, fa, False, vdd)
+    ty_r, trr = edge(t, y, fa, True, vdd)
+    for when, lvl in ((fa, 0.0), (tstop, vdd)):
+        if abs(value_at(t, y, when) - lvl) > 0.01 * vdd:
             raise CharError(f"{folder}: Y not settled at {when:.3e} s; lengthen the hold")
-    e_rise_half = -VDD * integral(t, ivdd, ra, fa)           # Y falls
-    e_fall_half = -VDD * integral(t, ivdd, fa, tstop)        # Y rises
+    e_rise_half = -vdd * integral(t, ivdd, ra, fa)           # Y falls
+    e_fall_half = -vdd * integral(t, ivdd, fa, tstop)        # Y rises
     return {
         "cell_fall": (ty_f - ta_r) * 1e9, "fall_transition": tf * 1e9,
         "cell_rise": (ty_r - ta_f) * 1e9, "rise_transition": trr * 1e9,
         "fall_power": e_rise_half * 1e12,
-        "rise_power": (e_fall_half - c * VDD * VDD) * 1e12,
-        "rise_capacitance": -integral(t, ia, ra, fa) / VDD * 1e12,
-        "fall_capacitance": integral(t, ia, fa, tstop) / VDD * 1e12,
+        "rise_power": (e_fall_half - c * vdd * vdd) * 1e12,
+        "rise_capacitance": -integral(t, ia, ra, fa) / vdd * 1e12,
+        "fall_capacitance": integral(t, ia, fa, tstop) / vdd * 1e12,
     }
 
 
-LEAK_HOLD = 2e-6          # s per input state; the subthreshold tail after an edge decays ~1/t
-LEAK_AVG = 0.2e-6         # mean over the last 0.2 µs of each hold
+LEAK_HOLD = 2e-6          # s per held state
+LEAK_FROM = 0.1e-6        # the floor is looked for from this age of the state on
+LEAK_WINDOW = 0.1e-6      # running mean of the supply current
+
+
+def leak_floor(t, ivdd, vdd, a, b) -> float:
+    """pW: the floor of the supply power in the state held over [a, b]: the smallest
+    LEAK_WINDOW running mean from LEAK_FROM after entering it.  A static state's floor
+    is its DC value (the ~1/t tail after the edge has decayed); a TSPC state with a
+    floating node has none (its current falls after the edge, then rises as the node
+    droops: at ss 125 C a held CK&Q turns into a crowbar within 2 us): its floor is
+    the least it draws."""
+    best, x = None, a + LEAK_FROM
+    while x + LEAK_WINDOW <= b + 1e-15:
+        p = -vdd * mean(t, ivdd, x, x + LEAK_WINDOW) * 1e12
+        best = p if best is None else min(best, p)
+        x += LEAK_WINDOW / 4
+    return best
 
 
 def sim_comb_leakage(nl: Netlist, folder: Path) -> dict:
+    vdd = nl.corner.vdd
     hold, tr = LEAK_HOLD, 50e-12
     body = (_inst(nl, {"A": "a", "Y": "y", "VDD": "nvdd", "VSS": "0"})
-            + f"Va a 0 {pwl_clock([hold], tr)}\n")
+            + f"Va a 0 {pwl_clock([hold], tr, vdd)}\n")
     d = run_spice(body, folder, 2 * hold, 20e-9, ["v(a)", "v(y)", "i(vvdd)"],
-                  kind="static")
+                  kind="leakage", corner=nl.corner)
     t, ivdd = d["time"], d["i(vvdd)"]
-    p0 = -VDD * mean(t, ivdd, hold - LEAK_AVG, hold - tr) * 1e12
-    p1 = -VDD * mean(t, ivdd, 2 * hold - LEAK_AVG, 2 * hold) * 1e12
-    return {"!A&Y": p0, "A&!Y": p1}
+    return {"!A&Y": leak_floor(t, ivdd, vdd, 0.0, hold - tr),
+            "A&!Y": leak_floor(t, ivdd, vdd, hold + tr, 2 * hold)}
 
 
 # -------------------------------------------------------------- divider ---
@@ -436,19 +492,21 @@ DIV_EDGES = 6
 
 
 def _div_hold(tr, load_pf):
-    return 0.5e-9 + 2 * tr + 15e-9 * load_pf
+    """s between CK edges: long enough for Q to settle before the energy window closes
+    (checked in sim_div_point; at ss Q's rise into 0.18 pF takes over 2 ns)."""
+    return 0.5e-9 + 2 * tr + 25e-9 * load_pf
 
 
 def _q_levels(t, q, samples):
     return [value_at(t, q, s) for s in samples]
 
 
-def _toggles_ok(levels) -> bool:
+def _toggles_ok(levels, vdd) -> bool:
     bits = []
     for v in levels:
-        if v > 0.85 * VDD:
+        if v > 0.85 * vdd:
             bits.append(1)
-        elif v < 0.15 * VDD:
+        elif v < 0.15 * vdd:
             bits.append(0)
         else:
             return False
@@ -456,6 +514,7 @@ def _toggles_ok(levels) -> bool:
 
 
 def sim_div_point(nl: Netlist, slew_ns: float, load_pf: float, folder: Path) -> dict:
+    vdd = nl.corner.vdd
     tr = slew_ns * 1e-9 / (SLEW_HI - SLEW_LO)
     c = load_pf * 1e-12
     h = _div_hold(tr, load_pf)
@@ -463,15 +522,16 @@ def sim_div_point(nl: Netlist, slew_ns: float, load_pf: float, folder: Path) -> 
     toggles = [t0 + k * h for k in range(2 * DIV_EDGES)]      # rise, fall, rise, ...
     tstop = toggles[-1] + h
     body = (_inst(nl, {"CK": "ck", "Q": "q", "VDD": "nvdd", "VSS": "0"})
-            + f"Vck ck 0 {pwl_clock(toggles, tr)}\n"
+            + f"Vck ck 0 {pwl_clock(toggles, tr, vdd)}\n"
             + f"Cload q 0 {c:.6e}\n")
     maxstep = _maxstep(tr, load_pf)
-    d = run_spice(body, folder, tstop, maxstep, ["v(ck)", "v(q)", "i(vvdd)", "i(vck)"])
+    d = run_spice(body, folder, tstop, maxstep, ["v(ck)", "v(q)", "i(vvdd)", "i(vck)"],
+                  corner=nl.corner)
     t, ck, q, ivdd, ick = d["time"], d["v(ck)"], d["v(q)"], d["i(vvdd)"], d["i(vck)"]
     rises = toggles[0::2]
     # Q sampled just before each rising edge from the second: must alternate
     samples = [r - tr / 2 - 1e-12 for r in rises[1:]] + [tstop]
-    if not _toggles_ok(_q_levels(t, q, samples)):
+    if not _toggles_ok(_q_levels(t, q, samples), vdd):
         raise CharError(f"{folder}: Q does not toggle once per CK rise at slew "
                         f"{slew_ns} ns, load {load_pf} pF")
     out = {}
@@ -481,77 +541,203 @@ def sim_div_point(nl: Netlist, slew_ns: float, load_pf: float, folder: Path) -> 
         r0 = rises[k] - tr / 2
         f0 = toggles[2 * k + 1] - tr / 2
         n0 = toggles[2 * k + 2] - tr / 2 if 2 * k + 2 < len(toggles) else tstop
-        q_rises = value_at(t, q, r0) < VDD / 2
-        tck, _ = edge(t, ck, r0, True)
-        tq, tt = edge(t, q, r0, q_rises)
-        e = -VDD * integral(t, ivdd, r0, f0)
+        q_rises = value_at(t, q, r0) < vdd / 2
+        if abs(value_at(t, q, f0) - (vdd if q_rises else 0.0)) > 0.01 * vdd:
+            raise CharError(f"{folder}: Q not settled at {f0:.3e} s; lengthen the hold")
+        tck, _ = edge(t, ck, r0, True, vdd)
+        tq, tt = edge(t, q, r0, q_rises, vdd)
+        e = -vdd * integral(t, ivdd, r0, f0)
         if q_rises:
             out.update(cell_rise=(tq - tck) * 1e9, rise_transition=tt * 1e9,
-                       rise_power=(e - c * VDD * VDD) * 1e12)
+                       rise_power=(e - c * vdd * vdd) * 1e12)
         else:
             out.update(cell_fall=(tq - tck) * 1e9, fall_transition=tt * 1e9,
                        fall_power=e * 1e12)
-        ck_fall.append(-VDD * integral(t, ivdd, f0, n0) * 1e12)
-        caps["rise_capacitance"].append(-integral(t, ick, r0, f0) / VDD * 1e12)
-        caps["fall_capacitance"].append(integral(t, ick, f0, n0) / VDD * 1e12)
+        ck_fall.append(-vdd * integral(t, ivdd, f0, n0) * 1e12)
+        caps["rise_capacitance"].append(-integral(t, ick, r0, f0) / vdd * 1e12)
+        caps["fall_capacitance"].append(integral(t, ick, f0, n0) / vdd * 1e12)
     out["ck_fall_power"] = sum(ck_fall) / len(ck_fall)
     for k, v in caps.items():
         out[k] = sum(v) / len(v)
     return out
 
 
+LEAK_BRISK = 0.2e-6       # s: the CK phases before each held state
+LEAK_GROUPS = 13          # groups of 4 brisk phases and 1 held; the first group settles
+
+
 def sim_div_leakage(nl: Netlist, folder: Path) -> dict:
+    """Each (CK, Q) state held LEAK_HOLD after a brisk clock (phases of LEAK_BRISK): a
+    TSPC state held 2 us droops (at ss 125 C a held CK&Q turns into a crowbar), and a
+    state entered after such a hold inherits the droop; entered from a brisk cycle it
+    does not.  The held phases run through the four states, three times after the first
+    group; each state's figure is the median of its three."""
+    vdd = nl.corner.vdd
     hold, tr = LEAK_HOLD, 50e-12
-    toggles = [hold * (k + 1) for k in range(5)]
+    ends, x = [], 0.0
+    for k in range(5 * LEAK_GROUPS):
+        x += hold if k % 5 == 4 else LEAK_BRISK
+        ends.append(x)
+    toggles = ends[:-1]
+    # CK through an extracted cideq_inv_1 on its own supply: a held TSPC state's
+    # current depends on the level its floating node was left at by the CK edge
+    # (charge sharing, feedthrough), so the edge is a library cell's, not a ramp
+    drv = prepare_netlist(CELLS["cideq_inv_1"], nl.source, Path(folder) / "driver", nl.corner)
     body = (_inst(nl, {"CK": "ck", "Q": "q", "VDD": "nvdd", "VSS": "0"})
-            + f"Vck ck 0 {pwl_clock(toggles, tr)}\n")
-    tstop = hold * 6
-    d = run_spice(body, folder, tstop, 20e-9, ["v(ck)", "v(q)", "i(vvdd)"],
-                  kind="static")
+            + f".include '{drv.path}'\n"
+            + f"Xdrv {' '.join({'A': 'cki', 'Y': 'ck', 'VDD': 'ndrv', 'VSS': '0'}[p] for p in drv.ports)} "
+            + f"{drv.subckt}\nVdrv ndrv 0 {vdd}\n"
+            + f"Vck cki 0 {pwl_clock(toggles, tr, vdd, start_high=True)}\n")
+    d = run_spice(body, folder, ends[-1], 20e-9, ["v(ck)", "v(q)", "i(vvdd)"],
+                  kind="leakage", corner=nl.corner)
     t, ck, q, ivdd = d["time"], d["v(ck)"], d["v(q)"], d["i(vvdd)"]
     res: dict[str, list] = {}
-    for k in range(1, 6):                       # skip the power-up phase
-        end = hold * (k + 1) - tr
-        when = ("CK" if value_at(t, ck, end) > VDD / 2 else "!CK") + \
-               ("&Q" if value_at(t, q, end) > VDD / 2 else "&!Q")
-        res.setdefault(when, []).append(-VDD * mean(t, ivdd, end - LEAK_AVG, end) * 1e12)
-    return {w: sum(v) / len(v) for w, v in sorted(res.items())}
+    for g in range(1, LEAK_GROUPS):
+        a, b = ends[5 * g + 3] + tr, ends[5 * g + 4] - tr      # the held phase of group g
+        when = ("CK" if value_at(t, ck, b) > vdd / 2 else "!CK") + \
+               ("&Q" if value_at(t, q, b) > vdd / 2 else "&!Q")
+        res.setdefault(when, []).append(leak_floor(t, ivdd, vdd, a, b))
+    # the median of the three: a floor is a minimum, and one glitched time step in a
+    # hold can pull it down (seen: 49.7 pW in one hold of three that read 187.7)
+    return {w: sorted(v)[len(v) // 2] for w, v in sorted(res.items())}
 
 
-def _mpw_pass(nl: Netlist, slew_ns: float, width: float, high: bool, folder: Path) -> bool:
+# ========================================================== clock limits ===
+# Limits a timing tool enforces (docs/liberty.md):
+#  min_period      = PERIOD_MARGIN / fmax, fmax of the divider bench (docs/bench.md) at the
+#    on CK           corner's supply and temperature, read from reports/temp_sweep.csv;
+#  min_pulse_width = PERIOD_MARGIN x half the shortest period of a 50 % duty CK with edges
+#    (high = low)    of that slew at which the cell divides, at each table slew: both phases
+#                    narrow, so it also says how a slow edge eats the period (one narrow
+#                    pulse in a slow train is a weaker test);
+#  max_transition  = (slowest CK 20-80 % slew at which the cell divides at SLOW_PERIOD,
+#    on CK           where the edge itself, not the period, stops it) / SLEW_MARGIN;
+#  max_capacitance = the load at which the output's 20-80 % transition, with an input slew
+#    on outputs      equal to it, reaches the output-slew limit: the CK slew at which a
+#                    divider's min_pulse_width reaches its min_period, i.e. the slowest edge
+#                    with which it still divides at twice its min_period, the rate at which a
+#                    divider's Q clocks the next stage (smallest over the library's dividers).
+PERIOD_MARGIN = 1.10
+SLEW_MARGIN = 1.25
+SLOW_PERIOD = 10e-9        # s (100 MHz)
+LIMIT_LOAD = 0.012         # pF on Q in the slew searches: FO4 of cideq_inv_1 (4 x 3 fF)
+LIMIT_SETTLE, LIMIT_CYCLES = 4, 16    # CK cycles before judging, cycles judged
+LIMIT_STEPS = 8            # bisection steps of a slew or period search
+
+
+def bench_fmax(cell: CellDef, corner: Corner, source: str = "extracted",
+               report: Path = REPORT) -> float:
+    """fmax (GHz) of `cell` (or its kit stand-in) in the divider bench's report."""
+    import csv
+    name = cell.name if source == "extracted" else cell.stand_in
+    if not Path(report).is_file():
+        raise CharError(f"no divider report {report}: run make temp-sweep first")
+    with open(report, newline="") as f:
+        for row in csv.DictReader(f):
+            if (row["cell"] == name and row["corner"] == corner.key
+                    and float(row["temp_C"]) == corner.temp and row["fmax_GHz"]):
+                return float(row["fmax_GHz"])
+    raise CharError(f"{report}: no fmax for {name} at {corner.key} {fmt(corner.temp)} C")
+
+
+def min_period(cell: CellDef, corner: Corner, source: str = "extracted") -> float:
+    """ns, rounded to 0.1 ps."""
+    return round(PERIOD_MARGIN / bench_fmax(cell, corner, source), 4)
+
+
+def divides(nl: Netlist, period: float, slew_ns: float, folder: Path,
+            load_pf: float = LIMIT_LOAD) -> bool:
+    """A 50 % duty CK of `period` (s) with linear edges of 20-80 % slew `slew_ns`:
+    Q toggles once per CK rise (full swing 15/85 % before every rise) for
+    LIMIT_CYCLES cycles after LIMIT_SETTLE.  An edge longer than half the period
+    is no clock: False."""
+    vdd = nl.corner.vdd
     tr = slew_ns * 1e-9 / (SLEW_HI - SLEW_LO)
-    h = _div_hold(tr, 0.0)
-    toggles = [0.3e-9 + tr / 2 + k * h for k in range(6)]      # 3 normal rises
-    x = toggles[-1] + h
-    if high:
-        toggles += [x, x + width]                              # narrow high pulse
-    else:
-        toggles += [x, x + h, x + h + width]                   # rise, narrow low pulse
-    last = toggles[-1]
-    toggles += [last + h * (k + 1) for k in range(5)]
-    tstop = toggles[-1] + h
+    if tr >= period / 2:
+        return False
+    n = LIMIT_SETTLE + LIMIT_CYCLES
+    t0 = 0.3e-9 + tr / 2
+    toggles = [t0 + k * period / 2 for k in range(2 * n + 1)]
+    tstop = toggles[-1] + period / 4
     body = (_inst(nl, {"CK": "ck", "Q": "q", "VDD": "nvdd", "VSS": "0"})
-            + f"Vck ck 0 {pwl_clock(toggles, tr)}\n")
-    d = run_spice(body, folder, tstop, min(5e-12, tr / 10), ["v(ck)", "v(q)"])
-    t, ck, q = d["time"], d["v(ck)"], d["v(q)"]
-    rises = [x for k, x in enumerate(toggles) if k % 2 == 0]
-    samples = [r - tr / 2 - 1e-12 for r in rises[1:]] + [tstop]
-    return _toggles_ok(_q_levels(t, q, samples))
+            + f"Vck ck 0 {pwl_clock(toggles, tr, vdd)}\n"
+            + f"Cload q 0 {load_pf * 1e-12:.6e}\n")
+    d = run_spice(body, folder, tstop, max(0.5e-12, min(tr / 10, period / 100)),
+                  ["v(ck)", "v(q)"], corner=nl.corner)
+    t, q = d["time"], d["v(q)"]
+    rises = toggles[0::2]
+    samples = [r - tr / 2 - 1e-12 for r in rises[LIMIT_SETTLE:]]
+    return _toggles_ok(_q_levels(t, q, samples), vdd)
 
 
-def search_mpw(nl: Netlist, slew_ns: float, high: bool, folder: Path, steps: int = 8) -> float:
-    """Smallest passing CK pulse width (ns, 50 %-50 %), rounded up to the bisection step."""
+def search_min_period(nl: Netlist, slew_ns: float, folder: Path,
+                      steps: int = LIMIT_STEPS) -> float:
+    """Shortest period (ns) of a 50 % duty CK with `slew_ns` edges at which the cell
+    divides: geometric bisection from the geometric limit (edges of half the
+    period) up to 4 x (that + 0.3 ns), which must divide; the passing end."""
     tr = slew_ns * 1e-9 / (SLEW_HI - SLEW_LO)
-    lo, hi = 0.0, _div_hold(tr, 0.0)
-    if not _mpw_pass(nl, slew_ns, hi, high, folder / "hi"):
-        raise CharError(f"{folder}: a {hi:.3e} s pulse already fails")
+    lo = max(2 * tr * 1.001, 50e-12)
+    hi = 4 * (lo + 0.3e-9)
+    if not divides(nl, hi, slew_ns, folder / "hi"):
+        raise CharError(f"{folder}: does not divide at {hi * 1e9:.4g} ns with a {slew_ns} ns "
+                        f"CK slew")
     for k in range(steps):
-        mid = (lo + hi) / 2
-        if _mpw_pass(nl, slew_ns, mid, high, folder / f"b{k}"):
+        mid = (lo * hi) ** 0.5
+        if divides(nl, mid, slew_ns, folder / f"b{k}"):
             hi = mid
         else:
             lo = mid
     return hi * 1e9
+
+
+def search_max_slew(nl: Netlist, period: float, folder: Path,
+                    steps: int = LIMIT_STEPS) -> float:
+    """Slowest CK slew (ns) at which the cell divides at `period` (s): bisection
+    between the table's first slew (must divide) and the geometric limit (an
+    edge of half the period) or 4 ns."""
+    lo = CK_SLEWS[0]
+    hi = min(0.999 * (SLEW_HI - SLEW_LO) * period / 2 * 1e9, 4.0)
+    if not divides(nl, period, lo, folder / "lo"):
+        raise CharError(f"{folder}: does not divide at {period * 1e9:.4g} ns with a "
+                        f"{lo} ns CK slew")
+    if divides(nl, period, hi, folder / "hi"):
+        return hi
+    for k in range(steps):
+        mid = (lo + hi) / 2
+        if divides(nl, period, mid, folder / f"b{k}"):
+            lo = mid
+        else:
+            hi = mid
+    return lo
+
+
+def interp(xs, ys, x) -> float:
+    """Piecewise-linear y(x) on ascending xs, clamped to the ends."""
+    if x <= xs[0]:
+        return ys[0]
+    if x >= xs[-1]:
+        return ys[-1]
+    k = bisect.bisect_right(xs, x)
+    return ys[k - 1] + (ys[k] - ys[k - 1]) * (x - xs[k - 1]) / (xs[k] - xs[k - 1])
+
+
+def load_for_slew(cell: CellDef, points: dict, limit_ns: float) -> float:
+    """pF: the load at which max(rise, fall) output transition, at an input slew of
+    `limit_ns`, reaches `limit_ns` (the table's first/last load when outside it)."""
+    n1 = len(cell.slews)
+    trans = []
+    for j in range(len(cell.loads)):
+        col = [max(points[(i, j)]["rise_transition"], points[(i, j)]["fall_transition"])
+               for i in range(n1)]
+        trans.append(interp(list(cell.slews), col, limit_ns))
+    if trans[0] >= limit_ns:
+        return cell.loads[0]
+    for j in range(1, len(trans)):
+        if trans[j] >= limit_ns:
+            a, b = trans[j - 1], trans[j]
+            x = cell.loads[j - 1] + (cell.loads[j] - cell.loads[j - 1]) * (limit_ns - a) / (b - a)
+            return round(x, 6)
+    return cell.loads[-1]
 
 
 # ================================================================ library ===
@@ -585,13 +771,56 @@ class Result:
     area: float
     points: dict = field(default_factory=dict)     # (i, j) -> figures
     leakage: dict = field(default_factory=dict)
-    mpw: dict = field(default_factory=dict)        # (high, slew index) -> ns
+    pmin: dict = field(default_factory=dict)       # CK slew index -> shortest dividing period, ns
+    min_period: float | None = None                # ns (CK of a divider)
+    max_slew: float | None = None                  # slowest dividing CK slew at SLOW_PERIOD, ns
+    max_capacitance: float | None = None           # pF (output), from the output-slew limit
+
+    @property
+    def mpw(self) -> list[float]:
+        """min_pulse_width (ns) at each CK table slew (high = low)."""
+        return [round(PERIOD_MARGIN * self.pmin[i] / 2, 4) for i in sorted(self.pmin)]
+
+    @property
+    def ck_max_transition(self) -> float | None:
+        return round(self.max_slew / SLEW_MARGIN, 4) if self.max_slew is not None else None
+
+    def output_slew_limit(self) -> float | None:
+        """CK slew (ns) at which min_pulse_width reaches min_period (the table's last
+        slew if it never does, its first if it always does)."""
+        if not self.pmin or self.min_period is None:
+            return None
+        w, sl = self.mpw, list(self.cell.slews)
+        if w[0] >= self.min_period:
+            return sl[0]
+        for k in range(1, len(w)):
+            if w[k] >= self.min_period:
+                return round(sl[k - 1] + (sl[k] - sl[k - 1]) * (self.min_period - w[k - 1])
+                             / (w[k] - w[k - 1]), 4)
+        return sl[-1]
 
 
-def library(results: list[Result], source: str, extractors: dict) -> Group:
-    lib = Group("library", (LIB_NAME,))
+def apply_output_limit(results: list[Result]) -> float | None:
+    """Set every timed cell's max_capacitance from the output-slew limit (the smallest
+    over the dividers); the limit in ns, None without dividers' limits."""
+    lims = [r.output_slew_limit() for r in results]
+    lims = [x for x in lims if x is not None]
+    if not lims:
+        return None
+    limit = min(lims)
+    for r in results:
+        if r.cell.kind in ("comb", "div2") and r.points:
+            r.max_capacitance = load_for_slew(r.cell, r.points, limit)
+    return limit
+
+
+def library(results: list[Result], source: str, extractors: dict,
+            corner: Corner = TT, out_slew: float | None = None) -> Group:
+    lib = Group("library", (corner.lib_name,))
     ex = "; ".join(f"{k}: {v}" for k, v in sorted(extractors.items()))
-    lib.set("comment", f'"cideq.liberty.char source={source} corner={CORNER} ({ex})"')
+    lim = (f" output_slew_limit={fmt(out_slew)}ns period_margin={fmt(PERIOD_MARGIN)}"
+           f" slew_margin={fmt(SLEW_MARGIN)}" if out_slew is not None else "")
+    lib.set("comment", f'"cideq.liberty.char source={source} corner={corner.model}{lim} ({ex})"')
     lib.set("delay_model", "table_lookup")
     lib.cplx("capacitive_load_unit", "1", "pf")
     for k, v in (("current_unit", '"1uA"'), ("leakage_power_unit", '"1pW"'),
@@ -610,15 +839,15 @@ def library(results: list[Result], source: str, extractors: dict) -> Group:
               "output_threshold_pct_fall", "output_threshold_pct_rise"):
         lib.set(k, int(DELAY_TH * 100))
     lib.set("nom_process", 1)
-    lib.set("nom_temperature", TEMP)
-    lib.set("nom_voltage", VDD)
+    lib.set("nom_temperature", corner.temp)
+    lib.set("nom_voltage", corner.vdd)
     lib.set("slew_derate_from_library", 1)
     for k in ("fall", "rise"):
         lib.set(f"slew_lower_threshold_pct_{k}", int(SLEW_LO * 100))
         lib.set(f"slew_upper_threshold_pct_{k}", int(SLEW_HI * 100))
-    oc = lib.add(Group("operating_conditions", (LIB_NAME,)))
-    oc.set("process", 1).set("temperature", TEMP).set("voltage", VDD)
-    lib.set("default_operating_conditions", LIB_NAME)
+    oc = lib.add(Group("operating_conditions", (corner.lib_name,)))
+    oc.set("process", 1).set("temperature", corner.temp).set("voltage", corner.vdd)
+    lib.set("default_operating_conditions", corner.lib_name)
     for r in results:
         c = r.cell
         if c.kind in ("comb", "div2"):
@@ -634,9 +863,9 @@ def library(results: list[Result], source: str, extractors: dict) -> Group:
             p = lib.add(Group("power_lut_template", (f"passive_{c.short}_5",)))
             p.set("variable_1", "input_transition_time")
             p.cplx("index_1", num_list(c.slews))
-            m = lib.add(Group("lu_table_template", (f"mpw_{c.short}_2",)))
+            m = lib.add(Group("lu_table_template", (f"mpw_{c.short}_5",)))
             m.set("variable_1", "constrained_pin_transition")
-            m.cplx("index_1", num_list([c.slews[0], c.slews[-1]]))
+            m.cplx("index_1", num_list(c.slews))
     for r in results:
         lib.add(_cell_group(r))
     return lib
@@ -662,7 +891,8 @@ def _output_arc(g, c, r, pin, function, related, sense, kind):
     """Output pin with its one timing arc and internal power from `related`."""
     o = g.add(Group("pin", (pin,)))
     o.set("direction", '"output"').set("function", function)
-    o.set("min_capacitance", min(c.loads)).set("max_capacitance", max(c.loads))
+    o.set("min_capacitance", min(c.loads))
+    o.set("max_capacitance", r.max_capacitance if r.max_capacitance is not None else max(c.loads))
     tg = o.add(Group("timing"))
     tg.set("related_pin", f'"{related}"').set("timing_sense", sense)
     tg.set("timing_type", kind)
@@ -673,12 +903,15 @@ def _output_arc(g, c, r, pin, function, related, sense, kind):
     return o
 
 
-def _input_pin(g, c, mid, pin, clock=False):
+def _input_pin(g, c, mid, pin, clock=False, min_period=None, max_transition=None):
     """Input pin with its capacitances at the mid-table point."""
     i = g.add(Group("pin", (pin,)))
     if clock:
         i.set("clock", "true")
-    i.set("direction", '"input"').set("max_transition", max(c.slews))
+    if min_period is not None:
+        i.set("min_period", min_period)
+    i.set("direction", '"input"')
+    i.set("max_transition", max_transition if max_transition is not None else max(c.slews))
     i.set("capacitance", (mid["rise_capacitance"] + mid["fall_capacitance"]) / 2)
     i.set("rise_capacitance", mid["rise_capacitance"])
     i.set("fall_capacitance", mid["fall_capacitance"])
@@ -710,13 +943,13 @@ def _cell_group(r: Result) -> Group:
     ff = g.add(Group("ff", ("IQ", "IQN")))
     ff.set("clocked_on", '"CK"').set("next_state", '"IQN"')
     _output_arc(g, c, r, "Q", '"IQ"', "CK", "non_unate", "rising_edge")
-    ck = _input_pin(g, c, mid, "CK", clock=True)
-    if r.mpw:
+    ck = _input_pin(g, c, mid, "CK", clock=True, min_period=r.min_period,
+                    max_transition=r.ck_max_transition)
+    if r.pmin:
         m = ck.add(Group("timing"))
         m.set("related_pin", '"CK"').set("timing_type", "min_pulse_width")
-        for key, high in (("rise_constraint", True), ("fall_constraint", False)):
-            m.add(_table(key, f"mpw_{c.short}_2", [c.slews[0], c.slews[-1]], None,
-                         [r.mpw[(high, 0)], r.mpw[(high, 1)]]))
+        for key in ("rise_constraint", "fall_constraint"):
+            m.add(_table(key, f"mpw_{c.short}_5", c.slews, None, r.mpw))
     ip = ck.add(Group("internal_power"))
     ip.add(_table("rise_power", f"passive_{c.short}_5", c.slews, None,
                   [0.0] * len(c.slews)))
@@ -740,9 +973,10 @@ def sim_point(cell: CellDef, nl: Netlist, slew: float, load: float, folder: Path
 
 
 def characterize(out: Path | None = LIB_PATH, cells=None, source: str = "extracted",
-                 workers: int = 2, run_root: Path = RUN_ROOT, mpw: bool = True,
-                 log=print) -> Group:
-    """Simulate every table point of `cells` (default: all) and write `out`."""
+                 workers: int = 2, run_root: Path | None = None,
+                 log=print, corner: Corner = TT, limits: bool = True) -> Group:
+    """Simulate every table point of `cells` (default: all) at `corner` and write `out`.
+    run_root defaults to build/run/char/<corner>."""
     if workers < 1:
         raise CharError("workers must be >= 1")
     names = list(cells) if cells else list(CELLS)
@@ -752,20 +986,48 @@ def characterize(out: Path | None = LIB_PATH, cells=None, source: str = "extract
             raise CharError(f"unknown cell {n!r} (known: {', '.join(CELLS)})")
         defs.append(CELLS[n])
     t_start = time.time()
-    run_root = Path(run_root).resolve()
+    run_root = Path(run_root if run_root is not None else RUN_ROOT / corner.key).resolve()
     results = {c.name: Result(c, area(c, source)) for c in defs}
     netlists, extractors = {}, {}
     for c in defs:
         if c.kind in ("comb", "div2"):
-            nl = prepare_netlist(c, source, run_root)
+            nl = prepare_netlist(c, source, run_root, corner)
             netlists[c.name] = nl
             extractors[c.name] = nl.extractor
 
-    jobs = []          # (callable, store)
+    def run(jobs):
+        with ThreadPoolExecutor(max_workers=workers) as pool:
+            futs = [(pool.submit(f), store) for f, store in jobs]
+            for fut, store in futs:
+                store(fut.result())
+
+    # 1. the dividers' slow-edge limit: it is CK's max_transition and the last CK
+    #    table slew (a table point past the slowest dividing edge cannot be measured)
+    first = []
     for c in defs:
-        if c.name not in netlists:
-            continue
-        nl, res = netlists[c.name], results[c.name]
+        if c.kind == "div2" and limits and c.name in netlists:
+            res = results[c.name]
+            res.min_period = min_period(c, corner, source)
+            first.append((lambda nl=netlists[c.name], folder=run_root / c.name / "slow_edge":
+                          search_max_slew(nl, SLOW_PERIOD, folder),
+                          lambda v, res=res: setattr(res, "max_slew", v)))
+    log(f"characterizing {', '.join(names)} from {source} at {corner.model} {fmt(corner.vdd)} V "
+        f"{fmt(corner.temp)} C")
+    run(first)
+    for c in defs:
+        res = results[c.name]
+        if res.max_slew is not None:
+            top = res.ck_max_transition
+            if top <= c.slews[-2]:
+                raise CharError(f"{c.name}: CK max_transition {top} ns at {corner.key} is below "
+                                f"the table slew {c.slews[-2]} ns")
+            res.cell = replace(c, slews=tuple(c.slews[:-1]) + (top,))
+
+    # 2. every table point, leakage and the period / pulse-width searches
+    jobs = []          # (callable, store)
+    for name, nl in netlists.items():
+        res = results[name]
+        c = res.cell
         for i, s in enumerate(c.slews):
             for j, ld in enumerate(c.loads):
                 jobs.append((lambda c=c, nl=nl, s=s, ld=ld, i=i, j=j:
@@ -774,20 +1036,16 @@ def characterize(out: Path | None = LIB_PATH, cells=None, source: str = "extract
         leak = sim_comb_leakage if c.kind == "comb" else sim_div_leakage
         jobs.append((lambda nl=nl, leak=leak, c=c: leak(nl, run_root / c.name / "leakage"),
                      lambda v, res=res: res.leakage.update(v)))
-        if c.kind == "div2" and mpw:
-            for k, s in enumerate((c.slews[0], c.slews[-1])):
-                for high in (True, False):
-                    folder = run_root / c.name / f"mpw_{'high' if high else 'low'}_s{k}"
-                    jobs.append((lambda nl=nl, s=s, high=high, folder=folder:
-                                 search_mpw(nl, s, high, folder),
-                                 lambda v, res=res, high=high, k=k:
-                                 res.mpw.__setitem__((high, k), v)))
-    log(f"characterizing {', '.join(names)} from {source}: {len(jobs)} jobs, {workers} workers")
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futs = [(pool.submit(f), store) for f, store in jobs]
-        for fut, store in futs:
-            store(fut.result())
-    lib = library([results[n] for n in names], source, extractors)
+        if c.kind == "div2" and limits:
+            for i, sl in enumerate(c.slews):
+                folder = run_root / c.name / f"period_s{i}"
+                jobs.append((lambda nl=nl, sl=sl, folder=folder: search_min_period(nl, sl, folder),
+                             lambda v, res=res, i=i: res.pmin.__setitem__(i, v)))
+    log(f"  {len(first)} slow-edge searches, then {len(jobs)} jobs, {workers} workers")
+    run(jobs)
+    ordered = [results[n] for n in names]
+    out_slew = apply_output_limit(ordered)
+    lib = library(ordered, source, extractors, corner, out_slew)
     if out is not None:
         write_file(lib, Path(out), header=HEADER)
         log(f"wrote {out} in {time.time() - t_start:.0f} s")
@@ -802,16 +1060,24 @@ HEADER = ("/* cideq clock-divider cells, tall template, IHP SG13G2.\n"
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m cideq.liberty.char", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--out", default=str(LIB_PATH))
+    ap.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    ap.add_argument("--out", default="", help="default lib/<the corner's file>.lib")
     ap.add_argument("--workers", type=int, default=2)
     ap.add_argument("--source", default="extracted", choices=SOURCES)
     ap.add_argument("--cells", default="", help="comma-separated (default: all)")
-    ap.add_argument("--no-mpw", action="store_true", help="skip the min_pulse_width search")
-    ap.add_argument("--run-dir", default=str(RUN_ROOT))
+    ap.add_argument("--no-limits", action="store_true",
+                    help="skip min_period, min_pulse_width, max_transition, max_capacitance")
+    ap.add_argument("--run-dir", default="", help="default build/run/char/<corner>")
     a = ap.parse_args(argv)
+    corner = CORNERS[a.corner]
+    out = Path(a.out) if a.out else corner.path
+    if not out.parent.is_dir():
+        print(f"error: no folder {out.parent} for {out}", file=sys.stderr)
+        return 2
     try:
-        characterize(Path(a.out), [c for c in a.cells.split(",") if c] or None, a.source,
-                     a.workers, Path(a.run_dir), mpw=not a.no_mpw)
+        characterize(out, [c for c in a.cells.split(",") if c] or None, a.source,
+                     a.workers, Path(a.run_dir) if a.run_dir else None,
+                     corner=corner, limits=not a.no_limits)
     except (CharError, kit.NoKit) as e:
         print(f"error: {e}", file=sys.stderr)
         return 1

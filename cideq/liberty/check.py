@@ -15,6 +15,8 @@
     python -m cideq.liberty.check resim LIB CELL ARC I J     (ARC like CK->Q:cell_rise)
     python -m cideq.liberty.check regen OLD NEW
     python -m cideq.liberty.check verilog LIB VFILE... [--write]
+    python -m cideq.liberty.check mpw-tcl LIB... --out FILE   (pulse-width limits for STA)
+    python -m cideq.liberty.check limits-table LIB...         (markdown, docs/liberty.md)
 """
 from __future__ import annotations
 
@@ -43,6 +45,15 @@ def _lib(lib) -> Group:
 def _source(lib: Group) -> str:
     m = re.search(r"source=([\w-]+)", lib.get("comment", "") or "")
     return m.group(1) if m else "extracted"
+
+
+def corner_of(lib: Group) -> "char.Corner":
+    """The characterization corner named in the library comment (corner=mos_tt ...)."""
+    m = re.search(r"corner=(\w+)", lib.get("comment", "") or "")
+    for c in char.CORNERS.values():
+        if m and c.model == m.group(1):
+            return c
+    raise ValueError(f"library {lib.name}: no known corner= in its comment")
 
 
 def parse_arc(arc) -> tuple[str, str, str]:
@@ -77,7 +88,7 @@ def resim_arc(lib, cell: str, arc, index, run_root: Path = char.RUN_ROOT,
     committed = rows[i][j]
     cdef = char.CELLS[cell]
     src = source or _source(g)
-    nl = char.prepare_netlist(cdef, src, run_root)
+    nl = char.prepare_netlist(cdef, src, run_root, corner_of(g))
     folder = char.point_dir(cell, i, j, run_root, tag="resim_")
     measured = char.sim_point(cdef, nl, i1[i], i2[j], folder)[parse_arc(arc)[2]]
     return committed, measured
@@ -223,6 +234,104 @@ def sta_check(lib, sta: str = "sta") -> tuple[bool, str]:
     return ok, log
 
 
+# ------------------------------------------------------ (e) pulse width --
+# OpenSTA 3.1 applies a cell's min_pulse_width only when the cell also has a
+# setup/hold arc; the dividers have none (no D pin).  The limit is enforced
+# through SDC instead: mpw_tcl() gives an STA script the tables and a procedure
+# that puts set_min_pulse_width on each divider's CK pin, the value read from the
+# table at the slew STA finds at that pin (clamped to the table).
+
+def min_pulse_width(lib, cell: str, slew_ns: float) -> tuple[float, float]:
+    """(high, low) min_pulse_width of `cell`'s clock pin at CK slew `slew_ns` (ns);
+    linear in the slew between table points, clamped to the table's ends."""
+    g = _lib(lib).one("cell", cell)
+    for p in g.find("pin"):
+        for t in p.find("timing"):
+            if (t.get("timing_type") or "") != "min_pulse_width":
+                continue
+            out = []
+            for key in ("rise_constraint", "fall_constraint"):
+                i1, _, rows = table(t.one(key))
+                out.append(char.interp(i1, rows[0], slew_ns))
+            return out[0], out[1]
+    raise KeyError(f"{cell}: no min_pulse_width")
+
+
+def mpw_tcl(libs) -> str:
+    """Tcl for an STA script: `set cideq_mpw(<cell>) {{slews} {high} {low}}` for each
+    cell of `libs` with a min_pulse_width, and `cideq_apply_mpw`, which puts
+    set_min_pulse_width on every such instance's clock pin at the slew STA finds
+    there (the same lookup as min_pulse_width(): linear, clamped to the table)."""
+    out = ["# written by python -m cideq.liberty.check mpw-tcl from " +
+           " ".join(Path(x).name for x in libs)]
+    for lib in libs:
+        for cell in _lib(lib).find("cell"):
+            for p in cell.find("pin"):
+                for t in p.find("timing"):
+                    if (t.get("timing_type") or "") != "min_pulse_width":
+                        continue
+                    i1, _, hi = table(t.one("rise_constraint"))
+                    _, _, lo = table(t.one("fall_constraint"))
+                    out.append(f"set cideq_mpw({cell.name}) {{{p.name} {{{' '.join(map(str, i1))}}} "
+                               f"{{{' '.join(map(str, hi[0]))}}} {{{' '.join(map(str, lo[0]))}}}}}")
+    out.append(_MPW_PROC)
+    return "\n".join(out) + "\n"
+
+
+_MPW_PROC = """proc cideq_interp {xs ys x} {
+  if { $x <= [lindex $xs 0] } { return [lindex $ys 0] }
+  for { set k 1 } { $k < [llength $xs] } { incr k } {
+    set x1 [lindex $xs $k]
+    if { $x <= $x1 } {
+      set x0 [lindex $xs [expr {$k - 1}]]
+      set y0 [lindex $ys [expr {$k - 1}]]
+      return [expr {$y0 + ([lindex $ys $k] - $y0) * ($x - $x0) / ($x1 - $x0)}]
+    }
+  }
+  return [lindex $ys end]
+}
+proc cideq_apply_mpw {} {
+  global cideq_mpw
+  set n 0
+  foreach inst [get_cells *] {
+    set ref [get_property $inst ref_name]
+    if { ![info exists cideq_mpw($ref)] } { continue }
+    lassign $cideq_mpw($ref) pin xs highs lows
+    set p [get_pins [get_full_name $inst]/$pin]
+    set s [get_property $p slew_max]
+    set h [expr {ceil([cideq_interp $xs $highs $s] * 1e4) / 1e4}]
+    set l [expr {ceil([cideq_interp $xs $lows $s] * 1e4) / 1e4}]
+    set_min_pulse_width -high $h $p
+    set_min_pulse_width -low $l $p
+    incr n
+  }
+  return $n
+}"""
+
+
+def limits_table(libs) -> str:
+    """Markdown: the clock limits of each divider (and the outputs' max_capacitance)
+    in `libs`, one row per cell and file (docs/liberty.md quotes it)."""
+    rows = ["| file | cell | min_period | min_pulse_width at the first CK slew | CK max_transition "
+            "| output max_capacitance | output-slew limit |", "|---|---|---|---|---|---|---|"]
+    for lib in libs:
+        g = _lib(lib)
+        m = re.search(r"output_slew_limit=([\d.]+)ns", g.get("comment", "") or "")
+        for cell in g.find("cell"):
+            pins = {p.name: p for p in cell.find("pin")}
+            out = next((p for p in pins.values() if (p.get("direction") or "").strip('"') == "output"), None)
+            if out is None:
+                continue
+            ck = pins.get("CK")
+            mp = ck.get("min_period") if ck is not None else None
+            w = min_pulse_width(g, cell.name, 0.0)[0] if mp is not None else None
+            rows.append(f"| {Path(lib).name} | `{cell.name}` | {mp + ' ns' if mp else '—'} | "
+                        f"{f'{w:.4g} ns' if w is not None else '—'} | "
+                        f"{ck.get('max_transition') + ' ns' if mp else '—'} | "
+                        f"{out.name} {out.get('max_capacitance')} pF | {m.group(1) + ' ns' if m else '—'} |")
+    return "\n".join(rows) + "\n"
+
+
 # ------------------------------------------------------------ (d) verilog --
 
 _SPEC = re.compile(
@@ -345,6 +454,21 @@ def main(argv=None) -> int:
         for x in d:
             print(x)
         return 1 if d else 0
+    if cmd == "limits-table":
+        print(limits_table(rest), end="")
+        return 0
+    if cmd == "mpw-tcl":
+        if "--out" not in rest or rest.index("--out") + 1 >= len(rest):
+            print("mpw-tcl LIB... --out FILE", file=sys.stderr)
+            return 2
+        k = rest.index("--out")
+        libs, out = rest[:k] + rest[k + 2:], Path(rest[k + 1])
+        missing = [x for x in libs if not Path(x).is_file()]
+        if not libs or missing:
+            print(f"mpw-tcl: no Liberty file {' '.join(missing) or '(none given)'}", file=sys.stderr)
+            return 2
+        out.write_text(mpw_tcl(libs))
+        return 0
     if cmd == "verilog":
         write = "--write" in rest
         files = [x for x in rest[1:] if x != "--write"]

@@ -106,6 +106,17 @@ def subckt_elements(spice, cell) -> list:
     return out
 
 
+def body_tie_problems(spice, cell, ties=(("sg13_lv_nmos", "VSS"), ("sg13_lv_pmos", "VDD"))) -> list:
+    """One line per MOS device of `cell` whose body is not on its supply (NMOS: VSS,
+    PMOS: VDD), as the row's taps tie them; [] when every body is tied."""
+    want = {m.lower(): net for m, net in ties}
+    out = []
+    for name, nets, m in subckt_elements(spice, cell):
+        if m.lower() in want and len(nets) >= 4 and nets[3] != want[m.lower()]:
+            out.append(f"{cell}: {name} ({m}) body on {nets[3]}, not {want[m.lower()]}")
+    return out
+
+
 def floating_wells(spice, cell, model="sg13_lv_pmos") -> list:
     """Body nets of `model` devices of `cell` that are not ports and no device's drain,
     gate or source (PMOS: an NWell without an ntap; NMOS: a substrate without a ptap)."""

@@ -7,6 +7,8 @@
   drc LYRDB [LOG]                              count kit DRC items by category (LOG: maximal deck ran)
   lvs_gds GDS OUT TOP                          LVS copy: cells flattened, their labels dropped
   lvs LOG                                      read the LVS result
+  sta STA_DIR [SPEC] [UNMET]                   the STA step's checks per corner; the violations
+                                               must be exactly the div16 STA rows of UNMET
 Each prints one summary line and exits non-zero on a miss.
 """
 import math
@@ -166,9 +168,173 @@ def cmd_lvs(log):
     return 0 if ok else 1
 
 
+# ---------------------------------------------------------------- STA (sta.tcl reports)
+
+STA_KINDS = {   # report_check_types kind -> (what the limit column is, what the value column is, group by)
+    "max_slew": ("max", "slew", "net"),
+    "max_capacitance": ("max", "cap", "net"),
+    "min_capacitance": ("min", "cap", "net"),
+    "min_pulse_width": ("required", "width", "pin"),
+    "min_period": ("period", "min period", "pin"),
+}
+STA_ISSUE = "6"
+STA_FIGURE = "div16 STA"          # unmet.csv figures: "div16 STA <corner> <check> <net or pin>"
+STA_SLACK_TOL = 0.002             # ns / pF: an unmet row's slack against the run's
+STA_ROW = re.compile(r"^(\S+)(?: \((high|low)\))?\s+(-?[\d.]+)\s+(-?[\d.]+)\s+(-?[\d.]+) \((MET|VIOLATED)\)\s*$")
+
+
+def sta_rows(rpt):
+    """check_<kind>.rpt -> [(pin, limit, value, slack)] (one per pin and edge)."""
+    rows = []
+    for line in Path(rpt).read_text().splitlines():
+        m = STA_ROW.match(line)
+        if m:
+            rows.append((m.group(1), float(m.group(3)), float(m.group(4)), float(m.group(5))))
+    return rows
+
+
+def sta_worst_path_slacks(rpt):
+    """paths.rpt -> None when there are no paths, else {max/min: worst slack}."""
+    text = Path(rpt).read_text()
+    if text.strip() == "No paths found.":
+        return None
+    worst = {}
+    for kind, slack in re.findall(r"Path Type: (max|min).*?(-?[\d.]+)\s+slack \((?:MET|VIOLATED)\)", text, re.S):
+        worst[kind] = min(worst.get(kind, float("inf")), float(slack))
+    return worst
+
+
+def sta_unmet(unmet_csv):
+    import csv
+    rows = {}
+    with open(unmet_csv, newline="") as f:
+        for r in csv.DictReader(f):
+            if r["issue"].strip() == STA_ISSUE and r["figure"].startswith(STA_FIGURE + " "):
+                rows[r["figure"]] = r
+    return rows
+
+
+def load_spec(spec_csv=None):
+    import importlib.util
+    m = importlib.util.spec_from_file_location("div16_spec", Path(__file__).with_name("spec.py"))
+    specpy = importlib.util.module_from_spec(m)
+    m.loader.exec_module(specpy)
+    return specpy.load(spec_csv)
+
+
+def sta_findings(sta_dir, spec):
+    """The STA step's checks at every corner of the spec.  Returns (lines, violations,
+    misses): one report line per corner and check; violations {figure: (target, measured,
+    slack)}; misses: checks that did not run (a missing report, no min_period on the
+    clock pins), which are failures, not passes."""
+    import csv
+    sta_dir = Path(sta_dir)
+    lines, violations, misses = [], {}, []
+    for c in spec.corners:
+        if not (sta_dir / c / "done").exists():
+            misses.append(f"sta: {c} FAIL the STA step did not finish at this corner (no {sta_dir / c / 'done'})")
+            continue
+        net_of = {}
+        with open(sta_dir / c / "pins.csv", newline="") as f:
+            for r in csv.DictReader(f):
+                net_of[r["pin"]] = r["net"]
+        paths = sta_dir / c / "paths.rpt"
+        if not paths.exists():
+            misses.append(f"sta: {c} FAIL no {paths}")
+            continue
+        worst = sta_worst_path_slacks(paths)
+        if worst is None:
+            lines.append(f"sta: {c} setup/hold: no data paths (a divider chain: clock paths only)")
+        else:
+            for kind, s in sorted(worst.items()):
+                check = "setup" if kind == "max" else "hold"
+                lines.append(f"sta: {c} {check} worst slack {s:.4f} ns: {'met' if s >= 0 else 'VIOLATED'}")
+                if s < 0:
+                    violations[f"{STA_FIGURE} {c} {check} worst path"] = (">= 0 ns slack", f"slack {s:.3f} ns", s)
+        ck_pins = set()
+        for kind, (lim_name, val_name, group) in STA_KINDS.items():
+            rpt = sta_dir / c / f"check_{kind}.rpt"
+            if not rpt.exists():
+                misses.append(f"sta: {c} {kind} FAIL no {rpt}")
+                continue
+            rows = sta_rows(rpt)
+            if kind == "min_pulse_width":
+                ck_pins = {p for p, *_ in rows}
+            if not rows:
+                if kind == "min_period":
+                    misses.append(f"sta: {c} min_period FAIL no clock pin has a min_period check (the Liberty gives "
+                                  f"none): the divider's speed is not checked")
+                else:
+                    lines.append(f"sta: {c} {kind}: no check (no limit on any pin)")
+                continue
+            objs = {}
+            for pin, lim, val, slack in rows:
+                obj = net_of.get(pin, pin) if group == "net" else pin
+                if obj not in objs or slack < objs[obj][2]:
+                    objs[obj] = (lim, val, slack, pin)
+            worst_obj = min(objs, key=lambda o: objs[o][2])
+            lim, val, slack, pin = objs[worst_obj]
+            bad = sorted(o for o in objs if objs[o][2] < 0)
+            unit = "pF" if "cap" in kind else "ns"
+            note = ""
+            if kind == "min_pulse_width":
+                unset = sorted(p for p, req, *_ in rows if req <= 0)
+                if unset:
+                    misses.append(f"sta: {c} min_pulse_width FAIL required width 0 on {' '.join(unset)}: "
+                                  f"the Liberty pulse widths were not applied (sta.tcl, cideq_apply_mpw)")
+            if kind == "min_period":
+                missing = sorted(ck_pins - set(objs))
+                if missing:
+                    misses.append(f"sta: {c} min_period FAIL no min_period check on {' '.join(missing)}")
+            lines.append(f"sta: {c} {kind} worst slack {slack:.4f} {unit} at {worst_obj}"
+                         f"{' (' + pin + ')' if pin != worst_obj else ''} ({lim_name} {lim:.4f}, {val_name} {val:.4f}): "
+                         + ("met" if not bad else f"VIOLATED on {len(bad)}: {' '.join(bad)}") + note)
+            for o in bad:
+                lim, val, s, pin = objs[o]
+                target = {"max_slew": f"max slew <= {lim:.3f} ns", "max_capacitance": f"max cap <= {lim:.3f} pF",
+                          "min_capacitance": f"min cap >= {lim:.3f} pF",
+                          "min_pulse_width": f"pulse width >= {lim:.3f} ns",
+                          "min_period": f"clock period {lim:.3f} ns >= min_period"}[kind]
+                measured = {"min_period": f"min_period {val:.3f} ns (slack {s:.3f} ns)"}.get(
+                    kind, f"{val:.3f} {unit} at {pin} (slack {s:.3f} {unit})")
+                violations[f"{STA_FIGURE} {c} {kind} {o}"] = (target, measured, s)
+    return lines, violations, misses
+
+
+def sta_unmet_problems(violations, rows, unmet_name="unmet.csv"):
+    """Every violation a row (with the run's slack), every row a violation."""
+    problems = []
+    for fig, (target, measured, s) in sorted(violations.items()):
+        r = rows.get(fig)
+        if r is None:
+            problems.append(f"sta: VIOLATION not in {unmet_name} (issue {STA_ISSUE}): {fig}; row: "
+                            f"\"{fig}\",{target},{measured},{STA_ISSUE}")
+            continue
+        m = re.search(r"slack (-?[\d.]+)", r["measured"])
+        if not m or abs(float(m.group(1)) - s) > STA_SLACK_TOL:
+            problems.append(f"sta: {unmet_name} row {fig!r} says {r['measured']!r}, the run measured {measured}")
+    for fig in sorted(set(rows) - set(violations)):
+        problems.append(f"sta: {unmet_name} row {fig!r} (issue {STA_ISSUE}) is not violated in this run: remove it")
+    return problems
+
+
+def cmd_sta(sta_dir, spec_csv=None, unmet_csv=None):
+    """One line per corner and check (worst slack and where); exits 1 unless every check
+    ran and the violations are exactly the "div16 STA" rows of issue 6 in tests/unmet.csv."""
+    spec = load_spec(spec_csv)
+    unmet_csv = Path(unmet_csv or ROOT / "tests" / "unmet.csv")
+    lines, violations, misses = sta_findings(sta_dir, spec)
+    rows = sta_unmet(unmet_csv) if unmet_csv.exists() else {}
+    problems = sta_unmet_problems(violations, rows, unmet_csv.name)
+    for line in lines + problems + misses:
+        print(line)
+    print(f"sta: {len(violations)} violation(s) at {len(spec.corners)} corner(s), "
+          f"{len(set(violations) & set(rows))} of them listed in {unmet_csv.name}; {len(misses)} check(s) missing")
+    return 1 if problems or misses else 0
+
 def main(argv):
     cmds = {"lef": cmd_lef, "floorplan": cmd_floorplan, "masters": cmd_masters, "route_drc": cmd_route_drc,
-            "drc": cmd_drc, "lvs": cmd_lvs, "lvs_gds": cmd_lvs_gds}
+            "drc": cmd_drc, "lvs": cmd_lvs, "lvs_gds": cmd_lvs_gds, "sta": cmd_sta}
     if len(argv) < 2 or argv[1] not in cmds:
         print(__doc__, file=sys.stderr)
         return 2

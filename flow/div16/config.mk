@@ -12,10 +12,29 @@ export SYNTH_NETLIST_FILES = $(CIDEQ_FLOW_DIR)/div16.v
 export SDC_FILE            = $(CIDEQ_FLOW_DIR)/constraint.sdc
 
 # Our cells, beside the kit's (the kit LEF/Liberty stay loaded; run.sh fails if
-# any kit cell ends up in the final netlist).
-export ADDITIONAL_LEFS     = $(CIDEQ_PLATFORM)/cideq/cideq_tall.lef
-export ADDITIONAL_TYP_LIBS = $(CIDEQ_PLATFORM)/cideq/cideq_tall_tt.lib
-export ADDITIONAL_GDS      = $(CIDEQ_PLATFORM)/cideq/cideq_lib.gds
+# any kit cell ends up in the final netlist).  Place and route time at TYP; the
+# three corner libraries are the STA corners' (spec.csv; spec.py check compares).
+export ADDITIONAL_LEFS      = $(CIDEQ_PLATFORM)/cideq/cideq_tall.lef
+export ADDITIONAL_TYP_LIBS  = $(CIDEQ_PLATFORM)/cideq/cideq_tall_typ_1p20V_27C.lib
+export ADDITIONAL_SLOW_LIBS = $(CIDEQ_PLATFORM)/cideq/cideq_tall_slow_1p08V_125C.lib
+export ADDITIONAL_FAST_LIBS = $(CIDEQ_PLATFORM)/cideq/cideq_tall_fast_1p32V_m40C.lib
+export ADDITIONAL_GDS       = $(CIDEQ_PLATFORM)/cideq/cideq_lib.gds
+
+# STA corners of the routed block (run.sh: rcx.tcl, sta.tcl), as spec.csv pairs them:
+# corner -> our Liberty (the ORFS variable above) -> OpenRCX rules of its RC corner.
+# The rules are LibreLane's min/nom/max decks in the kit; the platform's own
+# rcx_patterns.rules (-> IHP_rcx_patterns.rules) is a single typical deck.
+export CIDEQ_RCX_DIR      = $(PDK_ROOT)/ihp-sg13g2/libs.tech/librelane/openrcx
+export CIDEQ_STA_CORNERS  = ss tt ff
+export CIDEQ_LIBS_ss      = $(ADDITIONAL_SLOW_LIBS)
+export CIDEQ_LIBS_tt      = $(ADDITIONAL_TYP_LIBS)
+export CIDEQ_LIBS_ff      = $(ADDITIONAL_FAST_LIBS)
+export CIDEQ_RCX_RULES_ss = $(CIDEQ_RCX_DIR)/ihp-sg13g2.max.magic.rules
+export CIDEQ_RCX_RULES_tt = $(CIDEQ_RCX_DIR)/ihp-sg13g2.nom.magic.rules
+export CIDEQ_RCX_RULES_ff = $(CIDEQ_RCX_DIR)/ihp-sg13g2.min.magic.rules
+# ORFS's own final report (one corner, the TYP Liberty) extracts with the tt rules
+# (the platform sets RCX_RULES with plain `=`, hence override).
+override export RCX_RULES = $(CIDEQ_RCX_RULES_tt)
 
 # Our site, tracks, taps, fill and power grid.
 override export PLACE_SITE = CideqTallSite

@@ -2,7 +2,8 @@
 // clk_in -> cideq_inv_1 -> four TSPC divide-by-2 stages in a chain (CK of stage k+1 = Q of
 // stage k): cideq_tspc_div2_2 at the input rate (the faster cell, whose lowest toggle rate
 // also meets 1 MHz at ff 125 C), then three cideq_tspc_div2 at half the rate and below.
-// clk_div2 is the first toggle stage (~800 MHz at a 1.6 GHz input), clk_div16 the last.
+// At the 4 GHz input (flow/div16/spec.csv) clk_div2 is the 2 GHz first stage, kept for
+// toggle tests, and clk_div16 the 250 MHz deserialiser clock.
 // Supplies VDD/VSS are connected by the flow (pdn.tcl global connections).
 module div16 (clk_in, clk_div2, clk_div16);
   input clk_in;

@@ -1,11 +1,14 @@
 #!/usr/bin/env bash
-# div16 block: platform copy -> ORFS (place & route on CideqTallSite) -> kit DRC -> kit LVS.
+# div16 block: platform copy -> ORFS (place & route on CideqTallSite) -> kit DRC -> kit LVS
+# -> STA at the corners of spec.csv (OpenRCX per corner, OpenSTA).
 # Everything is written under build/run/flow/ (platform copy in build/run/flow/platform,
 # the run in build/run/flow/div16).  Exits non-zero on any miss; prints the counts.
 #
-# Inputs: build/lib.gds, lib/cideq_tall_tt_1p20V_27C.lib, cdl/*.cdl, lef/cideq_tall.lef
+# Inputs: build/lib.gds, lib/*.lib (the Liberty of every corner in spec.csv), cdl/*.cdl,
+# lef/cideq_tall.lef
 # Environment: FLOW_HOME (/opt/orfs/flow), PDK_ROOT (/opt/pdk), NUM_CORES (2);
-# CIDEQ_LIB_GDS, CIDEQ_LIBERTY, CIDEQ_LEF, CIDEQ_CDL_DIR override the inputs.
+# CIDEQ_LIB_GDS, CIDEQ_LIBERTY (the LEF's), CIDEQ_LEF, CIDEQ_CDL_DIR override the inputs;
+# CIDEQ_LIB_DIR the folder of the corners' Liberty files (default lib/).
 set -euo pipefail
 
 HERE=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
@@ -22,7 +25,8 @@ export PYTHONPATH=$ROOT${PYTHONPATH:+:$PYTHONPATH}
 export TMPDIR=/tmp
 
 LIB_GDS=${CIDEQ_LIB_GDS:-$ROOT/build/lib.gds}
-LIBERTY=${CIDEQ_LIBERTY:-$ROOT/lib/cideq_tall_tt_1p20V_27C.lib}
+LIB_DIR=${CIDEQ_LIB_DIR:-$ROOT/lib}
+LIBERTY=${CIDEQ_LIBERTY:-$LIB_DIR/cideq_tall_typ_1p20V_27C.lib}
 LEF=${CIDEQ_LEF:-$ROOT/lef/cideq_tall.lef}
 CDL_DIR=${CIDEQ_CDL_DIR:-$ROOT/cdl}
 
@@ -32,6 +36,12 @@ T0=$(now)
 for f in "$LIB_GDS" "$LIBERTY"; do [ -f "$f" ] || fail "missing input $f"; done
 ls "$CDL_DIR"/*.cdl >/dev/null 2>&1 || fail "no $CDL_DIR/*.cdl"
 [ -d "$FLOW_HOME/platforms/ihp-sg13g2" ] || fail "no ORFS at $FLOW_HOME"
+# constraint.sdc, derate_*.sdc and config.mk as spec.csv says; every STA corner's Liberty
+"$PY" "$HERE/spec.py" check "$HERE" || fail "constraint.sdc / config.mk do not follow spec.csv"
+CORNERS=$("$PY" "$HERE/spec.py" corners) || fail "spec.csv"
+while read -r corner lib _rc _rules; do
+  [ -f "$LIB_DIR/$lib" ] || fail "no Liberty file for STA corner $corner: $LIB_DIR/$lib"
+done <<< "$CORNERS"
 
 rm -rf "$RUN" "$PLAT"
 mkdir -p "$RUN" "$PLAT"
@@ -45,7 +55,7 @@ rsync -a --exclude 'RM_IHPSG13*' --exclude 'sg13g2_io*' --exclude 'bondpad_70x70
   "$FLOW_HOME/platforms/ihp-sg13g2/" "$PLAT/"
 mkdir -p "$PLAT/cideq"
 cp "$LEF" "$PLAT/cideq/cideq_tall.lef"
-cp "$LIBERTY" "$PLAT/cideq/cideq_tall_tt.lib"
+while read -r corner lib _rc _rules; do cp "$LIB_DIR/$lib" "$PLAT/cideq/$lib"; done <<< "$CORNERS"
 cp "$LIB_GDS" "$PLAT/cideq/cideq_lib.gds"
 cat "$CDL_DIR"/*.cdl > "$PLAT/cideq/cideq_cells.cdl"
 
@@ -96,6 +106,22 @@ T3=$(now)
 [ -n "$LYRDB" ] || fail "kit DRC wrote no report (log: $RUN/drc.log)"
 "$PY" "$HERE/check.py" drc "$LYRDB" "$RUN/drc.log" || status=1
 
+# ---- 5b. cideq check tall on the routed block (cideq/checks/tall.py): every placed
+# cell against the tall template, and rule tall.d (every N+/P+ Activ within
+# tall.tap_distance of a ptap/ntap) over the whole block.  Its report is written
+# beside the kit's (drc/); any finding (or a check that cannot run) fails the run.
+tall_rc=0   # 1 on findings, 2 on bad input: the count in the output is printed either way
+"$PY" -m cideq.cli check tall "$GDS" --report "$RUN/drc/div16_tall.lyrdb" \
+  > "$RUN/check_tall.log" 2>&1 || tall_rc=$?
+tall_n=$(sed -n 's/^cideq check tall: .* \([0-9][0-9]*\) finding(s),.*/\1/p' "$RUN/check_tall.log")
+sed -n 's/^\(tall\.[a-z]*: [0-9]*\)$/check tall: \1/p' "$RUN/check_tall.log"
+if [ -z "$tall_n" ]; then
+  echo "check tall: did not run: $(tail -1 "$RUN/check_tall.log")"; status=1
+else
+  echo "check tall: $tall_n finding(s) in $RUN/drc/div16_tall.lyrdb"
+  [ "$tall_rc" = 0 ] && [ "$tall_n" = 0 ] || status=1
+fi
+
 # ---- 6. kit LVS on a flattened copy without the cells' labels (check.py lvs_gds
 # says why); the exit code says nothing: read the result
 mkdir -p "$RUN/lvs"
@@ -106,6 +132,40 @@ lvs_rc=0   # run_lvs.py exits 0 on a mismatch too: the log decides
 echo "div16: kit LVS exit code $lvs_rc"
 T4=$(now)
 "$PY" "$HERE/check.py" lvs "$RUN/lvs.log" || status=1
+
+# ---- 7. STA at the corners of spec.csv (issue 6).  Per corner: OpenRCX extracts a
+# SPEF from the routed block with the corner's rules (rcx.tcl), then OpenSTA reads
+# the corner's Liberty and SPEF, the flow's final SDC and the corner's derates and
+# writes its reports (sta.tcl; one run per corner: sta.tcl says why).  Both run
+# through ORFS `make run`, so config.mk (corner -> Liberty -> rules) is their
+# environment.  Reports in $RUN/sta/<corner>/.  `make run` pipes openroad through
+# tee (the exit code is tee's): the scripts' last lines decide.  Then spec.py
+# compares what STA used (write_sdc, Liberty files, rules per SPEF) with spec.csv,
+# and check.py reads every check: a violation must be a "div16 STA" row of
+# tests/unmet.csv (issue 6) and every such row a violation.
+STA=$RUN/sta
+rm -rf "$STA"
+mkdir -p "$STA"
+export CIDEQ_STA_DIR=$STA
+while read -r corner lib _rc _rules; do
+  "$PY" -m cideq.liberty.check mpw-tcl "$LIB_DIR/$lib" --out "$STA/mpw_$corner.tcl" \
+    || fail "pulse-width tables of $lib"
+done <<< "$CORNERS"
+while read -r corner _lib _rc _rules; do
+  CIDEQ_RCX_CORNER=$corner make -C "$RUN" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$HERE/config.mk" \
+    RUN_SCRIPT="$HERE/rcx.tcl" RUN_LOG_NAME_STEM="7_rcx_$corner" run > "$STA/rcx_$corner.log" 2>&1 < /dev/null \
+    || fail "rcx $corner: make (log: $STA/rcx_$corner.log)"
+  grep -qx "rcx: corner $corner wrote $STA/$corner.spef" "$STA/rcx_$corner.log" \
+    || fail "rcx $corner: no SPEF (log: $STA/rcx_$corner.log)"
+  CIDEQ_STA_CORNER=$corner make -C "$RUN" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$HERE/config.mk" \
+    RUN_SCRIPT="$HERE/sta.tcl" RUN_LOG_NAME_STEM="7_sta_$corner" run > "$STA/sta_$corner.log" 2>&1 < /dev/null \
+    || fail "STA $corner: make (log: $STA/sta_$corner.log)"
+  [ -f "$STA/$corner/done" ] || fail "STA $corner did not finish (log: $STA/sta_$corner.log)"
+done <<< "$CORNERS"
+T5=$(now)
+"$PY" "$HERE/spec.py" used "$STA" | tee "$STA/used.txt" || status=1
+"$PY" "$HERE/check.py" sta "$STA" | tee "$STA/summary.txt" || status=1
+echo "div16: time STA $((T5 - T4)) s (OpenRCX + OpenSTA at $(wc -l <<< "$CORNERS") corners)"
 
 echo "div16: time ORFS $((T2 - T1)) s, DRC $((T3 - T2)) s, LVS $((T4 - T3)) s, total $((T4 - T0)) s"
 echo "div16: GDS $GDS"

@@ -1,0 +1,1434 @@
+"""Independent cross-check of a cideq Liberty file by simulation, at the file's corner.
+
+    python -m cideq.liberty.xsim LIBFILE [--jobs N] [--corner tt|ss|ff] [--run-dir D]
+
+prints one line per comparison, ``cell pin entry point: lib X sim Y tol Z ok|FAIL``
+(Liberty units: ns, pF, pJ, pW), exits 1 on any FAIL, 2 with one line on bad input
+(no or unreadable file, no corner, a netlist with a floating transistor body, no kit).
+
+A separately written bench: no simulation or measurement code of cideq.liberty.char.
+From the project it uses the kit paths (cideq.kit), the Magic extraction
+(cideq.sim.extract.magic_extract) and the Liberty reader (cideq.liberty.write).
+
+Corner: --corner, else the file name's kit-style tag (typ_1p20V_27C, slow_1p08V_125C,
+fast_1p32V_m40C).  The bench simulates at that corner and compares the header with
+it (comment ``corner=``, nom_voltage, nom_temperature, operating_conditions, library
+name): an ss file renamed to the ff name fails on the header and on the values.
+
+Netlists: Magic extraction of build/<cell>.gds.  Every transistor must carry
+pre_layout=0 and have its body on VSS (NMOS) or VDD (PMOS); a floating body (a
+tapless cell extracted without its substrate / NWell tie) makes the bench refuse.
+
+Stimulus: every DUT input is driven by a PWL ramp through an extracted cideq_inv_1
+(own supply); a capacitor Cslow on the inverter output shapes the edge, a 0 V source
+between inverter and pin gives the pin current.  The DUT has its own supply; its
+output carries a capacitor or four extracted cideq_inv_1 inputs (FO4, own supply).
+ngspice: Gear, reltol 1e-4, trtol 1, maximum step 20 ps (leakage: reltol 1e-5,
+20 ns), one thread, one folder per run.
+
+Measurement: thresholds from the header (input/output_threshold_pct_*,
+slew_lower/upper_threshold_pct_*, slew_derate_from_library: table slew = measured
+slew / derate).  Tables are looked up at the pin's measured slew and the attached
+load (linear in each index, bilinear in two, linear beyond the ends).
+
+Points.  "fast": a 30 ps source ramp, no Cslow, load 0.9 x the table's largest.
+"slow": Cslow set by secant (<= 4 runs) so the edge under test has the table's
+largest slew (a divider: the largest up to 0.7 ns; its last slew is its CK
+max_transition), load 1.5 x the table's smallest (a divider: its second-largest).
+A ramp-made table describes a real edge where the output does not move during the
+edge's slow tail: measured against char's ramp at the same slew and load, a real
+edge read up to 12 % (delay) and 37 % (transition) off at the (fast, light) and
+(slow, heavy) corners of the inverter's table; a TSPC's light-load Q edge follows the
+CK edge's shape (+18 % on Q's transition at ss, 0.33 ns, 1.5 fF; +1 % at 65 fF).
+
+Entries and tolerances (|lib - sim| <= tolerance unless a bracket is named):
+
+* timing_sense, timing_type: equal to what the simulation shows (which input edge
+  moves the output which way; whether the output moves on CK fall).
+* cell_rise, cell_fall: max(5 %, 2 ps); rise_transition, fall_transition:
+  max(5 %, 4 ps) (a divider's 20-45 ps light-load transitions read 2-4 ps slower with
+  a real 0.33 ns CK edge than with the ramp).
+* rise/fall_capacitance, capacitance: 10 % (charge into the pin over the edge / VDD;
+  for CK the mean over a Q period), at both points.
+* internal_power: max(20 %, 0.1 fJ).  Liberty: the energy of an output transition
+  beyond the load's, which OpenSTA adds as 1/2 C VDD^2 per transition of switching
+  power.  Bench: DUT supply energy over the window of the causing input edge, minus
+  C_load VDD^2 when the output rises (that half draws the load's whole C VDD^2 from
+  VDD), against the output's rise/fall_power plus the input pin's own rise/fall_power;
+  an input edge that moves no output (CK fall) against the input pin's power alone.
+* leakage_power per `when`, cell_leakage_power (mean of the states): 25 %.  The floor
+  of the DUT supply power in each state: the smallest 0.1 us running mean from 0.1 us
+  after entering it to its end, in a clock of 2 us phases after one settling cycle,
+  each state held twice (where the two holds differ by more than 25 %, a floating node
+  whose history matters, the lib value must lie in their range +- 25 %).  A static
+  state's floor is its DC value; a TSPC state with a floating node has none (its
+  current decays, then rises as the node droops: at ss 125 C the CK&Q state of
+  cideq_tspc_div2 turns into a 2 uW crowbar within 2 us).
+* min_period (CK): a geometric bisection (9 steps, 1 ns to 0.05 ns) on the period of
+  a CK with 50 % duty at the pin (the source's duty set from the first run), Q FO4,
+  judged over 32 rising edges after 8: "divides" = one Q crossing of VDD/2 per CK
+  interval, alternating, with full swing (90 % / 10 %) between crossings.  ok when
+  min_period >= the shortest dividing period and 0.7 x min_period <= the longest
+  failing one.
+* min_pulse_width (CK rise/fall_constraint), from the same runs, at the fast slew:
+  the table value >= the widest high (low) phase of the shortest dividing train, and
+  0.7 x it <= the narrowest phase of the longest failing one.  0.7, not 0.8: char's
+  value is 1.1 x half the shortest period of a ramp train; a real edge of the same
+  20-80 % slew divides with up to 12 % narrower pulses (ss, 0.044 ns), which leaves
+  0.80 x the table.  The table's other slews are the ramp's geometric limit (a pulse
+  as long as its edge), not the cell's: a real edge divides there as a runt.
+* max_transition (CK): it divides with CK edges of max_transition and not with edges
+  of 2.5 x it (2 x its 1.25 margin): the slowest dividing and the fastest failing CK
+  rise (20-80 %, measured at a 40 ns period) of a geometric bisection on Cslow (7
+  steps, 0.02-1 pF; 30 ps source ramp) at a 10 ns period (4 + 16 edges) bracket it.
+  Other input pins: max_transition <= the largest index_1 of the cell's tables.
+* max_capacitance (outputs): the slower output transition at that load, with an input
+  edge of the output_slew_limit stated in the library comment, within 15 % of the
+  limit (load ladder at the table's loads, linear in C; the inverter reads 10 % slow
+  there, where its input edge and output transition overlap).  The stated limit:
+  within 1 % of the CK slew at which the file's min_pulse_width reaches its
+  min_period (the smallest over the dividers).
+
+Simulations depend only on the corner, the cells, the tables' index values and the
+stated output_slew_limit; `simulate` memoizes them per process, so a damaged copy of a
+file is compared again without re-running them.
+"""
+from __future__ import annotations
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from .. import kit
+from ..sim.extract import logical_lines, magic_extract, subckt_elements, subckt_ports
+from .write import Group, ParseError, numbers, read, table
+
+REPO = Path(__file__).resolve().parents[2]
+RUN_ROOT = REPO / "build" / "run" / "xsim"
+
+
+class XsimError(RuntimeError):
+    """Bad input: the bench refuses (CLI exit 2, one line)."""
+
+
+# ------------------------------------------------------------------ corners --
+
+@dataclass(frozen=True)
+class Corner:
+    key: str
+    models: str
+    vdd: float
+    temp: float
+    tag: str            # file-name tag, as the kit names its corners
+
+
+CORNERS = {
+    "tt": Corner("tt", "mos_tt", 1.20, 27.0, "typ_1p20V_27C"),
+    "ss": Corner("ss", "mos_ss", 1.08, 125.0, "slow_1p08V_125C"),
+    "ff": Corner("ff", "mos_ff", 1.32, -40.0, "fast_1p32V_m40C"),
+}
+
+
+def expected_corner(path, key=None) -> Corner:
+    """--corner if given, else the corner named by the file name's tag."""
+    if key:
+        if key not in CORNERS:
+            raise XsimError(f"unknown corner {key!r} (known: {', '.join(CORNERS)})")
+        return CORNERS[key]
+    name = Path(path).name
+    hits = [c for c in CORNERS.values() if c.tag in name]
+    if len(hits) != 1:
+        raise XsimError(f"{name}: the file name names no corner "
+                        f"({' / '.join(c.tag for c in CORNERS.values())}); pass --corner")
+    return hits[0]
+
+
+# ---------------------------------------------------------------- netlists --
+
+BENCH_CELLS = {"cideq_inv_1": ("inv_1", "inv"),
+               "cideq_tspc_div2": ("tspc_div2", "div2"),
+               "cideq_tspc_div2_2": ("tspc_div2_2", "div2")}
+PINS = {"inv": ("A", "Y"), "div2": ("CK", "Q")}
+DRIVER = "cideq_inv_1"
+MOS = {"sg13_lv_nmos": "VSS", "sg13_lv_pmos": "VDD"}
+
+
+@dataclass
+class Netlist:
+    cell: str
+    path: Path
+    ports: list
+
+
+def check_netlist(path, cell) -> Netlist:
+    """The netlist the bench simulates: every transistor's body on the supply port of
+    its type (NMOS VSS, PMOS VDD) and pre_layout=0 on it; else XsimError, one line."""
+    path = Path(path)
+    try:
+        ports = subckt_ports(path, cell)
+    except Exception as e:  # noqa: BLE001 - ExtractError, OSError: one line
+        raise XsimError(f"{path}: {e}") from None
+    for need in ("VDD", "VSS"):
+        if need not in ports:
+            raise XsimError(f"{path}: .subckt {cell} has no {need} port")
+    n = 0
+    for name, nets, model in subckt_elements(path, cell):
+        m = model.lower()
+        if m not in MOS:
+            continue
+        n += 1
+        if len(nets) != 4:
+            raise XsimError(f"{path}: {cell} device {name} has {len(nets)} terminals, not 4")
+        if nets[3] != MOS[m]:
+            raise XsimError(f"{path}: {cell} device {name} ({m}) has its body on net "
+                            f"{nets[3]}, not {MOS[m]}: floating body, refusing to simulate")
+    if n == 0:
+        raise XsimError(f"{path}: {cell} has no sg13_lv transistors")
+    for line in logical_lines(path.read_text()):
+        t = line.split()
+        if (t and t[0][:1].upper() in "XM" and any(x.lower() in MOS for x in t)
+                and "pre_layout=0" not in line.lower()):
+            raise XsimError(f"{path}: {cell} device {t[0]} has no pre_layout=0 (the model "
+                            f"would add its own overlap caps to the extracted ones)")
+    return Netlist(cell, path.resolve(), ports)
+
+
+def extract_cell(cell, run_root, gds_dir=None, tie=True) -> Netlist:
+    """Magic extraction of build/<short>.gds (cideq.sim.extract.magic_extract:
+    coupling caps, pre_layout=0, a tapless cell's NWell tied to VDD and substrate
+    to VSS; tie=False leaves them floating, which check_netlist refuses)."""
+    short = BENCH_CELLS[cell][0]
+    gds = Path(gds_dir or REPO / "build") / f"{short}.gds"
+    if not gds.is_file():
+        raise XsimError(f"no GDS {gds}: draw the cells first (cideq draw --template tall cells/)")
+    kw = {} if tie else {"tie_wells": None, "tie_substrate": None}
+    try:
+        p = magic_extract(gds, cell, Path(run_root) / "netlist" / cell, **kw)
+    except kit.NoKit:
+        raise
+    except Exception as e:  # noqa: BLE001 - ExtractError: one line
+        raise XsimError(f"extraction of {cell} failed: {e}") from None
+    return check_netlist(p, cell)
+
+
+# ----------------------------------------------------------------- ngspice --
+
+OPTIONS = "method=gear reltol=1e-4 trtol=1"
+MAXSTEP = 20e-12
+RETRIES = (1.0, 0.5, 0.25)      # maximum-step factors tried on "timestep too small"
+COUNT = {"runs": 0, "retries": 0, "seconds": 0.0}
+_LOCK = threading.Lock()
+
+
+def read_raw(path) -> dict:
+    """ngspice binary rawfile (real, one plot) -> {vector name: array}."""
+    data = Path(path).read_bytes()
+    k = data.find(b"Binary:\n")
+    if k < 0:
+        raise RuntimeError(f"{path}: not a binary rawfile")
+    lines = data[:k].decode(errors="replace").splitlines()
+    nv = npts = None
+    names = []
+    for i, line in enumerate(lines):
+        if line.startswith("No. Variables:"):
+            nv = int(line.split(":")[1])
+        elif line.startswith("No. Points:"):
+            npts = int(line.split(":")[1])
+        elif line.startswith("Variables:"):
+            names = [v.split()[1].lower() for v in lines[i + 1:i + 1 + nv]]
+    arr = np.frombuffer(data, dtype="<f8", count=nv * npts, offset=k + 8).reshape(npts, nv)
+    return {n: arr[:, j].copy() for j, n in enumerate(names)}
+
+
+class Deck:
+    """One transient: netlists included, instances connected by port name."""
+
+    def __init__(self, corner: Corner, title: str):
+        self.corner, self.title = corner, title
+        self.includes, self.lines = [], []
+        self.options = OPTIONS
+
+    def inst(self, name, nl: Netlist, conn: dict):
+        if nl.path not in self.includes:
+            self.includes.append(nl.path)
+        missing = [p for p in nl.ports if p not in conn]
+        if missing:
+            raise XsimError(f"{nl.cell}: ports {missing} not connected by the bench")
+        self.lines.append(f"X{name} {' '.join(conn[p] for p in nl.ports)} {nl.cell}")
+
+    def add(self, line):
+        self.lines.append(line)
+
+    def text(self, tstop, maxstep, saves) -> str:
+        c = self.corner
+        return "\n".join(
+            [f"* cideq xsim: {self.title}",
+             f".lib '{kit.path(kit.MOS_LIB)}' {c.models}",
+             f".temp {c.temp:g}",
+             f".option {self.options}"]
+            + [f".include '{p}'" for p in self.includes]
+            + self.lines
+            + [".save " + " ".join(saves),
+               f".tran {maxstep:.4e} {tstop:.9e} 0 {maxstep:.4e}",
+               ".end", ""])
+
+
+def run(deck: Deck, folder, tstop, maxstep, saves) -> dict:
+    """One ngspice (one thread) in `folder` (emptied first); the saved vectors."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    init = kit.path(kit.NGSPICE_INIT).read_text()
+    (folder / ".spiceinit").write_text(init.rstrip("\n") + "\nset num_threads=1\n")
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    log = ""
+    for k, f in enumerate(RETRIES):
+        (folder / "deck.cir").write_text(deck.text(tstop, maxstep * f, saves))
+        t0 = time.time()
+        p = subprocess.run(["ngspice", "-b", "-r", "out.raw", "deck.cir"], cwd=folder,
+                           env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        log = p.stdout + p.stderr
+        (folder / "ngspice.log").write_text(log)
+        with _LOCK:
+            COUNT["runs"] += 1
+            COUNT["retries"] += k > 0
+            COUNT["seconds"] += time.time() - t0
+        raw = folder / "out.raw"
+        if p.returncode == 0 and raw.is_file():
+            w = read_raw(raw)
+            raw.unlink()
+            if w["time"][-1] < tstop * (1 - 1e-6):
+                raise RuntimeError(f"ngspice stopped at {w['time'][-1]:.4e} s in {folder}")
+            return w
+        if "too small" not in log.lower():
+            break
+    why = [x for x in log.splitlines() if re.search(r"error|too small", x, re.I)][:1]
+    raise RuntimeError(f"ngspice failed in {folder}: {' '.join(why) or log[-300:]}")
+
+
+def pwl(edges, vdd, ramp, start_high=False) -> str:
+    """PWL text of a digital waveform: `edges` are the 50 % times of alternate
+    transitions (the first leaves the start level), each a linear 0-100 % ramp of
+    `ramp` s; ramps that overlap add (a pulse narrower than `ramp` is a runt)."""
+    sign = -1.0 if start_high else 1.0
+    ramps = [(c - ramp / 2, sign * (-1) ** k) for k, c in enumerate(edges)]
+    pts = sorted({0.0} | {max(0.0, a) for a, _ in ramps} | {a + ramp for a, _ in ramps})
+    v0 = vdd if start_high else 0.0
+
+    def at(t):
+        return v0 + vdd * sum(s * min(1.0, max(0.0, (t - a) / ramp)) for a, s in ramps)
+    return "PWL(" + " ".join(f"{t:.6e} {min(vdd, max(0.0, at(t))):.6g}" for t in pts) + ")"
+
+
+# ------------------------------------------------------------------- bench --
+
+@dataclass(frozen=True)
+class Drive:
+    """The stimulus at a DUT input: a source ramp (0-100 %, s) into an extracted
+    cideq_inv_1 (own supply Vdrv) whose output carries `cslow` (F) to ground and
+    reaches the pin through a 0 V sense source (Vsns)."""
+    ramp: float
+    cslow: float = 0.0
+
+
+FAST = Drive(30e-12)
+SAVES = ["v(pin)", "v(out)", "i(vdut)", "i(vsns)"]
+
+
+def bench(corner, nets: dict, cell, drive: Drive, pin_edges, load=0.0, fo=0,
+          title="") -> Deck:
+    """source -> inv_1 -> [Cslow] -> Vsns -> DUT input; DUT output -> `load` (F) and
+    `fo` extracted cideq_inv_1 inputs (own supply Vld).  pin_edges: 50 % times of
+    the intended pin transitions; the pin starts low."""
+    vdd = corner.vdd
+    inp, out = PINS[BENCH_CELLS[cell][1]]
+    d = Deck(corner, title or cell)
+    d.add(f"Vdrv vdrv 0 {vdd:g}")
+    d.add(f"Vdut vdut 0 {vdd:g}")
+    d.add(f"Vsrc src 0 {pwl(pin_edges, vdd, drive.ramp, start_high=True)}")
+    d.inst("drv", nets[DRIVER], {"A": "src", "Y": "drv", "VDD": "vdrv", "VSS": "0"})
+    if drive.cslow:
+        d.add(f"Cslow drv 0 {drive.cslow:.6e}")
+    d.add("Vsns drv pin 0")
+    d.inst("dut", nets[cell], {inp: "pin", out: "out", "VDD": "vdut", "VSS": "0"})
+    if load:
+        d.add(f"Cload out 0 {load:.6e}")
+    if fo:
+        d.add(f"Vld vld 0 {vdd:g}")
+        for k in range(fo):
+            d.inst(f"ld{k}", nets[DRIVER], {"A": "out", "Y": f"ldo{k}", "VDD": "vld",
+                                            "VSS": "0"})
+    return d
+
+
+# ------------------------------------------------------------- measurement --
+
+@dataclass(frozen=True)
+class Thresholds:
+    """Delay and slew thresholds (fractions of VDD) and slew derate, from the header."""
+    in_rise: float
+    in_fall: float
+    out_rise: float
+    out_fall: float
+    lo_rise: float
+    hi_rise: float
+    lo_fall: float
+    hi_fall: float
+    derate: float
+
+    @classmethod
+    def of(cls, lib: Group) -> "Thresholds":
+        def pct(name):
+            v = lib.get(name)
+            if v is None:
+                raise XsimError(f"library header has no {name}")
+            try:
+                x = float(v) / 100
+            except ValueError:
+                raise XsimError(f"library header {name} : {v} is not a number") from None
+            if not 0 < x < 1:
+                raise XsimError(f"library header {name} : {v} is not a percentage in (0, 100)")
+            return x
+        der = lib.get("slew_derate_from_library")
+        der = 1.0 if der is None else float(der)
+        if not 0 < der <= 1:
+            raise XsimError(f"slew_derate_from_library : {der} is not in (0, 1]")
+        th = cls(pct("input_threshold_pct_rise"), pct("input_threshold_pct_fall"),
+                 pct("output_threshold_pct_rise"), pct("output_threshold_pct_fall"),
+                 pct("slew_lower_threshold_pct_rise"), pct("slew_upper_threshold_pct_rise"),
+                 pct("slew_lower_threshold_pct_fall"), pct("slew_upper_threshold_pct_fall"),
+                 der)
+        if not (th.lo_rise < th.hi_rise and th.lo_fall < th.hi_fall):
+            raise XsimError("library header: a slew lower threshold is not below the upper one")
+        return th
+
+
+def crossing(t, v, level, after, rising, before=None):
+    """First time in [after, before] at which v crosses `level` upward (rising) or
+    downward; None if it does not."""
+    i0 = max(1, int(np.searchsorted(t, after)))
+    i1 = len(t) if before is None else min(len(t), int(np.searchsorted(t, before)) + 1)
+    a, b = v[i0 - 1:i1 - 1] - level, v[i0:i1] - level
+    hit = np.nonzero((a < 0) & (b >= 0))[0] if rising else np.nonzero((a > 0) & (b <= 0))[0]
+    for h in hit[:2]:       # the first may lie just before `after` in its time step
+        j = i0 + int(h)
+        x = t[j - 1] + (level - v[j - 1]) * (t[j] - t[j - 1]) / (v[j] - v[j - 1])
+        if x >= after:
+            return float(x) if before is None or x <= before else None
+    return None
+
+
+def last_crossing(t, v, level, a, b, rising):
+    """Last crossing of `level` in [a, b] (direction as in crossing)."""
+    i0, i1 = max(1, int(np.searchsorted(t, a))), min(len(t), int(np.searchsorted(t, b)) + 1)
+    s, e = v[i0 - 1:i1 - 1] - level, v[i0:i1] - level
+    hit = np.nonzero((s < 0) & (e >= 0))[0] if rising else np.nonzero((s > 0) & (e <= 0))[0]
+    if not len(hit):
+        return None
+    j = i0 + int(hit[-1])
+    return float(t[j - 1] + (level - v[j - 1]) * (t[j] - t[j - 1]) / (v[j] - v[j - 1]))
+
+
+def level_at(t, v, x) -> float:
+    return float(np.interp(x, t, v))
+
+
+def integrate(t, y, a, b) -> float:
+    """Trapezoid integral of y over [a, b] (the samples inside plus both ends)."""
+    i0, i1 = int(np.searchsorted(t, a, "right")), int(np.searchsorted(t, b, "left"))
+    xs = np.concatenate(([a], t[i0:i1], [b]))
+    ys = np.concatenate(([level_at(t, y, a)], y[i0:i1], [level_at(t, y, b)]))
+    return float(np.sum((xs[1:] - xs[:-1]) * (ys[1:] + ys[:-1]) / 2))
+
+
+@dataclass
+class Edge:
+    """One transition: time at its delay threshold (s), library slew (s, nan when
+    the waveform does not pass both slew thresholds)."""
+    rising: bool
+    t: float
+    slew: float
+
+
+def edge(t, v, vdd, a, b, th: Thresholds, role: str) -> Edge | None:
+    """The first transition of v in [a, b] through its delay threshold (role 'in' or
+    'out' picks input/output_threshold_pct_*); None if there is none."""
+    hits = []
+    for rising in (True, False):
+        d = {("in", True): th.in_rise, ("in", False): th.in_fall,
+             ("out", True): th.out_rise, ("out", False): th.out_fall}[(role, rising)]
+        x = crossing(t, v, d * vdd, a, rising, b)
+        if x is not None:
+            hits.append((x, rising))
+    if not hits:
+        return None
+    x, rising = min(hits)
+    lo, hi = (th.lo_rise, th.hi_rise) if rising else (th.lo_fall, th.hi_fall)
+    first, second = (lo, hi) if rising else (hi, lo)
+    ta = last_crossing(t, v, first * vdd, a, x, rising)
+    tb = crossing(t, v, second * vdd, x, rising, b)
+    if ta is None or tb is None:
+        return Edge(rising, x, math.nan)
+    return Edge(rising, x, (tb - ta) / th.derate)
+
+
+def phases(t, v, vdd, th: Thresholds, a, b) -> tuple[list, list]:
+    """Widths of the high and of the low phases of v lying wholly in [a, b], between
+    its input-threshold crossings (rise: input_threshold_pct_rise, fall: _fall)."""
+    ups, dns, x = [], [], a
+    while (u := crossing(t, v, th.in_rise * vdd, x, True, b)) is not None:
+        ups.append(u)
+        x = u + 1e-15
+    x = a
+    while (d := crossing(t, v, th.in_fall * vdd, x, False, b)) is not None:
+        dns.append(d)
+        x = d + 1e-15
+    high = [min(d for d in dns if d > u) - u for u in ups if any(d > u for d in dns)]
+    low = [min(u for u in ups if u > d) - d for d in dns if any(u > d for u in ups)]
+    return high, low
+
+
+# ------------------------------------------------------------------ lookup --
+
+def _seg(xs, x):
+    """Index k of the segment [xs[k], xs[k+1]] used for x (end segments extrapolate)."""
+    k = int(np.searchsorted(xs, x)) - 1
+    return min(max(k, 0), len(xs) - 2)
+
+
+def _lin(xs, ys, v):
+    if len(xs) == 1:
+        return ys[0]
+    k = _seg(xs, v)
+    return ys[k] + (ys[k + 1] - ys[k]) * (v - xs[k]) / (xs[k + 1] - xs[k])
+
+
+def lookup(tab: Group, x: float, y: float | None = None) -> float:
+    """Liberty table value at index_1 = x (and index_2 = y), ns / pF / pJ units:
+    linear in each index, bilinear on 2-D tables, linear beyond the end points."""
+    i1, i2, rows = table(tab)
+    if not i1:
+        vals = numbers(tab.get("values", []))
+        if len(vals) != 1:
+            raise XsimError(f"{tab.type}: no index_1 and {len(vals)} values")
+        return vals[0]
+    if not i2:
+        return _lin(i1, rows[0], x)
+    if y is None:
+        raise XsimError(f"{tab.type}: a 2-D table needs two indices")
+    return _lin(i1, [_lin(i2, r, y) for r in rows], x)
+
+
+# ------------------------------------------------------------------- runs ----
+
+NS_PER_PF = 20e-9 / 1e-12       # hold allowance for an edge into a capacitance (s/F)
+
+
+@dataclass
+class Run:
+    """A finished transient and what the bench meant by it."""
+    cell: str
+    vdd: float
+    drive: Drive
+    load: float
+    fo: int
+    windows: list           # [(start, end, pin rising)] one per intended pin edge
+    w: dict = field(repr=False, default_factory=dict)
+    period: float = 0.0
+    verdict: tuple = ()     # (divides, why) of a clock run
+
+
+def hold_for(drive: Drive, load: float) -> float:
+    return 0.6e-9 + 2 * drive.ramp + NS_PER_PF * (drive.cslow + load)
+
+
+def timing_run(corner, nets, cell, drive: Drive, load: float, folder) -> Run:
+    """inv: the pin rises, then falls; div2: four CK cycles (8 edges).  Each edge's
+    window runs from its source ramp's start to the next one's."""
+    h = hold_for(drive, load)
+    n = 2 if BENCH_CELLS[cell][1] == "inv" else 8
+    t0 = 0.2e-9 + drive.ramp
+    edges = [t0 + k * h for k in range(n)]
+    tstop = edges[-1] + h
+    d = bench(corner, nets, cell, drive, edges, load=load, title=f"{cell} timing")
+    w = run(d, folder, tstop, MAXSTEP, SAVES)
+    starts = [e - drive.ramp / 2 for e in edges] + [tstop]
+    wins = [(starts[k], starts[k + 1], k % 2 == 0) for k in range(n)]
+    return Run(cell, corner.vdd, drive, load, 0, wins, w)
+
+
+@dataclass
+class Event:
+    """One intended pin edge of a run and what the cell did in its window."""
+    pin: Edge
+    out: Edge | None        # None: the output did not cross its delay threshold
+    energy: float           # J from the DUT supply in the window
+    charge: float           # C into the pin in the window (signed)
+    settled: str = ""       # why not: the pin or output off its rail at the window's end
+
+
+def events(r: Run, th: Thresholds) -> list[Event]:
+    t, vdd = r.w["time"], r.vdd
+    pin, out = r.w["v(pin)"], r.w["v(out)"]
+    res = []
+    for a, b, rising in r.windows:
+        pe = edge(t, pin, vdd, a, b, th, "in")
+        if pe is None or pe.rising != rising:
+            raise RuntimeError(f"{r.cell}: the pin does not {'rise' if rising else 'fall'} "
+                               f"in [{a:.4e}, {b:.4e}] s")
+        why = ""
+        for v, name in ((pin, "pin"), (out, "output")):
+            x = level_at(t, v, b)
+            if min(abs(x), abs(x - vdd)) > 0.02 * vdd:
+                why = f"{r.cell}: {name} not settled ({x:.3f} V) at {b:.4e} s"
+        res.append(Event(pe, edge(t, out, vdd, a, b, th, "out"),
+                         -vdd * integrate(t, r.w["i(vdut)"], a, b),
+                         integrate(t, r.w["i(vsns)"], a, b), why))
+    return res
+
+
+def settled(evs: list) -> list:
+    """The events, or RuntimeError if one of them did not settle (a bench fault)."""
+    for e in evs:
+        if e.settled:
+            raise RuntimeError(e.settled)
+    return evs
+
+
+def calibrated(make, target, first_c, edge_rising, th_probe, steps=4) -> Run:
+    """make(Drive, attempt) -> Run; choose Cslow so that the first pin edge of direction
+    `edge_rising` (20-80 %) is `target` s: proportional first step, then secant; at
+    most `steps` runs; the run closest to the target."""
+    tried = []
+
+    def slew_of(r):
+        e = [ev.pin.slew for ev in events(r, th_probe) if ev.pin.rising == edge_rising]
+        return e[-1]
+    c = first_c
+    for k in range(steps):
+        drive = Drive(max(30e-12, target / 0.6), c)
+        r = make(drive, k)
+        s = slew_of(r)
+        tried.append((abs(s / target - 1), c, s, r))
+        if abs(s / target - 1) <= 0.03:
+            break
+        if len(tried) >= 2:
+            (_, c1, s1, _), (_, c2, s2, _) = tried[-2], tried[-1]
+            c = c2 + (target - s2) * (c2 - c1) / (s2 - s1) if s2 != s1 else c2 * target / s2
+        else:
+            c = c * target / s
+        c = max(c, 1e-16)
+    return min(tried, key=lambda x: x[0])[3]
+
+
+# ---------------------------------------------------------------- leakage ---
+
+LEAK_PHASE = 2e-6       # s per held state
+LEAK_FROM = 0.1e-6      # the floor is looked for from this age of the state on
+LEAK_MEAN = 0.1e-6      # running mean of the supply power (rejects step-to-step noise)
+LEAK_EDGES = 9          # inverter: A toggles every LEAK_PHASE
+LEAK_BRISK = 0.2e-6     # divider: the phase before each held state (a fresh history)
+LEAK_GROUPS = 13        # divider: groups of 4 brisk phases + 1 held; the first is settling
+LEAK_STEP = 20e-9
+LEAK_OPTIONS = "method=gear reltol=1e-5"   # at 1e-4 one hold in four read 2-4x high
+
+
+def leak_run(corner, nets, cell, folder) -> Run:
+    """Inverter: A toggles every LEAK_PHASE (50 ps ramp, no Cslow), A = 0, 1, ... held;
+    the windows after the first two (power-up, first cycle) are measured.
+    Divider: CK phases of LEAK_BRISK, and every fifth one held LEAK_PHASE: each held
+    state is entered from a brisk cycle (a TSPC state held 2 us droops, at ss 125 C into
+    a crowbar, and the state after it would inherit that); the held phases run through
+    the four (CK, Q) states, three times after the first group."""
+    drive = Drive(50e-12)
+    if BENCH_CELLS[cell][1] == "div2":
+        phases = ([LEAK_BRISK] * 4 + [LEAK_PHASE]) * LEAK_GROUPS
+        held = {5 * g + 4 for g in range(1, LEAK_GROUPS)}
+    else:
+        phases = [LEAK_PHASE] * (LEAK_EDGES + 1)
+        held = set(range(2, LEAK_EDGES + 1))
+    edges = list(np.cumsum(phases)[:-1])
+    tstop = float(np.sum(phases))
+    d = bench(corner, nets, cell, drive, edges, title=f"{cell} leakage")
+    d.options = LEAK_OPTIONS
+    w = run(d, folder, tstop, LEAK_STEP, SAVES)
+    bounds = [0.0] + [e - drive.ramp / 2 for e in edges] + [tstop]
+    wins = [(bounds[k], bounds[k + 1], k % 2 == 1) for k in range(len(bounds) - 1) if k in held]
+    return Run(cell, corner.vdd, drive, 0.0, 0, wins, w)
+
+
+def leak_states(r: Run) -> list[tuple[dict, float]]:
+    """[(pin levels {pin: 0/1}, W)] per measured held state (leak_run): the floor of
+    the DUT supply power in the state, i.e. the
+    smallest LEAK_MEAN running mean from LEAK_FROM after entering it to its end.
+    A static state's floor is its DC value (the 1/t tail after the edge has decayed
+    to < 0.1 pW at 2 us); a TSPC state with a floating node has no DC value: its
+    current first decays (tail), then rises as the node droops (at ss, 125 C the
+    CK&Q state turns into a crowbar within 2 us); the floor lies between."""
+    t, vdd = r.w["time"], r.vdd
+    inp, out = PINS[BENCH_CELLS[r.cell][1]]
+    res = []
+    for a, b, _ in r.windows:
+        lv = {}
+        for pin, vec in ((inp, "v(pin)"), (out, "v(out)")):
+            x = level_at(t, r.w[vec], b)
+            if 0.1 * vdd < x < 0.9 * vdd:
+                raise RuntimeError(f"{r.cell} leakage: {pin} at {x:.3f} V in a held state")
+            lv[pin] = int(x > vdd / 2)
+        grid = np.arange(a + LEAK_FROM, b - LEAK_MEAN + 1e-12, LEAK_MEAN / 4)
+        ys = [integrate(t, r.w["i(vdut)"], x, x + LEAK_MEAN) / LEAK_MEAN for x in grid]
+        res.append((lv, -vdd * max(ys)))       # supply current is negative: max = floor
+    return res
+
+
+# ------------------------------------------------------------ clock limits ---
+
+SETTLE, WINDOW = 8, 32          # CK cycles before judging, CK intervals judged
+SLOW_SETTLE, SLOW_WINDOW = 4, 16
+FULL_HI, FULL_LO = 0.9, 0.1     # Q swing between its crossings
+FO = 4
+PERIOD_RANGE = (1e-9, 0.05e-9)  # fast-edge period search (passing end first)
+PERIOD_STEPS = 9
+EDGE_PERIOD = 10e-9             # slow-edge search: clock period
+EDGE_LONG = 4                   # x EDGE_PERIOD: the period at which its slew is measured
+CSLOW_RANGE = (0.02e-12, 1e-12) # slow-edge search: Cslow, passing end first
+CSLOW_STEPS = 7
+
+
+def divides(t, q, vdd, rises, t_stop) -> tuple[bool, str]:
+    """Q toggles exactly once per CK rise: between consecutive intended CK rises
+    (`rises`, ramp starts at the source; the last one only closes the last interval)
+    Q crosses VDD/2 exactly once, in alternate directions, and after each crossing
+    reaches 90 % (rising) or 10 % (falling) before its next VDD/2 crossing or t_stop."""
+    last_dir = None
+    for k in range(len(rises) - 1):
+        a, b = rises[k], rises[k + 1]
+        xs, x = [], a
+        while True:
+            hits = [(h, d) for d in (True, False)
+                    if (h := crossing(t, q, vdd / 2, x, d, b)) is not None]
+            if not hits:
+                break
+            xs.append(min(hits))
+            x = xs[-1][0] + 1e-15
+        if len(xs) != 1:
+            return False, f"{len(xs)} Q crossings after CK rise {k}"
+        tx, rising = xs[0]
+        if last_dir is not None and rising == last_dir:
+            return False, f"Q does not alternate at CK rise {k}"
+        last_dir = rising
+        nxt = crossing(t, q, vdd / 2, tx + 1e-15, not rising, t_stop)
+        full = crossing(t, q, (FULL_HI if rising else FULL_LO) * vdd, tx, rising,
+                        nxt if nxt is not None else t_stop)
+        if full is None:
+            return False, f"Q does not reach full swing after CK rise {k}"
+    return True, "divides"
+
+
+def clock_run(corner, nets, cell, drive: Drive, period, folder, high=None, settle=SETTLE,
+              window=WINDOW, keep=True) -> Run:
+    """A CK train of `period` (pin high for `high`, default half), Q FO4-loaded; its
+    verdict over `window` rising edges after `settle`."""
+    high = period / 2 if high is None else high
+    n = settle + window + 1
+    t0 = 0.2e-9 + drive.ramp
+    edges = []
+    for k in range(n):
+        edges += [t0 + k * period, t0 + k * period + high]
+    tstop = edges[-1] + (period - high)
+    d = bench(corner, nets, cell, drive, edges, fo=FO, title=f"{cell} clock {period:.4e}")
+    w = run(d, folder, tstop, min(MAXSTEP, period / 20), SAVES)
+    rises = [e - drive.ramp / 2 for e in edges[0::2]]
+    verdict = divides(w["time"], w["v(out)"], corner.vdd, rises[settle:], tstop)
+    wins = [(rises[k], rises[k] + high, True) for k in range(settle, n)]
+    return Run(cell, corner.vdd, drive, 0.0, FO, wins, w if keep else {}, period, verdict)
+
+
+@dataclass
+class Search:
+    """A count-limited bisection: the passing and failing ends it finished with."""
+    what: str
+    passing: Run | None
+    failing: Run | None
+    calib: Run | None = None        # the first (passing-end) run, complete edges
+    tried: list = field(default_factory=list)   # [(value, divides)]
+    edge: Run | None = None         # the passing drive at a long period: its full edges
+    edge_fail: Run | None = None    # the failing drive likewise
+
+
+def search_period(corner, nets, cell, drive, rng, steps, folder, duty=True,
+                  settle=SETTLE, window=WINDOW) -> Search:
+    """Shortest dividing period (geometric bisection in rng = (passing, failing)):
+    the passing end is run first; with duty=True it also sets the source so the pin
+    is high for half the period (the inverter's rise and fall delays differ)."""
+    hi, lo = rng
+    cal = clock_run(corner, nets, cell, drive, hi, folder / "start", settle=2, window=4)
+    s = Search("period", None, None, cal, [(hi, cal.verdict[0])])
+    if not cal.verdict[0]:
+        return s
+    high_shift = 0.0
+    if duty:
+        th = Thresholds(.5, .5, .5, .5, .2, .8, .2, .8, 1.0)
+        h, lw = phases(cal.w["time"], cal.w["v(pin)"], cal.vdd, th, cal.windows[0][0],
+                       cal.windows[-1][0])
+        high_shift = (float(np.mean(lw)) - float(np.mean(h))) / 2
+    s.passing = cal
+    for k in range(steps):
+        p = math.sqrt(hi * lo)
+        r = clock_run(corner, nets, cell, drive, p, folder / f"b{k}", high=p / 2 + high_shift,
+                      settle=settle, window=window)
+        s.tried.append((p, r.verdict[0]))
+        if r.verdict[0]:
+            hi, s.passing = p, r
+        else:
+            lo, s.failing = p, r
+    return s
+
+
+def search_slew(corner, nets, cell, folder) -> Search:
+    """Slowest CK edge at which the cell divides at EDGE_PERIOD: geometric bisection
+    on Cslow (30 ps source ramp)."""
+    good, bad = CSLOW_RANGE
+    s = Search("slew", None, None)
+
+    def one(c, tag):
+        r = clock_run(corner, nets, cell, Drive(FAST.ramp, c), EDGE_PERIOD, folder / tag,
+                      settle=SLOW_SETTLE, window=SLOW_WINDOW)
+        s.tried.append((c, r.verdict[0]))
+        return r
+    r = one(good, "start")
+    if not r.verdict[0]:
+        return s
+    s.passing = s.calib = r
+    for k in range(CSLOW_STEPS):
+        c = math.sqrt(good * bad)
+        r = one(c, f"b{k}")
+        if r.verdict[0]:
+            good, s.passing = c, r
+        else:
+            bad, s.failing = c, r
+    # near the limit the edges need not complete within EDGE_PERIOD / 2: the slew of
+    # the passing drive is measured where they do
+    s.edge = clock_run(corner, nets, cell, s.passing.drive, EDGE_LONG * EDGE_PERIOD,
+                       folder / "edge", settle=1, window=2)
+    if s.failing is not None:
+        s.edge_fail = clock_run(corner, nets, cell, s.failing.drive, EDGE_LONG * EDGE_PERIOD,
+                                folder / "edge_fail", settle=1, window=2)
+    return s
+
+
+# -------------------------------------------------------------------- plan ---
+
+PROBE = Thresholds(.5, .5, .5, .5, .2, .8, .2, .8, 1.0)   # calibration only
+FAST_LOAD, SLOW_LOAD = 0.9, 1.5     # x the table's largest / smallest load
+PER_PF = {True: 4.6e3, False: 3.3e3}   # s/F: inv_1 rise / fall 20-80 % into C (first guess)
+SLOW_CAP_DIV = 0.7e-9   # a divider's slow point: largest table slew up to this (see docstring)
+
+
+@dataclass(frozen=True)
+class CellPlan:
+    cell: str
+    kind: str
+    slews: tuple        # ns, index_1 of the output's cell_rise table
+    loads: tuple        # pF, index_2
+
+
+@dataclass(frozen=True)
+class Plan:
+    corner: Corner
+    cells: tuple
+    limit: float | None     # output_slew_limit (ns) stated in the library comment
+
+
+def output_slew_limit(lib: Group) -> float | None:
+    m = re.search(r"output_slew_limit\s*=\s*([0-9.eE+-]+)\s*ns", lib.get("comment", "") or "")
+    return float(m.group(1)) if m else None
+
+
+def arc_group(lib: Group, cell: str) -> Group | None:
+    """The output pin's timing group related to the input pin (None if absent)."""
+    inp, out = PINS[BENCH_CELLS[cell][1]]
+    cs = lib.find("cell", cell)
+    if len(cs) != 1:
+        return None
+    for p in cs[0].find("pin", out):
+        for g in p.find("timing"):
+            if (g.get("related_pin") or "").strip('"') == inp and g.find("cell_rise"):
+                return g
+    return None
+
+
+def make_plan(lib: Group, corner: Corner) -> Plan:
+    cells = []
+    for cell, (_, kind) in BENCH_CELLS.items():
+        g = arc_group(lib, cell)
+        if g is None:
+            continue
+        i1, i2, _ = table(g.one("cell_rise"))
+        if not i1 or not i2:
+            raise XsimError(f"{cell}: cell_rise is not a 2-D table")
+        cells.append(CellPlan(cell, kind, tuple(i1), tuple(i2)))
+    lim = output_slew_limit(lib)
+    return Plan(corner, tuple(cells), None if lim is None else float(f"{lim:.4g}"))
+
+
+# --------------------------------------------------------------- simulate ---
+
+_MEMO: dict = {}
+_NETS: dict = {}
+
+
+@dataclass
+class CellSims:
+    plan: CellPlan
+    timing: dict = field(default_factory=dict)     # "fast", "slow_r", "slow_f" -> Run
+    leak: Run | None = None
+    period: Search | None = None
+    slew: Search | None = None
+    ladder: dict = field(default_factory=dict)     # input edge rising -> [Run per load]
+
+
+def netlists(run_root=RUN_ROOT, gds_dir=None) -> dict:
+    key = (str(Path(run_root).resolve()), str(gds_dir))
+    if key not in _NETS:
+        _NETS[key] = {c: extract_cell(c, Path(run_root), gds_dir) for c in BENCH_CELLS}
+    return _NETS[key]
+
+
+def slow_target(cp: CellPlan) -> float:
+    """s: the slow point's input slew, the largest table slew (a divider: the largest
+    up to SLOW_CAP_DIV; the table's own largest is its CK max_transition)."""
+    cap = SLOW_CAP_DIV if cp.kind == "div2" else math.inf
+    ok = [x for x in cp.slews if x * 1e-9 <= cap]
+    return (max(ok) if ok else min(cp.slews)) * 1e-9
+
+
+def slow_load(cp: CellPlan) -> float:
+    """F: the slow point's load: inv 1.5 x the table's smallest; a divider the table's
+    second-largest (a TSPC's light-load Q edge follows the CK edge's shape)."""
+    if cp.kind == "div2" and len(cp.loads) >= 2:
+        return sorted(cp.loads)[-2] * 1e-12
+    return SLOW_LOAD * min(cp.loads) * 1e-12
+
+
+def _slow_timing(corner, nets, cp: CellPlan, rising, folder) -> Run:
+    target = slow_target(cp)
+    load = slow_load(cp)
+    return calibrated(lambda d, k: timing_run(corner, nets, cp.cell, d, load, folder / f"cal{k}"),
+                      target, target / PER_PF[rising], rising, PROBE)
+
+
+def _ladder(corner, nets, cp: CellPlan, rising, limit_ns, folder) -> list:
+    target = limit_ns * 1e-9
+    loads = [c * 1e-12 for c in cp.loads]
+    first = calibrated(lambda d, k: timing_run(corner, nets, cp.cell, d, loads[0],
+                                               folder / f"cal{k}"),
+                       target, target / PER_PF[rising], rising, PROBE)
+    out = [first]
+    for j, c in enumerate(loads[1:], 1):
+        out.append(timing_run(corner, nets, cp.cell, first.drive, c, folder / f"load{j}"))
+    return out
+
+
+def jobs_for(plan: Plan, nets, root: Path) -> list:
+    """[(key, seconds guess, callable)] of every simulation the plan needs."""
+    c, out = plan.corner, []
+    for cp in plan.cells:
+        d = root / c.key / cp.cell
+        k = (str(root), c.key, cp.cell, cp.slews, cp.loads)
+        fast_load = FAST_LOAD * max(cp.loads) * 1e-12
+        out.append((k + ("fast",), 1, lambda cp=cp, d=d, ld=fast_load: timing_run(
+            c, nets, cp.cell, FAST, ld, d / "fast")))
+        out.append((k + ("slow_r",), 2, lambda cp=cp, d=d: _slow_timing(
+            c, nets, cp, True, d / "slow_r")))
+        if cp.kind == "inv":
+            out.append((k + ("slow_f",), 2, lambda cp=cp, d=d: _slow_timing(
+                c, nets, cp, False, d / "slow_f")))
+        out.append((k + ("leak",), 1, lambda cp=cp, d=d: leak_run(c, nets, cp.cell,
+                                                                  d / "leakage")))
+        if cp.kind == "div2":
+            out.append((k + ("period",), 10, lambda cp=cp, d=d: search_period(
+                c, nets, cp.cell, FAST, PERIOD_RANGE, PERIOD_STEPS, d / "period")))
+            out.append((k + ("slew",), 16, lambda cp=cp, d=d: search_slew(
+                c, nets, cp.cell, d / "slew")))
+        if plan.limit is not None:
+            for rising in ((True, False) if cp.kind == "inv" else (True,)):
+                out.append((k + ("ladder", rising, plan.limit), 4,
+                            lambda cp=cp, d=d, rising=rising: _ladder(
+                                c, nets, cp, rising, plan.limit,
+                                d / f"ladder_{'r' if rising else 'f'}_{plan.limit:g}")))
+    return out
+
+
+def simulate(plan: Plan, nets: dict, run_root=RUN_ROOT, jobs=2, log=None) -> dict:
+    """{cell: CellSims}; every simulation is run once per process (memoized)."""
+    root = Path(run_root).resolve()
+    todo = [j for j in jobs_for(plan, nets, root) if j[0] not in _MEMO]
+    todo.sort(key=lambda j: -j[1])
+    if todo:
+        if log:
+            log(f"xsim: {len(todo)} simulation jobs at {plan.corner.key}, {jobs} at a time")
+        with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+            futs = [(key, pool.submit(f)) for key, _, f in todo]
+            for key, fut in futs:
+                _MEMO[key] = fut.result()
+    sims = {}
+    for cp in plan.cells:
+        s = CellSims(cp)
+        for key, _, _ in jobs_for(Plan(plan.corner, (cp,), plan.limit), nets, root):
+            v, what = _MEMO[key], key[5]
+            if what in ("fast", "slow_r", "slow_f"):
+                s.timing[what] = v
+            elif what == "leak":
+                s.leak = v
+            elif what in ("period", "slew"):
+                setattr(s, what, v)
+            elif what == "ladder":
+                s.ladder[key[6]] = v
+        sims[cp.cell] = s
+    return sims
+
+
+# ---------------------------------------------------------------- compare ---
+
+TOL_DELAY = (0.05, 0.002)       # cell_rise/fall: max(5 %, 2 ps), ns
+TOL_TRAN = (0.05, 0.004)        # rise/fall_transition: max(5 %, 4 ps), ns
+TOL_CAP = 0.10
+TOL_POWER = (0.20, 1e-4)        # internal energy: max(20 %, 0.1 fJ), pJ
+TOL_LEAK = 0.25
+SLEW_FAIL = 2.5                 # max_transition x this (2 x its 1.25 margin) must not divide
+PERIOD_FAIL = 0.7               # min_period x this must not divide
+MPW_FAIL = 0.7                  # min_pulse_width x this must not divide (see docstring)
+TOL_LIMIT = 0.01                # stated output_slew_limit against the file's own tables
+TOL_MAXCAP = 0.15               # output transition at max_capacitance against the limit
+
+
+@dataclass
+class Line:
+    cell: str
+    pin: str
+    entry: str
+    point: str
+    lib: str
+    sim: str
+    tol: str
+    ok: bool
+
+    def __str__(self):
+        return (f"{self.cell} {self.pin} {self.entry} {self.point}: lib {self.lib} "
+                f"sim {self.sim} tol {self.tol} {'ok' if self.ok else 'FAIL'}")
+
+
+def _g(x) -> str:
+    return "-" if x is None else (f"{x:.4g}" if isinstance(x, float) else str(x))
+
+
+class _Out:
+    def __init__(self):
+        self.lines = []
+
+    def rel(self, cell, pin, entry, point, lib, sim, rel, abs_=0.0, unit=""):
+        ok = lib is not None and sim is not None and math.isfinite(sim) and \
+            abs(lib - sim) <= max(rel * abs(sim), abs_)
+        tol = f"{rel * 100:g}%" + (f"|{abs_:g}{unit}" if abs_ else "")
+        self.lines.append(Line(cell, pin, entry, point, _g(lib), _g(sim), tol, ok))
+
+    def cmp(self, cell, pin, entry, point, lib, sim, rule, ok):
+        self.lines.append(Line(cell, pin, entry, point, _g(lib), _g(sim), rule, bool(ok)))
+
+
+def _when_true(expr: str, levels: dict) -> bool:
+    """A Liberty `when` (names, !, &, |, parentheses) at the given pin levels."""
+    toks = re.findall(r"[A-Za-z_]\w*|[!&|()*+']|\S", expr)
+    py = []
+    for t in toks:
+        if t in ("!",):
+            py.append(" not ")
+        elif t in ("&", "*"):
+            py.append(" and ")
+        elif t in ("|", "+"):
+            py.append(" or ")
+        elif t in ("(", ")"):
+            py.append(t)
+        elif t in levels:
+            py.append(str(bool(levels[t])))
+        else:
+            raise XsimError(f"when {expr!r}: cannot evaluate {t!r}")
+    return bool(eval("".join(py), {"__builtins__": {}}, {}))  # noqa: S307 - tokens checked
+
+
+def _pin(lib_cell: Group, name) -> Group | None:
+    ps = lib_cell.find("pin", name)
+    return ps[0] if len(ps) == 1 else None
+
+
+def _float(g: Group, name):
+    v = g.get(name) if g is not None else None
+    try:
+        return None if v is None else float(v)
+    except ValueError:
+        return None
+
+
+def _events_of(s: CellSims, name, th) -> list:
+    """Events used at a point: inv fast: both; slow_r / slow_f: the calibrated edge;
+    div2: the last two CK cycles (slow_r: all four edges, the rising ones calibrated)."""
+    r = s.timing[name]
+    ev = events(r, th)
+    if s.plan.kind == "div2":
+        return settled(ev[-4:])
+    if name == "slow_r":
+        return settled([e for e in ev if e.pin.rising])
+    if name == "slow_f":
+        return settled([e for e in ev if not e.pin.rising])
+    return settled(ev)
+
+
+def _header(out: _Out, lib: Group, corner: Corner, path):
+    m = re.search(r"corner=(\w+)", lib.get("comment", "") or "")
+    out.cmp("library", "-", "corner", "comment", m.group(1) if m else None, corner.models,
+            "equal", m is not None and m.group(1) == corner.models)
+    for name, want, tol in (("nom_voltage", corner.vdd, 1e-3),
+                            ("nom_temperature", corner.temp, 0.5)):
+        v = _float(lib, name)
+        out.cmp("library", "-", name, "-", v, want, f"{tol:g}",
+                v is not None and abs(v - want) <= tol)
+    ocs = lib.find("operating_conditions")
+    oc = ocs[0] if len(ocs) == 1 else None
+    for name, want, tol in (("voltage", corner.vdd, 1e-3), ("temperature", corner.temp, 0.5)):
+        v = _float(oc, name)
+        out.cmp("library", "-", "operating_conditions", name, v, want, f"{tol:g}",
+                v is not None and abs(v - want) <= tol)
+    out.cmp("library", "-", "name", Path(path).name, lib.name, f"*{corner.tag}*", "contains",
+            corner.tag in lib.name)
+
+
+def _arcs(out: _Out, lib_cell: Group, s: CellSims, th: Thresholds, vdd: float):
+    cell, kind = s.plan.cell, s.plan.kind
+    inp, opin = PINS[kind]
+    arc = arc_group(_wrap(lib_cell), cell)
+    po, pi = _pin(lib_cell, opin), _pin(lib_cell, inp)
+    ipw = [g for g in po.find("internal_power")
+           if (g.get("related_pin") or "").strip('"') == inp] if po else []
+    inpw = pi.find("internal_power") if pi else []
+    # sense and type from every timing event
+    moved = set()
+    for name in s.timing:
+        for e in _events_of(s, name, th):
+            if e.out is not None:
+                moved.add((e.pin.rising, e.out.rising))
+    if moved and all(o != i for i, o in moved):
+        sense = "negative_unate"
+    elif moved and all(o == i for i, o in moved):
+        sense = "positive_unate"
+    else:
+        sense = "non_unate"
+    ins = {i for i, _ in moved}
+    ttype = {frozenset({True, False}): "combinational", frozenset({True}): "rising_edge",
+             frozenset({False}): "falling_edge"}.get(frozenset(ins), "none")
+    lsense = arc.get("timing_sense") if arc else None
+    ltype = (arc.get("timing_type") or "combinational") if arc else None
+    out.cmp(cell, opin, "timing_sense", inp, lsense, sense, "equal", lsense == sense)
+    out.cmp(cell, opin, "timing_type", inp, ltype, ttype, "equal", ltype == ttype)
+    for name in s.timing:
+        evs = _events_of(s, name, th)
+        load_pf = s.timing[name].load * 1e12
+        for e in evs:
+            if e.out is None:
+                continue
+            k = "rise" if e.out.rising else "fall"
+            x = e.pin.slew * 1e9
+            pt = f"{name}(s={x:.4g},C={load_pf:.4g})"
+            for tab, val, tol in ((f"cell_{k}", (e.out.t - e.pin.t) * 1e9, TOL_DELAY),
+                                  (f"{k}_transition", e.out.slew * 1e9, TOL_TRAN)):
+                t = arc.find(tab) if arc else []
+                out.rel(cell, opin, tab, pt, lookup(t[0], x, load_pf) if t else None, val,
+                        *tol, "ns")
+            e_int = (e.energy - (s.timing[name].load * vdd * vdd if e.out.rising else 0)) * 1e12
+            t = [g.one(f"{k}_power") for g in ipw if g.find(f"{k}_power")]
+            lib_e = lookup(t[0], x, load_pf) if t else None
+            for g in inpw:          # the input pin's own part of this edge
+                pk = "rise_power" if e.pin.rising else "fall_power"
+                if lib_e is not None and g.find(pk):
+                    lib_e += lookup(g.one(pk), x)
+            out.rel(cell, opin, f"{k}_power", pt, lib_e, e_int, *TOL_POWER, "pJ")
+        # input pin: capacitance per edge direction, its own power where no output moved
+        for rising in (True, False):
+            es = [e for e in evs if e.pin.rising == rising]
+            if not es:
+                continue
+            x = float(np.mean([e.pin.slew for e in es])) * 1e9
+            pt = f"{name}(s={x:.4g})"
+            cap = float(np.mean([abs(e.charge) for e in es])) / vdd * 1e12
+            key = "rise_capacitance" if rising else "fall_capacitance"
+            out.rel(cell, inp, key, pt, _float(pi, key), cap, TOL_CAP)
+            quiet = [e for e in es if e.out is None]
+            if quiet:
+                pk = "rise_power" if rising else "fall_power"
+                t = [g.one(pk) for g in inpw if g.find(pk)]
+                out.rel(cell, inp, pk, pt, lookup(t[0], x) if t else None,
+                        float(np.mean([e.energy for e in quiet])) * 1e12, *TOL_POWER, "pJ")
+        both = [abs(e.charge) for e in evs]
+        out.rel(cell, inp, "capacitance", name, _float(pi, "capacitance"),
+                float(np.mean(both)) / vdd * 1e12, TOL_CAP)
+
+
+def _wrap(lib_cell: Group) -> Group:
+    g = Group("library", ("x",))
+    g.groups.append(lib_cell)
+    return g
+
+
+def _leakage(out: _Out, lib_cell: Group, s: CellSims):
+    """Each `when` state against the median of the floors of its held occurrences
+    (robust to one glitched window: seen once, a static inverter state reading -3 pW
+    in one of four holds that read 54.5 pW)."""
+    cell = s.plan.cell
+    meas = leak_states(s.leak)
+    groups = lib_cell.find("leakage_power")
+    means = []
+    for g in groups:
+        when = (g.get("when") or "").strip('"')
+        got = [p * 1e12 for lv, p in meas if when and _when_true(when, lv)]
+        lib = _float(g, "value")
+        if not got:
+            means.append(None)
+            out.cmp(cell, "-", "leakage_power", when or "(no when)", lib, "not held",
+                    f"{TOL_LEAK:.0%}", False)
+            continue
+        means.append(float(np.median(got)))
+        out.rel(cell, "-", "leakage_power", when, lib, means[-1], TOL_LEAK)
+    if not groups:
+        out.cmp(cell, "-", "leakage_power", "-", None, "-", "present", False)
+    mean = float(np.mean(means)) if means and None not in means else None
+    out.rel(cell, "-", "cell_leakage_power", "mean", _float(lib_cell, "cell_leakage_power"),
+            mean, TOL_LEAK)
+
+
+def _mean_slews(r: Run, th: Thresholds) -> tuple[float, float]:
+    """Mean 20-80 % (header) rise and fall slews of the pin over a clock run's window, ns."""
+    t, pin, vdd = r.w["time"], r.w["v(pin)"], r.vdd
+    a, b = r.windows[0][0], r.windows[-1][0]
+    rs, fs, x = [], [], a
+    while (e := edge(t, pin, vdd, x, b, th, "in")) is not None:
+        (rs if e.rising else fs).append(e.slew)
+        x = e.t + 1e-15
+    good = lambda v: [y for y in v if math.isfinite(y)]  # noqa: E731
+    return (float(np.mean(good(rs))) * 1e9 if good(rs) else math.nan,
+            float(np.mean(good(fs))) * 1e9 if good(fs) else math.nan)
+
+
+def _window_phases(r: Run, th: Thresholds):
+    return phases(r.w["time"], r.w["v(pin)"], r.vdd, th, r.windows[0][0], r.windows[-1][0])
+
+
+def _clock(out: _Out, lib_cell: Group, s: CellSims, th: Thresholds):
+    cell = s.plan.cell
+    ck = _pin(lib_cell, "CK")
+    # min_period
+    per = s.period
+    mp = _float(ck, "min_period")
+    if per is None or per.passing is None:
+        out.cmp(cell, "CK", "min_period", "divides", mp, "none", "lib>=sim", False)
+    else:
+        pp = per.passing.period * 1e9
+        pf = per.failing.period * 1e9 if per.failing else None
+        out.cmp(cell, "CK", "min_period", "divides", mp, pp, "lib>=sim",
+                mp is not None and mp >= pp)
+        lf = PERIOD_FAIL * mp if mp is not None else None
+        out.cmp(cell, "CK", "min_period", f"{PERIOD_FAIL:g}x_fails", lf, pf, "lib<=sim",
+                lf is not None and pf is not None and lf <= pf)
+    # min_pulse_width: the fast point (the table's first slew is the only one where a
+    # pulse limit is the cell's; beyond it a ramp as long as the pulse sets it)
+    mpw = [g for g in (ck.find("timing") if ck else [])
+           if g.get("timing_type") == "min_pulse_width"]
+    tabs = {k: (mpw[0].find(k) or [None])[0] if mpw else None
+            for k in ("rise_constraint", "fall_constraint")}
+    if per is None or per.calib is None or per.passing is None:
+        for k in tabs:
+            out.cmp(cell, "CK", k, "fast", None, "no dividing train", "lib>=sim", False)
+    else:
+        sr, sf = _mean_slews(per.calib, th)
+        hp, lp = _window_phases(per.passing, th)
+        hf, lf_ = _window_phases(per.failing, th) if per.failing else ([], [])
+        for k, x, wp, wf in (("rise_constraint", sr, hp, hf), ("fall_constraint", sf, lp, lf_)):
+            lib_w = lookup(tabs[k], x) if tabs[k] is not None else None
+            pt = f"fast(s={x:.4g})"
+            simp = max(wp) * 1e9 if wp else None
+            out.cmp(cell, "CK", k, pt + " divides", lib_w, simp, "lib>=sim",
+                    lib_w is not None and simp is not None and lib_w >= simp)
+            simf = min(wf) * 1e9 if wf else None
+            lw = MPW_FAIL * lib_w if lib_w is not None else None
+            out.cmp(cell, "CK", k, pt + f" {MPW_FAIL:g}x_fails", lw, simf, "lib<=sim",
+                    lw is not None and simf is not None and lw <= simf)
+    # max_transition: it divides with CK edges of max_transition, and not with edges
+    # of SLEW_FAIL x it (the measured limit lies in between)
+    mt = _float(ck, "max_transition")
+    sl = s.slew
+    good = _mean_slews(sl.edge, th)[0] if sl is not None and sl.edge is not None else None
+    bad = _mean_slews(sl.edge_fail, th)[0] if sl is not None and sl.edge_fail else None
+    out.cmp(cell, "CK", "max_transition", "divides", mt, good, "lib<=sim",
+            mt is not None and good is not None and mt <= good)
+    lf = SLEW_FAIL * mt if mt is not None else None
+    out.cmp(cell, "CK", "max_transition", f"{SLEW_FAIL:g}x_fails", lf, bad, "lib>=sim",
+            lf is not None and bad is not None and lf >= bad)
+
+
+def _max_cap(out: _Out, lib_cell: Group, s: CellSims, th: Thresholds, limit):
+    cell, kind = s.plan.cell, s.plan.kind
+    inp, opin = PINS[kind]
+    po = _pin(lib_cell, opin)
+    mc = _float(po, "max_capacitance")
+    if limit is None:
+        out.cmp(cell, opin, "max_capacitance", "no_output_slew_limit_in_comment", mc, "-",
+                "stated", False)
+        return
+    loads = list(s.plan.loads)
+    worst = [0.0] * len(loads)
+    for rising, runs in s.ladder.items():
+        for j, r in enumerate(runs):
+            evs = events(r, th)
+            evs = settled(evs[-4:] if kind == "div2" else evs)
+            for e in evs:
+                if e.pin.rising == rising and e.out is not None:
+                    worst[j] = max(worst[j], e.out.slew * 1e9)
+    sim = _lin(loads, worst, mc) if mc is not None else None
+    out.rel(cell, opin, "max_capacitance", f"transition_there(s={limit:g})", limit, sim,
+            TOL_MAXCAP)
+
+
+def _limit_consistency(out: _Out, lib: Group, limit):
+    """The stated output_slew_limit against the file's own tables: the smallest over
+    the dividers of the CK slew at which min_pulse_width (rise) reaches min_period."""
+    vals = []
+    for cell, (_, kind) in BENCH_CELLS.items():
+        cs = lib.find("cell", cell)
+        if kind != "div2" or len(cs) != 1:
+            continue
+        ck = _pin(cs[0], "CK")
+        mp = _float(ck, "min_period")
+        g = [x for x in (ck.find("timing") if ck else [])
+             if x.get("timing_type") == "min_pulse_width" and x.find("rise_constraint")]
+        if mp is None or not g:
+            continue
+        i1, _, rows = table(g[0].one("rise_constraint"))
+        w = rows[0]
+        if w[0] >= mp:
+            vals.append(i1[0])
+            continue
+        v = i1[-1]
+        for k in range(1, len(w)):
+            if w[k] >= mp:
+                v = i1[k - 1] + (i1[k] - i1[k - 1]) * (mp - w[k - 1]) / (w[k] - w[k - 1])
+                break
+        vals.append(v)
+    derived = min(vals) if vals else None
+    out.rel("library", "-", "output_slew_limit", "from_mpw_and_min_period", limit, derived,
+            TOL_LIMIT)
+
+
+def compare(lib: Group, corner: Corner, sims: dict, path, th: Thresholds | None = None) \
+        -> list[Line]:
+    th = th or Thresholds.of(lib)
+    out = _Out()
+    _header(out, lib, corner, path)
+    limit = output_slew_limit(lib)
+    _limit_consistency(out, lib, limit)
+    names = [c.name for c in lib.find("cell")]
+    for cell in BENCH_CELLS:
+        if cell not in names:
+            out.cmp(cell, "-", "cell", "-", "absent", "simulated", "present", False)
+    for lc in lib.find("cell"):
+        cell = lc.name
+        if cell not in BENCH_CELLS:
+            timed = any(p.find("timing") for p in lc.find("pin"))
+            if timed:
+                out.cmp(cell, "-", "cell", "-", "timed", "no bench", "benched", False)
+            continue
+        s = sims.get(cell)
+        if s is None:
+            out.cmp(cell, "-", "timing", "-", "absent", "expected", "present", False)
+            continue
+        vdd = corner.vdd
+        _arcs(out, lc, s, th, vdd)
+        _leakage(out, lc, s)
+        _max_cap(out, lc, s, th, limit)
+        kind = s.plan.kind
+        if kind == "div2":
+            _clock(out, lc, s, th)
+        else:
+            inp = PINS[kind][0]
+            mt = _float(_pin(lc, inp), "max_transition")
+            bound = max(s.plan.slews)
+            out.cmp(cell, inp, "max_transition", "table_bound", mt, bound, "lib<=sim",
+                    mt is not None and mt <= bound * (1 + 1e-6))
+    return out.lines
+
+
+# ------------------------------------------------------------------- check ---
+
+def load(path) -> Group:
+    path = Path(path)
+    if not path.is_file():
+        raise XsimError(f"no such Liberty file: {path}")
+    try:
+        return read(path)
+    except (ParseError, IndexError, ValueError) as e:
+        raise XsimError(f"{path}: not a readable Liberty file ({e})") from None
+
+
+def check(path, corner_key=None, jobs=2, run_root=RUN_ROOT, log=None) -> list[Line]:
+    """Every comparison for the Liberty file at `path` (simulations memoized)."""
+    lib = load(path)
+    corner = expected_corner(path, corner_key)
+    th = Thresholds.of(lib)
+    plan = make_plan(lib, corner)
+    sims = simulate(plan, netlists(run_root), run_root, jobs, log)
+    return compare(lib, corner, sims, path, th)
+
+
+class _Args(argparse.ArgumentParser):
+    def error(self, message):           # one line, exit 2
+        print(f"error: {message}", file=sys.stderr)
+        sys.exit(2)
+
+
+def main(argv=None) -> int:
+    ap = _Args(prog="python -m cideq.liberty.xsim", description=__doc__.split("\n\n")[0])
+    ap.add_argument("lib")
+    ap.add_argument("--jobs", type=int, default=2, help="ngspice processes at a time")
+    ap.add_argument("--corner", choices=sorted(CORNERS), default=None,
+                    help="expected corner (default: from the file name)")
+    ap.add_argument("--run-dir", default=str(RUN_ROOT))
+    a = ap.parse_args(argv)
+    if a.jobs < 1:
+        print("error: --jobs must be >= 1", file=sys.stderr)
+        return 2
+    try:
+        lines = check(a.lib, a.corner, a.jobs, Path(a.run_dir),
+                      log=lambda m: print(m, file=sys.stderr))
+    except (XsimError, kit.NoKit) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    for x in lines:
+        print(x)
+    bad = sum(not x.ok for x in lines)
+    print(f"xsim: {len(lines)} comparisons, {bad} FAIL ({COUNT['runs']} ngspice runs)",
+          file=sys.stderr)
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

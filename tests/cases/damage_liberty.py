@@ -1,0 +1,174 @@
+"""Damaged copies of a committed Liberty file, made by script, for cideq.liberty.xsim.
+
+`make(src, out_dir, name)` reads `src`, applies the damage `name` and writes the copy
+under `out_dir` with the same file name (so the copy names the same corner); it
+returns (path, must, may): the (cell, pin, entry) comparisons the copy must fail and
+those it may fail as a consequence (the library's output_slew_limit is derived from
+min_period and min_pulse_width: damaging either moves the limit the file states
+against the one its tables give).  Nothing else may fail.
+
+`ss_as_ff(slow, out_dir)` copies the slow file under the fast file's name.
+
+Damages (DAMAGES): a value halved or doubled for every entry type; rise and fall
+swapped (cell_rise <-> cell_fall tables); a flipped timing_sense (inv_1:
+negative_unate -> positive_unate; the divider: non_unate -> positive_unate).
+"""
+from __future__ import annotations
+
+import shutil
+from pathlib import Path
+
+from cideq.liberty import write
+
+INV, DIV, DIV2 = "cideq_inv_1", "cideq_tspc_div2", "cideq_tspc_div2_2"
+LIMIT = {("library", "-", "output_slew_limit")}
+
+
+def _cell(lib, cell):
+    return lib.one("cell", cell)
+
+
+def _pin(lib, cell, pin):
+    return _cell(lib, cell).one("pin", pin)
+
+
+def _scale_values(g: write.Group, factor: float):
+    g.attrs = [(n, write.Complex([write.num_list([x * factor for x in write.numbers(a)])
+                                  for a in v.args]) if n == "values" else v)
+               for n, v in g.attrs]
+
+
+def _scale_attr(g: write.Group, name: str, factor: float):
+    for k, (n, v) in enumerate(g.attrs):
+        if n == name:
+            g.attrs[k] = (n, write.Simple(write.fmt(float(v.value) * factor)))
+            return
+    raise KeyError(f"{g.type}({','.join(g.args)}) has no {name}")
+
+
+def _set_attr(g: write.Group, name: str, value: str):
+    for k, (n, v) in enumerate(g.attrs):
+        if n == name:
+            g.attrs[k] = (n, write.Simple(value))
+            return
+    raise KeyError(f"{g.type}({','.join(g.args)}) has no {name}")
+
+
+def _timing(lib, cell, pin, related=None, ttype=None) -> write.Group:
+    for g in _pin(lib, cell, pin).find("timing"):
+        if related and (g.get("related_pin") or "").strip('"') != related:
+            continue
+        if ttype and g.get("timing_type") != ttype:
+            continue
+        return g
+    raise KeyError(f"{cell}/{pin}: no timing group")
+
+
+def _power(lib, cell, pin) -> write.Group:
+    return _pin(lib, cell, pin).find("internal_power")[0]
+
+
+def table(cell, pin, name, factor, related=None, ttype=None, power=False):
+    def f(lib):
+        g = _power(lib, cell, pin) if power else _timing(lib, cell, pin, related, ttype)
+        _scale_values(g.one(name), factor)
+    return f
+
+
+def attr(cell, pin, name, factor):
+    def f(lib):
+        _scale_attr(_pin(lib, cell, pin) if pin else _cell(lib, cell), name, factor)
+    return f
+
+
+def leak(cell, when, factor):
+    def f(lib):
+        for g in _cell(lib, cell).find("leakage_power"):
+            if (g.get("when") or "").strip('"') == when:
+                _scale_attr(g, "value", factor)
+                return
+        raise KeyError(f"{cell}: no leakage_power when {when}")
+    return f
+
+
+def swap(cell, pin, a, b):
+    def f(lib):
+        g = _timing(lib, cell, pin)
+        ta, tb = g.one(a), g.one(b)
+        ta.attrs, tb.attrs = tb.attrs, ta.attrs
+    return f
+
+
+def sense(cell, pin, value):
+    def f(lib):
+        _set_attr(_timing(lib, cell, pin), "timing_sense", value)
+    return f
+
+
+# name -> (edit, must fail, may fail)
+DAMAGES = {
+    "inv_cell_rise_halved": (table(INV, "Y", "cell_rise", 0.5), {(INV, "Y", "cell_rise")},
+                             set()),
+    "inv_cell_fall_doubled": (table(INV, "Y", "cell_fall", 2.0), {(INV, "Y", "cell_fall")},
+                              set()),
+    "div_rise_transition_doubled": (table(DIV, "Q", "rise_transition", 2.0),
+                                    {(DIV, "Q", "rise_transition")}, set()),
+    "div2_fall_transition_halved": (table(DIV2, "Q", "fall_transition", 0.5),
+                                    {(DIV2, "Q", "fall_transition")}, set()),
+    "inv_rise_fall_swapped": (swap(INV, "Y", "cell_rise", "cell_fall"),
+                              {(INV, "Y", "cell_rise"), (INV, "Y", "cell_fall")}, set()),
+    "div_rise_fall_swapped": (swap(DIV, "Q", "cell_rise", "cell_fall"),
+                              {(DIV, "Q", "cell_rise"), (DIV, "Q", "cell_fall")}, set()),
+    "inv_sense_flipped": (sense(INV, "Y", "positive_unate"), {(INV, "Y", "timing_sense")},
+                          set()),
+    "div_sense_flipped": (sense(DIV, "Q", "positive_unate"), {(DIV, "Q", "timing_sense")},
+                          set()),
+    "inv_capacitance_doubled": (attr(INV, "A", "capacitance", 2.0),
+                                {(INV, "A", "capacitance")}, set()),
+    "div_ck_rise_capacitance_halved": (attr(DIV, "CK", "rise_capacitance", 0.5),
+                                       {(DIV, "CK", "rise_capacitance")}, set()),
+    "inv_leakage_halved": (leak(INV, "A&!Y", 0.5), {(INV, "-", "leakage_power")}, set()),
+    "div2_leakage_doubled": (leak(DIV2, "!CK&!Q", 2.0), {(DIV2, "-", "leakage_power")},
+                             set()),
+    "div_cell_leakage_doubled": (attr(DIV, None, "cell_leakage_power", 2.0),
+                                 {(DIV, "-", "cell_leakage_power")}, set()),
+    "inv_fall_power_halved": (table(INV, "Y", "fall_power", 0.5, power=True),
+                              {(INV, "Y", "fall_power")}, set()),
+    "div_rise_power_doubled": (table(DIV, "Q", "rise_power", 2.0, power=True),
+                               {(DIV, "Q", "rise_power")}, set()),
+    "div2_ck_fall_power_halved": (table(DIV2, "CK", "fall_power", 0.5, power=True),
+                                  {(DIV2, "CK", "fall_power")}, set()),
+    "div_min_period_halved": (attr(DIV, "CK", "min_period", 0.5),
+                              {(DIV, "CK", "min_period")}, LIMIT),
+    "div2_min_period_doubled": (attr(DIV2, "CK", "min_period", 2.0),
+                                {(DIV2, "CK", "min_period")}, LIMIT),
+    "div_mpw_rise_halved": (table(DIV, "CK", "rise_constraint", 0.5, ttype="min_pulse_width"),
+                            {(DIV, "CK", "rise_constraint")}, LIMIT),
+    "div2_mpw_fall_doubled": (table(DIV2, "CK", "fall_constraint", 2.0,
+                                    ttype="min_pulse_width"),
+                              {(DIV2, "CK", "fall_constraint")}, LIMIT),
+    "div_max_transition_halved": (attr(DIV, "CK", "max_transition", 0.5),
+                                  {(DIV, "CK", "max_transition")}, set()),
+    "div2_max_transition_doubled": (attr(DIV2, "CK", "max_transition", 2.0),
+                                    {(DIV2, "CK", "max_transition")}, set()),
+    "div_max_capacitance_halved": (attr(DIV, "Q", "max_capacitance", 0.5),
+                                   {(DIV, "Q", "max_capacitance")}, set()),
+    "inv_max_capacitance_doubled": (attr(INV, "Y", "max_capacitance", 2.0),
+                                    {(INV, "Y", "max_capacitance")}, set()),
+}
+
+
+def make(src, out_dir, name) -> tuple[Path, set, set]:
+    edit, must, may = DAMAGES[name]
+    lib = write.read(src)
+    edit(lib)
+    out = Path(out_dir) / name / Path(src).name
+    write.write_file(lib, out, header=f"/* damaged copy ({name}) of {Path(src).name} */\n")
+    return out, must, may
+
+
+def ss_as_ff(slow, out_dir) -> Path:
+    out = Path(out_dir) / "ss_as_ff" / "cideq_tall_fast_1p32V_m40C.lib"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(slow, out)
+    return out

@@ -1,0 +1,213 @@
+"""flow/div16/spec.csv against what the div16 flow used (issue 6).
+
+The SDC and the derate files are written from the spec and config.mk must pair each
+corner with the spec's Liberty and RC rules (spec.py check).  Then run.sh runs the block
+once: the STA step's own record of each corner (OpenSTA's write_sdc with that corner's
+derates, the Liberty files it read, the rules file OpenRCX read for that corner's SPEF,
+the clock periods it computed) must equal the spec, value by value; a copy of the spec,
+of the STA record or of config.mk with one value changed must fail
+(tests/cases/damage_div16_spec.py).  The STA violations must be exactly the "div16 STA"
+rows of issue 6 in tests/unmet.csv.
+"""
+import importlib.util
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+import damage_div16_spec as damage
+
+ROOT = Path(__file__).resolve().parents[1]
+FLOW = ROOT / "flow" / "div16"
+SPEC = FLOW / "spec.csv"
+STA_DIR = ROOT / "build" / "run" / "flow" / "div16" / "sta"
+
+
+def _module(name, path):
+    m = importlib.util.spec_from_file_location(name, path)
+    mod = importlib.util.module_from_spec(m)
+    m.loader.exec_module(mod)
+    return mod
+
+
+spec = _module("div16_spec", FLOW / "spec.py")
+check = _module("div16_check", FLOW / "check.py")
+
+
+# ---------------------------------------------------------------- the spec and the files written from it
+
+def test_sdc_derates_and_config_follow_the_spec(capsys):
+    assert spec.cmd_check(FLOW) == 0, capsys.readouterr().out
+
+
+def test_spec_values():
+    s = spec.load(SPEC)
+    assert s.input_clock == ("clk_in", "clk_in", 0.25)                     # 4 GHz
+    assert s.expected_periods() == {"clk_in": 0.25, "clk_d2": 0.5, "clk_d4": 1.0, "clk_d8": 2.0, "clk_d16": 4.0}
+    assert s.one("frequency", "clk_d16", "deserialiser clock") == 250
+    assert s.one("load", "clk_div2", "port clk_div2") == 0.050
+    assert s.one("load", "clk_div16", "port clk_div16") == 0.070
+    assert [(c, s.corner(c)["liberty"], s.corner(c)["rc"]) for c in s.corners] == [
+        ("ss", "cideq_tall_slow_1p08V_125C.lib", "max"),
+        ("tt", "cideq_tall_typ_1p20V_27C.lib", "nom"),
+        ("ff", "cideq_tall_fast_1p32V_m40C.lib", "min")]
+    assert {rc: s.rules(rc) for rc in ("min", "nom", "max")} == {
+        rc: f"ihp-sg13g2.{rc}.magic.rules" for rc in ("min", "nom", "max")}
+
+
+def test_sdc_keeps_the_generated_clock_source_note():
+    text = (FLOW / "constraint.sdc").read_text()
+    assert "OpenSTA 3.1's check_setup (floorplan step) hangs" in text
+    assert "create_generated_clock -name clk_d16 -source [get_ports clk_in] -divide_by 16 [get_pins u_div4/Q]" in text
+
+
+# a corner's voltage and temperature are in its Liberty file, not in the SDC or config.mk:
+# the run's check (test_damaged_spec_fails_against_the_run) reads them
+@pytest.mark.parametrize("key", [k for k in damage.spec_rows(SPEC) if k[2] not in ("voltage", "temperature")],
+                         ids=lambda k: "-".join(k).replace(" ", "_").replace("/", "_"))
+def test_damaged_spec_fails_the_sdc_check(key, run_dir, monkeypatch, capsys):
+    bad, old, new = damage.damage_spec(SPEC, run_dir / "spec.csv", key)
+    monkeypatch.setenv("CIDEQ_SPEC", str(bad))
+    assert spec.cmd_check(FLOW) == 1, f"{key}: {old} -> {new} passed"
+
+
+@pytest.mark.parametrize("name", sorted(damage.CONFIG_DAMAGES))
+def test_damaged_config_fails(name, run_dir):
+    bad = damage.damage_config(FLOW / "config.mk", run_dir / "config.mk", name)
+    assert spec.check_config(spec.load(SPEC), bad), name
+
+
+@pytest.mark.parametrize("bad", [
+    "kind,name,object,value,unit,reason\nclock,clk_in,port clk_in,fast,ns,why\n",
+    "kind,name,object,value,unit,reason\nclock,clk_in,port clk_in,0.25,ns,\n",
+    "kind,name,object,value,unit,reason\nwidget,clk_in,port clk_in,0.25,ns,why\n",
+    "kind,name,value\nclock,clk_in,0.25\n",
+], ids=["not_a_number", "no_reason", "unknown_kind", "bad_header"])
+def test_bad_spec_one_clear_line(bad, run_dir):
+    (run_dir / "spec.csv").write_text(bad)
+    out = subprocess.run([sys.executable, str(FLOW / "spec.py"), "corners"], capture_output=True, text=True,
+                         env=dict(os.environ, CIDEQ_SPEC=str(run_dir / "spec.csv")))
+    assert out.returncode == 2 and out.stdout == "" and len(out.stderr.strip().splitlines()) == 1, out
+
+
+# ---------------------------------------------------------------- check.py sta on synthetic reports
+
+def _sta(tmp, **kw):
+    return check.sta_findings(damage.synthetic_sta(tmp / "sta", **kw), _tt_spec(tmp))
+
+
+def _tt_spec(tmp):
+    rows = [r for r in SPEC.read_text().splitlines(True)
+            if not r.startswith(("corner,ss", "corner,ff", "derate,ss", "derate,ff"))]
+    (tmp / "spec_tt.csv").write_text("".join(rows))
+    return spec.load(tmp / "spec_tt.csv")
+
+
+def test_sta_all_met(run_dir):
+    lines, violations, misses = _sta(run_dir)
+    assert not violations and not misses, (lines, violations, misses)
+    assert "sta: tt setup/hold: no data paths (a divider chain: clock paths only)" in lines
+    assert any(l.startswith("sta: tt min_period worst slack 0.0500 ns at u_div1/CK") for l in lines), lines
+
+
+def test_sta_violation_needs_its_unmet_row(run_dir):
+    lines, violations, misses = _sta(run_dir, slew_slack=-0.02)
+    assert set(violations) == {"div16 STA tt max_slew clk_div2"} and not misses
+    fig = "div16 STA tt max_slew clk_div2"
+    assert check.sta_unmet_problems(violations, {})                                    # not listed: fails
+    ok = {fig: {"figure": fig, "measured": "0.095 ns at u_div1/Q (slack -0.020 ns)", "issue": "6"}}
+    assert check.sta_unmet_problems(violations, ok) == []
+    stale = {fig: {"figure": fig, "measured": "0.095 ns at u_div1/Q (slack -0.030 ns)", "issue": "6"}}
+    assert check.sta_unmet_problems(violations, stale)                                 # other slack: fails
+    lines, met, misses = _sta(run_dir / "met")
+    assert check.sta_unmet_problems(met, ok)                                           # row without violation
+
+
+def test_sta_without_min_period_fails(run_dir):
+    lines, violations, misses = _sta(run_dir, min_period=False)
+    assert any("min_period FAIL" in m for m in misses), misses
+
+
+def test_sta_without_pulse_widths_fails(run_dir):
+    """A required width of 0 (the Liberty values not applied) is a missing check, not a pass."""
+    lines, violations, misses = _sta(run_dir, mpw=False)
+    assert any("min_pulse_width FAIL" in m for m in misses), misses
+    assert not _sta(run_dir / "ok")[2]
+
+
+def test_sta_data_path_counts(run_dir):
+    rpt = ("Startpoint: a\nEndpoint: b\nPath Group: clk_in\nPath Type: max\n\n  0.2000   data arrival time\n"
+           "-----\n          -0.0100   slack (VIOLATED)\n")
+    lines, violations, misses = _sta(run_dir, paths=rpt)
+    assert "div16 STA tt setup worst path" in violations, lines
+
+
+def test_sta_unfinished_fails(run_dir):
+    d = damage.synthetic_sta(run_dir / "sta")
+    (d / "tt" / "done").unlink()
+    assert check.sta_findings(d, _tt_spec(run_dir))[2]
+
+
+def test_sta_cli_reads_unmet_csv(run_dir, capsys):
+    d = damage.synthetic_sta(run_dir / "sta", slew_slack=-0.02)
+    spec_tt = run_dir / "spec_tt.csv"
+    _tt_spec(run_dir)
+    fig = "div16 STA tt max_slew clk_div2"
+    listed = damage.unmet_copy(run_dir / "unmet.csv", [(fig, "max slew <= 0.075 ns", "0.095 ns (slack -0.020 ns)", "6")])
+    assert check.cmd_sta(d, spec_tt, listed) == 0, capsys.readouterr().out
+    other_issue = damage.unmet_copy(run_dir / "unmet5.csv", [(fig, "max slew <= 0.075 ns", "slack -0.020 ns", "5")])
+    assert check.cmd_sta(d, spec_tt, other_issue) == 1
+
+
+# ---------------------------------------------------------------- what the flow used (one run of run.sh)
+
+@pytest.fixture(scope="module")
+def sta_run(div16_run):
+    """The session's run.sh (conftest.div16_run); its STA step must have finished."""
+    log = div16_run.stdout + div16_run.stderr
+    assert all((STA_DIR / c / "done").exists() for c in spec.load(SPEC).corners), \
+        "the STA step did not run:\n" + log[-3000:]
+    return STA_DIR, div16_run
+
+
+def test_used_equals_spec(sta_run):
+    problems, info = spec.check_used(spec.load(SPEC), sta_run[0])
+    assert problems == [], "\n".join(info + problems)
+
+
+def test_rc_corners_differ(sta_run):
+    """Each corner's SPEF from its own rules: total net C min < nom < max."""
+    s = spec.load(SPEC)
+    caps = {c: spec.spef_total_cap(sta_run[0] / f"{c}.spef") for c in s.corners}
+    by_rc = {s.corner(c)["rc"]: v for c, v in caps.items()}
+    assert by_rc["min"] < by_rc["nom"] < by_rc["max"], caps
+
+
+@pytest.mark.parametrize("key", [k for k in damage.spec_rows(SPEC)],
+                         ids=lambda k: "-".join(k).replace(" ", "_").replace("/", "_"))
+def test_damaged_spec_fails_against_the_run(key, sta_run, run_dir):
+    base, _ = spec.check_used(spec.load(SPEC), sta_run[0])
+    bad, old, new = damage.damage_spec(SPEC, run_dir / "spec.csv", key)
+    problems, _ = spec.check_used(spec.load(bad), sta_run[0])
+    assert set(problems) - set(base), f"{key}: {old} -> {new} not seen in what the flow used"
+
+
+@pytest.mark.parametrize("name", sorted(damage.USED_DAMAGES))
+def test_damaged_sta_record_fails(name, sta_run, run_dir):
+    base, _ = spec.check_used(spec.load(SPEC), sta_run[0])
+    bad = damage.damage_used(sta_run[0], run_dir / "sta", name)
+    problems, _ = spec.check_used(spec.load(SPEC), bad)
+    assert set(problems) - set(base), name
+
+
+def test_sta_violations_are_the_unmet_rows(sta_run):
+    """Every STA violation of the run is a "div16 STA" row of issue 6 in tests/unmet.csv
+    (with its slack), every such row a violation, and every check ran."""
+    s = spec.load(SPEC)
+    lines, violations, misses = check.sta_findings(sta_run[0], s)
+    rows = check.sta_unmet(ROOT / "tests" / "unmet.csv")
+    assert misses == [], "\n".join(lines + misses)
+    assert set(violations) == set(rows), "\n".join(check.sta_unmet_problems(violations, rows))
+    assert check.sta_unmet_problems(violations, rows) == []

@@ -1,0 +1,133 @@
+"""The clock limits of the committed Liberty files, as OpenSTA enforces them.
+
+For every divider (and the inverter's output load) at ss and at ff: 1 % past a
+limit fails and 1 % inside passes —
+  period       CK min_period (OpenSTA reads it from the Liberty),
+  pulse width  high and low: min_pulse_width through set_min_pulse_width, put on
+               the CK pin at its slew by the Tcl of check.mpw_tcl (OpenSTA 3.1
+               ignores a cell's own min_pulse_width without a setup arc),
+  clock slew   CK max_transition,
+  output load  Q (Y) max_capacitance.
+Each case is one OpenSTA run of a one-cell netlist; only the check under test is
+reported (report_check_types -verbose; its -violators left out a 0.2 fF excess)."""
+import subprocess
+
+import pytest
+
+from cideq.liberty import char, check, write
+
+CORNERS = ("ss", "ff")
+DIVIDERS = sorted(n for n, c in char.CELLS.items() if c.kind == "div2")
+PAST, INSIDE = 1.01, 0.99          # factors on a lower limit are inverted below
+CALM = dict(slew=0.02, load=0.001)  # well inside every limit
+
+_V = {"div2": "module probe (clk, q);\n  input clk;\n  output q;\n"
+              "  {cell} u (.CK(clk), .Q(q));\nendmodule\n",
+      "comb": "module probe (clk, q);\n  input clk;\n  output q;\n"
+              "  {cell} u (.A(clk), .Y(q));\nendmodule\n"}
+FLAG = {"period": "-min_period", "pulse": "-min_pulse_width", "slew": "-max_slew",
+        "load": "-max_capacitance"}
+
+
+def _lib(corner):
+    path = char.CORNERS[corner].path
+    assert path.exists(), f"missing {path}: python -m cideq.liberty.char --corner {corner}"
+    return path
+
+
+def _pin(lib, cell, pin):
+    return write.read(lib).one("cell", cell).one("pin", pin)
+
+
+def violated(tmp_path, lib, cell, kind, period, waveform=None, slew=CALM["slew"],
+             load=CALM["load"], sdc="") -> bool:
+    """True when OpenSTA reports a violation of `kind` for the probe."""
+    d = tmp_path / f"run{len(list(tmp_path.iterdir()))}"
+    d.mkdir()
+    (d / "probe.v").write_text(_V[char.CELLS[cell].kind].format(cell=cell))
+    wf = f" -waveform {{{waveform[0]:.6f} {waveform[1]:.6f}}}" if waveform else ""
+    (d / "run.tcl").write_text(
+        f"read_liberty {lib}\nread_verilog {d / 'probe.v'}\nlink_design probe\n"
+        f"create_clock -name clk -period {period:.6f}{wf} [get_ports clk]\n"
+        f"set_input_transition {slew:.6f} [get_ports clk]\n"
+        "set_propagated_clock [all_clocks]\n"     # ideal clocks have no slew or load checks
+        f"set_load {load:.6f} [get_ports q]\n{sdc}"
+        f"report_check_types {FLAG[kind]} -verbose -digits 6\n")
+    r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(d / "run.tcl")],
+                       capture_output=True, text=True)
+    log = r.stdout + r.stderr
+    assert r.returncode == 0 and "Error" not in log and "Slack" in log.title(), log
+    return "VIOLATED" in log
+
+
+@pytest.fixture(scope="module", autouse=True)
+def _sta(kit_root):
+    from shutil import which
+    if not which("sta"):
+        pytest.fail("nokit: no OpenSTA (sta) on PATH", pytrace=False)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", DIVIDERS)
+def test_min_period(tmp_path, corner, cell):
+    lib = _lib(corner)
+    p = float(_pin(lib, cell, "CK").get("min_period"))
+    assert violated(tmp_path, lib, cell, "period", p * INSIDE)      # 1 % shorter: fails
+    assert not violated(tmp_path, lib, cell, "period", p * PAST)    # 1 % longer: passes
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", DIVIDERS)
+@pytest.mark.parametrize("phase", ["high", "low"])
+def test_min_pulse_width(tmp_path, corner, cell, phase):
+    lib = _lib(corner)
+    slew = CALM["slew"]
+    high, low = check.min_pulse_width(lib, cell, slew)
+    w = high if phase == "high" else low
+    (tmp_path / "mpw.tcl").write_text(check.mpw_tcl([lib]))
+    sdc = f"source {tmp_path / 'mpw.tcl'}\nputs \"mpw on [cideq_apply_mpw] pin(s)\"\n"
+    period = 10 * float(_pin(lib, cell, "CK").get("min_period"))    # the period is no limit
+    for f, bad in ((INSIDE, True), (PAST, False)):
+        wf = (0.0, w * f) if phase == "high" else (0.0, period - w * f)
+        assert violated(tmp_path, lib, cell, "pulse", period, wf, sdc=sdc) is bad, (phase, f, w)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", DIVIDERS)
+def test_ck_max_transition(tmp_path, corner, cell):
+    lib = _lib(corner)
+    s = float(_pin(lib, cell, "CK").get("max_transition"))
+    period = 10 * float(_pin(lib, cell, "CK").get("min_period")) + 4 * s
+    assert violated(tmp_path, lib, cell, "slew", period, slew=s * PAST)
+    assert not violated(tmp_path, lib, cell, "slew", period, slew=s * INSIDE)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", DIVIDERS + ["cideq_inv_1"])
+def test_output_max_capacitance(tmp_path, corner, cell):
+    lib = _lib(corner)
+    out = "Q" if char.CELLS[cell].kind == "div2" else "Y"
+    c = float(_pin(lib, cell, out).get("max_capacitance"))
+    assert violated(tmp_path, lib, cell, "load", 5.0, load=c * PAST)
+    assert not violated(tmp_path, lib, cell, "load", 5.0, load=c * INSIDE)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_limits_are_measured_not_the_table_edges(corner):
+    """Every limit comes from its measurement (docs/liberty.md), not the table's ends."""
+    lib = write.read(_lib(corner))
+    assert "output_slew_limit=" in lib.get("comment"), lib.get("comment")
+    cn = char.CORNERS[corner]
+    for cell in DIVIDERS:
+        ck = lib.one("cell", cell).one("pin", "CK")
+        want = char.min_period(char.CELLS[cell], cn)
+        assert abs(float(ck.get("min_period")) - want) < 1e-9, (cell, ck.get("min_period"), want)
+        assert float(ck.get("max_transition")) not in char.CK_SLEWS
+
+
+def test_docs_quote_the_committed_limits():
+    """docs/liberty.md's table of limits is `python -m cideq.liberty.check limits-table` of
+    the committed files."""
+    doc = (char.REPO / "docs" / "liberty.md").read_text()
+    want = check.limits_table([char.CORNERS[c].path for c in ("tt", "ss", "ff")])
+    assert want in doc, "regenerate the table in docs/liberty.md:\n" + want

@@ -33,6 +33,9 @@ Tests — everything CI runs (sign-off steps included; each fails on a miss):
     cideq check tall build/lib.gds    # template, guard ring, tap distance, pin tracks → .lyrdb
     make temp-sweep JOBS=N            # the divider bench at 3 corners x 3 temperatures → reports/temp_sweep.csv
     python -m cideq.sim.xcheck reports/temp_sweep.csv   # the independent bench confirms the report (tt, ss)
+    make views JOBS=N                 # Liberty at tt/ss/ff with clock limits, LEF, Verilog delays (then review the diff)
+    python -m cideq.liberty.xsim lib/cideq_tall_slow_1p08V_125C.lib   # independent re-simulation of every entry type
+    make block JOBS=N                 # div16: ORFS, kit DRC/LVS, check tall, STA at the spec's corners
 
 `check dyn`, `check sym`, `lvs-extra`, `qa` and `report --kit` come with the
 next cells (prescalers, static and CML dividers).
@@ -47,7 +50,9 @@ next cells (prescalers, static and CML dividers).
 | `reports/temp_sweep.csv` | the divider figures, written by `make temp-sweep`, committed; CI measures part of it again |
 | `cells/<name>/` | a cell's generator (`<name>.py`) and Verilog model (`<name>.v`) |
 | `cdl/` | hand-written schematics, one per cell |
-| `lef/`, `lib/` | generated LEF and Liberty, committed; CI regenerates and compares |
+| `lef/`, `lib/` | generated LEF and Liberty (typ 1.20 V 27 °C, slow 1.08 V 125 °C, fast 1.32 V −40 °C), committed; CI regenerates and compares |
+| `docs/liberty.md` | Liberty corners, clock limits and the independent cross-check |
+| `flow/div16/spec.csv` | the block's spec: clocks, uncertainty, derates, limits, loads, corner ↔ Liberty ↔ RC |
 | `cideq/` | the tool: rule table, geometry, template, checks, sign-off runners |
 | `flow/div16/` | the OpenROAD block (ORFS layout: config.mk, one Tcl per step) |
 | `tests/cases/` | inputs the project writes (damaged copies are made by script) |
@@ -111,8 +116,11 @@ least 1.8 × the kit flip-flop's at every corner and temperature.
 | extraction + ngspice | Magic extraction, the divider bench (docs/bench.md): every clocked cell divides like its Verilog model at tt 27 °C and ss 125 °C; fmax at tt 27 °C and ss 125 °C and fmin at ff 125 °C measured again within 1 % of the committed report; its bisection, criteria and driver rule gated on synthetic waveforms | tests/test_bench_report.py, tests/test_divbench_gates.py |
 | independent cross-check | `cideq.sim.xcheck`, a separately written bench (own PWL stimulus, `.meas` measurement): every figure of the report at tt and ss confirmed; damaged copies (a figure doubled, a delay from the falling CK edge, fmin in place of fmax, values just past each tolerance) fail, values just inside pass | tests/test_xcheck.py, tests/cases/damage_report.py |
 | LEF | regenerated from the GDS, equal byte for byte; pins on their net's metal; every signal pin has an on-grid access point | tests/test_lef.py |
-| Liberty | OpenSTA reads it; one arc per cell re-simulated within max(5 %, 2 ps); a fresh characterization within 1 % (0.5 ps); Verilog `specify` delays from it | tests/test_liberty_*.py |
-| block | div16 (inverter, `cideq_tspc_div2_2`, three `cideq_tspc_div2`, taps, fill) through ORFS on `CideqTallSite`; merged GDS clean in the kit DRC and matching in the kit LVS | flow/div16/run.sh, tests/test_flow_div16.py |
+| Liberty | three corners (docs/liberty.md): OpenSTA reads each; one arc per cell re-simulated within max(5 %, 2 ps); a fresh characterization within 1 % (0.5 ps); Verilog `specify` delays from the typical file | tests/test_liberty_committed.py, tests/test_liberty_format.py |
+| clock limits | `min_period`, `min_pulse_width`, CK `max_transition`, output `max_capacitance` measured per corner; OpenSTA at ss and ff: 1 % past each fails, 1 % inside passes | tests/test_liberty_limits.py |
+| Liberty cross-check | `cideq.liberty.xsim`, a separately written bench (a ramp through `cideq_inv_1`, thresholds from the file): every entry type at every corner; damaged copies fail | tests/test_liberty_xsim.py, tests/cases/damage_liberty.py |
+| block | div16 (inverter, `cideq_tspc_div2_2`, three `cideq_tspc_div2`, taps, fill) through ORFS on `CideqTallSite`; merged GDS clean in the kit DRC, in `cideq check tall` and matching in the kit LVS; taps on rows of any length | flow/div16/run.sh, tests/test_flow_div16.py, tests/test_flow_taps.py, tests/test_check_tall_block.py |
+| block timing | flow/div16/spec.csv writes the SDC and derates; STA at ss/tt/ff with Liberty and SPEF (OpenRCX max/nom/min) per corner; what STA used equals the spec (damaged copies fail); every violation is a row of tests/unmet.csv | flow/div16/sta.tcl, tests/test_div16_spec.py |
 
 Notes: the cells are tapless, so Magic's extraction of a lone cell ties its
 floating NWell to VDD and its floating substrate to VSS (as the row's tap

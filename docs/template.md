@@ -64,6 +64,8 @@ MX-flipped rows.
 - Logic cells are tapless, except that a cell with clocked NMOS carries its
   own closed ptap ring (the ring's bottom bar is the VSS tie strip).
 - In a row every N+ Activ lies within `tall.tap_distance` = 15 µm of a ptap
-  and every P+ Activ within 15 µm of an ntap (LU.a/LU.b allow 20 µm): a tap
-  cell every 30 µm at most.  Checked by `cideq check tall` rule tall.d; the
-  flow places taps with that pitch.
+  and every P+ Activ within 15 µm of an ntap (LU.a/LU.b allow 20 µm): no
+  gap between neighbouring tap cells longer than 30 µm (the tap's ptap and
+  ntap cover its whole width).  Checked by `cideq check tall` rule tall.d, on
+  the library and on the routed block; the flow's tapcell.tcl places taps so,
+  on rows of any length (tests/test_flow_taps.py).

@@ -1,0 +1,218 @@
+# Liberty: corners, characterization and clock limits
+
+`python -m cideq.liberty.char --corner tt|ss|ff` writes one Liberty file per
+corner from ngspice on the Magic-extracted cells (`pre_layout=0`, bodies tied
+as the row's taps tie them: substrate to VSS, NWell to VDD).  The files are
+named like the kit's `sg13g2_stdcell_{typ,slow,fast}_*.lib`:
+
+| corner | models | supply | temperature | file |
+|---|---|---|---|---|
+| tt | `mos_tt` | 1.20 V | 27 °C | `lib/cideq_tall_typ_1p20V_27C.lib` |
+| ss | `mos_ss` | 1.08 V | 125 °C | `lib/cideq_tall_slow_1p08V_125C.lib` |
+| ff | `mos_ff` | 1.32 V | −40 °C | `lib/cideq_tall_fast_1p32V_m40C.lib` |
+
+The typical file gives the Verilog `specify` delays and the LEF; OpenSTA reads
+each file; a fresh characterization agrees with each committed file within
+1 % (0.5 ps) (`make views-check`, tests/test_liberty_committed.py).  The method
+of the tables (thresholds, ramps, loads, energy, leakage) is the docstring of
+`cideq/liberty/char.py`.
+
+## Clock limits
+
+Every divider's clock pin carries limits measured at its corner; the outputs
+carry a load limit.  Margins: `PERIOD_MARGIN` = 1.10, `SLEW_MARGIN` = 1.25
+(both in `cideq/liberty/char.py`, and written into each file's comment).
+
+| limit | where | value | how a tool enforces it |
+|---|---|---|---|
+| `min_period` | CK | 1.10 / fmax, fmax of the divider bench (docs/bench.md) at the corner's supply and temperature, read from `reports/temp_sweep.csv` | OpenSTA reads it (`report_check_types -min_period`) |
+| `min_pulse_width` high = low | CK, a table against the CK slew | 1.10 × half the shortest period of a 50 % duty clock with linear edges of that slew at which the cell divides (8-step geometric bisection, Q loaded by 12 fF = FO4 of `cideq_inv_1`; "divides": Q at 15/85 % of VDD before each of 16 rising edges after 4, alternating) | through SDC: `check.pulse_width_sdc` writes `set_min_pulse_width -high/-low` on each divider's CK pin from the table at the slew STA finds there.  OpenSTA 3.1 applies a cell's own `min_pulse_width` only when the cell has a setup/hold arc, which a divider without a D pin has not (measured: the table is read, the required width reported is 0) |
+| `max_transition` | CK | (slowest CK 20–80 % slew at which the cell divides at 100 MHz) / 1.25: the edge itself stops it there, not the period (8-step bisection) | OpenSTA (`-max_slew`) |
+| `max_capacitance` | Q, Y | the load at which the output's 20–80 % transition, with an input slew equal to the limit, reaches the output-slew limit | OpenSTA (`-max_capacitance`) |
+
+**Output-slew limit** (per corner, in each file's comment as
+`output_slew_limit=`): the CK slew at which a divider's `min_pulse_width`
+reaches its `min_period` — the slowest edge with which it still divides at
+twice its min_period, the rate at which a divider's Q clocks the next stage —
+the smallest over the library's dividers.
+
+Why both phases narrow: the dividers' clocks are near 50 % duty (a divider's
+Q, or an inverter of it), and a slow edge eats both halves of the period.
+Above about 0.1 ns CK slew the cells divide down to the geometric limit
+(linear edges that just reach the rails), so `min_pulse_width` there is
+1.10 × the 0–100 % edge time: a clock whose edges cannot reach the rails
+fails the check — e.g. 264 ps (20–80 %) at 2 GHz, whose 0–100 % edge of
+0.44 ns is longer than the 0.25 ns half period, which the earlier tables
+(no `min_period`, one narrow pulse in a slow train) let pass.
+
+The CK table's last slew is the CK `max_transition` of that corner (a table
+point past the slowest dividing edge cannot be measured: at ff −40 °C
+`cideq_tspc_div2` stops dividing with 0.64 ns edges), so the slew axis of the
+divider tables differs between the files in its last point.
+
+tests/test_liberty_limits.py shows each limit enforced by OpenSTA at ss and
+at ff: 1 % past it fails, 1 % inside passes (period, pulse width high and low,
+clock slew, output load).
+
+Limits at each corner (ns, pF; from the committed files):
+
+| file | cell | min_period | min_pulse_width at the first CK slew | CK max_transition | output max_capacitance | output-slew limit |
+|---|---|---|---|---|---|---|
+| cideq_tall_typ_1p20V_27C.lib | `cideq_inv_1` | — | — | — | Y 0.019526 pF | 0.0974 ns |
+| cideq_tall_typ_1p20V_27C.lib | `cideq_tspc_div2` | 0.1901 ns | 0.0996 ns | 1.048 ns | Q 0.019238 pF | 0.0974 ns |
+| cideq_tall_typ_1p20V_27C.lib | `cideq_tspc_div2_2` | 0.1802 ns | 0.088 ns | 1.4203 ns | Q 0.03428 pF | 0.0974 ns |
+| cideq_tall_slow_1p08V_125C.lib | `cideq_inv_1` | — | — | — | Y 0.018594 pF | 0.1482 ns |
+| cideq_tall_slow_1p08V_125C.lib | `cideq_tspc_div2` | 0.3011 ns | 0.1532 ns | 2.1742 ns | Q 0.018815 pF | 0.1482 ns |
+| cideq_tall_slow_1p08V_125C.lib | `cideq_tspc_div2_2` | 0.2907 ns | 0.1371 ns | 2.3976 ns | Q 0.03325 pF | 0.1482 ns |
+| cideq_tall_fast_1p32V_m40C.lib | `cideq_inv_1` | — | — | — | Y 0.016195 pF | 0.0557 ns |
+| cideq_tall_fast_1p32V_m40C.lib | `cideq_tspc_div2` | 0.1269 ns | 0.0697 ns | 0.4709 ns | Q 0.01655 pF | 0.0557 ns |
+| cideq_tall_fast_1p32V_m40C.lib | `cideq_tspc_div2_2` | 0.1189 ns | 0.0647 ns | 0.5826 ns | Q 0.028301 pF | 0.0557 ns |
+
+## Leakage
+
+Each `when` state is held for 2 µs (Gear, reltol 1e-5, 20 ns step); its
+leakage is the floor of the supply power in that state: the smallest 0.1 µs
+running mean from 0.1 µs after entering it.  A static state's floor is its DC
+value (the ~1/t tail after the edge has decayed).  A TSPC state with a
+floating node has no DC value: its current falls after the edge, then rises as
+the node droops (held at ss 125 °C, `cideq_tspc_div2`'s CK&Q turns into a
+crowbar within 2 µs: a mean over the end of the hold read 0.81 µW).  So the
+dividers' states are defined with their history: CK comes through an
+extracted `cideq_inv_1` (the level a floating node is left at depends on the
+edge — with a 50 ps ramp instead, CK&Q read 1.54 × higher at ff −40 °C), and
+each held state is entered from a brisk clock (four phases of 0.2 µs), not
+from another 2 µs hold whose droop it would inherit; each (CK, Q) state is
+held three times after the first group and its figure is the median of the
+three (a floor is a minimum, and one glitched time step can pull a hold's floor
+down: seen once, 49.7 pW in one hold of three that read 187.7 pW).
+
+## Independent cross-check
+
+`cideq.liberty.xsim` compares every entry type of a Liberty file with a separately
+written simulation at the file's corner; `tests/test_liberty_xsim.py` runs it on the
+three committed files and on damaged copies of them.
+
+```
+python -m cideq.liberty.xsim lib/cideq_tall_typ_1p20V_27C.lib [--jobs 2] [--corner tt|ss|ff]
+```
+
+One line per comparison, `cell pin entry point: lib X sim Y tol Z ok|FAIL` (Liberty
+units: ns, pF, pJ, pW); exit 1 on any FAIL, 2 with one line on bad input. About
+50 s per corner on 2 cores (≈ 80 ngspice runs).
+
+### What is independent
+
+It shares no simulation or measurement code with `cideq.liberty.char`: own decks,
+own stimulus, own measurement, own thresholds. From the project it uses the kit
+paths, the Magic extraction (`cideq.sim.extract.magic_extract`) and the Liberty
+reader (`cideq.liberty.write`).
+
+- **Corner.** `--corner`, else the kit-style tag in the file name
+  (`typ_1p20V_27C`, `slow_1p08V_125C`, `fast_1p32V_m40C`). The bench simulates at
+  that corner and compares the header with it (comment `corner=`, `nom_voltage`,
+  `nom_temperature`, `operating_conditions`, library name). An ss file renamed to
+  the ff name fails on the header *and* on the simulated values.
+- **Netlists.** Magic extraction of `build/<cell>.gds`. Every transistor must have
+  `pre_layout=0` and its body on VSS (NMOS) or VDD (PMOS). A floating body (a
+  tapless cell extracted without its substrate or NWell tie) makes the bench refuse
+  with one line.
+- **Stimulus.** Every input is driven by a PWL ramp through an extracted
+  `cideq_inv_1` on its own supply. A capacitor on the inverter output shapes the
+  edge, and a 0 V source between the inverter and the pin measures the pin's
+  current. The cell has its own supply. Its output carries a capacitor, or four
+  `cideq_inv_1` inputs (FO4) for the clock limits.
+- **Measurement.** Thresholds come from the header:
+  `input/output_threshold_pct_*` and `slew_lower/upper_threshold_pct_*`. The table
+  slew is the measured slew divided by `slew_derate_from_library`. Each table is
+  looked up at the pin's *measured* slew and the attached load: linear in each
+  index, bilinear in two, and linear beyond the ends.
+
+### Points
+
+Every table is compared at two points:
+
+| point | input edge | load |
+|---|---|---|
+| fast | 30 ps source ramp, no extra capacitance | 0.9 × the table's largest load |
+| slow | capacitance set (secant, ≤ 4 runs) for the table's largest slew; a divider: the largest up to 0.7 ns | inverter: 1.5 × the smallest load; divider: the second-largest |
+
+A ramp-made table describes a real edge only where the output does not move during
+the edge's slow tail. The points above are placed there; this was measured by
+simulating `char`'s own ramp at the same slew and load:
+
+- At the other two corners of the inverter's table, a real edge reads up to 12 %
+  off in delay and 37 % in transition.
+- A TSPC's light-load Q edge follows the shape of the CK edge: Q's transition
+  reads +18 % at ss with a 0.33 ns edge and 1.5 fF, but only +1 % at 65 fF.
+- At 1.06–1.43 ns CK slews a real edge reads 9–10 % slower than the ramp.
+
+### Tolerances
+
+| entry | rule |
+|---|---|
+| `timing_sense`, `timing_type` | equal to what the simulation shows: which input edge moves the output which way, and whether the output moves on the CK fall |
+| `cell_rise`, `cell_fall` | max(5 %, 2 ps) |
+| `rise_transition`, `fall_transition` | max(5 %, 4 ps): a divider's 20–45 ps light-load transitions read 2–4 ps slower with a real 0.33 ns CK edge |
+| `rise/fall_capacitance`, `capacitance` | 10 %: the charge into the pin over the edge ÷ VDD; for CK, the mean over one Q period |
+| `internal_power` | max(20 %, 0.1 fJ), see below |
+| `leakage_power` (per `when`), `cell_leakage_power` | 25 %, see below |
+| `min_period` (CK) | divides at `min_period`, and not at 0.7 × it |
+| `min_pulse_width` (CK) | divides with both phases at the table value, and not at 0.7 × it, at the fast slew |
+| `max_transition` (CK) | divides with CK edges of `max_transition`, and not with edges of 2.5 × it |
+| `max_transition` (other inputs) | ≤ the largest `index_1` of the cell's tables |
+| `max_capacitance` (outputs) | the slower output transition at that load, with an input edge of the library comment's `output_slew_limit`, within 15 % of that limit |
+| `output_slew_limit` | within 1 % of the CK slew at which the file's `min_pulse_width` reaches its `min_period` (the smallest over the dividers) |
+
+**Internal power.** Liberty's internal power is the energy of an output transition
+beyond the load's own share; OpenSTA adds ½ C VDD² per transition as switching
+power. The bench takes the cell's supply energy over the window of the input edge
+that caused the transition. When the output rises it subtracts C_load VDD²,
+because that half draws the load's whole C VDD² from VDD. The result is compared
+with the output's `rise/fall_power` plus the input pin's own `rise/fall_power`. An
+input edge that moves no output (the CK fall) is compared with the input pin's power
+alone.
+
+**Leakage.** Each state's figure is the *floor* of the cell's supply power in that
+state (the smallest 0.1 µs running mean, from 0.1 µs after entering the state to
+its end), the definition of the Leakage section above, measured by this bench's own
+deck: the inverter's A toggles every 2 µs (one settling cycle, then each state held
+four times); a divider's CK (through the driving `cideq_inv_1`, as always here)
+runs four phases of 0.2 µs before each 2 µs held phase, each (CK, Q) state held
+three times after the first group.  The file's value is compared with the median of the
+occurrences (one glitched window was seen once: a static inverter state read −3 pW
+in one of four holds that read 54.5 pW).
+
+**Clock limits.** A divider "divides" when Q crosses VDD/2 exactly once per CK
+interval, alternating, with full swing (90 %/10 %) between crossings.
+
+- **`min_period` and `min_pulse_width`.** A geometric bisection (9 steps, 1 ns down
+  to 0.05 ns) on the period of a CK with 50 % duty at the pin; Q is loaded FO4, and
+  32 rising edges are judged after 8. For `min_pulse_width`, the widest (narrowest)
+  high and low phases of the last dividing (failing) train are compared with the
+  table at the pin's measured slew.
+  - The failing side of `min_pulse_width` is 0.7 × the table, not 0.8 ×. `char`'s
+    value is 1.1 × half the shortest period of a *ramp* train, and a real edge of
+    the same 20–80 % slew divides with up to 12 % narrower pulses (ss, 0.044 ns).
+    That leaves 0.80 × the table.
+  - Only the table's first slew is checked. Its other slews are the ramp's geometric
+    limit (a pulse as long as its edge), not a property of the cell; a real edge
+    divides there as a runt.
+- **`max_transition`.** A geometric bisection (7 steps) on the inverter's output
+  capacitance (0.02–1 pF) at a 10 ns period, with 4 + 16 edges. The slews of the
+  last dividing and first failing drives are measured at a 40 ns period, where
+  their edges complete. The rising CK edge is the one that limits a TSPC: with ideal
+  ramps, a slow falling edge alone divides up to 3 ns.
+
+### Damaged copies
+
+`tests/cases/damage_liberty.py` derives each copy from the committed file by
+script. Each one must fail on exactly the damaged entry and nothing else, apart
+from the `output_slew_limit` line for damage to `min_period` or `min_pulse_width`:
+
+- one value halved or doubled, for every entry type (20 copies);
+- `cell_rise` ↔ `cell_fall` swapped (inverter and divider);
+- `timing_sense` flipped to `positive_unate`;
+- the ss file under the ff file's name (24 copies in all, plus this one).
+
+The simulations run once per corner and test session. A copy is only compared
+again.
