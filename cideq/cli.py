@@ -1,5 +1,6 @@
 """cideq command line.  Every error is one line on stderr and a non-zero exit."""
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -44,17 +45,37 @@ def cmd_draw(a):
         print(p)
 
 
+CHECKS = ("tall",)
+
+
 def cmd_check(a):
-    from .checks import tall
-    gds = _existing(a.gds)
-    from .checks.base import BadInput
+    """Exit 0 clean, 1 findings, 2 bad input or unwritable report (one line on stderr, also
+    for any error inside the check; CIDEQ_DEBUG=1 shows its traceback instead)."""
+    from .checks import base
+    if a.kind not in CHECKS:
+        raise UserError(f"unknown check {a.kind!r} (known: {', '.join(CHECKS)})")
+    gds = Path(a.gds)
     try:
-        if a.kind == "tall":
-            n = tall.run(gds, a.cell, Path(a.report) if a.report else None, clk=a.clk)
-            return 1 if n else 0
-    except BadInput as e:
+        if not gds.exists():
+            raise base.BadInput(f"no such GDS: {gds}")
+        report = Path(a.report) if a.report else base.default_report(gds, a.kind)
+        base.check_report_path(report, [gds])      # before the check runs: refused early
+        from .checks import tall
+        n = tall.run(gds, a.cell, report, clk=a.clk)
+    except base.BadInput as e:
         raise UserError(str(e))
-    raise UserError(f"unknown check {a.kind!r} (known: tall)")
+    except kit.NoKit:
+        raise
+    except Exception as e:
+        if os.environ.get("CIDEQ_DEBUG"):
+            raise
+        raise UserError(f"check {a.kind} failed on {gds}: {type(e).__name__}: {_first_line(e)}")
+    return 1 if n else 0
+
+
+def _first_line(e) -> str:
+    text = e.args[0] if e.args and isinstance(e.args[0], str) else str(e)
+    return (text.strip().splitlines() or ["(no message)"])[0]
 
 
 def cmd_lef(a):
@@ -83,7 +104,8 @@ def build_parser():
     c.add_argument("kind")
     c.add_argument("gds")
     c.add_argument("--cell", help="check this cell only (default: every cell of the library)")
-    c.add_argument("--report", help="lyrdb path (default: beside the GDS)")
+    c.add_argument("--report", help="report path, a .lyrdb that is not an input (default: X.KIND.lyrdb "
+                   "beside X.gds); missing folders are created")
     c.add_argument("--clk", default="CK", help="clock pin name (default CK)")
     c.set_defaults(func=cmd_check)
     f = sub.add_parser("lef", help="write the cell LEF from the built GDS")
@@ -109,7 +131,7 @@ def main(argv=None):
     try:
         return a.func(a) or 0
     except (UserError, kit.NoKit) as e:
-        sys.stderr.write(f"cideq: {e}\n")
+        sys.stderr.write(f"cideq: {' '.join(l.strip() for l in str(e).splitlines() if l.strip())}\n")
         return 2
 
 

@@ -95,21 +95,21 @@ def _lef_rows():
     return rows
 
 
+LYP = "libs.tech/klayout/tech/sg13g2.lyp"
+
+
 def _layer_rows():
-    lyp = kit.path("libs.tech/klayout/tech/sg13g2.lyp").read_text()
-    wanted = {"Activ.drawing", "GatPoly.drawing", "Cont.drawing", "Metal1.drawing", "Metal1.pin",
-              "Metal1.text", "Via1.drawing", "Metal2.drawing", "Metal2.pin", "Metal2.text", "pSD.drawing",
-              "NWell.drawing", "ThickGateOx.drawing", "prBoundary.drawing", "prBoundary.boundary",
-              "TEXT.drawing", "Metal1.filler", "Metal2.filler"}
-    # the routing, pin and label layers above Metal2 that a routed block carries (ORFS, kit pdn.tcl)
-    for m in ("Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"):
-        wanted |= {f"{m}.drawing", f"{m}.pin", f"{m}.text"}
-    wanted |= {"Via2.drawing", "Via3.drawing", "Via4.drawing", "TopVia1.drawing", "TopVia2.drawing"}
+    """One row per layer of the kit's layer table (sg13g2.lyp), in its order: every layer the
+    kit defines is a layer a cideq check accepts (base.load refuses the others by name)."""
+    import xml.etree.ElementTree as ET
     rows = []
-    for name, src in re.findall(r"<name>([^<]+)</name>\s*<source>([^<]+)</source>", lyp):
-        if name in wanted:
-            rows.append([f"layer.{name}", src.split("@")[0].strip(), "gds", "kit",
-                         "libs.tech/klayout/tech/sg13g2.lyp:" + name, f"GDS layer/datatype of {name}"])
+    for p in ET.parse(kit.path(LYP)).getroot().iter("properties"):
+        name, src = p.findtext("name"), p.findtext("source")
+        m = re.fullmatch(r"\s*(\d+)/(\d+)\s*(@.*)?", src or "")
+        if not name or not m:
+            continue            # a group entry or a wildcard source names no GDS layer
+        rows.append([f"layer.{name.strip()}", f"{m.group(1)}/{m.group(2)}", "gds", "kit",
+                     f"{LYP}:{name.strip()}", f"GDS layer/datatype of {name.strip()}"])
     return rows
 
 
@@ -173,6 +173,7 @@ class Rules:
     """Lookup by deck name (Gat.a) or JSON key (Gat_a); numbers in µm."""
 
     def __init__(self, table=TABLE):
+        self.table = Path(table)
         self.rows = {r["rule"]: r for r in read(table)}
 
     def row(self, name):
@@ -181,7 +182,7 @@ class Rules:
         alt = _rule_name(name)
         if alt in self.rows:
             return self.rows[alt]
-        raise RuleError(f"no rule named {name!r} in {TABLE.name}")
+        raise RuleError(f"no rule named {name!r} in {self.table.name}")
 
     def __call__(self, name) -> float:
         r = self.row(name)
@@ -196,6 +197,11 @@ class Rules:
     def text(self, name) -> str:
         return self.row(name)["value"]
 
+    def message(self, name) -> str:
+        """The text of a check rule row (check.tall.a, ...) with every {row} filled with that
+        row's value as the table writes it: a message's numbers come from the table only."""
+        return fill_text(self.text(name), self, name)
+
     def layer(self, name):
         """(layer, datatype) of a kit layer, e.g. 'Activ' or 'Metal1.pin'."""
         key = name if "." in name else name + ".drawing"
@@ -203,7 +209,27 @@ class Rules:
         return int(l), int(d)
 
 
+PLACEHOLDER = re.compile(r"\{([^{}]*)\}")
+
+
+def fill_text(text, R, where="") -> str:
+    """text with each {name} replaced by the value of table row `name` (as written in the table)."""
+    def sub(m):
+        try:
+            val = R.text(m.group(1))
+        except RuleError:
+            raise RuleError(f"{where}: {{{m.group(1)}}} is not a row of {R.table.name}") from None
+        if val == "":
+            raise RuleError(f"{where}: {{{m.group(1)}}} has no value in {R.table.name}")
+        return val
+    return PLACEHOLDER.sub(sub, text)
+
+
 def show(name, table=TABLE):
-    r = Rules(table).row(name)
+    R = Rules(table)
+    r = R.row(name)
     val = f"{r['value']} {r['unit']}".strip() if r["value"] else "(no number)"
-    return f"{r['rule']}: {val}\n  {r['meaning']}\n  source: {r['source']}  reference: {r['reference']}"
+    out = f"{r['rule']}: {val}\n"
+    if PLACEHOLDER.search(r["value"]):
+        out += f"  = {R.message(r['rule'])}\n"
+    return out + f"  {r['meaning']}\n  source: {r['source']}  reference: {r['reference']}"

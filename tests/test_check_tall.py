@@ -63,3 +63,72 @@ def test_markers_keep_their_exact_coordinates(tmp_path):
     assert got == sorted(["polygon: (1.23,2.73;1.23,3.005;1.5,3.005;1.5,2.73)",
                           "box: (0.01,0.02;0.49,5.04)",
                           "edge-pair: (0,0;0,0.17)/(0.15,0;0.15,0.17)"]), got
+
+
+# ---------------------------------------------------------------- every rule at its limit (issue 7, item 8)
+def _run(path, run_dir, tag, **kw):
+    return tall.run(path, report=run_dir / f"{tag}.lyrdb", quiet=True, **kw)
+
+
+@pytest.mark.parametrize("case", sorted(damage_tall.CASES))
+def test_rule_at_its_limit(lib_gds, run_dir, case):
+    """Just inside the limit: no finding at all.  One grid step (or one more step of the kit's
+    own quantity) past it: the rule's finding, and no other rule's unless the damage breaks that
+    rule too (named in the case)."""
+    rule, make, also = damage_tall.CASES[case]
+    inside, _ = make(lib_gds, run_dir / "inside.gds", damage=False)
+    past, _ = make(lib_gds, run_dir / "past.gds", damage=True)
+    assert _run(inside, run_dir, "inside") == {}
+    got = _run(past, run_dir, "past")
+    assert rule in got and set(got) - {rule} <= also, got
+
+
+def _library_cells(lib_gds):
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(lib_gds))
+    return sorted(c.name for c in ly.top_cells())
+
+
+@pytest.mark.parametrize("how", ["R0", "MX", "MY", "R180"])
+def test_every_cell_in_every_orientation_is_clean(lib_gds, run_dir, how):
+    """Each library cell flattened alone in each orientation (boundary on the origin): its row is
+    the orientation it stands in, so nothing is found."""
+    for name in _library_cells(lib_gds):
+        w = damage_tall.width_of(lib_gds, name)
+        ly, top = damage_tall.lone(lib_gds, name, f"{name}_{how}", damage_tall.orient(w, how))
+        p, _ = damage_tall.save(ly, top, run_dir / f"{name}_{how}.gds")
+        assert _run(p, run_dir, f"{name}_{how}") == {}, (name, how)
+
+
+def test_clock_label_is_named_by_clk(lib_gds, run_dir):
+    """A ring cell whose clock is labelled CLK: without --clk CLK the check refuses it (bad input,
+    one line naming the label it looked for), never skips tall.c; with it, the clean cell passes
+    and a broken ring is flagged."""
+    import klayout.db as db
+    from cideq.checks.base import BadInput
+
+    def renamed(out, damage):
+        p, top = damage_tall.ring_gap(lib_gds, out, damage=damage)
+        ly = db.Layout()
+        ly.read(str(p))
+        damage_tall.relabel(ly, ly.cell(top), "Metal1.text", "CK", new_text="CLK")
+        ly.write(str(p))
+        return p
+    ok, bad = renamed(run_dir / "ok.gds", False), renamed(run_dir / "bad.gds", True)
+    with pytest.raises(BadInput) as e:
+        _run(ok, run_dir, "ok_ck")
+    assert "CK" in str(e.value) and "--clk" in str(e.value) and "\n" not in str(e.value)
+    with pytest.raises(BadInput):
+        _run(bad, run_dir, "bad_ck")
+    assert _run(ok, run_dir, "ok_clk", clk="CLK") == {}
+    assert set(_run(bad, run_dir, "bad_clk", clk="CLK")) == {"tall.c"}
+
+
+def test_clock_label_missing_exits_2_on_the_command_line(lib_gds, run_dir):
+    import subprocess
+    import sys
+    out = subprocess.run([sys.executable, "-m", "cideq.cli", "check", "tall", str(lib_gds), "--clk", "CLK",
+                          "--report", str(run_dir / "lib.lyrdb")], capture_output=True, text=True)
+    assert out.returncode == 2 and len(out.stderr.strip().splitlines()) == 1, out.stderr
+    assert "CLK" in out.stderr and "--clk" in out.stderr

@@ -82,3 +82,56 @@ def test_damaged_placed_cell_is_reported_under_its_name(lib_gds, run_dir):
     ly.write(str(p))
     assert tall.run(p, report=run_dir / "bad.lyrdb") > 0
     assert {(r, c) for r, c, _ in items(run_dir / "bad.lyrdb")} == {("tall.c", "cideq_tspc_div2")}
+
+
+# ---------------------------------------------------------------- placement and taps at their limits (issue 7)
+@pytest.mark.parametrize("case", sorted(damage_block.CASES))
+def test_block_rule_at_its_limit(lib_gds, run_dir, case):
+    """As test_check_tall.test_rule_at_its_limit, on blocks of placed cells."""
+    rule, make, also = damage_block.CASES[case]
+    inside, _ = make(lib_gds, run_dir / "inside.gds", damage=False)
+    past, _ = make(lib_gds, run_dir / "past.gds", damage=True)
+    assert tall.run(inside, report=run_dir / "inside.lyrdb", quiet=True) == {}
+    got = tall.run(past, report=run_dir / "past.lyrdb", quiet=True)
+    assert rule in got and set(got) - {rule} <= also, got
+
+
+def test_rows_not_mirrored_are_flagged_on_their_shared_rail(lib_gds, run_dir):
+    """Two R0 rows: tall.b marks the rail they share (y = tall.height), as one rail for VDD and VSS."""
+    _, make, _ = damage_block.CASES["b_rows_not_mirrored"]
+    bad, top = make(lib_gds, run_dir / "bad.gds", damage=True)
+    tall.run(bad, report=run_dir / "bad.lyrdb")
+    rails = [b for rule, cell, b in items(run_dir / "bad.lyrdb") if rule == "tall.b"]
+    h, hw = damage_block.H / 1000, damage_block.R("tall.rail_width") / 2
+    assert rails and all(abs(b.bottom - (h - hw)) < 1e-6 and abs(b.top - (h + hw)) < 1e-6 for b in rails), rails
+
+
+def test_tap_distance_marker_is_the_far_activ(lib_gds, run_dir):
+    """Past the limit by one grid step, the marker is that last grid step of Activ."""
+    for case in ("d_ptap_distance_left", "d_ntap_distance_right"):
+        _, make, _ = damage_block.CASES[case]
+        bad, _ = make(lib_gds, run_dir / "bad.gds", damage=True)
+        tall.run(bad, report=run_dir / "bad.lyrdb")
+        (b,) = [b for rule, _, b in items(run_dir / "bad.lyrdb") if rule == "tall.d"]
+        assert round((b.right - b.left) * 1000) == damage_block.GRID, (case, b)
+
+
+_CELLS = ["cideq_fill_1", "cideq_inv_1", "cideq_tap", "cideq_tspc_div2", "cideq_tspc_div2_2"]
+
+
+@pytest.mark.parametrize("flat", [False, True], ids=["block", "flat"])
+def test_abutted_pairs_are_clean(lib_gds, run_dir, flat):
+    """Every ordered pair of library cells abutted between taps, in rows R0 and MX, the second cell
+    of each pair mirrored about its vertical axis (MY, R180): nothing is found, placed or flattened."""
+    import klayout.db as db
+    for a in _CELLS:
+        for b in _CELLS:
+            rows = [["cideq_tap", a, (b, "MY", 0, 0), "cideq_tap"],
+                    ["cideq_tap", a, (b, "R180", 0, 0), "cideq_tap"]]
+            p, top = damage_block.block(lib_gds, run_dir / "pair.gds", f"pair_{a}_{b}", rows)
+            if flat:
+                ly = db.Layout()
+                ly.read(str(p))
+                ly.cell(top).flatten(-1, True)
+                ly.write(str(p))
+            assert tall.run(p, report=run_dir / "pair.lyrdb", quiet=True) == {}, (a, b)

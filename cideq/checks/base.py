@@ -1,4 +1,13 @@
-"""Shared plumbing of cideq's Region checks: layers, derived regions, the report database."""
+"""Shared plumbing of cideq's Region checks: layers, derived regions, the report database.
+
+Every check reads its input with `load` (a GDS or OASIS file whose layers are all layers of
+the kit's layer table, sg13g2.lyp) and writes one report with `Report`: findings through
+`Report.flag_rule`, whose text is the rule table's row `check.<rule>`, and `Report.save`,
+which writes only a .lyrdb that is not an input.  Bad input and an unwritable report raise
+BadInput (BadOutput): the command line prints one line and exits 2.
+"""
+import gzip
+import os
 from pathlib import Path
 
 import klayout.db as db
@@ -10,32 +19,145 @@ from ..rules import Rules
 LAYERS = ["Activ", "GatPoly", "Cont", "Metal1", "Metal1.pin", "Via1", "Metal2", "Metal2.pin",
           "pSD", "NWell", "ThickGateOx", "prBoundary.boundary"]
 TEXTS = ["Metal1.text", "Metal2.text"]
+LAYER_TABLE = "sg13g2.lyp"
+REPORT_SUFFIX = ".lyrdb"
 
 
 class BadInput(ValueError):
     pass
 
 
-def load(gds: Path):
+class BadOutput(BadInput):
+    """The report cannot be written where asked (also exit 2)."""
+
+
+def _first_line(e) -> str:
+    text = e.args[0] if getattr(e, "args", None) and isinstance(e.args[0], str) else str(e)
+    return (text.strip().splitlines() or [type(e).__name__])[0]
+
+
+def _stream_format(path: Path):
+    """'GDS', 'OASIS' (plain or gzipped) or None, from the file's first bytes."""
+    with open(path, "rb") as f:
+        head = f.read(16)
+    if head[:2] == b"\x1f\x8b":
+        try:
+            with gzip.open(path, "rb") as f:
+                head = f.read(16)
+        except (OSError, EOFError):
+            return None
+    if head[:4] == b"\x00\x06\x00\x02":        # GDSII HEADER record
+        return "GDS"
+    if head.startswith(b"%SEMI-OASIS"):
+        return "OASIS"
+    return None
+
+
+def load(gds: Path, R: Rules = None):
+    """The layout of a GDS (or OASIS) file, refused (BadInput, one line) when it is missing, not
+    a layout file, unreadable or carries a layer that is not in the kit's layer table."""
     gds = Path(gds)
     if not gds.exists():
         raise BadInput(f"no such GDS: {gds}")
+    if gds.is_dir():
+        raise BadInput(f"{gds} is a folder, not a GDS")
+    try:
+        fmt = _stream_format(gds)
+    except OSError as e:
+        raise BadInput(f"cannot read {gds}: {e.strerror}")
+    if fmt is None:
+        raise BadInput(f"{gds} is not a GDS (nor OASIS) file")
     ly = db.Layout()
     try:
         ly.read(str(gds))
     except RuntimeError as e:
-        raise BadInput(f"cannot read {gds}: {e.args[0].splitlines()[0]}")
+        raise BadInput(f"cannot read {gds}: {_first_line(e)}")
+    refuse_foreign_layers(ly, R or Rules(), gds)
     return ly
+
+
+def kit_layers(R: Rules):
+    """{(layer, datatype): name} of every layer of the kit's layer table (rows layer.*)."""
+    out = {}
+    for name, r in R.rows.items():
+        if name.startswith("layer."):
+            l, d = r["value"].split("/")
+            out.setdefault((int(l), int(d)), name[len("layer."):])
+    return out
 
 
 def foreign_layers(ly: db.Layout, R: Rules):
     """(layer, datatype) pairs in the layout that are not kit layers of the table."""
-    known = {tuple(map(int, r["value"].split("/"))) for name, r in R.rows.items() if name.startswith("layer.")}
+    known = kit_layers(R)
     lyp = set()
     for li in ly.layer_indexes():
         info = ly.get_info(li)
         lyp.add((info.layer, info.datatype))
-    return sorted(lyp - known)
+    return sorted(lyp - set(known))
+
+
+def refuse_foreign_layers(ly: db.Layout, R: Rules, gds):
+    """BadInput naming every layer of the layout that sg13g2.lyp does not define."""
+    foreign = foreign_layers(ly, R)
+    if foreign:
+        names = ", ".join(f"{l}/{d}" for l, d in foreign)
+        what = "a layer" if len(foreign) == 1 else "layers"
+        raise BadInput(f"{gds}: {names} (not {what} of {LAYER_TABLE})")
+
+
+# ---------------------------------------------------------------- the report path
+def default_report(gds: Path, kind: str) -> Path:
+    """Where `cideq check KIND X.gds` writes its report without --report: X.KIND.lyrdb
+    beside the GDS, except for a GDS of the kit ($PDK_ROOT), whose folders are not
+    ours to write: build/X.KIND.lyrdb (of the working folder) then."""
+    import os
+    gds = Path(gds)
+    name = gds.with_suffix(f".{kind}{REPORT_SUFFIX}").name
+    pdk = os.environ.get("PDK_ROOT")
+    if pdk and Path(pdk).resolve() in gds.resolve().parents:
+        return Path("build") / name
+    return gds.with_suffix(f".{kind}{REPORT_SUFFIX}")
+
+
+def _is_report_database(path: Path) -> bool:
+    if path.stat().st_size == 0:
+        return True                         # nothing in it to lose
+    with open(path, "rb") as f:
+        head = f.read(4096)
+    if head[:2] == b"\x1f\x8b":
+        return False
+    return b"<report-database" in head
+
+
+def check_report_path(report, inputs=()) -> Path:
+    """The report path, or BadOutput (one line) when writing it would overwrite an input or a file
+    that is not a report database, or when its folder cannot be written.  Missing folders are
+    allowed: Report.save creates them (as the kit decks create their run dir)."""
+    p = Path(report)
+    if p.suffix != REPORT_SUFFIX:
+        raise BadOutput(f"report {p} must end in {REPORT_SUFFIX}")
+    if p.is_dir():
+        raise BadOutput(f"report {p} is a folder")
+    if p.exists() or p.is_symlink():
+        for inp in inputs:
+            if inp and Path(inp).exists() and p.exists() and os.path.samefile(p, inp):
+                raise BadOutput(f"report {p} is the input {inp}: not overwritten")
+        if not p.exists():
+            raise BadOutput(f"report {p} is a dangling link")
+        if not p.is_file() or not _is_report_database(p):
+            raise BadOutput(f"report {p} exists and is not a report database: not overwritten")
+        if not os.access(p, os.W_OK):
+            raise BadOutput(f"report {p} is read-only")
+    folder = p.parent
+    while not folder.exists():
+        if folder.is_symlink():
+            raise BadOutput(f"cannot write report {p}: {folder} is a dangling link")
+        folder = folder.parent
+    if not folder.is_dir():
+        raise BadOutput(f"cannot write report {p}: {folder} is not a folder")
+    if not os.access(folder, os.W_OK | os.X_OK):
+        raise BadOutput(f"cannot write report {p}: folder {folder} is not writable")
+    return p
 
 
 class Layers:
@@ -131,9 +253,12 @@ def ring_holes(ptap: db.Region) -> db.Region:
 
 
 class Report:
-    """One KLayout report database, one category per rule, as the kit's decks write them."""
+    """One KLayout report database, one category per rule, as the kit's decks write them.
 
-    def __init__(self, name, gds: Path, ly: db.Layout):
+    rules: the table the rule texts come from (default: rules/rules.csv)."""
+
+    def __init__(self, name, gds: Path, ly: db.Layout, rules: Rules = None):
+        self.R = rules
         self.db = rdb.ReportDatabase(name)
         self.db.original_file = str(gds)
         tops = ly.top_cells()
@@ -150,7 +275,9 @@ class Report:
             self.counts[rule] = 0
         return self._cats[rule]
 
-    def flag(self, rule, text, cell_name, shapes):
+    def flag(self, rule, text, cell_name, shapes, note=None):
+        """Low level: one item per shape under category `rule` described by `text`.  Checks call
+        flag_rule, which takes the text from the table."""
         cat = self.category(rule, text)
         if cell_name not in self._cells:
             self._cells[cell_name] = self.db.create_cell(cell_name)
@@ -169,11 +296,41 @@ class Report:
                 item.add_value(s.to_dtype(self.dbu))
             else:
                 item.add_value(str(s))
+            if note:
+                item.add_value(note)
             self.counts[rule] += 1
+        return len(items)
+
+    def rule_text(self, rule) -> str:
+        """'tall.a: <text of row check.tall.a, placeholders filled from the table>'."""
+        if self.R is None:
+            self.R = Rules()
+        return f"{rule}: {self.R.message('check.' + rule)}"
+
+    def flag_rule(self, rule, cell_name, shapes, note=None):
+        """Flag shapes of cell_name under rule (e.g. 'tall.a').  The category text is the table's
+        row check.<rule> with each {row} filled from the table; the check writes no number.
+        note: an optional name (pin, net, layer, tie kind) stored on each item as text."""
+        if note is not None and not isinstance(note, str):
+            raise TypeError(f"{rule}: a note names things; numbers come from the table ({note!r})")
+        return self.flag(rule, self.rule_text(rule), cell_name, shapes, note=note)
 
     def save(self, path: Path):
-        path.parent.mkdir(parents=True, exist_ok=True)
-        self.db.save(str(path))
+        """Write the report to path (a .lyrdb that is not an input and not another kind of file;
+        missing folders are created), or raise BadOutput.  Written whole or not at all."""
+        path = check_report_path(path, [self.db.original_file])
+        tmp = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+        try:
+            path.parent.mkdir(parents=True, exist_ok=True)
+            self.db.save(str(tmp))
+            os.replace(tmp, path)
+        except (OSError, RuntimeError) as e:
+            try:
+                tmp.unlink()
+            except OSError:
+                pass
+            why = e.strerror if isinstance(e, OSError) and e.strerror else _first_line(e)
+            raise BadOutput(f"cannot write report {path}: {why}")
         return path
 
     def total(self):

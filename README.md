@@ -40,6 +40,12 @@ Tests — everything CI runs (sign-off steps included; each fails on a miss):
 `check dyn`, `check sym`, `lvs-extra`, `qa` and `report --kit` come with the
 next cells (prescalers, static and CML dividers).
 
+Every `cideq check` exits 0 when clean, 1 on findings, 2 on bad input or an
+unwritable report, with one line on stderr.  Its report is a `.lyrdb` (default
+beside the GDS); it never overwrites an input or a file that is not a report
+database.  Each rule's text is a `check.*` row of the rule table
+(`cideq rules show check.tall.c`), numbers filled in from the table.
+
 ## Layout of the repository
 
 | path | what |
@@ -47,6 +53,7 @@ next cells (prescalers, static and CML dividers).
 | `rules/rules.csv` | the one rule table: kit rows (read by `cideq rules fill` from the rule-deck JSON, the decks' messages, the tech LEF, the layer properties) and `tall.*` project rows that say why |
 | `docs/template.md` | the tall template's arithmetic |
 | `docs/bench.md` | the divider bench: driver, loads, criteria, numerics, figures, targets |
+| `reports/check_tall_bench.md` | `cideq check tall` against the kit DRC on a 40 × 40 TSPC array and the kit library (`bench/check_tall_bench.py`) |
 | `reports/temp_sweep.csv` | the divider figures, written by `make temp-sweep`, committed; CI measures part of it again |
 | `cells/<name>/` | a cell's generator (`<name>.py`) and Verilog model (`<name>.v`) |
 | `cdl/` | hand-written schematics, one per cell |
@@ -109,7 +116,7 @@ least 1.8 × the kit flip-flop's at every corner and temperature.
 | step | how | where |
 |---|---|---|
 | rule table | `cideq rules drift` is empty | tests/test_rules.py |
-| own checks | `cideq check tall` clean on the library; damaged copies (ring gap, far tap, pin off track) flagged by their rule only | tests/test_check_tall.py, tests/cases/damage_tall.py |
+| own checks | `cideq check tall` clean on every cell in every orientation, on abutted pairs and arrays; for every rule a damaged copy just past its limit fails and one just inside passes, on each side and for each kind; the same findings from the hierarchy as from a flat copy; exit codes and report safety | tests/test_check_tall.py, tests/test_check_tall_block.py, tests/test_check_hier.py, tests/test_check_plumbing.py, tests/cases/damage_tall.py, tests/cases/damage_block.py |
 | kit DRC | `run_drc.py --no_density` full deck on every cell between two taps and on a two-row MX-flipped abutment array; `cideq check tall` writes its `.lyrdb` beside each kit report | `cideq.signoff`, build/run/drc/<cell>/ |
 | kit LVS | `run_lvs.py --run_mode=deep` against `cdl/`, pass read from the log | `cideq.signoff`, build/run/lvs/<cell>/ |
 | no kit copy | XOR of Activ, GatPoly, Metal1 against every sg13g2_stdcell cell | `cideq.signoff.xor` |

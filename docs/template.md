@@ -69,3 +69,52 @@ MX-flipped rows.
   ntap cover its whole width).  Checked by `cideq check tall` rule tall.d, on
   the library and on the routed block; the flow's tapcell.tcl places taps so,
   on rows of any length (tests/test_flow_taps.py).
+
+## What `cideq check tall` checks
+
+`cideq check tall X.gds [--cell C] [--clk NAME]` checks every top cell of
+X.gds (or C) against this template and writes one `.lyrdb`; each rule's text
+is the table row `check.<rule>`.  What a top cell is decides what "every row"
+means:
+
+- **A library cell checked alone**: one prBoundary box, one row high,
+  placing no library cell (the cells of `build/lib.gds`, each in any of R0,
+  MX, MY, R180).  It is not a row.  By the tap policy (`tall.tap_policy`) a
+  logic cell is tapless: for a tie kind (ptap, ntap) it has no *tying* tie of
+  (contacted, on its rail's net), tall.d does not ask its Activ to reach one;
+  the row it is placed in must.  A kind it does tie (a ring cell's ptap
+  ring) is checked like a row's.
+- **A flat layout of rows**: a top cell more than one row high, or holding
+  more than one prBoundary box (cells drawn or flattened into it, e.g. a
+  flattened array).  Its rows are the bands k × `tall.height` above the
+  origin that its outline covers; each row's orientation is read from its
+  own NWell (upper half: R0, VSS below; lower half: MX, VDD below), and its
+  rails, bands and pin tracks are checked against that row.  Every row is a
+  row: tall.d has no tapless exemption.
+- **A block**: a top cell placing library cells (called cells with their own
+  prBoundary: the routed div16, a `lib.gds` array such as
+  `cideq.signoff.drc.abut_array` writes).  Every rule runs once on each placed
+  cell, as a cell alone; the placement rules run on every instance (tall.a:
+  on the site grid, whose phase is the one most instances share; tall.b: in
+  its row's orientation, the one most of the row's one-row cells have, and
+  neighbouring rows mirrored); tall.d runs on the whole flattened block with
+  no tapless exemption.  The block's own outline (the die), its follow-pins
+  and its routing pins are not template shapes and are not checked.
+
+| rule | what it measures | limit (one grid step past fails, the limit itself passes) |
+|---|---|---|
+| tall.a | the outline is n × `tall.site_width` by m × `tall.height` with its lower left on the origin; every prBoundary box of a flat layout and every placed cell of a block stands on the site grid of its row, upright or flipped (no 90° turn, no magnification) | on the grid |
+| tall.b | a Metal1 rail `tall.rail_width` wide across the outline on every row edge, labelled with one supply: the one both rows beside it put there (VSS below an R0 row, VDD below an MX row), so that neighbouring rows are mirrored (two R0 rows stacked put VDD and VSS on one rail); in a block, every one-row cell in its row's orientation (R0 or MY where VSS is below, MX or R180 where VDD is) | the rail's full width and length; the label of its supply, no other |
+| tall.c | every NMOS gate of the clock net (`--clk`, default CK) inside a closed, tied ptap ring.  Closed: ptap Activ without GatPoly over it, merged edge to edge only (a corner-only touch is an opening).  Tied: every part of the ring within LU.d1 of one of its Cont under Metal1 of the VSS net, measured along the ring's Activ.  A layout with a ptap ring (the mark of clocked NMOS) but no label of the clock's name is bad input (exit 2, one line), never a skipped rule | a one-grid gap, a corner-only touch, GatPoly across a bar, no contact, a part LU.d1 + one grid step away fail; a notch leaving one grid step (from inside or outside), a one-grid overlap at a corner, GatPoly one grid step short of across, a part exactly LU.d1 away pass |
+| tall.d | every N+ Activ within `tall.tap_distance` of a tying ptap (as LU.b, through the substrate) and every P+ Activ in NWell within it of a tying ntap of its own NWell (as LU.a, grown through the well).  A tie ties where it is within LU.d1 (ptap) / LU.d (ntap) of a Cont under Metal1 of its rail's net (VSS, VDD), along its own Activ: an uncontacted tie, or one on another net, is no tap | Activ exactly `tall.tap_distance` from the tie passes, one grid step farther fails (N+ and P+, tap on either side); a tie ties exactly LU.d1 (LU.d) past its contact, not one grid step more; a tie missing, uncontacted or off its net is no tap |
+| tall.e | every Metal1 (Metal2) label on a Metal1.pin (Metal2.pin) shape, edges included; every pin shape on drawn metal of its layer; every signal pin a bar centred on a Metal2 track (x = `tall.m2_track_offset` + k × `tall.site_width`), at least V1.a + 2·V1.c (Metal2: V1.a + 2·M2.c) wide, holding a Via1 on a Metal1 track of its row (y = `tall.m1_track_offset` + k × LEF.Metal1.pitch from the row's VSS edge) with V1.c1 (Metal2: M2.c1) beyond it at both ends | on the track, exactly that wide and long, the label on the shape's edge pass |
+| tall.f | in every row, NWell from `tall.nwell_bottom` to `tall.nwell_top` and pSD from `tall.psd_bottom` to `tall.psd_top`, measured from the row's VSS edge, across the outline's whole width; no NWell in the NMOS half (below `tall.nwell_bottom`) | the band edges exactly there pass; NWell one grid step lower fails too |
+
+Every rule has damaged copies made by script, just past its limit and just
+inside it, on each side and for each kind: `tests/cases/damage_tall.py`
+(cells alone and flat rows; `CASES`) and `tests/cases/damage_block.py`
+(blocks; `CASES`), run by `tests/test_check_tall.py` and
+`tests/test_check_tall_block.py`, which also check every library cell in
+every orientation and every ordered pair of cells abutted in R0 and MX rows
+(placed and flattened) for zero findings.  In an MX row under an R0 row the
+NWell's upper edge lies inside the neighbour's well, so it is no side there.
