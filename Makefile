@@ -53,7 +53,7 @@ views-check: draw             # committed LEF, Liberty (3 corners) and Verilog e
 	  $(PY) -m cideq.liberty.char --corner $$c --out build/views/$$(basename $$f) --workers $(JOBS); \
 	  $(PY) -m cideq.liberty.check regen $$f build/views/$$(basename $$f); \
 	  $(PY) -m cideq.liberty.check sta $$f; done
-	$(PY) -m cideq.liberty.check verilog $(LIB) $(filter-out %tap.v %fill_1.v,$(VERILOG))
+	$(PY) -m cideq.liberty.check verilog $(LIB) $(filter-out %tap.v %fill_1.v %tiehi.v %tielo.v,$(VERILOG))
 
 block: draw                   # div16 through ORFS, kit DRC and LVS of the merged GDS
 	NUM_CORES=$(JOBS) bash flow/div16/run.sh
@@ -65,7 +65,7 @@ views: draw                   # rewrite the committed views from the cells (then
 	set -e; for cl in $(CORNER_LIBS); do \
 	  $(PY) -m cideq.liberty.char --corner $${cl%%:*} --out $${cl#*:} --workers $(JOBS); done
 	$(CIDEQ) lef build/lib.gds --liberty $(LIB) --out $(LEF)
-	$(PY) -m cideq.liberty.check verilog $(LIB) $(filter-out %tap.v %fill_1.v,$(VERILOG)) --write
+	$(PY) -m cideq.liberty.check verilog $(LIB) $(filter-out %tap.v %fill_1.v %tiehi.v %tielo.v,$(VERILOG)) --write
 
 test: setup
 	$(PY) -m pytest -q -p no:cacheprovider $(TESTS)

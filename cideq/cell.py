@@ -173,3 +173,66 @@ def m1(c: CellDraw, *points, width=None):
 
 def m2(c: CellDraw, *points, width=None):
     c.add(g.wire("Metal2", list(points), width or c.R("Mn.a")))
+
+
+def inverter_stage(c: CellDraw, x0, fingers, pad_y):
+    """One static inverter of `fingers` parallel NMOS/PMOS pairs on shared diffusion, drawn
+    from its Activ's left edge x0: columns S | g | D | g | S ... (S: VSS below, VDD above).
+
+    The gates are joined by a GatPoly bar at pad_y, in the gap between the bands; the input
+    pad sits on that bar over the first (supply) column, whose Metal1 stops in its band.
+    Supply columns run to their rails; drain columns cross the gap and are joined at pad_y.
+    Returns {"pad": x of the input pad, "drains": [x], "x1": the Activ's right edge}.
+    """
+    t, p = c.t, Pitch(c.t)
+    s = g._snap
+    cols = [s(x0 + p.act_cont + i * 2 * p.cont_gate) for i in range(fingers + 1)]
+    gates = [s(x + p.cont_gate) for x in cols[:-1]]
+    x1 = s(cols[-1] + p.act_cont)
+    for kind in "np":
+        mos_row(c, kind, x0, x1, cols)
+    for x in gates:
+        gate_line(c, x, t.n_bot - c.R("Gat.c"), t.p_top + c.R("Gat.c"))
+    ph = g.pad_half(c.R)
+    c.add(g.poly_pad(c.R, cols[0], pad_y),
+          g.rect("GatPoly", cols[0], pad_y - ph, gates[-1] + t.gate_l / 2, pad_y + ph))
+    nm_, pm_ = s((t.n_bot + t.n_top) / 2), s((t.p_bot + t.p_top) / 2)
+    drains = cols[1::2]
+    for x in cols[0::2]:
+        m1(c, (x, 0), (x, nm_))                  # VSS
+        m1(c, (x, pm_), (x, t.H))                # VDD
+    for x in drains:
+        m1(c, (x, nm_), (x, pm_))
+    if len(drains) > 1:
+        m1(c, (drains[0], pad_y), (drains[-1], pad_y))
+    return {"pad": cols[0], "drains": drains, "x1": x1}
+
+
+def buffer_cell(t, name, sites, fingers):
+    """A two-stage buffer A -> Y on the tall template: inverter_stage of fingers[0], then of
+    fingers[1], X on Metal1 track 5; pins A (track 0) and Y (next track right of the last
+    drain).  The cells/buf_* generators call it with their sizes."""
+    R, p = t.R, Pitch(t)
+    s = g._snap
+    c = CellDraw(name, sites, t)
+    c.wells()
+    ya = t.m1_track(5)                                   # pads, X wire, pin labels
+    st1 = inverter_stage(c, p.edge, fingers[0], ya)
+    st2 = inverter_stage(c, s(st1["x1"] + p.act_act), fingers[1], ya)
+    assert st2["x1"] + p.edge <= c.w, f"{name} needs {st2['x1'] + p.edge} µm, is {c.w}"
+    m1(c, (st1["drains"][-1], ya), (st2["pad"], ya))     # X: stage-1 drains to stage-2 pad
+    _, nt = contact_span(c, "n")
+    pb, _ = contact_span(c, "p")
+    y0, y1 = s(nt + R("M1.b")), s(pb - R("M1.b"))       # the gap, clear of every contact column
+    # A: pin bar on track 0, over the first supply column, joined to the pad
+    xa = t.m2_track(0)
+    assert xa + c.pin_w / 2 + R("M1.b") <= st1["drains"][0] - R("M1.a") / 2
+    m1(c, (xa, ya), (st1["pad"], ya))
+    c.pin("A", 0, y0, y1, track_y=ya)
+    # Y: pin bar on the next track at or right of the last drain, bar and column as one
+    xd = st2["drains"][-1]
+    ky = next(k for k in range(sites) if t.m2_track(k) >= xd)
+    c.add({"Metal1": [g.box(xd - R("M1.a") / 2, y0, t.m2_track(ky), y1)]})
+    c.pin("Y", ky, y0, y1, track_y=ya)
+    c.rails()
+    return c

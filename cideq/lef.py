@@ -43,11 +43,15 @@ def _um(v, dbu):
 
 
 def default_class(cell_name):
-    """LEF CLASS of a cell by its name: *_tap* well taps, *_fill* spacers."""
+    """LEF CLASS of a cell by its name: *_tap* well taps, *_fill* spacers, *_tiehi/*_tielo ties."""
     if re.search(r"(^|_)tap($|_)", cell_name):
         return "CORE WELLTAP"
     if re.search(r"(^|_)fill($|_)", cell_name):
         return "CORE SPACER"
+    if re.search(r"(^|_)tiehi$", cell_name):
+        return "CORE TIEHIGH"
+    if re.search(r"(^|_)tielo$", cell_name):
+        return "CORE TIELOW"
     return "CORE"
 
 

@@ -8,6 +8,133 @@ SITE CideqTallSite
   SIZE 0.480 BY 5.040 ;
 END CideqTallSite
 
+MACRO cideq_buf_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN cideq_buf_1 0 0 ;
+  SIZE 2.400 BY 5.040 ;
+  SYMMETRY X Y ;
+  SITE CideqTallSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2210 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.135 1.570 0.345 2.580 ;
+        RECT 0.345 1.970 0.440 2.230 ;
+    END
+  END A
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.280 2.760 0.440 4.880 ;
+        RECT 1.300 2.760 1.460 4.880 ;
+        RECT 0.000 4.880 2.400 5.200 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.160 2.400 0.160 ;
+        RECT 0.280 0.160 0.440 1.390 ;
+        RECT 1.300 0.160 1.460 1.390 ;
+    END
+  END VSS
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.5780 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.810 0.790 1.970 3.700 ;
+        RECT 1.970 1.570 2.265 2.580 ;
+    END
+  END Y
+  OBS
+    LAYER Metal1 ;
+      RECT 0.790 0.790 0.950 2.020 ;
+      RECT 1.300 1.970 1.460 2.230 ;
+      RECT 0.790 2.020 1.300 2.180 ;
+      RECT 0.790 2.180 0.950 3.700 ;
+  END
+END cideq_buf_1
+
+MACRO cideq_buf_4
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN cideq_buf_4 0 0 ;
+  SIZE 4.320 BY 5.040 ;
+  SYMMETRY X Y ;
+  SITE CideqTallSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.4420 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.135 1.570 0.345 2.580 ;
+        RECT 0.345 1.970 0.440 2.230 ;
+    END
+  END A
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.280 2.760 0.440 4.880 ;
+        RECT 1.300 2.760 1.460 4.880 ;
+        RECT 1.810 2.760 1.970 4.880 ;
+        RECT 2.830 2.760 2.990 4.880 ;
+        RECT 3.850 2.760 4.010 4.880 ;
+        RECT 0.000 4.880 4.320 5.200 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.160 4.320 0.160 ;
+        RECT 0.280 0.160 0.440 1.390 ;
+        RECT 1.300 0.160 1.460 1.390 ;
+        RECT 1.810 0.160 1.970 1.390 ;
+        RECT 2.830 0.160 2.990 1.390 ;
+        RECT 3.850 0.160 4.010 1.390 ;
+    END
+  END VSS
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 1.2920 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.320 0.790 2.480 2.020 ;
+        RECT 3.340 0.790 3.500 3.700 ;
+        RECT 3.500 1.570 3.705 2.580 ;
+        RECT 2.320 2.020 3.340 2.180 ;
+        RECT 2.320 2.180 2.480 3.700 ;
+    END
+  END Y
+  OBS
+    LAYER Metal1 ;
+      RECT 0.790 0.790 0.950 2.020 ;
+      RECT 1.810 1.970 1.970 2.230 ;
+      RECT 0.790 2.020 1.810 2.180 ;
+      RECT 0.790 2.180 0.950 3.700 ;
+  END
+END cideq_buf_4
+
 MACRO cideq_fill_1
   CLASS CORE SPACER ;
   ORIGIN 0 0 ;
@@ -116,6 +243,92 @@ MACRO cideq_tap
     END
   END VSS
 END cideq_tap
+
+MACRO cideq_tiehi
+  CLASS CORE TIEHIGH ;
+  ORIGIN 0 0 ;
+  FOREIGN cideq_tiehi 0 0 ;
+  SIZE 1.440 BY 5.040 ;
+  SYMMETRY X Y ;
+  SITE CideqTallSite ;
+  PIN HI
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.3400 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.790 2.410 1.305 3.700 ;
+    END
+  END HI
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.280 2.760 0.440 4.880 ;
+        RECT 0.000 4.880 1.440 5.200 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.160 1.440 0.160 ;
+        RECT 0.280 0.160 0.440 1.390 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.790 0.790 0.950 1.970 ;
+      RECT 0.535 1.970 0.950 2.230 ;
+  END
+END cideq_tiehi
+
+MACRO cideq_tielo
+  CLASS CORE TIELOW ;
+  ORIGIN 0 0 ;
+  FOREIGN cideq_tielo 0 0 ;
+  SIZE 1.440 BY 5.040 ;
+  SYMMETRY X Y ;
+  SITE CideqTallSite ;
+  PIN LO
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.2380 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.790 0.790 1.305 1.790 ;
+    END
+  END LO
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.280 2.760 0.440 4.880 ;
+        RECT 0.000 4.880 1.440 5.200 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.160 1.440 0.160 ;
+        RECT 0.280 0.160 0.440 1.390 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.535 1.970 0.950 2.230 ;
+      RECT 0.790 2.230 0.950 3.700 ;
+  END
+END cideq_tielo
 
 MACRO cideq_tspc_div2
   CLASS CORE ;

@@ -14,7 +14,8 @@ from cideq.liberty import char, check, write
 LIB = char.LIB_PATH                 # typical: the Verilog specify delays
 CORNERS = sorted(char.CORNERS)
 ARCS = (("cideq_inv_1", "A->Y:cell_fall"), ("cideq_tspc_div2", "CK->Q:cell_rise"),
-        ("cideq_tspc_div2_2", "CK->Q:cell_fall"))
+        ("cideq_tspc_div2_2", "CK->Q:cell_fall"), ("cideq_buf_1", "A->Y:cell_rise"),
+        ("cideq_buf_4", "A->Y:cell_fall"))
 
 
 @pytest.fixture(autouse=True, scope="module")

@@ -59,14 +59,24 @@ def test_committed_file_agrees(committed):
                  "rise_capacitance", "fall_capacitance", "capacitance", "leakage_power",
                  "cell_leakage_power", "rise_power", "fall_power", "timing_sense",
                  "min_period", "rise_constraint", "fall_constraint", "max_transition",
-                 "max_capacitance"):
+                 "max_capacitance", "function"):
         assert need in entries, f"no comparison of {need}"
     # at least two table points for every table entry of every timed cell
-    for cell in xsim.BENCH_CELLS:
+    for cell, (_, kind) in xsim.BENCH_CELLS.items():
+        if kind == "tie":
+            continue
         for entry in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                       "rise_power", "fall_power"):
             pts = {x.point for x in lines if x.cell == cell and x.entry == entry}
             assert len(pts) >= 2, (cell, entry, pts)
+        for entry in ("timing_sense", "leakage_power", "cell_leakage_power",
+                      "max_capacitance", "max_transition", "rise_capacitance"):
+            assert any(x.cell == cell and x.entry == entry for x in lines), (cell, entry)
+    # a tie: its level (open and FO4) and its leakage
+    for cell in xsim.TIES:
+        pts = {x.point for x in lines if x.cell == cell and x.entry == "function"}
+        assert pts == {"open", "FO4"}, (cell, pts)
+        assert any(x.cell == cell and x.entry == "cell_leakage_power" for x in lines), cell
 
 
 def newly_failing(base, lines):

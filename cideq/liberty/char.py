@@ -106,11 +106,13 @@ class CharError(RuntimeError):
 class CellDef:
     name: str
     short: str
-    kind: str                      # comb | div2 | tap | fill
+    kind: str                      # comb | div2 | tie | tap | fill
     pins: tuple = ()
     slews: tuple = ()
     loads: tuple = LOADS
     stand_in: str = ""             # kit cell used by the kit-* sources
+    invert: bool = True            # comb: Y = !A (inverter) or Y = A (buffer)
+    level: int = 1                 # tie: the output's level
 
 
 CELLS = {
@@ -120,6 +122,12 @@ CELLS = {
                                stand_in="sg13g2_dfrbp_1"),
     "cideq_tspc_div2_2": CellDef("cideq_tspc_div2_2", "tspc_div2_2", "div2", ("CK", "Q"),
                                  CK_SLEWS, stand_in="sg13g2_dfrbp_1"),
+    "cideq_buf_1": CellDef("cideq_buf_1", "buf_1", "comb", ("A", "Y"), INV_SLEWS,
+                           stand_in="sg13g2_buf_1", invert=False),
+    "cideq_buf_4": CellDef("cideq_buf_4", "buf_4", "comb", ("A", "Y"), INV_SLEWS,
+                           stand_in="sg13g2_buf_4", invert=False),
+    "cideq_tiehi": CellDef("cideq_tiehi", "tiehi", "tie", ("HI",), level=1),
+    "cideq_tielo": CellDef("cideq_tielo", "tielo", "tie", ("LO",), level=0),
     "cideq_tap": CellDef("cideq_tap", "tap", "tap", stand_in="sg13g2_fill_2"),
     "cideq_fill_1": CellDef("cideq_fill_1", "fill_1", "fill", stand_in="sg13g2_fill_1"),
 }
@@ -241,13 +249,13 @@ def prepare_netlist(cell: CellDef, source: str, run_root: Path = RUN_ROOT,
             extractor = "magic on kit GDS"
         if cell.kind == "comb":
             ports = ["A", "Y", "VDD", "VSS"]
-            conn = {p: p for p in iports}
+            conn = {p: "Y" if p == "X" else p for p in iports}     # kit buffers: X
         elif cell.kind == "div2":
             ports = ["CK", "Q", "VDD", "VSS"]
             conn = {"CLK": "CK", "Q": "Q", "Q_N": "QN", "D": "QN", "RESET_B": "VDD",
                     "VDD": "VDD", "VSS": "VSS"}
         else:
-            raise CharError(f"{cell.name}: no netlist needed")
+            raise CharError(f"{cell.name}: no kit stand-in netlist for a {cell.kind} cell")
         text = (inner + f".subckt {cell.name} {' '.join(ports)}\n"
                 f"X0 {' '.join(conn[p] for p in iports)} {cell.stand_in}\n.ends\n")
     out = d / f"{cell.name}.spice"
@@ -418,8 +426,10 @@ def _inst(nl: Netlist, conn: dict) -> str:
 
 # ------------------------------------------------------------- inverter ---
 
-def sim_comb_point(nl: Netlist, slew_ns: float, load_pf: float, folder: Path) -> dict:
-    """All figures of cideq_inv_1 at one (input slew, load) point (ns, pF, pJ)."""
+def sim_comb_point(nl: Netlist, slew_ns: float, load_pf: float, folder: Path,
+                   invert: bool = True) -> dict:
+    """All figures of an inverter (invert) or a buffer at one (input slew, load) point
+    (ns, pF, pJ)."""
     vdd = nl.corner.vdd
     tr = slew_ns * 1e-9 / (SLEW_HI - SLEW_LO)
     c = load_pf * 1e-12
@@ -436,19 +446,22 @@ def sim_comb_point(nl: Netlist, slew_ns: float, load_pf: float, folder: Path) ->
     t, a, y, ivdd, ia = d["time"], d["v(a)"], d["v(y)"], d["i(vvdd)"], d["i(va)"]
     ra, fa = t1 - tr / 2, t2 - tr / 2        # ramp starts
     ta_r, _ = edge(t, a, ra, True, vdd)
-    ty_f, tf = edge(t, y, ra, False, vdd)
+    ty_1, tt_1 = edge(t, y, ra, not invert, vdd)             # Y after A rises
     ta_f, _ = edge(t, a, fa, False, vdd)
-    ty_r, trr = edge(t, y, fa, True, vdd)
-    for when, lvl in ((fa, 0.0), (tstop, vdd)):
+    ty_2, tt_2 = edge(t, y, fa, invert, vdd)                 # Y after A falls
+    for when, lvl in ((fa, 0.0 if invert else vdd), (tstop, vdd if invert else 0.0)):
         if abs(value_at(t, y, when) - lvl) > 0.01 * vdd:
             raise CharError(f"{folder}: Y not settled at {when:.3e} s; lengthen the hold")
-    e_rise_half = -vdd * integral(t, ivdd, ra, fa)           # Y falls
-    e_fall_half = -vdd * integral(t, ivdd, fa, tstop)        # Y rises
+    e_1 = -vdd * integral(t, ivdd, ra, fa)                   # A rises
+    e_2 = -vdd * integral(t, ivdd, fa, tstop)                # A falls
+    (tyf, ttf, taf, ef), (tyr, ttr, tar, er) = (
+        ((ty_1, tt_1, ta_r, e_1), (ty_2, tt_2, ta_f, e_2)) if invert
+        else ((ty_2, tt_2, ta_f, e_2), (ty_1, tt_1, ta_r, e_1)))
     return {
-        "cell_fall": (ty_f - ta_r) * 1e9, "fall_transition": tf * 1e9,
-        "cell_rise": (ty_r - ta_f) * 1e9, "rise_transition": trr * 1e9,
-        "fall_power": e_rise_half * 1e12,
-        "rise_power": (e_fall_half - c * vdd * vdd) * 1e12,
+        "cell_fall": (tyf - taf) * 1e9, "fall_transition": ttf * 1e9,
+        "cell_rise": (tyr - tar) * 1e9, "rise_transition": ttr * 1e9,
+        "fall_power": ef * 1e12,
+        "rise_power": (er - c * vdd * vdd) * 1e12,
         "rise_capacitance": -integral(t, ia, ra, fa) / vdd * 1e12,
         "fall_capacitance": integral(t, ia, fa, tstop) / vdd * 1e12,
     }
@@ -474,7 +487,7 @@ def leak_floor(t, ivdd, vdd, a, b) -> float:
     return best
 
 
-def sim_comb_leakage(nl: Netlist, folder: Path) -> dict:
+def sim_comb_leakage(nl: Netlist, folder: Path, invert: bool = True) -> dict:
     vdd = nl.corner.vdd
     hold, tr = LEAK_HOLD, 50e-12
     body = (_inst(nl, {"A": "a", "Y": "y", "VDD": "nvdd", "VSS": "0"})
@@ -482,8 +495,21 @@ def sim_comb_leakage(nl: Netlist, folder: Path) -> dict:
     d = run_spice(body, folder, 2 * hold, 20e-9, ["v(a)", "v(y)", "i(vvdd)"],
                   kind="leakage", corner=nl.corner)
     t, ivdd = d["time"], d["i(vvdd)"]
-    return {"!A&Y": leak_floor(t, ivdd, vdd, 0.0, hold - tr),
-            "A&!Y": leak_floor(t, ivdd, vdd, hold + tr, 2 * hold)}
+    y0, y1 = ("Y", "!Y") if invert else ("!Y", "Y")
+    return {f"!A&{y0}": leak_floor(t, ivdd, vdd, 0.0, hold - tr),
+            f"A&{y1}": leak_floor(t, ivdd, vdd, hold + tr, 2 * hold)}
+
+
+def sim_tie_leakage(nl: Netlist, folder: Path) -> dict:
+    """A tie cell has one state: the floor of its supply power over a 2 us hold, and its
+    output's level at the end (checked against the cell's level by the caller)."""
+    vdd = nl.corner.vdd
+    out = nl.ports[0]
+    body = _inst(nl, {out: "o", "VDD": "nvdd", "VSS": "0"})
+    d = run_spice(body, folder, LEAK_HOLD, 20e-9, ["v(o)", "i(vvdd)"], kind="leakage",
+                  corner=nl.corner)
+    t, ivdd = d["time"], d["i(vvdd)"]
+    return {"": leak_floor(t, ivdd, vdd, 0.0, LEAK_HOLD), "level": d["v(o)"][-1] / vdd}
 
 
 # -------------------------------------------------------------- divider ---
@@ -930,11 +956,20 @@ def _cell_group(r: Result) -> Group:
             g.set("is_filler_cell", "true")
         # a tap has no standard Liberty flag: dont_use/dont_touch, the LEF marks it
         return g
+    if c.kind == "tie":
+        g.set("cell_footprint", f'"{c.short}"')
+        g.set("cell_leakage_power", r.leakage[""])
+        o = g.add(Group("pin", (c.pins[0],)))
+        o.set("direction", '"output"').set("function", f'"{c.level}"')
+        return g
     mid = r.points[(MID, MID)]
     if c.kind == "comb":
-        g.set("cell_footprint", '"inv"')
+        g.set("cell_footprint", '"inv"' if c.invert else '"buf"')
         _leak(g, r.leakage)
-        _output_arc(g, c, r, "Y", '"!(A)"', "A", "negative_unate", "combinational")
+        if c.invert:
+            _output_arc(g, c, r, "Y", '"!(A)"', "A", "negative_unate", "combinational")
+        else:
+            _output_arc(g, c, r, "Y", '"(A)"', "A", "positive_unate", "combinational")
         _input_pin(g, c, mid, "A")
         return g
     # div2: a rising-edge flip-flop whose D is its own IQN
@@ -964,9 +999,16 @@ def point_dir(cell: str, i: int, j: int, run_root: Path = RUN_ROOT, tag: str = "
     return run_root / cell / f"{tag}s{i}_c{j}"
 
 
+def _tie_checked(cell: CellDef, v: dict) -> dict:
+    """The tie's leakage, after its output was found at its level (within 1 % of VDD)."""
+    if abs(v["level"] - cell.level) > 0.01:
+        raise CharError(f"{cell.name}: output at {v['level']:.3f} x VDD, not {cell.level}")
+    return {"": v[""]}
+
+
 def sim_point(cell: CellDef, nl: Netlist, slew: float, load: float, folder: Path) -> dict:
     if cell.kind == "comb":
-        return sim_comb_point(nl, slew, load, folder)
+        return sim_comb_point(nl, slew, load, folder, cell.invert)
     if cell.kind == "div2":
         return sim_div_point(nl, slew, load, folder)
     raise CharError(f"{cell.name}: no timing")
@@ -990,7 +1032,7 @@ def characterize(out: Path | None = LIB_PATH, cells=None, source: str = "extract
     results = {c.name: Result(c, area(c, source)) for c in defs}
     netlists, extractors = {}, {}
     for c in defs:
-        if c.kind in ("comb", "div2"):
+        if c.kind in ("comb", "div2", "tie"):
             nl = prepare_netlist(c, source, run_root, corner)
             netlists[c.name] = nl
             extractors[c.name] = nl.extractor
@@ -1028,14 +1070,22 @@ def characterize(out: Path | None = LIB_PATH, cells=None, source: str = "extract
     for name, nl in netlists.items():
         res = results[name]
         c = res.cell
+        if c.kind == "tie":
+            jobs.append((lambda nl=nl, c=c: sim_tie_leakage(nl, run_root / c.name / "leakage"),
+                         lambda v, res=res, c=c: res.leakage.update(_tie_checked(c, v))))
+            continue
         for i, s in enumerate(c.slews):
             for j, ld in enumerate(c.loads):
                 jobs.append((lambda c=c, nl=nl, s=s, ld=ld, i=i, j=j:
                              sim_point(c, nl, s, ld, point_dir(c.name, i, j, run_root)),
                              lambda v, res=res, i=i, j=j: res.points.__setitem__((i, j), v)))
-        leak = sim_comb_leakage if c.kind == "comb" else sim_div_leakage
-        jobs.append((lambda nl=nl, leak=leak, c=c: leak(nl, run_root / c.name / "leakage"),
-                     lambda v, res=res: res.leakage.update(v)))
+        if c.kind == "comb":
+            jobs.append((lambda nl=nl, c=c: sim_comb_leakage(nl, run_root / c.name / "leakage",
+                                                             c.invert),
+                         lambda v, res=res: res.leakage.update(v)))
+        else:
+            jobs.append((lambda nl=nl, c=c: sim_div_leakage(nl, run_root / c.name / "leakage"),
+                         lambda v, res=res: res.leakage.update(v)))
         if c.kind == "div2" and limits:
             for i, sl in enumerate(c.slews):
                 folder = run_root / c.name / f"period_s{i}"

@@ -320,7 +320,7 @@ def limits_table(libs) -> str:
         for cell in g.find("cell"):
             pins = {p.name: p for p in cell.find("pin")}
             out = next((p for p in pins.values() if (p.get("direction") or "").strip('"') == "output"), None)
-            if out is None:
+            if out is None or out.get("max_capacitance") is None:
                 continue
             ck = pins.get("CK")
             mp = ck.get("min_period") if ck is not None else None

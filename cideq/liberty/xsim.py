@@ -15,6 +15,11 @@ fast_1p32V_m40C).  The bench simulates at that corner and compares the header wi
 it (comment ``corner=``, nom_voltage, nom_temperature, operating_conditions, library
 name): an ss file renamed to the ff name fails on the header and on the values.
 
+Cells (BENCH_CELLS): cideq_inv_1, the buffers cideq_buf_1 and cideq_buf_4 (A -> Y, the
+inverter's bench and points), the dividers cideq_tspc_div2 and cideq_tspc_div2_2, the
+ties cideq_tiehi (HI) and cideq_tielo (LO).  A timed cell of the file that is not
+among them fails ("no bench").
+
 Netlists: Magic extraction of build/<cell>.gds.  Every transistor must carry
 pre_layout=0 and have its body on VSS (NMOS) or VDD (PMOS); a floating body (a
 tapless cell extracted without its substrate / NWell tie) makes the bench refuse.
@@ -23,8 +28,10 @@ Stimulus: every DUT input is driven by a PWL ramp through an extracted cideq_inv
 (own supply); a capacitor Cslow on the inverter output shapes the edge, a 0 V source
 between inverter and pin gives the pin current.  The DUT has its own supply; its
 output carries a capacitor or four extracted cideq_inv_1 inputs (FO4, own supply).
-ngspice: Gear, reltol 1e-4, trtol 1, maximum step 20 ps (leakage: reltol 1e-5,
-20 ns), one thread, one folder per run.
+A tie has no input: its bench is a power-up (every supply ramps from 0 in 1 ns, then
+holds 20 us), one copy with its output open (its supply power: the leakage), one
+driving FO4 (own supplies).  ngspice: Gear, reltol 1e-4, trtol 1, maximum step 20 ps
+(leakage and ties: reltol 1e-5, 20 ns), one thread, one folder per run.
 
 Measurement: thresholds from the header (input/output_threshold_pct_*,
 slew_lower/upper_threshold_pct_*, slew_derate_from_library: table slew = measured
@@ -40,11 +47,17 @@ edge's slow tail: measured against char's ramp at the same slew and load, a real
 edge read up to 12 % (delay) and 37 % (transition) off at the (fast, light) and
 (slow, heavy) corners of the inverter's table; a TSPC's light-load Q edge follows the
 CK edge's shape (+18 % on Q's transition at ss, 0.33 ns, 1.5 fF; +1 % at 65 fF).
+cideq_buf_4 at the fast point: cell_rise reads 4.3-4.8 % and cell_fall 3.3-3.6 %
+slower with the real edge than the table, which char's ramp at the measured slew and
+load reproduces within 0.1 %: its first stage (5.7 fF of input) switches in the
+edge's tail.  Inside the 5 % tolerance, with little room (0.96 of it at tt and ss).
 
 Entries and tolerances (|lib - sim| <= tolerance unless a bracket is named):
 
 * timing_sense, timing_type: equal to what the simulation shows (which input edge
   moves the output which way; whether the output moves on CK fall).
+* function of a tie's output ("1" / "0"): the level the output reaches at the end of
+  the hold, open and driving FO4, within 1 % of VDD of it.
 * cell_rise, cell_fall: max(5 %, 2 ps); rise_transition, fall_transition:
   max(5 %, 4 ps) (a divider's 20-45 ps light-load transitions read 2-4 ps slower with
   a real 0.33 ns CK edge than with the ramp).
@@ -58,12 +71,16 @@ Entries and tolerances (|lib - sim| <= tolerance unless a bracket is named):
   an input edge that moves no output (CK fall) against the input pin's power alone.
 * leakage_power per `when`, cell_leakage_power (mean of the states): 25 %.  The floor
   of the DUT supply power in each state: the smallest 0.1 us running mean from 0.1 us
-  after entering it to its end, in a clock of 2 us phases after one settling cycle,
-  each state held twice (where the two holds differ by more than 25 %, a floating node
-  whose history matters, the lib value must lie in their range +- 25 %).  A static
+  after entering it to its end; the file's value against the median of the state's
+  holds (leak_run: the inverter and buffers toggle every 2 us, each state held four
+  times after a settling cycle; a divider's held phases follow brisk ones).  A static
   state's floor is its DC value; a TSPC state with a floating node has none (its
   current decays, then rises as the node droops: at ss 125 C the CK&Q state of
-  cideq_tspc_div2 turns into a 2 uW crowbar within 2 us).
+  cideq_tspc_div2 turns into a 2 uW crowbar within 2 us).  A tie: its one state, the
+  floor over 20 us after power-up (each leakage_power whose `when` holds at its
+  output level, and cell_leakage_power): 2 us after power-up its diode-connected gate
+  node is still sinking (a logarithmic decay whose displacement current reaches the
+  supply) and the floor reads 1.1-4.7x the state's DC value; after 20 us within 1 %.
 * min_period (CK): a geometric bisection (9 steps, 1 ns to 0.05 ns) on the period of
   a CK with 50 % duty at the pin (the source's duty set from the first run), Q FO4,
   judged over 32 rising edges after 8: "divides" = one Q crossing of VDD/2 per CK
@@ -157,9 +174,15 @@ def expected_corner(path, key=None) -> Corner:
 # ---------------------------------------------------------------- netlists --
 
 BENCH_CELLS = {"cideq_inv_1": ("inv_1", "inv"),
+               "cideq_buf_1": ("buf_1", "buf"),
+               "cideq_buf_4": ("buf_4", "buf"),
                "cideq_tspc_div2": ("tspc_div2", "div2"),
-               "cideq_tspc_div2_2": ("tspc_div2_2", "div2")}
-PINS = {"inv": ("A", "Y"), "div2": ("CK", "Q")}
+               "cideq_tspc_div2_2": ("tspc_div2_2", "div2"),
+               "cideq_tiehi": ("tiehi", "tie"),
+               "cideq_tielo": ("tielo", "tie")}
+PINS = {"inv": ("A", "Y"), "buf": ("A", "Y"), "div2": ("CK", "Q")}
+COMB = ("inv", "buf")           # combinational: the pin rises, then falls
+TIES = {"cideq_tiehi": "HI", "cideq_tielo": "LO"}     # a tie cell's output pin
 DRIVER = "cideq_inv_1"
 MOS = {"sg13_lv_nmos": "VSS", "sg13_lv_pmos": "VDD"}
 
@@ -558,7 +581,7 @@ def timing_run(corner, nets, cell, drive: Drive, load: float, folder) -> Run:
     """inv: the pin rises, then falls; div2: four CK cycles (8 edges).  Each edge's
     window runs from its source ramp's start to the next one's."""
     h = hold_for(drive, load)
-    n = 2 if BENCH_CELLS[cell][1] == "inv" else 8
+    n = 2 if BENCH_CELLS[cell][1] in COMB else 8
     t0 = 0.2e-9 + drive.ramp
     edges = [t0 + k * h for k in range(n)]
     tstop = edges[-1] + h
@@ -687,10 +710,49 @@ def leak_states(r: Run) -> list[tuple[dict, float]]:
             if 0.1 * vdd < x < 0.9 * vdd:
                 raise RuntimeError(f"{r.cell} leakage: {pin} at {x:.3f} V in a held state")
             lv[pin] = int(x > vdd / 2)
-        grid = np.arange(a + LEAK_FROM, b - LEAK_MEAN + 1e-12, LEAK_MEAN / 4)
-        ys = [integrate(t, r.w["i(vdut)"], x, x + LEAK_MEAN) / LEAK_MEAN for x in grid]
-        res.append((lv, -vdd * max(ys)))       # supply current is negative: max = floor
+        res.append((lv, floor(t, r.w["i(vdut)"], vdd, a, b)))
     return res
+
+
+def floor(t, i, vdd, a, b) -> float:
+    """W: the floor of the supply power -vdd * i in a state held over [a, b]: the
+    smallest LEAK_MEAN running mean from LEAK_FROM after entering it to its end."""
+    grid = np.arange(a + LEAK_FROM, b - LEAK_MEAN + 1e-12, LEAK_MEAN / 4)
+    ys = [integrate(t, i, x, x + LEAK_MEAN) / LEAK_MEAN for x in grid]
+    return -vdd * max(ys)       # supply current is negative: max = floor
+
+
+TIE_RAMP = 1e-9         # s: the power-up ramp of a tie bench's supplies
+TIE_HOLD = 20e-6        # s: the hold after it (see tie_run)
+
+
+def tie_run(corner, nets, cell, folder) -> Run:
+    """A tie cell from power-up: every supply ramps from 0 to VDD in TIE_RAMP, then
+    holds TIE_HOLD.  Two copies of the cell: the DUT (supply Vdut, output `out`
+    open) whose supply power's floor over the hold is its leakage, and a copy (own
+    supply) whose output `out2` drives four extracted cideq_inv_1 inputs (own supply).
+    The output levels are read at the end of the hold; one window, the hold.
+
+    TIE_HOLD, not LEAK_PHASE: the power-up lifts the tie's diode-connected gate node
+    (0.34 V at tt), which then sinks through its diode in subthreshold, a logarithmic
+    decay whose displacement current through the other gate reaches the supply.  The
+    floor after 2 us read 2.3x (tt), 4.7x (ss tiehi) the state's DC value, after 10 us
+    up to 1.09x, after 20 us within 1 % of it at every corner."""
+    vdd = corner.vdd
+    pin = TIES[cell]
+    ramp = f"PWL(0 0 {TIE_RAMP:.4e} {vdd:g})"
+    d = Deck(corner, f"{cell} tie")
+    d.options = LEAK_OPTIONS
+    d.add(f"Vdut vdut 0 {ramp}")
+    d.add(f"Vcp vcp 0 {ramp}")
+    d.add(f"Vld vld 0 {ramp}")
+    d.inst("dut", nets[cell], {pin: "out", "VDD": "vdut", "VSS": "0"})
+    d.inst("cp", nets[cell], {pin: "out2", "VDD": "vcp", "VSS": "0"})
+    for k in range(FO):
+        d.inst(f"ld{k}", nets[DRIVER], {"A": "out2", "Y": f"ldo{k}", "VDD": "vld", "VSS": "0"})
+    tstop = TIE_RAMP + TIE_HOLD
+    w = run(d, folder, tstop, LEAK_STEP, ["v(out)", "v(out2)", "i(vdut)"])
+    return Run(cell, vdd, Drive(TIE_RAMP), 0.0, FO, [(TIE_RAMP, tstop, True)], w)
 
 
 # ------------------------------------------------------------ clock limits ---
@@ -859,6 +921,8 @@ def output_slew_limit(lib: Group) -> float | None:
 
 def arc_group(lib: Group, cell: str) -> Group | None:
     """The output pin's timing group related to the input pin (None if absent)."""
+    if BENCH_CELLS[cell][1] not in PINS:
+        return None
     inp, out = PINS[BENCH_CELLS[cell][1]]
     cs = lib.find("cell", cell)
     if len(cs) != 1:
@@ -873,6 +937,9 @@ def arc_group(lib: Group, cell: str) -> Group | None:
 def make_plan(lib: Group, corner: Corner) -> Plan:
     cells = []
     for cell, (_, kind) in BENCH_CELLS.items():
+        if kind == "tie":               # no tables: simulated whatever the file holds
+            cells.append(CellPlan(cell, kind, (), ()))
+            continue
         g = arc_group(lib, cell)
         if g is None:
             continue
@@ -898,6 +965,7 @@ class CellSims:
     period: Search | None = None
     slew: Search | None = None
     ladder: dict = field(default_factory=dict)     # input edge rising -> [Run per load]
+    tie: Run | None = None                         # a tie cell's power-up hold
 
 
 def netlists(run_root=RUN_ROOT, gds_dir=None) -> dict:
@@ -948,12 +1016,16 @@ def jobs_for(plan: Plan, nets, root: Path) -> list:
     for cp in plan.cells:
         d = root / c.key / cp.cell
         k = (str(root), c.key, cp.cell, cp.slews, cp.loads)
+        if cp.kind == "tie":
+            out.append((k + ("tie",), 1, lambda cp=cp, d=d: tie_run(c, nets, cp.cell,
+                                                                    d / "tie")))
+            continue
         fast_load = FAST_LOAD * max(cp.loads) * 1e-12
         out.append((k + ("fast",), 1, lambda cp=cp, d=d, ld=fast_load: timing_run(
             c, nets, cp.cell, FAST, ld, d / "fast")))
         out.append((k + ("slow_r",), 2, lambda cp=cp, d=d: _slow_timing(
             c, nets, cp, True, d / "slow_r")))
-        if cp.kind == "inv":
+        if cp.kind in COMB:
             out.append((k + ("slow_f",), 2, lambda cp=cp, d=d: _slow_timing(
                 c, nets, cp, False, d / "slow_f")))
         out.append((k + ("leak",), 1, lambda cp=cp, d=d: leak_run(c, nets, cp.cell,
@@ -964,7 +1036,7 @@ def jobs_for(plan: Plan, nets, root: Path) -> list:
             out.append((k + ("slew",), 16, lambda cp=cp, d=d: search_slew(
                 c, nets, cp.cell, d / "slew")))
         if plan.limit is not None:
-            for rising in ((True, False) if cp.kind == "inv" else (True,)):
+            for rising in ((True, False) if cp.kind in COMB else (True,)):
                 out.append((k + ("ladder", rising, plan.limit), 4,
                             lambda cp=cp, d=d, rising=rising: _ladder(
                                 c, nets, cp, rising, plan.limit,
@@ -993,6 +1065,8 @@ def simulate(plan: Plan, nets: dict, run_root=RUN_ROOT, jobs=2, log=None) -> dic
                 s.timing[what] = v
             elif what == "leak":
                 s.leak = v
+            elif what == "tie":
+                s.tie = v
             elif what in ("period", "slew"):
                 setattr(s, what, v)
             elif what == "ladder":
@@ -1013,6 +1087,7 @@ PERIOD_FAIL = 0.7               # min_period x this must not divide
 MPW_FAIL = 0.7                  # min_pulse_width x this must not divide (see docstring)
 TOL_LIMIT = 0.01                # stated output_slew_limit against the file's own tables
 TOL_MAXCAP = 0.15               # output transition at max_capacitance against the limit
+TOL_TIE = 0.01                  # a tie output's level against its function, x VDD
 
 
 @dataclass
@@ -1217,6 +1292,39 @@ def _leakage(out: _Out, lib_cell: Group, s: CellSims):
             mean, TOL_LEAK)
 
 
+def _tie(out: _Out, lib_cell: Group, s: CellSims):
+    """A tie cell: its output pin's function ("1" / "0") against the level the output
+    reaches (open, and driving FO4), within TOL_TIE x VDD; its leakage (each
+    leakage_power whose `when` holds at that level, and cell_leakage_power) against the
+    floor of the open copy's supply power, within TOL_LEAK."""
+    cell, r = s.plan.cell, s.tie
+    pin = TIES[cell]
+    p = _pin(lib_cell, pin)
+    func = (p.get("function") or "").strip().strip('"').strip() if p else None
+    want = {"1": 1.0, "0": 0.0}.get(func)
+    levels = {}
+    for point, vec in (("open", "v(out)"), ("FO4", "v(out2)")):
+        x = float(r.w[vec][-1]) / r.vdd
+        levels[point] = x
+        out.cmp(cell, pin, "function", point, func or None, f"{x:.4g}xVDD",
+                f"{TOL_TIE:.0%}VDD", want is not None and abs(x - want) <= TOL_TIE)
+    t = r.w["time"]
+    a, b, _ = r.windows[0]
+    sim = floor(t, r.w["i(vdut)"], r.vdd, a, b) * 1e12
+    lv = {pin: int(levels["open"] > 0.5)}
+    for g in lib_cell.find("leakage_power"):
+        when = (g.get("when") or "").strip('"')
+        held = not when or _when_true(when, lv)
+        if held:
+            out.rel(cell, "-", "leakage_power", when or "(no when)", _float(g, "value"), sim,
+                    TOL_LEAK)
+        else:
+            out.cmp(cell, "-", "leakage_power", when, _float(g, "value"), "not held",
+                    f"{TOL_LEAK:.0%}", False)
+    out.rel(cell, "-", "cell_leakage_power", "floor", _float(lib_cell, "cell_leakage_power"),
+            sim, TOL_LEAK)
+
+
 def _mean_slews(r: Run, th: Thresholds) -> tuple[float, float]:
     """Mean 20-80 % (header) rise and fall slews of the pin over a clock run's window, ns."""
     t, pin, vdd = r.w["time"], r.w["v(pin)"], r.vdd
@@ -1362,13 +1470,16 @@ def compare(lib: Group, corner: Corner, sims: dict, path, th: Thresholds | None 
             out.cmp(cell, "-", "timing", "-", "absent", "expected", "present", False)
             continue
         vdd = corner.vdd
+        if s.plan.kind == "tie":
+            _tie(out, lc, s)
+            continue
         _arcs(out, lc, s, th, vdd)
         _leakage(out, lc, s)
         _max_cap(out, lc, s, th, limit)
         kind = s.plan.kind
         if kind == "div2":
             _clock(out, lc, s, th)
-        else:
+        elif kind in COMB:
             inp = PINS[kind][0]
             mt = _float(_pin(lc, inp), "max_transition")
             bound = max(s.plan.slews)

@@ -11,7 +11,10 @@ against the one its tables give).  Nothing else may fail.
 
 Damages (DAMAGES): a value halved or doubled for every entry type; rise and fall
 swapped (cell_rise <-> cell_fall tables); a flipped timing_sense (inv_1:
-negative_unate -> positive_unate; the divider: non_unate -> positive_unate).
+negative_unate -> positive_unate; the divider: non_unate -> positive_unate; a buffer:
+positive_unate -> negative_unate).  The buffers: each entry type halved or doubled,
+rise and fall swapped; the ties: the output's function swapped ("1" <-> "0"), the
+cell_leakage_power doubled / halved.
 """
 from __future__ import annotations
 
@@ -21,6 +24,8 @@ from pathlib import Path
 from cideq.liberty import write
 
 INV, DIV, DIV2 = "cideq_inv_1", "cideq_tspc_div2", "cideq_tspc_div2_2"
+BUF1, BUF4 = "cideq_buf_1", "cideq_buf_4"
+TIEHI, TIELO = "cideq_tiehi", "cideq_tielo"
 LIMIT = {("library", "-", "output_slew_limit")}
 
 
@@ -105,6 +110,12 @@ def sense(cell, pin, value):
     return f
 
 
+def function(cell, pin, value):
+    def f(lib):
+        _set_attr(_pin(lib, cell, pin), "function", f'"{value}"')
+    return f
+
+
 # name -> (edit, must fail, may fail)
 DAMAGES = {
     "inv_cell_rise_halved": (table(INV, "Y", "cell_rise", 0.5), {(INV, "Y", "cell_rise")},
@@ -155,6 +166,39 @@ DAMAGES = {
                                    {(DIV, "Q", "max_capacitance")}, set()),
     "inv_max_capacitance_doubled": (attr(INV, "Y", "max_capacitance", 2.0),
                                     {(INV, "Y", "max_capacitance")}, set()),
+    # buffers
+    "buf1_cell_rise_halved": (table(BUF1, "Y", "cell_rise", 0.5), {(BUF1, "Y", "cell_rise")},
+                              set()),
+    "buf4_cell_fall_halved": (table(BUF4, "Y", "cell_fall", 0.5), {(BUF4, "Y", "cell_fall")},
+                              set()),
+    "buf1_fall_transition_doubled": (table(BUF1, "Y", "fall_transition", 2.0),
+                                     {(BUF1, "Y", "fall_transition")}, set()),
+    "buf4_rise_transition_halved": (table(BUF4, "Y", "rise_transition", 0.5),
+                                    {(BUF4, "Y", "rise_transition")}, set()),
+    "buf1_rise_fall_swapped": (swap(BUF1, "Y", "cell_rise", "cell_fall"),
+                               {(BUF1, "Y", "cell_rise"), (BUF1, "Y", "cell_fall")}, set()),
+    "buf4_rise_fall_swapped": (swap(BUF4, "Y", "cell_rise", "cell_fall"),
+                               {(BUF4, "Y", "cell_rise"), (BUF4, "Y", "cell_fall")}, set()),
+    "buf1_sense_flipped": (sense(BUF1, "Y", "negative_unate"), {(BUF1, "Y", "timing_sense")},
+                           set()),
+    "buf4_sense_flipped": (sense(BUF4, "Y", "negative_unate"), {(BUF4, "Y", "timing_sense")},
+                           set()),
+    "buf4_rise_power_doubled": (table(BUF4, "Y", "rise_power", 2.0, power=True),
+                                {(BUF4, "Y", "rise_power")}, set()),
+    "buf1_fall_capacitance_halved": (attr(BUF1, "A", "fall_capacitance", 0.5),
+                                     {(BUF1, "A", "fall_capacitance")}, set()),
+    "buf4_leakage_doubled": (leak(BUF4, "A&Y", 2.0), {(BUF4, "-", "leakage_power")}, set()),
+    "buf1_cell_leakage_halved": (attr(BUF1, None, "cell_leakage_power", 0.5),
+                                 {(BUF1, "-", "cell_leakage_power")}, set()),
+    "buf4_max_capacitance_halved": (attr(BUF4, "Y", "max_capacitance", 0.5),
+                                    {(BUF4, "Y", "max_capacitance")}, set()),
+    # ties
+    "tiehi_function_swapped": (function(TIEHI, "HI", "0"), {(TIEHI, "HI", "function")}, set()),
+    "tielo_function_swapped": (function(TIELO, "LO", "1"), {(TIELO, "LO", "function")}, set()),
+    "tiehi_cell_leakage_doubled": (attr(TIEHI, None, "cell_leakage_power", 2.0),
+                                   {(TIEHI, "-", "cell_leakage_power")}, set()),
+    "tielo_cell_leakage_halved": (attr(TIELO, None, "cell_leakage_power", 0.5),
+                                  {(TIELO, "-", "cell_leakage_power")}, set()),
 }
 
 

@@ -1,0 +1,10 @@
+* cideq_buf_1 -- hand-written schematic (not extracted)
+* Non-inverting buffer: two minimum inverters.
+.SUBCKT cideq_buf_1 A Y VDD VSS
+* stage 1
+MN0 X A VSS VSS sg13_lv_nmos w=0.70u l=0.13u
+MP0 X A VDD VDD sg13_lv_pmos w=1.00u l=0.13u
+* stage 2
+MN1 Y X VSS VSS sg13_lv_nmos w=0.70u l=0.13u
+MP1 Y X VDD VDD sg13_lv_pmos w=1.00u l=0.13u
+.ENDS cideq_buf_1

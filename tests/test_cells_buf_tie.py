@@ -1,0 +1,223 @@
+"""cideq_buf_1, cideq_buf_4, cideq_tiehi, cideq_tielo: function of the Magic-extracted cells
+in ngspice (pre_layout=0, wells and substrate tied as the row's taps tie them), buf_4's
+output slew into the block's heaviest load, and their place in the sign-off.
+
+Buffer bench: a 20 ps-edge source drives one extracted cideq_inv_1, which drives A (so A has a
+real edge); Y drives LOAD (four extracted cideq_inv_1 inputs, "fo4") or a 70 fF capacitor.
+Tie bench: VDD ramps from 0 in 1 ns (start-up), the output drives four extracted cideq_inv_1
+inputs; the level is read at the end of the transient and from the operating point.
+One ngspice process per run, one thread, one folder per run under build/run/test/buf_tie/.
+Without the kit these tests fail with `nokit`.
+"""
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from cideq import kit
+from cideq.sim import divbench
+from cideq.sim.extract import magic_extract
+
+ROOT = Path(__file__).resolve().parents[1]
+RUN = ROOT / "build" / "run" / "test" / "buf_tie"
+BUFS = ("cideq_buf_1", "cideq_buf_4")
+TIES = {"cideq_tiehi": ("HI", 1), "cideq_tielo": ("LO", 0)}
+NEW = BUFS + tuple(TIES)
+INV = "cideq_inv_1"
+CORNERS = {"tt": ("mos_tt", 1.20, 27.0), "ss": ("mos_ss", 1.08, 125.0)}
+EDGE = 20e-12                   # source edges
+PERIOD = 2e-9                   # buffer runs: 500 MHz, 4 cycles
+CYCLES = 4
+STEP = 1e-12
+BLOCK_LOAD = 70e-15             # the block's heaviest output load (div16 spec, clk_div16)
+SLEW_TARGET = 75e-12            # spec max_transition, 20-80 %
+# buf_4's 20-80 % output slew into 70 fF at ss 1.08 V 125 °C does not meet SLEW_TARGET:
+# tests/unmet.csv holds the row; the test checks the figure stays what is stated there.
+BUF4_SS_SLEW = 133.7e-12        # the worse (rising) edge, measured on the extracted cell
+FULL = 0.02                     # full swing: within 2 % of VDD of the rail before each edge
+TIE_TOL = 1e-3                  # V: a tie output within 1 mV of its rail
+
+
+# ------------------------------------------------------------------ netlists and runs
+@pytest.fixture(scope="module")
+def spice(lib_gds):
+    """{cell: extracted .spice} of the new cells and the bench's inverter."""
+    out = {}
+    for cell in NEW + (INV,):
+        short = cell.removeprefix("cideq_")
+        out[cell] = magic_extract(lib_gds.parent / f"{short}.gds", cell, run_dir=RUN / "pex" / cell)
+    return out
+
+
+def _run(folder: Path, text: str, vectors) -> dict:
+    folder.mkdir(parents=True, exist_ok=True)
+    divbench._spiceinit(folder)
+    (folder / "out.raw").unlink(missing_ok=True)
+    (folder / "deck.sp").write_text(text)
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.root().parent), OMP_NUM_THREADS="1")
+    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True,
+                       text=True, stdin=subprocess.DEVNULL)
+    (folder / "ngspice.log").write_text(p.stdout + "\n--- stderr\n" + p.stderr)
+    raw = folder / "out.raw"
+    assert p.returncode == 0 and raw.is_file(), f"ngspice failed; see {folder / 'ngspice.log'}"
+    data = divbench.read_raw(raw)
+    data["_log"] = p.stdout
+    return data
+
+
+def _loads(spice, net, load):
+    if load == "fo4":
+        return [divbench._inst(f"ld{i}", spice[INV], INV, {"A": net, "Y": f"ld{i}", "VDD": "vdd",
+                                                            "VSS": "vss"}) for i in range(4)]
+    return [f"Cload {net} 0 {load:.6e}"]
+
+
+def _head(spice, cells, corner):
+    models, vdd, temp = CORNERS[corner]
+    inc = [f".include {spice[c]}" for c in dict.fromkeys(cells)]
+    return [f"* cideq buffer/tie bench, {corner}", f".lib {kit.path(kit.MOS_LIB)} {models}", *inc,
+            f".temp {temp:g}", ".option method=gear reltol=1e-4"], vdd
+
+
+def buffer_run(spice, cell, corner, load):
+    """One transient of `cell` (A driven by an extracted inv_1) into `load` ("fo4" or farads)."""
+    lines, vdd = _head(spice, (INV, cell), corner)
+    T = PERIOD
+    lines += [f"Vdd vdd 0 {vdd:g}",
+              f"Vsrc src 0 PULSE(0 {vdd:g} {T / 2:.6e} {EDGE:.6e} {EDGE:.6e} {T / 2 - EDGE:.6e} {T:.6e})",
+              divbench._inst("drv", spice[INV], INV, {"A": "src", "Y": "a", "VDD": "vdd", "VSS": "vss"}),
+              divbench._inst("dut", spice[cell], cell, {"A": "a", "Y": "y", "VDD": "vdd", "VSS": "vss"}),
+              *_loads(spice, "y", load),
+              f".tran {STEP:.6e} {(CYCLES + 0.5) * T:.6e}",
+              ".control", "run", "set filetype=ascii", "write out.raw v(src) v(a) v(y)", ".endc",
+              ".end", ""]
+    tag = "fo4" if load == "fo4" else f"{load * 1e15:g}fF"
+    data = _run(RUN / cell / f"{corner}_{tag}", "\n".join(lines), ("v(src)", "v(a)", "v(y)"))
+    data["_vdd"] = vdd
+    return data
+
+
+def edges(data):
+    """[(direction, delay A->Y at 50 %, Y 20-80 % slew)] for every A edge after the first cycle."""
+    t, a, y, vdd = data["time"], data["v(a)"], data["v(y)"], data["_vdd"]
+    out = []
+    for ta, d in divbench.crossings(t, a, vdd / 2):
+        if ta < PERIOD:
+            continue
+        rising = d > 0
+        ty = [x for x, _ in divbench.crossings(t, y, vdd / 2, rising) if x > ta]
+        lo = [x for x, _ in divbench.crossings(t, y, 0.2 * vdd, rising) if x > ta]
+        hi = [x for x, _ in divbench.crossings(t, y, 0.8 * vdd, rising) if x > ta]
+        if not (ty and lo and hi):
+            out.append(("rise" if rising else "fall", None, None))
+            continue
+        out.append(("rise" if rising else "fall", ty[0] - ta, abs(hi[0] - lo[0])))
+    return out
+
+
+def worst(data):
+    """{"rise"/"fall": (delay, slew)}, the larger of each over the measured edges."""
+    out = {}
+    for d, dl, sl in edges(data):
+        assert dl is not None, f"Y missed an A edge ({d})"
+        a, b = out.get(d, (0.0, 0.0))
+        out[d] = (max(a, dl), max(b, sl))
+    return out
+
+
+def follows(data):
+    """'' when Y equals A (non-inverting, full swing) just before every source edge after the
+    first; else the first reason it does not."""
+    t, a, y, vdd = data["time"], data["v(a)"], data["v(y)"], data["_vdd"]
+    for k in range(2, 2 * CYCLES + 1):
+        ts = k * PERIOD / 2 - 2 * EDGE
+        va, vy = divbench.interp(t, a, ts), divbench.interp(t, y, ts)
+        want = vdd if va > vdd / 2 else 0.0
+        if abs(vy - want) > FULL * vdd:
+            return f"t={ts * 1e9:.3f} ns: A={va:.3f} V, Y={vy:.3f} V (want {want:g} V)"
+    na = len(divbench.crossings(t, a, vdd / 2))
+    ny = len(divbench.crossings(t, y, vdd / 2))
+    return "" if na == ny else f"{na} A edges, {ny} Y edges"
+
+
+def tie_run(spice, cell, corner):
+    """Start-up transient (VDD 0 -> VDD in 1 ns, 20 ns) and operating point of a tie cell."""
+    pin, _ = TIES[cell]
+    lines, vdd = _head(spice, (INV, cell), corner)
+    lines += [f"Vdd vdd 0 PWL(0 0 1n {vdd:g})",
+              divbench._inst("dut", spice[cell], cell, {pin: "out", "VDD": "vdd", "VSS": "vss"}),
+              *_loads(spice, "out", "fo4"),
+              ".tran 5p 20n",
+              ".control", "run", "set filetype=ascii", "write out.raw v(vdd) v(out)",
+              f"alter Vdd dc = {vdd:g}", "op", "print v(out)", ".endc", ".end", ""]
+    data = _run(RUN / cell / corner, "\n".join(lines), ("v(vdd)", "v(out)"))
+    op = [ln for ln in data["_log"].splitlines() if ln.strip().lower().startswith("v(out)")]
+    assert op, "no operating point printed"
+    return vdd, data["v(out)"][-1], float(op[-1].split("=")[1])
+
+
+# ------------------------------------------------------------------ buffers
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+@pytest.mark.parametrize("cell", BUFS)
+def test_buffer_follows_input(spice, cell, corner):
+    load = "fo4" if cell == "cideq_buf_1" else BLOCK_LOAD
+    data = buffer_run(spice, cell, corner, load)
+    why = follows(data)
+    assert not why, f"{cell} {corner}: {why}"
+    w = worst(data)
+    print(f"{cell} {corner} load {load}: " + ", ".join(
+        f"Y {d} delay {w[d][0] * 1e12:.1f} ps slew(20-80) {w[d][1] * 1e12:.1f} ps" for d in sorted(w)))
+
+
+def test_buf4_slew_into_block_load_at_ss(spice):
+    """buf_4 into the block's 70 fF at ss 1.08 V 125 °C: 20-80 % slew of the worse Y edge.
+    The target (75 ps) is asserted when met; it is not (tests/unmet.csv, issue 8), so the
+    figure must stay the one stated there (BUF4_SS_SLEW, within 2 %)."""
+    w = worst(buffer_run(spice, "cideq_buf_4", "ss", BLOCK_LOAD))
+    slew = max(v[1] for v in w.values())
+    print(f"cideq_buf_4 ss 1.08 V 125 C, 70 fF: 20-80 % slew rise {w['rise'][1] * 1e12:.1f} ps, "
+          f"fall {w['fall'][1] * 1e12:.1f} ps (target {SLEW_TARGET * 1e12:g} ps)")
+    if slew <= SLEW_TARGET:
+        return
+    assert abs(slew / BUF4_SS_SLEW - 1) <= 0.02, \
+        f"buf_4 ss slew {slew * 1e12:.1f} ps, stated {BUF4_SS_SLEW * 1e12:.1f} ps (tests/unmet.csv)"
+
+
+def test_buffer_delays_tt(spice):
+    """The figures the report quotes, at tt 1.2 V 27 °C: buf_1 into FO4, buf_4 into 70 fF and
+    FO4.  Every edge is caught and a stronger buffer is faster into the same load."""
+    got = {}
+    for cell, load in (("cideq_buf_1", "fo4"), ("cideq_buf_4", "fo4"), ("cideq_buf_4", BLOCK_LOAD)):
+        w = worst(buffer_run(spice, cell, "tt", load))
+        got[cell, load] = w
+        print(f"{cell} tt load {load}: delay rise {w['rise'][0] * 1e12:.1f} / fall "
+              f"{w['fall'][0] * 1e12:.1f} ps, slew rise {w['rise'][1] * 1e12:.1f} / fall "
+              f"{w['fall'][1] * 1e12:.1f} ps")
+    for d in ("rise", "fall"):
+        assert got["cideq_buf_4", "fo4"][d][1] < got["cideq_buf_1", "fo4"][d][1]
+
+
+# ------------------------------------------------------------------ ties
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+@pytest.mark.parametrize("cell", sorted(TIES))
+def test_tie_output_at_its_rail(spice, cell, corner):
+    vdd, end, op = tie_run(spice, cell, corner)
+    want = vdd * TIES[cell][1]
+    print(f"{cell} {corner}: after start-up {end:.6f} V, operating point {op:.6f} V (rail {want:g} V)")
+    assert abs(end - want) <= TIE_TOL and abs(op - want) <= TIE_TOL
+
+
+# ------------------------------------------------------------------ sign-off membership
+def test_new_cells_are_in_the_signoff(lib_gds):
+    """The library sign-off (tests/test_signoff_lib.py: XOR, tap-wrapped DRC and the array, LVS)
+    and tests/test_check_tall.py take their cells from build/lib.gds: the new cells are there,
+    each with its schematic, Verilog model and generator."""
+    from cideq.signoff import library
+    cells = library.library_cells(lib_gds, "cideq_tap")
+    for cell in NEW:
+        short = cell.removeprefix("cideq_")
+        assert cell in cells, f"{cell} not in {lib_gds}"
+        for f in (ROOT / "cdl" / f"{cell}.cdl", ROOT / "cells" / short / f"{short}.v",
+                  ROOT / "cells" / short / f"{short}.py"):
+            assert f.is_file(), f"no {f}"

@@ -72,6 +72,10 @@ database.  Each rule's text is a `check.*` row of the rule table
 | `cideq_tap` | 1 | 0.48 × 5.04 | ptap under VSS, ntap under VDD |
 | `cideq_fill_1` | 1 | 0.48 × 5.04 | filler |
 | `cideq_inv_1` | 3 | 1.44 × 5.04 | inverter, N 0.70 / P 1.00 |
+| `cideq_buf_1` | 5 | 2.40 × 5.04 | buffer, two inverter stages of one finger |
+| `cideq_buf_4` | 9 | 4.32 × 5.04 | clock buffer: first stage two fingers, output four (4 × `cideq_buf_1`'s) |
+| `cideq_tiehi` | 3 | 1.44 × 5.04 | tie-high HI through a PMOS whose gate a diode-connected NMOS holds low (no gate on a rail) |
+| `cideq_tielo` | 3 | 1.44 × 5.04 | tie-low LO, the mirror of `cideq_tiehi`; two cells, since the flow places one tie beside each tied pin |
 | `cideq_tspc_div2` | 12 | 5.76 × 5.04 | TSPC divide-by-2 (CK → Q), clocked NMOS in a ptap ring; minimum size, for the slower stages |
 | `cideq_tspc_div2_2` | 17 | 8.16 × 5.04 | TSPC divide-by-2 for the input rate: stage-3 pull-up and output inverter ×2, a Q-gated keeper on QB and a leaker on A (lowest toggle rate at ff 125 °C under 1 MHz) |
 

@@ -61,12 +61,18 @@ Limits at each corner (ns, pF; from the committed files):
 | cideq_tall_typ_1p20V_27C.lib | `cideq_inv_1` | — | — | — | Y 0.019526 pF | 0.0974 ns |
 | cideq_tall_typ_1p20V_27C.lib | `cideq_tspc_div2` | 0.1901 ns | 0.0996 ns | 1.048 ns | Q 0.019238 pF | 0.0974 ns |
 | cideq_tall_typ_1p20V_27C.lib | `cideq_tspc_div2_2` | 0.1802 ns | 0.088 ns | 1.4203 ns | Q 0.03428 pF | 0.0974 ns |
+| cideq_tall_typ_1p20V_27C.lib | `cideq_buf_1` | — | — | — | Y 0.019786 pF | 0.0974 ns |
+| cideq_tall_typ_1p20V_27C.lib | `cideq_buf_4` | — | — | — | Y 0.079827 pF | 0.0974 ns |
 | cideq_tall_slow_1p08V_125C.lib | `cideq_inv_1` | — | — | — | Y 0.018594 pF | 0.1482 ns |
 | cideq_tall_slow_1p08V_125C.lib | `cideq_tspc_div2` | 0.3011 ns | 0.1532 ns | 2.1742 ns | Q 0.018815 pF | 0.1482 ns |
 | cideq_tall_slow_1p08V_125C.lib | `cideq_tspc_div2_2` | 0.2907 ns | 0.1371 ns | 2.3976 ns | Q 0.03325 pF | 0.1482 ns |
+| cideq_tall_slow_1p08V_125C.lib | `cideq_buf_1` | — | — | — | Y 0.019385 pF | 0.1482 ns |
+| cideq_tall_slow_1p08V_125C.lib | `cideq_buf_4` | — | — | — | Y 0.078265 pF | 0.1482 ns |
 | cideq_tall_fast_1p32V_m40C.lib | `cideq_inv_1` | — | — | — | Y 0.016195 pF | 0.0557 ns |
 | cideq_tall_fast_1p32V_m40C.lib | `cideq_tspc_div2` | 0.1269 ns | 0.0697 ns | 0.4709 ns | Q 0.01655 pF | 0.0557 ns |
 | cideq_tall_fast_1p32V_m40C.lib | `cideq_tspc_div2_2` | 0.1189 ns | 0.0647 ns | 0.5826 ns | Q 0.028301 pF | 0.0557 ns |
+| cideq_tall_fast_1p32V_m40C.lib | `cideq_buf_1` | — | — | — | Y 0.017399 pF | 0.0557 ns |
+| cideq_tall_fast_1p32V_m40C.lib | `cideq_buf_4` | — | — | — | Y 0.069904 pF | 0.0557 ns |
 
 ## Leakage
 
@@ -98,7 +104,15 @@ python -m cideq.liberty.xsim lib/cideq_tall_typ_1p20V_27C.lib [--jobs 2] [--corn
 
 One line per comparison, `cell pin entry point: lib X sim Y tol Z ok|FAIL` (Liberty
 units: ns, pF, pJ, pW); exit 1 on any FAIL, 2 with one line on bad input. About
-50 s per corner on 2 cores (≈ 80 ngspice runs).
+55 s per corner on 2 cores (≈ 120 ngspice runs; the buffers and ties add ≈ 40 runs
+of 0.1–0.2 s, ≈ 4 s of the 55); tests/test_liberty_xsim.py, three corners and 41
+damaged copies, takes 3 min 41 s to 4 min 4 s at `CIDEQ_JOBS=2` (other work on the
+machine).
+
+Cells: `cideq_inv_1`, the buffers `cideq_buf_1` and `cideq_buf_4` (A → Y, the
+inverter's bench and points), the dividers `cideq_tspc_div2` and
+`cideq_tspc_div2_2`, the ties `cideq_tiehi` (HI) and `cideq_tielo` (LO). A timed
+cell of the file that the bench does not know fails ("no bench").
 
 ### What is independent
 
@@ -120,7 +134,10 @@ reader (`cideq.liberty.write`).
   `cideq_inv_1` on its own supply. A capacitor on the inverter output shapes the
   edge, and a 0 V source between the inverter and the pin measures the pin's
   current. The cell has its own supply. Its output carries a capacitor, or four
-  `cideq_inv_1` inputs (FO4) for the clock limits.
+  `cideq_inv_1` inputs (FO4) for the clock limits. A tie has no input: its bench
+  is a power-up (every supply ramps from 0 V in 1 ns, then holds 20 µs), one copy
+  with its output open (its supply power gives the leakage) and one driving FO4,
+  each on its own supply.
 - **Measurement.** Thresholds come from the header:
   `input/output_threshold_pct_*` and `slew_lower/upper_threshold_pct_*`. The table
   slew is the measured slew divided by `slew_derate_from_library`. Each table is
@@ -134,7 +151,7 @@ Every table is compared at two points:
 | point | input edge | load |
 |---|---|---|
 | fast | 30 ps source ramp, no extra capacitance | 0.9 × the table's largest load |
-| slow | capacitance set (secant, ≤ 4 runs) for the table's largest slew; a divider: the largest up to 0.7 ns | inverter: 1.5 × the smallest load; divider: the second-largest |
+| slow | capacitance set (secant, ≤ 4 runs) for the table's largest slew; a divider: the largest up to 0.7 ns | inverter and buffers: 1.5 × the smallest load; divider: the second-largest |
 
 A ramp-made table describes a real edge only where the output does not move during
 the edge's slow tail. The points above are placed there; this was measured by
@@ -145,12 +162,18 @@ simulating `char`'s own ramp at the same slew and load:
 - A TSPC's light-load Q edge follows the shape of the CK edge: Q's transition
   reads +18 % at ss with a 0.33 ns edge and 1.5 fF, but only +1 % at 65 fF.
 - At 1.06–1.43 ns CK slews a real edge reads 9–10 % slower than the ramp.
+- `cideq_buf_4` at the fast point: a real edge reads `cell_rise` 4.3–4.8 % and
+  `cell_fall` 3.3–3.6 % slower than the table (`char`'s ramp at the measured slew
+  and load reproduces the table within 0.1 %). Its first stage, with 5.7 fF of
+  input, switches in the edge's tail. This is inside the 5 % tolerance, but only
+  just: 0.96 of it at tt and ss.
 
 ### Tolerances
 
 | entry | rule |
 |---|---|
 | `timing_sense`, `timing_type` | equal to what the simulation shows: which input edge moves the output which way, and whether the output moves on the CK fall |
+| `function` (a tie's output, `"1"` / `"0"`) | the level the output reaches at the end of the hold, open and driving FO4, within 1 % of VDD of it |
 | `cell_rise`, `cell_fall` | max(5 %, 2 ps) |
 | `rise_transition`, `fall_transition` | max(5 %, 4 ps): a divider's 20–45 ps light-load transitions read 2–4 ps slower with a real 0.33 ns CK edge |
 | `rise/fall_capacitance`, `capacitance` | 10 %: the charge into the pin over the edge ÷ VDD; for CK, the mean over one Q period |
@@ -180,7 +203,15 @@ four times); a divider's CK (through the driving `cideq_inv_1`, as always here)
 runs four phases of 0.2 µs before each 2 µs held phase, each (CK, Q) state held
 three times after the first group.  The file's value is compared with the median of the
 occurrences (one glitched window was seen once: a static inverter state read −3 pW
-in one of four holds that read 54.5 pW).
+in one of four holds that read 54.5 pW). The buffers are held like the inverter.
+
+A tie has one state, held 20 µs after power-up, not 2 µs: the power-up lifts its
+diode-connected gate node (0.34 V at tt), which then sinks through its diode in
+subthreshold, a logarithmic decay whose displacement current through the other
+transistor's gate reaches the supply. The floor 2 µs after power-up read
+1.1–4.7 × the state's DC value (tt 2.3 ×, ss `cideq_tiehi` 4.7 ×), after 10 µs up
+to 1.09 ×, and after 20 µs within 1 % of it at every corner. `char` starts its
+hold from the DC operating point, so its 2 µs hold is already the settled state.
 
 **Clock limits.** A divider "divides" when Q crosses VDD/2 exactly once per CK
 interval, alternating, with full swing (90 %/10 %) between crossings.
@@ -209,10 +240,14 @@ interval, alternating, with full swing (90 %/10 %) between crossings.
 script. Each one must fail on exactly the damaged entry and nothing else, apart
 from the `output_slew_limit` line for damage to `min_period` or `min_pulse_width`:
 
-- one value halved or doubled, for every entry type (20 copies);
-- `cell_rise` ↔ `cell_fall` swapped (inverter and divider);
-- `timing_sense` flipped to `positive_unate`;
-- the ss file under the ff file's name (24 copies in all, plus this one).
+- one value halved or doubled, for every entry type (20 copies), and for each
+  buffer entry type (9 copies);
+- `cell_rise` ↔ `cell_fall` swapped (inverter, divider, both buffers);
+- `timing_sense` flipped: `positive_unate` on the inverter and the divider,
+  `negative_unate` on both buffers;
+- a tie's `function` swapped (`"1"` ↔ `"0"`, each tie), a tie's
+  `cell_leakage_power` doubled (`cideq_tiehi`) and halved (`cideq_tielo`);
+- the ss file under the ff file's name (41 copies in all, plus this one).
 
 The simulations run once per corner and test session. A copy is only compared
 again.
