@@ -53,7 +53,7 @@ def test_floorplan_on_grid(tmp_path, capsys):
     lef = tmp_path / "c.lef"
     lef.write_text("".join(f"MACRO {n}\n  SIZE {w:.3f} BY 5.040 ;\nEND {n}\n" for n, w in
                            [("cideq_inv_1", 1.44), ("cideq_tspc_div2", 3.84),
-                            ("cideq_tspc_div2_2", 8.16), ("cideq_tap", 0.96)]))
+                            ("cideq_tspc_div2_2", 8.16), ("cideq_buf_4", 4.32), ("cideq_tap", 0.96)]))
     assert check.cmd_floorplan(lef, ROOT / "flow" / "div16" / "div16.v") == 0
     vals = dict(kv.split("=") for kv in capsys.readouterr().out.split())
     for k in ("CIDEQ_CORE_X", "CIDEQ_CORE_X2"):

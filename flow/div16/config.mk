@@ -49,6 +49,10 @@ export CIDEQ_STRAP_OFFSET ?= 1.92
 # Keep every instance and net as drawn: no buffers, no resizing, no clock tree.
 export PRE_FLOORPLAN_TCL = $(CIDEQ_FLOW_DIR)/dont_touch.tcl
 export SKIP_CTS_REPAIR_TIMING = 1
+# CTS builds a tree only for the block input's net (one sink, so none is built): the
+# divided clocks' nets reach a CK and an output buffer, and a tree there would cut
+# into the hand-written netlist (dont_touch instances).
+export CTS_ARGS = -clk_nets ck0
 export SKIP_INCREMENTAL_REPAIR = 1
 export SKIP_LAST_GASP = 1
 export DONT_BUFFER_PORTS = 1

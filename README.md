@@ -130,7 +130,7 @@ least 1.8 × the kit flip-flop's at every corner and temperature.
 | Liberty | three corners (docs/liberty.md): OpenSTA reads each; one arc per cell re-simulated within max(5 %, 2 ps); a fresh characterization within 1 % (0.5 ps); Verilog `specify` delays from the typical file | tests/test_liberty_committed.py, tests/test_liberty_format.py |
 | clock limits | `min_period`, `min_pulse_width`, CK `max_transition`, output `max_capacitance` measured per corner; OpenSTA at ss and ff: 1 % past each fails, 1 % inside passes | tests/test_liberty_limits.py |
 | Liberty cross-check | `cideq.liberty.xsim`, a separately written bench (a ramp through `cideq_inv_1`, thresholds from the file): every entry type at every corner; damaged copies fail | tests/test_liberty_xsim.py, tests/cases/damage_liberty.py |
-| block | div16 (inverter, `cideq_tspc_div2_2`, three `cideq_tspc_div2`, taps, fill) through ORFS on `CideqTallSite`; merged GDS clean in the kit DRC, in `cideq check tall` and matching in the kit LVS; taps on rows of any length | flow/div16/run.sh, tests/test_flow_div16.py, tests/test_flow_taps.py, tests/test_check_tall_block.py |
+| block | div16 (`cideq_buf_4` on the input, `cideq_tspc_div2_2`, three `cideq_tspc_div2`, a `cideq_buf_4` on each output, taps, fill) through ORFS on `CideqTallSite`; merged GDS clean in the kit DRC, in `cideq check tall` and matching in the kit LVS; taps on rows of any length | flow/div16/run.sh, tests/test_flow_div16.py, tests/test_flow_taps.py, tests/test_check_tall_block.py |
 | block timing | flow/div16/spec.csv writes the SDC and derates; STA at ss/tt/ff with Liberty and SPEF (OpenRCX max/nom/min) per corner; what STA used equals the spec (damaged copies fail); every violation is a row of tests/unmet.csv | flow/div16/sta.tcl, tests/test_div16_spec.py |
 
 Notes: the cells are tapless, so Magic's extraction of a lone cell ties its
