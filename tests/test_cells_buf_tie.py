@@ -9,8 +9,6 @@ inputs; the level is read at the end of the transient and from the operating poi
 One ngspice process per run, one thread, one folder per run under build/run/test/buf_tie/.
 Without the kit these tests fail with `nokit`.
 """
-import os
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -51,19 +49,7 @@ def spice(lib_gds):
 
 
 def _run(folder: Path, text: str, vectors) -> dict:
-    folder.mkdir(parents=True, exist_ok=True)
-    divbench._spiceinit(folder)
-    (folder / "out.raw").unlink(missing_ok=True)
-    (folder / "deck.sp").write_text(text)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.root().parent), OMP_NUM_THREADS="1")
-    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True,
-                       text=True, stdin=subprocess.DEVNULL)
-    (folder / "ngspice.log").write_text(p.stdout + "\n--- stderr\n" + p.stderr)
-    raw = folder / "out.raw"
-    assert p.returncode == 0 and raw.is_file(), f"ngspice failed; see {folder / 'ngspice.log'}"
-    data = divbench.read_raw(raw)
-    data["_log"] = p.stdout
-    return data
+    return divbench.run_deck(folder, text)
 
 
 def _loads(spice, net, load):

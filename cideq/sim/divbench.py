@@ -94,18 +94,27 @@ def _cell_modules():
     return cell_modules(repo_root() / "cells")
 
 
+# inputs a divider may have beside CK, held at a level for the toggle-rate bench (the net
+# they are wired to; the Verilog model sees the same level): an active-low reset inactive
+BENCH_TIES = {"RESET_B": "vdd"}
+
+
 def library_duts() -> dict:
     """Every clocked cell of cells/ (a CK input and a Q output), in name order, then the
-    kit flip-flop wired as a divider (Q_N->D, RESET_B high)."""
+    kit flip-flop wired as a divider (Q_N->D, RESET_B high).  A cell's RESET_B input is
+    tied high (BENCH_TIES), as the kit flip-flop's."""
     out = {}
     for mod in _cell_modules():
         pins = getattr(mod, "PINS", {})
         if pins.get("CK") != "input" or pins.get("Q") != "output":
             continue
         extra = [p for p in pins if p not in ("CK", "Q", "VDD", "VSS")]
-        if extra:
-            raise BenchError(f"{mod.CELL}: pins {extra} need a wiring in the bench")
-        out[mod.CELL] = Dut(mod.CELL, (("CK", "ck"), ("Q", "q"), ("VDD", "vdd"), ("VSS", "vss")),
+        unwired = [p for p in extra if not (p in BENCH_TIES and pins[p] == "input")]
+        if unwired:
+            raise BenchError(f"{mod.CELL}: pins {unwired} need a wiring in the bench")
+        ties = tuple((p, BENCH_TIES[p]) for p in extra)
+        out[mod.CELL] = Dut(mod.CELL, (("CK", "ck"), ("Q", "q")) + ties +
+                            (("VDD", "vdd"), ("VSS", "vss")),
                             ("q",), bool(getattr(mod, "DYNAMIC", False)), f"{mod.SHORT}.gds",
                             f"cells/{mod.SHORT}/{mod.SHORT}.v", mod.CELL, f"cdl/{mod.CELL}.cdl")
     out[KIT_FF] = Dut(KIT_FF, (("CLK", "ck"), ("Q", "q"), ("Q_N", "qn"), ("D", "qn"),
@@ -280,6 +289,34 @@ def _spiceinit(folder: Path):
     (folder / ".spiceinit").write_text(src.rstrip("\n") + "\nset num_threads=1\n")
 
 
+def ngspice(folder: Path, text: str) -> subprocess.CompletedProcess:
+    """Write `text` as folder/deck.sp beside the kit's .spiceinit (one thread) and run
+    ngspice on it in batch mode; a stale out.raw is removed first.  Every ngspice run of
+    the bench goes through here."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    _spiceinit(folder)
+    (folder / "out.raw").unlink(missing_ok=True)
+    (folder / "deck.sp").write_text(text)
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.root().parent), OMP_NUM_THREADS="1")
+    return subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True,
+                          text=True, stdin=subprocess.DEVNULL)
+
+
+def run_deck(folder: Path, text: str) -> dict:
+    """Run one ngspice deck (text, writing out.raw) in `folder`; its vectors (read_raw)
+    with "_log" (stdout) and "_folder"; AssertionError naming the log when ngspice fails
+    or writes no out.raw."""
+    folder = Path(folder)
+    p = ngspice(folder, text)
+    (folder / "ngspice.log").write_text(p.stdout + "\n--- stderr\n" + p.stderr)
+    raw = folder / "out.raw"
+    assert p.returncode == 0 and raw.is_file(), f"ngspice failed; see {folder / 'ngspice.log'}"
+    data = read_raw(raw)
+    data["_log"], data["_folder"] = p.stdout, folder
+    return data
+
+
 def read_raw(path: Path) -> dict:
     """ASCII ngspice raw file -> {vector name: [values]} (real data)."""
     lines = Path(path).read_text().splitlines()
@@ -337,16 +374,10 @@ def simulate(d: Dut, chain, corner, temp, freq, save=(), tag="", step_div=STEP_D
         if folder.exists():
             shutil.rmtree(folder)
         folder.mkdir(parents=True)
-        env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.root().parent),
-                   OMP_NUM_THREADS="1")
-        _spiceinit(folder)
         log = ""
         for div, opts in ((step_div, options),) + RETRIES:
-            (folder / "out.raw").unlink(missing_ok=True)
-            (folder / "deck.sp").write_text(deck(d, chain, corner, temp, freq, save,
-                                                 step_div=div, options=opts, start=start))
-            p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
-                               capture_output=True, text=True, stdin=subprocess.DEVNULL)
+            p = ngspice(folder, deck(d, chain, corner, temp, freq, save, step_div=div,
+                                     options=opts, start=start))
             log += f"=== T/{div}, .option {opts}\n{p.stdout}\n--- stderr\n{p.stderr}\n"
             if "Timestep too small" not in p.stdout + p.stderr:
                 break
@@ -517,13 +548,22 @@ def droop(data, vdd, nets, settle=SETTLE, ncyc=NCYC) -> list:
 
 
 # ---------------------------------------------------------------- reference sequence
+def model_ties(d: Dut) -> dict:
+    """{input port: 0 or 1} of the DUT's inputs the bench holds at a supply (RESET_B high),
+    for its Verilog model."""
+    return {port: int(net == "vdd") for port, net in d.pins
+            if net in ("vdd", "vss") and port not in ("VDD", "VSS")}
+
+
 def reference(d: Dut) -> list:
-    """The Verilog model's Q before each rising edge (NCYC + MAX_PHASE long)."""
+    """The Verilog model's Q before each rising edge (NCYC + MAX_PHASE long), with the
+    inputs the bench ties held at the same level."""
     if d.model:
         vfile, module = repo_root() / d.model, d.module
+        ties = model_ties(d)
     else:
-        vfile, module = repo_root() / REF_MODEL, REF_MODULE
-    return list(vmodel.q_sequence(vfile, module, NCYC + MAX_PHASE))
+        vfile, module, ties = repo_root() / REF_MODEL, REF_MODULE, {}
+    return list(vmodel.q_sequence(vfile, module, NCYC + MAX_PHASE, ties=ties))
 
 
 # ---------------------------------------------------------------- capacitance, driver
@@ -552,11 +592,7 @@ def pin_cap(cell: str, spice: Path, conn: dict, pin_net: str, outputs=(), corner
         a = T / 2 + k * T
         text += f".meas tran q{i} INTEG i(Vsrc) FROM={a:.6e} TO={a + T / 2:.6e}\n"
     text += ".end\n"
-    (folder / "deck.sp").write_text(text)
-    _spiceinit(folder)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.root().parent))
-    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True,
-                       text=True, stdin=subprocess.DEVNULL)
+    p = ngspice(folder, text)
     (folder / "ngspice.log").write_text(p.stdout + "\n--- stderr\n" + p.stderr)
     vals = [float(m) for m in re.findall(r"^\s*q[01]\s*=\s*(\S+)", p.stdout, re.M)]
     if p.returncode != 0 or len(vals) != 2:

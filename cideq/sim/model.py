@@ -3,7 +3,8 @@
 Testbench: CK starts low, rising edge k at T/2 + k*T; Q is printed SAMPLE_BEFORE*T before
 edge k+1 (the value after edge k), the same sampling as the SPICE bench.  Specify delays
 are on (-gspecify); the default period (10 ns) is long compared to them.  Only the CK and Q
-ports are connected (supply ports, if any, are left open).
+ports are connected, and the inputs given in `ties` (e.g. RESET_B held high), each to a
+constant; supply ports, if any, are left open.
 x/z samples are returned as -1: a model must leave x by itself (e.g. an `initial` block).
 """
 import functools
@@ -30,7 +31,7 @@ _TB = """\
 module cideq_tb;
   reg CK = 1'b0;
   wire Q;
-  {module} dut (.{ck}(CK), .{q}(Q));
+  {module} dut (.{ck}(CK), .{q}(Q){ties});
   integer k;
   initial begin
     #({half:.6f});
@@ -46,17 +47,22 @@ endmodule
 """
 
 
-def q_sequence(vfile, module, cycles, ck="CK", q="Q", period_ns=PERIOD_NS, run_dir=None):
+def q_sequence(vfile, module, cycles, ck="CK", q="Q", period_ns=PERIOD_NS, run_dir=None,
+               ties=None):
+    """ties: {input port: 0 or 1} held constant for the whole run."""
     vfile = Path(vfile).resolve()
     if not vfile.is_file():
         raise ModelError(f"no such Verilog model: {vfile}")
+    tie = tuple(sorted((str(p), int(v)) for p, v in (ties or {}).items()))
+    if any(v not in (0, 1) for _, v in tie):
+        raise ModelError(f"ties must be 0 or 1: {dict(tie)}")
     with _LOCK:
         return list(_cached(str(vfile), vfile.stat().st_mtime_ns, module, cycles, ck, q,
-                            period_ns, str(run_dir) if run_dir else None))
+                            period_ns, str(run_dir) if run_dir else None, tie))
 
 
 @functools.lru_cache(maxsize=64)
-def _cached(vfile, _mtime, module, cycles, ck, q, period_ns, run_dir):
+def _cached(vfile, _mtime, module, cycles, ck, q, period_ns, run_dir, tie=()):
     half = period_ns / 2
     wait = half - SAMPLE_BEFORE * period_ns
     run = Path(run_dir) if run_dir else repo_root() / "build" / "run" / "model" / module
@@ -65,7 +71,8 @@ def _cached(vfile, _mtime, module, cycles, ck, q, period_ns, run_dir):
     run.mkdir(parents=True)
     tb = run / "tb.v"
     tb.write_text(_TB.format(module=module, ck=ck, q=q, half=half, wait=wait,
-                             rest=SAMPLE_BEFORE * period_ns, cycles=cycles))
+                             rest=SAMPLE_BEFORE * period_ns, cycles=cycles,
+                             ties="".join(f", .{p}(1'b{v})" for p, v in tie)))
     p = subprocess.run(["iverilog", "-gspecify", "-s", "cideq_tb", "-o", str(run / "tb.vvp"),
                         str(tb), vfile], capture_output=True, text=True, cwd=run)
     if p.returncode != 0:
