@@ -1,6 +1,7 @@
-"""cideq_buf_1, cideq_buf_4, cideq_tiehi, cideq_tielo: function of the Magic-extracted cells
-in ngspice (pre_layout=0, wells and substrate tied as the row's taps tie them), buf_4's
-output slew into the block's heaviest load, and their place in the sign-off.
+"""cideq_buf_1, cideq_buf_4, cideq_buf_16, cideq_tiehi, cideq_tielo: function of the
+Magic-extracted cells in ngspice (pre_layout=0, wells and substrate tied as the row's taps tie
+them), the output slew of buf_4 and buf_16 into the block's heaviest load, and their place in
+the sign-off.
 
 Buffer bench: a 20 ps-edge source drives one extracted cideq_inv_1, which drives A (so A has a
 real edge); Y drives LOAD (four extracted cideq_inv_1 inputs, "fo4") or a 70 fF capacitor.
@@ -19,7 +20,7 @@ from cideq.sim.extract import magic_extract
 
 ROOT = Path(__file__).resolve().parents[1]
 RUN = ROOT / "build" / "run" / "test" / "buf_tie"
-BUFS = ("cideq_buf_1", "cideq_buf_4")
+BUFS = ("cideq_buf_1", "cideq_buf_4", "cideq_buf_16")
 TIES = {"cideq_tiehi": ("HI", 1), "cideq_tielo": ("LO", 0)}
 NEW = BUFS + tuple(TIES)
 INV = "cideq_inv_1"
@@ -170,11 +171,24 @@ def test_buf4_slew_into_block_load_at_ss(spice):
         f"buf_4 ss slew {slew * 1e12:.1f} ps, stated {BUF4_SS_SLEW * 1e12:.1f} ps (tests/unmet.csv)"
 
 
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+def test_buf16_slew_into_block_load(spice, corner):
+    """buf_16, the block's output driver, into the block's 70 fF: the worse Y edge's 20-80 %
+    slew within the spec's max_transition (75 ps), at tt 1.2 V 27 °C and ss 1.08 V 125 °C."""
+    w = worst(buffer_run(spice, "cideq_buf_16", corner, BLOCK_LOAD))
+    slew = max(v[1] for v in w.values())
+    print(f"cideq_buf_16 {corner}, 70 fF: 20-80 % slew rise {w['rise'][1] * 1e12:.1f} ps, "
+          f"fall {w['fall'][1] * 1e12:.1f} ps; delay rise {w['rise'][0] * 1e12:.1f} ps, "
+          f"fall {w['fall'][0] * 1e12:.1f} ps (target {SLEW_TARGET * 1e12:g} ps)")
+    assert slew <= SLEW_TARGET, f"buf_16 {corner} slew {slew * 1e12:.1f} ps > {SLEW_TARGET * 1e12:g} ps"
+
+
 def test_buffer_delays_tt(spice):
     """The figures the report quotes, at tt 1.2 V 27 °C: buf_1 into FO4, buf_4 into 70 fF and
     FO4.  Every edge is caught and a stronger buffer is faster into the same load."""
     got = {}
-    for cell, load in (("cideq_buf_1", "fo4"), ("cideq_buf_4", "fo4"), ("cideq_buf_4", BLOCK_LOAD)):
+    for cell, load in (("cideq_buf_1", "fo4"), ("cideq_buf_4", "fo4"), ("cideq_buf_4", BLOCK_LOAD),
+                       ("cideq_buf_16", BLOCK_LOAD)):
         w = worst(buffer_run(spice, cell, "tt", load))
         got[cell, load] = w
         print(f"{cell} tt load {load}: delay rise {w['rise'][0] * 1e12:.1f} / fall "
@@ -182,6 +196,7 @@ def test_buffer_delays_tt(spice):
               f"{w['fall'][1] * 1e12:.1f} ps")
     for d in ("rise", "fall"):
         assert got["cideq_buf_4", "fo4"][d][1] < got["cideq_buf_1", "fo4"][d][1]
+        assert got["cideq_buf_16", BLOCK_LOAD][d][1] < got["cideq_buf_4", BLOCK_LOAD][d][1]
 
 
 # ------------------------------------------------------------------ ties
