@@ -62,16 +62,24 @@ class CellDraw:
         self.add(g.rect("NWell", -e, t.nwell_y0, self.w + e, t.nwell_y1))
         self.add(g.rect("pSD", 0, t.psd_y0, self.w, t.psd_y1))
 
+    def tie_psd(self, x0, x1):
+        """pSD of a tie on the VSS edge from x0 to x1 (site-grid ends): pSD.c1 beyond its
+        ends, and the height a lone one-site tie needs for pSD.k, whatever its length: every
+        VSS-edge tie of every cell has the same pSD band, so that the ties of the mirrored
+        row below, abutted in any orientation, merge with it or stand a site apart, and
+        never poke past it towards a ring's inner pSD edge."""
+        t, c1 = self.t, self.R("pSD.c1")
+        wide = t.site + 2 * c1
+        half = max(t.tie_half + c1, g._snap(self.R("pSD.k") / wide / 2 + 0.0049))
+        return g.rect("pSD", x0 - c1, -half, x1 + c1, half)
+
     def ptap_strip(self, x0=None, x1=None):
         """Abutted substrate tie under the VSS rail, contacted at every site centre."""
         t = self.t
         x0 = 0 if x0 is None else x0
         x1 = self.w if x1 is None else x1
         strip = g.rect("Activ", x0, -t.tie_half, x1, t.tie_half)
-        c1 = self.R("pSD.c1")
-        wide = x1 - x0 + 2 * c1                     # a lone one-site tie still meets pSD.k
-        half = max(t.tie_half + c1, g._snap(self.R("pSD.k") / wide / 2 + 0.0049))
-        self.add(strip, g.rect("pSD", x0 - c1, -half, x1 + c1, half))
+        self.add(strip, self.tie_psd(x0, x1))
         self._tie_contacts(0.0, x0, x1)
 
     def ntap_strip(self):
@@ -87,16 +95,23 @@ class CellDraw:
                 self.add(g.rect("Cont", x - a / 2, y - a / 2, x + a / 2, y + a / 2))
 
     def guard_ring(self, x0=0.0, x1=None):
-        """Closed ptap ring from x0 to x1: the VSS tie strip is its bottom bar."""
+        """Closed ptap ring from x0 to x1: the VSS tie strip is its bottom bar.
+
+        The bottom bar lies on the row edge, where the mirrored row below puts its own ties
+        (tap cells, other rings): it runs on out to the whole sites around the ring, so that
+        every tie Activ on a VSS edge starts and ends on the site grid, with the common tie
+        pSD band (tie_psd), and two of them, from any two cells in any orientation, either
+        touch or stand a site apart (> Act.b, > pSD.b + 2 pSD.c1)."""
         t, R = self.t, self.R
         x1 = self.w if x1 is None else x1
         w = t.ring_w
-        ring = g.merge(g.rect("Activ", x0, -t.tie_half, x1, t.tie_half),
+        b0, b1 = g.site_floor(x0, t.site), g.site_ceil(x1, t.site)
+        ring = g.merge(g.rect("Activ", b0, -t.tie_half, b1, t.tie_half),
                        g.rect("Activ", x0, -t.tie_half, x0 + w, t.ring_top[1]),
                        g.rect("Activ", x1 - w, -t.tie_half, x1, t.ring_top[1]),
                        g.rect("Activ", x0, t.ring_top[0], x1, t.ring_top[1]))
-        self.add(ring, g.grow(ring, "Activ", R("pSD.c1"), "pSD"))
-        self._tie_contacts(0.0, x0, x1)
+        self.add(ring, g.grow(ring, "Activ", R("pSD.c1"), "pSD"), self.tie_psd(b0, b1))
+        self._tie_contacts(0.0, b0, b1)
 
     # ------------------------------------------------------------ output
     def make(self, layout: db.Layout) -> db.Cell:

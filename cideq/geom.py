@@ -5,6 +5,8 @@ Layer names are the kit's (Activ, GatPoly, Cont, Metal1, Via1, Metal2, pSD,
 NWell, ...).  Numbers come from a `Rules` table passed in; nothing here
 knows a rule value by heart.
 """
+import math
+
 import klayout.db as db
 
 GRID_NM = 5
@@ -54,6 +56,16 @@ def cont_row(R, y, x0, x1):
 
 def _snap(v):
     return round(v * 1000 / GRID_NM) * GRID_NM / 1000
+
+
+def site_floor(v, site):
+    """The site-grid line at or left of v (µm)."""
+    return math.floor(round(v / site, 6)) * site
+
+
+def site_ceil(v, site):
+    """The site-grid line at or right of v (µm)."""
+    return math.ceil(round(v / site, 6)) * site
 
 
 def sd_contact(R, x, y0, y1):

@@ -26,6 +26,7 @@ CK is high.  Checks, on the waveforms at the cell's pins:
 One ngspice process per run, one thread, one folder per run under build/run/test/msr_div2/.
 Without the kit these tests fail with `nokit`.
 """
+import re
 import subprocess
 from pathlib import Path
 
@@ -202,3 +203,32 @@ def test_extraction_matches_the_schematic(dut):
     names = divbench.schematic_names(divbench.netlist(CELL), ROOT / "cdl" / f"{CELL}.cdl", CELL)
     assert names, "extracted cideq_msr_div2 does not match cdl/cideq_msr_div2.cdl"
     assert {"A", "C", "MB", "SD", "CKB", "CKP"} <= {n.upper() for n in names.values()}
+
+
+def kit_macro_area(macro: str) -> float:
+    """µm² of a kit cell from its SIZE in the kit's cell LEF."""
+    text = kit.path(kit.CELL_LEF).read_text()
+    m = re.search(rf"^MACRO {macro}\b.*?^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text, re.M | re.S)
+    assert m, f"no SIZE for {macro} in the kit LEF"
+    return float(m.group(1)) * float(m.group(2))
+
+
+def area_within(area: float, limit: float) -> bool:
+    """The area target: at most the limit, compared on the 1e-6 µm² grid (no float slack)."""
+    return round(area, 6) <= round(limit, 6)
+
+
+def test_area_at_most_the_kit_flip_flop(lib_gds):
+    """Issue 8 target: cideq_msr_div2 no larger than the kit sg13g2_dfrbp_1 (52.6 µm²) it
+    replaces as a resettable divider; prBoundary width x the template height."""
+    from cideq.liberty import char
+    ours = char.cell_width(lib_gds.parent / "msr_div2.gds", CELL) * char.HEIGHT
+    kit_ff = kit_macro_area("sg13g2_dfrbp_1")
+    print(f"{CELL} {ours:.2f} um2, sg13g2_dfrbp_1 {kit_ff:.2f} um2 ({ours / kit_ff:.0%})")
+    assert abs(ours - 50.8032) < 1e-6 and abs(kit_ff - 52.6176) < 1e-3
+    assert area_within(ours, kit_ff)
+
+
+@pytest.mark.parametrize("area,ok", [(52.6176, True), (52.6177, False)])
+def test_area_gate_limit(area, ok):
+    assert area_within(area, 52.6176) is ok

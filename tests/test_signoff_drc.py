@@ -45,34 +45,48 @@ def test_tap_wrap_places_tap_cell_tap_abutted(lib, tmp_path):
                    for s in top.shapes(lay.find_layer(8, 25)).each())
     assert ("A", 480 + 480, 1680) in texts and ("Y", 480 + 980, 1690) in texts
 
-def test_abut_array_rows_taps_and_mirror(lib, tmp_path):
-    cells = ["inv_1_notap", "nand2_1_notap"] * 6          # 6 × 3.36 µm = 20.16 µm
-    out = drc.abut_array(lib, cells, "tap", tmp_path / "a.gds", rows=2, tap_every=10.0)
+def test_pair_array_every_pair_every_orientation(lib, tmp_path):
+    cells = ["inv_1_notap", "nand2_1_notap"]
+    out = drc.pair_array(lib, cells, "tap", tmp_path / "a.gds", row_width=12.0)
     lay = db.Layout()
     lay.read(str(out))
     top = lay.cell("cideq_array")
+    width = {"tap": 480, "inv_1_notap": 1440, "nand2_1_notap": 1920}
     rows = {}
     for i in top.each_inst():
-        t = i.trans
-        rows.setdefault((t.disp.y, t.is_mirror()), []).append((t.disp.x, lay.cell(i.cell_index).name))
-    assert sorted(rows) == [(0, False), (2 * H, True)]       # row 2: MX, origin y = 2H
-    for key, row in rows.items():
-        row.sort()
-        names = [n for _, n in row]
-        assert names[0] == "tap" and names[-1] == "tap"
-        assert [n for n in names if n != "tap"] == cells
+        c = lay.cell(i.cell_index)
+        b = drc.boundary_box(lay, c).transformed(i.trans)      # the placed boundary
+        o = str(i.trans).split()[0]                             # r0 m90 (R0 row), m0 r180 (MX)
+        rows.setdefault(b.bottom, []).append((b.left, c.name, o, o in ("m0", "r180")))
+    ys = sorted(rows)
+    assert ys == [k * H for k in range(len(ys))] and len(ys) >= 2
+    seen_pairs, seen_orient = set(), set()
+    for k, y in enumerate(ys):
+        row = sorted(rows[y])
+        assert all(d == (k % 2 == 1) for _, _, _, d in row)   # rows alternate R0 / MX
         x = 0
-        for px, n in row:                                     # abutted, no gaps
-            assert px == x
-            x += 480 if n == "tap" else (1440 if n.startswith("inv") else 1920)
-        # no stretch of non-tap cells longer than 10 µm
-        run = 0
-        for _, n in row:
-            run = 0 if n == "tap" else run + (1440 if n.startswith("inv") else 1920)
-            assert run <= 10000
-    assert drc.boundary_box(lay, top).height() == 2 * H
+        for px, n, o, _ in row:                                  # abutted, no gaps
+            assert px == x, (k, row)
+            x += width[n]
+        names = [n for _, n, _, _ in row]
+        assert names[0] == "tap" and names[-1] == "tap"
+        for a, b in zip(row, row[1:]):
+            if a[1] != "tap" and b[1] != "tap":
+                flip = ("m90", "r180")
+                seen_pairs.add((a[1], a[2] in flip, b[1], b[2] in flip))
+        seen_orient |= {(n, o) for _, n, o, _ in row if n != "tap"}
+        run = 0                                                  # two cells between taps
+        for _, n, _, _ in row:
+            run = 0 if n == "tap" else run + 1
+            assert run <= 2
+    want = {(a, fa, b, fb) for a in cells for b in cells for fa in (False, True)
+            for fb in (False, True)}
+    assert seen_pairs == want
+    assert seen_orient == {(c, o) for c in cells for o in ("r0", "m90", "m0", "r180")}
+    assert drc.boundary_box(lay, top).height() == len(ys) * H
 
-def test_abut_array_rejects_height_mismatch(tmp_path):
+
+def test_pair_array_rejects_height_mismatch(tmp_path):
     gds = st.kit_cells(["sg13g2_inv_1"], tmp_path / "k.gds")
     lay = db.Layout()
     lay.read(str(gds))
@@ -80,14 +94,14 @@ def test_abut_array_rejects_height_mismatch(tmp_path):
     t.shapes(lay.layer(189, 4)).insert(db.Box(0, 0, 480, 3000))
     lay.write(str(gds))
     with pytest.raises(ValueError, match="height"):
-        drc.abut_array(gds, ["sg13g2_inv_1"], "short_tap", tmp_path / "a.gds")
+        drc.pair_array(gds, ["sg13g2_inv_1"], "short_tap", tmp_path / "a.gds")
 
 def test_tapwrapped_cell_is_drc_clean(lib, tmp_path):
     out = drc.tap_wrap(lib, "inv_1_notap", "tap", tmp_path / "w.gds")
     assert drc.run_drc(out, "inv_1_notap_tapwrap", run_dir_for("drc", "test_tapwrap_clean")) == {}
 
 def test_array_is_drc_clean(lib, tmp_path):
-    out = drc.abut_array(lib, ["inv_1_notap", "nand2_1_notap"], "tap", tmp_path / "a.gds", rows=2)
+    out = drc.pair_array(lib, ["inv_1_notap", "nand2_1_notap"], "tap", tmp_path / "a.gds")
     assert drc.run_drc(out, "cideq_array", run_dir_for("drc", "test_array_clean")) == {}
 
 def test_lone_tapless_cell_fails_latchup(lib):

@@ -1,5 +1,5 @@
 """python -m cideq.signoff [xor|drc|lvs|all] [--gds build/lib.gds] [--cdl cdl] [--tap cideq_tap]
-[--cell NAME ...] [--tap-every UM] [--rows 2] [--jobs 2]
+[--cell NAME ...] [--tap-every UM] [--jobs 2]
 
 Prints one line per check and exits 1 unless everything passes (2 on a crashed run).
 """
@@ -20,12 +20,11 @@ def main(argv=None):
     p.add_argument("--cell", action="append")
     p.add_argument("--tap-every", type=float, default=None,
                    help="longest stretch without a tap, µm (default: 2 × tall.tap_distance)")
-    p.add_argument("--rows", type=int, default=2)
     p.add_argument("--jobs", type=int, default=2)
     a = p.parse_args(argv)
     steps = ("xor", "drc", "lvs") if a.step == "all" else (a.step,)
     try:
-        res = signoff(a.gds, a.cdl, a.tap, a.cell, steps, a.tap_every, a.rows, a.jobs)
+        res = signoff(a.gds, a.cdl, a.tap, a.cell, steps, a.tap_every, a.jobs)
     except kit.NoKit as e:
         print(e, file=sys.stderr)
         return 2

@@ -142,6 +142,70 @@ def _place(top: db.Cell, cell: db.Cell, box: db.Box, x: int, y: int, mirror=Fals
     top.insert(db.CellInstArray(cell.cell_index(), t))
 
 
+def _place_o(top: db.Cell, cell: db.Cell, box: db.Box, x: int, y: int, row_mx: bool,
+             flip: bool):
+    """Place `cell` with its boundary's left edge at x in a row whose bottom is y (row_mx
+    False: R0, or MY when flip) or whose top is y (row_mx True: MX, or R180 when flip)."""
+    if row_mx:
+        t = (db.Trans(db.Trans.R180, x + box.right, y + box.bottom) if flip
+             else db.Trans(db.Trans.M0, x - box.left, y + box.bottom))
+    else:
+        t = (db.Trans(db.Trans.M90, x + box.right, y - box.bottom) if flip
+             else db.Trans(db.Trans.R0, x - box.left, y - box.bottom))
+    top.insert(db.CellInstArray(cell.cell_index(), t))
+
+
+def pair_groups(cells):
+    """Every ordered pair (a, b) of `cells` (a == b too), each in the four horizontal
+    orientation pairs: [((a, flip_a), (b, flip_b)), ...]; flip = mirrored about the
+    cell's vertical axis (MY in an R0 row, R180 in an MX row)."""
+    return [((a, fa), (b, fb)) for a in cells for b in cells
+            for fa in (False, True) for fb in (False, True)]
+
+
+def pair_array(lib_gds, cells, tap_cell, out_gds, row_width=200.0) -> Path:
+    """Write out_gds with top cell `cideq_array`: every group of pair_groups(cells) as
+    tap | a | b, abutted, rows filled up to `row_width` µm and closed by a tap; rows
+    alternate R0 (origin at k·H) and MX (origin at (k+1)·H), so neighbouring rows share a
+    rail and every cell stands in all four orientations (R0, MY, MX, R180) beside every
+    other cell on either side.  A group is never split across rows.  Returns out_gds."""
+    lay = _read(lib_gds)
+    t = _cell(lay, tap_cell, lib_gds)
+    tb = boundary_box(lay, t)
+    H = tb.height()
+    items = {}
+    for name in cells:
+        c = _cell(lay, name, lib_gds)
+        b = boundary_box(lay, c)
+        if b.height() != H:
+            raise ValueError(f"{name} height {b.height()} != tap height {H} (dbu)")
+        items[name] = (c, b)
+    if lay.cell("cideq_array") is not None:
+        raise ValueError(f"{lib_gds} already holds a cell cideq_array")
+    top = lay.create_cell("cideq_array")
+    limit = int(round(row_width / lay.dbu))
+    k, x, width = 0, 0, 0
+
+    def y_of(row):
+        return (row + 1) * H if row % 2 else row * H
+
+    for group in pair_groups(cells):
+        w = tb.width() + sum(items[n][1].width() for n, _ in group)
+        if x and x + w + tb.width() > limit:             # close the row, start the next
+            _place_o(top, t, tb, x, y_of(k), k % 2 == 1, False)
+            width, k, x = max(width, x + tb.width()), k + 1, 0
+        _place_o(top, t, tb, x, y_of(k), k % 2 == 1, False)
+        x += tb.width()
+        for n, flip in group:
+            c, b = items[n]
+            _place_o(top, c, b, x, y_of(k), k % 2 == 1, flip)
+            x += b.width()
+    _place_o(top, t, tb, x, y_of(k), k % 2 == 1, False)
+    width = max(width, x + tb.width())
+    _add_boundary(lay, top, db.Box(0, 0, width, (k + 1) * H))
+    return _write_top(lay, top, out_gds)
+
+
 LABEL_DATATYPE = 25      # x/25: the text layers LVS reads net names from
 
 
@@ -205,48 +269,3 @@ def tap_wrap(lib_gds, cell, tap_cell, out_gds, labels=True, companions=()) -> Pa
 def _add_boundary(lay, top, box):
     top.shapes(lay.layer(*BOUNDARY)).insert(box)
 
-
-def abut_array(lib_gds, cells, tap_cell, out_gds, rows=2, tap_every=20.0) -> Path:
-    """Write out_gds with top cell `cideq_array`: `rows` rows, each holding every
-    cell of `cells` abutted in order, starting and ending with `tap_cell`, with a
-    tap inserted so that no stretch of non-tap cells is longer than `tap_every`
-    µm.  Row k (0-based) is R0 at y = k·H for even k, and MX-flipped with its
-    origin at y = (k+1)·H for odd k, so neighbouring rows share a rail."""
-    lay = _read(lib_gds)
-    t = _cell(lay, tap_cell, lib_gds)
-    tb = boundary_box(lay, t)
-    H = tb.height()
-    limit = int(round(tap_every / lay.dbu))
-    items = []
-    for name in cells:
-        c = _cell(lay, name, lib_gds)
-        b = boundary_box(lay, c)
-        if b.height() != H:
-            raise ValueError(f"{name} height {b.height()} != tap height {H} (dbu)")
-        if b.width() > limit:
-            raise ValueError(f"{name} is wider than tap_every={tap_every} µm")
-        items.append((c, b))
-    if lay.cell("cideq_array") is not None:
-        raise ValueError(f"{lib_gds} already holds a cell cideq_array")
-    top = lay.create_cell("cideq_array")
-    width = 0
-    for k in range(rows):
-        mirror = k % 2 == 1
-        y = (k + 1) * H if mirror else k * H
-        x = 0
-        _place(top, t, tb, x, y, mirror)
-        x += tb.width()
-        run = 0                                  # width since the last tap
-        for c, b in items:
-            if run + b.width() > limit:
-                _place(top, t, tb, x, y, mirror)
-                x += tb.width()
-                run = 0
-            _place(top, c, b, x, y, mirror)
-            x += b.width()
-            run += b.width()
-        _place(top, t, tb, x, y, mirror)
-        x += tb.width()
-        width = max(width, x)
-    _add_boundary(lay, top, db.Box(0, 0, width, rows * H))
-    return _write_top(lay, top, out_gds)

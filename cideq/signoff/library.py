@@ -1,5 +1,6 @@
 """Sign-off of the whole library: XOR against the kit, kit DRC of every cell
-tap-wrapped and of an abutted array, kit LVS of every cell tap-wrapped.
+tap-wrapped and of the pair array (every ordered pair of cells abutted, in all four
+orientations: cideq.signoff.drc.pair_array), kit LVS of every cell tap-wrapped.
 
 At most `jobs` (default 2) kit runs at a time, each with --mp=1.
 """
@@ -9,7 +10,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import run_dir_for
-from .drc import abut_array, run_drc, tap_wrap
+from .drc import boundary_box, pair_array, run_drc, tap_wrap
 from .lvs import lvs_tapwrapped
 from .xor import kit_twins
 
@@ -42,10 +43,17 @@ def _drc_one(lib_gds, cell, tap_cell):
     return _with_tall(gds, f"{cell}_tapwrap", rd, run_drc(gds, f"{cell}_tapwrap", rd))
 
 
-def _drc_array(lib_gds, cells, tap_cell, tap_every, rows):
+def _drc_array(lib_gds, cells, tap_cell, tap_every):
+    """Kit DRC and check tall of the pair array; a group (tap | a | b) spans at most
+    tap_every, so no stretch without a tap is longer (the tap policy)."""
     rd = run_dir_for("drc", ARRAY)
     rd.mkdir(parents=True, exist_ok=True)
-    gds = abut_array(lib_gds, cells, tap_cell, rd / f"{ARRAY}.gds", rows=rows, tap_every=tap_every)
+    gds = pair_array(lib_gds, cells, tap_cell, rd / f"{ARRAY}.gds")
+    lay = db.Layout()
+    lay.read(str(gds))
+    widest = max(boundary_box(lay, lay.cell(c)).width() for c in cells) * 2 * lay.dbu
+    if widest > tap_every:
+        raise ValueError(f"two of the widest cell ({widest:.2f} µm) exceed tap_every {tap_every} µm")
     return _with_tall(gds, ARRAY, rd, run_drc(gds, ARRAY, rd))
 
 
@@ -62,7 +70,7 @@ def _lvs_one(lib_gds, cell, tap_cell, cdl_dir, companion):
 
 
 def signoff(lib_gds, cdl_dir, tap_cell="cideq_tap", cells=None, steps=("xor", "drc", "lvs"),
-            tap_every=None, rows=2, jobs=2, companion="cideq_inv_1") -> dict:
+            tap_every=None, jobs=2, companion="cideq_inv_1") -> dict:
     """Run the sign-off steps; returns
     {"xor": [twins], "drc": {name: {rule: count}}, "lvs": {cell: (ok, summary)}, "ok": bool}.
     A kit run that crashes raises SignoffError (it is neither pass nor fail).
@@ -77,7 +85,7 @@ def signoff(lib_gds, cdl_dir, tap_cell="cideq_tap", cells=None, steps=("xor", "d
     with ThreadPoolExecutor(max_workers=max(1, min(int(jobs), 2))) as ex:
         if "drc" in steps:
             futs = {c: ex.submit(_drc_one, lib_gds, c, tap_cell) for c in [tap_cell] + cells}
-            futs[ARRAY] = ex.submit(_drc_array, lib_gds, cells, tap_cell, tap_every, rows)
+            futs[ARRAY] = ex.submit(_drc_array, lib_gds, cells, tap_cell, tap_every)
             out["drc"] = {k: f.result() for k, f in futs.items()}
         if "lvs" in steps:
             futs = {c: ex.submit(_lvs_one, lib_gds, c, tap_cell, cdl_dir, companion) for c in cells}

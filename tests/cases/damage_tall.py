@@ -306,12 +306,15 @@ RING_CELL = "cideq_tspc_div2"
 
 
 def ring_geometry(ly, top):
-    """(outer box, hole box, [contact boxes on the ring]) of the cell's ptap guard ring."""
+    """(outer box, hole box, [contact boxes on the ring]) of the cell's ptap guard ring.  The
+    outer box is the hole grown by the ring width: the bottom bar runs on to the site grid
+    beyond the ring (cideq.cell.CellDraw.guard_ring), which is not a bar of the ring."""
     act, psd, nw = reg(ly, top, "Activ"), reg(ly, top, "pSD"), reg(ly, top, "NWell")
     ring = [p for p in ((act & psd) - nw).merged().each() if p.holes()][0]
     hole = db.Polygon(list(ring.each_point_hole(0))).bbox()
+    w = R.nm("tall.ring_width")
     conts = [p.bbox() for p in (reg(ly, top, "Cont") & db.Region(ring)).each()]
-    return ring.bbox(), hole, sorted(conts, key=lambda b: (b.left, b.bottom))
+    return hole.enlarged(w, w), hole, sorted(conts, key=lambda b: (b.left, b.bottom))
 
 
 def _bar(o, h, side):

@@ -93,7 +93,7 @@ means:
   row: tall.d has no tapless exemption.
 - **A block**: a top cell placing library cells (called cells with their own
   prBoundary: the routed div16, a `lib.gds` array such as
-  `cideq.signoff.drc.abut_array` writes).  Every rule runs once on each placed
+  `cideq.signoff.drc.pair_array` writes).  Every rule runs once on each placed
   cell, as a cell alone; the placement rules run on every instance (tall.a:
   on the site grid, whose phase is the one most instances share; tall.b: in
   its row's orientation, the one most of the row's one-row cells have, and
