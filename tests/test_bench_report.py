@@ -88,8 +88,11 @@ def test_readme_figures_come_from_the_report(rows):
 
 
 def test_unmet_lists_exactly_the_targets_not_met(rows):
+    """The bench's rows of tests/unmet.csv (those naming one of its target figures) are
+    exactly its targets not met, in order."""
+    figures = {t[0] for t in sweep.targets(rows)}
     with open(ROOT / "tests" / "unmet.csv", newline="") as f:
-        have = [tuple(r.values()) for r in csv.DictReader(f) if r["issue"] == str(sweep.ISSUE)]
+        have = [tuple(r.values()) for r in csv.DictReader(f) if r["figure"] in figures]
     assert have == sweep.unmet_rows(rows)
 
 

@@ -86,6 +86,24 @@ def test_fmin_target_limit(tmp_path, fmin, met):
         ([] if met else [t[2][0]])
 
 
+@pytest.mark.parametrize("ratio,met", [(1.299, False), (1.301, True)])
+def test_static_divider_kit_ratio_target_limit(tmp_path, ratio, met):
+    """Issue 8: the resettable static divide-by-2 at >= 1.3 x the kit flip-flop; the worst
+    corner x temperature decides, and only that target's row is unmet."""
+    rows = rows_for(6.5, 2.0, 0.5)
+    kit = {(r["corner"], r["temp_C"]): float(r["fmax_GHz"]) for r in rows
+           if r["cell"] == "sg13g2_dfrbp_1"}
+    for (c, t), f in kit.items():
+        r = ratio if (c, t) == ("ff", "-40") else 1.5
+        rows.append({"cell": "cideq_msr_div2", "corner": c, "temp_C": t,
+                     "fmax_GHz": f"{f * r:.6f}", "fmax50_GHz": f"{f * r:.6f}"})
+    rep = sweep.read_report(report(tmp_path, rows))
+    t = [x for x in sweep.targets(rep) if x[0].startswith("cideq_msr_div2")]
+    assert len(t) == 1 and t[0][3] is met and t[0][4] == 8 and "(ff -40C)" in t[0][2]
+    assert [u for u in sweep.unmet_rows(rep) if u[0].startswith("cideq_msr_div2")] == \
+        ([] if met else [(t[0][0], ">= 1.3", t[0][2], "8")])
+
+
 def test_table_lists_every_cell_and_corner(tmp_path):
     text = sweep.table(sweep.read_report(report(tmp_path, rows_for(6.5, 2.0, 0.5))))
     lines = text.splitlines()

@@ -34,14 +34,16 @@ def committed(report):
 
 @pytest.fixture(scope="module")
 def target(report):
-    """The row the damage goes into: the first cideq cell at tt, 125 C (it has fmin and E;
-    its fmin is set by leakage and the same from either start state)."""
+    """The row the damage goes into: the first dynamic cideq cell (one with an fmin) at tt,
+    125 C (it has fmin and E; its fmin is set by leakage and the same from either start
+    state)."""
     rows = xcheck.read_report(report)
     for r in rows:
-        if r.cell.startswith("cideq_") and r.corner == "tt" and r.temp == 125.0:
-            assert r.num["fmin_MHz"] is not None and r.num["E_dut_fJ"] is not None
+        if (r.cell.startswith("cideq_") and r.corner == "tt" and r.temp == 125.0
+                and r.num["fmin_MHz"] is not None):
+            assert r.num["E_dut_fJ"] is not None
             return (r.cell, r.corner, r.temp)
-    raise AssertionError("no cideq cell at tt 125 C in the report")
+    raise AssertionError("no dynamic cideq cell at tt 125 C in the report")
 
 
 @pytest.fixture

@@ -226,16 +226,51 @@ TARGET_FMAX = ("ss", 125.0, 6.0)        # GHz, the 4 GHz input with 50 % margin
 TARGET_RATIO = 1.8                      # x the kit flip-flop, every corner x temperature
 TARGET_FMIN = ("ff", 125.0, 1.0)        # MHz
 ISSUE = 5
+TARGET_STATIC_RATIO = 1.3               # the resettable static divide-by-2 x the kit flip-flop
+ISSUE_STATIC = 8
 
 
 def div2_tspc(rows) -> list:
     return sorted({r["cell"] for r in rows if r["cell"].startswith("cideq_tspc_div2")})
 
 
+def div2_static(rows) -> list:
+    return sorted({r["cell"] for r in rows if r["cell"].startswith("cideq_msr_div2")})
+
+
+def worst_kit_ratio(rows, cell):
+    """(smallest fmax(cell) / fmax(kit flip-flop), corner, temp) over the report, or None."""
+    worst = None
+    for corner in b.CORNERS:
+        for temp in b.TEMPS:
+            a, k = (_get(rows, x, corner, temp, "fmax_GHz") for x in (cell, b.KIT_FF))
+            if a and k:
+                r = float(a) / float(k)
+                if worst is None or r < worst[0]:
+                    worst = (r, corner, temp)
+    return worst
+
+
 def targets(rows: list) -> list:
-    """[(figure, target, measured, met)] for issue 5's targets.  The fmax targets apply to
-    the fastest TSPC divide-by-2 at ss 125 °C (the 4 GHz stage's cell); the fmin target
-    to every TSPC divide-by-2."""
+    """[(figure, target, measured, met, issue)] for the bench's targets.  Issue 5: the fmax
+    targets apply to the fastest TSPC divide-by-2 at ss 125 °C (the 4 GHz stage's cell); the
+    fmin target to every TSPC divide-by-2.  Issue 8: every resettable static divide-by-2's
+    fmax against the kit flip-flop's, at every corner x temperature."""
+    return _targets_tspc(rows) + _targets_static(rows)
+
+
+def _targets_static(rows: list) -> list:
+    out = []
+    for cell in div2_static(rows):
+        worst = worst_kit_ratio(rows, cell)
+        if worst:
+            out.append((f"{cell} fmax / {b.KIT_FF} fmax, every corner x temperature",
+                        f">= {TARGET_STATIC_RATIO:g}", f"{worst[0]:.2f} ({worst[1]} {worst[2]:g}C)",
+                        worst[0] >= TARGET_STATIC_RATIO, ISSUE_STATIC))
+    return out
+
+
+def _targets_tspc(rows: list) -> list:
     out = []
     cells = div2_tspc(rows)
     if not cells:
@@ -244,30 +279,24 @@ def targets(rows: list) -> list:
     fast = max(cells, key=lambda x: float(_get(rows, x, c, t, "fmax_GHz") or 0))
     f = float(_get(rows, fast, c, t, "fmax_GHz") or 0)
     out.append((f"TSPC div2 fmax {c} {t:g}C (fastest: {fast})", f">= {goal:g} GHz",
-                f"{f:.3f} GHz", f >= goal))
-    worst = None
-    for corner in b.CORNERS:
-        for temp in b.TEMPS:
-            a, k = (_get(rows, x, corner, temp, "fmax_GHz") for x in (fast, b.KIT_FF))
-            if a and k:
-                r = float(a) / float(k)
-                if worst is None or r < worst[0]:
-                    worst = (r, corner, temp)
+                f"{f:.3f} GHz", f >= goal, ISSUE))
+    worst = worst_kit_ratio(rows, fast)
     if worst:
         out.append((f"{fast} fmax / {b.KIT_FF} fmax, every corner x temperature",
                     f">= {TARGET_RATIO:g}", f"{worst[0]:.2f} ({worst[1]} {worst[2]:g}C)",
-                    worst[0] >= TARGET_RATIO))
+                    worst[0] >= TARGET_RATIO, ISSUE))
     c, t, goal = TARGET_FMIN
     for cell in cells:
         v = _get(rows, cell, c, t, "fmin_MHz")
         val = float(v.lstrip("<")) if v else float("inf")
-        out.append((f"{cell} fmin {c} {t:g}C", f"<= {goal:g} MHz", f"{v} MHz", val <= goal))
+        out.append((f"{cell} fmin {c} {t:g}C", f"<= {goal:g} MHz", f"{v} MHz", val <= goal,
+                    ISSUE))
     return out
 
 
 def unmet_rows(rows: list) -> list:
     """tests/unmet.csv rows (figure, target, measured, issue) of the targets not met."""
-    return [(f, t, m, str(ISSUE)) for f, t, m, ok in targets(rows) if not ok]
+    return [(f, t, m, str(i)) for f, t, m, ok, i in targets(rows) if not ok]
 
 
 def _list(s, conv=str):

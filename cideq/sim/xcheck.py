@@ -154,7 +154,9 @@ AGREEMENT = {"fmax": 0.005, "fmax50": 0.005, "fmin": 0.01, "tcq": 0.0005, "E": 0
 KIT_DFF = "sg13g2_dfrbp_1"
 KIT_PINS = {"CLK": "ck", "D": "qn", "Q": "q", "Q_N": "qn", "RESET_B": "vdut",
             "VDD": "vdut", "VSS": "0"}
-CIDEQ_PINS = {"CK": "ck", "Q": "q", "QN": "qn", "Q_N": "qn", "VDD": "vdut", "VSS": "0"}
+# a cell's RESET_B is held at its supply, as the kit flip-flop's (released before t = 0)
+CIDEQ_PINS = {"CK": "ck", "Q": "q", "QN": "qn", "Q_N": "qn", "RESET_B": "vdut", "VDD": "vdut",
+              "VSS": "0"}
 INV = "cideq_inv_1"
 
 
@@ -251,12 +253,14 @@ def _netlist(cell: str) -> Path:
     return magic_extract(_gds_of(cell), cell, run_root() / "pex" / cell)
 
 
-def _model_seq(cell: str, n: int) -> tuple:
+def _model_seq(cell: str, n: int, ports=()) -> tuple:
+    """The model's Q sequence, its RESET_B (when it has one) held high as the bench holds it."""
     short = cell[len("cideq_"):] if cell.startswith("cideq_") else None
     v = repo_root() / "cells" / short / f"{short}.v" if short else None
     run = run_root() / "model" / cell
     if v is not None and v.is_file() and re.search(rf"^\s*module\s+{cell}\b", v.read_text(), re.M):
-        return vmodel.q_sequence(v, cell, n, run_dir=run)
+        ties = {p: 1 for p in ports if p.upper() == "RESET_B"}
+        return vmodel.q_sequence(v, cell, n, run_dir=run, ties=ties)
     # the kit flip-flop wired Q_N->D: the project's plain divide-by-2 reference model
     return vmodel.q_sequence(repo_root() / "bench" / "div2_ref.v", "cideq_ref_div2", n,
                              run_dir=run)
@@ -279,7 +283,7 @@ def dut(cell: str) -> Dut:
         if "ck" not in pins.values() or "q" not in pins.values():
             raise BadInput(f"{cell}: needs a clock and a Q port, has {ports}")
         outputs = sorted({n for n in pins.values() if n in ("q", "qn")})
-        d = Dut(cell, spice, ports, pins, outputs, _model_seq(cell, WINDOW + MAX_PHASE + 1))
+        d = Dut(cell, spice, ports, pins, outputs, _model_seq(cell, WINDOW + MAX_PHASE + 1, ports))
         if any(x not in (0, 1) for x in d.model):
             raise XcheckError(f"{cell}: Verilog model gives x/z: {d.model}")
         _DUTS[cell] = d

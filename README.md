@@ -76,12 +76,16 @@ database.  Each rule's text is a `check.*` row of the rule table
 | `cideq_buf_4` | 9 | 4.32 × 5.04 | clock buffer: first stage two fingers, output four (4 × `cideq_buf_1`'s) |
 | `cideq_tiehi` | 3 | 1.44 × 5.04 | tie-high HI through a PMOS whose gate a diode-connected NMOS holds low (no gate on a rail) |
 | `cideq_tielo` | 3 | 1.44 × 5.04 | tie-low LO, the mirror of `cideq_tiehi`; two cells, since the flow places one tie beside each tied pin |
+| `cideq_buf_16` | 24 | 11.52 × 5.04 | clock buffer: first stage four fingers, output sixteen; the block's output driver (70 fF at ss 125 °C: 54.5 ps 20–80 % slew, the spec's limit 75 ps) |
+| `cideq_msr_div2` | 21 | 10.08 × 5.04 | static master-slave divide-by-2 with asynchronous active-low reset RESET_B (Q = 0 while low, in either CK phase); clocked-inverter master input, NAND reset in master and slave, transmission-gate slave; for the stages that must start in a known phase |
 | `cideq_tspc_div2` | 12 | 5.76 × 5.04 | TSPC divide-by-2 (CK → Q), clocked NMOS in a ptap ring; minimum size, for the slower stages |
 | `cideq_tspc_div2_2` | 17 | 8.16 × 5.04 | TSPC divide-by-2 for the input rate: stage-3 pull-up and output inverter ×2, a Q-gated keeper on QB and a leaker on A (lowest toggle rate at ff 125 °C under 1 MHz) |
 
 Areas against the kit: `cideq_inv_1` 7.26 µm² (kit `sg13g2_inv_1` 5.44 µm²,
 the tall row costs 33 %); `cideq_tspc_div2` 29.03 µm² and `cideq_tspc_div2_2`
-41.13 µm² (kit `sg13g2_dfrbp_1` 52.6 µm², 55 % and 78 %).
+41.13 µm² (kit `sg13g2_dfrbp_1` 52.6 µm², 55 % and 78 %); `cideq_msr_div2`
+50.80 µm², 97 % of the kit flip-flop it replaces as a resettable divider (the issue-8
+target: ≤ 52.6 µm², met).
 
 ## Divider figures
 
@@ -99,6 +103,9 @@ The table is `python -m cideq.sim.sweep --table reports/temp_sweep.csv`:
 
 | cell | corner | fmax -40 °C (50 %) | fmax 27 °C (50 %) | fmax 125 °C (50 %) | fmin -40 °C | fmin 27 °C | fmin 125 °C | E_dut + E_clk at 4 GHz, 27 °C |
 |---|---|---|---|---|---|---|---|---|
+| `cideq_msr_div2` | tt | 3.695 GHz (3.776) | 3.668 GHz (3.777) | 3.618 GHz (3.757) | static | static | static | does not divide |
+| `cideq_msr_div2` | ss | 2.161 GHz (2.181) | 2.192 GHz (2.222) | 2.269 GHz (2.319) | static | static | static | does not divide |
+| `cideq_msr_div2` | ff | 5.718 GHz (5.936) | 5.553 GHz (5.803) | 5.241 GHz (5.538) | static | static | static | 71.42 + 18.63 fJ |
 | `cideq_tspc_div2` | tt | 5.945 GHz (6.784) | 5.787 GHz (6.632) | 5.506 GHz (6.365) | <0.01 MHz | <0.01 MHz | 0.2387 MHz | 24.13 + 17.82 fJ |
 | `cideq_tspc_div2` | ss | 3.734 GHz (4.201) | 3.695 GHz (4.176) | 3.653 GHz (4.156) | <0.01 MHz | <0.01 MHz | 0.04217 MHz | does not divide |
 | `cideq_tspc_div2` | ff | 8.667 GHz (9.992) | 8.286 GHz (9.622) | 7.629 GHz (8.970) | <0.01 MHz | 0.04521 MHz | 1.389 MHz | 30.18 + 22.15 fJ |
@@ -113,7 +120,8 @@ Targets of docs/bench.md not yet met are the rows of `tests/unmet.csv`
 (`python -m cideq.sim.sweep --unmet reports/temp_sweep.csv`): the 6 GHz
 highest toggle rate at ss 125 °C, and the 1 MHz lowest toggle rate of the ×1
 divider at ff 125 °C.  The highest toggle rate of `cideq_tspc_div2_2` is at
-least 1.8 × the kit flip-flop's at every corner and temperature.
+least 1.8 × the kit flip-flop's at every corner and temperature, and that of the static
+resettable `cideq_msr_div2` at least 1.3 × (issue 8; lowest 1.38 × at ff 125 °C).
 
 ## Sign-off steps (each fails CI on a miss)
 

@@ -161,6 +161,12 @@ cell of the 4 GHz stage), the fmin target to every TSPC divide-by-2:
 - fmax ≥ 1.8 × the kit flip-flop's at every corner × temperature;
 - fmin at ff 1.32 V 125 °C ≤ 1 MHz.
 
+## Targets (issue 8)
+
+- the resettable static divide-by-2 (`cideq_msr_div2`): fmax ≥ 1.3 × the kit
+  flip-flop's at every corner × temperature.  The bench holds its RESET_B at
+  the DUT supply (released), as it holds the kit flip-flop's.
+
 A target not met is a row of `tests/unmet.csv`.
 
 ## The cross-check
