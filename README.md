@@ -129,7 +129,7 @@ resettable `cideq_msr_div2` at least 1.3 × (issue 8; lowest 1.38 × at ff 125 �
 |---|---|---|
 | rule table | `cideq rules drift` is empty | tests/test_rules.py |
 | own checks | `cideq check tall` clean on every cell in every orientation, on abutted pairs and arrays; for every rule a damaged copy just past its limit fails and one just inside passes, on each side and for each kind; the same findings from the hierarchy as from a flat copy; exit codes and report safety | tests/test_check_tall.py, tests/test_check_tall_block.py, tests/test_check_hier.py, tests/test_check_plumbing.py, tests/cases/damage_tall.py, tests/cases/damage_block.py |
-| kit DRC | `run_drc.py --no_density` full deck on every cell between two taps and on a two-row MX-flipped abutment array; `cideq check tall` writes its `.lyrdb` beside each kit report | `cideq.signoff`, build/run/drc/<cell>/ |
+| kit DRC | `run_drc.py --no_density` full deck on every cell between two taps and on the pair array (`cideq.signoff.drc.pair_array`: every ordered pair of cells abutted, in the four orientation pairs R0/MY × R0/MY, rows alternating R0 and MX so that rows share VDD and VSS edges; every cell in R0, MY, MX and R180); `cideq check tall` writes its `.lyrdb` beside each kit report | `cideq.signoff`, build/run/drc/<cell>/ |
 | kit LVS | `run_lvs.py --run_mode=deep` against `cdl/`, pass read from the log | `cideq.signoff`, build/run/lvs/<cell>/ |
 | no kit copy | XOR of Activ, GatPoly, Metal1 against every sg13g2_stdcell cell | `cideq.signoff.xor` |
 | extraction + ngspice | Magic extraction, the divider bench (docs/bench.md): every clocked cell divides like its Verilog model at tt 27 °C and ss 125 °C; fmax at tt 27 °C and ss 125 °C and fmin at ff 125 °C measured again within 1 % of the committed report; its bisection, criteria and driver rule gated on synthetic waveforms | tests/test_bench_report.py, tests/test_divbench_gates.py |
