@@ -81,7 +81,7 @@ def run_lvs(gds, cdl, topcell, run_dir=None):
                            f"see {run_dir / 'run_lvs.out'}")
     summary = ("PASS" if passed else "FAIL") + f" {topcell} ({lvsdb})\n" + lvsdb_summary(lvsdb)
     ok = passed
-    if ok and ("MISMATCH" in summary or "NOMATCH" in summary):
+    if ok and any(k in summary for k in ("MISMATCH", "NOMATCH", "(unpaired)", "(names differ)")):
         # a pass that the cross-reference contradicts is not a pass
         ok = False
         summary = "FAIL (log says match, lvsdb holds mismatches)\n" + summary
