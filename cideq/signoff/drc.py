@@ -19,6 +19,16 @@ EXTRA_DECK = "sg13g2_maximal"
 
 
 # ------------------------------------------------------------------ DRC runner
+def category_path(r, item) -> str:
+    """The item's category in a report database, parents first ("main/M1.b")."""
+    cat = r.category_by_id(item.category_id())
+    names = []
+    while cat is not None:
+        names.append(cat.name())
+        cat = cat.parent()
+    return "/".join(reversed(names))
+
+
 def count_lyrdb(path) -> dict:
     """{category: number of items} of one KLayout report database (zero counts left out)."""
     import klayout.rdb as rdb
@@ -26,12 +36,7 @@ def count_lyrdb(path) -> dict:
     r.load(str(path))
     counts = {}
     for item in r.each_item():
-        cat = r.category_by_id(item.category_id())
-        names = []
-        while cat is not None:
-            names.append(cat.name())
-            cat = cat.parent()
-        name = "/".join(reversed(names))
+        name = category_path(r, item)
         counts[name] = counts.get(name, 0) + 1
     return counts
 

@@ -29,6 +29,7 @@ from pathlib import Path
 import klayout.db as db
 
 from cideq.rules import Rules
+from cideq.signoff import drc
 
 R = Rules()
 GRID = R.nm("grid")
@@ -492,7 +493,6 @@ def rows_layout(cases, tap, out, work):
     (the longest reach of the kit deck is the latch-up distance to a tie; tap distances are
     not borrowed from the neighbour row).  Returns (gds, {cell name: case}): every cell the
     copy of a case made, for reading the markers back per case."""
-    from cideq.signoff import drc
     ly = db.Layout()
     ly.dbu = 0.001
     top = ly.create_cell("damage_rows")
@@ -525,11 +525,6 @@ def counts_per_case(lyrdb, owner):
         case = owner[cell]
         if case is None:
             raise KeyError(f"a marker in the top cell {cell}: rows interact")
-        cat = r.category_by_id(item.category_id())
-        names = []
-        while cat is not None:
-            names.append(cat.name())
-            cat = cat.parent()
-        name = "/".join(reversed(names))
+        name = drc.category_path(r, item)
         out[case][name] = out[case].get(name, 0) + 1
     return out
