@@ -90,7 +90,7 @@ bench lies within +-0.5 % of the reported value (36 of 36 checks at 0.995 and
 * E_dut, E_clk: 3 % (measured 0.13 %).  Doubled fails.
 * ck_cap_fF: 3 % (measured 0.04 %).  Doubled fails.  clock_driver: equal.
 
-  python -m cideq.sim.xcheck REPORT [--corners tt,ss] [--cells a,b] [--jobs N]
+  python -m cideq.sim.xcheck REPORT [--corners tt,ss] [--cells a,b] [--temps 27,125] [--jobs N]
 
 prints one line per finding and exits 0 when all agree, 1 on any
 disagreement, 2 with one line on bad input.
@@ -717,9 +717,10 @@ def read_report(path) -> list:
     return rows
 
 
-def check(report, corners=("tt", "ss"), cells=None, jobs=2) -> list:
-    """Cross-check every row of `report` at `corners` (and `cells`, default all) with
-    at most `jobs` ngspice processes at a time.  Returns a list of Finding."""
+def check(report, corners=("tt", "ss"), cells=None, jobs=2, temps=None) -> list:
+    """Cross-check every row of `report` at `corners` (and `cells`, default all; `temps`,
+    default all) with at most `jobs` ngspice processes at a time.  Returns a list of
+    Finding."""
     corners = list(corners)
     for c in corners:
         if c not in CORNERS:
@@ -735,10 +736,12 @@ def check(report, corners=("tt", "ss"), cells=None, jobs=2) -> list:
                 raise BadInput(f"unknown cell {c!r}")
             if c not in present:
                 raise BadInput(f"cell {c!r} is not in the report")
-    rows = [r for r in rows if r.corner in corners and (not cells or r.cell in cells)]
+    rows = [r for r in rows if r.corner in corners and (not cells or r.cell in cells)
+            and (temps is None or r.temp in temps)]
     if not rows:
         raise BadInput(f"no report rows at corners {','.join(corners)}"
-                       f"{' for ' + ','.join(cells) if cells else ''}")
+                       f"{' for ' + ','.join(cells) if cells else ''}"
+                       f"{' at ' + ','.join(f'{t:g}' for t in temps) + ' C' if temps else ''}")
     jobs = max(1, int(jobs))
     cellset = sorted({r.cell for r in rows})
     for c in cellset:
@@ -896,6 +899,7 @@ def main(argv=None) -> int:
     p.add_argument("report")
     p.add_argument("--corners", default="tt,ss")
     p.add_argument("--cells", default="")
+    p.add_argument("--temps", default="", help="comma list of °C (default: every row's)")
     p.add_argument("--jobs", type=int, default=2)
     a = p.parse_args(argv)
     try:
@@ -903,7 +907,11 @@ def main(argv=None) -> int:
             raise BadInput(f"--jobs must be at least 1, got {a.jobs}")
         corners = [c for c in a.corners.split(",") if c]
         cells = [c for c in a.cells.split(",") if c] or None
-        found = check(a.report, corners, cells, a.jobs)
+        try:
+            temps = [float(t) for t in a.temps.split(",") if t] or None
+        except ValueError:
+            raise BadInput(f"--temps takes numbers, got {a.temps!r}") from None
+        found = check(a.report, corners, cells, a.jobs, temps)
     except BadInput as e:
         print(f"xcheck: bad input: {e}")
         return 2

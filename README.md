@@ -32,7 +32,7 @@ Tests — everything CI runs (sign-off steps included; each fails on a miss):
     cideq draw --template tall cells/ # every cell → build/<cell>.gds and build/lib.gds
     cideq check tall build/lib.gds    # template, guard ring, tap distance, pin tracks → .lyrdb
     make temp-sweep JOBS=N            # the divider bench at 3 corners x 3 temperatures → reports/temp_sweep.csv
-    python -m cideq.sim.xcheck reports/temp_sweep.csv   # the independent bench confirms the report (tt, ss)
+    python -m cideq.sim.xcheck reports/temp_sweep.csv   # the independent bench confirms the report (tt, ss; make temp-sweep runs it)
     make views JOBS=N                 # Liberty at tt/ss/ff with clock limits, LEF, Verilog delays (then review the diff)
     python -m cideq.liberty.xsim lib/cideq_tall_slow_1p08V_125C.lib   # independent re-simulation of every entry type
     make block JOBS=N                 # div16: ORFS, kit DRC/LVS, check tall, STA at the spec's corners
@@ -134,7 +134,7 @@ resettable `cideq_msr_div2` at least 1.3 × (issue 8; lowest 1.38 × at ff 125 �
 | kit DRC/LVS on damaged copies | the same runners fail on copies damaged by script, each for its own reason, beside the undamaged cell (the control): older cells: inverter gate contact removed, TSPC stack gates swapped, fill shorted, tap without ptap; new cells (`cideq_msr_div2`, buffers, ties): CK and RESET_B swapped in the layout and in the schematic (LVS names both pins), a Metal2 wire of the slave node c cut by one Mn.b gap (kit DRC clean, LVS names c), the only Cont of a node removed, found by extraction (RESET_B, A, and the gate poly of n1/n2 in the ties; LVS names the node), a pin bar moved to one grid step below M1.b (kit DRC reports M1.b and nothing else) and to exactly M1.b (clean); the DRC cases run as one kit DRC of tap-wrapped rows, markers read back per case | tests/test_signoff_lib.py, tests/test_damage_cells.py, tests/cases/damage_cells.py |
 | no kit copy | XOR of Activ, GatPoly, Metal1 against every sg13g2_stdcell cell | `cideq.signoff.xor` |
 | extraction + ngspice | Magic extraction, the divider bench (docs/bench.md): every clocked cell divides like its Verilog model at tt 27 °C and ss 125 °C; fmax at tt 27 °C and ss 125 °C and fmin at ff 125 °C measured again within 1 % of the committed report; its bisection, criteria and driver rule gated on synthetic waveforms | tests/test_bench_report.py, tests/test_divbench_gates.py |
-| independent cross-check | `cideq.sim.xcheck`, a separately written bench (own PWL stimulus, `.meas` measurement): every figure of the report at tt and ss confirmed; damaged copies (a figure doubled, a delay from the falling CK edge, fmin in place of fmax, values just past each tolerance) fail, values just inside pass | tests/test_xcheck.py, tests/cases/damage_report.py |
+| independent cross-check | `cideq.sim.xcheck`, a separately written bench (own PWL stimulus, `.meas` measurement): every figure of the report at tt and ss confirmed when `make temp-sweep` writes it, the rows at tt 27 °C and ss 125 °C again in CI; damaged copies (a figure doubled, a delay from the falling CK edge, fmin in place of fmax, values just past each tolerance) fail, values just inside pass | tests/test_xcheck.py, tests/cases/damage_report.py |
 | LEF | regenerated from the GDS, equal byte for byte; pins on their net's metal; every signal pin has an on-grid access point | tests/test_lef.py |
 | Liberty | three corners (docs/liberty.md): OpenSTA reads each; one arc per cell re-simulated within max(5 %, 2 ps); a fresh characterization within 1 % (0.5 ps); Verilog `specify` delays from the typical file | tests/test_liberty_committed.py, tests/test_liberty_format.py |
 | clock limits | `min_period`, `min_pulse_width`, CK `max_transition`, output `max_capacitance` measured per corner; OpenSTA at ss and ff: 1 % past each fails, 1 % inside passes | tests/test_liberty_limits.py |

@@ -181,8 +181,13 @@ pin-capacitance measurement and chain.  For every row at tt and ss it checks:
 fmax and fmax50 divide at 0.97 × and not at 1.03 ×; fmin divides (from both
 starts) at 1.05 × and not at 0.95 ×; tcq, energies and C_CK within 3 %; the
 driver chain equal.  The tolerances and the agreement measured between the two
-benches are in the module's docstring.  `tests/test_xcheck.py` runs it on the
-committed report and on damaged copies made by `tests/cases/damage_report.py`
+benches are in the module's docstring.  `make temp-sweep` runs it on every tt
+and ss row of the report it has just written (the target fails on any
+disagreement).  `tests/test_xcheck.py` (CI) runs it on the committed report's
+rows at tt 27 °C and ss 125 °C (the typical and the slow corner at one
+temperature each, as CI measures the bench itself) and on the row the damage
+goes into (the first dynamic cell at tt 125 °C), and on damaged copies made by
+`tests/cases/damage_report.py`
 (a figure doubled, a delay taken from the falling CK edge, fmin written as
 fmax, a changed driver, and each figure kind just past its tolerance on each
 side, which must fail, and just inside, which must pass).
