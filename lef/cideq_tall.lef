@@ -67,6 +67,102 @@ MACRO cideq_buf_1
   END
 END cideq_buf_1
 
+MACRO cideq_buf_16
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN cideq_buf_16 0 0 ;
+  SIZE 11.520 BY 5.040 ;
+  SYMMETRY X Y ;
+  SITE CideqTallSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.8840 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.135 1.570 0.345 2.580 ;
+        RECT 0.345 1.970 0.440 2.230 ;
+    END
+  END A
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.280 2.760 0.440 4.880 ;
+        RECT 1.300 2.760 1.460 4.880 ;
+        RECT 2.320 2.760 2.480 4.880 ;
+        RECT 2.830 2.760 2.990 4.880 ;
+        RECT 3.850 2.760 4.010 4.880 ;
+        RECT 4.870 2.760 5.030 4.880 ;
+        RECT 5.890 2.760 6.050 4.880 ;
+        RECT 6.910 2.760 7.070 4.880 ;
+        RECT 7.930 2.760 8.090 4.880 ;
+        RECT 8.950 2.760 9.110 4.880 ;
+        RECT 9.970 2.760 10.130 4.880 ;
+        RECT 10.990 2.760 11.150 4.880 ;
+        RECT 0.000 4.880 11.520 5.200 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.160 11.520 0.160 ;
+        RECT 0.280 0.160 0.440 1.390 ;
+        RECT 1.300 0.160 1.460 1.390 ;
+        RECT 2.320 0.160 2.480 1.390 ;
+        RECT 2.830 0.160 2.990 1.390 ;
+        RECT 3.850 0.160 4.010 1.390 ;
+        RECT 4.870 0.160 5.030 1.390 ;
+        RECT 5.890 0.160 6.050 1.390 ;
+        RECT 6.910 0.160 7.070 1.390 ;
+        RECT 7.930 0.160 8.090 1.390 ;
+        RECT 8.950 0.160 9.110 1.390 ;
+        RECT 9.970 0.160 10.130 1.390 ;
+        RECT 10.990 0.160 11.150 1.390 ;
+    END
+  END VSS
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 5.1680 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.340 0.790 3.500 2.020 ;
+        RECT 4.360 0.790 4.520 2.020 ;
+        RECT 5.380 0.790 5.540 2.020 ;
+        RECT 6.400 0.790 6.560 2.020 ;
+        RECT 7.420 0.790 7.580 2.020 ;
+        RECT 8.440 0.790 8.600 2.020 ;
+        RECT 9.460 0.790 9.620 2.020 ;
+        RECT 10.480 0.790 10.640 3.700 ;
+        RECT 10.640 1.570 10.905 2.580 ;
+        RECT 3.340 2.020 10.480 2.180 ;
+        RECT 3.340 2.180 3.500 3.700 ;
+        RECT 4.360 2.180 4.520 3.700 ;
+        RECT 5.380 2.180 5.540 3.700 ;
+        RECT 6.400 2.180 6.560 3.700 ;
+        RECT 7.420 2.180 7.580 3.700 ;
+        RECT 8.440 2.180 8.600 3.700 ;
+        RECT 9.460 2.180 9.620 3.700 ;
+    END
+  END Y
+  OBS
+    LAYER Metal1 ;
+      RECT 0.790 0.790 0.950 2.020 ;
+      RECT 1.810 0.790 1.970 2.020 ;
+      RECT 2.830 1.970 2.990 2.230 ;
+      RECT 0.790 2.020 2.830 2.180 ;
+      RECT 0.790 2.180 0.950 3.700 ;
+      RECT 1.810 2.180 1.970 3.700 ;
+  END
+END cideq_buf_16
+
 MACRO cideq_buf_4
   CLASS CORE ;
   ORIGIN 0 0 ;
@@ -216,6 +312,176 @@ MACRO cideq_inv_1
     END
   END Y
 END cideq_inv_1
+
+MACRO cideq_msr_div2
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN cideq_msr_div2 0 0 ;
+  SIZE 10.080 BY 5.040 ;
+  SYMMETRY X Y ;
+  SITE CideqTallSite ;
+  PIN CK
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2210 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.345 1.530 1.505 2.530 ;
+        RECT 1.505 1.955 1.785 2.245 ;
+    END
+  END CK
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.5780 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 9.280 0.790 9.440 1.955 ;
+        RECT 9.255 1.955 9.465 2.245 ;
+        RECT 9.280 2.245 9.440 3.700 ;
+    END
+  END Q
+  PIN RESET_B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2990 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.535 1.955 2.745 2.245 ;
+        RECT 2.745 1.980 3.085 2.140 ;
+    END
+  END RESET_B
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 5.170 2.750 5.330 4.880 ;
+        RECT 8.770 2.750 8.930 4.880 ;
+        RECT 1.090 2.760 1.250 4.880 ;
+        RECT 3.130 2.760 3.290 4.880 ;
+        RECT 6.730 2.760 6.890 4.880 ;
+        RECT 0.000 4.880 10.080 5.200 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.160 10.080 0.160 ;
+        RECT 1.090 0.160 1.250 1.020 ;
+        RECT 2.620 0.160 2.780 1.390 ;
+        RECT 5.680 0.160 5.840 1.020 ;
+        RECT 6.730 0.160 6.890 1.390 ;
+        RECT 8.770 0.160 8.930 1.020 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 4.085 0.365 4.375 0.575 ;
+      RECT 6.120 0.365 6.550 0.575 ;
+      RECT 1.600 0.390 1.950 0.550 ;
+      RECT 1.600 0.550 1.820 0.745 ;
+      RECT 4.125 0.575 4.335 1.175 ;
+      RECT 1.575 0.745 1.820 0.810 ;
+      RECT 3.615 0.745 3.825 1.035 ;
+      RECT 4.635 0.745 4.845 1.175 ;
+      RECT 7.725 0.745 7.935 1.175 ;
+      RECT 8.235 0.745 8.445 1.175 ;
+      RECT 0.580 0.760 0.740 0.810 ;
+      RECT 6.220 0.790 6.380 0.945 ;
+      RECT 0.445 0.810 0.740 1.020 ;
+      RECT 1.575 0.810 1.785 1.035 ;
+      RECT 6.195 0.945 6.405 1.235 ;
+      RECT 0.445 1.020 0.605 2.760 ;
+      RECT 3.640 1.035 3.800 1.390 ;
+      RECT 6.220 1.235 6.380 1.390 ;
+      RECT 1.985 1.515 2.195 1.740 ;
+      RECT 0.835 1.530 0.995 2.530 ;
+      RECT 2.195 1.580 7.705 1.740 ;
+      RECT 1.985 1.740 2.195 1.805 ;
+      RECT 4.405 1.740 4.565 2.385 ;
+      RECT 7.495 1.740 7.655 2.385 ;
+      RECT 3.135 2.360 3.465 2.570 ;
+      RECT 3.465 2.385 3.595 2.545 ;
+      RECT 3.845 2.385 4.565 2.545 ;
+      RECT 4.865 2.385 7.195 2.545 ;
+      RECT 7.495 2.385 8.215 2.545 ;
+      RECT 6.220 2.545 6.380 2.735 ;
+      RECT 1.575 2.735 1.785 3.025 ;
+      RECT 3.615 2.735 3.825 3.025 ;
+      RECT 4.125 2.735 4.335 3.165 ;
+      RECT 4.635 2.735 4.845 3.165 ;
+      RECT 5.655 2.735 5.865 3.165 ;
+      RECT 6.195 2.735 6.405 3.025 ;
+      RECT 7.725 2.735 7.935 3.165 ;
+      RECT 8.235 2.735 8.445 3.165 ;
+      RECT 0.445 2.760 0.740 2.960 ;
+      RECT 2.620 2.760 2.780 4.465 ;
+      RECT 0.580 2.960 0.740 4.160 ;
+      RECT 1.600 3.025 1.760 3.700 ;
+      RECT 3.640 3.025 3.800 4.465 ;
+      RECT 6.220 3.025 6.380 3.700 ;
+      RECT 0.530 4.160 0.790 4.320 ;
+      RECT 8.300 4.160 8.590 4.675 ;
+      RECT 2.555 4.465 2.845 4.675 ;
+      RECT 3.575 4.465 3.865 4.675 ;
+    LAYER Via1 ;
+      RECT 4.135 0.375 4.325 0.565 ;
+      RECT 6.310 0.375 6.500 0.565 ;
+      RECT 1.585 0.795 1.775 0.985 ;
+      RECT 3.625 0.795 3.815 0.985 ;
+      RECT 4.135 0.795 4.325 0.985 ;
+      RECT 4.645 0.795 4.835 0.985 ;
+      RECT 7.735 0.795 7.925 0.985 ;
+      RECT 8.245 0.795 8.435 0.985 ;
+      RECT 6.205 0.995 6.395 1.185 ;
+      RECT 1.995 1.565 2.185 1.755 ;
+      RECT 3.215 2.370 3.405 2.560 ;
+      RECT 1.585 2.785 1.775 2.975 ;
+      RECT 3.625 2.785 3.815 2.975 ;
+      RECT 4.135 2.785 4.325 2.975 ;
+      RECT 4.645 2.785 4.835 2.975 ;
+      RECT 5.665 2.785 5.855 2.975 ;
+      RECT 6.205 2.785 6.395 2.975 ;
+      RECT 7.735 2.785 7.925 2.975 ;
+      RECT 8.245 2.785 8.435 2.975 ;
+      RECT 2.605 4.475 2.795 4.665 ;
+      RECT 3.625 4.475 3.815 4.665 ;
+      RECT 8.350 4.475 8.540 4.665 ;
+    LAYER Metal2 ;
+      RECT 4.085 0.370 6.550 0.570 ;
+      RECT 1.535 0.790 2.190 0.990 ;
+      RECT 3.575 0.790 3.865 0.990 ;
+      RECT 4.085 0.790 4.375 0.990 ;
+      RECT 4.595 0.790 4.885 0.990 ;
+      RECT 7.685 0.790 7.975 0.990 ;
+      RECT 8.195 0.790 8.485 0.990 ;
+      RECT 1.990 0.990 2.190 2.780 ;
+      RECT 3.620 0.990 3.820 3.025 ;
+      RECT 4.130 0.990 4.330 3.025 ;
+      RECT 4.640 0.990 4.840 3.025 ;
+      RECT 6.155 0.990 6.445 1.190 ;
+      RECT 7.730 0.990 7.930 3.435 ;
+      RECT 8.240 0.990 8.440 3.025 ;
+      RECT 6.200 1.190 6.400 3.025 ;
+      RECT 3.210 2.320 3.410 3.235 ;
+      RECT 1.535 2.780 2.190 2.980 ;
+      RECT 4.840 2.780 5.905 2.980 ;
+      RECT 3.210 3.235 7.730 3.435 ;
+      RECT 2.600 4.425 2.800 4.470 ;
+      RECT 3.620 4.425 3.820 4.470 ;
+      RECT 8.345 4.425 8.545 4.715 ;
+      RECT 2.600 4.470 8.345 4.670 ;
+      RECT 2.600 4.670 2.800 4.715 ;
+      RECT 3.620 4.670 3.820 4.715 ;
+  END
+END cideq_msr_div2
 
 MACRO cideq_tap
   CLASS CORE WELLTAP ;

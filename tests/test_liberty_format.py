@@ -1,6 +1,8 @@
 """Liberty writer/reader, regen comparison, OpenSTA and Verilog sync on a
 synthetic library (no simulation, no kit): the checks themselves are tested."""
 import copy
+import tempfile
+from pathlib import Path
 
 from cideq.liberty import char, check, write
 
@@ -17,10 +19,23 @@ def _fake_points(cell, scale):
     return pts
 
 
+def _fake_reset(r):
+    """cideq_msr_div2's reset figures: clear arc, recovery / removal, RESET_B pulse."""
+    for i, s in enumerate(char.RESET_SLEWS):
+        for j, c in enumerate(r.cell.loads):
+            r.clear[(i, j)] = {"cell_fall": 0.1 + 0.2 * s + 3.0 * c, "fall_transition": 0.02 + 5 * c,
+                               "rise_capacitance": 0.004, "fall_capacitance": 0.0039}
+        r.rpulse[i] = 0.15 + s
+    for i, rs in enumerate(char.RESET_AXIS):
+        for j, cs in enumerate(char.CK_AXIS):
+            r.recovery[(i, j)] = -0.01 + 0.3 * rs - 0.25 * cs
+            r.removal[(i, j)] = 0.03 - 0.1 * rs + 0.3 * cs
+
+
 def fake_library():
     res = []
     for name, scale in (("cideq_inv_1", 1.0), ("cideq_tspc_div2", 2.0),
-                        ("cideq_tap", 0), ("cideq_fill_1", 0)):
+                        ("cideq_msr_div2", 2.5), ("cideq_tap", 0), ("cideq_fill_1", 0)):
         c = char.CELLS[name]
         r = char.Result(c, 2.4192 if c.kind != "fill" else 2.4192 / 2)
         if c.kind == "comb":
@@ -32,6 +47,11 @@ def fake_library():
             r.pmin = {i: 0.2 + 2 * s for i, s in enumerate(c.slews)}
             r.min_period = 0.2
             r.max_slew = 1.0
+            if c.reset:
+                r.leakage = {"!CK&!RESET_B&!Q": 400.0, "!CK&RESET_B&!Q": 500.0,
+                             "CK&RESET_B&Q": 450.0}
+                r.min_period = 0.3
+                _fake_reset(r)
         res.append(r)
     out_slew = char.apply_output_limit(res)
     return char.library(res, "kit-schematic", {"x": "synthetic"}, out_slew=out_slew)
@@ -104,6 +124,21 @@ module cideq_inv_1 (A, Y);
 endmodule
 """
 
+V_MSR = """`timescale 1ns/1ps
+module cideq_msr_div2 (CK, RESET_B, Q);
+  input CK;
+  input RESET_B;
+  output reg Q;
+  initial Q = 1'b0;
+  always @(posedge CK or negedge RESET_B) if (!RESET_B) Q <= 1'b0; else Q <= ~Q;
+  specify
+    (posedge CK => (Q +: 1'b1)) = (1.0, 2.0);
+    (negedge RESET_B => (Q +: 1'b0)) = (3.0);
+    $recrem(posedge RESET_B, posedge CK, 0.5, 0.5);
+  endspecify
+endmodule
+"""
+
 V_DIV = """`timescale 1ns/1ps
 module cideq_tspc_div2 (CK, Q);
   input CK;
@@ -130,6 +165,82 @@ def test_verilog_sync(tmp_path):
         body = v.read_text()
         assert f"({rise:.3f}, {fall:.3f});" in body, body
         assert "module" in body and "endspecify" in body
+
+
+def test_verilog_sync_clear_arc_and_recrem(tmp_path):
+    """The clear arc (one table, cell_fall) is a one-delay path; recovery and removal go
+    into one $recrem (negative limits allowed); a path or check without its Liberty entry,
+    or a two-delay clear path, is refused."""
+    lib = fake_library()
+    v = tmp_path / "cideq_msr_div2.v"
+    v.write_text(V_MSR)
+    assert check.sync_verilog(lib, v) and check.verilog_matches(lib, v)
+    body = v.read_text()
+    delays = check.verilog_delays(lib, "cideq_msr_div2")
+    (clear,) = delays[("RESET_B", "Q")]
+    assert f"(negedge RESET_B => (Q +: 1'b0)) = ({clear:.3f});" in body, body
+    rec, rem = check.verilog_checks(lib, "cideq_msr_div2")[("posedge", "RESET_B", "posedge",
+                                                            "CK")]
+    for value, ttype in ((rec, "recovery_rising"), (rem, "removal_rising")):
+        _, _, rows = write.table(check.arc_table(lib, "cideq_msr_div2",
+                                                 f"CK->RESET_B:{ttype}:rise_constraint"))
+        assert value == rows[1][1], (ttype, value, rows)      # the middle of the 3 x 3
+    assert f"$recrem(posedge RESET_B, posedge CK, {rec:.3f}, {rem:.3f});" in body, body
+    for bad in (V_MSR.replace("= (3.0);", "= (3.0, 3.0);"),
+                V_MSR.replace("    $recrem(posedge RESET_B, posedge CK, 0.5, 0.5);\n", ""),
+                V_MSR.replace("posedge RESET_B, posedge CK", "posedge RESET_B, negedge CK")):
+        v.write_text(bad)
+        assert not check.verilog_matches(lib, v)
+
+
+def test_reset_entries_are_written():
+    """cideq_msr_div2: ff clear, the clear arc (positive_unate, cell_fall and fall_transition
+    only), recovery_rising and removal_rising over RESET_B x CK slews with the stated margin,
+    RESET_B's low min_pulse_width, and `when` strings naming RESET_B."""
+    lib = fake_library()
+    cell = lib.one("cell", "cideq_msr_div2")
+    assert cell.one("ff").get("clear") == '"!RESET_B"'
+    clear = check.arc_group(lib, "cideq_msr_div2", "RESET_B->Q:clear:cell_fall")
+    assert clear.get("timing_sense") == "positive_unate"
+    assert [g.type for g in clear.groups] == ["cell_fall", "fall_transition"]
+    rb = cell.one("pin", "RESET_B")
+    types = [t.get("timing_type") for t in rb.find("timing")]
+    assert types == ["recovery_rising", "removal_rising", "min_pulse_width"], types
+    rec = check.arc_table(lib, "cideq_msr_div2", "CK->RESET_B:recovery_rising:rise_constraint")
+    i1, i2, rows = write.table(rec)
+    assert (tuple(i1), tuple(i2)) == (char.RESET_AXIS, char.CK_AXIS)
+    want = -0.01 + 0.3 * i1[2] - 0.25 * i2[0] + char.reset_margin(i1[2], i2[0])
+    assert abs(rows[2][0] - round(want, 4)) < 1e-9, (rows[2][0], want)
+    mpw = check.arc_table(lib, "cideq_msr_div2", "RESET_B->RESET_B:min_pulse_width:fall_constraint")
+    _, _, w = write.table(mpw)
+    assert w[0] == [round(char.PERIOD_MARGIN * (0.15 + s), 4) for s in char.RESET_SLEWS]
+    assert not rb.find("timing")[2].find("rise_constraint")      # a low pulse only
+    whens = {g.get("when").strip('"') for g in cell.find("leakage_power")}
+    assert "!CK&!RESET_B&!Q" in whens
+    assert "reset_margin=" in lib.get("comment")
+
+
+def test_mpw_tcl_leaves_cells_opensta_checks_itself():
+    """cideq_msr_div2 has recovery / removal arcs, so OpenSTA applies its own pulse-width
+    tables (and RESET_B's is no clock pin's): mpw_tcl covers only the TSPC divider."""
+    lib = fake_library()
+    tcl = check.mpw_tcl([write.write_file(lib, Path(tempfile.mkdtemp()) / "f.lib")])
+    assert "cideq_mpw(cideq_tspc_div2)" in tcl
+    assert "cideq_msr_div2" not in tcl
+    assert check.sta_honours_mpw(lib.one("cell", "cideq_msr_div2"))
+    assert not check.sta_honours_mpw(lib.one("cell", "cideq_tspc_div2"))
+
+
+def test_constraint_axes_are_times_in_regen():
+    """A constraint table's index_2 is a transition (ns: 1 % or 0.5 ps), not a load (pF:
+    1 % or 1e-5): 0.3 ps on 18.6 ps passes, 2 ps on 0.174 ns does not."""
+    lib = fake_library()
+    for axis, bad in (("0.0189, 0.174, 0.6408", False), ("0.0186, 0.176, 0.6408", True)):
+        moved = copy.deepcopy(lib)
+        t = check.arc_table(moved, "cideq_msr_div2", "CK->RESET_B:removal_rising:rise_constraint")
+        t.attrs = [(n, write.Complex([axis]) if n == "index_2" else v) for n, v in t.attrs]
+        diff = check.regen_compare(lib, moved)
+        assert (len(diff) == 1 and "index_2" in diff[0]) if bad else diff == [], (axis, diff)
 
 
 def test_clock_limits_are_written():

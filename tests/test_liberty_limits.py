@@ -1,4 +1,5 @@
-"""The clock limits of the committed Liberty files, as OpenSTA enforces them.
+"""The clock limits (and RESET_B's recovery, removal and pulse width) of the committed
+Liberty files, as OpenSTA enforces them.
 
 For every divider (and the inverter's output load) at ss and at ff: 1 % past a
 limit fails and 1 % inside passes —
@@ -131,3 +132,95 @@ def test_docs_quote_the_committed_limits():
     doc = (char.REPO / "docs" / "liberty.md").read_text()
     want = check.limits_table([char.CORNERS[c].path for c in ("tt", "ss", "ff")])
     assert want in doc, "regenerate the table in docs/liberty.md:\n" + want
+
+
+# ------------------------------------------------- RESET_B of a resettable divider ---
+# recovery / removal: RESET_B's release arrives (set_input_delay against the clock) just
+# after / just before its limit; OpenSTA times it as an asynchronous path (recovery check
+# against the next CK edge, removal check against the same edge).  RESET_B's low pulse:
+# OpenSTA checks a pulse width only on a pin a clock reaches, so RESET_B is driven by a
+# clock whose low phase is the pulse (the check, with the cell's recovery arcs present, is
+# the Liberty's own).  Both slews at the tables' first index (the table value exactly);
+# just past is 1 % or 1 ps beyond the limit, just inside as far within.
+
+RESET_CELLS = sorted(n for n, c in char.CELLS.items() if c.reset)
+_V_RESET = ("module probe (clk, rb, q);\n  input clk;\n  input rb;\n  output q;\n"
+            "  {cell} u (.CK(clk), .RESET_B(rb), .Q(q));\nendmodule\n")
+
+
+def _sta(tmp_path, lib, cell, tcl) -> str:
+    d = tmp_path / f"run{len(list(tmp_path.iterdir()))}"
+    d.mkdir()
+    (d / "probe.v").write_text(_V_RESET.format(cell=cell))
+    (d / "run.tcl").write_text(f"read_liberty {lib}\nread_verilog {d / 'probe.v'}\n"
+                               f"link_design probe\n{tcl}")
+    r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(d / "run.tcl")],
+                       capture_output=True, text=True)
+    log = r.stdout + r.stderr
+    assert r.returncode == 0 and "Error" not in log and "Warning" not in log, log
+    return log
+
+
+def _first(lib, cell, ttype, name) -> tuple[float, float, float]:
+    """(value, RESET_B slew, CK slew or None) at the first point of RESET_B's table."""
+    arc = (f"CK->RESET_B:{ttype}:{name}" if ttype != "min_pulse_width"
+           else f"RESET_B->RESET_B:{ttype}:{name}")
+    i1, i2, rows = write.table(check.arc_table(write.read(lib), cell, arc))
+    return rows[0][0], i1[0], (i2[0] if i2 else None)
+
+
+def _step(v: float) -> float:
+    return max(0.01 * abs(v), 0.001)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", RESET_CELLS)
+@pytest.mark.parametrize("check_type", ["recovery", "removal"])
+def test_reset_recovery_removal(tmp_path, corner, cell, check_type):
+    lib = _lib(corner)
+    v, rs, cs = _first(lib, cell, f"{check_type}_rising", "rise_constraint")
+    period = 10 * float(_pin(lib, cell, "CK").get("min_period"))
+    # recovery: the release must come v before the next edge (period); removal: v after
+    # this edge (0)
+    limit = period - v if check_type == "recovery" else v
+    late = check_type == "recovery"                 # which side of the limit violates
+    for delay, bad in ((limit + _step(v), late), (limit - _step(v), not late)):
+        log = _sta(tmp_path, lib, cell,
+                   f"create_clock -name clk -period {period:.6f} [get_ports clk]\n"
+                   f"set_input_transition {cs:.6f} [get_ports clk]\n"
+                   f"set_input_transition {rs:.6f} [get_ports rb]\n"
+                   "set_propagated_clock [all_clocks]\n"
+                   f"set_input_delay {delay:.6f} -clock clk [get_ports rb]\n"
+                   f"report_checks -from [get_ports rb] -path_delay "
+                   f"{'max' if check_type == 'recovery' else 'min'} -digits 6\n")
+        assert f"{check_type} check against rising-edge clock clk" in log, log
+        assert f"library {check_type} time" in log, log
+        assert ("VIOLATED" in log) is bad, (check_type, delay, v, log)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", RESET_CELLS)
+def test_reset_min_pulse_width(tmp_path, corner, cell):
+    lib = _lib(corner)
+    w, rs, _ = _first(lib, cell, "min_pulse_width", "fall_constraint")
+    for width, bad in ((w * INSIDE, True), (w * PAST, False)):
+        log = _sta(tmp_path, lib, cell,
+                   "create_clock -name clk -period 20 [get_ports clk]\n"
+                   f"create_clock -name rst -period 10 -waveform {{0 {10 - width:.6f}}} "
+                   "[get_ports rb]\n"
+                   f"set_input_transition 0.0186 [get_ports clk]\n"
+                   f"set_input_transition {rs:.6f} [get_ports rb]\n"
+                   "set_propagated_clock [all_clocks]\n"
+                   "report_check_types -min_pulse_width -verbose -digits 6\n")
+        block = log[log.index("Pin: u/RESET_B"):] if "Pin: u/RESET_B" in log else ""
+        assert "required pulse width (low)" in block, log
+        block = block.split("Pin:")[1] if block.count("Pin:") > 1 else block
+        assert ("VIOLATED" in block) is bad, (width, w, log)
+
+
+def test_docs_quote_the_committed_reset_entries():
+    """docs/liberty.md's table of reset entries is `python -m cideq.liberty.check
+    reset-table` of the committed files."""
+    doc = (char.REPO / "docs" / "liberty.md").read_text()
+    want = check.reset_table([char.CORNERS[c].path for c in ("tt", "ss", "ff")])
+    assert want.count("\n") > 2 and want in doc, "regenerate the table in docs/liberty.md:\n" + want

@@ -1,6 +1,8 @@
 """The committed Liberty files against an independent simulation (cideq.liberty.xsim):
-every entry type at each corner, and damaged copies (tests/cases/damage_liberty.py)
-failing on exactly the damaged entry.
+every entry type at each corner, damaged copies (tests/cases/damage_liberty.py)
+failing on exactly the damaged entry, and each new tolerance (recovery / removal,
+RESET_B's pulse width, the clear arc, RESET_B's capacitance) with a copy just past it
+(that comparison fails) and one just inside (it passes).
 
 The simulations run once per corner and session (xsim memoizes them in the process);
 a damaged copy is only compared again.  ngspice processes at a time: $CIDEQ_JOBS
@@ -72,6 +74,21 @@ def test_committed_file_agrees(committed):
         for entry in ("timing_sense", "leakage_power", "cell_leakage_power",
                       "max_capacitance", "max_transition", "rise_capacitance"):
             assert any(x.cell == cell and x.entry == entry for x in lines), (cell, entry)
+    # a resettable divider: the clear arc at both points, recovery and removal at three,
+    # RESET_B's pulse width, capacitances and leakage states with RESET_B low
+    for cell, (_, kind) in xsim.BENCH_CELLS.items():
+        if kind != "div2r":
+            continue
+        for pin, entry, n in ((xsim.CLEAR, "cell_fall", 2), (xsim.CLEAR, "fall_transition", 2),
+                              (xsim.CLEAR, "timing_sense", 1), (xsim.CLEAR, "timing_type", 1),
+                              ("RESET_B", "recovery_rising", 3), ("RESET_B", "removal_rising", 3),
+                              ("RESET_B", "recovery_type", 1), ("RESET_B", "removal_type", 1),
+                              ("RESET_B", "fall_constraint", 2), ("RESET_B", "capacitance", 2),
+                              ("RESET_B", "rise_capacitance", 2), ("RESET_B", "max_transition", 1)):
+            pts = {x.point for x in lines if (x.cell, x.pin, x.entry) == (cell, pin, entry)}
+            assert len(pts) >= n, (cell, pin, entry, pts)
+        whens = {x.point for x in lines if x.cell == cell and x.entry == "leakage_power"}
+        assert {w for w in whens if "!RESET_B" in w}, whens
     # a tie: its level (open and FO4) and its leakage
     for cell in xsim.TIES:
         pts = {x.point for x in lines if x.cell == cell and x.entry == "function"}
@@ -95,6 +112,63 @@ def test_damaged_copy_fails_on_that_entry(committed, name, tmp_path):
                          f"(already failing on the committed file: "
                          f"{sorted(must & failing(base))})")
     assert new <= must | may, f"{name} at {corner}: also fails {sorted(new - must - may)}"
+
+
+# (cell, pin, entry, point prefix, rule): a comparison of the committed file whose bound
+# is moved to; rule "upper" / "lower": sim <= lib <= sim + tol (recovery, removal);
+# "clears" / "fails": lib >= the narrowest clearing pulse, 0.7 lib <= the widest failing
+# one; "rel": |lib - sim| <= max(rel, abs)
+EDGES = (("cideq_msr_div2", "RESET_B", "recovery_rising", "slow", "upper"),
+         ("cideq_msr_div2", "RESET_B", "recovery_rising", "fast", "lower"),
+         ("cideq_msr_div2", "RESET_B", "removal_rising", "ckslow", "upper"),
+         ("cideq_msr_div2", "RESET_B", "removal_rising", "slow", "lower"),
+         ("cideq_msr_div2", "RESET_B", "fall_constraint", "pulse", "clears"),
+         ("cideq_msr_div2", "RESET_B", "fall_constraint", "pulse", "fails"),
+         ("cideq_msr_div2", "RESET_B->Q", "cell_fall", "clear_fast", "rel"),
+         ("cideq_msr_div2", "RESET_B", "capacitance", "clear_slow", "rel"))
+EDGE_STEP = 0.02            # just past / inside: 2 % of the tolerance band beyond / within
+LOWER_STEP = 0.0005         # ns past / inside an exact bound (lib >= sim)
+
+
+def _edge_targets(line, rule):
+    """(value now at the point, target just past, target just inside)."""
+    lib, sim = float(line.lib), float(line.sim)
+    if rule in ("upper", "lower"):
+        tol = float(line.tol.split("+")[1].rstrip("ns"))
+        if rule == "upper":
+            return lib, sim + tol * (1 + EDGE_STEP), sim + tol * (1 - EDGE_STEP)
+        return lib, sim - LOWER_STEP, sim + LOWER_STEP
+    if rule == "clears":
+        return lib, sim * (1 - EDGE_STEP), sim * (1 + EDGE_STEP)
+    if rule == "fails":             # the line shows MPW_FAIL x the table value
+        f = xsim.MPW_FAIL
+        return lib / f, sim / f * (1 + EDGE_STEP), sim / f * (1 - EDGE_STEP)
+    rel, abs_ = (float(x.rstrip("%ns")) for x in (line.tol.split("|") + ["0"])[:2])
+    band = max(rel / 100 * abs(sim), abs_)
+    return lib, sim + band * (1 + EDGE_STEP), sim + band * (1 - EDGE_STEP)
+
+
+@pytest.mark.parametrize("edge", EDGES, ids=lambda e: f"{e[2]}-{e[3]}-{e[4]}")
+def test_just_past_and_just_inside_each_new_tolerance(committed, edge, tmp_path):
+    corner, path, base = committed
+    cell, pin, entry, prefix, rule = edge
+    if rule == "fails":
+        hits = [x for x in base if (x.cell, x.pin, x.entry) == (cell, pin, entry)
+                and x.point.startswith(prefix) and x.point.endswith("x_fails")]
+    elif rule == "clears":
+        hits = [x for x in base if (x.cell, x.pin, x.entry) == (cell, pin, entry)
+                and x.point.startswith(prefix) and x.point.endswith("clears")]
+    else:
+        hits = [x for x in base if (x.cell, x.pin, x.entry) == (cell, pin, entry)
+                and x.point.startswith(prefix)]
+    assert len(hits) == 1 and hits[0].ok, (edge, [str(x) for x in hits])
+    line = hits[0]
+    now, past, inside = _edge_targets(line, rule)
+    for target, tag, want_ok in ((past, "past", False), (inside, "inside", True)):
+        copy = dmg.edge_case(path, tmp_path, line, now, target, f"{entry}_{prefix}_{rule}_{tag}")
+        got = [x for x in check(copy) if (x.cell, x.pin, x.entry, x.point) ==
+               (line.cell, line.pin, line.entry, line.point)]
+        assert len(got) == 1 and got[0].ok is want_ok, (tag, str(line), [str(x) for x in got])
 
 
 def test_ss_file_in_place_of_ff_fails(drawn, tmp_path):

@@ -7,6 +7,6 @@ module cideq_buf_16 (A, Y);
   output Y;
   buf (Y, A);
   specify
-    (A => Y) = (0.151, 0.154);
+    (A => Y) = (0.188, 0.197);
   endspecify
 endmodule

@@ -19,7 +19,8 @@ Method (stated once, used everywhere; docs/liberty.md):
   transition = energy drawn from VDD in that half - C*VDD^2 for a rising
   output (the load's share, which OpenSTA counts as switching power).
   Pin capacitance = charge drawn from the input source / VDD, at the middle
-  table point.
+  table point.  The buffers (cideq_buf_1, _4, _16) alike, Y = A; cideq_buf_16's
+  loads are 4 x LOADS (its transition reaches the output-slew limit near 0.3 pF).
 * cideq_tspc_div2: D cannot be set, the cell is its own toggle flip-flop.  CK
   gets 6 rising edges of slew s, Q is loaded by C; every edge from the second
   on must toggle Q (else the point fails).  The last two rising edges give one
@@ -30,10 +31,17 @@ Method (stated once, used everywhere; docs/liberty.md):
   Clock limits (min_period, min_pulse_width, CK max_transition, output
   max_capacitance): see the "clock limits" section below.  The CK table's last
   slew is the corner's CK max_transition.
+* cideq_msr_div2 (a divider with RESET_B, CellDef.reset): the CK->Q arc and the
+  clock limits as above with RESET_B held high by its own source; its points
+  start in reset and take 3 rising edges (static: nothing to settle).  The reset
+  entries (ff clear, the RESET_B->Q clear arc measured with CK low, recovery and
+  removal, RESET_B's low min_pulse_width, RESET_B's capacitance, leakage states
+  with RESET_B): see the "reset" section below.
 * leakage: holds of 2 µs per state in a Gear transient (reltol 1e-5); the
   floor of the supply power in the state (the smallest 0.1 µs running mean from
-  0.1 µs after entering it), in pW; dividers: the mean of two occurrences of
-  each (CK, Q) state after the first clock cycle (docs/liberty.md says why).
+  0.1 µs after entering it), in pW; dividers: the median of three occurrences
+  of each (CK, Q) state, each held after a brisk clock (docs/liberty.md says
+  why); a divider with RESET_B then has its two reset states (CK low, high).
 * areas: prBoundary (189/4) width of the cell's GDS × 5.04 µm.
 
 Netlist sources:  `extracted` (default) = Magic extraction of build/<short>.gds
@@ -113,6 +121,7 @@ class CellDef:
     stand_in: str = ""             # kit cell used by the kit-* sources
     invert: bool = True            # comb: Y = !A (inverter) or Y = A (buffer)
     level: int = 1                 # tie: the output's level
+    reset: str = ""                # div2: its asynchronous active-low clear pin (Q = 0 while low)
 
 
 CELLS = {
@@ -126,6 +135,13 @@ CELLS = {
                            stand_in="sg13g2_buf_1", invert=False),
     "cideq_buf_4": CellDef("cideq_buf_4", "buf_4", "comb", ("A", "Y"), INV_SLEWS,
                            stand_in="sg13g2_buf_4", invert=False),
+    # loads x 4: its output transition reaches the output-slew limit near 0.3 pF, past
+    # LOADS' 0.18 pF (its max_capacitance would be the table's end)
+    "cideq_buf_16": CellDef("cideq_buf_16", "buf_16", "comb", ("A", "Y"), INV_SLEWS,
+                            loads=tuple(round(4 * x, 6) for x in LOADS),
+                            stand_in="sg13g2_buf_16", invert=False),
+    "cideq_msr_div2": CellDef("cideq_msr_div2", "msr_div2", "div2", ("CK", "RESET_B", "Q"),
+                              CK_SLEWS, stand_in="sg13g2_dfrbp_1", reset="RESET_B"),
     "cideq_tiehi": CellDef("cideq_tiehi", "tiehi", "tie", ("HI",), level=1),
     "cideq_tielo": CellDef("cideq_tielo", "tielo", "tie", ("LO",), level=0),
     "cideq_tap": CellDef("cideq_tap", "tap", "tap", stand_in="sg13g2_fill_2"),
@@ -251,9 +267,9 @@ def prepare_netlist(cell: CellDef, source: str, run_root: Path = RUN_ROOT,
             ports = ["A", "Y", "VDD", "VSS"]
             conn = {p: "Y" if p == "X" else p for p in iports}     # kit buffers: X
         elif cell.kind == "div2":
-            ports = ["CK", "Q", "VDD", "VSS"]
-            conn = {"CLK": "CK", "Q": "Q", "Q_N": "QN", "D": "QN", "RESET_B": "VDD",
-                    "VDD": "VDD", "VSS": "VSS"}
+            ports = ["CK"] + ([cell.reset] if cell.reset else []) + ["Q", "VDD", "VSS"]
+            conn = {"CLK": "CK", "Q": "Q", "Q_N": "QN", "D": "QN",
+                    "RESET_B": cell.reset or "VDD", "VDD": "VDD", "VSS": "VSS"}
         else:
             raise CharError(f"{cell.name}: no kit stand-in netlist for a {cell.kind} cell")
         text = (inner + f".subckt {cell.name} {' '.join(ports)}\n"
@@ -424,6 +440,17 @@ def _inst(nl: Netlist, conn: dict) -> str:
             f"Vvdd nvdd 0 {nl.corner.vdd}\n")
 
 
+def _div_inst(nl: Netlist, rb: str = "") -> str:
+    """A divider's instance: CK on ck, Q on q; a resettable one's RESET_B on rb, from its
+    own source (its gate current is not the cell's supply), held high unless `rb` gives
+    its waveform."""
+    conn = {"CK": "ck", "Q": "q", "VDD": "nvdd", "VSS": "0"}
+    if "RESET_B" not in nl.ports:
+        return _inst(nl, conn)
+    return (_inst(nl, dict(conn, RESET_B="rb"))
+            + f"Vrb rb 0 {rb or fmt(nl.corner.vdd)}\n")
+
+
 # ------------------------------------------------------------- inverter ---
 
 def sim_comb_point(nl: Netlist, slew_ns: float, load_pf: float, folder: Path,
@@ -515,6 +542,12 @@ def sim_tie_leakage(nl: Netlist, folder: Path) -> dict:
 # -------------------------------------------------------------- divider ---
 
 DIV_EDGES = 6
+# a resettable divider starts in reset (a known state, no operating point half-way up the
+# latches), released at RESET_START before the first CK ramp begins (at 0.3 ns): three
+# rising edges then give a Q fall and a Q rise after a full CK cycle each (static: no
+# droop to settle), at half the time of six
+DIV_EDGES_RESET = 3
+RESET_START = 0.1e-9
 
 
 def _div_hold(tr, load_pf):
@@ -545,9 +578,11 @@ def sim_div_point(nl: Netlist, slew_ns: float, load_pf: float, folder: Path) -> 
     c = load_pf * 1e-12
     h = _div_hold(tr, load_pf)
     t0 = 0.3e-9 + tr / 2
-    toggles = [t0 + k * h for k in range(2 * DIV_EDGES)]      # rise, fall, rise, ...
+    reset = "RESET_B" in nl.ports
+    n_edges = DIV_EDGES_RESET if reset else DIV_EDGES
+    toggles = [t0 + k * h for k in range(2 * n_edges)]        # rise, fall, rise, ...
     tstop = toggles[-1] + h
-    body = (_inst(nl, {"CK": "ck", "Q": "q", "VDD": "nvdd", "VSS": "0"})
+    body = (_div_inst(nl, pwl_clock([RESET_START], 50e-12, vdd) if reset else "")
             + f"Vck ck 0 {pwl_clock(toggles, tr, vdd)}\n"
             + f"Cload q 0 {c:.6e}\n")
     maxstep = _maxstep(tr, load_pf)
@@ -563,7 +598,7 @@ def sim_div_point(nl: Netlist, slew_ns: float, load_pf: float, folder: Path) -> 
     out = {}
     caps = {"rise_capacitance": [], "fall_capacitance": []}
     ck_fall = []
-    for k in (DIV_EDGES - 2, DIV_EDGES - 1):
+    for k in (n_edges - 2, n_edges - 1):
         r0 = rises[k] - tr / 2
         f0 = toggles[2 * k + 1] - tr / 2
         n0 = toggles[2 * k + 2] - tr / 2 if 2 * k + 2 < len(toggles) else tstop
@@ -590,6 +625,7 @@ def sim_div_point(nl: Netlist, slew_ns: float, load_pf: float, folder: Path) -> 
 
 LEAK_BRISK = 0.2e-6       # s: the CK phases before each held state
 LEAK_GROUPS = 13          # groups of 4 brisk phases and 1 held; the first group settles
+LEAK_RESET_GROUPS = 7     # then, for a resettable divider, groups in reset; the first settles
 
 
 def sim_div_leakage(nl: Netlist, folder: Path) -> dict:
@@ -597,19 +633,27 @@ def sim_div_leakage(nl: Netlist, folder: Path) -> dict:
     TSPC state held 2 us droops (at ss 125 C a held CK&Q turns into a crowbar), and a
     state entered after such a hold inherits the droop; entered from a brisk cycle it
     does not.  The held phases run through the four states, three times after the first
-    group; each state's figure is the median of its three."""
+    group; each state's figure is the median of its three.  A resettable divider then
+    gets RESET_B low (in a brisk phase) for LEAK_RESET_GROUPS more groups: its two reset
+    states (CK low and high, Q = 0), three times each after the first; its `when`
+    strings name CK, RESET_B and Q."""
     vdd = nl.corner.vdd
     hold, tr = LEAK_HOLD, 50e-12
+    reset = "RESET_B" in nl.ports
+    groups = LEAK_GROUPS + (LEAK_RESET_GROUPS if reset else 0)
     ends, x = [], 0.0
-    for k in range(5 * LEAK_GROUPS):
+    for k in range(5 * groups):
         x += hold if k % 5 == 4 else LEAK_BRISK
         ends.append(x)
     toggles = ends[:-1]
+    # RESET_B falls half-way through the first reset group's first (brisk) phase
+    rb = pwl_clock([ends[5 * LEAK_GROUPS] - LEAK_BRISK / 2], tr, vdd, start_high=True) \
+        if reset else ""
     # CK through an extracted cideq_inv_1 on its own supply: a held TSPC state's
     # current depends on the level its floating node was left at by the CK edge
     # (charge sharing, feedthrough), so the edge is a library cell's, not a ramp
     drv = prepare_netlist(CELLS["cideq_inv_1"], nl.source, Path(folder) / "driver", nl.corner)
-    body = (_inst(nl, {"CK": "ck", "Q": "q", "VDD": "nvdd", "VSS": "0"})
+    body = (_div_inst(nl, rb)
             + f".include '{drv.path}'\n"
             + f"Xdrv {' '.join({'A': 'cki', 'Y': 'ck', 'VDD': 'ndrv', 'VSS': '0'}[p] for p in drv.ports)} "
             + f"{drv.subckt}\nVdrv ndrv 0 {vdd}\n"
@@ -618,9 +662,10 @@ def sim_div_leakage(nl: Netlist, folder: Path) -> dict:
                   kind="leakage", corner=nl.corner)
     t, ck, q, ivdd = d["time"], d["v(ck)"], d["v(q)"], d["i(vvdd)"]
     res: dict[str, list] = {}
-    for g in range(1, LEAK_GROUPS):
+    for g in [g for g in range(1, groups) if g != LEAK_GROUPS]:
         a, b = ends[5 * g + 3] + tr, ends[5 * g + 4] - tr      # the held phase of group g
-        when = ("CK" if value_at(t, ck, b) > vdd / 2 else "!CK") + \
+        rb = "" if not reset else ("&RESET_B" if g < LEAK_GROUPS else "&!RESET_B")
+        when = ("CK" if value_at(t, ck, b) > vdd / 2 else "!CK") + rb + \
                ("&Q" if value_at(t, q, b) > vdd / 2 else "&!Q")
         res.setdefault(when, []).append(leak_floor(t, ivdd, vdd, a, b))
     # the median of the three: a floor is a minimum, and one glitched time step in a
@@ -685,7 +730,7 @@ def divides(nl: Netlist, period: float, slew_ns: float, folder: Path,
     t0 = 0.3e-9 + tr / 2
     toggles = [t0 + k * period / 2 for k in range(2 * n + 1)]
     tstop = toggles[-1] + period / 4
-    body = (_inst(nl, {"CK": "ck", "Q": "q", "VDD": "nvdd", "VSS": "0"})
+    body = (_div_inst(nl)
             + f"Vck ck 0 {pwl_clock(toggles, tr, vdd)}\n"
             + f"Cload q 0 {load_pf * 1e-12:.6e}\n")
     d = run_spice(body, folder, tstop, max(0.5e-12, min(tr / 10, period / 100)),
@@ -766,6 +811,219 @@ def load_for_slew(cell: CellDef, points: dict, limit_ns: float) -> float:
     return cell.loads[-1]
 
 
+# ================================================================= reset ===
+# A resettable divider (CellDef.reset: cideq_msr_div2's RESET_B, active low, Q = 0 while
+# low).  Every reset bench starts in reset (RESET_B low at the operating point: Q = 0,
+# a known state), CK and RESET_B are linear ramps (0-100 % = slew / 0.6), Q is loaded.
+#  clear arc        RESET_B fall -> Q fall (cell_fall, fall_transition) over RESET_B slew x
+#                   Q load, with CK low: the slave's keeper, not its input gate, pulls Q's
+#                   node then, the slower of the two phases (tt mid point 0.48 / 0.31 ns);
+#                   RESET_B's pin capacitance from the same runs (charge / VDD, mid point);
+#  recovery_rising  the latest release before a rising CK edge at which that edge still
+#                   toggles Q: Q reaches 90 % of VDD within PUSHOUT x the CK->Q time (CK
+#                   50 % to Q 90 %) of a release long before the edge;
+#  removal_rising   the earliest release after a rising CK edge at which Q stays below 10 %
+#                   of VDD through that edge and the release;
+#                   both by one bisection on the release time (search_release: each
+#                   bracket narrowed RESET_STEPS times), the passing ends + reset_margin (10 ps + 3 % of the two slews: a real edge
+#                   moved the boundary by up to 2 % of a 1.3 ns RESET_B slew), over
+#                   RESET_B slew x CK slew (RESET_AXIS, CK_AXIS), Q loaded by LIMIT_LOAD;
+#  min_pulse_width  the shortest RESET_B low pulse (50 % to 50 %) after which Q has
+#    (fall)         fallen below 10 % of VDD and stays there, with CK low (the longer
+#                   phase: tt 0.19 against 0.10 ns), PERIOD_MARGIN x the bisection's
+#                   passing end, at each RESET_B table slew.
+RESET_SLEWS = INV_SLEWS            # RESET_B: the clear arc's and the pulse width's index_1
+RESET_AXIS = (0.0186, 0.3294, 1.263)   # RESET_B slews of recovery / removal (index_1)
+CK_AXIS = (0.0186, 0.174, 0.6408)      # CK slews of recovery / removal (index_2)
+RESET_STEPS = 9                    # bisection steps of a recovery, removal or width search
+PUSHOUT = 1.10                     # a toggle at most 10 % later than with an early release
+RESET_MARGIN = 0.01                # ns added to recovery and removal (either may be < 0),
+RESET_MARGIN_SLEW = 0.03           # and this x (RESET_B slew + CK slew) on top (reset_margin)
+RESET_MAXSTEP = 5e-12             # s: release and pulse runs (searches equal to 0.01 ps at 1.55 ps)
+RESET_OBSERVE = 1e-9               # s Q is watched after the later of CK edge and release
+
+
+def reset_margin(rb_slew: float, ck_slew: float) -> float:
+    """ns added to a recovery or removal boundary found with ramps of these slews (ns)."""
+    return RESET_MARGIN + RESET_MARGIN_SLEW * (rb_slew + ck_slew)
+
+
+def _reset_ramps(slew_ns: float) -> float:
+    return slew_ns * 1e-9 / (SLEW_HI - SLEW_LO)
+
+
+def sim_clear_point(nl: Netlist, slew_ns: float, load_pf: float, folder: Path) -> dict:
+    """RESET_B low at the start (Q = 0), released; one CK pulse toggles Q to 1; with CK
+    low again RESET_B falls (the clear: Q falls) and rises (released, Q stays 0).  CK edges
+    of the table's first CK slew.  ns, pF."""
+    vdd = nl.corner.vdd
+    tr, trc = _reset_ramps(slew_ns), _reset_ramps(CK_SLEWS[0])
+    c = load_pf * 1e-12
+    h = 0.5e-9 + 2 * tr + 25e-9 * load_pf
+    t_rel = 0.1e-9 + tr / 2                       # RESET_B released (50 %)
+    t_ck = t_rel + tr / 2 + 0.3e-9                # CK rises: Q to 1
+    t_ckf = t_ck + 0.5e-9 + 25e-9 * load_pf       # CK falls
+    t_as = t_ckf + trc / 2 + 0.2e-9 + tr / 2      # RESET_B falls: the clear
+    t_up = t_as + h                               # RESET_B rises again
+    tstop = t_up + h
+    body = (_div_inst(nl, pwl_clock([t_rel, t_as, t_up], tr, vdd))
+            + f"Vck ck 0 {pwl_clock([t_ck, t_ckf], trc, vdd)}\n"
+            + f"Cload q 0 {c:.6e}\n")
+    d = run_spice(body, folder, tstop, _maxstep(tr, load_pf), ["v(rb)", "v(q)", "i(vrb)"],
+                  corner=nl.corner)
+    t, rb, q, irb = d["time"], d["v(rb)"], d["v(q)"], d["i(vrb)"]
+    a0, a1 = t_as - tr / 2, t_up - tr / 2         # ramp starts of the assertion and release
+    if value_at(t, q, a0) < 0.99 * vdd:
+        raise CharError(f"{folder}: Q not at VDD before the clear ({value_at(t, q, a0):.3f} V)")
+    for when in (a1, tstop):
+        if value_at(t, q, when) > 0.01 * vdd:
+            raise CharError(f"{folder}: Q not cleared at {when:.3e} s; lengthen the hold")
+    trb, _ = edge(t, rb, a0, False, vdd)
+    tq, tt = edge(t, q, a0, False, vdd)
+    return {"cell_fall": (tq - trb) * 1e9, "fall_transition": tt * 1e9,
+            "fall_capacitance": integral(t, irb, a0, a1) / vdd * 1e12,
+            "rise_capacitance": -integral(t, irb, a1, tstop) / vdd * 1e12}
+
+
+@dataclass
+class Release:
+    """One run of a release near a rising CK edge: Q's CK->Q time to 90 % of VDD (s, None
+    if it does not get there) and its highest level (V) from the CK edge on."""
+    t90: float | None
+    qmax: float
+
+
+def _release_span(rb_slew: float, ck_slew: float) -> float:
+    """s: the release offsets searched, +-(this) around the CK edge (both ends are run and
+    checked: a boundary outside stops the characterization).  A release this far ahead
+    ends its ramp 0.15 ns before CK's begins: the reference toggle of search_recovery."""
+    return 0.15e-9 + (_reset_ramps(rb_slew) + _reset_ramps(ck_slew)) / 2
+
+
+def release_run(nl: Netlist, before: float, rb_slew: float, ck_slew: float,
+                folder: Path) -> Release:
+    """RESET_B low from the start, released (50 %) `before` s ahead of CK's rising edge
+    (50 %; negative: after it); CK high to the end, Q loaded by LIMIT_LOAD."""
+    vdd = nl.corner.vdd
+    trr, trc = _reset_ramps(rb_slew), _reset_ramps(ck_slew)
+    span = _release_span(rb_slew, ck_slew)
+    t_ck = 0.1e-9 + trr / 2 + span + trc / 2
+    t_rb = t_ck - before
+    tstop = max(t_ck + trc / 2, t_rb + trr / 2) + RESET_OBSERVE
+    body = (_div_inst(nl, pwl_clock([t_rb], trr, vdd))
+            + f"Vck ck 0 {pwl_clock([t_ck], trc, vdd)}\n"
+            + f"Cload q 0 {LIMIT_LOAD * 1e-12:.6e}\n")
+    d = run_spice(body, folder, tstop, RESET_MAXSTEP, ["v(q)"], corner=nl.corner)
+    t, q = d["time"], d["v(q)"]
+    k = bisect.bisect_left(t, t_ck - trc / 2)
+    try:
+        t90 = cross(t, q, 0.9 * vdd, t_ck - trc / 2, True) - t_ck
+    except CharError:
+        t90 = None
+    return Release(t90, max(q[k:]) if k < len(q) else q[-1])
+
+
+def search_release(nl: Netlist, rb_slew: float, ck_slew: float, folder: Path,
+                   steps: int = RESET_STEPS) -> tuple[float, float]:
+    """ns: (recovery, removal) boundaries of a release near a rising CK edge.
+
+    recovery: the latest release ahead of the edge at which the edge still toggles Q (Q
+    at 90 % of VDD within PUSHOUT x the CK->Q time of a release `span` ahead); removal:
+    the earliest release after it at which Q stays below 10 % of VDD (through the edge
+    and the release).  A release that holds Q at 0 does not toggle it, so the holding
+    offsets (ahead of the edge: x <= -removal) lie below the toggling ones (x >=
+    recovery), with a zone between where Q moves late or not fully.  One bisection for
+    both: each run, at the middle of the wider of the two brackets, narrows every bracket
+    its outcome bears on, until each has been narrowed to 2 span / 2**steps (at most
+    2 x steps runs, as two separate bisections would take; fewer where the brackets
+    overlap); both ends of [-span, span] are run and checked first."""
+    vdd = nl.corner.vdd
+    span = _release_span(rb_slew, ck_slew)
+    early = release_run(nl, span, rb_slew, ck_slew, folder / "early")      # the reference
+    if early.t90 is None:
+        raise CharError(f"{folder}: a release {span * 1e9:.3g} ns ahead of CK does not toggle Q")
+    deadline = PUSHOUT * early.t90
+    late = release_run(nl, -span, rb_slew, ck_slew, folder / "late")
+    if late.qmax >= 0.1 * vdd:
+        raise CharError(f"{folder}: a release {span * 1e9:.3g} ns after CK does not hold Q at 0")
+    hold = [-span, span]            # [holds, does not hold], offsets ahead of the edge
+    tog = [-span, span]             # [does not toggle, toggles]
+    width = 2 * span / 2 ** steps
+    for k in range(2 * steps):
+        wh, wt = hold[1] - hold[0], tog[1] - tog[0]
+        if max(wh, wt) <= width * (1 + 1e-9):
+            break
+        x = sum(hold) / 2 if wh >= wt else sum(tog) / 2
+        r = release_run(nl, x, rb_slew, ck_slew, folder / f"b{k}")
+        held = r.qmax < 0.1 * vdd
+        toggles = r.t90 is not None and r.t90 <= deadline
+        if held:
+            hold[0] = max(hold[0], x)
+        else:
+            hold[1] = min(hold[1], x)
+        if toggles:
+            tog[1] = min(tog[1], x)
+        else:
+            tog[0] = max(tog[0], x)
+    return tog[1] * 1e9, -hold[0] * 1e9
+
+
+def search_recovery(nl: Netlist, rb_slew: float, ck_slew: float, folder: Path) -> float:
+    """ns: recovery (search_release)."""
+    return search_release(nl, rb_slew, ck_slew, folder)[0]
+
+
+def search_removal(nl: Netlist, rb_slew: float, ck_slew: float, folder: Path) -> float:
+    """ns: removal (search_release)."""
+    return search_release(nl, rb_slew, ck_slew, folder)[1]
+
+
+def pulse_clears(nl: Netlist, width: float, slew_ns: float, folder: Path) -> bool:
+    """RESET_B low at the start, released; one CK pulse toggles Q to 1; with CK low, a
+    RESET_B low pulse of `width` s (50 % to 50 %; ramps that meet make a runt).  True when
+    Q falls below 10 % of VDD and stays there to RESET_OBSERVE after the pulse."""
+    vdd = nl.corner.vdd
+    tr, trc = _reset_ramps(slew_ns), _reset_ramps(CK_SLEWS[0])
+    t_rel = 0.1e-9 + tr / 2
+    t_ck = t_rel + tr / 2 + 0.3e-9
+    t_ckf = t_ck + 0.5e-9
+    t_as = t_ckf + trc / 2 + 0.2e-9 + tr / 2
+    t_up = t_as + width
+    tstop = t_up + tr / 2 + RESET_OBSERVE
+    body = (_div_inst(nl, pwl_clock([t_rel, t_as, t_up], tr, vdd))
+            + f"Vck ck 0 {pwl_clock([t_ck, t_ckf], trc, vdd)}\n"
+            + f"Cload q 0 {LIMIT_LOAD * 1e-12:.6e}\n")
+    d = run_spice(body, folder, tstop, RESET_MAXSTEP, ["v(q)"], corner=nl.corner)
+    t, q = d["time"], d["v(q)"]
+    if value_at(t, q, t_as - tr / 2) < 0.9 * vdd:
+        raise CharError(f"{folder}: Q not at VDD before the RESET_B pulse")
+    try:
+        low = cross(t, q, 0.1 * vdd, t_as - tr / 2, False)
+    except CharError:
+        return False
+    k = bisect.bisect_left(t, low)
+    return max(q[k + 1:], default=q[-1]) < 0.1 * vdd
+
+
+def search_reset_pulse(nl: Netlist, slew_ns: float, folder: Path,
+                       steps: int = RESET_STEPS) -> float:
+    """ns: the shortest clearing RESET_B low pulse at `slew_ns`, geometric bisection
+    between 5 ps (must not clear) and 1 ns + two ramps (must clear); the passing end."""
+    tr = _reset_ramps(slew_ns)
+    lo, hi = 5e-12, 1e-9 + 2 * tr
+    if not pulse_clears(nl, hi, slew_ns, folder / "hi"):
+        raise CharError(f"{folder}: a {hi * 1e9:.3g} ns RESET_B pulse does not clear Q")
+    if pulse_clears(nl, lo, slew_ns, folder / "lo"):
+        raise CharError(f"{folder}: a {lo * 1e9:.3g} ns RESET_B pulse clears Q")
+    for k in range(steps):
+        mid = (lo * hi) ** 0.5
+        if pulse_clears(nl, mid, slew_ns, folder / f"b{k}"):
+            hi = mid
+        else:
+            lo = mid
+    return hi * 1e9
+
+
 # ================================================================ library ===
 
 def _lu(cell: CellDef) -> str:
@@ -801,6 +1059,24 @@ class Result:
     min_period: float | None = None                # ns (CK of a divider)
     max_slew: float | None = None                  # slowest dividing CK slew at SLOW_PERIOD, ns
     max_capacitance: float | None = None           # pF (output), from the output-slew limit
+    clear: dict = field(default_factory=dict)      # (RESET_B slew i, load j) -> clear figures
+    recovery: dict = field(default_factory=dict)   # (RESET_AXIS i, CK_AXIS j) -> boundary, ns
+    removal: dict = field(default_factory=dict)    # likewise
+    rpulse: dict = field(default_factory=dict)     # RESET_SLEWS index -> shortest clearing pulse
+
+    @property
+    def reset_constraints(self) -> dict:
+        """{"recovery_rising": rows, "removal_rising": rows}: the boundaries + reset_margin
+        (ns, rounded to 0.1 ps), rows over RESET_AXIS, columns over CK_AXIS."""
+        return {key: [[round(res[(i, j)] + reset_margin(RESET_AXIS[i], CK_AXIS[j]), 4)
+                       for j in range(len(CK_AXIS))] for i in range(len(RESET_AXIS))]
+                for key, res in (("recovery_rising", self.recovery),
+                                 ("removal_rising", self.removal))}
+
+    @property
+    def reset_mpw(self) -> list[float]:
+        """RESET_B's low min_pulse_width (ns) at each RESET_SLEWS slew."""
+        return [round(PERIOD_MARGIN * self.rpulse[i], 4) for i in sorted(self.rpulse)]
 
     @property
     def mpw(self) -> list[float]:
@@ -846,6 +1122,9 @@ def library(results: list[Result], source: str, extractors: dict,
     ex = "; ".join(f"{k}: {v}" for k, v in sorted(extractors.items()))
     lim = (f" output_slew_limit={fmt(out_slew)}ns period_margin={fmt(PERIOD_MARGIN)}"
            f" slew_margin={fmt(SLEW_MARGIN)}" if out_slew is not None else "")
+    if any(r.recovery for r in results):
+        lim += (f" reset_margin={fmt(RESET_MARGIN)}ns+{fmt(RESET_MARGIN_SLEW)}x(slews)"
+                f" pushout={fmt(PUSHOUT)}")
     lib.set("comment", f'"cideq.liberty.char source={source} corner={corner.model}{lim} ({ex})"')
     lib.set("delay_model", "table_lookup")
     lib.cplx("capacitive_load_unit", "1", "pf")
@@ -892,6 +1171,20 @@ def library(results: list[Result], source: str, extractors: dict,
             m = lib.add(Group("lu_table_template", (f"mpw_{c.short}_5",)))
             m.set("variable_1", "constrained_pin_transition")
             m.cplx("index_1", num_list(c.slews))
+        if c.kind == "div2" and c.reset and r.clear:
+            t = lib.add(Group("lu_table_template", (f"clear_{c.short}_5x5",)))
+            t.set("variable_1", "input_net_transition")
+            t.set("variable_2", "total_output_net_capacitance")
+            t.cplx("index_1", num_list(RESET_SLEWS)).cplx("index_2", num_list(c.loads))
+        if c.kind == "div2" and c.reset and r.recovery:
+            t = lib.add(Group("lu_table_template", (f"reset_{c.short}_3x3",)))
+            t.set("variable_1", "constrained_pin_transition")
+            t.set("variable_2", "related_pin_transition")
+            t.cplx("index_1", num_list(RESET_AXIS)).cplx("index_2", num_list(CK_AXIS))
+        if c.kind == "div2" and c.reset and r.rpulse:
+            m = lib.add(Group("lu_table_template", (f"mpw_reset_{c.short}_5",)))
+            m.set("variable_1", "constrained_pin_transition")
+            m.cplx("index_1", num_list(RESET_SLEWS))
     for r in results:
         lib.add(_cell_group(r))
     return lib
@@ -972,12 +1265,16 @@ def _cell_group(r: Result) -> Group:
             _output_arc(g, c, r, "Y", '"(A)"', "A", "positive_unate", "combinational")
         _input_pin(g, c, mid, "A")
         return g
-    # div2: a rising-edge flip-flop whose D is its own IQN
-    g.set("cell_footprint", '"tspc_div2"')
+    # div2: a rising-edge flip-flop whose D is its own IQN (cleared while RESET_B is low)
+    g.set("cell_footprint", '"msr_div2"' if c.reset else '"tspc_div2"')
     _leak(g, r.leakage)
     ff = g.add(Group("ff", ("IQ", "IQN")))
     ff.set("clocked_on", '"CK"').set("next_state", '"IQN"')
-    _output_arc(g, c, r, "Q", '"IQ"', "CK", "non_unate", "rising_edge")
+    if c.reset:
+        ff.set("clear", f'"!{c.reset}"')
+    q = _output_arc(g, c, r, "Q", '"IQ"', "CK", "non_unate", "rising_edge")
+    if c.reset and r.clear:
+        _clear_arc(q, c, r)
     ck = _input_pin(g, c, mid, "CK", clock=True, min_period=r.min_period,
                     max_transition=r.ck_max_transition)
     if r.pmin:
@@ -990,7 +1287,35 @@ def _cell_group(r: Result) -> Group:
                   [0.0] * len(c.slews)))
     ip.add(_table("fall_power", f"passive_{c.short}_5", c.slews, None,
                   [r.points[(i, 0)]["ck_fall_power"] for i in range(len(c.slews))]))
+    if c.reset and r.clear:
+        _reset_pin(g, c, r)
     return g
+
+
+def _clear_arc(q: Group, c: CellDef, r: Result):
+    """Q's clear arc from RESET_B: Q falls as RESET_B falls (positive_unate)."""
+    n1, n2 = len(RESET_SLEWS), len(c.loads)
+    tg = q.add(Group("timing"))
+    tg.set("related_pin", f'"{c.reset}"').set("timing_sense", "positive_unate")
+    tg.set("timing_type", "clear")
+    for key in ("cell_fall", "fall_transition"):
+        tg.add(_table(key, f"clear_{c.short}_5x5", RESET_SLEWS, c.loads,
+                      _grid(r.clear, key, n1, n2)))
+
+
+def _reset_pin(g: Group, c: CellDef, r: Result):
+    """RESET_B: capacitances at the clear table's middle point; recovery and removal
+    against the rising CK edge; the low min_pulse_width."""
+    i = _input_pin(g, c, r.clear[(MID, MID)], c.reset, max_transition=max(RESET_SLEWS))
+    for key, rows in (r.reset_constraints.items() if r.recovery else ()):
+        t = i.add(Group("timing"))
+        t.set("related_pin", '"CK"').set("timing_type", key)
+        t.add(_table("rise_constraint", f"reset_{c.short}_3x3", RESET_AXIS, CK_AXIS, rows))
+    if r.rpulse:
+        m = i.add(Group("timing"))
+        m.set("related_pin", f'"{c.reset}"').set("timing_type", "min_pulse_width")
+        m.add(_table("fall_constraint", f"mpw_reset_{c.short}_5", RESET_SLEWS, None,
+                     r.reset_mpw))
 
 
 # ============================================================ orchestration =
@@ -1012,6 +1337,30 @@ def sim_point(cell: CellDef, nl: Netlist, slew: float, load: float, folder: Path
     if cell.kind == "div2":
         return sim_div_point(nl, slew, load, folder)
     raise CharError(f"{cell.name}: no timing")
+
+
+def _reset_jobs(c: CellDef, nl: Netlist, res: Result, run_root: Path, limits: bool) -> list:
+    """(callable, store) of a resettable divider's clear arc points and, with limits,
+    its recovery, removal and RESET_B pulse-width searches."""
+    jobs = []
+    for i, s in enumerate(RESET_SLEWS):
+        for j, ld in enumerate(c.loads):
+            folder = point_dir(c.name, i, j, run_root, tag="clear_")
+            jobs.append((lambda s=s, ld=ld, folder=folder: sim_clear_point(nl, s, ld, folder),
+                         lambda v, i=i, j=j: res.clear.__setitem__((i, j), v)))
+    if not limits:
+        return jobs
+    for i, rs in enumerate(RESET_AXIS):
+        for j, cs in enumerate(CK_AXIS):
+            folder = run_root / c.name / f"release_r{i}_c{j}"
+            jobs.append((lambda rs=rs, cs=cs, folder=folder: search_release(nl, rs, cs, folder),
+                         lambda v, i=i, j=j: (res.recovery.__setitem__((i, j), v[0]),
+                                              res.removal.__setitem__((i, j), v[1]))))
+    for i, rs in enumerate(RESET_SLEWS):
+        folder = run_root / c.name / f"reset_pulse_s{i}"
+        jobs.append((lambda rs=rs, folder=folder: search_reset_pulse(nl, rs, folder),
+                     lambda v, i=i: res.rpulse.__setitem__(i, v)))
+    return jobs
 
 
 def characterize(out: Path | None = LIB_PATH, cells=None, source: str = "extracted",
@@ -1091,6 +1440,8 @@ def characterize(out: Path | None = LIB_PATH, cells=None, source: str = "extract
                 folder = run_root / c.name / f"period_s{i}"
                 jobs.append((lambda nl=nl, sl=sl, folder=folder: search_min_period(nl, sl, folder),
                              lambda v, res=res, i=i: res.pmin.__setitem__(i, v)))
+        if c.kind == "div2" and c.reset:
+            jobs += _reset_jobs(c, nl, res, run_root, limits)
     log(f"  {len(first)} slow-edge searches, then {len(jobs)} jobs, {workers} workers")
     run(jobs)
     ordered = [results[n] for n in names]

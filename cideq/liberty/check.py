@@ -1,7 +1,9 @@
 """Checks on the committed Liberty file.
 
 (a) resim_arc(lib, cell, arc, index) -> (committed, measured)
-    re-simulates one table point; `arc_ok` applies max(5 %, 2 ps).
+    re-simulates one table point (a delay or transition, the clear arc, or a
+    constraint by its search: recovery, removal, a pulse width); `arc_ok` applies
+    max(5 %, 2 ps).
 (b) regen_compare(old_lib, new_lib) -> [difference, ...]  (empty = equal):
     times 1 % or 0.5 ps; capacitances 1 % or 1e-5 pF (0.01 fF); internal
     energy 1 % or 1e-5 pJ (0.01 fJ); leakage 1 % or 0.5 pW; other numbers 1 %.
@@ -9,14 +11,18 @@
     links a divider -> inverter netlist and times it; any warning or error fails.
 (d) verilog_delays / sync_verilog(lib, vfile) / verilog_matches(lib, vfile):
     the `specify` numbers of cells/<cell>/<cell>.v are the Liberty cell_rise,
-    cell_fall at the middle table point (index n//2 on both axes).
+    cell_fall at the middle table point (index n//2 on both axes); a clear arc
+    (cell_fall only) is a one-delay path; recovery and removal go into one
+    $recrem (which, unlike $recovery / $removal, takes negative limits).
 
     python -m cideq.liberty.check sta LIB
-    python -m cideq.liberty.check resim LIB CELL ARC I J     (ARC like CK->Q:cell_rise)
+    python -m cideq.liberty.check resim LIB CELL ARC I J     (ARC like CK->Q:cell_rise or
+                                                    CK->RESET_B:recovery_rising:rise_constraint)
     python -m cideq.liberty.check regen OLD NEW
     python -m cideq.liberty.check verilog LIB VFILE... [--write]
     python -m cideq.liberty.check mpw-tcl LIB... --out FILE   (pulse-width limits for STA)
     python -m cideq.liberty.check limits-table LIB...         (markdown, docs/liberty.md)
+    python -m cideq.liberty.check reset-table LIB...          (markdown, docs/liberty.md)
 """
 from __future__ import annotations
 
@@ -56,41 +62,71 @@ def corner_of(lib: Group) -> "char.Corner":
     raise ValueError(f"library {lib.name}: no known corner= in its comment")
 
 
-def parse_arc(arc) -> tuple[str, str, str]:
-    """'A->Y:cell_rise' or ('A', 'Y', 'cell_rise') -> (related, pin, table)."""
+def parse_arc(arc) -> tuple:
+    """'A->Y:cell_rise' -> ('A', 'Y', 'cell_rise'); with a timing type,
+    'CK->RESET_B:recovery_rising:rise_constraint' -> ('CK', 'RESET_B', 'rise_constraint',
+    'recovery_rising'); a tuple is returned as it is."""
     if isinstance(arc, (tuple, list)):
         return tuple(arc)
-    m = re.fullmatch(r"\s*(\w+)\s*->\s*(\w+)\s*:\s*(\w+)\s*", arc)
+    m = re.fullmatch(r"\s*(\w+)\s*->\s*(\w+)\s*:\s*(?:(\w+)\s*:\s*)?(\w+)\s*", arc)
     if not m:
-        raise ValueError(f"arc {arc!r}: expected RELATED->PIN:table, e.g. A->Y:cell_rise")
-    return m.group(1), m.group(2), m.group(3)
+        raise ValueError(f"arc {arc!r}: expected RELATED->PIN:[timing_type:]table, "
+                         f"e.g. A->Y:cell_rise")
+    return (m.group(1), m.group(2), m.group(4)) + ((m.group(3),) if m.group(3) else ())
 
 
-def arc_table(lib: Group, cell: str, arc) -> Group:
-    related, pin, name = parse_arc(arc)
+def arc_group(lib: Group, cell: str, arc) -> Group:
+    """The timing (or internal_power) group of `arc`."""
+    related, pin, name, *ttype = parse_arc(arc)
     p = lib.one("cell", cell).one("pin", pin)
     kind = "internal_power" if name in POWER_TABLES else "timing"
     for g in p.find(kind):
-        if (g.get("related_pin") or "").strip('"') == related:
-            return g.one(name)
-    raise KeyError(f"{cell}: no {kind} {related}->{pin} with {name}")
+        if (g.get("related_pin") or "").strip('"') != related or not g.find(name):
+            continue
+        if ttype and (g.get("timing_type") or "combinational") != ttype[0]:
+            continue
+        return g
+    raise KeyError(f"{cell}: no {kind} {related}->{pin} {' '.join(ttype)} with {name}")
+
+
+def arc_table(lib: Group, cell: str, arc) -> Group:
+    return arc_group(lib, cell, arc).one(parse_arc(arc)[2])
 
 
 # -------------------------------------------------------------- (a) resim --
 
+def resim_value(cdef, nl, group: Group, name: str, x1: float, x2, folder: Path) -> float:
+    """The figure of table `name` of timing `group` at index (x1, x2), simulated again by
+    the characterization's own bench (a search for a constraint)."""
+    ttype = group.get("timing_type") or "combinational"
+    if ttype == "clear":
+        return char.sim_clear_point(nl, x1, x2, folder)[name]
+    if ttype in ("recovery_rising", "removal_rising"):
+        f = char.search_recovery if ttype.startswith("recovery") else char.search_removal
+        return round(f(nl, x1, x2, folder) + char.reset_margin(x1, x2), 4)
+    if ttype == "min_pulse_width":
+        if cdef.reset and (group.get("related_pin") or "").strip('"') == cdef.reset:
+            return round(char.PERIOD_MARGIN * char.search_reset_pulse(nl, x1, folder), 4)
+        return round(char.PERIOD_MARGIN * char.search_min_period(nl, x1, folder) / 2, 4)
+    return char.sim_point(cdef, nl, x1, x2, folder)[name]
+
+
 def resim_arc(lib, cell: str, arc, index, run_root: Path = char.RUN_ROOT,
               source: str | None = None) -> tuple[float, float]:
-    """Re-simulate table point `index` = (i, j) of `arc`; (committed, measured)."""
+    """Re-simulate table point `index` = (i, j) of `arc` (j ignored on a 1-D table);
+    (committed, measured)."""
     g = _lib(lib)
-    t = arc_table(g, cell, arc)
-    i1, i2, rows = table(t)
+    grp = arc_group(g, cell, arc)
+    name = parse_arc(arc)[2]
+    i1, i2, rows = table(grp.one(name))
     i, j = index
-    committed = rows[i][j]
+    committed = rows[i][j if i2 else 0]
     cdef = char.CELLS[cell]
     src = source or _source(g)
     nl = char.prepare_netlist(cdef, src, run_root, corner_of(g))
-    folder = char.point_dir(cell, i, j, run_root, tag="resim_")
-    measured = char.sim_point(cdef, nl, i1[i], i2[j], folder)[parse_arc(arc)[2]]
+    ttype = grp.get("timing_type") or "comb"
+    folder = char.point_dir(cell, i, j, run_root, tag=f"resim_{ttype}_{name}_")
+    measured = resim_value(cdef, nl, grp, name, i1[i], i2[j] if i2 else None, folder)
     return committed, measured
 
 
@@ -115,9 +151,9 @@ CAP_ATTRS = {"capacitance", "rise_capacitance", "fall_capacitance", "min_capacit
 def _tol(path: list[str], group: Group, attr: str):
     gtype = group.type
     if gtype in TIME_TABLES:
-        if attr == "index_2":
-            return TOL_CAP
-        return TOL_TIME
+        if attr == "index_2" and not gtype.endswith("_constraint"):
+            return TOL_CAP                  # a delay table's load axis
+        return TOL_TIME                     # a constraint's index_2 is a transition
     if gtype in POWER_TABLES:
         if attr == "index_2":
             return TOL_CAP
@@ -125,7 +161,8 @@ def _tol(path: list[str], group: Group, attr: str):
             return TOL_TIME
         return TOL_ENERGY
     if gtype in ("lu_table_template", "power_lut_template"):
-        return TOL_CAP if attr == "index_2" else TOL_TIME
+        cap = attr == "index_2" and group.get("variable_2") != "related_pin_transition"
+        return TOL_CAP if cap else TOL_TIME
     if attr in CAP_ATTRS:
         return TOL_CAP
     if gtype == "leakage_power" or attr in ("cell_leakage_power",):
@@ -236,16 +273,31 @@ def sta_check(lib, sta: str = "sta") -> tuple[bool, str]:
 
 # ------------------------------------------------------ (e) pulse width --
 # OpenSTA 3.1 applies a cell's min_pulse_width only when the cell also has a
-# setup/hold arc; the dividers have none (no D pin).  The limit is enforced
-# through SDC instead: mpw_tcl() gives an STA script the tables and a procedure
-# that puts set_min_pulse_width on each divider's CK pin, the value read from the
-# table at the slew STA finds at that pin (clamped to the table).
+# setup/hold-type arc (setup, hold, recovery, removal); the TSPC dividers have none
+# (no D pin).  Their limit is enforced through SDC instead: mpw_tcl() gives an STA
+# script the tables and a procedure that puts set_min_pulse_width on each such
+# divider's CK pin, the value read from the table at the slew STA finds at that pin
+# (clamped to the table).  A cell with such an arc (cideq_msr_div2: recovery and
+# removal on RESET_B) is left to its own table, which OpenSTA then applies (a
+# set_min_pulse_width would override it and hide whether the library was read).
+
+CHECK_ARC = re.compile(r"(setup|hold|recovery|removal)_(rising|falling)")
+
+
+def sta_honours_mpw(cell: Group) -> bool:
+    """True when OpenSTA 3.1 applies `cell`'s own min_pulse_width (it has a setup, hold,
+    recovery or removal arc)."""
+    return any(CHECK_ARC.fullmatch(t.get("timing_type") or "")
+               for p in cell.find("pin") for t in p.find("timing"))
+
 
 def min_pulse_width(lib, cell: str, slew_ns: float) -> tuple[float, float]:
     """(high, low) min_pulse_width of `cell`'s clock pin at CK slew `slew_ns` (ns);
     linear in the slew between table points, clamped to the table's ends."""
     g = _lib(lib).one("cell", cell)
     for p in g.find("pin"):
+        if p.get("clock") != "true":
+            continue
         for t in p.find("timing"):
             if (t.get("timing_type") or "") != "min_pulse_width":
                 continue
@@ -259,14 +311,19 @@ def min_pulse_width(lib, cell: str, slew_ns: float) -> tuple[float, float]:
 
 def mpw_tcl(libs) -> str:
     """Tcl for an STA script: `set cideq_mpw(<cell>) {{slews} {high} {low}}` for each
-    cell of `libs` with a min_pulse_width, and `cideq_apply_mpw`, which puts
+    cell of `libs` with a min_pulse_width on its clock pin that OpenSTA would not apply
+    itself (sta_honours_mpw), and `cideq_apply_mpw`, which puts
     set_min_pulse_width on every such instance's clock pin at the slew STA finds
     there (the same lookup as min_pulse_width(): linear, clamped to the table)."""
     out = ["# written by python -m cideq.liberty.check mpw-tcl from " +
            " ".join(Path(x).name for x in libs)]
     for lib in libs:
         for cell in _lib(lib).find("cell"):
+            if sta_honours_mpw(cell):
+                continue
             for p in cell.find("pin"):
+                if p.get("clock") != "true":
+                    continue
                 for t in p.find("timing"):
                     if (t.get("timing_type") or "") != "min_pulse_width":
                         continue
@@ -332,14 +389,51 @@ def limits_table(libs) -> str:
     return "\n".join(rows) + "\n"
 
 
+def reset_table(libs) -> str:
+    """Markdown: the reset entries of each cell with a clear arc in `libs` (docs/liberty.md
+    quotes it): the clear arc's cell_fall, recovery and removal at the first and the middle
+    point of their tables, RESET_B's low min_pulse_width at its first slew, its capacitance."""
+    rows = ["| file | cell | RESET_B->Q cell_fall (18.6 ps, 1 fF / mid) | recovery (first / mid) "
+            "| removal (first / mid) | RESET_B min_pulse_width (18.6 ps) | RESET_B capacitance |",
+            "|---|---|---|---|---|---|---|"]
+    for lib in libs:
+        g = _lib(lib)
+        for cell in g.find("cell"):
+            rb = [t for p in cell.find("pin") for t in p.find("timing")
+                  if t.get("timing_type") == "clear"]
+            if not rb:
+                continue
+            rel = rb[0].get("related_pin").strip('"')
+
+            def pair(arc):
+                _, _, r = table(arc_table(g, cell.name, arc))
+                return f"{r[0][0]:.4g} / {r[len(r) // 2][len(r[0]) // 2]:.4g}"
+            _, _, w = table(arc_table(g, cell.name, f"{rel}->{rel}:min_pulse_width:fall_constraint"))
+            cap = cell.one("pin", rel).get("capacitance")
+            rows.append(f"| {Path(lib).name} | `{cell.name}` | "
+                        f"{pair(f'{rel}->Q:clear:cell_fall')} ns | "
+                        f"{pair(f'CK->{rel}:recovery_rising:rise_constraint')} ns | "
+                        f"{pair(f'CK->{rel}:removal_rising:rise_constraint')} ns | "
+                        f"{w[0][0]:.4g} ns | {float(cap):.4g} pF |")
+    return "\n".join(rows) + "\n"
+
+
 # ------------------------------------------------------------ (d) verilog --
 
 _SPEC = re.compile(
     r"(?P<pre>\(\s*(?:(?P<edge>posedge|negedge)\s+)?(?P<src>\w+)\s*=>\s*"
     r"(?:\(\s*(?P<dst1>\w+)\s*[+-]?:\s*[^()]*\)|(?P<dst2>\w+))\s*\)\s*=\s*\(\s*)"
-    r"(?P<rise>[^,()]+?)(?P<sep>\s*,\s*)(?P<fall>[^,()]+?)(?P<post>\s*\)\s*;)")
+    r"(?P<rise>[^,()]+?)(?:(?P<sep>\s*,\s*)(?P<fall>[^,()]+?))?(?P<post>\s*\)\s*;)")
+# $recrem(posedge RESET_B, posedge CK, recovery, removal): both limits in one check, which
+# (unlike $recovery / $removal) may be negative
+_CHECK = re.compile(
+    r"(?P<pre>\$recrem\s*\(\s*(?P<e1>posedge|negedge)\s+(?P<p1>\w+)\s*,\s*"
+    r"(?P<e2>posedge|negedge)\s+(?P<p2>\w+)\s*,\s*)(?P<rise>[^,()]+?)(?P<sep>\s*,\s*)"
+    r"(?P<fall>[^,()]+?)(?P<post>\s*[,)])")
 _TS = re.compile(r"`timescale\s+(\d+)\s*(s|ms|us|ns|ps|fs)\s*/\s*(\d+)\s*(s|ms|us|ns|ps|fs)")
 _NS = {"s": 1e9, "ms": 1e6, "us": 1e3, "ns": 1.0, "ps": 1e-3, "fs": 1e-6}
+_EDGE = {"posedge": "rising", "negedge": "falling"}
+CHECK_TYPES = ("setup", "hold", "recovery", "removal", "skew", "non_seq")
 
 
 def _timescale(text: str) -> tuple[float, int]:
@@ -352,21 +446,46 @@ def _timescale(text: str) -> tuple[float, int]:
     return unit, max(0, round(math.log10(unit / prec)))
 
 
-def verilog_delays(lib, cell: str) -> dict[tuple[str, str], tuple[float, float]]:
-    """(related, pin) -> (cell_rise, cell_fall) in ns at the middle table point."""
+def _mid(t: Group) -> float:
+    i1, i2, rows = table(t)
+    return rows[len(i1) // 2][len(i2) // 2 if i2 else 0]
+
+
+def verilog_delays(lib, cell: str) -> dict[tuple[str, str], tuple]:
+    """(related, pin) -> (cell_rise, cell_fall) in ns at the middle table point; an arc
+    with one table (a clear arc: cell_fall only) -> (that value,)."""
     g = _lib(lib)
     out = {}
     for p in g.one("cell", cell).find("pin"):
         for t in p.find("timing"):
-            if (t.get("timing_type") or "combinational") in ("min_pulse_width",):
+            ttype = t.get("timing_type") or "combinational"
+            if ttype == "min_pulse_width" or ttype.startswith(CHECK_TYPES):
                 continue
-            if not t.find("cell_rise"):
+            vals = tuple(_mid(t.one(k)) for k in ("cell_rise", "cell_fall") if t.find(k))
+            if vals:
+                out[((t.get("related_pin") or "").strip('"'), p.name)] = vals
+    return out
+
+
+def verilog_checks(lib, cell: str) -> dict[tuple, tuple[float, float]]:
+    """(constrained edge, pin, related edge, related pin) -> (recovery, removal) in ns at the
+    middle table point, for each pin with both (Verilog $recrem)."""
+    g = _lib(lib)
+    out = {}
+    for p in g.one("cell", cell).find("pin"):
+        found = {}
+        for t in p.find("timing"):
+            m = re.fullmatch(r"(recovery|removal)_(rising|falling)", t.get("timing_type") or "")
+            if not m:
                 continue
-            vals = []
-            for key in ("cell_rise", "cell_fall"):
-                i1, i2, rows = table(t.one(key))
-                vals.append(rows[len(i1) // 2][len(i2) // 2 if i2 else 0])
-            out[((t.get("related_pin") or "").strip('"'), p.name)] = tuple(vals)
+            for k, edge in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
+                if t.find(k):
+                    key = (edge, p.name, "posedge" if m.group(2) == "rising" else "negedge",
+                           (t.get("related_pin") or "").strip('"'))
+                    found.setdefault(key, {})[m.group(1)] = _mid(t.one(k))
+        for key, v in found.items():
+            if set(v) == {"recovery", "removal"}:
+                out[key] = (v["recovery"], v["removal"])
     return out
 
 
@@ -380,8 +499,12 @@ def _module(text: str) -> str:
 def _rewrite(lib, text: str) -> tuple[str, list[str]]:
     cell = _module(text)
     delays = verilog_delays(lib, cell)
+    checks = verilog_checks(lib, cell)
     unit, dec = _timescale(text)
     problems, seen = [], set()
+
+    def num(v):
+        return f"{v / unit:.{dec}f}"
 
     def sub(m):
         dst = m.group("dst1") or m.group("dst2")
@@ -390,14 +513,42 @@ def _rewrite(lib, text: str) -> tuple[str, list[str]]:
             problems.append(f"{cell}: specify path {key[0]} => {key[1]} has no Liberty arc")
             return m.group(0)
         seen.add(key)
-        r, f = (f"{v / unit:.{dec}f}" for v in delays[key])
-        return m.group("pre") + r + m.group("sep") + f + m.group("post")
+        vals = delays[key]
+        if (m.group("fall") is None) != (len(vals) == 1):
+            problems.append(f"{cell}: specify path {key[0]} => {key[1]} has "
+                            f"{1 if m.group('fall') is None else 2} delay(s), its Liberty arc "
+                            f"{len(vals)} table(s)")
+            return m.group(0)
+        if len(vals) == 1:
+            return m.group("pre") + num(vals[0]) + m.group("post")
+        return m.group("pre") + num(vals[0]) + m.group("sep") + num(vals[1]) + m.group("post")
 
-    new = _SPEC.sub(sub, text)
+    def sub_check(m):
+        key = (m.group("e1"), m.group("p1"), m.group("e2"), m.group("p2"))
+        if key not in checks:
+            problems.append(f"{cell}: $recrem({' '.join(key[:2])}, {' '.join(key[2:])}) has no "
+                            f"Liberty recovery and removal")
+            return m.group(0)
+        seen.add(key)
+        rec, rem = checks[key]
+        return m.group("pre") + num(rec) + m.group("sep") + num(rem) + m.group("post")
+
+    new = _CHECK.sub(sub_check, _SPEC.sub(sub, text))
     for key in delays:
         if key not in seen:
             problems.append(f"{cell}: Liberty arc {key[0]} -> {key[1]} has no specify path")
+    for key in checks:
+        if key not in seen:
+            problems.append(f"{cell}: Liberty recovery/removal of {key[1]} has no $recrem")
     return new, problems
+
+
+def _numbers_of(text: str) -> list[str]:
+    out = []
+    for rx in (_SPEC, _CHECK):
+        for m in rx.finditer(text):
+            out += [x for x in m.group("rise", "fall") if x is not None]
+    return out
 
 
 def sync_verilog(lib, vfile) -> bool:
@@ -420,12 +571,11 @@ def verilog_matches(lib, vfile) -> bool:
     if problems:
         return False
     # compare numerically, so 0.10 and 0.1 are the same number
-    a = [m.group("rise", "fall") for m in _SPEC.finditer(text)]
-    b = [m.group("rise", "fall") for m in _SPEC.finditer(new)]
-    if not a:
+    a, b = _numbers_of(text), _numbers_of(new)
+    if not a or len(a) != len(b):
         return False
     try:
-        return all(float(x) == float(y) for p, q in zip(a, b) for x, y in zip(p, q))
+        return all(float(x) == float(y) for x, y in zip(a, b))
     except ValueError:
         return False
 
@@ -456,6 +606,9 @@ def main(argv=None) -> int:
         return 1 if d else 0
     if cmd == "limits-table":
         print(limits_table(rest), end="")
+        return 0
+    if cmd == "reset-table":
+        print(reset_table(rest), end="")
         return 0
     if cmd == "mpw-tcl":
         if "--out" not in rest or rest.index("--out") + 1 >= len(rest):

@@ -15,18 +15,21 @@ fast_1p32V_m40C).  The bench simulates at that corner and compares the header wi
 it (comment ``corner=``, nom_voltage, nom_temperature, operating_conditions, library
 name): an ss file renamed to the ff name fails on the header and on the values.
 
-Cells (BENCH_CELLS): cideq_inv_1, the buffers cideq_buf_1 and cideq_buf_4 (A -> Y, the
-inverter's bench and points), the dividers cideq_tspc_div2 and cideq_tspc_div2_2, the
-ties cideq_tiehi (HI) and cideq_tielo (LO).  A timed cell of the file that is not
-among them fails ("no bench").
+Cells (BENCH_CELLS): cideq_inv_1, the buffers cideq_buf_1, cideq_buf_4 and cideq_buf_16
+(A -> Y, the inverter's bench and points), the dividers cideq_tspc_div2 and
+cideq_tspc_div2_2, the divider with an active-low clear cideq_msr_div2 (kind div2r:
+the divider's entries with RESET_B held high by its own source, and the reset entries
+below), the ties cideq_tiehi (HI) and cideq_tielo (LO).  A timed cell of the file that
+is not among them fails ("no bench").
 
 Netlists: Magic extraction of build/<cell>.gds.  Every transistor must carry
 pre_layout=0 and have its body on VSS (NMOS) or VDD (PMOS); a floating body (a
 tapless cell extracted without its substrate / NWell tie) makes the bench refuse.
 
 Stimulus: every DUT input is driven by a PWL ramp through an extracted cideq_inv_1
-(own supply); a capacitor Cslow on the inverter output shapes the edge, a 0 V source
-between inverter and pin gives the pin current.  The DUT has its own supply; its
+(own supply; cideq_buf_16: four in parallel, DRIVERS); a capacitor Cslow on the
+inverter output shapes the edge, a 0 V source between inverter and pin gives the pin
+current.  The DUT has its own supply; its
 output carries a capacitor or four extracted cideq_inv_1 inputs (FO4, own supply).
 A tie has no input: its bench is a power-up (every supply ramps from 0 in 1 ns, then
 holds 20 us), one copy with its output open (its supply power: the leakage), one
@@ -71,9 +74,11 @@ Entries and tolerances (|lib - sim| <= tolerance unless a bracket is named):
   an input edge that moves no output (CK fall) against the input pin's power alone.
 * leakage_power per `when`, cell_leakage_power (mean of the states): 25 %.  The floor
   of the DUT supply power in each state: the smallest 0.1 us running mean from 0.1 us
-  after entering it to its end; the file's value against the median of the state's
-  holds (leak_run: the inverter and buffers toggle every 2 us, each state held four
-  times after a settling cycle; a divider's held phases follow brisk ones).  A static
+  after entering it to 1 ns before its end (LEAK_GUARD: a window reaching the next
+  edge's first time step read a static cideq_msr_div2 state 19 % low); the file's value
+  against the median of the state's holds (leak_run: the inverter and buffers toggle
+  every 2 us, each state held four times after a settling cycle; a divider's held
+  phases follow brisk ones; a div2r then holds its two reset states likewise).  A static
   state's floor is its DC value; a TSPC state with a floating node has none (its
   current decays, then rises as the node droops: at ss 125 C the CK&Q state of
   cideq_tspc_div2 turns into a 2 uW crowbar within 2 us).  A tie: its one state, the
@@ -98,6 +103,9 @@ Entries and tolerances (|lib - sim| <= tolerance unless a bracket is named):
   of 2.5 x it (2 x its 1.25 margin): the slowest dividing and the fastest failing CK
   rise (20-80 %, measured at a 40 ns period) of a geometric bisection on Cslow (7
   steps, 0.02-1 pF; 30 ps source ramp) at a 10 ns period (4 + 16 edges) bracket it.
+  The static div2r is tried with the slowest drive first: where it divides there too
+  it has no failing edge, and 2.5 x max_transition must reach the edge that fills the
+  half period (20-80 % of 5 ns, 3 ns).
   Other input pins: max_transition <= the largest index_1 of the cell's tables.
 * max_capacitance (outputs): the slower output transition at that load, with an input
   edge of the output_slew_limit stated in the library comment, within 15 % of the
@@ -105,6 +113,33 @@ Entries and tolerances (|lib - sim| <= tolerance unless a bracket is named):
   there, where its input edge and output transition overlap).  The stated limit:
   within 1 % of the CK slew at which the file's min_pulse_width reaches its
   min_period (the smallest over the dividers).
+
+Reset entries of a div2r (cideq_msr_div2; RESET_B and CK each through their own
+extracted cideq_inv_1, both pins low at the start: the cell starts in reset):
+
+* clear arc (Q's timing related to RESET_B): timing_sense and timing_type from what
+  RESET_B's edges do to Q (falls as RESET_B falls, nothing as it rises: positive_unate,
+  clear); cell_fall / fall_transition against the slower of two runs, CK high and CK
+  low, at a fast point (30 ps ramp, 0.9 x the largest load) and a slow one (RESET_B's
+  fall calibrated to the table's largest slew, the second-largest load as a divider's):
+  max(5 %, 2 ps), max(5 %, 4 ps).  RESET_B's rise/fall_capacitance and capacitance
+  from the same runs (CK low): 10 %.
+* recovery_rising / removal_rising (RESET_B's rise_constraint against CK's rise): the
+  bench's own bisections (10 steps, linear, on the release time at the source, both
+  ends checked) for the latest release ahead of the CK edge at which the edge still
+  toggles Q (Q at 90 % of VDD within 1.10 x the CK->Q time of a release long before)
+  and the earliest release after it at which Q stays below 10 % of VDD, Q on FO4, at
+  three points: fast (both 30 ps), slow (RESET_B's rise calibrated to the clear table's
+  largest slew), ckslow (CK's rise calibrated to the recovery table's largest CK
+  slew); the file's table at the pins' measured slews must lie in [sim, sim + 20 ps +
+  5 % of the two slews].  Their timing_type must be recovery_rising / removal_rising
+  (the edge that toggles Q is CK's rise).
+* min_pulse_width (RESET_B, fall_constraint): a geometric bisection (8 steps,
+  1.5-0.01 ns) on RESET_B's low pulse at the source, with CK high and with CK low: it
+  clears Q (below 10 % of VDD, staying there) with the table's value at the pin's fall
+  slew (>= the narrowest clearing pulse at the pin of the phase that needs the longer
+  one) and not with 0.7 x it (<= that phase's widest failing pulse).
+* max_transition (RESET_B): <= the largest index_1 of its clear arc's table.
 
 Simulations depend only on the corner, the cells, the tables' index values and the
 stated output_slew_limit; `simulate` memoizes them per process, so a damaged copy of a
@@ -176,14 +211,24 @@ def expected_corner(path, key=None) -> Corner:
 BENCH_CELLS = {"cideq_inv_1": ("inv_1", "inv"),
                "cideq_buf_1": ("buf_1", "buf"),
                "cideq_buf_4": ("buf_4", "buf"),
+               "cideq_buf_16": ("buf_16", "buf"),
                "cideq_tspc_div2": ("tspc_div2", "div2"),
                "cideq_tspc_div2_2": ("tspc_div2_2", "div2"),
+               "cideq_msr_div2": ("msr_div2", "div2r"),
                "cideq_tiehi": ("tiehi", "tie"),
                "cideq_tielo": ("tielo", "tie")}
-PINS = {"inv": ("A", "Y"), "buf": ("A", "Y"), "div2": ("CK", "Q")}
+PINS = {"inv": ("A", "Y"), "buf": ("A", "Y"), "div2": ("CK", "Q"), "div2r": ("CK", "Q")}
 COMB = ("inv", "buf")           # combinational: the pin rises, then falls
+DIVS = ("div2", "div2r")        # dividers; div2r: with an active-low clear RESET_B
+RESET = "RESET_B"
+CLEAR = "RESET_B->Q"            # the clear arc's lines name the arc in the pin column
 TIES = {"cideq_tiehi": "HI", "cideq_tielo": "LO"}     # a tie cell's output pin
 DRIVER = "cideq_inv_1"
+# extracted cideq_inv_1 in parallel driving a cell's input (default 1): cideq_buf_16's
+# 11 fF input on one read 7.4 % (rise) and 5.3 % (fall) slower than the ramp-made table at
+# the fast point (tt, 0.65 pF; 14 % at 0.16 pF), a weak driver's edge bending where the
+# first stage switches; four (an FO3 drive for it) read 3.3 % and 1.9 %
+DRIVERS = {"cideq_buf_16": 4}
 MOS = {"sg13_lv_nmos": "VSS", "sg13_lv_pmos": "VDD"}
 
 
@@ -371,21 +416,28 @@ SAVES = ["v(pin)", "v(out)", "i(vdut)", "i(vsns)"]
 
 
 def bench(corner, nets: dict, cell, drive: Drive, pin_edges, load=0.0, fo=0,
-          title="") -> Deck:
+          title="", rb="") -> Deck:
     """source -> inv_1 -> [Cslow] -> Vsns -> DUT input; DUT output -> `load` (F) and
     `fo` extracted cideq_inv_1 inputs (own supply Vld).  pin_edges: 50 % times of
-    the intended pin transitions; the pin starts low."""
+    the intended pin transitions; the pin starts low.  A div2r's RESET_B (node rb) comes
+    from its own source: VDD, or the waveform `rb`."""
     vdd = corner.vdd
     inp, out = PINS[BENCH_CELLS[cell][1]]
     d = Deck(corner, title or cell)
     d.add(f"Vdrv vdrv 0 {vdd:g}")
     d.add(f"Vdut vdut 0 {vdd:g}")
     d.add(f"Vsrc src 0 {pwl(pin_edges, vdd, drive.ramp, start_high=True)}")
-    d.inst("drv", nets[DRIVER], {"A": "src", "Y": "drv", "VDD": "vdrv", "VSS": "0"})
+    for k in range(DRIVERS.get(cell, 1)):
+        d.inst(f"drv{k or ''}", nets[DRIVER], {"A": "src", "Y": "drv", "VDD": "vdrv",
+                                               "VSS": "0"})
     if drive.cslow:
         d.add(f"Cslow drv 0 {drive.cslow:.6e}")
     d.add("Vsns drv pin 0")
-    d.inst("dut", nets[cell], {inp: "pin", out: "out", "VDD": "vdut", "VSS": "0"})
+    conn = {inp: "pin", out: "out", "VDD": "vdut", "VSS": "0"}
+    if BENCH_CELLS[cell][1] == "div2r":
+        conn[RESET] = "rb"
+        d.add(f"Vrb rb 0 {rb or f'{vdd:g}'}")
+    d.inst("dut", nets[cell], conn)
     if load:
         d.add(f"Cload out 0 {load:.6e}")
     if fo:
@@ -581,7 +633,7 @@ def timing_run(corner, nets, cell, drive: Drive, load: float, folder) -> Run:
     """inv: the pin rises, then falls; div2: four CK cycles (8 edges).  Each edge's
     window runs from its source ramp's start to the next one's."""
     h = hold_for(drive, load)
-    n = 2 if BENCH_CELLS[cell][1] in COMB else 8
+    n = 2 if BENCH_CELLS[cell][1] in COMB else 8     # a divider: 4 CK cycles
     t0 = 0.2e-9 + drive.ramp
     edges = [t0 + k * h for k in range(n)]
     tstop = edges[-1] + h
@@ -661,9 +713,11 @@ def calibrated(make, target, first_c, edge_rising, th_probe, steps=4) -> Run:
 LEAK_PHASE = 2e-6       # s per held state
 LEAK_FROM = 0.1e-6      # the floor is looked for from this age of the state on
 LEAK_MEAN = 0.1e-6      # running mean of the supply power (rejects step-to-step noise)
+LEAK_GUARD = 1e-9       # the last running mean ends this long before the state does
 LEAK_EDGES = 9          # inverter: A toggles every LEAK_PHASE
 LEAK_BRISK = 0.2e-6     # divider: the phase before each held state (a fresh history)
 LEAK_GROUPS = 13        # divider: groups of 4 brisk phases + 1 held; the first is settling
+LEAK_RESET_GROUPS = 7   # div2r: then groups with RESET_B low; the first is settling
 LEAK_STEP = 20e-9
 LEAK_OPTIONS = "method=gear reltol=1e-5"   # at 1e-4 one hold in four read 2-4x high
 
@@ -674,19 +728,27 @@ def leak_run(corner, nets, cell, folder) -> Run:
     Divider: CK phases of LEAK_BRISK, and every fifth one held LEAK_PHASE: each held
     state is entered from a brisk cycle (a TSPC state held 2 us droops, at ss 125 C into
     a crowbar, and the state after it would inherit that); the held phases run through
-    the four (CK, Q) states, three times after the first group."""
+    the four (CK, Q) states, three times after the first group.  A div2r then goes on
+    with RESET_B low (falling half-way through the next brisk phase) for
+    LEAK_RESET_GROUPS groups: its two reset states, three times each after the first."""
     drive = Drive(50e-12)
-    if BENCH_CELLS[cell][1] == "div2":
-        phases = ([LEAK_BRISK] * 4 + [LEAK_PHASE]) * LEAK_GROUPS
-        held = {5 * g + 4 for g in range(1, LEAK_GROUPS)}
+    kind = BENCH_CELLS[cell][1]
+    rb = ""
+    if kind in DIVS:
+        groups = LEAK_GROUPS + (LEAK_RESET_GROUPS if kind == "div2r" else 0)
+        phases = ([LEAK_BRISK] * 4 + [LEAK_PHASE]) * groups
+        held = {5 * g + 4 for g in range(1, groups) if g != LEAK_GROUPS}
+        if kind == "div2r":
+            t_rb = float(np.sum(phases[:5 * LEAK_GROUPS])) + LEAK_BRISK / 2
+            rb = pwl([t_rb], corner.vdd, drive.ramp, start_high=True)
     else:
         phases = [LEAK_PHASE] * (LEAK_EDGES + 1)
         held = set(range(2, LEAK_EDGES + 1))
     edges = list(np.cumsum(phases)[:-1])
     tstop = float(np.sum(phases))
-    d = bench(corner, nets, cell, drive, edges, title=f"{cell} leakage")
+    d = bench(corner, nets, cell, drive, edges, title=f"{cell} leakage", rb=rb)
     d.options = LEAK_OPTIONS
-    w = run(d, folder, tstop, LEAK_STEP, SAVES)
+    w = run(d, folder, tstop, LEAK_STEP, SAVES + (["v(rb)"] if rb else []))
     bounds = [0.0] + [e - drive.ramp / 2 for e in edges] + [tstop]
     wins = [(bounds[k], bounds[k + 1], k % 2 == 1) for k in range(len(bounds) - 1) if k in held]
     return Run(cell, corner.vdd, drive, 0.0, 0, wins, w)
@@ -695,17 +757,18 @@ def leak_run(corner, nets, cell, folder) -> Run:
 def leak_states(r: Run) -> list[tuple[dict, float]]:
     """[(pin levels {pin: 0/1}, W)] per measured held state (leak_run): the floor of
     the DUT supply power in the state, i.e. the
-    smallest LEAK_MEAN running mean from LEAK_FROM after entering it to its end.
-    A static state's floor is its DC value (the 1/t tail after the edge has decayed
+    smallest LEAK_MEAN running mean from LEAK_FROM after entering it to its end
+    (floor: LEAK_GUARD before it).  A static state's floor is its DC value (the 1/t tail after the edge has decayed
     to < 0.1 pW at 2 us); a TSPC state with a floating node has no DC value: its
     current first decays (tail), then rises as the node droops (at ss, 125 C the
     CK&Q state turns into a crowbar within 2 us); the floor lies between."""
     t, vdd = r.w["time"], r.vdd
     inp, out = PINS[BENCH_CELLS[r.cell][1]]
     res = []
+    pins = ((inp, "v(pin)"), (out, "v(out)")) + (((RESET, "v(rb)"),) if "v(rb)" in r.w else ())
     for a, b, _ in r.windows:
         lv = {}
-        for pin, vec in ((inp, "v(pin)"), (out, "v(out)")):
+        for pin, vec in pins:
             x = level_at(t, r.w[vec], b)
             if 0.1 * vdd < x < 0.9 * vdd:
                 raise RuntimeError(f"{r.cell} leakage: {pin} at {x:.3f} V in a held state")
@@ -716,8 +779,10 @@ def leak_states(r: Run) -> list[tuple[dict, float]]:
 
 def floor(t, i, vdd, a, b) -> float:
     """W: the floor of the supply power -vdd * i in a state held over [a, b]: the
-    smallest LEAK_MEAN running mean from LEAK_FROM after entering it to its end."""
-    grid = np.arange(a + LEAK_FROM, b - LEAK_MEAN + 1e-12, LEAK_MEAN / 4)
+    smallest LEAK_MEAN running mean from LEAK_FROM after entering it to LEAK_GUARD before
+    its end (b is where the next edge's source ramp starts: a window reaching it took in
+    that edge's first time step, -3 uW, and read a static 407 pW state as 330 pW)."""
+    grid = np.arange(a + LEAK_FROM, b - LEAK_GUARD - LEAK_MEAN + 1e-12, LEAK_MEAN / 4)
     ys = [integrate(t, i, x, x + LEAK_MEAN) / LEAK_MEAN for x in grid]
     return -vdd * max(ys)       # supply current is negative: max = floor
 
@@ -874,7 +939,16 @@ def search_slew(corner, nets, cell, folder) -> Search:
     if not r.verdict[0]:
         return s
     s.passing = s.calib = r
-    for k in range(CSLOW_STEPS):
+    steps = CSLOW_STEPS
+    if BENCH_CELLS[cell][1] == "div2r":
+        # a static divider is tried with the slowest drive first: if it divides there too
+        # (any edge that completes in the half period), no bisection, no failing drive
+        r = one(bad, "slowest")
+        if r.verdict[0]:
+            s.passing, steps = r, 0
+        else:
+            s.failing = r
+    for k in range(steps):
         c = math.sqrt(good * bad)
         r = one(c, f"b{k}")
         if r.verdict[0]:
@@ -888,6 +962,270 @@ def search_slew(corner, nets, cell, folder) -> Search:
     if s.failing is not None:
         s.edge_fail = clock_run(corner, nets, cell, s.failing.drive, EDGE_LONG * EDGE_PERIOD,
                                 folder / "edge_fail", settle=1, window=2)
+    return s
+
+
+# ------------------------------------------------------------------- reset ---
+# A div2r (cideq_msr_div2): RESET_B active low, Q = 0 while it is low.  Its benches drive
+# RESET_B like any input (source -> extracted cideq_inv_1 -> [Cslow] -> Vsns -> pin, own
+# supply Vrdrv) and CK through a second extracted cideq_inv_1 (supply Vdrv, 30 ps source
+# ramp); both pins start low, so the cell starts in reset (a known state).
+
+PUSH = 1.10             # a CK edge still toggles Q: Q at 90 % of VDD within PUSH x the
+                        # CK->Q time (CK pin to Q 90 %) of a release long before the edge
+HELD = 0.1              # Q stays 0: below HELD x VDD from the CK edge to the run's end
+RESET_WATCH = 1.2e-9    # s Q is watched after the later of the CK edge and the release
+RELEASE_STEPS = 10      # bisection steps on the release time (source), linear
+SPAN_PER_PF = 8e-9 / 1e-12     # s/F: the searched release offsets grow with Cslow (_span)
+RPULSE_RANGE = (1.5e-9, 0.01e-9)    # RESET_B source pulse (passing, failing), geometric
+RPULSE_STEPS = 8        # 150x range: 2 % resolution
+SAVES_R = ["v(pin)", "v(out)", "v(ck)", "i(vdut)", "i(vsns)"]
+
+
+def reset_bench(corner, nets, cell, drive: Drive, rb_edges, ck_edges, load, title,
+                ck_drive: Drive = FAST) -> Deck:
+    """RESET_B source -> inv_1 -> [Cslow] -> Vsns -> pin; CK source -> inv_1 -> [Cslck] ->
+    ck; Q -> `load` (F).  Edges: 50 % times of the source ramps; both pins start low."""
+    vdd = corner.vdd
+    d = Deck(corner, title)
+    for v in ("vdrv", "vrdrv", "vdut"):
+        d.add(f"V{v[1:]} {v} 0 {vdd:g}")
+    d.add(f"Vcks cks 0 {pwl(ck_edges, vdd, ck_drive.ramp, start_high=True)}")
+    d.inst("ckd", nets[DRIVER], {"A": "cks", "Y": "ck", "VDD": "vdrv", "VSS": "0"})
+    if ck_drive.cslow:
+        d.add(f"Cslck ck 0 {ck_drive.cslow:.6e}")
+    d.add(f"Vsrc src 0 {pwl(rb_edges, vdd, drive.ramp, start_high=True)}")
+    d.inst("drv", nets[DRIVER], {"A": "src", "Y": "drv", "VDD": "vrdrv", "VSS": "0"})
+    if drive.cslow:
+        d.add(f"Cslow drv 0 {drive.cslow:.6e}")
+    d.add("Vsns drv pin 0")
+    d.inst("dut", nets[cell], {"CK": "ck", RESET: "pin", "Q": "out", "VDD": "vdut",
+                               "VSS": "0"})
+    d.add(f"Cload out 0 {load:.6e}")
+    return d
+
+
+def clear_run(corner, nets, cell, drive: Drive, load, ck_high: bool, folder) -> Run:
+    """RESET_B released, one CK rise (Q to 1), with CK then high (ck_high) or low again
+    RESET_B falls (the clear) and rises.  Windows: the three RESET_B edges."""
+    h = hold_for(drive, load)
+    t_rel = 0.2e-9 + drive.ramp
+    ck = [t_rel + h] if ck_high else [t_rel + h, t_rel + 2 * h]
+    t_as = ck[-1] + h
+    edges = [t_rel, t_as, t_as + h]
+    tstop = edges[-1] + h
+    d = reset_bench(corner, nets, cell, drive, edges, ck, load,
+                    f"{cell} clear, CK {'high' if ck_high else 'low'}")
+    w = run(d, folder, tstop, MAXSTEP, SAVES_R)
+    starts = [e - drive.ramp / 2 for e in edges] + [tstop]
+    return Run(cell, corner.vdd, drive, load, 0,
+               [(starts[k], starts[k + 1], k % 2 == 0) for k in range(3)], w)
+
+
+def _clear_pair(corner, nets, cp, point, folder) -> dict:
+    """{True: Run with CK high, False: with CK low} at point "fast" (30 ps ramp, 0.9 x the
+    largest load) or "slow" (RESET_B's fall calibrated to the table's largest slew, the
+    second-largest load as a divider's slow point: at 1.5 x the smallest, Q's transition
+    followed the real edge's tail, 0.093 against the ramp's 0.086 ns at tt; the drive
+    found with CK low is used for CK high too)."""
+    loads = cp.rloads or cp.loads
+    if point == "fast":
+        ld = FAST_LOAD * max(loads) * 1e-12
+        return {hi: clear_run(corner, nets, cp.cell, FAST, ld, hi, folder / f"ck_{hi:d}")
+                for hi in (False, True)}
+    ld = sorted(loads)[-2] * 1e-12      # as a divider's: Q's light-load edge follows RESET_B's
+    target = max(cp.rslews or cp.slews) * 1e-9
+    low = calibrated(lambda d, k: clear_run(corner, nets, cp.cell, d, ld, False,
+                                            folder / f"cal{k}"),
+                     target, target / PER_PF[False], False, PROBE)
+    return {False: low, True: clear_run(corner, nets, cp.cell, low.drive, ld, True,
+                                        folder / "ck_1")}
+
+
+@dataclass
+class Release:
+    """One release run and Q's behaviour (the bench decides at 50 % / 90 % of VDD, PROBE;
+    the comparison measures the pins again at the file's thresholds, pin_offset)."""
+    w: dict = field(repr=False)
+    t90: float | None       # Q at 90 % of VDD, after the CK pin's 50 % crossing (s from it)
+    qmax: float             # highest Q from the CK edge on (V)
+
+
+def pin_edges(w, vdd, th) -> tuple:
+    """(CK rise, RESET_B rise) at the pins, Edge each, at the input thresholds of `th`."""
+    t = w["time"]
+    ckr = edge(t, w["v(ck)"], vdd, 0.0, t[-1], th, "in")
+    rbr = edge(t, w["v(pin)"], vdd, 0.0, t[-1], th, "in")
+    if ckr is None or rbr is None or not (ckr.rising and rbr.rising):
+        raise RuntimeError("CK or RESET_B does not rise at the pin in a release run")
+    return ckr, rbr
+
+
+def _span(drive: Drive, ck_drive: Drive) -> float:
+    """s: release offsets (at the sources) searched, +-(this): 0.3 ns, two source ramps and
+    SPAN_PER_PF per F of Cslow (an inverter's 50 % delay into C is ~0.63 ns at 0.27 pF,
+    the slow point's; the boundaries lie within 0.45 ns of the pins' edges).  Both ends
+    are run and checked (a boundary outside fails as "no bracket")."""
+    return (0.3e-9 + 2 * (drive.ramp + ck_drive.ramp)
+            + SPAN_PER_PF * (drive.cslow + ck_drive.cslow))
+
+
+def release_xrun(corner, nets, cell, drive: Drive, ahead: float, folder,
+                 ck_drive: Drive = FAST) -> Release:
+    """RESET_B's source released `ahead` s before CK's source rises (50 % times); Q on
+    FO4 (as the clock limits); watched RESET_WATCH after the later of the two."""
+    vdd = corner.vdd
+    span = _span(drive, ck_drive)
+    t_ck = 0.2e-9 + span + drive.ramp + ck_drive.ramp
+    t_rb = t_ck - ahead
+    tstop = max(t_ck, t_rb) + span + RESET_WATCH
+    d = reset_bench(corner, nets, cell, drive, [t_rb], [t_ck], 0.0, f"{cell} release",
+                    ck_drive)
+    d.add(f"Vld vld 0 {vdd:g}")
+    for k in range(FO):
+        d.inst(f"ld{k}", nets[DRIVER], {"A": "out", "Y": f"ldo{k}", "VDD": "vld", "VSS": "0"})
+    w = run(d, folder, tstop, MAXSTEP, ["v(pin)", "v(out)", "v(ck)"])
+    t, q = w["time"], w["v(out)"]
+    ckr, _ = pin_edges(w, vdd, PROBE)
+    x = crossing(t, q, 0.9 * vdd, ckr.t - 0.2e-9, True)
+    k0 = int(np.searchsorted(t, ckr.t - 0.2e-9))
+    return Release(w, None if x is None else x - ckr.t, float(np.max(q[k0:])))
+
+
+def release_search(corner, nets, cell, drive: Drive, what: str, folder,
+                   ck_drive: Drive = FAST) -> Search:
+    """`what` "recovery": the latest release ahead of the CK edge at which it still toggles
+    Q (PUSH); "removal": the earliest release after it at which Q stays 0 (HELD).  Linear
+    bisection on the source offset between +-span (checked at both ends); tried holds
+    [(source offset, ok)], passing / failing the Release of each end."""
+    vdd = corner.vdd
+    span = _span(drive, ck_drive)
+
+    def one(x, tag):
+        return release_xrun(corner, nets, cell, drive, x, folder / tag, ck_drive)
+    ref = one(span, "ref")
+    s = Search(what, None, None)
+    if ref.t90 is None:
+        return s
+
+    def ok(r: Release) -> bool:
+        if what == "recovery":
+            return r.t90 is not None and r.t90 <= PUSH * ref.t90
+        return r.qmax < HELD * vdd
+    good, bad = (span, -span) if what == "recovery" else (-span, span)
+    ends = {good: ref if what == "recovery" else None, bad: None}
+    for x in (good, bad):
+        if ends[x] is None:
+            ends[x] = one(x, f"end{x > 0:d}")
+        s.tried.append((x, ok(ends[x])))
+    if not ok(ends[good]) or ok(ends[bad]):
+        return s
+    s.passing, s.failing = ends[good], ends[bad]
+    for k in range(RELEASE_STEPS):
+        mid = (good + bad) / 2
+        r = one(mid, f"b{k}")
+        s.tried.append((mid, ok(r)))
+        if ok(r):
+            good, s.passing = mid, r
+        else:
+            bad, s.failing = mid, r
+    return s
+
+
+def slow_ck_drive(corner, nets, cp, folder, target, steps=4) -> Drive:
+    """The CK drive whose rise at the pin has slew `target` (s): Cslck by a proportional
+    first step, then secant, at most `steps` release runs; the closest."""
+    tried, c = [], target / PER_PF[True]
+    for k in range(steps):
+        drive = Drive(max(FAST.ramp, target / 0.6), c)
+        r = release_xrun(corner, nets, cp.cell, FAST, 0.0, folder / f"cal{k}", drive)
+        sl = pin_edges(r.w, corner.vdd, PROBE)[0].slew
+        tried.append((abs(sl / target - 1), drive, c, sl))
+        if abs(sl / target - 1) <= 0.03:
+            break
+        if len(tried) >= 2 and tried[-1][3] != tried[-2][3]:
+            (_, _, c1, s1), (_, _, c2, s2) = tried[-2][:4], tried[-1][:4]
+            c = c2 + (target - s2) * (c2 - c1) / (s2 - s1)
+        else:
+            c = c * target / sl
+        c = max(c, 1e-16)
+    return min(tried, key=lambda x: x[0])[1]
+
+
+def slow_rb_drive(corner, nets, cp, folder) -> Drive:
+    """The drive whose RESET_B rise at the pin has the table's largest slew."""
+    target = max(cp.rslews or cp.slews) * 1e-9
+    r = calibrated(lambda d, k: clear_run(corner, nets, cp.cell, d, 0.0, False,
+                                          folder / f"cal{k}"),
+                   target, target / PER_PF[True], True, PROBE)
+    return r.drive
+
+
+def pulse_xrun(corner, nets, cell, width, ck_high: bool, folder) -> tuple[bool, dict]:
+    """RESET_B released, one CK rise (Q to 1), CK high or low again, then a RESET_B low pulse
+    of `width` s at the source (FAST).  (Q fell below HELD x VDD and stayed there to the
+    end, the waveforms; pulse_width() measures the pin)."""
+    vdd = corner.vdd
+    h = hold_for(FAST, FO * 3e-15)
+    t_rel = 0.2e-9 + FAST.ramp
+    ck = [t_rel + h] if ck_high else [t_rel + h, t_rel + 2 * h]
+    t_as = ck[-1] + h
+    tstop = t_as + width + RESET_WATCH
+    d = reset_bench(corner, nets, cell, FAST, [t_rel, t_as, t_as + width], ck, 0.0,
+                    f"{cell} RESET_B pulse")
+    d.add(f"Vld vld 0 {vdd:g}")
+    for k in range(FO):
+        d.inst(f"ld{k}", nets[DRIVER], {"A": "out", "Y": f"ldo{k}", "VDD": "vld", "VSS": "0"})
+    w = run(d, folder, tstop, MAXSTEP, ["v(pin)", "v(out)", "v(ck)"])
+    t, q = w["time"], w["v(out)"]
+    a = t_as - FAST.ramp
+    w["t_pulse"] = np.array([a])
+    if level_at(t, q, a) < 0.9 * vdd:
+        raise RuntimeError(f"{cell}: Q not high before the RESET_B pulse in {folder}")
+    low = crossing(t, q, HELD * vdd, a, False)
+    k = int(np.searchsorted(t, low)) + 1 if low is not None else len(t)
+    clears = low is not None and k < len(t) and float(np.max(q[k:])) < HELD * vdd
+    return clears, w
+
+
+def pulse_width(w, vdd, th) -> float:
+    """s: the RESET_B low pulse at the pin between its input-threshold crossings (0 if
+    it does not cross them: a runt)."""
+    t, pin, a = w["time"], w["v(pin)"], float(w["t_pulse"][0])
+    dn = crossing(t, pin, th.in_fall * vdd, a, False)
+    up = crossing(t, pin, th.in_rise * vdd, dn, True) if dn is not None else None
+    return up - dn if up is not None else 0.0
+
+
+@dataclass
+class PulseSearch:
+    passing: dict | None = None     # waveforms of the narrowest clearing pulse
+    failing: dict | None = None     # of the widest pulse that does not clear
+    tried: list = field(default_factory=list)   # [(source width, clears)]
+
+
+def pulse_search(corner, nets, cell, ck_high, folder) -> PulseSearch:
+    """The shortest RESET_B low pulse that clears Q and holds it, with CK high or low:
+    geometric bisection on the source width in RPULSE_RANGE (both ends checked)."""
+    good, bad = RPULSE_RANGE
+    s = PulseSearch()
+    for x in (good, bad):
+        ok, w = pulse_xrun(corner, nets, cell, x, ck_high, folder / f"end{x == good:d}")
+        s.tried.append((x, ok))
+        if ok != (x == good):
+            return PulseSearch(tried=s.tried)
+        if ok:
+            s.passing = w
+        else:
+            s.failing = w
+    for k in range(RPULSE_STEPS):
+        x = math.sqrt(good * bad)
+        ok, w = pulse_xrun(corner, nets, cell, x, ck_high, folder / f"b{k}")
+        s.tried.append((x, ok))
+        if ok:
+            good, s.passing = x, w
+        else:
+            bad, s.failing = x, w
     return s
 
 
@@ -905,6 +1243,9 @@ class CellPlan:
     kind: str
     slews: tuple        # ns, index_1 of the output's cell_rise table
     loads: tuple        # pF, index_2
+    rslews: tuple = ()  # div2r: index_1 (RESET_B slews) of Q's clear arc, if the file has it
+    rloads: tuple = ()  # and its index_2
+    ckslews: tuple = () # div2r: index_2 (CK slews) of RESET_B's constraint tables, if any
 
 
 @dataclass(frozen=True)
@@ -934,6 +1275,15 @@ def arc_group(lib: Group, cell: str) -> Group | None:
     return None
 
 
+def clear_group(lib_cell: Group) -> Group | None:
+    """Q's timing group related to RESET_B (a div2r's clear arc), None if absent."""
+    for p in lib_cell.find("pin", "Q"):
+        for g in p.find("timing"):
+            if (g.get("related_pin") or "").strip('"') == RESET:
+                return g
+    return None
+
+
 def make_plan(lib: Group, corner: Corner) -> Plan:
     cells = []
     for cell, (_, kind) in BENCH_CELLS.items():
@@ -946,7 +1296,19 @@ def make_plan(lib: Group, corner: Corner) -> Plan:
         i1, i2, _ = table(g.one("cell_rise"))
         if not i1 or not i2:
             raise XsimError(f"{cell}: cell_rise is not a 2-D table")
-        cells.append(CellPlan(cell, kind, tuple(i1), tuple(i2)))
+        r1, r2 = (), ()
+        cg = clear_group(lib.one("cell", cell)) if kind == "div2r" else None
+        if cg is not None and cg.find("cell_fall"):
+            r1, r2, _ = table(cg.one("cell_fall"))
+            r1, r2 = tuple(r1), tuple(r2 or ())
+        c2 = ()
+        if kind == "div2r":             # any 2-D constraint of RESET_B's (a damaged type too)
+            pr = _pin(lib.one("cell", cell), RESET)
+            for g2 in (pr.find("timing") if pr is not None else []):
+                for k2 in ("rise_constraint", "fall_constraint"):
+                    if not c2 and g2.find(k2) and table(g2.one(k2))[1]:
+                        c2 = tuple(table(g2.one(k2))[1])
+        cells.append(CellPlan(cell, kind, tuple(i1), tuple(i2), r1, r2, c2))
     lim = output_slew_limit(lib)
     return Plan(corner, tuple(cells), None if lim is None else float(f"{lim:.4g}"))
 
@@ -966,6 +1328,7 @@ class CellSims:
     slew: Search | None = None
     ladder: dict = field(default_factory=dict)     # input edge rising -> [Run per load]
     tie: Run | None = None                         # a tie cell's power-up hold
+    reset: dict = field(default_factory=dict)      # div2r: "clear_fast", ... -> result
 
 
 def netlists(run_root=RUN_ROOT, gds_dir=None) -> dict:
@@ -978,7 +1341,7 @@ def netlists(run_root=RUN_ROOT, gds_dir=None) -> dict:
 def slow_target(cp: CellPlan) -> float:
     """s: the slow point's input slew, the largest table slew (a divider: the largest
     up to SLOW_CAP_DIV; the table's own largest is its CK max_transition)."""
-    cap = SLOW_CAP_DIV if cp.kind == "div2" else math.inf
+    cap = SLOW_CAP_DIV if cp.kind in DIVS else math.inf
     ok = [x for x in cp.slews if x * 1e-9 <= cap]
     return (max(ok) if ok else min(cp.slews)) * 1e-9
 
@@ -986,7 +1349,7 @@ def slow_target(cp: CellPlan) -> float:
 def slow_load(cp: CellPlan) -> float:
     """F: the slow point's load: inv 1.5 x the table's smallest; a divider the table's
     second-largest (a TSPC's light-load Q edge follows the CK edge's shape)."""
-    if cp.kind == "div2" and len(cp.loads) >= 2:
+    if cp.kind in DIVS and len(cp.loads) >= 2:
         return sorted(cp.loads)[-2] * 1e-12
     return SLOW_LOAD * min(cp.loads) * 1e-12
 
@@ -995,7 +1358,8 @@ def _slow_timing(corner, nets, cp: CellPlan, rising, folder) -> Run:
     target = slow_target(cp)
     load = slow_load(cp)
     return calibrated(lambda d, k: timing_run(corner, nets, cp.cell, d, load, folder / f"cal{k}"),
-                      target, target / PER_PF[rising], rising, PROBE)
+                      target, DRIVERS.get(cp.cell, 1) * target / PER_PF[rising], rising,
+                      PROBE)
 
 
 def _ladder(corner, nets, cp: CellPlan, rising, limit_ns, folder) -> list:
@@ -1003,7 +1367,8 @@ def _ladder(corner, nets, cp: CellPlan, rising, limit_ns, folder) -> list:
     loads = [c * 1e-12 for c in cp.loads]
     first = calibrated(lambda d, k: timing_run(corner, nets, cp.cell, d, loads[0],
                                                folder / f"cal{k}"),
-                       target, target / PER_PF[rising], rising, PROBE)
+                       target, DRIVERS.get(cp.cell, 1) * target / PER_PF[rising], rising,
+                       PROBE)
     out = [first]
     for j, c in enumerate(loads[1:], 1):
         out.append(timing_run(corner, nets, cp.cell, first.drive, c, folder / f"load{j}"))
@@ -1030,17 +1395,54 @@ def jobs_for(plan: Plan, nets, root: Path) -> list:
                 c, nets, cp, False, d / "slow_f")))
         out.append((k + ("leak",), 1, lambda cp=cp, d=d: leak_run(c, nets, cp.cell,
                                                                   d / "leakage")))
-        if cp.kind == "div2":
+        if cp.kind in DIVS:
             out.append((k + ("period",), 10, lambda cp=cp, d=d: search_period(
                 c, nets, cp.cell, FAST, PERIOD_RANGE, PERIOD_STEPS, d / "period")))
             out.append((k + ("slew",), 16, lambda cp=cp, d=d: search_slew(
                 c, nets, cp.cell, d / "slew")))
+        if cp.kind == "div2r":
+            out += _reset_jobs(c, nets, cp, k, d)
         if plan.limit is not None:
             for rising in ((True, False) if cp.kind in COMB else (True,)):
                 out.append((k + ("ladder", rising, plan.limit), 4,
                             lambda cp=cp, d=d, rising=rising: _ladder(
                                 c, nets, cp, rising, plan.limit,
                                 d / f"ladder_{'r' if rising else 'f'}_{plan.limit:g}")))
+    return out
+
+
+def _slow_release(c, nets, cp, d, point) -> dict:
+    """Point "slow": RESET_B's rise calibrated to the clear table's largest slew; point
+    "ckslow": CK's rise calibrated to the recovery table's largest CK slew (the fast
+    RESET_B); then both release searches there: {"recovery_<point>": .., ...}."""
+    if point == "slow":
+        drive, ck = slow_rb_drive(c, nets, cp, d / "rb_slow"), FAST
+    else:
+        target = max(cp.ckslews or cp.slews[:1]) * 1e-9
+        drive, ck = FAST, slow_ck_drive(c, nets, cp, d / "ck_slow", target)
+    return {f"{what}_{point}": release_search(c, nets, cp.cell, drive, what,
+                                              d / f"{what}_{point}", ck)
+            for what in ("recovery", "removal")}
+
+
+def _reset_jobs(c, nets, cp, k, d) -> list:
+    """A div2r's reset simulations: the clear arc in both CK phases at the fast and slow
+    points, recovery and removal at both, the RESET_B pulse in both CK phases."""
+    idx = (cp.rslews, cp.rloads, cp.ckslews)
+    out = [(k + ("reset", point) + idx, 30,
+            lambda point=point: _slow_release(c, nets, cp, d, point))
+           for point in ("slow", "ckslow")]
+    for point in ("fast", "slow"):
+        out.append((k + ("reset", f"clear_{point}") + idx, 6,
+                    lambda point=point: _clear_pair(c, nets, cp, point, d / f"clear_{point}")))
+    for what in ("recovery", "removal"):
+        out.append((k + ("reset", f"{what}_fast") + idx, 12,
+                    lambda what=what: release_search(c, nets, cp.cell, FAST, what,
+                                                     d / f"{what}_fast")))
+    for hi in (True, False):
+        out.append((k + ("reset", f"rpulse_{'high' if hi else 'low'}") + idx, 10,
+                    lambda hi=hi: pulse_search(c, nets, cp.cell, hi,
+                                               d / f"rpulse_{'high' if hi else 'low'}")))
     return out
 
 
@@ -1071,6 +1473,10 @@ def simulate(plan: Plan, nets: dict, run_root=RUN_ROOT, jobs=2, log=None) -> dic
                 setattr(s, what, v)
             elif what == "ladder":
                 s.ladder[key[6]] = v
+            elif what == "reset" and key[6] in ("slow", "ckslow"):
+                s.reset.update(v)               # both release searches at the slow point
+            elif what == "reset":
+                s.reset[key[6]] = v
         sims[cp.cell] = s
     return sims
 
@@ -1088,6 +1494,8 @@ MPW_FAIL = 0.7                  # min_pulse_width x this must not divide (see do
 TOL_LIMIT = 0.01                # stated output_slew_limit against the file's own tables
 TOL_MAXCAP = 0.15               # output transition at max_capacitance against the limit
 TOL_TIE = 0.01                  # a tie output's level against its function, x VDD
+TOL_RELEASE = (0.02, 0.05)      # recovery / removal: sim <= lib <= sim + 20 ps + 5 % of the
+                                # pins' RESET_B + CK slews (see _release)
 
 
 @dataclass
@@ -1162,7 +1570,7 @@ def _events_of(s: CellSims, name, th) -> list:
     div2: the last two CK cycles (slow_r: all four edges, the rising ones calibrated)."""
     r = s.timing[name]
     ev = events(r, th)
-    if s.plan.kind == "div2":
+    if s.plan.kind in DIVS:
         return settled(ev[-4:])
     if name == "slow_r":
         return settled([e for e in ev if e.pin.rising])
@@ -1390,8 +1798,148 @@ def _clock(out: _Out, lib_cell: Group, s: CellSims, th: Thresholds):
     out.cmp(cell, "CK", "max_transition", "divides", mt, good, "lib<=sim",
             mt is not None and good is not None and mt <= good)
     lf = SLEW_FAIL * mt if mt is not None else None
-    out.cmp(cell, "CK", "max_transition", f"{SLEW_FAIL:g}x_fails", lf, bad, "lib>=sim",
-            lf is not None and bad is not None and lf >= bad)
+    if sl is not None and sl.passing is not None and sl.failing is None:
+        # divides with the bench's slowest drive: the limit is the edge that fills the half
+        # period at EDGE_PERIOD (20-80 % of it, as the header measures slews)
+        geo = (th.hi_rise - th.lo_rise) * EDGE_PERIOD / 2 / th.derate * 1e9
+        out.cmp(cell, "CK", "max_transition", f"{SLEW_FAIL:g}x_reaches_half_period", lf, geo,
+                "lib>=sim", lf is not None and lf >= geo)
+    else:
+        out.cmp(cell, "CK", "max_transition", f"{SLEW_FAIL:g}x_fails", lf, bad, "lib>=sim",
+                lf is not None and bad is not None and lf >= bad)
+
+
+def _reset(out: _Out, lib_cell: Group, s: CellSims, th: Thresholds, vdd: float):
+    """A div2r's reset entries (docstring: clear arc, recovery / removal, RESET_B
+    min_pulse_width, RESET_B capacitance and max_transition)."""
+    cell = s.plan.cell
+    pr = _pin(lib_cell, RESET)
+    cg = clear_group(lib_cell)
+    _clear_arc(out, cell, cg, pr, s, th, vdd)
+    _release(out, cell, pr, s, th, vdd)
+    _reset_pulse(out, cell, pr, s, th, vdd)
+    mt = _float(pr, "max_transition")
+    bound = max(s.plan.rslews) if s.plan.rslews else None
+    out.cmp(cell, RESET, "max_transition", "table_bound", mt, bound, "lib<=sim",
+            mt is not None and bound is not None and mt <= bound * (1 + 1e-6))
+
+
+def _clear_arc(out, cell, cg, pr, s: CellSims, th, vdd):
+    """Sense and type from what RESET_B's edges do to Q; cell_fall / fall_transition
+    against the slower CK phase at each point; RESET_B's capacitances (CK low runs)."""
+    moved, evs = set(), {}
+    for point in ("fast", "slow"):
+        pair = s.reset[f"clear_{point}"]
+        for hi, r in pair.items():
+            e = settled(events(r, th)[1:])          # the assertion and the second release
+            evs[(point, hi)] = (e, r)
+            for ev in e:
+                if ev.out is not None:
+                    moved.add((ev.pin.rising, ev.out.rising))
+    sense = ("positive_unate" if moved and all(i == o for i, o in moved) else
+             "negative_unate" if moved and all(i != o for i, o in moved) else "non_unate")
+    ttype = {frozenset({(False, False)}): "clear",
+             frozenset({(False, True)}): "preset"}.get(frozenset(moved), "none")
+    ls = cg.get("timing_sense") if cg else None
+    lt = cg.get("timing_type") if cg else None
+    out.cmp(cell, CLEAR, "timing_sense", "-", ls, sense, "equal", ls == sense)
+    out.cmp(cell, CLEAR, "timing_type", "-", lt, ttype, "equal", lt == ttype)
+    for point in ("fast", "slow"):
+        phase = {}
+        for hi in (False, True):
+            (assert_, _), r = evs[(point, hi)]
+            if assert_.out is not None:
+                phase[hi] = (assert_.out.t - assert_.pin.t, assert_, r)
+        if not phase:
+            for tab in ("cell_fall", "fall_transition"):
+                out.cmp(cell, CLEAR, tab, f"clear_{point}", None, "Q does not fall", "-", False)
+            continue
+        hi = max(phase, key=lambda k: phase[k][0])      # the slower clear
+        delay, e, r = phase[hi]
+        x, ld = e.pin.slew * 1e9, r.load * 1e12
+        pt = f"clear_{point}_CK{'high' if hi else 'low'}(s={x:.4g},C={ld:.4g})"
+        for tab, val, tol in (("cell_fall", delay * 1e9, TOL_DELAY),
+                              ("fall_transition", e.out.slew * 1e9, TOL_TRAN)):
+            t = cg.find(tab) if cg else []
+            out.rel(cell, CLEAR, tab, pt, lookup(t[0], x, ld) if t else None, val, *tol, "ns")
+        (assert_, release), _ = evs[(point, False)]
+        caps = {"fall_capacitance": abs(assert_.charge) / vdd * 1e12,
+                "rise_capacitance": abs(release.charge) / vdd * 1e12}
+        for key, v in caps.items():
+            out.rel(cell, RESET, key, f"clear_{point}", _float(pr, key), v, TOL_CAP)
+        out.rel(cell, RESET, "capacitance", f"clear_{point}", _float(pr, "capacitance"),
+                sum(caps.values()) / 2, TOL_CAP)
+
+
+def _constraint_group(pr: Group, ttype: str) -> Group | None:
+    for g in (pr.find("timing") if pr else []):
+        if g.get("timing_type") == ttype and (g.get("related_pin") or "").strip('"') == "CK":
+            return g
+    return None
+
+
+def _release(out, cell, pr, s: CellSims, th, vdd):
+    """recovery / removal: the bench's own boundary (pin offset of the passing end of its
+    search) against the file's table at the pins' measured slews: sim <= lib <= sim + tol,
+    tol = 20 ps + 5 % of (RESET_B + CK slew) (TOL_RELEASE): char adds 10 ps + 3 % of the
+    slews to its ramp-found boundary; a real edge put the boundary up to 25 ps (2 % of a
+    1.29 ns RESET_B slew, ss) after and 6 ps before the ramp's; both searches resolve to
+    <= 7 ps.  The slow and ckslow points catch a table halved or doubled (their values
+    are 0.13-0.45 ns from 0); the fast point's are near 0.  The type must name the CK
+    edge that toggles Q (rising) and the table RESET_B's release (rise_constraint)."""
+    for what in ("recovery", "removal"):
+        want = f"{what}_rising"
+        g = _constraint_group(pr, want)
+        types = sorted(x.get("timing_type") for x in (pr.find("timing") if pr else [])
+                       if (x.get("timing_type") or "").startswith(what))
+        out.cmp(cell, RESET, f"{what}_type", "CK", " ".join(types) or None, want, "equal",
+                types == [want])
+        for point in ("fast", "slow", "ckslow"):
+            srch = s.reset[f"{what}_{point}"]
+            tab = g.find("rise_constraint") if g else []
+            if srch.passing is None or srch.failing is None:
+                out.cmp(cell, RESET, want, point, None, "no bracket", "searched", False)
+                continue
+            ckr, rbr = pin_edges(srch.passing.w, vdd, th)
+            ahead = (ckr.t - rbr.t) * 1e9
+            sim = ahead if what == "recovery" else -ahead
+            x1, x2 = rbr.slew * 1e9, ckr.slew * 1e9
+            lib = lookup(tab[0], x1, x2) if tab else None
+            tol = TOL_RELEASE[0] + TOL_RELEASE[1] * (x1 + x2)
+            ok = lib is not None and sim - 1e-6 <= lib <= sim + tol
+            out.cmp(cell, RESET, want, f"{point}(rb={x1:.4g},ck={x2:.4g})", lib, sim,
+                    f"sim..+{tol:.3g}ns", ok)
+
+
+def _reset_pulse(out, cell, pr, s: CellSims, th, vdd):
+    """RESET_B's low min_pulse_width (fall_constraint) at the fast drive: it clears with a
+    pulse of the table's value in both CK phases (>= the narrowest clearing pulse of each),
+    and not with MPW_FAIL x it (<= the widest failing pulse of the phase that needs the
+    longer one)."""
+    g = [x for x in (pr.find("timing") if pr else [])
+         if x.get("timing_type") == "min_pulse_width"]
+    tab = g[0].find("fall_constraint") if g else []
+    widths = {}
+    for hi in (True, False):
+        ps = s.reset[f"rpulse_{'high' if hi else 'low'}"]
+        if ps.passing is None or ps.failing is None:
+            out.cmp(cell, RESET, "fall_constraint", f"pulse_CK{'high' if hi else 'low'}", None,
+                    "no bracket", "searched", False)
+            return
+        t = ps.passing["time"]
+        e = edge(t, ps.passing["v(pin)"], vdd, float(ps.passing["t_pulse"][0]), t[-1], th, "in")
+        widths[hi] = (pulse_width(ps.passing, vdd, th), pulse_width(ps.failing, vdd, th),
+                      e.slew if e is not None else math.nan)
+    need = max(widths, key=lambda k: widths[k][0])
+    wp, wf, sl = widths[need]
+    x = sl * 1e9
+    lib = lookup(tab[0], x) if tab else None
+    pt = f"pulse_CK{'high' if need else 'low'}(s={x:.4g})"
+    out.cmp(cell, RESET, "fall_constraint", pt + " clears", lib, wp * 1e9, "lib>=sim",
+            lib is not None and lib >= wp * 1e9)
+    lw = MPW_FAIL * lib if lib is not None else None
+    out.cmp(cell, RESET, "fall_constraint", pt + f" {MPW_FAIL:g}x_fails", lw, wf * 1e9,
+            "lib<=sim", lw is not None and lw <= wf * 1e9)
 
 
 def _max_cap(out: _Out, lib_cell: Group, s: CellSims, th: Thresholds, limit):
@@ -1408,7 +1956,7 @@ def _max_cap(out: _Out, lib_cell: Group, s: CellSims, th: Thresholds, limit):
     for rising, runs in s.ladder.items():
         for j, r in enumerate(runs):
             evs = events(r, th)
-            evs = settled(evs[-4:] if kind == "div2" else evs)
+            evs = settled(evs[-4:] if kind in DIVS else evs)
             for e in evs:
                 if e.pin.rising == rising and e.out is not None:
                     worst[j] = max(worst[j], e.out.slew * 1e9)
@@ -1423,7 +1971,7 @@ def _limit_consistency(out: _Out, lib: Group, limit):
     vals = []
     for cell, (_, kind) in BENCH_CELLS.items():
         cs = lib.find("cell", cell)
-        if kind != "div2" or len(cs) != 1:
+        if kind not in DIVS or len(cs) != 1:
             continue
         ck = _pin(cs[0], "CK")
         mp = _float(ck, "min_period")
@@ -1477,8 +2025,10 @@ def compare(lib: Group, corner: Corner, sims: dict, path, th: Thresholds | None 
         _leakage(out, lc, s)
         _max_cap(out, lc, s, th, limit)
         kind = s.plan.kind
-        if kind == "div2":
+        if kind in DIVS:
             _clock(out, lc, s, th)
+        if kind == "div2r":
+            _reset(out, lc, s, th, vdd)
         elif kind in COMB:
             inp = PINS[kind][0]
             mt = _float(_pin(lc, inp), "max_transition")

@@ -13,8 +13,17 @@ Damages (DAMAGES): a value halved or doubled for every entry type; rise and fall
 swapped (cell_rise <-> cell_fall tables); a flipped timing_sense (inv_1:
 negative_unate -> positive_unate; the divider: non_unate -> positive_unate; a buffer:
 positive_unate -> negative_unate).  The buffers: each entry type halved or doubled,
-rise and fall swapped; the ties: the output's function swapped ("1" <-> "0"), the
-cell_leakage_power doubled / halved.
+rise and fall swapped (cideq_buf_16: its transitions, see there); the ties: the
+output's function swapped ("1" <-> "0"), the cell_leakage_power doubled / halved.
+cideq_msr_div2: its clear arc's tables halved /
+doubled, its sense flipped and its type made a preset; recovery and removal each halved
+and doubled, swapped with each other, recovery's edge swapped (recovery_falling); RESET_B's
+pulse width halved and doubled, its capacitances, a reset state's leakage; the CK->Q arc's
+rise and fall swapped.
+
+`edge_case(src, out_dir, line, old, target, tag)` moves one table (or pin capacitance) so that its
+value at the point of one comparison `line` of the committed file becomes `target`: the
+cases just past and just inside a tolerance (tests/test_liberty_xsim.py).
 """
 from __future__ import annotations
 
@@ -24,7 +33,8 @@ from pathlib import Path
 from cideq.liberty import write
 
 INV, DIV, DIV2 = "cideq_inv_1", "cideq_tspc_div2", "cideq_tspc_div2_2"
-BUF1, BUF4 = "cideq_buf_1", "cideq_buf_4"
+BUF1, BUF4, BUF16, MSR = "cideq_buf_1", "cideq_buf_4", "cideq_buf_16", "cideq_msr_div2"
+RB, CLEAR = "RESET_B", "RESET_B->Q"
 TIEHI, TIELO = "cideq_tiehi", "cideq_tielo"
 LIMIT = {("library", "-", "output_slew_limit")}
 
@@ -104,9 +114,25 @@ def swap(cell, pin, a, b):
     return f
 
 
-def sense(cell, pin, value):
+def sense(cell, pin, value, related=None):
     def f(lib):
-        _set_attr(_timing(lib, cell, pin), "timing_sense", value)
+        _set_attr(_timing(lib, cell, pin, related), "timing_sense", value)
+    return f
+
+
+def ttype(cell, pin, old, new):
+    """A timing group's timing_type renamed."""
+    def f(lib):
+        _set_attr(_timing(lib, cell, pin, ttype=old), "timing_type", new)
+    return f
+
+
+def swap_types(cell, pin, a, b):
+    """Two timing groups' timing_type exchanged (their tables stay)."""
+    def f(lib):
+        ga, gb = _timing(lib, cell, pin, ttype=a), _timing(lib, cell, pin, ttype=b)
+        _set_attr(ga, "timing_type", b)
+        _set_attr(gb, "timing_type", a)
     return f
 
 
@@ -199,7 +225,102 @@ DAMAGES = {
                                    {(TIEHI, "-", "cell_leakage_power")}, set()),
     "tielo_cell_leakage_halved": (attr(TIELO, None, "cell_leakage_power", 0.5),
                                   {(TIELO, "-", "cell_leakage_power")}, set()),
+    # cideq_buf_16
+    "buf16_cell_rise_halved": (table(BUF16, "Y", "cell_rise", 0.5),
+                               {(BUF16, "Y", "cell_rise")}, set()),
+    "buf16_fall_transition_doubled": (table(BUF16, "Y", "fall_transition", 2.0),
+                                      {(BUF16, "Y", "fall_transition")}, set()),
+    # its cell_rise and cell_fall lie within 5 % of each other at the fast point (tt 0.186 /
+    # 0.172 ns, each looked up at its own edge's slew): a swap of them is within the
+    # tolerance; its transitions differ by 25 %
+    "buf16_transitions_swapped": (swap(BUF16, "Y", "rise_transition", "fall_transition"),
+                                  {(BUF16, "Y", "rise_transition"),
+                                   (BUF16, "Y", "fall_transition")}, set()),
+    "buf16_sense_flipped": (sense(BUF16, "Y", "negative_unate"),
+                            {(BUF16, "Y", "timing_sense")}, set()),
+    "buf16_fall_power_halved": (table(BUF16, "Y", "fall_power", 0.5, power=True),
+                                {(BUF16, "Y", "fall_power")}, set()),
+    "buf16_capacitance_doubled": (attr(BUF16, "A", "capacitance", 2.0),
+                                  {(BUF16, "A", "capacitance")}, set()),
+    "buf16_leakage_halved": (leak(BUF16, "!A&!Y", 0.5), {(BUF16, "-", "leakage_power")},
+                             set()),
+    "buf16_max_capacitance_doubled": (attr(BUF16, "Y", "max_capacitance", 2.0),
+                                      {(BUF16, "Y", "max_capacitance")}, set()),
+    # cideq_msr_div2: the CK->Q arc and the reset entries
+    "msr_rise_fall_swapped": (swap(MSR, "Q", "cell_rise", "cell_fall"),
+                              {(MSR, "Q", "cell_rise"), (MSR, "Q", "cell_fall")}, set()),
+    "msr_clear_cell_fall_halved": (table(MSR, "Q", "cell_fall", 0.5, related=RB),
+                                   {(MSR, CLEAR, "cell_fall")}, set()),
+    "msr_clear_cell_fall_doubled": (table(MSR, "Q", "cell_fall", 2.0, related=RB),
+                                    {(MSR, CLEAR, "cell_fall")}, set()),
+    "msr_clear_fall_transition_halved": (table(MSR, "Q", "fall_transition", 0.5, related=RB),
+                                         {(MSR, CLEAR, "fall_transition")}, set()),
+    "msr_clear_sense_flipped": (sense(MSR, "Q", "negative_unate", related=RB),
+                                {(MSR, CLEAR, "timing_sense")}, set()),
+    "msr_clear_as_preset": (ttype(MSR, "Q", "clear", "preset"),
+                            {(MSR, CLEAR, "timing_type")}, set()),
+    "msr_recovery_halved": (table(MSR, RB, "rise_constraint", 0.5, ttype="recovery_rising"),
+                            {(MSR, RB, "recovery_rising")}, set()),
+    "msr_recovery_doubled": (table(MSR, RB, "rise_constraint", 2.0, ttype="recovery_rising"),
+                             {(MSR, RB, "recovery_rising")}, set()),
+    "msr_removal_halved": (table(MSR, RB, "rise_constraint", 0.5, ttype="removal_rising"),
+                           {(MSR, RB, "removal_rising")}, set()),
+    "msr_removal_doubled": (table(MSR, RB, "rise_constraint", 2.0, ttype="removal_rising"),
+                            {(MSR, RB, "removal_rising")}, set()),
+    "msr_recovery_removal_swapped": (swap_types(MSR, RB, "recovery_rising", "removal_rising"),
+                                     {(MSR, RB, "recovery_rising"), (MSR, RB, "removal_rising")},
+                                     set()),
+    "msr_recovery_edge_swapped": (ttype(MSR, RB, "recovery_rising", "recovery_falling"),
+                                  {(MSR, RB, "recovery_type"), (MSR, RB, "recovery_rising")},
+                                  set()),
+    "msr_reset_mpw_halved": (table(MSR, RB, "fall_constraint", 0.5, ttype="min_pulse_width"),
+                             {(MSR, RB, "fall_constraint")}, set()),
+    "msr_reset_mpw_doubled": (table(MSR, RB, "fall_constraint", 2.0, ttype="min_pulse_width"),
+                              {(MSR, RB, "fall_constraint")}, set()),
+    "msr_reset_capacitance_doubled": (attr(MSR, RB, "capacitance", 2.0),
+                                      {(MSR, RB, "capacitance")}, set()),
+    "msr_reset_rise_capacitance_halved": (attr(MSR, RB, "rise_capacitance", 0.5),
+                                          {(MSR, RB, "rise_capacitance")}, set()),
+    "msr_reset_leakage_halved": (leak(MSR, "CK&!RESET_B&!Q", 0.5),
+                                 {(MSR, "-", "leakage_power")}, set()),
 }
+
+
+# --------------------------------------------------------- tolerance edges ---
+# A comparison line names (cell, pin, entry, point); edge_case moves the Liberty entry it
+# compared so that the file's value at that point becomes a chosen target: additively for a
+# constraint table (a lookup is linear in the values, so the value moves by the shift),
+# by a factor for a delay or transition table and for a capacitance.
+
+def _entry_of(lib, cell, pin, entry):
+    """(group, attribute or table name, additive) that a comparison line's entry names."""
+    if pin == CLEAR:
+        return _timing(lib, cell, "Q", related=RB).one(entry), None, False
+    if entry in ("recovery_rising", "removal_rising"):
+        return _timing(lib, cell, pin, ttype=entry).one("rise_constraint"), None, True
+    if entry == "fall_constraint" and pin == RB:
+        return _timing(lib, cell, pin, ttype="min_pulse_width").one(entry), None, True
+    if entry in ("capacitance", "rise_capacitance", "fall_capacitance"):
+        return _pin(lib, cell, pin), entry, False
+    raise KeyError(f"no edge case for {cell} {pin} {entry}")
+
+
+def edge_case(src, out_dir, line, old: float, target: float, tag: str) -> Path:
+    """A copy of `src` whose entry of comparison `line` (xsim.Line of the committed file)
+    reads `target` at that line's point, where it reads `old` now."""
+    lib = write.read(src)
+    g, name, additive = _entry_of(lib, line.cell, line.pin, line.entry)
+    if name is not None:
+        _scale_attr(g, name, target / old)
+    elif additive:
+        g.attrs = [(n, write.Complex([write.num_list([x + target - old for x in write.numbers(a)])
+                                      for a in v.args]) if n == "values" else v)
+                   for n, v in g.attrs]
+    else:
+        _scale_values(g, target / old)
+    out = Path(out_dir) / tag / Path(src).name
+    write.write_file(lib, out, header=f"/* edge case ({tag}) of {Path(src).name} */\n")
+    return out
 
 
 def make(src, out_dir, name) -> tuple[Path, set, set]:

@@ -15,7 +15,11 @@ The typical file gives the Verilog `specify` delays and the LEF; OpenSTA reads
 each file; a fresh characterization agrees with each committed file within
 1 % (0.5 ps) (`make views-check`, tests/test_liberty_committed.py).  The method
 of the tables (thresholds, ramps, loads, energy, leakage) is the docstring of
-`cideq/liberty/char.py`.
+`cideq/liberty/char.py`.  `cideq_buf_16`'s load axis is 4 × the others'
+(0.004–0.72 pF): its output transition reaches the output-slew limit near 0.3 pF,
+past the 0.18 pF of the common axis, where its `max_capacitance` would have been the
+table's end.  `cideq_msr_div2`, the divider with an asynchronous clear, has the
+divider's entries and those of the [reset section](#reset-cideq_msr_div2).
 
 ## Clock limits
 
@@ -26,8 +30,8 @@ carry a load limit.  Margins: `PERIOD_MARGIN` = 1.10, `SLEW_MARGIN` = 1.25
 | limit | where | value | how a tool enforces it |
 |---|---|---|---|
 | `min_period` | CK | 1.10 / fmax, fmax of the divider bench (docs/bench.md) at the corner's supply and temperature, read from `reports/temp_sweep.csv` | OpenSTA reads it (`report_check_types -min_period`) |
-| `min_pulse_width` high = low | CK, a table against the CK slew | 1.10 × half the shortest period of a 50 % duty clock with linear edges of that slew at which the cell divides (8-step geometric bisection, Q loaded by 12 fF = FO4 of `cideq_inv_1`; "divides": Q at 15/85 % of VDD before each of 16 rising edges after 4, alternating) | through SDC: `check.pulse_width_sdc` writes `set_min_pulse_width -high/-low` on each divider's CK pin from the table at the slew STA finds there.  OpenSTA 3.1 applies a cell's own `min_pulse_width` only when the cell has a setup/hold arc, which a divider without a D pin has not (measured: the table is read, the required width reported is 0) |
-| `max_transition` | CK | (slowest CK 20–80 % slew at which the cell divides at 100 MHz) / 1.25: the edge itself stops it there, not the period (8-step bisection) | OpenSTA (`-max_slew`) |
+| `min_pulse_width` high = low | CK, a table against the CK slew | 1.10 × half the shortest period of a 50 % duty clock with linear edges of that slew at which the cell divides (8-step geometric bisection, Q loaded by 12 fF = FO4 of `cideq_inv_1`; "divides": Q at 15/85 % of VDD before each of 16 rising edges after 4, alternating) | through SDC: `check.mpw_tcl` writes `set_min_pulse_width -high/-low` on each TSPC divider's CK pin from the table at the slew STA finds there.  OpenSTA 3.1 applies a cell's own `min_pulse_width` only when the cell has a setup/hold-type arc (setup, hold, recovery, removal), which a divider without a D pin has not (measured: the table is read, the required width reported is 0).  `cideq_msr_div2` has recovery and removal arcs on RESET_B, so OpenSTA applies its own table (tested: 1 % narrower fails); `mpw_tcl` leaves it out (`check.sta_honours_mpw`): a `set_min_pulse_width` would override the Liberty and hide whether it was read |
+| `max_transition` | CK | (slowest CK 20–80 % slew at which the cell divides at 100 MHz) / 1.25: the edge itself stops it there, not the period (8-step bisection). The static `cideq_msr_div2` divides with the slowest edge searched (one that fills the half period, 3.0 ns): 2.398 ns at every corner | OpenSTA (`-max_slew`) |
 | `max_capacitance` | Q, Y | the load at which the output's 20–80 % transition, with an input slew equal to the limit, reaches the output-slew limit | OpenSTA (`-max_capacitance`) |
 
 **Output-slew limit** (per corner, in each file's comment as
@@ -63,16 +67,75 @@ Limits at each corner (ns, pF; from the committed files):
 | cideq_tall_typ_1p20V_27C.lib | `cideq_tspc_div2_2` | 0.1802 ns | 0.088 ns | 1.4203 ns | Q 0.03428 pF | 0.0974 ns |
 | cideq_tall_typ_1p20V_27C.lib | `cideq_buf_1` | — | — | — | Y 0.019786 pF | 0.0974 ns |
 | cideq_tall_typ_1p20V_27C.lib | `cideq_buf_4` | — | — | — | Y 0.079827 pF | 0.0974 ns |
+| cideq_tall_typ_1p20V_27C.lib | `cideq_buf_16` | — | — | — | Y 0.309677 pF | 0.0974 ns |
+| cideq_tall_typ_1p20V_27C.lib | `cideq_msr_div2` | 0.2999 ns | 0.1629 ns | 2.3976 ns | Q 0.017297 pF | 0.0974 ns |
 | cideq_tall_slow_1p08V_125C.lib | `cideq_inv_1` | — | — | — | Y 0.018594 pF | 0.1482 ns |
 | cideq_tall_slow_1p08V_125C.lib | `cideq_tspc_div2` | 0.3011 ns | 0.1532 ns | 2.1742 ns | Q 0.018815 pF | 0.1482 ns |
 | cideq_tall_slow_1p08V_125C.lib | `cideq_tspc_div2_2` | 0.2907 ns | 0.1371 ns | 2.3976 ns | Q 0.03325 pF | 0.1482 ns |
 | cideq_tall_slow_1p08V_125C.lib | `cideq_buf_1` | — | — | — | Y 0.019385 pF | 0.1482 ns |
 | cideq_tall_slow_1p08V_125C.lib | `cideq_buf_4` | — | — | — | Y 0.078265 pF | 0.1482 ns |
+| cideq_tall_slow_1p08V_125C.lib | `cideq_buf_16` | — | — | — | Y 0.302316 pF | 0.1482 ns |
+| cideq_tall_slow_1p08V_125C.lib | `cideq_msr_div2` | 0.4848 ns | 0.26 ns | 2.3976 ns | Q 0.016773 pF | 0.1482 ns |
 | cideq_tall_fast_1p32V_m40C.lib | `cideq_inv_1` | — | — | — | Y 0.016195 pF | 0.0557 ns |
 | cideq_tall_fast_1p32V_m40C.lib | `cideq_tspc_div2` | 0.1269 ns | 0.0697 ns | 0.4709 ns | Q 0.01655 pF | 0.0557 ns |
 | cideq_tall_fast_1p32V_m40C.lib | `cideq_tspc_div2_2` | 0.1189 ns | 0.0647 ns | 0.5826 ns | Q 0.028301 pF | 0.0557 ns |
 | cideq_tall_fast_1p32V_m40C.lib | `cideq_buf_1` | — | — | — | Y 0.017399 pF | 0.0557 ns |
 | cideq_tall_fast_1p32V_m40C.lib | `cideq_buf_4` | — | — | — | Y 0.069904 pF | 0.0557 ns |
+| cideq_tall_fast_1p32V_m40C.lib | `cideq_buf_16` | — | — | — | Y 0.267982 pF | 0.0557 ns |
+| cideq_tall_fast_1p32V_m40C.lib | `cideq_msr_div2` | 0.1924 ns | 0.1072 ns | 2.3976 ns | Q 0.013788 pF | 0.0557 ns |
+
+## Reset (`cideq_msr_div2`)
+
+RESET_B is active low: Q = 0 while it is low, in both CK phases; after it returns
+high the first rising CK edge sets Q.  Every reset bench starts in reset (RESET_B
+low at the operating point: a known state), drives CK and RESET_B with linear ramps
+(0–100 % = slew / 0.6) and loads Q; one ngspice per run, fixed counts (method:
+the "reset" section of `cideq/liberty/char.py`).
+
+| entry | where | method |
+|---|---|---|
+| `ff` `clear : "!RESET_B"` | cell | Q's flip-flop is cleared while RESET_B is low |
+| clear arc (`timing_type clear`, `positive_unate`; `cell_fall`, `fall_transition`) | Q, related RESET_B; RESET_B slew (the inverter's 5 slews) × Q load | RESET_B released, one CK pulse sets Q, then with **CK low** RESET_B falls: 50 % RESET_B to 50 % Q, Q's 20–80 % fall.  CK low is the slower phase: the slave keeper (0.30 µm devices) pulls Q's node then, with CK high the master NAND through the slave's input gate (tt, extracted, 0.3294 ns and 23.4 fF: 0.48 against 0.31 ns; 18.6 ps and 1 fF: 0.21 against 0.11 ns); xsim compares with the slower of both phases at each point |
+| `recovery_rising` | RESET_B, related CK; RESET_B slew (0.0186, 0.3294, 1.263 ns) × CK slew (0.0186, 0.174, 0.6408 ns) | the latest release (RESET_B 50 %) ahead of a rising CK edge (CK 50 %) at which that edge still toggles Q: Q reaches 90 % of VDD within 1.10 × (`PUSHOUT`) the CK→Q time (CK 50 % to Q 90 %) of a release whose ramp ends 0.15 ns before CK's begins.  Negative: a release after the edge that still toggles |
+| `removal_rising` | as recovery | the earliest release after a rising CK edge at which Q stays below 10 % of VDD through the edge and the release, watched 1 ns after the later of the two |
+| | | both: one bisection on the release time over ±(0.15 ns + half the two ramps) (`search_release`): each run, at the middle of the wider bracket, narrows every bracket its outcome bears on (a release that holds Q at 0 does not toggle it), until each bracket is 2 span / 2⁹ wide (0.7 ps at 18.6 ps slews, 6.8 ps at the slowest) — at most 18 runs, 14–17 seen at tt, against 18 for two separate bisections (and two end runs, not four); both ends run and checked first (a boundary outside stops the characterization), Q on 12 fF (FO4). The value is the passing end + 10 ps + 3 % of (RESET_B + CK slew) (`reset_margin`): the independent bench's real edges put the boundary up to 25 ps (2 % of a 1.29 ns RESET_B slew, ss) later than the ramps' |
+| `min_pulse_width` (`fall_constraint`: a low pulse) | RESET_B, the inverter's 5 slews | 1.10 (`PERIOD_MARGIN`) × the shortest RESET_B low pulse (50 % to 50 %) after which Q has fallen below 10 % of VDD and stays there (1 ns), with CK low, the phase that needs the longer pulse (tt: 0.19 against 0.10 ns at 18.6 ps); 9-step geometric bisection between 5 ps and 1 ns + two ramps |
+| capacitance, `rise/fall_capacitance` | RESET_B | charge from RESET_B's source over its fall (the clear) and its rise (the release) / VDD, at the clear table's middle point |
+| `max_transition` | RESET_B | the table's largest slew, 1.263 ns |
+| leakage `when` over CK, RESET_B, Q | cell | the divider's four (CK, Q) states with RESET_B high, then RESET_B low for 7 more groups: `!CK&!RESET_B&!Q`, `CK&!RESET_B&!Q` (the leakage section) |
+
+The entries at each corner (from the committed files, `python -m cideq.liberty.check
+reset-table lib/*.lib`):
+
+| file | cell | RESET_B->Q cell_fall (18.6 ps, 1 fF / mid) | recovery (first / mid) | removal (first / mid) | RESET_B min_pulse_width (18.6 ps) | RESET_B capacitance |
+|---|---|---|---|---|---|---|
+| cideq_tall_typ_1p20V_27C.lib | `cideq_msr_div2` | 0.2128 / 0.4786 ns | 0.0083 / 0.0451 ns | 0.05 / 0.0562 ns | 0.2078 ns | 0.004141 pF |
+| cideq_tall_slow_1p08V_125C.lib | `cideq_msr_div2` | 0.3454 / 0.7079 ns | 0.0111 / 0.054 ns | 0.0755 / 0.074 ns | 0.3293 ns | 0.004077 pF |
+| cideq_tall_fast_1p32V_m40C.lib | `cideq_msr_div2` | 0.1327 / 0.3312 ns | 0.0083 / 0.0429 ns | 0.0352 / 0.0451 ns | 0.1325 ns | 0.0043 pF |
+
+**How OpenSTA sees them** (tests/test_liberty_limits.py, ss and ff, 1 % or 1 ps past
+each limit fails, as far inside passes):
+
+- recovery and removal: RESET_B is timed as an asynchronous path (path group
+  `asynchronous`) when it has an input delay against the clock
+  (`set_input_delay … -clock clk [get_ports rb]`): `report_checks -path_delay max`
+  shows the recovery check against the next rising CK edge, `-path_delay min` the
+  removal check against the same edge.  A RESET_B with no timing constraint (a
+  false path, or an unconstrained input) is not checked.
+- RESET_B's `min_pulse_width`: OpenSTA checks pulse widths only on pins that a clock
+  reaches.  The reset pulse is checked where RESET_B is driven by a clock whose low
+  phase is the pulse (`create_clock -name rst -waveform {0 T-w} [get_ports rb]`);
+  `report_check_types -min_pulse_width` then reports `u/RESET_B` with the Liberty's
+  low width (the cell has recovery/removal arcs, so OpenSTA applies its table).
+- CK's `min_pulse_width` is applied from the Liberty (above); `min_period`, CK
+  `max_transition` and Q `max_capacitance` as for every divider.
+
+**Verilog**: `cells/msr_div2/msr_div2.v` gets the CK→Q path, the RESET_B→Q clear as a
+one-delay path (`(negedge RESET_B => (Q +: 1'b0)) = (…)`) and `$recrem(posedge
+RESET_B, posedge CK, recovery, removal)` at the tables' middle points
+(`cideq.liberty.check verilog … --write`): one check with both limits, because
+`$recovery`/`$removal` take no negative limit.  RESET_B's pulse width has no
+`$width`: yosys `-specify` refuses `$width` ("Unsupported specify rule type").
 
 ## Leakage
 
@@ -90,7 +153,10 @@ each held state is entered from a brisk clock (four phases of 0.2 µs), not
 from another 2 µs hold whose droop it would inherit; each (CK, Q) state is
 held three times after the first group and its figure is the median of the
 three (a floor is a minimum, and one glitched time step can pull a hold's floor
-down: seen once, 49.7 pW in one hold of three that read 187.7 pW).
+down: seen once, 49.7 pW in one hold of three that read 187.7 pW).  A divider with
+RESET_B (`cideq_msr_div2`) then gets RESET_B low, half-way through a brisk phase,
+for 7 more groups: its two reset states (CK low and high, Q = 0), three times each
+after the first group.
 
 ## Independent cross-check
 
@@ -109,10 +175,12 @@ of 0.1–0.2 s, ≈ 4 s of the 55); tests/test_liberty_xsim.py, three corners an
 damaged copies, takes 3 min 41 s to 4 min 4 s at `CIDEQ_JOBS=2` (other work on the
 machine).
 
-Cells: `cideq_inv_1`, the buffers `cideq_buf_1` and `cideq_buf_4` (A → Y, the
-inverter's bench and points), the dividers `cideq_tspc_div2` and
-`cideq_tspc_div2_2`, the ties `cideq_tiehi` (HI) and `cideq_tielo` (LO). A timed
-cell of the file that the bench does not know fails ("no bench").
+Cells: `cideq_inv_1`, the buffers `cideq_buf_1`, `cideq_buf_4` and `cideq_buf_16` (A → Y,
+the inverter's bench and points), the dividers `cideq_tspc_div2` and
+`cideq_tspc_div2_2`, the divider with a clear `cideq_msr_div2` (the divider's entries
+with RESET_B held high by its own source, and the reset entries below), the ties
+`cideq_tiehi` (HI) and `cideq_tielo` (LO). A timed cell of the file that the bench does
+not know fails ("no bench").
 
 ### What is independent
 
@@ -131,7 +199,10 @@ reader (`cideq.liberty.write`).
   tapless cell extracted without its substrate or NWell tie) makes the bench refuse
   with one line.
 - **Stimulus.** Every input is driven by a PWL ramp through an extracted
-  `cideq_inv_1` on its own supply. A capacitor on the inverter output shapes the
+  `cideq_inv_1` on its own supply (`cideq_buf_16`'s 11 fF input: four in parallel —
+  on one, its delays read 7.4 % (rise) and 5.3 % (fall) slower than the ramp-made
+  table at the fast point, 14 % at 0.16 pF, the weak driver's edge bending while the
+  first stage switches; on four, 3.3 % and 1.9 %). A capacitor on the inverter output shapes the
   edge, and a 0 V source between the inverter and the pin measures the pin's
   current. The cell has its own supply. Its output carries a capacitor, or four
   `cideq_inv_1` inputs (FO4) for the clock limits. A tie has no input: its bench
@@ -181,10 +252,16 @@ simulating `char`'s own ramp at the same slew and load:
 | `leakage_power` (per `when`), `cell_leakage_power` | 25 %, see below |
 | `min_period` (CK) | divides at `min_period`, and not at 0.7 × it |
 | `min_pulse_width` (CK) | divides with both phases at the table value, and not at 0.7 × it, at the fast slew |
-| `max_transition` (CK) | divides with CK edges of `max_transition`, and not with edges of 2.5 × it |
+| `max_transition` (CK) | divides with CK edges of `max_transition`, and not with edges of 2.5 × it; the static `cideq_msr_div2` is tried with the bench's slowest drive (1 pF) first; where it divides there too (every corner), 2.5 × it must reach the edge that fills the half period at 10 ns (3 ns) |
 | `max_transition` (other inputs) | ≤ the largest `index_1` of the cell's tables |
 | `max_capacitance` (outputs) | the slower output transition at that load, with an input edge of the library comment's `output_slew_limit`, within 15 % of that limit |
 | `output_slew_limit` | within 1 % of the CK slew at which the file's `min_pulse_width` reaches its `min_period` (the smallest over the dividers) |
+| clear arc `timing_sense`, `timing_type` | what RESET_B's edges do to Q: Q falls as RESET_B falls and does nothing as it rises (`positive_unate`, `clear`) |
+| clear arc `cell_fall`, `fall_transition` | max(5 %, 2 ps), max(5 %, 4 ps) against the slower of a run with CK high and one with CK low, at the fast point and a slow one (RESET_B's fall calibrated to 1.263 ns, the second-largest load as a divider's slow point: at 1.5 × the smallest, Q's transition followed the real edge's tail, 0.093 against 0.086 ns at tt) |
+| `recovery_rising`, `removal_rising` | the bench's own boundary at three points (fast; RESET_B slow; CK slow), the table at the pins' measured slews: sim ≤ lib ≤ sim + 20 ps + 5 % of (RESET_B + CK slew); the group's `timing_type` names CK's rise |
+| `min_pulse_width` (RESET_B) | clears with the table's value, not with 0.7 × it, at the fast slew, in the CK phase that needs the longer pulse (both run) |
+| RESET_B `capacitance`, `rise/fall_capacitance` | 10 %, from the clear runs |
+| `max_transition` (RESET_B) | ≤ the clear table's largest slew |
 
 **Internal power.** Liberty's internal power is the energy of an output transition
 beyond the load's own share; OpenSTA adds ½ C VDD² per transition as switching
@@ -197,7 +274,9 @@ alone.
 
 **Leakage.** Each state's figure is the *floor* of the cell's supply power in that
 state (the smallest 0.1 µs running mean, from 0.1 µs after entering the state to
-its end), the definition of the Leakage section above, measured by this bench's own
+1 ns before its end: a window that reached the next edge's first time step read a
+static `cideq_msr_div2` state 19 % low), the definition of the Leakage section above,
+measured by this bench's own
 deck: the inverter's A toggles every 2 µs (one settling cycle, then each state held
 four times); a divider's CK (through the driving `cideq_inv_1`, as always here)
 runs four phases of 0.2 µs before each 2 µs held phase, each (CK, Q) state held
@@ -247,7 +326,25 @@ from the `output_slew_limit` line for damage to `min_period` or `min_pulse_width
   `negative_unate` on both buffers;
 - a tie's `function` swapped (`"1"` ↔ `"0"`, each tie), a tie's
   `cell_leakage_power` doubled (`cideq_tiehi`) and halved (`cideq_tielo`);
-- the ss file under the ff file's name (41 copies in all, plus this one).
+- `cideq_buf_16`: a delay, a transition, an energy, its capacitance, a leakage state
+  and `max_capacitance` halved or doubled, its sense flipped, its transitions swapped
+  (its `cell_rise` and `cell_fall` lie within 5 % of each other at the fast point, so a
+  swap of them is inside the tolerance);
+- `cideq_msr_div2`: its CK→Q `cell_rise` ↔ `cell_fall`; the clear arc's `cell_fall`
+  halved and doubled, its `fall_transition` halved, its sense flipped, its type made
+  `preset`; `recovery_rising` and `removal_rising` each halved and doubled, the two
+  swapped, recovery's edge swapped (`recovery_falling`); RESET_B's `min_pulse_width`
+  halved and doubled, its `capacitance` doubled, its `rise_capacitance` halved; a reset
+  state's leakage halved;
+- the ss file under the ff file's name (66 copies in all, plus this one).
+
+**Tolerance edges.** For each new tolerance a copy is moved so that the file's value
+at one comparison's point lies 2 % of the tolerance band past it (that comparison
+fails) and one 2 % inside it (it passes): recovery's upper bound (RESET_B-slow point)
+and lower bound (fast point), removal's upper (CK-slow) and lower (RESET_B-slow),
+RESET_B's pulse width (clears at the table value; 0.7 × it fails), the clear arc's
+`cell_fall` (fast point) and RESET_B's capacitance (`dmg.edge_case`; a lower bound
+`lib ≥ sim` is moved 0.5 ps).
 
 The simulations run once per corner and test session. A copy is only compared
 again.
