@@ -34,6 +34,7 @@ def _module(name, path):
 
 spec = _module("div16_spec", FLOW / "spec.py")
 check = _module("div16_check", FLOW / "check.py")
+_check = check
 
 
 # ---------------------------------------------------------------- the spec and the files written from it
@@ -49,6 +50,13 @@ def test_spec_values():
     assert s.one("frequency", "clk_d16", "deserialiser clock") == 250
     assert s.one("load", "clk_div2", "port clk_div2") == 0.050
     assert s.one("load", "clk_div16", "port clk_div16") == 0.070
+    # the reset input: relative to clk_d2 (the TSPC stage, which runs through reset), a window
+    assert s.delay_clock("reset_b") == "clk_d2"
+    assert s.one("generated_clock", "clk_d2", "pin u_tspc1/Q") == 2
+    d = s.delays("input_delay")
+    assert set(d) == {"clk_in", "reset_b"} and d["clk_in"] == "none"
+    assert 0 < d["reset_b"]["min"] < d["reset_b"]["max"] < s.expected_periods()["clk_d2"]
+    assert 0 < s.one("input_transition", "reset_b", "port reset_b") <= s.one("max_transition", "design", "current_design")
     assert [(c, s.corner(c)["liberty"], s.corner(c)["rc"]) for c in s.corners] == [
         ("ss", "cideq_tall_slow_1p08V_125C.lib", "max"),
         ("tt", "cideq_tall_typ_1p20V_27C.lib", "nom"),
@@ -60,7 +68,8 @@ def test_spec_values():
 def test_sdc_keeps_the_generated_clock_source_note():
     text = (FLOW / "constraint.sdc").read_text()
     assert "OpenSTA 3.1's check_setup (floorplan step) hangs" in text
-    assert "create_generated_clock -name clk_d16 -source [get_ports clk_in] -divide_by 16 [get_pins u_div4/Q]" in text
+    assert "create_generated_clock -name clk_d16 -source [get_ports clk_in] -divide_by 16 [get_pins u_msr4/Q]" in text
+    assert "set_input_delay -max " in text and "-clock clk_d2 [get_ports reset_b]" in text
 
 
 # a corner's voltage and temperature are in its Liberty file, not in the SDC or config.mk:
@@ -109,7 +118,9 @@ def test_sta_all_met(run_dir):
     lines, violations, misses = _sta(run_dir)
     assert not violations and not misses, (lines, violations, misses)
     assert "sta: tt setup/hold: no data paths (a divider chain: clock paths only)" in lines
-    assert any(l.startswith("sta: tt min_period worst slack 0.0500 ns at u_div1/CK") for l in lines), lines
+    assert any(l.startswith("sta: tt min_period worst slack 0.0500 ns at u_tspc1/CK") for l in lines), lines
+    assert any(l.startswith("sta: tt recovery worst slack 0.1000 ns at u_msr2/RESET_B") for l in lines), lines
+    assert any(l.startswith("sta: tt removal worst slack 0.0500 ns at u_msr2/RESET_B") for l in lines), lines
 
 
 def test_sta_violation_needs_its_unmet_row(run_dir):
@@ -117,9 +128,9 @@ def test_sta_violation_needs_its_unmet_row(run_dir):
     assert set(violations) == {"div16 STA tt max_slew clk_div2"} and not misses
     fig = "div16 STA tt max_slew clk_div2"
     assert check.sta_unmet_problems(violations, {})                                    # not listed: fails
-    ok = {fig: {"figure": fig, "measured": "0.095 ns at u_div1/Q (slack -0.020 ns)", "issue": "6"}}
+    ok = {fig: {"figure": fig, "measured": "0.095 ns at u_tspc1/Q (slack -0.020 ns)", "issue": "6"}}
     assert check.sta_unmet_problems(violations, ok) == []
-    stale = {fig: {"figure": fig, "measured": "0.095 ns at u_div1/Q (slack -0.030 ns)", "issue": "6"}}
+    stale = {fig: {"figure": fig, "measured": "0.095 ns at u_tspc1/Q (slack -0.030 ns)", "issue": "6"}}
     assert check.sta_unmet_problems(violations, stale)                                 # other slack: fails
     lines, met, misses = _sta(run_dir / "met")
     assert check.sta_unmet_problems(met, ok)                                           # row without violation
@@ -138,10 +149,34 @@ def test_sta_without_pulse_widths_fails(run_dir):
 
 
 def test_sta_data_path_counts(run_dir):
-    rpt = ("Startpoint: a\nEndpoint: b\nPath Group: clk_in\nPath Type: max\n\n  0.2000   data arrival time\n"
-           "-----\n          -0.0100   slack (VIOLATED)\n")
-    lines, violations, misses = _sta(run_dir, paths=rpt)
-    assert "div16 STA tt setup worst path" in violations, lines
+    rpt = ("max_delay/setup group clk_d2\n\n                                      Required    Actual\n"
+           "Endpoint                                 Delay     Delay     Slack\n" + "-" * 66 + "\n"
+           "u_x/D (cideq_dff)                       0.4000    0.4100   -0.0100 (VIOLATED)\n"
+           "\nmax_delay/setup group asynchronous\n\n" + "-" * 66 + "\n"
+           "u_msr2/RESET_B (cideq_msr_div2)         0.6000    0.5000    0.1000 (MET)\n"
+           "\nmin_delay/hold group asynchronous\n\n" + "-" * 66 + "\n"
+           "u_msr2/RESET_B (cideq_msr_div2)         0.2000    0.2500    0.0500 (MET)\n")
+    lines, violations, misses = _sta(run_dir, endpoints=rpt)
+    assert set(violations) == {"div16 STA tt setup u_x/D"} and not misses, (lines, violations, misses)
+
+
+@pytest.mark.parametrize("check", ["recovery", "removal"])
+def test_sta_reset_violation_needs_its_unmet_row(run_dir, check):
+    """A RESET_B release too late (recovery) or too early (removal) is a violation of its pin."""
+    lines, violations, misses = _sta(run_dir, **{f"{check}_slack": -0.03})
+    fig = f"div16 STA tt {check} u_msr2/RESET_B"
+    assert set(violations) == {fig} and not misses, (lines, violations, misses)
+    assert _check.sta_unmet_problems(violations, {})
+    ok = {fig: {"figure": fig, "measured": "slack -0.030 ns (group asynchronous)", "issue": "6"}}
+    assert _check.sta_unmet_problems(violations, ok) == []
+
+
+def test_sta_reset_pin_without_its_checks_fails(run_dir):
+    """An msr RESET_B without recovery/removal rows (no input delay on reset_b, or no arc in
+    the Liberty) is a missing check, not a pass."""
+    lines, violations, misses = _sta(run_dir, async_pins=())
+    assert any("recovery FAIL" in m and "u_msr2/RESET_B" in m for m in misses), misses
+    assert any("removal FAIL" in m and "u_msr2/RESET_B" in m for m in misses), misses
 
 
 def test_sta_unfinished_fails(run_dir):

@@ -52,8 +52,9 @@ def test_lvs_reads_the_log_not_the_exit_code(tmp_path):
 def test_floorplan_on_grid(tmp_path, capsys):
     lef = tmp_path / "c.lef"
     lef.write_text("".join(f"MACRO {n}\n  SIZE {w:.3f} BY 5.040 ;\nEND {n}\n" for n, w in
-                           [("cideq_inv_1", 1.44), ("cideq_tspc_div2", 3.84),
-                            ("cideq_tspc_div2_2", 8.16), ("cideq_buf_4", 4.32), ("cideq_tap", 0.96)]))
+                           [("cideq_inv_1", 1.44), ("cideq_tspc_div2", 3.84), ("cideq_tspc_div2_2", 8.16),
+                            ("cideq_msr_div2", 10.08), ("cideq_buf_4", 4.32), ("cideq_buf_16", 11.52),
+                            ("cideq_tap", 0.96)]))
     assert check.cmd_floorplan(lef, ROOT / "flow" / "div16" / "div16.v") == 0
     vals = dict(kv.split("=") for kv in capsys.readouterr().out.split())
     for k in ("CIDEQ_CORE_X", "CIDEQ_CORE_X2"):
@@ -68,16 +69,50 @@ def test_floorplan_unknown_cell(tmp_path):
     assert check.cmd_floorplan(lef, ROOT / "flow" / "div16" / "div16.v") == 1
 
 
+def test_netlist_shape():
+    """div16.v as issue 8 has it: clk_in -> cideq_buf_4 -> one TSPC stage -> three msr stages
+    (each RESET_B on the reset_b port) -> clk_div2 (TSPC output) and clk_div16 through
+    cideq_buf_16."""
+    from cideq.sim import block
+    m = block.read_verilog(ROOT / "flow" / "div16" / "div16.v")
+    assert m.ports == (("clk_in", "input"), ("reset_b", "input"), ("clk_div2", "output"), ("clk_div16", "output"))
+    cells = [(i.name, i.cell) for i in m.instances]
+    assert cells == [("u_inbuf", "cideq_buf_4"), ("u_tspc1", "cideq_tspc_div2_2"), ("u_msr2", "cideq_msr_div2"),
+                     ("u_msr3", "cideq_msr_div2"), ("u_msr4", "cideq_msr_div2"), ("u_outbuf2", "cideq_buf_16"),
+                     ("u_outbuf16", "cideq_buf_16")], cells
+    chain = ["ck0"] + [m.instance(n).pin_map["Q"] for n in ("u_tspc1", "u_msr2", "u_msr3", "u_msr4")]
+    for n, ck in zip(("u_tspc1", "u_msr2", "u_msr3", "u_msr4"), chain):
+        assert m.instance(n).pin_map["CK"] == ck, n
+    assert all(m.instance(n).pin_map["RESET_B"] == "reset_b" for n in ("u_msr2", "u_msr3", "u_msr4"))
+    assert m.instance("u_outbuf2").pin_map == {"A": chain[1], "Y": "clk_div2"}
+    assert m.instance("u_outbuf16").pin_map == {"A": chain[4], "Y": "clk_div16"}
+
+
 def test_div16_block_routes_and_passes_kit_drc_and_lvs(div16_run):
     """The block itself: ORFS on CideqTallSite, then the kit DRC and LVS of its merged GDS."""
+    import re
+    from collections import Counter
+    from cideq.sim import block
     out = div16_run
     log = out.stdout + out.stderr
     assert out.returncode == 0 and "div16: PASS" in out.stdout, log[-4000:]
     assert "drc: 0 violation(s)" in out.stdout and "lvs: PASS" in out.stdout, log[-4000:]
     assert "check tall: 0 finding(s)" in out.stdout, log[-4000:]
+    # the routed block holds every instance of div16.v (dont_touch: no buffer added, none resized),
+    # plus taps and fill, and no other cell
+    m = re.search(r"^masters: (.*)$", out.stdout, re.M)
+    assert m, log[-4000:]
+    routed = dict((k, int(v)) for k, v in (kv.split("=") for kv in m.group(1).split()))
+    want = Counter(i.cell for i in block.read_verilog(ROOT / "flow" / "div16" / "div16.v").instances)
+    assert {k: v for k, v in routed.items() if k not in ("cideq_tap", "cideq_fill_1")} == dict(want), routed
+    assert routed.get("cideq_tap", 0) >= 2 * 3, routed           # both ends of each of the 3 rows
     for corner in ("ss", "tt", "ff"):      # the STA step (issue 6): every check ran at every corner
         assert f"sta: {corner} setup/hold: no data paths" in out.stdout, log[-4000:]
+        for check in ("recovery", "removal"):   # every msr RESET_B against its CK (reset_b relative to clk_d2)
+            assert re.search(rf"^sta: {corner} {check} worst slack .* over 3 endpoint\(s\)", out.stdout, re.M), \
+                log[-4000:]
         assert f"sta: {corner} min_period worst slack" in out.stdout, log[-4000:]
+        assert f"sta: {corner} min_pulse_width worst slack" in out.stdout, log[-4000:]
         assert f"sta: {corner} max_slew worst slack" in out.stdout, log[-4000:]
     assert "of the STA step against spec.csv: 0 problem(s)" in out.stdout, log[-4000:]
     assert "; 0 check(s) missing" in out.stdout and "VIOLATION not in" not in out.stdout, log[-4000:]

@@ -193,15 +193,27 @@ def sta_rows(rpt):
     return rows
 
 
-def sta_worst_path_slacks(rpt):
-    """paths.rpt -> None when there are no paths, else {max/min: worst slack}."""
-    text = Path(rpt).read_text()
-    if text.strip() == "No paths found.":
-        return None
-    worst = {}
-    for kind, slack in re.findall(r"Path Type: (max|min).*?(-?[\d.]+)\s+slack \((?:MET|VIOLATED)\)", text, re.S):
-        worst[kind] = min(worst.get(kind, float("inf")), float(slack))
-    return worst
+ASYNC_GROUP = "asynchronous"      # OpenSTA's path group of recovery/removal checks
+ASYNC_PIN = "RESET_B"             # the asynchronous input of the dividers: each must have both checks
+END_HEAD = re.compile(r"^(max_delay/setup|min_delay/hold) group (\S+)\s*$")
+END_ROW = re.compile(r"^(\S+)(?: \(([^)]*)\))?\s+(-?[\d.]+)\s+(-?[\d.]+)\s+(-?[\d.]+) \((MET|VIOLATED)\)\s*$")
+
+
+def sta_endpoints(rpt):
+    """endpoints.rpt (report_checks -format end, every endpoint) -> [(check, group, pin, required,
+    arrival, slack)]; check is setup/hold, or recovery/removal for the asynchronous group."""
+    out, head = [], None
+    for line in Path(rpt).read_text().splitlines():
+        m = END_HEAD.match(line)
+        if m:
+            head = m.groups()
+            continue
+        m = END_ROW.match(line)
+        if m and head:
+            late = head[0].startswith("max")
+            check = ("recovery" if late else "removal") if head[1] == ASYNC_GROUP else ("setup" if late else "hold")
+            out.append((check, head[1], m.group(1), float(m.group(3)), float(m.group(4)), float(m.group(5))))
+    return out
 
 
 def sta_unmet(unmet_csv):
@@ -238,19 +250,36 @@ def sta_findings(sta_dir, spec):
         with open(sta_dir / c / "pins.csv", newline="") as f:
             for r in csv.DictReader(f):
                 net_of[r["pin"]] = r["net"]
-        paths = sta_dir / c / "paths.rpt"
-        if not paths.exists():
-            misses.append(f"sta: {c} FAIL no {paths}")
+        ends = sta_dir / c / "endpoints.rpt"
+        if not ends.exists():
+            misses.append(f"sta: {c} FAIL no {ends}")
             continue
-        worst = sta_worst_path_slacks(paths)
-        if worst is None:
+        rows = sta_endpoints(ends)
+        if not [r for r in rows if r[0] in ("setup", "hold")]:
             lines.append(f"sta: {c} setup/hold: no data paths (a divider chain: clock paths only)")
-        else:
-            for kind, s in sorted(worst.items()):
-                check = "setup" if kind == "max" else "hold"
-                lines.append(f"sta: {c} {check} worst slack {s:.4f} ns: {'met' if s >= 0 else 'VIOLATED'}")
+        for check in ("setup", "hold", "recovery", "removal"):
+            got = [r for r in rows if r[0] == check]
+            if check in ("recovery", "removal"):
+                # every asynchronous input of a divider must be checked, or its reset is not timed
+                want = sorted(p for p in net_of if p.endswith("/" + ASYNC_PIN))
+                unchecked = sorted(set(want) - {r[2] for r in got})
+                if unchecked:
+                    misses.append(f"sta: {c} {check} FAIL no {check} check on {' '.join(unchecked)} (no input "
+                                  f"delay on the reset port, or no {check} arc in the Liberty)")
+            if not got:
+                continue
+            _, grp, pin, req, arr, s = min(got, key=lambda r: r[5])
+            bad = sorted({r[2] for r in got if r[5] < 0})
+            lines.append(f"sta: {c} {check} worst slack {s:.4f} ns at {pin} (required {req:.4f}, arrival "
+                         f"{arr:.4f}, group {grp}) over {len(got)} endpoint(s): "
+                         + ("met" if not bad else f"VIOLATED on {len(bad)}: {' '.join(bad)}"))
+            for _c, grp, pin, req, arr, s in got:
                 if s < 0:
-                    violations[f"{STA_FIGURE} {c} {check} worst path"] = (">= 0 ns slack", f"slack {s:.3f} ns", s)
+                    what = {"setup": "setup", "hold": "hold", "recovery": "recovery (RESET_B release before the "
+                            "next CK edge)", "removal": "removal (RESET_B release after the CK edge)"}[check]
+                    fig = f"{STA_FIGURE} {c} {check} {pin}"
+                    if fig not in violations or s < violations[fig][2]:
+                        violations[fig] = (f"{what} slack >= 0 ns", f"slack {s:.3f} ns (group {grp})", s)
         ck_pins = set()
         for kind, (lim_name, val_name, group) in STA_KINDS.items():
             rpt = sta_dir / c / f"check_{kind}.rpt"

@@ -12,7 +12,9 @@ Each prints one line per problem and a summary line; exits 1 on a problem, 2 on 
 spec.csv columns: kind,name,object,value,unit,reason.  Kinds: clock (period), input_transition,
 generated_clock (divide_by of the input clock at a pin), frequency, uncertainty (setup/hold),
 derate (per corner: late/early x cell_delay/net_delay), max_transition, max_capacitance, load,
-input_delay / output_delay ("none" or a value), corner (liberty, rc, voltage, temperature),
+input_delay / output_delay (name = the port and value "none" or one value for -max and -min;
+or name "max" / "min" and a value in ns each), delay_clock (name = the port, value = the
+clock its input/output delays are relative to; default the input clock), corner (liberty, rc, voltage, temperature),
 rc (rules file in RCX_DIR).
 """
 import csv
@@ -25,7 +27,9 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 RCX_SUBDIR = "ihp-sg13g2/libs.tech/librelane/openrcx"   # under $PDK_ROOT
 KINDS = ("clock", "input_transition", "generated_clock", "frequency", "uncertainty", "derate",
-         "max_transition", "max_capacitance", "load", "input_delay", "output_delay", "corner", "rc")
+         "max_transition", "max_capacitance", "load", "input_delay", "output_delay", "delay_clock",
+         "corner", "rc")
+DELAY_SIDES = ("max", "min")
 DERATE_ITEMS = ("late cell_delay", "late net_delay", "early cell_delay", "early net_delay")
 CORNER_ITEMS = ("liberty", "rc", "voltage", "temperature")
 TOL = 1e-6            # write_sdc prints 4 digits: values are compared after rounding to them
@@ -57,7 +61,7 @@ def load(path=None):
         if key in spec:
             raise SpecError(f"spec: {path} line {i}: {kind} {name} {obj} given twice")
         text_value = (kind in ("input_delay", "output_delay") and value == "none") or \
-                     (kind == "corner" and obj in ("liberty", "rc")) or kind == "rc"
+                     (kind == "corner" and obj in ("liberty", "rc")) or kind in ("rc", "delay_clock")
         if not text_value:
             try:
                 value = float(value)
@@ -125,6 +129,37 @@ class Spec:
             self.one(kind, "design", "current_design")
         self.one("uncertainty", "setup", "all_clocks")
         self.one("uncertainty", "hold", "all_clocks")
+        clocks = self.expected_periods()
+        for (_, port, obj), clk in self.get("delay_clock").items():
+            if obj != f"port {port}" or clk not in clocks:
+                raise SpecError(f"spec: {self.path}: delay_clock {port}: object 'port {port}' and one of the "
+                                f"clocks {sorted(clocks)}, not {clk!r}")
+        for kind in ("input_delay", "output_delay"):
+            for port, d in self.delays(kind).items():
+                if d == "none":
+                    continue
+                if set(d) != set(DELAY_SIDES) or d["min"] > d["max"]:
+                    raise SpecError(f"spec: {self.path}: {kind} {port}: rows max and min (min <= max) expected")
+
+    def delays(self, kind):
+        """{port: "none" or {"max": ns, "min": ns}} of the input_delay or output_delay rows."""
+        out = {}
+        for (_, name, obj), v in self.get(kind).items():
+            port = obj.split()[-1]
+            if name in DELAY_SIDES:
+                if out.get(port) == "none":
+                    raise SpecError(f"spec: {self.path}: {kind} {port}: 'none' and a value")
+                out.setdefault(port, {})[name] = v
+            elif name == port and port not in out:
+                out[port] = "none" if v == "none" else {side: v for side in DELAY_SIDES}
+            else:
+                raise SpecError(f"spec: {self.path}: {kind} {name} {obj}: name must be the port (\"none\" or "
+                                f"one value for max and min) or max / min (a value each)")
+        return out
+
+    def delay_clock(self, port):
+        """The clock of a port's input/output delay: its delay_clock row, else the input clock."""
+        return self.values.get(("delay_clock", port, f"port {port}"), self.input_clock[0])
 
     def expected_periods(self):
         """clock name -> period (ns): the input clock and each generated clock."""
@@ -146,12 +181,15 @@ def sdc_text(spec):
     L = ["# div16 timing constraints.  WRITTEN BY flow/div16/spec.py FROM flow/div16/spec.csv:",
          "# do not edit; change spec.csv, run `python flow/div16/spec.py sdc` (`check` compares).",
          "# Per-corner derates are in derate_<corner>.sdc (sta.tcl reads the one of each corner).",
-         f"# {1 / period:g} GHz input; each TSPC stage divides by two.",
+         f"# {1 / period:g} GHz input; each stage divides by two.",
          "# The generated clocks name the input port as source: with -source on a",
          "# stage's CK pin, OpenSTA 3.1's check_setup (floorplan step) hangs.",
          f"set clk_period {fmt(period)}",
          f"create_clock -name {clk} -period $clk_period [get_ports {port}]",
          f"set_input_transition {fmt(spec.one('input_transition', clk, 'port ' + port))} [get_ports {port}]"]
+    for (_, name, obj), v in spec.get("input_transition").items():
+        if obj != f"port {port}":
+            L.append(f"set_input_transition {fmt(v)} [get_ports {obj.split()[-1]}]")
     for (_, name, obj), mhz in spec.get("frequency").items():
         L.append(f"# {name}: the {fmt(mhz)} MHz {obj}")
     for (_, name, obj), div in sorted(spec.get("generated_clock").items(), key=lambda kv: kv[1]):
@@ -166,14 +204,18 @@ def sdc_text(spec):
     L.append("# the loads the outputs drive")
     for (_, name, obj), cap in spec.get("load").items():
         L.append(f"set_load {fmt(cap)} [get_ports {obj.split()[-1]}]")
-    delays = {**spec.get("input_delay"), **spec.get("output_delay")}
-    none = [f"{k[0]} {k[2].split()[-1]}" for k, v in delays.items() if v == "none"]
+    none = [f"{kind} {p}" for kind in ("input_delay", "output_delay")
+            for p, d in spec.delays(kind).items() if d == "none"]
     if none:
         L.append("# No " + ", ".join(none) + ": the ports carry clocks, not data (spec.csv says why).")
-    for (kind, name, obj), v in delays.items():
-        if v != "none":
-            cmd = "set_input_delay" if kind == "input_delay" else "set_output_delay"
-            L.append(f"{cmd} {fmt(v)} -clock {clk} [get_ports {obj.split()[-1]}]")
+    for kind in ("input_delay", "output_delay"):
+        for p, d in spec.delays(kind).items():
+            if d == "none":
+                continue
+            dclk = spec.delay_clock(p)
+            L.append(f"# {p}: {kind.replace('_', ' ')} relative to {dclk} (spec.csv says why)")
+            for side in DELAY_SIDES:
+                L.append(f"set_{kind} -{side} {fmt(d[side])} -clock {dclk} [get_ports {p}]")
     L += ["# No clock tree is built (every clock net has one sink; CTS skips them), so the",
           "# clocks are propagated from the start: real slews and the stage delays count.",
           "# (With ideal clocks no pin has a slew check and ORFS's report_metrics fails with",
@@ -383,8 +425,14 @@ def used_values(sdc_text_):
                 if "-wire_load" in fl:
                     vals[("load", p)] += float(fl["-wire_load"])
         elif cmd in ("set_input_delay", "set_output_delay"):
+            sides = [s for s in DELAY_SIDES if f"-{s}" in fl] or list(DELAY_SIDES)
+            dclk = objects(fl.get("-clock"))[1]
+            if any(f in fl for f in ("-clock_fall", "-rise", "-fall", "-reference_pin")) or len(pos) != 2:
+                extra.append(f"{cmd} with {' '.join(fl)} {' '.join(pos)}")
             for p in objects(pos[-1])[1]:
-                vals[(cmd[4:], p)] = float(pos[0])
+                for side in sides:
+                    vals[(cmd[4:], p, side)] = float(pos[0])
+                    vals[(cmd[4:] + "_clock", p, side)] = dclk
         elif cmd == "set_min_pulse_width" and len(pos) == 2 and not ("-high" in fl and "-low" in fl):
             # the dividers' Liberty pulse widths, put on their CK pins by sta.tcl
             # (write_sdc drops -high/-low when both are equal)
@@ -560,14 +608,24 @@ def check_used(spec, sta_dir):
             elif not same(loads.get(p), want_loads[p]):
                 P(f"load on {p}", loads.get(p), want_loads[p], " pF")
         for kind in ("input_delay", "output_delay"):
-            got = {k[1]: v for k, v in vals.items() if k[0] == kind}
-            want_d = {obj.split()[-1]: v for (_, _n, obj), v in spec.get(kind).items()}
+            got, gclk = {}, {}
+            for k, v in vals.items():
+                if k[0] == kind:
+                    got.setdefault(k[1], {})[k[2]] = v
+                elif k[0] == kind + "_clock":
+                    gclk.setdefault(k[1], {})[k[2]] = v
+            want_d = spec.delays(kind)
             for p in sorted(set(got) | set(want_d)):
                 w = want_d.get(p, "none")
-                if w == "none" and p in got:
-                    P(f"{kind} on {p}", got[p], "none", "")
-                elif w != "none" and not same(got.get(p), w):
-                    P(f"{kind} on {p}", got.get(p), w, " ns")
+                if w == "none":
+                    if p in got:
+                        P(f"{kind} on {p}", got[p], "none", "")
+                    continue
+                for side in DELAY_SIDES:
+                    if not same(got.get(p, {}).get(side), w[side]):
+                        P(f"{kind} -{side} on {p}", got.get(p, {}).get(side), w[side], " ns")
+                    if gclk.get(p, {}).get(side) != [spec.delay_clock(p)]:
+                        P(f"{kind} -{side} clock of {p}", gclk.get(p, {}).get(side), spec.delay_clock(p))
         for item in DERATE_ITEMS:
             exp = spec.one("derate", c, item)
             if not same(vals.get(("derate", item)), exp):

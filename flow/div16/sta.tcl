@@ -10,15 +10,16 @@
 # value), while delays, slews and capacitance limits do follow the corner.  Its
 # multi-mode scenes (per-mode derates) lost set_load and ignored set_mode here.
 #
-# A clock divider has no data paths: no setup or hold check exists (paths.rpt
-# says so).  Its checks are the clock pins' min_period (Liberty), min pulse width
-# (the Liberty tables applied through set_min_pulse_width, below), max slew and
-# max/min capacitance (design and Liberty limits), and the generated clocks'
-# periods (clocks.rpt).
+# A clock divider has no data paths: no setup or hold check exists.  Its checks
+# are the msr stages' RESET_B recovery and removal against their CK (reset_b's
+# input delay relative to clk_d2, spec.csv; endpoints.rpt, paths.rpt), the clock
+# pins' min_period (Liberty), min pulse width (the Liberty tables applied through
+# set_min_pulse_width, below), max slew and max/min capacitance (design and Liberty
+# limits), and the generated clocks' periods (clocks.rpt).
 #
 # Writes under CIDEQ_STA_DIR/<corner>/: inputs.csv (corner, Liberty files, SPEF
 # read), used.sdc (write_sdc of what STA held: the flow's final SDC plus the
-# corner's derate_<corner>.sdc), paths.rpt, check_<kind>.rpt (every pin: limit,
+# corner's derate_<corner>.sdc), paths.rpt, endpoints.rpt, check_<kind>.rpt (every pin: limit,
 # value, slack), clocks.rpt, latency.rpt, parasitics.rpt, pins.csv (pin -> net)
 # and, last, done.
 set c $::env(CIDEQ_STA_CORNER)
@@ -59,7 +60,11 @@ foreach port [get_ports *] { puts $fh "[get_full_name $port],[get_full_name $por
 close $fh
 
 write_sdc -no_timestamp $dir/used.sdc
-report_checks -path_delay min_max -digits 4 > $dir/paths.rpt
+# every endpoint: full paths for the reader, one line per endpoint for check.py (the
+# dividers' RESET_B recovery/removal checks, group "asynchronous"; setup/hold if any)
+report_checks -path_delay min_max -group_path_count 100000 -endpoint_path_count 1 -digits 4 > $dir/paths.rpt
+report_checks -path_delay min_max -group_path_count 100000 -endpoint_path_count 1 -digits 4 \
+  -format end > $dir/endpoints.rpt
 foreach kind {max_slew max_capacitance min_capacitance min_pulse_width min_period} {
   report_check_types -$kind -max_count 100000 -digits 4 > $dir/check_$kind.rpt
 }

@@ -3,7 +3,7 @@
 * spec_rows(spec_csv)              every value row of spec.csv, as (kind, name, object)
 * damage_spec(spec_csv, out, key)  a copy of spec.csv with the value of that one row changed:
                                    numbers x 1.5, "none" -> 0.1, a Liberty / RC corner / rules
-                                   file -> the next corner's
+                                   file -> the next corner's, a delay_clock -> the next clock
 * USED_DAMAGES                     one change in a copy of the STA step's output folder
                                    (sta/<corner>/used.sdc, inputs.csv, rcx_<corner>.log):
                                    damage_used(sta_dir, out, name) writes it
@@ -41,7 +41,10 @@ def damage_spec(spec_csv, out, key):
     row = next(r for r in rows if (r["kind"], r["name"], r["object"]) == tuple(key))
     old = row["value"]
     kind, obj = row["kind"], row["object"]
-    if (kind, obj) in TEXT_KINDS or kind == "rc":
+    if kind == "delay_clock":
+        clocks = [r["name"] for r in rows if r["kind"] in ("clock", "generated_clock")]
+        new = _next(clocks, old)
+    elif (kind, obj) in TEXT_KINDS or kind == "rc":
         same = [r["value"] for r in rows if (r["kind"], r["object"]) == (kind, obj)]
         new = _next(same, old)
     elif old == "none":
@@ -69,7 +72,7 @@ USED_DAMAGES = {
     "period": ("tt/used.sdc", r"(create_clock -name clk_in -period )0\.2500", r"\g<1>0.2600"),
     "input_transition": ("tt/used.sdc", r"(set_input_transition )\S+", r"\g<1>0.0600"),
     "divide_by": ("tt/used.sdc", r"(-divide_by )16 ", r"\g<1>8 "),
-    "generated_pin": ("tt/used.sdc", r"(-divide_by 4 \[get_pins \{)u_div2/Q", r"\g<1>u_div3/Q"),
+    "generated_pin": ("tt/used.sdc", r"(-divide_by 4 \[get_pins \{)u_msr2/Q", r"\g<1>u_msr3/Q"),
     "uncertainty_setup": ("ss/used.sdc", r"(set_clock_uncertainty -setup )\S+( clk_d16)", r"\g<1>0.0200\2"),
     "uncertainty_hold": ("ff/used.sdc", r"(set_clock_uncertainty -hold )\S+( clk_in)", r"\g<1>0.0000\2"),
     "derate_ss_late": ("ss/used.sdc", r"^(set_timing_derate.*-late.*) \S+$", r"\g<1> 1.1000"),
@@ -80,10 +83,15 @@ USED_DAMAGES = {
     "max_capacitance": ("ff/used.sdc", r"(set_max_capacitance )\S+( \[current_design\])", r"\g<1>0.2000\2"),
     "load_clk_div2": ("tt/used.sdc", r"(set_load -pin_load )\S+( \[get_ports \{clk_div2\}\])", r"\g<1>0.0050\2"),
     "load_clk_div16": ("ss/used.sdc", r"(set_load -pin_load )\S+( \[get_ports \{clk_div16\}\])", r"\g<1>0.0350\2"),
+    "reset_delay_max": ("ss/used.sdc", r"(set_input_delay )\S+( -clock \[get_clocks \{clk_d2\}\] -max .*reset_b)", r"\g<1>0.4000\2"),
+    "reset_delay_min": ("ff/used.sdc", r"(set_input_delay )\S+( -clock \[get_clocks \{clk_d2\}\] -min .*reset_b)", r"\g<1>0.0000\2"),
+    "reset_delay_clock": ("tt/used.sdc", r"(set_input_delay \S+ -clock \[get_clocks \{)clk_d2(\}\] -max)", r"\g<1>clk_in\2"),
+    "reset_delay_missing": ("tt/used.sdc", r"^set_input_delay .* -min .*reset_b.*$", ""),
+    "reset_transition": ("ss/used.sdc", r"(set_input_transition )\S+( \[get_ports \{reset_b\}\])", r"\g<1>0.2000\2"),
     "output_delay": ("tt/used.sdc", r"^(set_input_transition.*)$", r"\1\nset_output_delay 0.1000 -clock [get_clocks {clk_in}] [get_ports {clk_div16}]"),
     "extra_limit": ("tt/used.sdc", r"^(set_max_transition.*)$", r"\1\nset_max_transition 0.0500 [get_clocks {clk_in}]"),
-    "pulse_width_missing": ("ff/used.sdc", r"^set_min_pulse_width .*u_div3/CK.*$", ""),
-    "pulse_width_zero": ("tt/used.sdc", r"^(set_min_pulse_width )\S+( .*u_div1/CK.*)$", r"\g<1>0.0000\2"),
+    "pulse_width_missing": ("ff/used.sdc", r"^set_min_pulse_width .*u_msr3/CK.*$", ""),
+    "pulse_width_zero": ("tt/used.sdc", r"^(set_min_pulse_width )\S+( .*u_tspc1/CK.*)$", r"\g<1>0.0000\2"),
     "corner_liberty": ("ss/inputs.csv", r"^(ss,.*/)cideq_tall_slow_1p08V_125C\.lib", r"\1cideq_tall_fast_1p32V_m40C.lib"),
     "corner_spef": ("ff/inputs.csv", r"^(ff,[^,]*,.*/)ff\.spef$", r"\1ss.spef"),
     "corner_missing": ("tt/inputs.csv", r"^tt,", "ss,"),
@@ -119,28 +127,41 @@ def damage_config(src, out, name):
     return Path(out)
 
 
-def synthetic_sta(out, corners=("tt",), slew_slack=0.01, min_period=True, paths=None, mpw=True):
-    """A minimal STA folder: u_div1 drives clk_div2 (net), slack of its slew check chosen;
-    min_period on u_div1/CK unless min_period is False; paths.rpt 'No paths found.' unless
-    paths (a report text) is given."""
+def synthetic_sta(out, corners=("tt",), slew_slack=0.01, min_period=True, endpoints=None, mpw=True,
+                  recovery_slack=0.1, removal_slack=0.05, async_pins=("u_msr2/RESET_B",)):
+    """A minimal STA folder: u_tspc1 drives clk_div2 (net), slack of its slew check chosen;
+    min_period on u_tspc1/CK unless min_period is False; u_msr2/RESET_B on net reset_b with
+    recovery and removal slacks chosen (rows for the pins of async_pins only); endpoints.rpt
+    as OpenSTA's report_checks -format end writes it, unless endpoints (a report text) is given."""
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     row = lambda pin, a, b, s: f"{pin:<38}{a:>8.4f}{b:>10.4f}{s:>10.4f} ({'MET' if s >= 0 else 'VIOLATED'})"
     head = "Pin                                      Limit      Slew     Slack\n" + "-" * 66 + "\n"
+    end_head = ("\n                                      Required    Actual\n"
+                "Endpoint                                 Delay     Delay     Slack\n" + "-" * 66 + "\n")
     for c in corners:
         d = out / c
         d.mkdir(exist_ok=True)
-        (d / "pins.csv").write_text("pin,net\nu_div1/CK,ck0\nu_div1/Q,clk_div2\nclk_div2,clk_div2\n")
-        (d / "paths.rpt").write_text(paths if paths is not None else "No paths found.\n")
+        (d / "pins.csv").write_text("pin,net\nu_tspc1/CK,ck0\nu_tspc1/Q,clk_div2\nu_msr2/RESET_B,reset_b\n"
+                                    "clk_div2,clk_div2\nreset_b,reset_b\n")
+        (d / "paths.rpt").write_text("(full paths: not read)\n")
+        if endpoints is None:
+            text = "min_delay/hold group asynchronous\n" + end_head + "".join(
+                row(f"{p} (cideq_msr_div2)", 0.2, 0.2 + removal_slack, removal_slack) + "\n" for p in async_pins)
+            text += "\nmax_delay/setup group asynchronous\n" + end_head + "".join(
+                row(f"{p} (cideq_msr_div2)", 0.6, 0.6 - recovery_slack, recovery_slack) + "\n" for p in async_pins)
+        else:
+            text = endpoints
+        (d / "endpoints.rpt").write_text(text)
         lim = 0.075
-        (d / "check_max_slew.rpt").write_text("max slew\n" + head + row("u_div1/Q", lim, lim - slew_slack, slew_slack) + "\n"
+        (d / "check_max_slew.rpt").write_text("max slew\n" + head + row("u_tspc1/Q", lim, lim - slew_slack, slew_slack) + "\n"
                                               + row("clk_div2", lim, lim - slew_slack - 0.0001, slew_slack + 0.0001) + "\n")
-        (d / "check_max_capacitance.rpt").write_text("max capacitance\n" + head + row("u_div1/Q", 0.1, 0.057, 0.043) + "\n")
-        (d / "check_min_capacitance.rpt").write_text("min capacitance\n" + head + row("u_div1/Q", 0.001, 0.057, 0.056) + "\n")
+        (d / "check_max_capacitance.rpt").write_text("max capacitance\n" + head + row("u_tspc1/Q", 0.1, 0.057, 0.043) + "\n")
+        (d / "check_min_capacitance.rpt").write_text("min capacitance\n" + head + row("u_tspc1/Q", 0.001, 0.057, 0.056) + "\n")
         w = (0.059, 0.037) if mpw else (0.0, 0.0)
-        (d / "check_min_pulse_width.rpt").write_text(head + row("u_div1/CK (high)", w[0], 0.12, 0.12 - w[0]) + "\n"
-                                                     + row("u_div1/CK (low)", w[1], 0.13, 0.13 - w[1]) + "\n")
-        (d / "check_min_period.rpt").write_text(head + row("u_div1/CK", 0.25, 0.2, 0.05) + "\n" if min_period else "")
+        (d / "check_min_pulse_width.rpt").write_text(head + row("u_tspc1/CK (high)", w[0], 0.12, 0.12 - w[0]) + "\n"
+                                                     + row("u_tspc1/CK (low)", w[1], 0.13, 0.13 - w[1]) + "\n")
+        (d / "check_min_period.rpt").write_text(head + row("u_tspc1/CK", 0.25, 0.2, 0.05) + "\n" if min_period else "")
         (d / "done").write_text("")
     return out
 
