@@ -119,8 +119,8 @@ def test_sta_all_met(run_dir):
     assert not violations and not misses, (lines, violations, misses)
     assert "sta: tt setup/hold: no data paths (a divider chain: clock paths only)" in lines
     assert any(l.startswith("sta: tt min_period worst slack 0.0500 ns at u_tspc1/CK") for l in lines), lines
-    assert any(l.startswith("sta: tt recovery worst slack 0.1000 ns at u_msr2/RESET_B") for l in lines), lines
-    assert any(l.startswith("sta: tt removal worst slack 0.0500 ns at u_msr2/RESET_B") for l in lines), lines
+    assert any(l.startswith("sta: tt recovery worst slack 0.1000 ns at u_msr3/RESET_B") for l in lines), lines
+    assert any(l.startswith("sta: tt removal worst slack 0.0500 ns at u_msr3/RESET_B") for l in lines), lines
 
 
 def test_sta_violation_needs_its_unmet_row(run_dir):
@@ -153,9 +153,9 @@ def test_sta_data_path_counts(run_dir):
            "Endpoint                                 Delay     Delay     Slack\n" + "-" * 66 + "\n"
            "u_x/D (cideq_dff)                       0.4000    0.4100   -0.0100 (VIOLATED)\n"
            "\nmax_delay/setup group asynchronous\n\n" + "-" * 66 + "\n"
-           "u_msr2/RESET_B (cideq_msr_div2)         0.6000    0.5000    0.1000 (MET)\n"
+           "u_msr3/RESET_B (cideq_msr_div2)         0.6000    0.5000    0.1000 (MET)\n"
            "\nmin_delay/hold group asynchronous\n\n" + "-" * 66 + "\n"
-           "u_msr2/RESET_B (cideq_msr_div2)         0.2000    0.2500    0.0500 (MET)\n")
+           "u_msr3/RESET_B (cideq_msr_div2)         0.2000    0.2500    0.0500 (MET)\n")
     lines, violations, misses = _sta(run_dir, endpoints=rpt)
     assert set(violations) == {"div16 STA tt setup u_x/D"} and not misses, (lines, violations, misses)
 
@@ -164,7 +164,7 @@ def test_sta_data_path_counts(run_dir):
 def test_sta_reset_violation_needs_its_unmet_row(run_dir, check):
     """A RESET_B release too late (recovery) or too early (removal) is a violation of its pin."""
     lines, violations, misses = _sta(run_dir, **{f"{check}_slack": -0.03})
-    fig = f"div16 STA tt {check} u_msr2/RESET_B"
+    fig = f"div16 STA tt {check} u_msr3/RESET_B"
     assert set(violations) == {fig} and not misses, (lines, violations, misses)
     assert _check.sta_unmet_problems(violations, {})
     ok = {fig: {"figure": fig, "measured": "slack -0.030 ns (group asynchronous)", "issue": "6"}}
@@ -175,8 +175,8 @@ def test_sta_reset_pin_without_its_checks_fails(run_dir):
     """An msr RESET_B without recovery/removal rows (no input delay on reset_b, or no arc in
     the Liberty) is a missing check, not a pass."""
     lines, violations, misses = _sta(run_dir, async_pins=())
-    assert any("recovery FAIL" in m and "u_msr2/RESET_B" in m for m in misses), misses
-    assert any("removal FAIL" in m and "u_msr2/RESET_B" in m for m in misses), misses
+    assert any("recovery FAIL" in m and "u_msr3/RESET_B" in m for m in misses), misses
+    assert any("removal FAIL" in m and "u_msr3/RESET_B" in m for m in misses), misses
 
 
 def test_sta_unfinished_fails(run_dir):
@@ -246,3 +246,13 @@ def test_sta_violations_are_the_unmet_rows(sta_run):
     assert misses == [], "\n".join(lines + misses)
     assert set(violations) == set(rows), "\n".join(check.sta_unmet_problems(violations, rows))
     assert check.sta_unmet_problems(violations, rows) == []
+
+
+def test_sta_clock_pin_without_pulse_width_check_fails(run_dir):
+    """A divider CK pin (pins.csv) without a min_pulse_width row (neither set_min_pulse_width
+    nor the cell's own Liberty table applied) is a missing check."""
+    d = damage.synthetic_sta(run_dir / "sta")
+    with open(d / "tt" / "pins.csv", "a") as f:
+        f.write("u_msr3/CK,q2\n")
+    lines, violations, misses = check.sta_findings(d, _tt_spec(run_dir))
+    assert any("min_pulse_width FAIL no pulse-width check on u_msr3/CK" in m for m in misses), misses

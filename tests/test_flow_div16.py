@@ -70,20 +70,21 @@ def test_floorplan_unknown_cell(tmp_path):
 
 
 def test_netlist_shape():
-    """div16.v as issue 8 has it: clk_in -> cideq_buf_4 -> one TSPC stage -> three msr stages
-    (each RESET_B on the reset_b port) -> clk_div2 (TSPC output) and clk_div16 through
+    """div16.v as issue 8 has it: clk_in -> cideq_buf_4 -> two TSPC stages -> two msr stages
+    (each RESET_B on the reset_b port); clk_div2 (first TSPC output) and clk_div16 through
     cideq_buf_16."""
     from cideq.sim import block
     m = block.read_verilog(ROOT / "flow" / "div16" / "div16.v")
     assert m.ports == (("clk_in", "input"), ("reset_b", "input"), ("clk_div2", "output"), ("clk_div16", "output"))
     cells = [(i.name, i.cell) for i in m.instances]
-    assert cells == [("u_inbuf", "cideq_buf_4"), ("u_tspc1", "cideq_tspc_div2_2"), ("u_msr2", "cideq_msr_div2"),
+    assert cells == [("u_inbuf", "cideq_buf_4"), ("u_tspc1", "cideq_tspc_div2_2"), ("u_tspc2", "cideq_tspc_div2"),
                      ("u_msr3", "cideq_msr_div2"), ("u_msr4", "cideq_msr_div2"), ("u_outbuf2", "cideq_buf_16"),
                      ("u_outbuf16", "cideq_buf_16")], cells
-    chain = ["ck0"] + [m.instance(n).pin_map["Q"] for n in ("u_tspc1", "u_msr2", "u_msr3", "u_msr4")]
-    for n, ck in zip(("u_tspc1", "u_msr2", "u_msr3", "u_msr4"), chain):
+    stages = ("u_tspc1", "u_tspc2", "u_msr3", "u_msr4")
+    chain = ["ck0"] + [m.instance(n).pin_map["Q"] for n in stages]
+    for n, ck in zip(stages, chain):
         assert m.instance(n).pin_map["CK"] == ck, n
-    assert all(m.instance(n).pin_map["RESET_B"] == "reset_b" for n in ("u_msr2", "u_msr3", "u_msr4"))
+    assert all(m.instance(n).pin_map["RESET_B"] == "reset_b" for n in ("u_msr3", "u_msr4"))
     assert m.instance("u_outbuf2").pin_map == {"A": chain[1], "Y": "clk_div2"}
     assert m.instance("u_outbuf16").pin_map == {"A": chain[4], "Y": "clk_div16"}
 
@@ -109,7 +110,7 @@ def test_div16_block_routes_and_passes_kit_drc_and_lvs(div16_run):
     for corner in ("ss", "tt", "ff"):      # the STA step (issue 6): every check ran at every corner
         assert f"sta: {corner} setup/hold: no data paths" in out.stdout, log[-4000:]
         for check in ("recovery", "removal"):   # every msr RESET_B against its CK (reset_b relative to clk_d2)
-            assert re.search(rf"^sta: {corner} {check} worst slack .* over 3 endpoint\(s\)", out.stdout, re.M), \
+            assert re.search(rf"^sta: {corner} {check} worst slack .* over 2 endpoint\(s\)", out.stdout, re.M), \
                 log[-4000:]
         assert f"sta: {corner} min_period worst slack" in out.stdout, log[-4000:]
         assert f"sta: {corner} min_pulse_width worst slack" in out.stdout, log[-4000:]

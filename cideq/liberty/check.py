@@ -241,6 +241,18 @@ def sta_check(lib, sta: str = "sta") -> tuple[bool, str]:
 # that puts set_min_pulse_width on each divider's CK pin, the value read from the
 # table at the slew STA finds at that pin (clamped to the table).
 
+CHECK_ARC = re.compile(r"(setup|hold|recovery|removal)_(rising|falling)")
+
+
+def sta_honours_mpw(cell: Group) -> bool:
+    """True when OpenSTA 3.1 applies `cell`'s own min_pulse_width: it has a setup, hold,
+    recovery or removal arc (cideq_msr_div2: recovery and removal on RESET_B).  Such a cell
+    gets no set_min_pulse_width (it would override the table and hide whether the library
+    was read); mpw_tcl() writes one for the clock pins of the others."""
+    return any(CHECK_ARC.fullmatch(t.get("timing_type") or "")
+               for p in cell.find("pin") for t in p.find("timing"))
+
+
 def min_pulse_width(lib, cell: str, slew_ns: float) -> tuple[float, float]:
     """(high, low) min_pulse_width of `cell`'s clock pin at CK slew `slew_ns` (ns);
     linear in the slew between table points, clamped to the table's ends."""
@@ -266,7 +278,11 @@ def mpw_tcl(libs) -> str:
            " ".join(Path(x).name for x in libs)]
     for lib in libs:
         for cell in _lib(lib).find("cell"):
+            if sta_honours_mpw(cell):
+                continue
             for p in cell.find("pin"):
+                if (p.get("clock") or "").strip('"') != "true":
+                    continue
                 for t in p.find("timing"):
                     if (t.get("timing_type") or "") != "min_pulse_width":
                         continue

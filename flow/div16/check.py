@@ -195,6 +195,7 @@ def sta_rows(rpt):
 
 ASYNC_GROUP = "asynchronous"      # OpenSTA's path group of recovery/removal checks
 ASYNC_PIN = "RESET_B"             # the asynchronous input of the dividers: each must have both checks
+CLOCK_PIN = "CK"                  # the dividers' clock input: each must have pulse-width and period checks
 END_HEAD = re.compile(r"^(max_delay/setup|min_delay/hold) group (\S+)\s*$")
 END_ROW = re.compile(r"^(\S+)(?: \(([^)]*)\))?\s+(-?[\d.]+)\s+(-?[\d.]+)\s+(-?[\d.]+) \((MET|VIOLATED)\)\s*$")
 
@@ -289,6 +290,11 @@ def sta_findings(sta_dir, spec):
             rows = sta_rows(rpt)
             if kind == "min_pulse_width":
                 ck_pins = {p for p, *_ in rows}
+                # every divider's clock pin is checked (the TSPC stages through cideq_apply_mpw,
+                # a cell with a recovery/removal arc through its own Liberty table)
+                unchecked = sorted(p for p in net_of if p.endswith("/" + CLOCK_PIN) and p not in ck_pins)
+                if unchecked:
+                    misses.append(f"sta: {c} min_pulse_width FAIL no pulse-width check on {' '.join(unchecked)}")
             if not rows:
                 if kind == "min_period":
                     misses.append(f"sta: {c} min_period FAIL no clock pin has a min_period check (the Liberty gives "

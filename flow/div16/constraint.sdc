@@ -10,7 +10,7 @@ set_input_transition 0.04 [get_ports clk_in]
 set_input_transition 0.05 [get_ports reset_b]
 # clk_d16: the 250 MHz deserialiser clock
 create_generated_clock -name clk_d2 -source [get_ports clk_in] -divide_by 2 [get_pins u_tspc1/Q]
-create_generated_clock -name clk_d4 -source [get_ports clk_in] -divide_by 4 [get_pins u_msr2/Q]
+create_generated_clock -name clk_d4 -source [get_ports clk_in] -divide_by 4 [get_pins u_tspc2/Q]
 create_generated_clock -name clk_d8 -source [get_ports clk_in] -divide_by 8 [get_pins u_msr3/Q]
 create_generated_clock -name clk_d16 -source [get_ports clk_in] -divide_by 16 [get_pins u_msr4/Q]
 # clock uncertainty (jitter), on every clock
@@ -24,8 +24,8 @@ set_load 0.05 [get_ports clk_div2]
 set_load 0.07 [get_ports clk_div16]
 # No input_delay clk_in, output_delay clk_div2, output_delay clk_div16: the ports carry clocks, not data (spec.csv says why).
 # reset_b: input delay relative to clk_d2 (spec.csv says why)
-set_input_delay -max 0.25 -clock clk_d2 [get_ports reset_b]
-set_input_delay -min 0.1 -clock clk_d2 [get_ports reset_b]
+set_input_delay -max 0.5 -clock clk_d2 [get_ports reset_b]
+set_input_delay -min 0.4 -clock clk_d2 [get_ports reset_b]
 # No clock tree is built (every clock net has one sink; CTS skips them), so the
 # clocks are propagated from the start: real slews and the stage delays count.
 # (With ideal clocks no pin has a slew check and ORFS's report_metrics fails with

@@ -447,14 +447,24 @@ def used_values(sdc_text_):
     return vals, clocks, clock_unc, extra
 
 
+CHECK_ARC = re.compile(r"(setup|hold|recovery|removal)_(rising|falling)")
+
+
 def pulse_width_pins(libs, netlist=HERE / "div16.v"):
-    """(instance, clock pin) of every instance of a cell with a min_pulse_width in `libs`."""
+    """(instance, clock pin) of every instance whose cell has a min_pulse_width on a clock pin
+    and no setup, hold, recovery or removal arc: OpenSTA 3.1 applies such a cell's pulse
+    widths only through the set_min_pulse_width sta.tcl writes (cideq_apply_mpw); a cell with
+    such an arc (cideq_msr_div2) has its own table applied, and must not get one."""
     sys.path.insert(0, str(HERE.parents[1]))
     from cideq.liberty import write
     cells = {}
     for lib in libs:
         for cell in write.read(lib).find("cell"):
+            if any(CHECK_ARC.fullmatch(t.get("timing_type") or "") for p in cell.find("pin") for t in p.find("timing")):
+                continue
             for pin in cell.find("pin"):
+                if (pin.get("clock") or "").strip('"') != "true":
+                    continue
                 if any((t.get("timing_type") or "") == "min_pulse_width" for t in pin.find("timing")):
                     cells[cell.name] = pin.name
     inst = re.findall(r"^\s*(\w+)\s+(\w+)\s*\(", Path(netlist).read_text(), re.M)

@@ -72,7 +72,7 @@ USED_DAMAGES = {
     "period": ("tt/used.sdc", r"(create_clock -name clk_in -period )0\.2500", r"\g<1>0.2600"),
     "input_transition": ("tt/used.sdc", r"(set_input_transition )\S+", r"\g<1>0.0600"),
     "divide_by": ("tt/used.sdc", r"(-divide_by )16 ", r"\g<1>8 "),
-    "generated_pin": ("tt/used.sdc", r"(-divide_by 4 \[get_pins \{)u_msr2/Q", r"\g<1>u_msr3/Q"),
+    "generated_pin": ("tt/used.sdc", r"(-divide_by 4 \[get_pins \{)u_tspc2/Q", r"\g<1>u_msr3/Q"),
     "uncertainty_setup": ("ss/used.sdc", r"(set_clock_uncertainty -setup )\S+( clk_d16)", r"\g<1>0.0200\2"),
     "uncertainty_hold": ("ff/used.sdc", r"(set_clock_uncertainty -hold )\S+( clk_in)", r"\g<1>0.0000\2"),
     "derate_ss_late": ("ss/used.sdc", r"^(set_timing_derate.*-late.*) \S+$", r"\g<1> 1.1000"),
@@ -128,9 +128,9 @@ def damage_config(src, out, name):
 
 
 def synthetic_sta(out, corners=("tt",), slew_slack=0.01, min_period=True, endpoints=None, mpw=True,
-                  recovery_slack=0.1, removal_slack=0.05, async_pins=("u_msr2/RESET_B",)):
+                  recovery_slack=0.1, removal_slack=0.05, async_pins=("u_msr3/RESET_B",)):
     """A minimal STA folder: u_tspc1 drives clk_div2 (net), slack of its slew check chosen;
-    min_period on u_tspc1/CK unless min_period is False; u_msr2/RESET_B on net reset_b with
+    min_period on u_tspc1/CK unless min_period is False; u_msr3/RESET_B on net reset_b with
     recovery and removal slacks chosen (rows for the pins of async_pins only); endpoints.rpt
     as OpenSTA's report_checks -format end writes it, unless endpoints (a report text) is given."""
     out = Path(out)
@@ -142,7 +142,7 @@ def synthetic_sta(out, corners=("tt",), slew_slack=0.01, min_period=True, endpoi
     for c in corners:
         d = out / c
         d.mkdir(exist_ok=True)
-        (d / "pins.csv").write_text("pin,net\nu_tspc1/CK,ck0\nu_tspc1/Q,clk_div2\nu_msr2/RESET_B,reset_b\n"
+        (d / "pins.csv").write_text("pin,net\nu_tspc1/CK,ck0\nu_tspc1/Q,clk_div2\nu_msr3/RESET_B,reset_b\n"
                                     "clk_div2,clk_div2\nreset_b,reset_b\n")
         (d / "paths.rpt").write_text("(full paths: not read)\n")
         if endpoints is None:

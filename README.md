@@ -130,8 +130,9 @@ least 1.8 × the kit flip-flop's at every corner and temperature.
 | Liberty | three corners (docs/liberty.md): OpenSTA reads each; one arc per cell re-simulated within max(5 %, 2 ps); a fresh characterization within 1 % (0.5 ps); Verilog `specify` delays from the typical file | tests/test_liberty_committed.py, tests/test_liberty_format.py |
 | clock limits | `min_period`, `min_pulse_width`, CK `max_transition`, output `max_capacitance` measured per corner; OpenSTA at ss and ff: 1 % past each fails, 1 % inside passes | tests/test_liberty_limits.py |
 | Liberty cross-check | `cideq.liberty.xsim`, a separately written bench (a ramp through `cideq_inv_1`, thresholds from the file): every entry type at every corner; damaged copies fail | tests/test_liberty_xsim.py, tests/cases/damage_liberty.py |
-| block | div16 (`cideq_buf_4` on the input, `cideq_tspc_div2_2`, three `cideq_tspc_div2`, a `cideq_buf_4` on each output, taps, fill) through ORFS on `CideqTallSite`; merged GDS clean in the kit DRC, in `cideq check tall` and matching in the kit LVS; taps on rows of any length | flow/div16/run.sh, tests/test_flow_div16.py, tests/test_flow_taps.py, tests/test_check_tall_block.py |
-| block timing | flow/div16/spec.csv writes the SDC and derates; STA at ss/tt/ff with Liberty and SPEF (OpenRCX max/nom/min) per corner; what STA used equals the spec (damaged copies fail); every violation is a row of tests/unmet.csv | flow/div16/sta.tcl, tests/test_div16_spec.py |
+| block | div16 (below: `cideq_buf_4` on the input, `cideq_tspc_div2_2`, `cideq_tspc_div2`, two `cideq_msr_div2` on `reset_b`, a `cideq_buf_16` on each output, taps, fill) through ORFS on `CideqTallSite`; the routed block holds exactly the instances of div16.v; merged GDS clean in the kit DRC, in `cideq check tall` and matching in the kit LVS; taps on rows of any length | flow/div16/run.sh, tests/test_flow_div16.py, tests/test_flow_taps.py, tests/test_check_tall_block.py |
+| block timing | flow/div16/spec.csv writes the SDC and derates; STA at ss/tt/ff with Liberty and SPEF (OpenRCX max/nom/min) per corner: every msr RESET_B's recovery and removal (reset_b's input delay relative to clk_d2), every divider CK's pulse width and period, slews and capacitances; what STA used equals the spec (damaged copies fail); every violation is a row of tests/unmet.csv and every such row a violation | flow/div16/sta.tcl, flow/div16/check.py, tests/test_div16_spec.py |
+| block reset | the extracted block (Magic, every cell of div16.v) at tt 27 °C: after every release of reset_b in the spec's window, from all four TSPC start states, the ÷16 output has one phase relative to clk_d4; an msr stage left out of the reset changes it | tests/test_div16_reset.py, cideq/sim/block.py |
 
 Notes: the cells are tapless, so Magic's extraction of a lone cell ties its
 floating NWell to VDD and its floating substrate to VSS (as the row's tap
@@ -139,3 +140,36 @@ cells do).  The block's LVS
 runs on a flattened copy of the routed GDS without the cells' own labels
 (every transistor and net of the block is compared; the cells' ports are
 compared in the per-cell LVS).
+
+## The div16 block
+
+`flow/div16/div16.v`: clk_in → `cideq_buf_4` → `cideq_tspc_div2_2` (4 GHz in,
+clk_div2) → `cideq_tspc_div2` (2 GHz in, clk_d4) → `cideq_msr_div2` (1 GHz in)
+→ `cideq_msr_div2` (500 MHz in, clk_div16); clk_div2 and clk_div16 leave
+through a `cideq_buf_16` each (50 / 70 fF), `reset_b` (active low) goes to the
+RESET_B of both msr stages.
+
+**Split.** A static msr stage goes where its input rate keeps the Liberty's
+margin at ss 1.08 V 125 °C.  One TSPC + three msr, routed and timed first,
+fails there at the 2 GHz msr stage: CK min_period 0.5238 ns against the
+0.500 ns period (slack −0.024 ns) and min_pulse_width high 0.238 ns against
+0.274 ns (low 0.261 against 0.284).  With two TSPC stages the first msr stage
+runs at 1 GHz (period slack ≈ 0.48 ns at ss).
+
+**Reset.** The user releases `reset_b` from a flop on clk_div2 (the one output
+that runs while the msr stages are held).  spec.csv asks for its change
+0.40–0.50 ns after clk_d2 rises at u_tspc1/Q; OpenSTA checks every RESET_B's
+recovery and removal against its own CK from there.  u_msr3's checks (its CK,
+clk_d4, runs through reset) are met at every corner; u_msr4's removal at ss is
+not (tests/unmet.csv): STA times clk_d8 as if it ran through reset, but u_msr3
+holds it low, and no single window meets both at ss.
+
+**Phase after reset** (tests/test_div16_reset.py: the Magic-extracted block at
+tt 27 °C, 3 releases at the window's min/middle/max from each of the 4 TSPC
+start states).  Fixed relative to clk_d4: clk_div16 rises 0.91 clk_div2
+periods after the first clk_d4 rise following the release, every time.  The
+TSPC stages are never reset, so relative to clk_div2 it is one of two phases a
+clk_div2 period apart (u_tspc2's state: 1.92 or 2.92 periods after the
+launching clk_div2 edge), relative to clk_in one of four (u_tspc1's state
+adds one clk_in cycle).  With an msr stage left out of the reset, the phase
+changes.
