@@ -31,8 +31,8 @@ min, middle and max (EPISODES), asserted again half a period after the k_assert-
 following u_tspc1/Q rising edge (the msr states then differ from one reset to the
 next), held low for n_low periods.  The u_tspc1/Q edges are found first by a short run
 of the same deck (reset held low).  Gear, maximum step the clk_in period / STEP_DIV,
-reltol RELTOL: measured on this deck (one TSPC + three msr stages), the clk_div16 edges
-moved by 2-3 ps between reltol 1e-4 and the bench's 1e-5, against a PHASE_TOL of 50 ps.
+reltol RELTOL: measured on this deck (start states 00 and 11), every phase below moved by
+1.5-1.8 ps between reltol 1e-4 and the bench's 1e-5, against a PHASE_TOL of 50 ps.
 
 Checks: each release at its intended input delay after a u_tspc1/Q rising edge (within
 RELEASE_TOL, the stimulus checks itself); the msr outputs and clk_div16 low (below 10 %

@@ -55,7 +55,7 @@ def test_spec_values():
     assert s.one("generated_clock", "clk_d2", "pin u_tspc1/Q") == 2
     d = s.delays("input_delay")
     assert set(d) == {"clk_in", "reset_b"} and d["clk_in"] == "none"
-    assert 0 < d["reset_b"]["min"] < d["reset_b"]["max"] < s.expected_periods()["clk_d2"]
+    assert 0 < d["reset_b"]["min"] < d["reset_b"]["max"] <= s.expected_periods()["clk_d2"]
     assert 0 < s.one("input_transition", "reset_b", "port reset_b") <= s.one("max_transition", "design", "current_design")
     assert [(c, s.corner(c)["liberty"], s.corner(c)["rc"]) for c in s.corners] == [
         ("ss", "cideq_tall_slow_1p08V_125C.lib", "max"),

@@ -13,9 +13,10 @@
 # A clock divider has no data paths: no setup or hold check exists.  Its checks
 # are the msr stages' RESET_B recovery and removal against their CK (reset_b's
 # input delay relative to clk_d2, spec.csv; endpoints.rpt, paths.rpt), the clock
-# pins' min_period (Liberty), min pulse width (the Liberty tables applied through
-# set_min_pulse_width, below), max slew and max/min capacitance (design and Liberty
-# limits), and the generated clocks' periods (clocks.rpt).
+# pins' min_period (Liberty), min pulse width (the TSPC stages' Liberty tables applied
+# through set_min_pulse_width, below; the msr stages' own tables, which OpenSTA applies
+# since the cell has recovery/removal arcs), max slew and max/min capacitance (design and
+# Liberty limits), and the generated clocks' periods (clocks.rpt).
 #
 # Writes under CIDEQ_STA_DIR/<corner>/: inputs.csv (corner, Liberty files, SPEF
 # read), used.sdc (write_sdc of what STA held: the flow's final SDC plus the
@@ -39,10 +40,12 @@ read_sdc $::env(RESULTS_DIR)/6_final.sdc
 read_sdc $::env(CIDEQ_FLOW_DIR)/derate_$c.sdc
 set spef $::env(CIDEQ_STA_DIR)/$c.spef
 read_spef $spef
-# Pulse widths: OpenSTA 3.1 ignores the dividers' Liberty min_pulse_width (no
-# setup/hold arc), so the corner's tables (mpw_<corner>.tcl, written by run.sh with
-# `python -m cideq.liberty.check mpw-tcl`) put set_min_pulse_width on every
-# divider's CK pin at the slew found there (propagated clocks, SPEF read).
+# Pulse widths: OpenSTA 3.1 ignores a divider's Liberty min_pulse_width when the cell
+# has no setup/hold/recovery/removal arc (the TSPC stages), so the corner's tables
+# (mpw_<corner>.tcl, written by run.sh with `python -m cideq.liberty.check mpw-tcl`)
+# put set_min_pulse_width on those CK pins at the slew found there (propagated clocks,
+# SPEF read).  cideq_msr_div2 (recovery/removal on RESET_B) keeps its own table;
+# check.py fails the run when a divider's CK has no pulse-width check at all.
 source $::env(CIDEQ_STA_DIR)/mpw_$c.tcl
 puts "sta: corner $c: min_pulse_width on [cideq_apply_mpw] clock pin(s)"
 set fh [open $dir/inputs.csv w]

@@ -2,8 +2,9 @@
 
 * spec_rows(spec_csv)              every value row of spec.csv, as (kind, name, object)
 * damage_spec(spec_csv, out, key)  a copy of spec.csv with the value of that one row changed:
-                                   numbers x 1.5, "none" -> 0.1, a Liberty / RC corner / rules
-                                   file -> the next corner's, a delay_clock -> the next clock
+                                   numbers x 1.5 (a min input/output delay x 0.5: it stays
+                                   below its max), "none" -> 0.1, a Liberty / RC corner /
+                                   rules file -> the next corner's, a delay_clock -> the next clock
 * USED_DAMAGES                     one change in a copy of the STA step's output folder
                                    (sta/<corner>/used.sdc, inputs.csv, rcx_<corner>.log):
                                    damage_used(sta_dir, out, name) writes it
@@ -49,6 +50,8 @@ def damage_spec(spec_csv, out, key):
         new = _next(same, old)
     elif old == "none":
         new = "0.1"
+    elif kind in ("input_delay", "output_delay") and row["name"] == "min":
+        new = f"{float(old) * 0.5:g}"
     else:
         new = f"{float(old) * 1.5:g}"
     assert new != old, key
@@ -90,7 +93,7 @@ USED_DAMAGES = {
     "reset_transition": ("ss/used.sdc", r"(set_input_transition )\S+( \[get_ports \{reset_b\}\])", r"\g<1>0.2000\2"),
     "output_delay": ("tt/used.sdc", r"^(set_input_transition.*)$", r"\1\nset_output_delay 0.1000 -clock [get_clocks {clk_in}] [get_ports {clk_div16}]"),
     "extra_limit": ("tt/used.sdc", r"^(set_max_transition.*)$", r"\1\nset_max_transition 0.0500 [get_clocks {clk_in}]"),
-    "pulse_width_missing": ("ff/used.sdc", r"^set_min_pulse_width .*u_msr3/CK.*$", ""),
+    "pulse_width_missing": ("ff/used.sdc", r"^set_min_pulse_width .*u_tspc2/CK.*$", ""),
     "pulse_width_zero": ("tt/used.sdc", r"^(set_min_pulse_width )\S+( .*u_tspc1/CK.*)$", r"\g<1>0.0000\2"),
     "corner_liberty": ("ss/inputs.csv", r"^(ss,.*/)cideq_tall_slow_1p08V_125C\.lib", r"\1cideq_tall_fast_1p32V_m40C.lib"),
     "corner_spef": ("ff/inputs.csv", r"^(ff,[^,]*,.*/)ff\.spef$", r"\1ss.spef"),

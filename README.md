@@ -151,10 +151,11 @@ RESET_B of both msr stages.
 
 **Split.** A static msr stage goes where its input rate keeps the Liberty's
 margin at ss 1.08 V 125 °C.  One TSPC + three msr, routed and timed first,
-fails there at the 2 GHz msr stage: CK min_period 0.5238 ns against the
-0.500 ns period (slack −0.024 ns) and min_pulse_width high 0.238 ns against
-0.274 ns (low 0.261 against 0.284).  With two TSPC stages the first msr stage
-runs at 1 GHz (period slack ≈ 0.48 ns at ss).
+fails there at the 2 GHz msr stage: its CK min_period is met by 0.015 ns
+(0.4848 ns against 0.500 ns) but its min_pulse_width is not (high pulse
+0.238 ns against 0.274 ns, slack −0.036 ns; low 0.261 against 0.284).  With
+two TSPC stages the first msr stage runs at 1 GHz (period slack ≈ 0.5 ns,
+pulse-width slack ≈ 0.19 ns at ss).
 
 **Reset.** The user releases `reset_b` from a flop on clk_div2 (the one output
 that runs while the msr stages are held).  spec.csv asks for its change
@@ -163,6 +164,12 @@ recovery and removal against its own CK from there.  u_msr3's checks (its CK,
 clk_d4, runs through reset) are met at every corner; u_msr4's removal at ss is
 not (tests/unmet.csv): STA times clk_d8 as if it ran through reset, but u_msr3
 holds it low, and no single window meets both at ss.
+
+**Power grid.** flow/div16/pdn.tcl stacks one cut per layer from the Metal1
+rails to the Metal4 straps with the tech LEF's narrow `Via1_XX_s`/`Via2_XX_s`
+landings: `cideq_msr_div2` runs Metal2 0.325 µm from its VDD rail's centre
+line, and the generated 1 × 2 via array's 0.29 µm tall Metal2 landing came
+0.18 µm from it (kit DRC M2.b, 0.21 µm; the router did not flag it).
 
 **Phase after reset** (tests/test_div16_reset.py: the Magic-extracted block at
 tt 27 °C, 3 releases at the window's min/middle/max from each of the 4 TSPC
