@@ -10,15 +10,17 @@
 # value), while delays, slews and capacitance limits do follow the corner.  Its
 # multi-mode scenes (per-mode derates) lost set_load and ignored set_mode here.
 #
-# A clock divider has no data paths: no setup or hold check exists (paths.rpt
-# says so).  Its checks are the clock pins' min_period (Liberty), min pulse width
-# (the Liberty tables applied through set_min_pulse_width, below), max slew and
-# max/min capacitance (design and Liberty limits), and the generated clocks'
-# periods (clocks.rpt).
+# A clock divider has no data paths: no setup or hold check exists.  Its checks
+# are the msr stages' RESET_B recovery and removal against their CK (reset_b's
+# input delay relative to clk_d2, spec.csv; endpoints.rpt, paths.rpt), the clock
+# pins' min_period (Liberty), min pulse width (the TSPC stages' Liberty tables applied
+# through set_min_pulse_width, below; the msr stages' own tables, which OpenSTA applies
+# since the cell has recovery/removal arcs), max slew and max/min capacitance (design and
+# Liberty limits), and the generated clocks' periods (clocks.rpt).
 #
 # Writes under CIDEQ_STA_DIR/<corner>/: inputs.csv (corner, Liberty files, SPEF
 # read), used.sdc (write_sdc of what STA held: the flow's final SDC plus the
-# corner's derate_<corner>.sdc), paths.rpt, check_<kind>.rpt (every pin: limit,
+# corner's derate_<corner>.sdc), paths.rpt, endpoints.rpt, check_<kind>.rpt (every pin: limit,
 # value, slack), clocks.rpt, latency.rpt, parasitics.rpt, pins.csv (pin -> net)
 # and, last, done.
 set c $::env(CIDEQ_STA_CORNER)
@@ -38,10 +40,12 @@ read_sdc $::env(RESULTS_DIR)/6_final.sdc
 read_sdc $::env(CIDEQ_FLOW_DIR)/derate_$c.sdc
 set spef $::env(CIDEQ_STA_DIR)/$c.spef
 read_spef $spef
-# Pulse widths: OpenSTA 3.1 ignores the dividers' Liberty min_pulse_width (no
-# setup/hold arc), so the corner's tables (mpw_<corner>.tcl, written by run.sh with
-# `python -m cideq.liberty.check mpw-tcl`) put set_min_pulse_width on every
-# divider's CK pin at the slew found there (propagated clocks, SPEF read).
+# Pulse widths: OpenSTA 3.1 ignores a divider's Liberty min_pulse_width when the cell
+# has no setup/hold/recovery/removal arc (the TSPC stages), so the corner's tables
+# (mpw_<corner>.tcl, written by run.sh with `python -m cideq.liberty.check mpw-tcl`)
+# put set_min_pulse_width on those CK pins at the slew found there (propagated clocks,
+# SPEF read).  cideq_msr_div2 (recovery/removal on RESET_B) keeps its own table;
+# check.py fails the run when a divider's CK has no pulse-width check at all.
 source $::env(CIDEQ_STA_DIR)/mpw_$c.tcl
 puts "sta: corner $c: min_pulse_width on [cideq_apply_mpw] clock pin(s)"
 set fh [open $dir/inputs.csv w]
@@ -59,7 +63,11 @@ foreach port [get_ports *] { puts $fh "[get_full_name $port],[get_full_name $por
 close $fh
 
 write_sdc -no_timestamp $dir/used.sdc
-report_checks -path_delay min_max -digits 4 > $dir/paths.rpt
+# every endpoint: full paths for the reader, one line per endpoint for check.py (the
+# dividers' RESET_B recovery/removal checks, group "asynchronous"; setup/hold if any)
+report_checks -path_delay min_max -group_path_count 100000 -endpoint_path_count 1 -digits 4 > $dir/paths.rpt
+report_checks -path_delay min_max -group_path_count 100000 -endpoint_path_count 1 -digits 4 \
+  -format end > $dir/endpoints.rpt
 foreach kind {max_slew max_capacitance min_capacitance min_pulse_width min_period} {
   report_check_types -$kind -max_count 100000 -digits 4 > $dir/check_$kind.rpt
 }
