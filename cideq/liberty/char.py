@@ -752,13 +752,19 @@ def search_min_period(nl: Netlist, slew_ns: float, folder: Path,
     if not divides(nl, hi, slew_ns, folder / "hi"):
         raise CharError(f"{folder}: does not divide at {hi * 1e9:.4g} ns with a {slew_ns} ns "
                         f"CK slew")
+    return geometric_bisect(lambda x, f: divides(nl, x, slew_ns, f), lo, hi, steps, folder) * 1e9
+
+
+def geometric_bisect(passes, lo: float, hi: float, steps: int, folder: Path) -> float:
+    """`steps` geometric bisection steps between lo (fails) and hi (passes); passes(x,
+    folder / "b<k>") says whether x passes.  The passing end."""
     for k in range(steps):
         mid = (lo * hi) ** 0.5
-        if divides(nl, mid, slew_ns, folder / f"b{k}"):
+        if passes(mid, folder / f"b{k}"):
             hi = mid
         else:
             lo = mid
-    return hi * 1e9
+    return hi
 
 
 def search_max_slew(nl: Netlist, period: float, folder: Path,
@@ -1015,13 +1021,8 @@ def search_reset_pulse(nl: Netlist, slew_ns: float, folder: Path,
         raise CharError(f"{folder}: a {hi * 1e9:.3g} ns RESET_B pulse does not clear Q")
     if pulse_clears(nl, lo, slew_ns, folder / "lo"):
         raise CharError(f"{folder}: a {lo * 1e9:.3g} ns RESET_B pulse clears Q")
-    for k in range(steps):
-        mid = (lo * hi) ** 0.5
-        if pulse_clears(nl, mid, slew_ns, folder / f"b{k}"):
-            hi = mid
-        else:
-            lo = mid
-    return hi * 1e9
+    return geometric_bisect(lambda x, f: pulse_clears(nl, x, slew_ns, f), lo, hi, steps,
+                            folder) * 1e9
 
 
 # ================================================================ library ===
