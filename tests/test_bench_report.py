@@ -1,7 +1,9 @@
 """The committed divider report (reports/temp_sweep.csv, written by `make temp-sweep`)
 against the bench run again in CI: fmax at tt 27 °C and ss 125 °C for every clocked cell
-and the kit flip-flop, fmin at ff 125 °C for the TSPC cells, each within REPRO (docs/bench.md).
-The README's figures and tests/unmet.csv come from the committed report."""
+and the kit flip-flop, fmin at ff 125 °C for the TSPC cells, each reproduced within REPRO
+(docs/bench.md): the bench's own test divides REPRO inside the figure and not REPRO past
+it (divbench.reproduced: the edge a new bisection would find lies within REPRO, in two
+runs).  The README's figures and tests/unmet.csv come from the committed report."""
 import csv
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -43,42 +45,59 @@ def test_report_covers_every_clocked_cell_corner_and_temperature(rows):
         assert bool(r["E_dut_fJ"]) == (float(r["fmax_GHz"]) >= divbench.F_ENERGY / 1e9)
 
 
+def _checks(rows):
+    """[(cell, corner, temp, figure, f in Hz or None for "<X", divides_below)]."""
+    out = [(d.cell, c, t, "fmax", _value(rows, d.cell, c, t, "fmax_GHz") * 1e9, True)
+           for d in DUTS.values() for c, t in FMAX_AT]
+    for d in DUTS.values():
+        if d.dynamic:
+            v = sweep._get(rows, d.cell, *FMIN_AT, "fmin_MHz")
+            f = None if v.startswith("<") else float(v) * 1e6
+            out.append((d.cell, *FMIN_AT, "fmin", f, False))
+    return out
+
+
+def _fmin_ok(d, corner, temp):
+    return lambda f: all(p.verdict.divides for p in divbench.fmin_runs(d, corner, temp, f))
+
+
 @pytest.fixture(scope="module")
-def remeasured(lib_gds):
-    """Bench figures measured now: {(cell, corner, temp, figure): value}."""
-    tasks = [(d, c, t, "fmax") for d in DUTS.values() for c, t in FMAX_AT]
-    tasks += [(d, *FMIN_AT, "fmin") for d in DUTS.values() if d.dynamic]
-
-    def one(task):
-        d, c, t, fig = task
+def remeasured(lib_gds, rows):
+    """{(cell, corner, temp, figure): (divides REPRO inside, divides REPRO past)}; a "<X"
+    fmin: (divides at the bottom of the range, False)."""
+    def one(check):
+        cell, c, t, fig, f, below = check
+        d = DUTS[cell]
         if fig == "fmax":
-            r = divbench.fmax(d, c, t)
-            return r["f"] / 1e9, r["confirmed"]
-        r = divbench.fmin(d, c, t)
-        return (None if r["f"] is None else r["f"] / 1e6), True
+            return divbench.reproduced(lambda x: divbench.divides_at(d, c, t, x), f, REPRO)
+        ok = _fmin_ok(d, c, t)
+        if f is None:
+            return ok(divbench.FMIN_RANGE[0]), False
+        return divbench.reproduced(ok, f, REPRO, divides_below=False)
 
+    checks = _checks(rows)
     with ThreadPoolExecutor(max_workers=JOBS) as ex:
-        res = list(ex.map(one, tasks))
-    return {(d.cell, c, t, fig): v for (d, c, t, fig), v in zip(tasks, res)}
+        res = list(ex.map(one, checks))
+    return {ch[:4]: r for ch, r in zip(checks, res)}
 
 
 @pytest.mark.parametrize("corner,temp", FMAX_AT)
 @pytest.mark.parametrize("cell", sorted(DUTS))
 def test_fmax_reproduces_the_report(rows, remeasured, cell, corner, temp):
-    f, confirmed = remeasured[(cell, corner, temp, "fmax")]
+    inside, past = remeasured[(cell, corner, temp, "fmax")]
     want = _value(rows, cell, corner, temp, "fmax_GHz")
-    assert confirmed, f"{cell} {corner} {temp:g} C: fmax {f:.3f} GHz not confirmed"
-    assert abs(f / want - 1) <= REPRO, f"{cell} {corner} {temp:g} C: {f:.4f} GHz, report {want}"
+    assert inside, f"{cell} {corner} {temp:g} C: does not divide at {want * (1 - REPRO):.4f} GHz " \
+                   f"(report {want} GHz - {REPRO:.0%})"
+    assert not past, f"{cell} {corner} {temp:g} C: still divides at " \
+                     f"{want * (1 + REPRO):.4f} GHz (report {want} GHz + {REPRO:.0%})"
 
 
 @pytest.mark.parametrize("cell", sorted(c for c, d in DUTS.items() if d.dynamic))
 def test_fmin_reproduces_the_report(rows, remeasured, cell):
-    f, _ = remeasured[(cell, *FMIN_AT, "fmin")]
+    inside, past = remeasured[(cell, *FMIN_AT, "fmin")]
     v = sweep._get(rows, cell, *FMIN_AT, "fmin_MHz")
-    if v.startswith("<"):
-        assert f is None, f"{cell}: fmin {f} MHz, report {v}"
-    else:
-        assert f is not None and abs(f / float(v) - 1) <= REPRO, f"{cell}: {f} MHz, report {v}"
+    assert inside, f"{cell}: does not divide (from both starts) REPRO above the report {v} MHz"
+    assert not past, f"{cell}: still divides (from both starts) REPRO below the report {v} MHz"
 
 
 def test_readme_figures_come_from_the_report(rows):

@@ -150,6 +150,22 @@ def test_fmin_bisection_brackets_the_edge():
     assert f / lo < 1 / (1 - b.CONFIRM)
 
 
+# the CI's re-measure (tests/test_bench_report.py): a figure f reproduces within tol when
+# the bench divides tol inside it and not tol past it; an edge just past either end fails
+@pytest.mark.parametrize("edge_at,reproduced", [(1.01 * (1 + 1e-6), False), (1.01 * (1 - 1e-6), True),
+                                                (0.99 * (1 + 1e-6), True), (0.99 * (1 - 1e-6), False)])
+@pytest.mark.parametrize("figure", ["fmax", "fmin"])
+def test_reproduced_within_tol_on_each_side(figure, edge_at, reproduced):
+    f, tol = 3.2e9 if figure == "fmax" else 1.4e6, 0.01
+    edge = f * edge_at
+    if figure == "fmax":                                 # divides below its edge
+        inside, past = b.reproduced(lambda x: x <= edge, f, tol)
+    else:                                                # divides above it: the mirror
+        edge = f * (2 - edge_at)
+        inside, past = b.reproduced(lambda x: x >= edge, f, tol, divides_below=False)
+    assert (inside and not past) == reproduced
+
+
 def test_fmax_confirmation_refuses_a_non_monotonic_edge(monkeypatch):
     """Passes below 5 GHz and again 1 % above it: the figure is not confirmed."""
     lo, _ = b.bisect_fmax(lambda f: f <= 5e9, *b.FMAX_RANGE)

@@ -681,15 +681,38 @@ FMIN_RUNS = len(STARTS) * (2 + STEPS) + len(STARTS)   # + the cached runs at the
 POINT_RUNS = 2                  # delays at F_DELAY, energy at F_ENERGY
 
 
+def divides_at(d: Dut, corner, temp, f, criterion="full") -> bool:
+    """The fmax searches' test: the bench divides at `f` on `criterion` ("full" or "50")."""
+    key = "divides" if criterion == "full" else "divides50"
+    return getattr(point(d, corner, temp, f, tag=f"fmax{criterion}").verdict, key)
+
+
+def fmin_runs(d: Dut, corner, temp, f) -> list:
+    """The fmin search's runs at `f`: one Point per start (STARTS), the gate nets saved."""
+    nets = gate_nets(netlist(d.cell), d.cell)
+    return [point(d, corner, temp, f, save=nets, tag="fmin", start=s,
+                  step_div=STEP_DIV_FMIN) for s in STARTS]
+
+
+def reproduced(ok, f, tol, divides_below=True) -> tuple:
+    """Is a figure `f` that a bisection of `ok` found reproduced within `tol`?  Two runs:
+    (ok tol inside f, ok tol past f), inside and past on the dividing side and the other
+    (fmax divides below its edge: divides_below; fmin above it).  It is reproduced when
+    the first holds and the second does not: the edge lies within f (1 +- tol), which is
+    what |a new bisection / f - 1| <= tol says, under the bisection's own assumption of
+    one edge (STEPS + 3 runs there, two here)."""
+    inside, past = (f * (1 - tol), f * (1 + tol)) if divides_below else \
+        (f * (1 + tol), f * (1 - tol))
+    return ok(inside), ok(past)
+
+
 def fmax(d: Dut, corner, temp, criterion="full", lo=None) -> dict:
     """Highest toggle rate: {'f': Hz, 'confirmed': bool, 'above': Hz}.  criterion "full" or
     "50"; lo: a frequency known to divide on that criterion (the 50 % search starts from
     the full-swing figure: a full-swing pass is a 50 % pass).  Raises BenchError if it does
     not divide at the bottom of the range or still divides at the top."""
-    key = "divides" if criterion == "full" else "divides50"
-
     def ok(f):
-        return getattr(point(d, corner, temp, f, tag=f"fmax{criterion}").verdict, key)
+        return divides_at(d, corner, temp, f, criterion)
 
     hi = FMAX_RANGE[1]
     if lo is None:
@@ -715,11 +738,8 @@ def fmin(d: Dut, corner, temp) -> dict:
     bracket is the confirmation: f divides, `below` does not.  (No 1 % run below it: near
     the leakage edge a cell can be marginal, dividing again a little lower, so the figure
     is the lowest rate above every failure seen.)"""
-    nets = gate_nets(netlist(d.cell), d.cell)
-
     def runs(f):
-        return [point(d, corner, temp, f, save=nets, tag="fmin", start=s,
-                      step_div=STEP_DIV_FMIN) for s in STARTS]
+        return fmin_runs(d, corner, temp, f)
 
     def ok(f):
         return all(p.verdict.divides for p in runs(f))
@@ -735,6 +755,7 @@ def fmin(d: Dut, corner, temp) -> dict:
     cdl = _schematic(d)
     if cdl:
         names = schematic_names(netlist(d.cell), cdl, d.cell)
+    nets = gate_nets(netlist(d.cell), d.cell)
     dr = [(x, names.get(n.lower(), n)) for x, n in droop(failing[0].data, CORNERS[corner][1],
                                                         nets)]
     return {"f": f, "below": below, "droop": dr}

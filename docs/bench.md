@@ -145,10 +145,16 @@ and the rows of `tests/unmet.csv` for this bench's targets are
 
 `tests/test_bench_report.py` measures again, with this bench and these counts,
 `fmax` at tt 27 °C and ss 125 °C for every clocked cell and the kit
-flip-flop, and `fmin` at ff 125 °C for every dynamic cell, and compares each
-with the committed report within **1 %** (the bench and its counts are the
+flip-flop, and `fmin` at ff 125 °C for every dynamic cell, and checks that each
+committed figure is reproduced within **1 %** (the bench and its counts are the
 same, so only numerical noise may move a figure; the bisection's resolution
-is 3.8 MHz on fmax and 0.22 % on fmin).  It also checks that every clocked
+is 3.8 MHz on fmax and 0.22 % on fmin).  It asks the bisection's own question
+at the two ends of that band (`divbench.reproduced`): fmax must divide at
+0.99 × the figure and not at 1.01 ×; fmin must divide from both starts at
+1.01 × and not at 0.99 × (a "<X" figure: divide at X).  That is what "a new
+bisection lands within 1 %" says, under the bisection's own assumption of one
+edge, in two runs per figure instead of the search's 15 (30 for fmin); CI time
+for this part fell from 20 to 3 minutes on 2 cores.  It also checks that every clocked
 cell divides like its Verilog model at tt 27 °C and ss 125 °C at 1 GHz (the
 sign-off simulation).  `make temp-sweep` runs the rest.
 
