@@ -34,6 +34,8 @@ SLEW_TARGET = 75e-12            # spec max_transition, 20-80 %
 # buf_4's 20-80 % output slew into 70 fF at ss 1.08 V 125 °C does not meet SLEW_TARGET:
 # tests/unmet.csv holds the row; the test checks the figure stays what is stated there.
 BUF4_SS_SLEW = 133.7e-12        # the worse (rising) edge, measured on the extracted cell
+KIT_BUF4 = "sg13g2_buf_4"       # the kit's x4 buffer in the same bench (output X), for the row
+KIT_BUF4_SS_SLEW = 126.6e-12
 FULL = 0.02                     # full swing: within 2 % of VDD of the rail before each edge
 TIE_TOL = 1e-3                  # V: a tie output within 1 mV of its rail
 
@@ -67,14 +69,15 @@ def _head(spice, cells, corner):
             f".temp {temp:g}", ".option method=gear reltol=1e-4"], vdd
 
 
-def buffer_run(spice, cell, corner, load):
-    """One transient of `cell` (A driven by an extracted inv_1) into `load` ("fo4" or farads)."""
+def buffer_run(spice, cell, corner, load, out="Y"):
+    """One transient of `cell` (A driven by an extracted inv_1, its output pin `out` on the
+    bench's net y) into `load` ("fo4" or farads)."""
     lines, vdd = _head(spice, (INV, cell), corner)
     T = PERIOD
     lines += [f"Vdd vdd 0 {vdd:g}",
               f"Vsrc src 0 PULSE(0 {vdd:g} {T / 2:.6e} {EDGE:.6e} {EDGE:.6e} {T / 2 - EDGE:.6e} {T:.6e})",
               divbench._inst("drv", spice[INV], INV, {"A": "src", "Y": "a", "VDD": "vdd", "VSS": "vss"}),
-              divbench._inst("dut", spice[cell], cell, {"A": "a", "Y": "y", "VDD": "vdd", "VSS": "vss"}),
+              divbench._inst("dut", spice[cell], cell, {"A": "a", out: "y", "VDD": "vdd", "VSS": "vss"}),
               *_loads(spice, "y", load),
               f".tran {STEP:.6e} {(CYCLES + 0.5) * T:.6e}",
               ".control", "run", "set filetype=ascii", "write out.raw v(src) v(a) v(y)", ".endc",
@@ -169,6 +172,17 @@ def test_buf4_slew_into_block_load_at_ss(spice):
         return
     assert abs(slew / BUF4_SS_SLEW - 1) <= 0.02, \
         f"buf_4 ss slew {slew * 1e12:.1f} ps, stated {BUF4_SS_SLEW * 1e12:.1f} ps (tests/unmet.csv)"
+
+
+def test_kit_buf4_misses_the_block_load_slew_too(spice):
+    """The row's reference: the kit's sg13g2_buf_4 (Magic-extracted from the kit GDS) in the
+    same bench misses the 75 ps as well (the figure stated in tests/unmet.csv, within 2 %)."""
+    spice = dict(spice, **{KIT_BUF4: magic_extract(kit.path(kit.STDCELL_GDS), KIT_BUF4,
+                                                    run_dir=RUN / "pex" / KIT_BUF4)})
+    w = worst(buffer_run(spice, KIT_BUF4, "ss", BLOCK_LOAD, out="X"))
+    slew = max(v[1] for v in w.values())
+    assert slew > SLEW_TARGET and abs(slew / KIT_BUF4_SS_SLEW - 1) <= 0.02, \
+        f"kit buf_4 ss slew {slew * 1e12:.1f} ps, stated {KIT_BUF4_SS_SLEW * 1e12:.1f} ps (tests/unmet.csv)"
 
 
 @pytest.mark.parametrize("corner", sorted(CORNERS))
