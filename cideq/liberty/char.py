@@ -2,6 +2,7 @@
 
     python -m cideq.liberty.char --corner tt|ss|ff [--out FILE] [--workers 2]
         [--source extracted|kit-schematic|kit-extracted] [--cells cideq_inv_1,...] [--no-limits]
+        [--confirm COMMITTED]   (the brackets of the "confirmation" section, as CI runs them)
 
 Method (stated once, used everywhere; docs/liberty.md):
 
@@ -54,10 +55,12 @@ from __future__ import annotations
 
 import argparse
 import bisect
+import functools
 import os
 import re
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
@@ -65,7 +68,7 @@ from pathlib import Path
 
 from .. import kit
 from ..sim.extract import logical_lines
-from .write import Group, num_list, write_file, fmt
+from .write import Group, num_list, table, write_file, fmt
 
 REPO = Path(__file__).resolve().parents[2]
 RUN_ROOT = REPO / "build" / "run" / "char"
@@ -711,6 +714,16 @@ def bench_fmax(cell: CellDef, corner: Corner, source: str = "extracted",
     raise CharError(f"{report}: no fmax for {name} at {corner.key} {fmt(corner.temp)} C")
 
 
+def mpw_figure(period_ns: float) -> float:
+    """The CK min_pulse_width written for a shortest dividing period (ns)."""
+    return round(PERIOD_MARGIN * period_ns / 2, 4)
+
+
+def max_transition_figure(slew_ns: float) -> float:
+    """The CK max_transition written for a slowest dividing slew (ns)."""
+    return round(slew_ns / SLEW_MARGIN, 4)
+
+
 def min_period(cell: CellDef, corner: Corner, source: str = "extracted") -> float:
     """ns, rounded to 0.1 ps."""
     return round(PERIOD_MARGIN / bench_fmax(cell, corner, source), 4)
@@ -746,13 +759,18 @@ def search_min_period(nl: Netlist, slew_ns: float, folder: Path,
     """Shortest period (ns) of a 50 % duty CK with `slew_ns` edges at which the cell
     divides: geometric bisection from the geometric limit (edges of half the
     period) up to 4 x (that + 0.3 ns), which must divide; the passing end."""
-    tr = slew_ns * 1e-9 / (SLEW_HI - SLEW_LO)
-    lo = max(2 * tr * 1.001, 50e-12)
-    hi = 4 * (lo + 0.3e-9)
+    lo, hi = period_bounds(slew_ns)
     if not divides(nl, hi, slew_ns, folder / "hi"):
         raise CharError(f"{folder}: does not divide at {hi * 1e9:.4g} ns with a {slew_ns} ns "
                         f"CK slew")
     return geometric_bisect(lambda x, f: divides(nl, x, slew_ns, f), lo, hi, steps, folder) * 1e9
+
+
+def period_bounds(slew_ns: float) -> tuple[float, float]:
+    """s: (lo, hi) of search_min_period at CK slew `slew_ns`."""
+    tr = slew_ns * 1e-9 / (SLEW_HI - SLEW_LO)
+    lo = max(2 * tr * 1.001, 50e-12)
+    return lo, 4 * (lo + 0.3e-9)
 
 
 def geometric_bisect(passes, lo: float, hi: float, steps: int, folder: Path) -> float:
@@ -772,8 +790,7 @@ def search_max_slew(nl: Netlist, period: float, folder: Path,
     """Slowest CK slew (ns) at which the cell divides at `period` (s): bisection
     between the table's first slew (must divide) and the geometric limit (an
     edge of half the period) or 4 ns."""
-    lo = CK_SLEWS[0]
-    hi = min(0.999 * (SLEW_HI - SLEW_LO) * period / 2 * 1e9, 4.0)
+    lo, hi = slew_bounds(period)
     if not divides(nl, period, lo, folder / "lo"):
         raise CharError(f"{folder}: does not divide at {period * 1e9:.4g} ns with a "
                         f"{lo} ns CK slew")
@@ -786,6 +803,11 @@ def search_max_slew(nl: Netlist, period: float, folder: Path,
         else:
             hi = mid
     return lo
+
+
+def slew_bounds(period: float) -> tuple[float, float]:
+    """ns: (lo, hi) of search_max_slew at `period` (s)."""
+    return CK_SLEWS[0], min(0.999 * (SLEW_HI - SLEW_LO) * period / 2 * 1e9, 4.0)
 
 
 def interp(xs, ys, x) -> float:
@@ -852,6 +874,16 @@ RESET_OBSERVE = 1e-9               # s Q is watched after the later of CK edge a
 def reset_margin(rb_slew: float, ck_slew: float) -> float:
     """ns added to a recovery or removal boundary found with ramps of these slews (ns)."""
     return RESET_MARGIN + RESET_MARGIN_SLEW * (rb_slew + ck_slew)
+
+
+def reset_constraint_figure(boundary_ns: float, rb_slew: float, ck_slew: float) -> float:
+    """The recovery or removal written for a boundary (ns) found with these slews."""
+    return round(boundary_ns + reset_margin(rb_slew, ck_slew), 4)
+
+
+def reset_mpw_figure(width_ns: float) -> float:
+    """RESET_B's low min_pulse_width written for a shortest clearing pulse (ns)."""
+    return round(PERIOD_MARGIN * width_ns, 4)
 
 
 def _reset_ramps(slew_ns: float) -> float:
@@ -929,6 +961,12 @@ def release_run(nl: Netlist, before: float, rb_slew: float, ck_slew: float,
     return Release(t90, max(q[k:]) if k < len(q) else q[-1])
 
 
+def release_judged(r: Release, deadline: float, vdd: float) -> tuple[bool, bool]:
+    """(held, toggles) of one release run: Q stays below 10 % of VDD; Q reaches 90 % of VDD
+    by `deadline` (s after the CK edge: PUSHOUT x the reference's CK->Q time)."""
+    return r.qmax < 0.1 * vdd, r.t90 is not None and r.t90 <= deadline
+
+
 def search_release(nl: Netlist, rb_slew: float, ck_slew: float, folder: Path,
                    steps: int = RESET_STEPS) -> tuple[float, float]:
     """ns: (recovery, removal) boundaries of a release near a rising CK edge.
@@ -960,9 +998,8 @@ def search_release(nl: Netlist, rb_slew: float, ck_slew: float, folder: Path,
         if max(wh, wt) <= width * (1 + 1e-9):
             break
         x = sum(hold) / 2 if wh >= wt else sum(tog) / 2
-        r = release_run(nl, x, rb_slew, ck_slew, folder / f"b{k}")
-        held = r.qmax < 0.1 * vdd
-        toggles = r.t90 is not None and r.t90 <= deadline
+        held, toggles = release_judged(release_run(nl, x, rb_slew, ck_slew, folder / f"b{k}"),
+                                       deadline, vdd)
         if held:
             hold[0] = max(hold[0], x)
         else:
@@ -1011,18 +1048,342 @@ def pulse_clears(nl: Netlist, width: float, slew_ns: float, folder: Path) -> boo
     return max(q[k + 1:], default=q[-1]) < 0.1 * vdd
 
 
+def reset_pulse_bounds(slew_ns: float) -> tuple[float, float]:
+    """s: (lo, hi) of search_reset_pulse at RESET_B slew `slew_ns`."""
+    return 5e-12, 1e-9 + 2 * _reset_ramps(slew_ns)
+
+
 def search_reset_pulse(nl: Netlist, slew_ns: float, folder: Path,
                        steps: int = RESET_STEPS) -> float:
     """ns: the shortest clearing RESET_B low pulse at `slew_ns`, geometric bisection
     between 5 ps (must not clear) and 1 ns + two ramps (must clear); the passing end."""
-    tr = _reset_ramps(slew_ns)
-    lo, hi = 5e-12, 1e-9 + 2 * tr
+    lo, hi = reset_pulse_bounds(slew_ns)
     if not pulse_clears(nl, hi, slew_ns, folder / "hi"):
         raise CharError(f"{folder}: a {hi * 1e9:.3g} ns RESET_B pulse does not clear Q")
     if pulse_clears(nl, lo, slew_ns, folder / "lo"):
         raise CharError(f"{folder}: a {lo * 1e9:.3g} ns RESET_B pulse clears Q")
     return geometric_bisect(lambda x, f: pulse_clears(nl, x, slew_ns, f), lo, hi, steps,
                             folder) * 1e9
+
+
+# ============================================================= confirmation =
+# The regeneration test confirms each *searched* figure of a committed library by a bracket
+# instead of running its search again (characterize(..., confirm=Confirm(committed))).
+# Every search above is a bisection of a judge over a fixed grid: 2**steps equal steps,
+# geometric or linear, between its two ends; assuming, as a bisection does, that the judge
+# is monotone over the grid, it returns the grid point at the judge's boundary: the first
+# passing point (a period, a RESET_B pulse, a recovery: they pass above the boundary) or the
+# last (a CK slew, a removal: they pass below it).  Let [a, b] be the grid points whose
+# written figure is within the regeneration tolerance (check.within, TOL_TIME: 1 % or
+# 0.5 ps) of the committed figure.  Then "the search returns a point of [a, b]" is, under
+# the same assumption, two runs of the search's own judge: a first-passing search's judge
+# passes at b and fails at a - 1 (a last-passing one passes at a and fails at b + 1).  A side
+# needs no run when the search cannot return a point beyond it, unless the search checks
+# that end itself (RESET_B's 5 ps pulse must not clear, a release `span` after CK must hold
+# Q): then that end is run, as the search runs it.  The bracket thus asks exactly what the
+# full search would give at the grid's resolution, no more and no less: on every grid
+# point, with a scripted monotone judge, the search returns a point of [a, b] exactly when
+# the bracket holds (tests/test_liberty_format.py).  A bracket that does not hold has
+# either a committed figure out of tolerance or met a judge that is not monotone there
+# (seen at tt: cideq_tspc_div2_2 divides at 10 ns with 1.775 and 1.799 ns CK slews, not with
+# 1.787 ns; its search, whose path runs 1.787 ns, returned 1.775): then the search itself
+# runs and its figure decides, as a full regeneration would.
+
+
+@dataclass(frozen=True)
+class Grid:
+    """The points a bisection of `steps` steps between lo and hi can reach."""
+    lo: float
+    hi: float
+    steps: int
+    geometric: bool
+
+    @property
+    def n(self) -> int:
+        return 2 ** self.steps
+
+    def point(self, k: int) -> float:
+        """Grid point k (0: lo, n: hi) as the bisection computes it: the middle,
+        (a * b) ** 0.5 or (a + b) / 2, of the dyadic bracket it halves."""
+        if not 0 <= k <= self.n:
+            raise ValueError(f"grid point {k} outside 0..{self.n}")
+        return _grid_points(self)[k]
+
+
+@functools.lru_cache(maxsize=64)
+def _grid_points(g: Grid) -> tuple:
+    pts = [0.0] * (g.n + 1)
+    pts[0], pts[g.n] = g.lo, g.hi
+    todo = [(0, g.n)]
+    while todo:
+        ka, kb = todo.pop()
+        if kb - ka < 2:
+            continue
+        a, b, km = pts[ka], pts[kb], (ka + kb) // 2
+        pts[km] = (a * b) ** 0.5 if g.geometric else (a + b) / 2
+        todo += [(ka, km), (km, kb)]
+    return tuple(pts)
+
+
+@dataclass
+class Search:
+    """A limit search as its bracket sees it.  run(k): the search's judge simulated at grid
+    point k (judge() runs each point once); figure(k): the figure written when the search
+    returns k; first: it returns the first passing point, else the last; it can return
+    rmin..rmax; ends: {grid point: outcome} of the end checks it makes itself (a CharError
+    when they fail); full(): the figure of the search itself, run in full (searched() runs
+    it once)."""
+    name: str
+    grid: Grid
+    run: object
+    figure: object
+    first: bool
+    rmin: int
+    rmax: int
+    ends: dict
+    full: object = None
+    outcomes: dict = field(default_factory=dict)
+
+    def searched(self) -> float:
+        if "_searched" not in self.__dict__:
+            self._searched = self.full()
+        return self._searched
+
+    def judge(self, k: int) -> bool:
+        if k not in self.outcomes:
+            self.outcomes[k] = bool(self.run(k))
+        return self.outcomes[k]
+
+    def band(self, committed: float, within) -> tuple[int, int] | None:
+        """(a, b): the returnable points whose figure is within(committed, figure)."""
+        if "_figures" not in self.__dict__:
+            self._figures = [self.figure(k) for k in range(self.rmin, self.rmax + 1)]
+        ks = [self.rmin + m for m, f in enumerate(self._figures) if within(committed, f)]
+        if not ks:
+            return None
+        if ks[-1] - ks[0] + 1 != len(ks):
+            raise CharError(f"{self.name}: the figures are not monotone over the grid")
+        return ks[0], ks[-1]
+
+    def needs(self, a: int, b: int) -> list[tuple[int, bool]]:
+        """(grid point, outcome) the search returns a point of [a, b] on."""
+        if self.first:
+            k = a - 1
+            return [(b, True)] + ([(k, False)] if k >= self.rmin or k in self.ends else [])
+        k = b + 1
+        return [(a, True)] + ([(k, False)] if k <= self.rmax or k in self.ends else [])
+
+    def locate(self, a: int, b: int) -> int:
+        """The point the full search returns, once a bracket showed it lies in [a, b]:
+        bisection inside it with the (cached) judge."""
+        lo, hi = (a - 1, b) if self.first else (a, b + 1)
+        while hi - lo > 1:
+            m = (lo + hi) // 2
+            if self.judge(m) == self.first:
+                hi = m
+            else:
+                lo = m
+        return hi if self.first else lo
+
+
+@dataclass
+class Bracket:
+    """One bracket: the committed figure, the band of grid figures within tolerance of it
+    (None: no grid point is), the runs [(grid point, x, wanted, got)], whether they held;
+    when they did not, the figure of the full search (searched) or its error, and ok: the
+    runs held, or else the full search's figure is within tolerance of the committed one."""
+    name: str
+    committed: float
+    band: tuple | None
+    runs: list
+    held: bool = False
+    searched: float | None = None
+    error: str = ""
+    ok: bool = False
+
+    def __str__(self):
+        if self.band is None:
+            return (f"{self.name}: committed {self.committed:g}: no figure of the search within "
+                    f"tolerance -> FAILS")
+        runs = ", ".join(f"k{k} x={x:.6g} {'passes' if g else 'fails'}"
+                         f"{'' if g == w else ' (wanted ' + ('passes' if w else 'fails') + ')'}"
+                         for k, x, w, g in self.runs)
+        out = (f"{self.name}: committed {self.committed:g}, within tolerance "
+               f"{self.band[0]:g}..{self.band[1]:g}: {runs} -> {'holds' if self.held else 'does not hold'}")
+        if not self.held:
+            out += (f"; the full search: {self.error}" if self.error else
+                    f"; the full search gives {self.searched:g}" if self.searched is not None else "")
+            out += f" -> {'ok' if self.ok else 'FAILS'}"
+        return out
+
+
+def bracket(search: Search, committed: float, within, fallback: bool = True) -> Bracket:
+    """The bracket of `committed` on `search` (its runs stop at the first that fails it).
+    When it does not hold and some grid figure is within tolerance, with `fallback` the
+    search itself is run (once per Search) and decides, as a full regeneration would: a
+    bracket that fails either has a committed figure out of tolerance or met a judge that
+    is not monotone there, where only the search's own path gives its figure."""
+    band = search.band(committed, within)
+    if band is None:
+        return Bracket(search.name, committed, None, [])
+    runs = []
+    for k, want in search.needs(*band):
+        got = search.judge(k)
+        runs.append((k, search.grid.point(k), want, got))
+        if got != want:
+            break
+    held = all(w == g for _, _, w, g in runs)
+    b = Bracket(search.name, committed, (search.figure(band[0]), search.figure(band[1])), runs,
+                held=held, ok=held)
+    if not held and fallback and search.full is not None:
+        try:
+            b.searched = search.searched()
+        except CharError as e:
+            b.error = str(e)
+        else:
+            b.ok = within(committed, b.searched)
+    return b
+
+
+def _at(folder: Path, k: int) -> Path:
+    """A bracket run's folder: k<grid point> beside the search's own b<step> runs."""
+    return folder / f"k{k}"
+
+
+def period_search(nl: Netlist, slew_ns: float, folder: Path) -> Search:
+    """search_min_period's grid, judge (divides) and figure (min_pulse_width)."""
+    g = Grid(*period_bounds(slew_ns), LIMIT_STEPS, True)
+    return Search(f"{nl.subckt} CK min_pulse_width at slew {fmt(slew_ns)}", g,
+                  lambda k: divides(nl, g.point(k), slew_ns, _at(folder, k)),
+                  lambda k: mpw_figure(g.point(k) * 1e9), True, 1, g.n, {g.n: True},
+                  lambda: mpw_figure(search_min_period(nl, slew_ns, folder)))
+
+
+def slew_search(nl: Netlist, period: float, folder: Path) -> Search:
+    """search_max_slew's grid, judge (divides) and figure (CK max_transition)."""
+    g = Grid(*slew_bounds(period), LIMIT_STEPS, False)
+    return Search(f"{nl.subckt} CK max_transition", g,
+                  lambda k: divides(nl, period, g.point(k), _at(folder, k)),
+                  lambda k: max_transition_figure(g.point(k)), False, 0, g.n, {0: True},
+                  lambda: max_transition_figure(search_max_slew(nl, period, folder)))
+
+
+def reset_pulse_search(nl: Netlist, slew_ns: float, folder: Path) -> Search:
+    """search_reset_pulse's grid, judge (pulse_clears) and figure (RESET_B min_pulse_width)."""
+    g = Grid(*reset_pulse_bounds(slew_ns), RESET_STEPS, True)
+    return Search(f"{nl.subckt} RESET_B min_pulse_width at slew {fmt(slew_ns)}", g,
+                  lambda k: pulse_clears(nl, g.point(k), slew_ns, _at(folder, k)),
+                  lambda k: reset_mpw_figure(g.point(k) * 1e9), True, 1, g.n,
+                  {g.n: True, 0: False},
+                  lambda: reset_mpw_figure(search_reset_pulse(nl, slew_ns, folder)))
+
+
+def release_searches(nl: Netlist, rb_slew: float, ck_slew: float,
+                     folder: Path) -> tuple[Search, Search]:
+    """search_release's grid over the release offset, as two searches sharing its runs:
+    recovery (first point at which the edge toggles Q by the deadline of the reference
+    release `span` ahead, the grid's end, which is run first) and removal (last point at
+    which Q is held)."""
+    span = _release_span(rb_slew, ck_slew)
+    g = Grid(-span, span, RESET_STEPS, False)
+    vdd, runs, lock = nl.corner.vdd, {}, threading.Lock()     # the two share these runs
+
+    def judged(k):
+        with lock:
+            for x in (g.n, k):
+                if x not in runs:
+                    name = {g.n: "early", 0: "late"}.get(x) or _at(folder, x).name
+                    runs[x] = release_run(nl, g.point(x), rb_slew, ck_slew, folder / name)
+        if runs[g.n].t90 is None:
+            raise CharError(f"{folder}: a release {span * 1e9:.3g} ns ahead of CK does not "
+                            f"toggle Q")
+        return release_judged(runs[k], PUSHOUT * runs[g.n].t90, vdd)
+
+    def full(m):
+        with lock:
+            if "both" not in runs:
+                runs["both"] = search_release(nl, rb_slew, ck_slew, folder)
+        return reset_constraint_figure(runs["both"][m], rb_slew, ck_slew)
+
+    at = f"{nl.subckt} %s at RESET_B slew {fmt(rb_slew)}, CK slew {fmt(ck_slew)}"
+    rec = Search(at % "recovery", g, lambda k: judged(k)[1],
+                 lambda k: reset_constraint_figure(g.point(k) * 1e9, rb_slew, ck_slew),
+                 True, 1, g.n, {g.n: True, 0: False}, lambda: full(0))
+    rem = Search(at % "removal", g, lambda k: judged(k)[0],
+                 lambda k: reset_constraint_figure(-g.point(k) * 1e9, rb_slew, ck_slew),
+                 False, 0, g.n - 1, {0: True, g.n: False}, lambda: full(1))
+    return rec, rem
+
+
+def _preimage(figure, committed: float, raw: float) -> float:
+    """`raw`, checked to be written as `committed` by `figure`."""
+    if figure(raw) != committed:
+        raise CharError(f"{figure.__name__}({raw!r}) = {figure(raw)!r}, not the committed "
+                        f"{committed!r}")
+    return raw
+
+
+class Confirm:
+    """Bracket confirmation of the searched figures of `committed`, a library at the corner
+    characterize runs: characterize(..., confirm=Confirm(committed)) runs, in place of each
+    search, the bracket of its committed figure and stores the committed figure as that
+    search's result (so what derives from it, the output-slew limit and every
+    max_capacitance, is computed from it as usual); every table, leakage and capacitance is
+    simulated as usual.  A bracket that does not hold falls back to the search itself
+    (bracket()); after the runs, characterize raises CharError naming every figure neither
+    confirmed (and writes no file).  searches[key] keeps each Search with its runs and
+    brackets[key] its Bracket; key = (cell, entry, index): entry max_transition (index 0),
+    min_pulse_width and reset_min_pulse_width (slew index), recovery and removal ((i, j))."""
+
+    def __init__(self, committed: Group):
+        from .check import TOL_TIME, arc_table, within
+        self.lib = committed
+        self.within = lambda a, b: within(a, b, TOL_TIME)
+        self._table = lambda cell, arc: table(arc_table(committed, cell, arc))[2]
+        self.searches: dict = {}
+        self.brackets: dict = {}
+
+    @property
+    def failed(self) -> list:
+        return [b for b in self.brackets.values() if not b.ok]
+
+    def _check(self, key, search: Search, committed: float):
+        self.searches[key] = search
+        self.brackets[key] = bracket(search, committed, self.within)
+
+    def max_slew(self, cell: CellDef, nl: Netlist, folder: Path) -> float:
+        """Result.max_slew: CK max_transition, confirmed (search_max_slew at SLOW_PERIOD)."""
+        c = float(self.lib.one("cell", cell.name).one("pin", "CK").get("max_transition"))
+        self._check((cell.name, "max_transition", 0), slew_search(nl, SLOW_PERIOD, folder), c)
+        return _preimage(max_transition_figure, c, c * SLEW_MARGIN)
+
+    def min_period(self, cell: CellDef, nl: Netlist, i: int, slew_ns: float,
+                   folder: Path) -> float:
+        """Result.pmin[i]: CK min_pulse_width at slew i, confirmed (search_min_period)."""
+        c = self._table(cell.name, "CK->CK:min_pulse_width:rise_constraint")[0][i]
+        self._check((cell.name, "min_pulse_width", i), period_search(nl, slew_ns, folder), c)
+        return _preimage(mpw_figure, c, 2 * c / PERIOD_MARGIN)
+
+    def release(self, cell: CellDef, nl: Netlist, i: int, j: int,
+                folder: Path) -> tuple[float, float]:
+        """(Result.recovery, Result.removal)[(i, j)], both confirmed (search_release)."""
+        rs, cs = RESET_AXIS[i], CK_AXIS[j]
+        out = []
+        for entry, search in zip(("recovery", "removal"), release_searches(nl, rs, cs, folder)):
+            c = self._table(cell.name, f"CK->{cell.reset}:{entry}_rising:rise_constraint")[i][j]
+            self._check((cell.name, entry, (i, j)), search, c)
+            out.append(_preimage(lambda x: reset_constraint_figure(x, rs, cs), c,
+                                 c - reset_margin(rs, cs)))
+        return out[0], out[1]
+
+    def reset_pulse(self, cell: CellDef, nl: Netlist, i: int, slew_ns: float,
+                    folder: Path) -> float:
+        """Result.rpulse[i]: RESET_B min_pulse_width at slew i, confirmed (search_reset_pulse)."""
+        rb = cell.reset
+        c = self._table(cell.name, f"{rb}->{rb}:min_pulse_width:fall_constraint")[0][i]
+        self._check((cell.name, "reset_min_pulse_width", i),
+                    reset_pulse_search(nl, slew_ns, folder), c)
+        return _preimage(reset_mpw_figure, c, c / PERIOD_MARGIN)
 
 
 # ================================================================ library ===
@@ -1069,7 +1430,7 @@ class Result:
     def reset_constraints(self) -> dict:
         """{"recovery_rising": rows, "removal_rising": rows}: the boundaries + reset_margin
         (ns, rounded to 0.1 ps), rows over RESET_AXIS, columns over CK_AXIS."""
-        return {key: [[round(res[(i, j)] + reset_margin(RESET_AXIS[i], CK_AXIS[j]), 4)
+        return {key: [[reset_constraint_figure(res[(i, j)], RESET_AXIS[i], CK_AXIS[j])
                        for j in range(len(CK_AXIS))] for i in range(len(RESET_AXIS))]
                 for key, res in (("recovery_rising", self.recovery),
                                  ("removal_rising", self.removal))}
@@ -1077,16 +1438,16 @@ class Result:
     @property
     def reset_mpw(self) -> list[float]:
         """RESET_B's low min_pulse_width (ns) at each RESET_SLEWS slew."""
-        return [round(PERIOD_MARGIN * self.rpulse[i], 4) for i in sorted(self.rpulse)]
+        return [reset_mpw_figure(self.rpulse[i]) for i in sorted(self.rpulse)]
 
     @property
     def mpw(self) -> list[float]:
         """min_pulse_width (ns) at each CK table slew (high = low)."""
-        return [round(PERIOD_MARGIN * self.pmin[i] / 2, 4) for i in sorted(self.pmin)]
+        return [mpw_figure(self.pmin[i]) for i in sorted(self.pmin)]
 
     @property
     def ck_max_transition(self) -> float | None:
-        return round(self.max_slew / SLEW_MARGIN, 4) if self.max_slew is not None else None
+        return max_transition_figure(self.max_slew) if self.max_slew is not None else None
 
     def output_slew_limit(self) -> float | None:
         """CK slew (ns) at which min_pulse_width reaches min_period (the table's last
@@ -1340,9 +1701,11 @@ def sim_point(cell: CellDef, nl: Netlist, slew: float, load: float, folder: Path
     raise CharError(f"{cell.name}: no timing")
 
 
-def _reset_jobs(c: CellDef, nl: Netlist, res: Result, run_root: Path, limits: bool) -> list:
+def _reset_jobs(c: CellDef, nl: Netlist, res: Result, run_root: Path, limits: bool,
+                confirm: Confirm | None = None) -> list:
     """(callable, store) of a resettable divider's clear arc points and, with limits,
-    its recovery, removal and RESET_B pulse-width searches."""
+    its recovery, removal and RESET_B pulse-width searches (with `confirm`, their
+    brackets)."""
     jobs = []
     for i, s in enumerate(RESET_SLEWS):
         for j, ld in enumerate(c.loads):
@@ -1354,23 +1717,34 @@ def _reset_jobs(c: CellDef, nl: Netlist, res: Result, run_root: Path, limits: bo
     for i, rs in enumerate(RESET_AXIS):
         for j, cs in enumerate(CK_AXIS):
             folder = run_root / c.name / f"release_r{i}_c{j}"
-            jobs.append((lambda rs=rs, cs=cs, folder=folder: search_release(nl, rs, cs, folder),
+            jobs.append((lambda i=i, j=j, rs=rs, cs=cs, folder=folder:
+                         search_release(nl, rs, cs, folder)
+                         if confirm is None else confirm.release(c, nl, i, j, folder),
                          lambda v, i=i, j=j: (res.recovery.__setitem__((i, j), v[0]),
                                               res.removal.__setitem__((i, j), v[1]))))
     for i, rs in enumerate(RESET_SLEWS):
         folder = run_root / c.name / f"reset_pulse_s{i}"
-        jobs.append((lambda rs=rs, folder=folder: search_reset_pulse(nl, rs, folder),
+        jobs.append((lambda rs=rs, i=i, folder=folder: search_reset_pulse(nl, rs, folder)
+                     if confirm is None else confirm.reset_pulse(c, nl, i, rs, folder),
                      lambda v, i=i: res.rpulse.__setitem__(i, v)))
     return jobs
 
 
 def characterize(out: Path | None = LIB_PATH, cells=None, source: str = "extracted",
                  workers: int = 2, run_root: Path | None = None,
-                 log=print, corner: Corner = TT, limits: bool = True) -> Group:
+                 log=print, corner: Corner = TT, limits: bool = True,
+                 confirm: Confirm | None = None) -> Group:
     """Simulate every table point of `cells` (default: all) at `corner` and write `out`.
-    run_root defaults to build/run/char/<corner>."""
+    run_root defaults to build/run/char/<corner>.
+
+    With `confirm` (a Confirm of the committed library at `corner`), each limit search is
+    replaced by the bracket of its committed figure (the search runs only where the bracket
+    does not hold) and the committed figure is written in its place; CharError after the
+    run, and no file, if a figure is not confirmed (see "confirmation" above)."""
     if workers < 1:
         raise CharError("workers must be >= 1")
+    if confirm is not None and not limits:
+        raise CharError("confirm needs the limits")
     names = list(cells) if cells else list(CELLS)
     defs = []
     for n in names:
@@ -1387,12 +1761,6 @@ def characterize(out: Path | None = LIB_PATH, cells=None, source: str = "extract
             netlists[c.name] = nl
             extractors[c.name] = nl.extractor
 
-    def run(jobs):
-        with ThreadPoolExecutor(max_workers=workers) as pool:
-            futs = [(pool.submit(f), store) for f, store in jobs]
-            for fut, store in futs:
-                store(fut.result())
-
     # 1. the dividers' slow-edge limit: it is CK's max_transition and the last CK
     #    table slew (a table point past the slowest dividing edge cannot be measured)
     first = []
@@ -1400,23 +1768,33 @@ def characterize(out: Path | None = LIB_PATH, cells=None, source: str = "extract
         if c.kind == "div2" and limits and c.name in netlists:
             res = results[c.name]
             res.min_period = min_period(c, corner, source)
-            first.append((lambda nl=netlists[c.name], folder=run_root / c.name / "slow_edge":
-                          search_max_slew(nl, SLOW_PERIOD, folder),
+            first.append((lambda c=c, nl=netlists[c.name], folder=run_root / c.name / "slow_edge":
+                          search_max_slew(nl, SLOW_PERIOD, folder) if confirm is None
+                          else confirm.max_slew(c, nl, folder),
                           lambda v, res=res: setattr(res, "max_slew", v)))
-    log(f"characterizing {', '.join(names)} from {source} at {corner.model} {fmt(corner.vdd)} V "
-        f"{fmt(corner.temp)} C")
-    run(first)
-    for c in defs:
-        res = results[c.name]
-        if res.max_slew is not None:
-            top = res.ck_max_transition
-            if top <= c.slews[-2]:
-                raise CharError(f"{c.name}: CK max_transition {top} ns at {corner.key} is below "
-                                f"the table slew {c.slews[-2]} ns")
-            res.cell = replace(c, slews=tuple(c.slews[:-1]) + (top,))
 
-    # 2. every table point, leakage and the period / pulse-width searches
-    jobs = []          # (callable, store)
+    # 2. every table point, leakage and the period / pulse-width searches; a divider's
+    #    last CK slew (its table row and period search) waits for step 1, the rest runs
+    #    beside it
+    def slew_jobs(name, nl, rows):
+        res = results[name]
+        c = res.cell
+        jobs = []
+        for i in rows:
+            for j, ld in enumerate(c.loads):
+                jobs.append((lambda c=c, nl=nl, s=c.slews[i], ld=ld, i=i, j=j:
+                             sim_point(c, nl, s, ld, point_dir(c.name, i, j, run_root)),
+                             lambda v, res=res, i=i, j=j: res.points.__setitem__((i, j), v)))
+        if c.kind == "div2" and limits:
+            for i in rows:
+                folder = run_root / c.name / f"period_s{i}"
+                jobs.append((lambda c=c, nl=nl, i=i, sl=c.slews[i], folder=folder:
+                             search_min_period(nl, sl, folder) if confirm is None
+                             else confirm.min_period(c, nl, i, sl, folder),
+                             lambda v, res=res, i=i: res.pmin.__setitem__(i, v)))
+        return jobs
+
+    jobs, later = [], []          # (callable, store)
     for name, nl in netlists.items():
         res = results[name]
         c = res.cell
@@ -1424,11 +1802,10 @@ def characterize(out: Path | None = LIB_PATH, cells=None, source: str = "extract
             jobs.append((lambda nl=nl, c=c: sim_tie_leakage(nl, run_root / c.name / "leakage"),
                          lambda v, res=res, c=c: res.leakage.update(_tie_checked(c, v))))
             continue
-        for i, s in enumerate(c.slews):
-            for j, ld in enumerate(c.loads):
-                jobs.append((lambda c=c, nl=nl, s=s, ld=ld, i=i, j=j:
-                             sim_point(c, nl, s, ld, point_dir(c.name, i, j, run_root)),
-                             lambda v, res=res, i=i, j=j: res.points.__setitem__((i, j), v)))
+        n = len(c.slews) - (1 if c.kind == "div2" and limits else 0)
+        jobs += slew_jobs(name, nl, range(n))
+        if n < len(c.slews):
+            later.append((name, nl, range(n, len(c.slews))))
         if c.kind == "comb":
             jobs.append((lambda nl=nl, c=c: sim_comb_leakage(nl, run_root / c.name / "leakage",
                                                              c.invert),
@@ -1436,18 +1813,47 @@ def characterize(out: Path | None = LIB_PATH, cells=None, source: str = "extract
         else:
             jobs.append((lambda nl=nl, c=c: sim_div_leakage(nl, run_root / c.name / "leakage"),
                          lambda v, res=res: res.leakage.update(v)))
-        if c.kind == "div2" and limits:
-            for i, sl in enumerate(c.slews):
-                folder = run_root / c.name / f"period_s{i}"
-                jobs.append((lambda nl=nl, sl=sl, folder=folder: search_min_period(nl, sl, folder),
-                             lambda v, res=res, i=i: res.pmin.__setitem__(i, v)))
         if c.kind == "div2" and c.reset:
-            jobs += _reset_jobs(c, nl, res, run_root, limits)
-    log(f"  {len(first)} slow-edge searches, then {len(jobs)} jobs, {workers} workers")
-    run(jobs)
+            jobs += _reset_jobs(c, nl, res, run_root, limits, confirm)
+    log(f"characterizing {', '.join(names)} from {source} at {corner.model} {fmt(corner.vdd)} V "
+        f"{fmt(corner.temp)} C")
+    log(f"  {len(first)} slow-edge {'brackets' if confirm else 'searches'} beside "
+        f"{len(jobs)} jobs, then {sum(len(r) for *_, r in later)} slews' jobs, {workers} workers")
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        def submit(jobs):
+            return [(pool.submit(f), store) for f, store in jobs]
+
+        def collect(futs):
+            for fut, store in futs:
+                store(fut.result())
+        try:
+            futs1, futs2 = submit(first), submit(jobs)
+            collect(futs1)
+            for c in defs:
+                res = results[c.name]
+                if res.max_slew is not None:
+                    top = res.ck_max_transition
+                    if top <= c.slews[-2]:
+                        raise CharError(f"{c.name}: CK max_transition {top} ns at {corner.key} "
+                                        f"is below the table slew {c.slews[-2]} ns")
+                    res.cell = replace(c, slews=tuple(c.slews[:-1]) + (top,))
+            futs3 = submit([j for name, nl, rows in later for j in slew_jobs(name, nl, rows)])
+            collect(futs2)
+            collect(futs3)
+        except BaseException:
+            pool.shutdown(wait=True, cancel_futures=True)
+            raise
     ordered = [results[n] for n in names]
     out_slew = apply_output_limit(ordered)
     lib = library(ordered, source, extractors, corner, out_slew)
+    if confirm is not None:
+        bad, bs = confirm.failed, confirm.brackets.values()
+        log(f"  {len(bs)} searched figures: {sum(b.held for b in bs)} confirmed by their "
+            f"bracket, {sum(b.ok and not b.held for b in bs)} by their search, "
+            f"{len(bad)} not confirmed")
+        if bad:
+            raise CharError(f"{len(bad)} committed limit(s) not confirmed:\n"
+                            + "\n".join(map(str, bad)))
     if out is not None:
         write_file(lib, Path(out), header=HEADER)
         log(f"wrote {out} in {time.time() - t_start:.0f} s")
@@ -1470,6 +1876,9 @@ def main(argv=None) -> int:
     ap.add_argument("--no-limits", action="store_true",
                     help="skip min_period, min_pulse_width, max_transition, max_capacitance")
     ap.add_argument("--run-dir", default="", help="default build/run/char/<corner>")
+    ap.add_argument("--confirm", default="", metavar="COMMITTED",
+                    help="bracket each searched figure of this library instead of searching "
+                         "(it is written as committed; exit 1 if a bracket fails)")
     a = ap.parse_args(argv)
     corner = CORNERS[a.corner]
     out = Path(a.out) if a.out else corner.path
@@ -1477,9 +1886,11 @@ def main(argv=None) -> int:
         print(f"error: no folder {out.parent} for {out}", file=sys.stderr)
         return 2
     try:
+        from .write import read
+        confirm = Confirm(read(a.confirm)) if a.confirm else None
         characterize(out, [c for c in a.cells.split(",") if c] or None, a.source,
                      a.workers, Path(a.run_dir) if a.run_dir else None,
-                     corner=corner, limits=not a.no_limits)
+                     corner=corner, limits=not a.no_limits, confirm=confirm)
     except (CharError, kit.NoKit) as e:
         print(f"error: {e}", file=sys.stderr)
         return 1

@@ -103,11 +103,11 @@ def resim_value(cdef, nl, group: Group, name: str, x1: float, x2, folder: Path) 
         return char.sim_clear_point(nl, x1, x2, folder)[name]
     if ttype in ("recovery_rising", "removal_rising"):
         f = char.search_recovery if ttype.startswith("recovery") else char.search_removal
-        return round(f(nl, x1, x2, folder) + char.reset_margin(x1, x2), 4)
+        return char.reset_constraint_figure(f(nl, x1, x2, folder), x1, x2)
     if ttype == "min_pulse_width":
         if cdef.reset and (group.get("related_pin") or "").strip('"') == cdef.reset:
-            return round(char.PERIOD_MARGIN * char.search_reset_pulse(nl, x1, folder), 4)
-        return round(char.PERIOD_MARGIN * char.search_min_period(nl, x1, folder) / 2, 4)
+            return char.reset_mpw_figure(char.search_reset_pulse(nl, x1, folder))
+        return char.mpw_figure(char.search_min_period(nl, x1, folder))
     return char.sim_point(cdef, nl, x1, x2, folder)[name]
 
 
@@ -146,6 +146,28 @@ IGNORED = {"comment", "date", "revision"}
 CAP_ATTRS = {"capacitance", "rise_capacitance", "fall_capacitance", "min_capacitance",
              "max_capacitance", "default_inout_pin_cap", "default_input_pin_cap",
              "default_output_pin_cap"}
+
+
+def within(a: float, b: float, tol=TOL_TIME) -> bool:
+    """The regeneration rule for one number: |a - b| <= max(rel x max(|a|, |b|), abs) of
+    `tol` = (rel, abs); NaN equals only NaN."""
+    if math.isnan(a) or math.isnan(b):
+        return math.isnan(a) and math.isnan(b)
+    rel, abs_ = tol
+    return abs(a - b) <= max(rel * max(abs(a), abs(b)), abs_)
+
+
+def tolerance_edges(x: float, tol=TOL_TIME, step: float = 1e-4) -> tuple:
+    """The figures on a `step` grid (0.1 ps: a written limit's resolution) at the edges of
+    within(., x, tol): (last within above x, first past it above, last within below, first
+    past it below)."""
+    base, out = round(x / step), []
+    for d in (1, -1):
+        m = 0
+        while within(round((base + m + d) * step, 10), x, tol):
+            m += d
+        out += [round((base + m) * step, 10), round((base + m + d) * step, 10)]
+    return tuple(out)
 
 
 def _tol(path: list[str], group: Group, attr: str):
@@ -189,9 +211,8 @@ def _cmp_value(where, old, new, tol, out):
     if len(ov) != len(nv):
         out.append(f"{where}: {len(ov)} numbers, now {len(nv)}")
         return
-    rel, abs_ = tol
     for k, (a, b) in enumerate(zip(ov, nv)):
-        if abs(a - b) > max(rel * max(abs(a), abs(b)), abs_) or math.isnan(a) != math.isnan(b):
+        if not within(a, b, tol):
             out.append(f"{where}[{k}]: committed {a:g}, regenerated {b:g}")
 
 
