@@ -243,6 +243,15 @@ def test_constraint_axes_are_times_in_regen():
         assert (len(diff) == 1 and "index_2" in diff[0]) if bad else diff == [], (axis, diff)
 
 
+def test_tolerance_edges():
+    """The committed figures the bracket gates move a limit to: 0.1 ps steps at the edges of
+    1 % or 0.5 ps."""
+    assert check.tolerance_edges(0.1629) == (0.1645, 0.1646, 0.1613, 0.1612)
+    # 0.5 ps exactly: the float difference decides, as it does in regen_compare
+    assert check.tolerance_edges(0.0351) == (0.0355, 0.0356, 0.0347, 0.0346)
+    assert check.tolerance_edges(-0.1675) == (-0.1659, -0.1658, -0.1691, -0.1692)
+
+
 def test_clock_limits_are_written():
     """min_period, min_pulse_width (high = low, 5 slews), CK max_transition and the
     outputs' max_capacitance come from the limit results, not from the table ends."""
@@ -261,3 +270,151 @@ def test_clock_limits_are_written():
     for cell, pin in (("cideq_tspc_div2", "Q"), ("cideq_inv_1", "Y")):
         c = float(lib.one("cell", cell).one("pin", pin).get("max_capacitance"))
         assert 0.001 < c < 0.18, (cell, c)
+
+
+# ---- the bracket confirmation (char.Confirm) against the searches, scripted judges ----
+
+def _fake_nl():
+    return char.Netlist(Path("fake.spice"), "fake", [], corner=char.TT)
+
+
+def _candidates(fig, r, lo_k, hi_k):
+    """Committed figures around the search's figure F = fig(r): F, its neighbours' figures,
+    and on the 0.1 ps grid the last one within tolerance of F and the first past it, each
+    side (check.tolerance_edges)."""
+    f = fig(r)
+    out = {f} | {fig(k) for k in range(max(lo_k, r - 3), min(hi_k, r + 3) + 1)}
+    return sorted(out | set(check.tolerance_edges(f)))
+
+
+def _some(k, n):
+    """The grid points whose brackets are checked (each is costly in Python): every 16th,
+    and the three at each end."""
+    return k % 16 == 5 or k <= 2 or k >= n - 2
+
+
+def _check_brackets(make_search, r, counter, most_runs):
+    """Every candidate committed figure: the bracket holds exactly when the search's figure
+    is within tolerance of it, with at most `most_runs` judge runs (and then locates r);
+    with the fallback to the full search, the verdict is the same."""
+    s0 = make_search()
+    for c in _candidates(s0.figure, r, s0.rmin, s0.rmax):
+        s = make_search()
+        counter[0] = 0
+        b = char.bracket(s, c, check.within, fallback=False)
+        want = check.within(c, s.figure(r))
+        assert b.held == b.ok == want, (s.name, r, c, str(b))
+        assert counter[0] <= most_runs, (s.name, r, c, counter[0], str(b))
+        if b.held:
+            assert s.locate(*s.band(c, check.within)) == r, (s.name, r, c)
+        elif b.band is not None:
+            b = char.bracket(s, c, check.within)
+            assert not b.held and b.ok == want and b.searched == s.figure(r), (s.name, r, c, str(b))
+
+
+def test_brackets_equal_the_geometric_searches(monkeypatch):
+    """search_min_period and search_reset_pulse with a judge that passes from grid point t
+    on: they return grid point max(1, t) as Grid.point computes it (every t), and the
+    bracket of a committed figure holds exactly when that result's figure is within the
+    regeneration tolerance of it, in at most 2 runs (the t of _some; committed figures of
+    _candidates: the tolerance's edges on the 0.1 ps grid); CK slews 18.6 ps and 0.64 ns,
+    RESET_B slews 18.6 ps and 1.263 ns."""
+    nl, calls = _fake_nl(), [0]
+
+    def judge(t_x):
+        def f(x):
+            calls[0] += 1
+            return x >= t_x
+        return f
+
+    for slew in (char.CK_SLEWS[0], char.CK_SLEWS[-1]):
+        g = char.Grid(*char.period_bounds(slew), char.LIMIT_STEPS, True)
+        for t in range(0, g.n + 1):
+            f = judge(g.point(t))
+            monkeypatch.setattr(char, "divides", lambda nl, x, s, folder, f=f: f(x))
+            r = max(1, t)
+            assert char.search_min_period(nl, slew, Path("x")) == g.point(r) * 1e9, (slew, t)
+            if _some(t, g.n):
+                _check_brackets(lambda: char.period_search(nl, slew, Path("x")), r, calls, 2)
+    for slew in (char.RESET_SLEWS[0], char.RESET_SLEWS[-1]):
+        g = char.Grid(*char.reset_pulse_bounds(slew), char.RESET_STEPS, True)
+        for t in range(1, g.n + 1):
+            f = judge(g.point(t))
+            monkeypatch.setattr(char, "pulse_clears", lambda nl, x, s, folder, f=f: f(x))
+            assert char.search_reset_pulse(nl, slew, Path("x")) == g.point(t) * 1e9, (slew, t)
+            if _some(t, g.n):
+                _check_brackets(lambda: char.reset_pulse_search(nl, slew, Path("x")), t, calls, 2)
+
+
+def test_brackets_equal_the_slew_search(monkeypatch):
+    """search_max_slew with a judge that passes up to grid point t returns point t (the
+    far end when it passes there; every t), and its bracket holds exactly when that figure
+    is within tolerance, in at most 2 runs (the t of _some)."""
+    nl, calls = _fake_nl(), [0]
+    g = char.Grid(*char.slew_bounds(char.SLOW_PERIOD), char.LIMIT_STEPS, False)
+    for t in range(0, g.n + 1):
+        def divides(nl, period, slew, folder, t_x=g.point(t)):
+            calls[0] += 1
+            return slew <= t_x
+        monkeypatch.setattr(char, "divides", divides)
+        assert char.search_max_slew(nl, char.SLOW_PERIOD, Path("x")) == g.point(t), t
+        if _some(t, g.n):
+            _check_brackets(lambda: char.slew_search(nl, char.SLOW_PERIOD, Path("x")), t, calls, 2)
+
+
+def test_brackets_equal_the_release_search(monkeypatch):
+    """search_release with a release that holds Q up to grid point h and toggles it from
+    point t > h on (a late or partial toggle between): it returns recovery = point t,
+    removal = -point h (every h with a few t, every t with a few h), and each bracket holds
+    exactly when that figure is within tolerance, in at most 2 runs besides the reference
+    (the early release; h and t of _some); at the smallest and the largest slews."""
+    nl, calls = _fake_nl(), [0]
+    vdd = nl.corner.vdd
+    for rs, cs in ((char.RESET_AXIS[0], char.CK_AXIS[0]), (char.RESET_AXIS[-1], char.CK_AXIS[-1])):
+        g = char.Grid(-char._release_span(rs, cs), char._release_span(rs, cs),
+                      char.RESET_STEPS, False)
+        n = g.n
+        pairs = {(h, t) for h in range(0, n) for t in {h + 1, h + 2, h + 7, n} if t <= n}
+        pairs |= {(h, t) for t in range(1, n + 1) for h in {0, t - 1, t - 3, t // 2} if 0 <= h < t}
+        for h, t in sorted(pairs):
+            def release_run(nl, x, rb, ck, folder, xh=g.point(h), xt=g.point(t)):
+                calls[0] += 1
+                if x >= xt:
+                    return char.Release(20e-12, vdd)
+                return char.Release(None, 0.0 if x <= xh else 0.5 * vdd)
+            monkeypatch.setattr(char, "release_run", release_run)
+            rec, rem = char.search_release(nl, rs, cs, Path("x"))
+            assert (rec, rem) == (g.point(t) * 1e9, -g.point(h) * 1e9), (rs, cs, h, t)
+            if _some(t, n) and _some(h, n):
+                _check_brackets(lambda: char.release_searches(nl, rs, cs, Path("x"))[0], t,
+                                calls, 3)
+                _check_brackets(lambda: char.release_searches(nl, rs, cs, Path("x"))[1], h,
+                                calls, 3)
+
+
+def test_a_non_monotone_judge_falls_back_to_the_search(monkeypatch):
+    """As seen at tt for cideq_tspc_div2_2's CK slew (10 ns period): the judge passes up to
+    grid point 151, fails at 152, passes again at 153 and fails from 154 on.  The search
+    returns 151 (its path runs 152); the bracket of that figure needs a failure at 153 and
+    does not hold, so the search itself runs and confirms it; a committed figure 0.1 ps
+    past the tolerance still fails, and one inside, whose bracket holds, passes."""
+    nl = _fake_nl()
+    g = char.Grid(*char.slew_bounds(char.SLOW_PERIOD), char.LIMIT_STEPS, False)
+    passing = {k for k in range(0, 152)} | {153}
+
+    def divides(nl, period, slew, folder):
+        k = min(range(g.n + 1), key=lambda m: abs(g.point(m) - slew))
+        assert g.point(k) == slew
+        return k in passing
+    monkeypatch.setattr(char, "divides", divides)
+    assert char.search_max_slew(nl, char.SLOW_PERIOD, Path("x")) == g.point(151)
+    s = char.slew_search(nl, char.SLOW_PERIOD, Path("x"))
+    fig = s.figure(151)
+    b = char.bracket(s, fig, check.within)
+    assert not b.held and b.ok and b.searched == fig, str(b)
+    up_in, up_past, down_in, down_past = check.tolerance_edges(fig)
+    for c, ok in ((up_past, False), (down_past, False), (down_in, True)):
+        b = char.bracket(s, c, check.within)
+        assert b.ok == ok, (c, str(b))
+    b = char.bracket(s, up_in, check.within)
+    assert b.ok, str(b)

@@ -57,7 +57,7 @@ database.  Each rule's text is a `check.*` row of the rule table
 | `reports/temp_sweep.csv` | the divider figures, written by `make temp-sweep`, committed; CI measures part of it again |
 | `cells/<name>/` | a cell's generator (`<name>.py`) and Verilog model (`<name>.v`) |
 | `cdl/` | hand-written schematics, one per cell |
-| `lef/`, `lib/` | generated LEF and Liberty (typ 1.20 V 27 °C, slow 1.08 V 125 °C, fast 1.32 V −40 °C), committed; CI regenerates and compares |
+| `lef/`, `lib/` | generated LEF and Liberty (typ 1.20 V 27 °C, slow 1.08 V 125 °C, fast 1.32 V −40 °C), committed; CI regenerates the tables, confirms the searched limits by bracket (docs/liberty.md) and compares |
 | `docs/liberty.md` | Liberty corners, clock limits and the independent cross-check |
 | `flow/div16/spec.csv` | the block's spec: clocks, uncertainty, derates, limits, loads, corner ↔ Liberty ↔ RC |
 | `cideq/` | the tool: rule table, geometry, template, checks, sign-off runners |
@@ -136,7 +136,7 @@ resettable `cideq_msr_div2` at least 1.3 × (issue 8; lowest 1.38 × at ff 125 �
 | extraction + ngspice | Magic extraction, the divider bench (docs/bench.md): every clocked cell divides like its Verilog model at tt 27 °C and ss 125 °C; fmax at tt 27 °C and ss 125 °C and fmin at ff 125 °C measured again within 1 % of the committed report; its bisection, criteria and driver rule gated on synthetic waveforms | tests/test_bench_report.py, tests/test_divbench_gates.py |
 | independent cross-check | `cideq.sim.xcheck`, a separately written bench (own PWL stimulus, `.meas` measurement): every figure of the report at tt and ss confirmed when `make temp-sweep` writes it, the rows at tt 27 °C and ss 125 °C again in CI; damaged copies (a figure doubled, a delay from the falling CK edge, fmin in place of fmax, values just past each tolerance) fail, values just inside pass | tests/test_xcheck.py, tests/cases/damage_report.py |
 | LEF | regenerated from the GDS, equal byte for byte; pins on their net's metal; every signal pin has an on-grid access point | tests/test_lef.py |
-| Liberty | three corners (docs/liberty.md): OpenSTA reads each; one arc per cell (and for `cideq_msr_div2` its clear arc, recovery, removal and both pulse widths) re-simulated within max(5 %, 2 ps); a fresh characterization within 1 % (0.5 ps); Verilog `specify` delays (and `$recrem`) from the typical file | tests/test_liberty_committed.py, tests/test_liberty_format.py |
+| Liberty | three corners (docs/liberty.md): OpenSTA reads each; one arc per cell (and for `cideq_msr_div2` its clear arc, recovery, removal and both pulse widths) re-simulated within max(5 %, 2 ps); a fresh characterization within 1 % (0.5 ps) (tables simulated afresh, each searched limit confirmed by a two-run bracket of its search, the search itself where the bracket does not hold); Verilog `specify` delays (and `$recrem`) from the typical file | tests/test_liberty_committed.py, tests/test_liberty_format.py |
 | clock and reset limits | `min_period`, `min_pulse_width`, CK `max_transition`, output `max_capacitance` measured per corner; RESET_B's recovery, removal and low pulse width (`cideq_msr_div2`, docs/liberty.md "Reset"); OpenSTA at ss and ff: 1 % past each fails, 1 % inside passes | tests/test_liberty_limits.py |
 | Liberty cross-check | `cideq.liberty.xsim`, a separately written bench (a ramp through `cideq_inv_1`, thresholds from the file): every entry type at every corner, the reset entries with their own searches; damaged copies fail; each new tolerance just past fails and just inside passes | tests/test_liberty_xsim.py, tests/cases/damage_liberty.py |
 | block | div16 (below: `cideq_buf_4` on the input, `cideq_tspc_div2_2`, `cideq_tspc_div2`, two `cideq_msr_div2` on `reset_b`, a `cideq_buf_16` on each output, taps, fill) through ORFS on `CideqTallSite`; the routed block holds exactly the instances of div16.v; merged GDS clean in the kit DRC, in `cideq check tall` and matching in the kit LVS; taps on rows of any length | flow/div16/run.sh, tests/test_flow_div16.py, tests/test_flow_taps.py, tests/test_check_tall_block.py |

@@ -13,7 +13,9 @@ named like the kit's `sg13g2_stdcell_{typ,slow,fast}_*.lib`:
 
 The typical file gives the Verilog `specify` delays and the LEF; OpenSTA reads
 each file; a fresh characterization agrees with each committed file within
-1 % (0.5 ps) (`make views-check`, tests/test_liberty_committed.py).  The method
+1 % (0.5 ps): `make views-check` runs it in full, CI (tests/test_liberty_committed.py)
+simulates every table afresh and confirms each searched limit by a bracket
+([Regeneration in CI](#regeneration-in-ci)).  The method
 of the tables (thresholds, ramps, loads, energy, leakage) is the docstring of
 `cideq/liberty/char.py`.  `cideq_buf_16`'s load axis is 4 × the others'
 (0.004–0.72 pF): its output transition reaches the output-slew limit near 0.3 pF,
@@ -136,6 +138,69 @@ RESET_B, posedge CK, recovery, removal)` at the tables' middle points
 (`cideq.liberty.check verilog … --write`): one check with both limits, because
 `$recovery`/`$removal` take no negative limit.  RESET_B's pulse width has no
 `$width`: yosys `-specify` refuses `$width` ("Unsupported specify rule type").
+
+## Regeneration in CI
+
+`test_committed_lib_equals_a_regeneration` (tests/test_liberty_committed.py) claims, at
+each corner, that every committed figure is within 1 % (0.5 ps) of what characterization
+gives now (`check.regen_compare`; capacitances 1 % or 0.01 fF, energies 1 % or 0.01 fJ,
+leakage 1 % or 0.5 pW).  It runs `char.characterize(..., confirm=char.Confirm(committed))`:
+
+- **Tables, leakage, capacitances, areas**: simulated afresh, every point, as
+  `make views` does.
+- **Searched figures** — CK `max_transition`, CK `min_pulse_width` (5 slews), RESET_B
+  `recovery_rising` / `removal_rising` (3 × 3) and RESET_B `min_pulse_width` (5 slews);
+  41 per corner — are confirmed by a bracket instead of their search being run again.
+  Every search is a bisection of a judge (divides / Q toggles / Q is held / the pulse
+  clears) over a fixed grid (2⁸ or 2⁹ geometric or linear steps between its two ends), and
+  returns the grid point at the judge's boundary.  The grid points whose written figure is
+  within 1 % (0.5 ps) of the committed one form a band [a, b]; under the monotonicity the
+  bisection itself assumes, the search returns a point of the band exactly when its judge
+  passes at b and fails at a − 1 (for the searches that return the last passing point —
+  CK slew, removal — passes at a and fails at b + 1).  That is two runs of the search's
+  own judge at the very points (same floats, same decks) the search would run, instead of
+  its 9–19; a side beyond which the search cannot return needs no run.  The bracket asks
+  exactly what the full search would give at its resolution, no more: the searches'
+  steps (about 1.3 % for the geometric ones, 0.7–6.8 ps for the release) are close to the
+  tolerance, so a band is often one or two grid points.
+  `tests/test_liberty_format.py` runs each search against scripted monotone judges (no
+  simulation): with the boundary at every grid point (the release: every holding point
+  with four toggling points, every toggling point with four holding points) it returns
+  the grid point the bracket assumes, and for every 16th boundary and those at the ends
+  the bracket of committed figures around the tolerance's edges holds exactly when the
+  search's figure is within tolerance, in at most two runs.
+- **When a bracket does not hold**, the search itself runs (in the same folder) and its
+  figure decides, as a full regeneration does: a bracket fails either on a committed
+  figure out of tolerance or on a judge that is not monotone there.  Seen at tt:
+  `cideq_tspc_div2_2` divides at 10 ns with CK slews of 1.775 and 1.799 ns but not
+  1.787 ns (Q stays low); the search, whose path runs 1.787 ns, returned 1.775 ns
+  (`max_transition` 1.4203 ns), the bracket of that figure needs a failure at 1.799 ns and
+  does not hold, and the search confirms it.  (The failing window lies above the slowest
+  dividing slew, so the limit itself is not in question; the bisection's result there
+  depends on its path.)
+- Only when every searched figure is confirmed is the regenerated file written, with the
+  committed figures in place of the searched ones; what derives from them — the CK
+  tables' last slew (= CK `max_transition`), the output-slew limit, every
+  `max_capacitance` — is computed from them as characterization computes it, and the
+  whole file is compared with the committed one.
+
+On 2 cores (2 workers) the test takes about 3 min per corner (tt 184–192 s, ss 175–184 s,
+ff 166–180 s), against 5.6–6.6 min with the full searches: of about 320–380 s of
+ngspice per corner, 80–90 brackets' runs take 53–59 s (plus 29 s for the search that runs
+in full at tt), where the searches took about 345 of 640 s.
+
+`test_bracket_gates_at_tt` is the gate: on one figure of each searched kind at tt
+(`cideq_msr_div2`'s CK `min_pulse_width` at 18.6 ps, recovery and removal at the middle
+point, RESET_B `min_pulse_width` at 18.6 ps; `cideq_tspc_div2`'s CK `max_transition`) a
+committed figure 0.1 ps inside the tolerance of the figure the search returns now passes by
+its bracket, and 0.1 ps past it fails, above and below; a past case fails its bracket's
+runs and then runs the search itself, which must return that figure exactly and fail it
+too — or, where the search's grid is coarser than the tolerance (the release's 2.2 ps
+steps at the middle point against 0.5 ps), no figure the search can return is within
+tolerance of it and it fails without a run.  The same confirmation by
+hand: `python -m cideq.liberty.char --corner tt --out build/x.lib --confirm
+lib/cideq_tall_typ_1p20V_27C.lib` and `python -m cideq.liberty.check regen
+lib/cideq_tall_typ_1p20V_27C.lib build/x.lib`.
 
 ## Leakage
 
