@@ -1,11 +1,14 @@
 """The committed Liberty files against an independent simulation (cideq.liberty.xsim):
 every entry type at each corner, damaged copies (tests/cases/damage_liberty.py)
-failing on exactly the damaged entry, and each new tolerance (recovery / removal,
-RESET_B's pulse width, the clear arc, RESET_B's capacitance) with a copy just past it
-(that comparison fails) and one just inside (it passes).
+failing on exactly the damaged entry, each new tolerance (the clear arc, RESET_B's
+capacitance) with a copy just past it (that comparison fails) and one just inside (it
+passes), and each end of the bounds xsim checks at their bracket ends (recovery /
+removal, RESET_B's and CK's pulse widths, min_period; max_transition at tt) with a copy
+just past and one just inside where that end's verdict flips.
 
 The simulations run once per corner and session (xsim memoizes them in the process);
-a damaged copy is only compared again.  ngspice processes at a time: $CIDEQ_JOBS
+a damaged copy is compared again, and simulates only a bound's end that no run so far
+decides.  ngspice processes at a time: $CIDEQ_JOBS
 (default 2).  $CIDEQ_XSIM_LIB_DIR points the tests at another folder of Liberty files
 (development before the files are committed); CI uses lib/.  Needs the kit (`nokit`)
 and the cells drawn into build/ (lib_gds).
@@ -114,61 +117,126 @@ def test_damaged_copy_fails_on_that_entry(committed, name, tmp_path):
     assert new <= must | may, f"{name} at {corner}: also fails {sorted(new - must - may)}"
 
 
-# (cell, pin, entry, point prefix, rule): a comparison of the committed file whose bound
-# is moved to; rule "upper" / "lower": sim <= lib <= sim + tol (recovery, removal);
-# "clears" / "fails": lib >= the narrowest clearing pulse, 0.7 lib <= the widest failing
-# one; "rel": |lib - sim| <= max(rel, abs)
-EDGES = (("cideq_msr_div2", "RESET_B", "recovery_rising", "slow", "upper"),
-         ("cideq_msr_div2", "RESET_B", "recovery_rising", "fast", "lower"),
-         ("cideq_msr_div2", "RESET_B", "removal_rising", "ckslow", "upper"),
-         ("cideq_msr_div2", "RESET_B", "removal_rising", "slow", "lower"),
-         ("cideq_msr_div2", "RESET_B", "fall_constraint", "pulse", "clears"),
-         ("cideq_msr_div2", "RESET_B", "fall_constraint", "pulse", "fails"),
-         ("cideq_msr_div2", "RESET_B->Q", "cell_fall", "clear_fast", "rel"),
-         ("cideq_msr_div2", "RESET_B", "capacitance", "clear_slow", "rel"))
+# (cell, pin, entry, point prefix): a comparison of the committed file within a tolerance
+# band, |lib - sim| <= max(rel, abs), whose value is moved to just past / just inside it
+EDGES = (("cideq_msr_div2", "RESET_B->Q", "cell_fall", "clear_fast"),
+         ("cideq_msr_div2", "RESET_B", "capacitance", "clear_slow"))
 EDGE_STEP = 0.02            # just past / inside: 2 % of the tolerance band beyond / within
-LOWER_STEP = 0.0005         # ns past / inside an exact bound (lib >= sim)
+LOWER_STEP = 0.0005         # ns past / inside an exact bound (a recovery / removal pass end)
 
 
-def _edge_targets(line, rule):
+def _edge_targets(line):
     """(value now at the point, target just past, target just inside)."""
     lib, sim = float(line.lib), float(line.sim)
-    if rule in ("upper", "lower"):
-        tol = float(line.tol.split("+")[1].rstrip("ns"))
-        if rule == "upper":
-            return lib, sim + tol * (1 + EDGE_STEP), sim + tol * (1 - EDGE_STEP)
-        return lib, sim - LOWER_STEP, sim + LOWER_STEP
-    if rule == "clears":
-        return lib, sim * (1 - EDGE_STEP), sim * (1 + EDGE_STEP)
-    if rule == "fails":             # the line shows MPW_FAIL x the table value
-        f = xsim.MPW_FAIL
-        return lib / f, sim / f * (1 + EDGE_STEP), sim / f * (1 - EDGE_STEP)
     rel, abs_ = (float(x.rstrip("%ns")) for x in (line.tol.split("|") + ["0"])[:2])
     band = max(rel / 100 * abs(sim), abs_)
     return lib, sim + band * (1 + EDGE_STEP), sim + band * (1 - EDGE_STEP)
 
 
-@pytest.mark.parametrize("edge", EDGES, ids=lambda e: f"{e[2]}-{e[3]}-{e[4]}")
+@pytest.mark.parametrize("edge", EDGES, ids=lambda e: f"{e[2]}-{e[3]}")
 def test_just_past_and_just_inside_each_new_tolerance(committed, edge, tmp_path):
     corner, path, base = committed
-    cell, pin, entry, prefix, rule = edge
-    if rule == "fails":
-        hits = [x for x in base if (x.cell, x.pin, x.entry) == (cell, pin, entry)
-                and x.point.startswith(prefix) and x.point.endswith("x_fails")]
-    elif rule == "clears":
-        hits = [x for x in base if (x.cell, x.pin, x.entry) == (cell, pin, entry)
-                and x.point.startswith(prefix) and x.point.endswith("clears")]
-    else:
-        hits = [x for x in base if (x.cell, x.pin, x.entry) == (cell, pin, entry)
-                and x.point.startswith(prefix)]
+    cell, pin, entry, prefix = edge
+    hits = [x for x in base if (x.cell, x.pin, x.entry) == (cell, pin, entry)
+            and x.point.startswith(prefix)]
     assert len(hits) == 1 and hits[0].ok, (edge, [str(x) for x in hits])
     line = hits[0]
-    now, past, inside = _edge_targets(line, rule)
+    now, past, inside = _edge_targets(line)
     for target, tag, want_ok in ((past, "past", False), (inside, "inside", True)):
-        copy = dmg.edge_case(path, tmp_path, line, now, target, f"{entry}_{prefix}_{rule}_{tag}")
+        copy = dmg.edge_case(path, tmp_path, line, now, target, f"{entry}_{prefix}_{tag}")
         got = [x for x in check(copy) if (x.cell, x.pin, x.entry, x.point) ==
                (line.cell, line.pin, line.entry, line.point)]
         assert len(got) == 1 and got[0].ok is want_ok, (tag, str(line), [str(x) for x in got])
+
+
+# A bound that xsim checks at the two ends of its bracket (min_period, a min_pulse_width,
+# max_transition, recovery, removal): (point suffix of the pass end, of the fail end).  The
+# fail end lies a tolerance below the pass end (OFFSET) or at a factor of it.
+OFFSET = ("at_lib", "at_lib-tol")
+CLEARS = ("clears", f"{xsim.MPW_FAIL:g}x_fails")
+PERIOD = ("divides", f"{xsim.PERIOD_FAIL:g}x_fails")
+WIDTH = ("divides", f"{xsim.MPW_FAIL:g}x_fails")
+SLEW = ("divides", f"{xsim.SLEW_FAIL:g}x_fails")
+# (cell, pin, entry, point prefix, ends, the end tested)
+BOUND_ENDS = (("cideq_msr_div2", "RESET_B", "recovery_rising", "slow", OFFSET, "fail"),
+              ("cideq_msr_div2", "RESET_B", "recovery_rising", "fast", OFFSET, "pass"),
+              ("cideq_msr_div2", "RESET_B", "removal_rising", "ckslow", OFFSET, "fail"),
+              ("cideq_msr_div2", "RESET_B", "removal_rising", "slow", OFFSET, "pass"),
+              ("cideq_msr_div2", "RESET_B", "fall_constraint", "pulse", CLEARS, "pass"),
+              ("cideq_msr_div2", "RESET_B", "fall_constraint", "pulse", CLEARS, "fail"),
+              ("cideq_tspc_div2", "CK", "min_period", "", PERIOD, "pass"),
+              ("cideq_tspc_div2", "CK", "min_period", "", PERIOD, "fail"),
+              ("cideq_tspc_div2", "CK", "rise_constraint", "fast", WIDTH, "pass"),
+              ("cideq_tspc_div2", "CK", "rise_constraint", "fast", WIDTH, "fail"),
+              ("cideq_tspc_div2", "CK", "fall_constraint", "fast", WIDTH, "pass"),
+              ("cideq_tspc_div2", "CK", "fall_constraint", "fast", WIDTH, "fail"))
+
+
+def _bound_line(lines, cell, pin, entry, prefix, suffix):
+    hits = [x for x in lines if (x.cell, x.pin, x.entry) == (cell, pin, entry)
+            and x.point.startswith(prefix) and x.point.split()[-1] == suffix]
+    assert len(hits) == 1, (cell, pin, entry, prefix, suffix, [str(x) for x in hits])
+    return hits[0]
+
+
+def _just_past_and_inside(path, base, end, tmp_path):
+    """Copies of the file with the bound's value moved across the flip of one end, by
+    bisection on copies (each simulates at most that end's new position; the rest is
+    memoized), until the value that fails and the one that passes lie at most 1 ps
+    (a recovery / removal pass end), 4 % of the tolerance (its fail end) or 4 % of the
+    value apart.  The start past the flip: the tested end moved onto the other end's
+    committed position, which the committed run there decides."""
+    cell, pin, entry, prefix, ends, which = end
+    pass_line, fail_line = (_bound_line(base, cell, pin, entry, prefix, x) for x in ends)
+    assert pass_line.ok and fail_line.ok, (str(pass_line), str(fail_line))
+    p, f = float(pass_line.lib), float(fail_line.lib)
+    tested = ends[0] if which == "pass" else ends[1]
+    if which == "pass":
+        past = f
+    else:
+        past = 2 * p - f if ends == OFFSET else p * p / f
+    res = (2 * LOWER_STEP if ends == OFFSET and which == "pass" else
+           2 * EDGE_STEP * (p - f) if ends == OFFSET else 2 * EDGE_STEP * p)
+
+    def at(v, n):
+        copy = dmg.edge_case(path, tmp_path, pass_line, p, v, f"{entry}_{prefix}_{which}_{n}")
+        got = _bound_line(check(copy), cell, pin, entry, prefix, tested)
+        want = v if which == "pass" else (v - (p - f) if ends == OFFSET else v * f / p)
+        assert abs(float(got.lib) - want) <= 1e-4 + 1e-3 * abs(want), (v, str(got))
+        return got
+    inside, inside_line = p, _bound_line(base, cell, pin, entry, prefix, tested)
+    past_line = at(past, 0)
+    assert not past_line.ok, ("the other end's position does not fail", str(past_line))
+    n = 1
+    while abs(past - inside) > res:
+        mid = (past + inside) / 2
+        got = at(mid, n)
+        n += 1
+        if got.ok:
+            inside, inside_line = mid, got
+        else:
+            past, past_line = mid, got
+    # the failing line names the end, the position simulated and what the cell did there
+    assert past_line.sim.startswith(tuple("-0123456789")) and "(" in past_line.sim, \
+        str(past_line)
+    return past_line, inside_line
+
+
+@pytest.mark.parametrize("end", BOUND_ENDS, ids=lambda e: f"{e[2]}-{e[3] or 'CK'}-{e[5]}")
+def test_just_past_and_just_inside_each_bound_end(committed, end, tmp_path):
+    corner, path, base = committed
+    past, inside = _just_past_and_inside(path, base, end, tmp_path)
+    assert not past.ok and inside.ok, (corner, str(past), str(inside))
+
+
+@pytest.mark.parametrize("which", ("pass", "fail"))
+def test_max_transition_ends_just_past_and_just_inside(drawn, which, tmp_path):
+    """CK max_transition's two ends at tt (a probe there is a 10 ns train of 21 cycles and
+    a 40 ns one; the bracket's code is the one every bound and corner uses)."""
+    path = lib_path("tt")
+    end = ("cideq_tspc_div2", "CK", "max_transition", "", SLEW, which)
+    past, inside = _just_past_and_inside(path, check(path), end, tmp_path)
+    assert not past.ok and inside.ok, (str(past), str(inside))
 
 
 def test_ss_file_in_place_of_ff_fails(drawn, tmp_path):

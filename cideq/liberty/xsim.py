@@ -86,26 +86,44 @@ Entries and tolerances (|lib - sim| <= tolerance unless a bracket is named):
   output level, and cell_leakage_power): 2 us after power-up its diode-connected gate
   node is still sinking (a logarithmic decay whose displacement current reaches the
   supply) and the floor reads 1.1-4.7x the state's DC value; after 20 us within 1 %.
-* min_period (CK): a geometric bisection (9 steps, 1 ns to 0.05 ns) on the period of
-  a CK with 50 % duty at the pin (the source's duty set from the first run), Q FO4,
-  judged over 32 rising edges after 8: "divides" = one Q crossing of VDD/2 per CK
-  interval, alternating, with full swing (90 % / 10 %) between crossings.  ok when
-  min_period >= the shortest dividing period and 0.7 x min_period <= the longest
-  failing one.
-* min_pulse_width (CK rise/fall_constraint), from the same runs, at the fast slew:
-  the table value >= the widest high (low) phase of the shortest dividing train, and
-  0.7 x it <= the narrowest phase of the longest failing one.  0.7, not 0.8: char's
+
+Bounds (min_period, the min_pulse_widths, CK max_transition, recovery, removal) are not
+searched for: each is checked at the two ends of its bracket, where the file's value
+puts them.  At the pass end the cell must do what the bound promises (divide, clear,
+toggle Q, hold Q low), at the fail end (0.7 x, 2.5 x, the value less the tolerance) it
+must not.  An end is decided by a probe, one run of the bound's bench whose knob (a
+period, a Cslow, a source offset or width) is aimed so that its position measured at
+the pins lies on the end's far side, at most a window beyond it (a period: exactly at
+it; a CK pulse width 0.5 %, RESET_B's 1 %, a CK slew 3 %, a release 1 ps).  The benches
+are monotone, as a bisection assumes too: a probe that passes at a position at least as
+hard as the end's (a shorter period or pulse, a slower edge, a release nearer the CK
+edge) decides the end passing, one that fails at a position at most as hard or within
+the window decides it failing; the nearest such probe of the bench's family (cell,
+corner, drive; the knob free) decides.  An end no probe decides yet is probed, the knob
+aimed from the nearest probe (by the bench's slope, a Cslow by secant), at most 4
+times; one still undecided FAILs ("beyond the window").  A line names the end (point),
+its position (lib) and the deciding probe's position and what the cell did there (sim):
+"does_not_divide" under a pass end is the cell failing there.
+
+* min_period (CK): trains of CK with 50 % duty at the pin (the source's duty set from a
+  1 ns train), Q FO4, judged over 32 rising edges after 8: "divides" = one Q crossing of
+  VDD/2 per CK interval, alternating, with full swing (90 % / 10 %) between crossings.
+  ok when a train of period min_period divides and one of 0.7 x min_period does not.
+* min_pulse_width (CK rise/fall_constraint), on the same trains, at the fast slew (the
+  table looked up at the 1 ns train's CK rise / fall slew): a train whose widest high
+  (low) phase at the pin is the table's value divides, and one whose narrowest phase is
+  0.7 x it does not (a train is placed by its period).  0.7, not 0.8: char's
   value is 1.1 x half the shortest period of a ramp train; a real edge of the same
   20-80 % slew divides with up to 12 % narrower pulses (ss, 0.044 ns), which leaves
   0.80 x the table.  The table's other slews are the ramp's geometric limit (a pulse
   as long as its edge), not the cell's: a real edge divides there as a runt.
-* max_transition (CK): it divides with CK edges of max_transition and not with edges
-  of 2.5 x it (2 x its 1.25 margin): the slowest dividing and the fastest failing CK
-  rise (20-80 %, measured at a 40 ns period) of a geometric bisection on Cslow (7
-  steps, 0.02-1 pF; 30 ps source ramp) at a 10 ns period (4 + 16 edges) bracket it.
-  The static div2r is tried with the slowest drive first: where it divides there too
-  it has no failing edge, and 2.5 x max_transition must reach the edge that fills the
-  half period (20-80 % of 5 ns, 3 ns).
+* max_transition (CK): it divides at a 10 ns period (4 + 16 edges) with CK rises of
+  max_transition and not with rises of 2.5 x it (2 x its 1.25 margin).  A probe is a
+  Cslow (30 ps source ramp) whose CK rise (20-80 %) is measured at a 40 ns period (two
+  rises after one cycle; the run ends with them); only a Cslow whose slew decides the
+  end is run at 10 ns.  The static div2r is tried with the slowest drive (1 pF) first:
+  where it divides there too it has no failing edge, and 2.5 x max_transition must
+  reach the edge that fills the half period (20-80 % of 5 ns, 3 ns).
   Other input pins: max_transition <= the largest index_1 of the cell's tables.
 * max_capacitance (outputs): the slower output transition at that load, with an input
   edge of the output_slew_limit stated in the library comment, within 15 % of the
@@ -124,26 +142,30 @@ extracted cideq_inv_1, both pins low at the start: the cell starts in reset):
   fall calibrated to the table's largest slew, the second-largest load as a divider's):
   max(5 %, 2 ps), max(5 %, 4 ps).  RESET_B's rise/fall_capacitance and capacitance
   from the same runs (CK low): 10 %.
-* recovery_rising / removal_rising (RESET_B's rise_constraint against CK's rise): the
-  bench's own bisections (10 steps, linear, on the release time at the source, both
-  ends checked) for the latest release ahead of the CK edge at which the edge still
-  toggles Q (Q at 90 % of VDD within 1.10 x the CK->Q time of a release long before)
-  and the earliest release after it at which Q stays below 10 % of VDD, Q on FO4, at
-  three points: fast (both 30 ps), slow (RESET_B's rise calibrated to the clear table's
-  largest slew), ckslow (CK's rise calibrated to the recovery table's largest CK
-  slew); the file's table at the pins' measured slews must lie in [sim, sim + 20 ps +
-  5 % of the two slews].  Their timing_type must be recovery_rising / removal_rising
-  (the edge that toggles Q is CK's rise).
-* min_pulse_width (RESET_B, fall_constraint): a geometric bisection (8 steps,
-  1.5-0.01 ns) on RESET_B's low pulse at the source, with CK high and with CK low: it
-  clears Q (below 10 % of VDD, staying there) with the table's value at the pin's fall
-  slew (>= the narrowest clearing pulse at the pin of the phase that needs the longer
-  one) and not with 0.7 x it (<= that phase's widest failing pulse).
+* recovery_rising / removal_rising (RESET_B's rise_constraint against CK's rise), Q on
+  FO4, at three points: fast (both 30 ps), slow (RESET_B's rise calibrated to the clear
+  table's largest slew), ckslow (CK's rise calibrated to the recovery table's largest
+  CK slew).  A reference release (RESET_B's source well ahead of CK's) gives the pins'
+  slews, at which the file's table is looked up (lib), and Q's CK->Q time.  Recovery: a
+  release lib ahead of the CK edge at the pins still toggles Q (Q at 90 % of VDD within
+  1.10 x the reference's CK->Q time) and one lib - tol ahead does not; removal: a
+  release lib after the CK edge leaves Q below 10 % of VDD to the run's end and one
+  lib - tol after does not; tol = 20 ps + 5 % of the two slews (the file's value lies
+  in [sim, sim + tol] of the boundary).  A probe is the release's offset at the
+  sources.  Their timing_type must be recovery_rising / removal_rising (the edge that
+  toggles Q is CK's rise).
+* min_pulse_width (RESET_B, fall_constraint): a RESET_B low pulse at the pin of the
+  table's value (looked up at the pin's fall slew in a 1.5 ns reference pulse, CK high)
+  clears Q (below 10 % of VDD, staying there) with CK high and with CK low, and one of
+  0.7 x it fails to clear in one of them.  A probe is the pulse width at the source.
 * max_transition (RESET_B): <= the largest index_1 of its clear arc's table.
 
-Simulations depend only on the corner, the cells, the tables' index values and the
-stated output_slew_limit; `simulate` memoizes them per process, so a damaged copy of a
-file is compared again without re-running them.
+Simulations depend on the corner, the cells and, each as it needs, a table's index
+values, the stated output_slew_limit or a bound's value; `simulate` memoizes them per
+process, keyed by what each simulates (an ss file checked at ff reuses the ff file's
+runs where its indices are the same), and the bounds' probes stay with their families,
+so a damaged copy of a file is compared again simulating only an end that no probe so
+far decides.  Measurements of a run are cached with it.
 """
 from __future__ import annotations
 
@@ -575,6 +597,37 @@ def phases(t, v, vdd, th: Thresholds, a, b) -> tuple[list, list]:
     return high, low
 
 
+def cached(obj, key, fn):
+    """fn() kept on `obj` (a Run or a Release, its `cache`) under `key`: a measurement of a
+    memoized run is made once per process, not again for every damaged copy compared."""
+    if key not in obj.cache:
+        obj.cache[key] = fn()
+    return obj.cache[key]
+
+
+def _mean_slews(r, th: Thresholds) -> tuple[float, float]:
+    """Mean 20-80 % (header) rise and fall slews of the pin over a clock run's window, ns."""
+    return cached(r, ("slews", th), lambda: _measure_slews(r, th))
+
+
+def _measure_slews(r, th: Thresholds) -> tuple[float, float]:
+    t, pin, vdd = r.w["time"], r.w["v(pin)"], r.vdd
+    a, b = r.windows[0][0], r.windows[-1][0]
+    rs, fs, x = [], [], a
+    while (e := edge(t, pin, vdd, x, b, th, "in")) is not None:
+        (rs if e.rising else fs).append(e.slew)
+        x = e.t + 1e-15
+    good = lambda v: [y for y in v if math.isfinite(y)]  # noqa: E731
+    return (float(np.mean(good(rs))) * 1e9 if good(rs) else math.nan,
+            float(np.mean(good(fs))) * 1e9 if good(fs) else math.nan)
+
+
+def _window_phases(r, th: Thresholds):
+    """(high, low) phase widths of the pin over a clock run's window."""
+    return cached(r, ("phases", th), lambda: phases(r.w["time"], r.w["v(pin)"], r.vdd, th,
+                                                   r.windows[0][0], r.windows[-1][0]))
+
+
 # ------------------------------------------------------------------ lookup --
 
 def _seg(xs, x):
@@ -599,10 +652,16 @@ def lookup(tab: Group, x: float, y: float | None = None) -> float:
         if len(vals) != 1:
             raise XsimError(f"{tab.type}: no index_1 and {len(vals)} values")
         return vals[0]
+    if i2 and y is None:
+        raise XsimError(f"{tab.type}: a 2-D table needs two indices")
+    return interp((i1, i2, rows), x, y)
+
+
+def interp(tab: tuple, x: float, y: float | None = None) -> float:
+    """lookup() on a table given as (index_1, index_2, rows) (index_2 empty: 1-D)."""
+    i1, i2, rows = tab
     if not i2:
         return _lin(i1, rows[0], x)
-    if y is None:
-        raise XsimError(f"{tab.type}: a 2-D table needs two indices")
     return _lin(i1, [_lin(i2, r, y) for r in rows], x)
 
 
@@ -623,6 +682,7 @@ class Run:
     w: dict = field(repr=False, default_factory=dict)
     period: float = 0.0
     verdict: tuple = ()     # (divides, why) of a clock run
+    cache: dict = field(repr=False, default_factory=dict)   # measurements (cached)
 
 
 def hold_for(drive: Drive, load: float) -> float:
@@ -655,6 +715,11 @@ class Event:
 
 
 def events(r: Run, th: Thresholds) -> list[Event]:
+    """The run's events at the file's thresholds (cached on the run)."""
+    return cached(r, ("events", th), lambda: _events(r, th))
+
+
+def _events(r: Run, th: Thresholds) -> list[Event]:
     t, vdd = r.w["time"], r.vdd
     pin, out = r.w["v(pin)"], r.w["v(out)"]
     res = []
@@ -682,30 +747,48 @@ def settled(evs: list) -> list:
     return evs
 
 
-def calibrated(make, target, first_c, edge_rising, th_probe, steps=4) -> Run:
-    """make(Drive, attempt) -> Run; choose Cslow so that the first pin edge of direction
-    `edge_rising` (20-80 %) is `target` s: proportional first step, then secant; at
-    most `steps` runs; the run closest to the target."""
-    tried = []
+CAL_TOL = 0.03          # a calibrated edge's slew within 3 % of its target
 
-    def slew_of(r):
-        e = [ev.pin.slew for ev in events(r, th_probe) if ev.pin.rising == edge_rising]
-        return e[-1]
+
+def secant(points, target) -> float:
+    """The knob at which a measure reaches `target`, from [(knob, measure)] seen so far:
+    through the origin from one point, else the secant through the point nearest the
+    target and the nearest one beyond it (none there: the one farthest from it)."""
+    pts = sorted(points, key=lambda q: abs(q[1] - target))
+    k1, m1 = pts[0]
+    beyond = [q for q in pts[1:] if (q[1] - target) * (m1 - target) < 0]
+    far = sorted(pts[1:], key=lambda q: -abs(q[1] - m1))
+    for k2, m2 in (beyond or far)[:1]:
+        if k2 != k1 and m2 != m1 and (m2 - m1) / (k2 - k1) > 0:
+            return max(k1 + (target - m1) * (k2 - k1) / (m2 - m1), 1e-16)
+    return max(k1 * target / m1, 1e-16)
+
+
+def pin_slew(rising):
+    """A run's last pin edge of that direction, its 20-80 % slew (PROBE), s."""
+    return lambda r: [e.pin.slew for e in events(r, PROBE) if e.pin.rising == rising][-1]
+
+
+def calibrated(make, target, first_c, slew_of, steps=4, seen=None) -> tuple:
+    """(Drive, run): make(Drive, n) -> run; Cslow so that slew_of(run) is `target` s: a
+    proportional first step, then secant; at most `steps` runs; the run closest to the
+    target.  `seen` ([(Drive, run)], extended) holds the runs of the same `make` made so
+    far for another of their edges: candidates and secant points from the start."""
+    seen = [] if seen is None else seen
+    ramp = max(30e-12, target / 0.6)
+    tried = [(d, r, slew_of(r)) for d, r in seen if d.ramp == ramp]
     c = first_c
-    for k in range(steps):
-        drive = Drive(max(30e-12, target / 0.6), c)
-        r = make(drive, k)
-        s = slew_of(r)
-        tried.append((abs(s / target - 1), c, s, r))
-        if abs(s / target - 1) <= 0.03:
+    for _ in range(steps):
+        if tried and min(abs(x / target - 1) for _, _, x in tried) <= CAL_TOL:
             break
-        if len(tried) >= 2:
-            (_, c1, s1, _), (_, c2, s2, _) = tried[-2], tried[-1]
-            c = c2 + (target - s2) * (c2 - c1) / (s2 - s1) if s2 != s1 else c2 * target / s2
-        else:
-            c = c * target / s
-        c = max(c, 1e-16)
-    return min(tried, key=lambda x: x[0])[3]
+        if tried:
+            c = secant([(d.cslow, x) for d, _, x in tried], target)
+        d = Drive(ramp, c)
+        r = make(d, len(seen))
+        seen.append((d, r))
+        tried.append((d, r, slew_of(r)))
+    d, r, _ = min(tried, key=lambda x: abs(x[2] / target - 1))
+    return d, r
 
 
 # ---------------------------------------------------------------- leakage ---
@@ -762,6 +845,10 @@ def leak_states(r: Run) -> list[tuple[dict, float]]:
     to < 0.1 pW at 2 us); a TSPC state with a floating node has no DC value: its
     current first decays (tail), then rises as the node droops (at ss, 125 C the
     CK&Q state turns into a crowbar within 2 us); the floor lies between."""
+    return cached(r, ("leak",), lambda: _leak_states(r))
+
+
+def _leak_states(r: Run) -> list[tuple[dict, float]]:
     t, vdd = r.w["time"], r.vdd
     inp, out = PINS[BENCH_CELLS[r.cell][1]]
     res = []
@@ -820,18 +907,144 @@ def tie_run(corner, nets, cell, folder) -> Run:
     return Run(cell, vdd, Drive(TIE_RAMP), 0.0, FO, [(TIE_RAMP, tstop, True)], w)
 
 
+# ---------------------------------------------------------------- brackets ---
+# A bound is checked at the two ends of its bracket (module docstring, "Bounds"): an end is
+# decided by the nearest deciding probe of its family (one bench, cell, corner and drive;
+# the knob free), kept per process, else by new probes aimed at it.
+
+BRACKET_TRIES = 4       # probes aimed at one end at the most (a miss is aimed again)
+
+
+@dataclass
+class Probe:
+    """One run of a family: its knob, what the cell did (criterion -> bool; a criterion
+    not run is absent) and the run itself, which the family's measures read."""
+    knob: float
+    ok: dict
+    data: object = field(repr=False, default=None)
+
+
+@dataclass(frozen=True)
+class Axis:
+    """How a family's probes are read for one end: `crit` the probe.ok key; `measure`
+    (probe -> its position at the pins, s; None: not measured; a train's widest phase for
+    a pass end, its narrowest for a fail end); `harder_up`: a larger position is harder (a
+    slower edge), else a smaller one (a shorter period, pulse or offset); `slope`
+    d(position)/d(knob) for aiming (None: proportional, then secant: a Cslow); `guess`
+    position -> knob with nothing to aim from."""
+    crit: str
+    measure: object
+    harder_up: bool
+    slope: float | None
+    guess: object
+
+
+@dataclass
+class End:
+    """One end: the criterion should hold (want) or fail at position `at` (s); holds is
+    None where no probe decided it; pos: the deciding probe's position (s)."""
+    at: float
+    want: bool
+    holds: bool | None = None
+    probe: Probe | None = None
+    pos: float | None = None
+
+
+def _hard(ax: Axis, x: float) -> float:
+    return x if ax.harder_up else -x
+
+
+def _position(ax: Axis, p: Probe) -> float | None:
+    """A probe's position on the hardness scale (None: not measured)."""
+    m = ax.measure(p)
+    return _hard(ax, m) if m is not None and math.isfinite(m) else None
+
+
+def judge(ax: Axis, at, want, window, probes) -> End | None:
+    """The end decided by the nearest deciding probe, None if none decides it."""
+    h0, best = _hard(ax, at), None
+    for p in probes:
+        ok, h = p.ok.get(ax.crit), _position(ax, p)
+        if ok is None or h is None:
+            continue
+        if not (ok and h >= h0 - (0.0 if want else window)
+                or not ok and h <= h0 + (window if want else 0.0)):
+            continue
+        if best is None or abs(h - h0) < best[0]:
+            best = (abs(h - h0), End(at, want, ok == want, p, _hard(ax, h)))
+    return best[1] if best else None
+
+
+def aim(ax: Axis, probes, target) -> float:
+    """The knob whose probe should sit at `target` (s): from the nearest measured probe by
+    `slope`, else by secant()."""
+    pts = [(p.knob, ax.measure(p)) for p in probes if _position(ax, p) is not None]
+    if not pts:
+        return ax.guess(target)
+    if ax.slope is None:
+        return secant(pts, target)
+    k1, m1 = min(pts, key=lambda q: abs(q[1] - target))
+    return k1 + (target - m1) / ax.slope
+
+
+def decide(ax: Axis, at, want, window, probes, make) -> End:
+    """The end `want` at `at`: decided by the family's probes, else by new ones aimed at
+    the middle of the window on the far side (make(knob, zone) runs one and adds it; zone:
+    the hardness interval where a probe decides the end whatever it does)."""
+    h0 = _hard(ax, at)
+    zone = (h0, h0 + window) if want else (h0 - window, h0)
+    for _ in range(BRACKET_TRIES):
+        e = judge(ax, at, want, window, probes)
+        if e is not None:
+            return e
+        make(aim(ax, probes, _hard(ax, (zone[0] + zone[1]) / 2)), zone)
+    e = judge(ax, at, want, window, probes)
+    if e is not None:
+        return e
+    last = probes[-1] if probes else None
+    return End(at, want, None, last, ax.measure(last) if last else None)
+
+
+_PROBES: dict = {}      # family key -> [Probe], per process
+
+
+def family(key) -> list:
+    """The probes of one family (one job uses a family at a time)."""
+    return _PROBES.setdefault(key, [])
+
+
+def prober(probes, run_at, least=1e-12):
+    """make(knob, zone) for a family whose probe is one run: run_at(knob, n) -> Probe;
+    a knob below `least` (a period or a pulse width aimed at nothing) is run at it."""
+    def make(knob, zone):
+        knob = max(knob, least)
+        if not any(p.knob == knob for p in probes):
+            probes.append(run_at(knob, len(probes)))
+    return make
+
+
+_MEMO: dict = {}
+
+
+def memo(key, fn):
+    """fn() once per process and key (the parameters of what it simulates)."""
+    if key not in _MEMO:
+        _MEMO[key] = fn()
+    return _MEMO[key]
+
+
 # ------------------------------------------------------------ clock limits ---
 
 SETTLE, WINDOW = 8, 32          # CK cycles before judging, CK intervals judged
 SLOW_SETTLE, SLOW_WINDOW = 4, 16
 FULL_HI, FULL_LO = 0.9, 0.1     # Q swing between its crossings
 FO = 4
-PERIOD_RANGE = (1e-9, 0.05e-9)  # fast-edge period search (passing end first)
-PERIOD_STEPS = 9
-EDGE_PERIOD = 10e-9             # slow-edge search: clock period
+PERIOD_START = 1e-9             # the first train: the source's duty, the fast CK slews
+MPW_WINDOW = 0.005              # a pulse-width train's phase within 0.5 % beyond its end
+EDGE_PERIOD = 10e-9             # slow-edge bench: clock period
 EDGE_LONG = 4                   # x EDGE_PERIOD: the period at which its slew is measured
-CSLOW_RANGE = (0.02e-12, 1e-12) # slow-edge search: Cslow, passing end first
-CSLOW_STEPS = 7
+SLEW_WINDOW = 0.03              # a slow-edge probe's CK slew within 3 % beyond its end
+CSLOW_MAX = 1e-12               # div2r: the slowest drive, tried first
 
 
 def divides(t, q, vdd, rises, t_stop) -> tuple[bool, str]:
@@ -865,104 +1078,102 @@ def divides(t, q, vdd, rises, t_stop) -> tuple[bool, str]:
 
 
 def clock_run(corner, nets, cell, drive: Drive, period, folder, high=None, settle=SETTLE,
-              window=WINDOW, keep=True) -> Run:
+              window=WINDOW, judged=True) -> Run:
     """A CK train of `period` (pin high for `high`, default half), Q FO4-loaded; its
-    verdict over `window` rising edges after `settle`."""
+    verdict over `window` rising edges after `settle`.  judged=False: a run whose pin
+    edges are measured, not its verdict: it ends with its window (the last rise's ramp)."""
     high = period / 2 if high is None else high
     n = settle + window + 1
     t0 = 0.2e-9 + drive.ramp
     edges = []
     for k in range(n):
         edges += [t0 + k * period, t0 + k * period + high]
-    tstop = edges[-1] + (period - high)
+    rises = [e - drive.ramp / 2 for e in edges[0::2]]
+    tstop = edges[-1] + (period - high) if judged else rises[-1]
     d = bench(corner, nets, cell, drive, edges, fo=FO, title=f"{cell} clock {period:.4e}")
     w = run(d, folder, tstop, min(MAXSTEP, period / 20), SAVES)
-    rises = [e - drive.ramp / 2 for e in edges[0::2]]
-    verdict = divides(w["time"], w["v(out)"], corner.vdd, rises[settle:], tstop)
+    verdict = divides(w["time"], w["v(out)"], corner.vdd, rises[settle:], tstop) if judged \
+        else ()
     wins = [(rises[k], rises[k] + high, True) for k in range(settle, n)]
-    return Run(cell, corner.vdd, drive, 0.0, FO, wins, w if keep else {}, period, verdict)
+    return Run(cell, corner.vdd, drive, 0.0, FO, wins, w, period, verdict)
 
 
-@dataclass
-class Search:
-    """A count-limited bisection: the passing and failing ends it finished with."""
-    what: str
-    passing: Run | None
-    failing: Run | None
-    calib: Run | None = None        # the first (passing-end) run, complete edges
-    tried: list = field(default_factory=list)   # [(value, divides)]
-    edge: Run | None = None         # the passing drive at a long period: its full edges
-    edge_fail: Run | None = None    # the failing drive likewise
+def clock_bounds(c, nets, cp, k0, want, th, d) -> dict:
+    """min_period and CK min_pulse_width at the fast drive (docstring): trains of 50 % duty
+    at the pin (the source's duty set from a PERIOD_START train, which also gives the fast
+    point's CK slews); {"slews": (rise, fall) ns, "min_period" / "rise_constraint" /
+    "fall_constraint": (pass End, fail End)} for the bounds the file states."""
+    start = memo(k0 + ("train_start",), lambda: clock_run(
+        c, nets, cp.cell, FAST, PERIOD_START, d / "period" / "start", settle=2, window=4))
+    h, lw = phases(start.w["time"], start.w["v(pin)"], start.vdd, PROBE, start.windows[0][0],
+                   start.windows[-1][0])
+    shift = (float(np.mean(lw)) - float(np.mean(h))) / 2
+    probes = family(k0 + ("train",))
+
+    def run_at(p, n):
+        r = clock_run(c, nets, cp.cell, FAST, p, d / "period" / f"p{n}", high=p / 2 + shift)
+        return Probe(p, {"divides": r.verdict[0]}, r)
+    make = prober(probes, run_at)
+    res = {"slews": _mean_slews(start, th)}
+    if want.min_period is not None:
+        ax = Axis("divides", lambda p: p.knob, False, 1.0, lambda x: x)
+        mp = want.min_period * 1e-9
+        res["min_period"] = (decide(ax, mp, True, 0.0, probes, make),
+                             decide(ax, PERIOD_FAIL * mp, False, 0.0, probes, make))
+    for key, tab, x, k in (("rise_constraint", want.mpw_rise, res["slews"][0], 0),
+                           ("fall_constraint", want.mpw_fall, res["slews"][1], 1)):
+        if tab is None:
+            continue
+        w = interp(tab, x) * 1e-9
+        ends = []
+        for at, want_ok, pick in ((w, True, max), (MPW_FAIL * w, False, min)):
+            ax = Axis("divides", lambda p, k=k, pick=pick: _train_phase(p.data, th, k, pick),
+                      False, 0.5, lambda x: 2 * x)
+            ends.append(decide(ax, at, want_ok, MPW_WINDOW * at, probes, make))
+        res[key] = tuple(ends)
+    return res
 
 
-def search_period(corner, nets, cell, drive, rng, steps, folder, duty=True,
-                  settle=SETTLE, window=WINDOW) -> Search:
-    """Shortest dividing period (geometric bisection in rng = (passing, failing)):
-    the passing end is run first; with duty=True it also sets the source so the pin
-    is high for half the period (the inverter's rise and fall delays differ)."""
-    hi, lo = rng
-    cal = clock_run(corner, nets, cell, drive, hi, folder / "start", settle=2, window=4)
-    s = Search("period", None, None, cal, [(hi, cal.verdict[0])])
-    if not cal.verdict[0]:
-        return s
-    high_shift = 0.0
-    if duty:
-        th = Thresholds(.5, .5, .5, .5, .2, .8, .2, .8, 1.0)
-        h, lw = phases(cal.w["time"], cal.w["v(pin)"], cal.vdd, th, cal.windows[0][0],
-                       cal.windows[-1][0])
-        high_shift = (float(np.mean(lw)) - float(np.mean(h))) / 2
-    s.passing = cal
-    for k in range(steps):
-        p = math.sqrt(hi * lo)
-        r = clock_run(corner, nets, cell, drive, p, folder / f"b{k}", high=p / 2 + high_shift,
-                      settle=settle, window=window)
-        s.tried.append((p, r.verdict[0]))
-        if r.verdict[0]:
-            hi, s.passing = p, r
-        else:
-            lo, s.failing = p, r
-    return s
+def _train_phase(r: Run, th, k, pick):
+    """The widest (pick=max) or narrowest (min) high (k=0) or low (k=1) phase of a train
+    at the pin, s (a pass end reads a train by its widest phase, a fail end by its
+    narrowest, as the bound's statements do)."""
+    ws = _window_phases(r, th)[k]
+    return pick(ws) if ws else None
 
 
-def search_slew(corner, nets, cell, folder) -> Search:
-    """Slowest CK edge at which the cell divides at EDGE_PERIOD: geometric bisection
-    on Cslow (30 ps source ramp)."""
-    good, bad = CSLOW_RANGE
-    s = Search("slew", None, None)
+def slew_bounds(c, nets, cp, k0, mt, th, d) -> dict:
+    """CK max_transition (docstring): a probe is a Cslow (30 ps source ramp) whose CK rise
+    is measured at EDGE_LONG x EDGE_PERIOD (a run that ends with its window), then, where
+    that slew decides the end, judged at EDGE_PERIOD.  A div2r is tried with the slowest
+    drive first ("geo": it divides there too).  {"geo", "divides": End, "fails": End}."""
+    probes = family(k0 + ("ckslew",))
+    ax = Axis("divides", lambda p: _mean_slews(p.data, th)[0] * 1e-9, True, None,
+              lambda x: x / PER_PF[True])
 
-    def one(c, tag):
-        r = clock_run(corner, nets, cell, Drive(FAST.ramp, c), EDGE_PERIOD, folder / tag,
-                      settle=SLOW_SETTLE, window=SLOW_WINDOW)
-        s.tried.append((c, r.verdict[0]))
-        return r
-    r = one(good, "start")
-    if not r.verdict[0]:
-        return s
-    s.passing = s.calib = r
-    steps = CSLOW_STEPS
-    if BENCH_CELLS[cell][1] == "div2r":
-        # a static divider is tried with the slowest drive first: if it divides there too
-        # (any edge that completes in the half period), no bisection, no failing drive
-        r = one(bad, "slowest")
-        if r.verdict[0]:
-            s.passing, steps = r, 0
-        else:
-            s.failing = r
-    for k in range(steps):
-        c = math.sqrt(good * bad)
-        r = one(c, f"b{k}")
-        if r.verdict[0]:
-            good, s.passing = c, r
-        else:
-            bad, s.failing = c, r
-    # near the limit the edges need not complete within EDGE_PERIOD / 2: the slew of
-    # the passing drive is measured where they do
-    s.edge = clock_run(corner, nets, cell, s.passing.drive, EDGE_LONG * EDGE_PERIOD,
-                       folder / "edge", settle=1, window=2)
-    if s.failing is not None:
-        s.edge_fail = clock_run(corner, nets, cell, s.failing.drive, EDGE_LONG * EDGE_PERIOD,
-                                folder / "edge_fail", settle=1, window=2)
-    return s
+    def make(knob, zone):
+        drive = Drive(FAST.ramp, knob)
+        p = next((q for q in probes if q.knob == knob), None)
+        if p is None:
+            p = Probe(knob, {}, clock_run(c, nets, cp.cell, drive, EDGE_LONG * EDGE_PERIOD,
+                                          d / "slew" / f"e{len(probes)}", settle=1, window=2,
+                                          judged=False))
+            probes.append(p)
+        h = _position(ax, p)
+        if "divides" not in p.ok and (zone is None or h is not None and zone[0] <= h <= zone[1]):
+            r = clock_run(c, nets, cp.cell, drive, EDGE_PERIOD, d / "slew" / f"c{probes.index(p)}",
+                          settle=SLOW_SETTLE, window=SLOW_WINDOW)
+            p.ok["divides"] = r.verdict[0]
+    res = {"geo": False}
+    if cp.kind == "div2r":
+        make(CSLOW_MAX, None)
+        res["geo"] = next(q for q in probes if q.knob == CSLOW_MAX).ok["divides"]
+    if mt is not None:
+        m, f = mt * 1e-9, SLEW_FAIL * mt * 1e-9
+        res["divides"] = decide(ax, m, True, SLEW_WINDOW * m, probes, make)
+        if not res["geo"]:
+            res["fails"] = decide(ax, f, False, SLEW_WINDOW * f, probes, make)
+    return res
 
 
 # ------------------------------------------------------------------- reset ---
@@ -975,10 +1186,10 @@ PUSH = 1.10             # a CK edge still toggles Q: Q at 90 % of VDD within PUS
                         # CK->Q time (CK pin to Q 90 %) of a release long before the edge
 HELD = 0.1              # Q stays 0: below HELD x VDD from the CK edge to the run's end
 RESET_WATCH = 1.2e-9    # s Q is watched after the later of the CK edge and the release
-RELEASE_STEPS = 10      # bisection steps on the release time (source), linear
-SPAN_PER_PF = 8e-9 / 1e-12     # s/F: the searched release offsets grow with Cslow (_span)
-RPULSE_RANGE = (1.5e-9, 0.01e-9)    # RESET_B source pulse (passing, failing), geometric
-RPULSE_STEPS = 8        # 150x range: 2 % resolution
+SPAN_PER_PF = 8e-9 / 1e-12     # s/F: the reference release's lead grows with Cslow (_span)
+RELEASE_WINDOW = 1e-12  # s: a release probe's pin offset within 1 ps beyond its end
+RPULSE_REF = 1.5e-9     # s: the reference RESET_B pulse (source), CK high
+RPULSE_WINDOW = 0.01    # a pulse probe's pin width within 1 % beyond its end
 SAVES_R = ["v(pin)", "v(out)", "v(ck)", "i(vdut)", "i(vsns)"]
 
 
@@ -1035,10 +1246,10 @@ def _clear_pair(corner, nets, cp, point, folder) -> dict:
                 for hi in (False, True)}
     ld = sorted(loads)[-2] * 1e-12      # as a divider's: Q's light-load edge follows RESET_B's
     target = max(cp.rslews or cp.slews) * 1e-9
-    low = calibrated(lambda d, k: clear_run(corner, nets, cp.cell, d, ld, False,
-                                            folder / f"cal{k}"),
-                     target, target / PER_PF[False], False, PROBE)
-    return {False: low, True: clear_run(corner, nets, cp.cell, low.drive, ld, True,
+    drive, low = calibrated(lambda d, n: clear_run(corner, nets, cp.cell, d, ld, False,
+                                                   folder / f"cal{n}"),
+                            target, target / PER_PF[False], pin_slew(False))
+    return {False: low, True: clear_run(corner, nets, cp.cell, drive, ld, True,
                                         folder / "ck_1")}
 
 
@@ -1049,6 +1260,7 @@ class Release:
     w: dict = field(repr=False)
     t90: float | None       # Q at 90 % of VDD, after the CK pin's 50 % crossing (s from it)
     qmax: float             # highest Q from the CK edge on (V)
+    cache: dict = field(repr=False, default_factory=dict)   # measurements (cached)
 
 
 def pin_edges(w, vdd, th) -> tuple:
@@ -1062,10 +1274,10 @@ def pin_edges(w, vdd, th) -> tuple:
 
 
 def _span(drive: Drive, ck_drive: Drive) -> float:
-    """s: release offsets (at the sources) searched, +-(this): 0.3 ns, two source ramps and
+    """s: the reference release's lead at the sources, and the least time the bench gives
+    either edge before CK's and Q after the later one: 0.3 ns, two source ramps and
     SPAN_PER_PF per F of Cslow (an inverter's 50 % delay into C is ~0.63 ns at 0.27 pF,
-    the slow point's; the boundaries lie within 0.45 ns of the pins' edges).  Both ends
-    are run and checked (a boundary outside fails as "no bracket")."""
+    the slow point's; the boundaries lie within 0.45 ns of the pins' edges)."""
     return (0.3e-9 + 2 * (drive.ramp + ck_drive.ramp)
             + SPAN_PER_PF * (drive.cslow + ck_drive.cslow))
 
@@ -1076,7 +1288,7 @@ def release_xrun(corner, nets, cell, drive: Drive, ahead: float, folder,
     FO4 (as the clock limits); watched RESET_WATCH after the later of the two."""
     vdd = corner.vdd
     span = _span(drive, ck_drive)
-    t_ck = 0.2e-9 + span + drive.ramp + ck_drive.ramp
+    t_ck = 0.2e-9 + max(span, ahead) + drive.ramp + ck_drive.ramp
     t_rb = t_ck - ahead
     tstop = max(t_ck, t_rb) + span + RESET_WATCH
     d = reset_bench(corner, nets, cell, drive, [t_rb], [t_ck], 0.0, f"{cell} release",
@@ -1092,73 +1304,82 @@ def release_xrun(corner, nets, cell, drive: Drive, ahead: float, folder,
     return Release(w, None if x is None else x - ckr.t, float(np.max(q[k0:])))
 
 
-def release_search(corner, nets, cell, drive: Drive, what: str, folder,
-                   ck_drive: Drive = FAST) -> Search:
-    """`what` "recovery": the latest release ahead of the CK edge at which it still toggles
-    Q (PUSH); "removal": the earliest release after it at which Q stays 0 (HELD).  Linear
-    bisection on the source offset between +-span (checked at both ends); tried holds
-    [(source offset, ok)], passing / failing the Release of each end."""
-    vdd = corner.vdd
-    span = _span(drive, ck_drive)
-
-    def one(x, tag):
-        return release_xrun(corner, nets, cell, drive, x, folder / tag, ck_drive)
-    ref = one(span, "ref")
-    s = Search(what, None, None)
-    if ref.t90 is None:
-        return s
-
-    def ok(r: Release) -> bool:
-        if what == "recovery":
-            return r.t90 is not None and r.t90 <= PUSH * ref.t90
-        return r.qmax < HELD * vdd
-    good, bad = (span, -span) if what == "recovery" else (-span, span)
-    ends = {good: ref if what == "recovery" else None, bad: None}
-    for x in (good, bad):
-        if ends[x] is None:
-            ends[x] = one(x, f"end{x > 0:d}")
-        s.tried.append((x, ok(ends[x])))
-    if not ok(ends[good]) or ok(ends[bad]):
-        return s
-    s.passing, s.failing = ends[good], ends[bad]
-    for k in range(RELEASE_STEPS):
-        mid = (good + bad) / 2
-        r = one(mid, f"b{k}")
-        s.tried.append((mid, ok(r)))
-        if ok(r):
-            good, s.passing = mid, r
-        else:
-            bad, s.failing = mid, r
-    return s
+def _ahead(r: Release, vdd, th) -> float:
+    """s: CK's rise minus RESET_B's rise at the pins (the file's thresholds)."""
+    def f():
+        ckr, rbr = pin_edges(r.w, vdd, th)
+        return ckr.t - rbr.t
+    return cached(r, ("ahead", th), f)
 
 
-def slow_ck_drive(corner, nets, cp, folder, target, steps=4) -> Drive:
-    """The CK drive whose rise at the pin has slew `target` (s): Cslck by a proportional
-    first step, then secant, at most `steps` release runs; the closest."""
-    tried, c = [], target / PER_PF[True]
-    for k in range(steps):
-        drive = Drive(max(FAST.ramp, target / 0.6), c)
-        r = release_xrun(corner, nets, cp.cell, FAST, 0.0, folder / f"cal{k}", drive)
-        sl = pin_edges(r.w, corner.vdd, PROBE)[0].slew
-        tried.append((abs(sl / target - 1), drive, c, sl))
-        if abs(sl / target - 1) <= 0.03:
-            break
-        if len(tried) >= 2 and tried[-1][3] != tried[-2][3]:
-            (_, _, c1, s1), (_, _, c2, s2) = tried[-2][:4], tried[-1][:4]
-            c = c2 + (target - s2) * (c2 - c1) / (s2 - s1)
-        else:
-            c = c * target / sl
-        c = max(c, 1e-16)
-    return min(tried, key=lambda x: x[0])[1]
+def release_target(cp, point) -> float | None:
+    """s: the slow point's RESET_B rise (the clear table's largest slew), the ckslow
+    point's CK rise (the recovery table's largest CK slew); None at the fast point."""
+    if point == "slow":
+        return max(cp.rslews or cp.slews) * 1e-9
+    if point == "ckslow":
+        return max(cp.ckslews or cp.slews[:1]) * 1e-9
+    return None
+
+
+def release_bounds(c, nets, cp, k0, point, want, th, d) -> dict:
+    """recovery and removal at one point (docstring): the reference release (`span` ahead
+    of the CK edge at the sources, the first probe) gives the pins' slews, hence the
+    file's values and tolerance, and recovery's CK->Q time; a probe is a release offset
+    at the sources.  {"slews": (RESET_B, CK) s, "recovery" / "removal": (lib s, tol s,
+    pass End, fail End) or None where the file has no table}."""
+    target = release_target(cp, point)
+    if point == "slow":
+        drive, ck = memo(k0 + ("rb_slow", target),
+                         lambda: slow_rb_drive(c, nets, cp, d / "rb_slow")), FAST
+    elif point == "ckslow":
+        drive, ck = FAST, memo(k0 + ("ck_slow", target),
+                               lambda: slow_ck_drive(c, nets, cp, d / "ck_slow", target))
+    else:
+        drive, ck = FAST, FAST
+    probes = family(k0 + ("release", drive, ck))
+    vdd = c.vdd
+
+    def run_at(x, n):
+        r = release_xrun(c, nets, cp.cell, drive, x, d / f"release_{point}" / f"x{n}", ck)
+        ref = probes[0].data if probes else r
+        return Probe(x, {"toggles": r.t90 is not None and ref.t90 is not None
+                         and r.t90 <= PUSH * ref.t90, "held": r.qmax < HELD * vdd}, r)
+    make = prober(probes, run_at, least=-math.inf)
+    make(_span(drive, ck), None)            # the reference: released long before the edge
+    ckr, rbr = pin_edges(probes[0].data.w, vdd, th)
+    res = {"slews": (rbr.slew, ckr.slew)}
+    x1, x2 = rbr.slew * 1e9, ckr.slew * 1e9
+    tol = (TOL_RELEASE[0] + TOL_RELEASE[1] * (x1 + x2)) * 1e-9
+    for what, tab, ax in (
+            ("recovery", want.recovery,
+             Axis("toggles", lambda p: _ahead(p.data, vdd, th), False, 1.0, lambda x: x)),
+            ("removal", want.removal,
+             Axis("held", lambda p: -_ahead(p.data, vdd, th), False, -1.0, lambda x: -x))):
+        if tab is None:
+            res[what] = None
+            continue
+        lib = interp(tab, x1, x2) * 1e-9
+        res[what] = (lib, tol, decide(ax, lib, True, RELEASE_WINDOW, probes, make),
+                     decide(ax, lib - tol, False, RELEASE_WINDOW, probes, make))
+    return res
+
+
+def slow_ck_drive(corner, nets, cp, folder, target) -> Drive:
+    """The CK drive whose rise at the pin has slew `target` (s), calibrated on release
+    runs (RESET_B released with CK's edge)."""
+    return calibrated(lambda d, n: release_xrun(corner, nets, cp.cell, FAST, 0.0,
+                                                folder / f"cal{n}", d),
+                      target, target / PER_PF[True],
+                      lambda r: pin_edges(r.w, corner.vdd, PROBE)[0].slew)[0]
 
 
 def slow_rb_drive(corner, nets, cp, folder) -> Drive:
     """The drive whose RESET_B rise at the pin has the table's largest slew."""
-    target = max(cp.rslews or cp.slews) * 1e-9
-    r = calibrated(lambda d, k: clear_run(corner, nets, cp.cell, d, 0.0, False,
-                                          folder / f"cal{k}"),
-                   target, target / PER_PF[True], True, PROBE)
-    return r.drive
+    target = release_target(cp, "slow")
+    return calibrated(lambda d, n: clear_run(corner, nets, cp.cell, d, 0.0, False,
+                                             folder / f"cal{n}"),
+                      target, target / PER_PF[True], pin_slew(True))[0]
 
 
 def pulse_xrun(corner, nets, cell, width, ck_high: bool, folder) -> tuple[bool, dict]:
@@ -1197,36 +1418,42 @@ def pulse_width(w, vdd, th) -> float:
     return up - dn if up is not None else 0.0
 
 
-@dataclass
-class PulseSearch:
-    passing: dict | None = None     # waveforms of the narrowest clearing pulse
-    failing: dict | None = None     # of the widest pulse that does not clear
-    tried: list = field(default_factory=list)   # [(source width, clears)]
+def pulse_bounds(c, nets, cp, k0, tab, th, d) -> dict:
+    """RESET_B's min_pulse_width (docstring): a probe is a source pulse width, with CK high
+    or low (a family each); the reference (RPULSE_REF, CK high) gives the pin's fall slew,
+    hence the file's value, and the pin's width against the source's.  {"slew": s,
+    "clears": {ck_high: End}, "fails": {ck_high: End}} (the phases tried, in order)."""
+    vdd, fams, makes = c.vdd, {}, {}
+    for hi in (True, False):
+        fams[hi] = family(k0 + ("rpulse", hi))
 
-
-def pulse_search(corner, nets, cell, ck_high, folder) -> PulseSearch:
-    """The shortest RESET_B low pulse that clears Q and holds it, with CK high or low:
-    geometric bisection on the source width in RPULSE_RANGE (both ends checked)."""
-    good, bad = RPULSE_RANGE
-    s = PulseSearch()
-    for x in (good, bad):
-        ok, w = pulse_xrun(corner, nets, cell, x, ck_high, folder / f"end{x == good:d}")
-        s.tried.append((x, ok))
-        if ok != (x == good):
-            return PulseSearch(tried=s.tried)
-        if ok:
-            s.passing = w
-        else:
-            s.failing = w
-    for k in range(RPULSE_STEPS):
-        x = math.sqrt(good * bad)
-        ok, w = pulse_xrun(corner, nets, cell, x, ck_high, folder / f"b{k}")
-        s.tried.append((x, ok))
-        if ok:
-            good, s.passing = x, w
-        else:
-            bad, s.failing = x, w
-    return s
+        def run_at(x, n, hi=hi):
+            ok, w = pulse_xrun(c, nets, cp.cell, x, hi,
+                               d / f"rpulse_{'high' if hi else 'low'}" / f"w{n}")
+            return Probe(x, {"clears": ok}, w)
+        makes[hi] = prober(fams[hi], run_at)
+    makes[True](RPULSE_REF, None)
+    ref = next(p for p in fams[True] if p.knob == RPULSE_REF).data
+    t = ref["time"]
+    fall = edge(t, ref["v(pin)"], vdd, float(ref["t_pulse"][0]), t[-1], th, "in")
+    d0 = pulse_width(ref, vdd, th) - RPULSE_REF
+    ax = Axis("clears", lambda p: pulse_width(p.data, vdd, th), False, 1.0,
+              lambda x: max(x - d0, 1e-12))
+    res = {"slew": fall.slew, "clears": {}, "fails": {}}
+    if tab is None:
+        return res
+    lib = interp(tab, fall.slew * 1e9) * 1e-9
+    for hi in (True, False):            # clears in both phases: one that does not decides
+        e = res["clears"][hi] = decide(ax, lib, True, RPULSE_WINDOW * lib, fams[hi], makes[hi])
+        if e.holds is not True:
+            break
+    f = MPW_FAIL * lib
+    for hi in (False, True):            # fails in one phase (CK low, which needs the longer
+        # pulse, first): the first that fails decides
+        e = res["fails"][hi] = decide(ax, f, False, RPULSE_WINDOW * f, fams[hi], makes[hi])
+        if e.holds:
+            break
+    return res
 
 
 # -------------------------------------------------------------------- plan ---
@@ -1238,6 +1465,25 @@ SLOW_CAP_DIV = 0.7e-9   # a divider's slow point: largest table slew up to this 
 
 
 @dataclass(frozen=True)
+class ClockWant:
+    """A divider's CK bounds as the file states them (ns; tables as (index_1, (), rows)),
+    None where absent: its brackets are simulated at these values."""
+    min_period: float | None = None
+    mpw_rise: tuple | None = None
+    mpw_fall: tuple | None = None
+    max_transition: float | None = None
+
+
+@dataclass(frozen=True)
+class ResetWant:
+    """A div2r's RESET_B bounds: the recovery_rising and removal_rising rise_constraint
+    tables, the min_pulse_width fall_constraint table; None where absent."""
+    recovery: tuple | None = None
+    removal: tuple | None = None
+    pulse: tuple | None = None
+
+
+@dataclass(frozen=True)
 class CellPlan:
     cell: str
     kind: str
@@ -1246,6 +1492,8 @@ class CellPlan:
     rslews: tuple = ()  # div2r: index_1 (RESET_B slews) of Q's clear arc, if the file has it
     rloads: tuple = ()  # and its index_2
     ckslews: tuple = () # div2r: index_2 (CK slews) of RESET_B's constraint tables, if any
+    clock: ClockWant | None = None      # a divider's CK bounds
+    reset: ResetWant | None = None      # a div2r's RESET_B bounds
 
 
 @dataclass(frozen=True)
@@ -1253,6 +1501,7 @@ class Plan:
     corner: Corner
     cells: tuple
     limit: float | None     # output_slew_limit (ns) stated in the library comment
+    th: Thresholds | None = None        # the file's thresholds (the brackets' positions)
 
 
 def output_slew_limit(lib: Group) -> float | None:
@@ -1284,7 +1533,35 @@ def clear_group(lib_cell: Group) -> Group | None:
     return None
 
 
-def make_plan(lib: Group, corner: Corner) -> Plan:
+def _tab(g: Group | None, name) -> tuple | None:
+    """Table `name` of group g as (index_1, index_2, rows) tuples; None if absent."""
+    if g is None or not g.find(name):
+        return None
+    i1, i2, rows = table(g.one(name))
+    return (tuple(i1), tuple(i2 or ()), tuple(tuple(r) for r in rows)) if i1 else None
+
+
+def _mpw_group(pin: Group | None) -> Group | None:
+    g = [x for x in (pin.find("timing") if pin else [])
+         if x.get("timing_type") == "min_pulse_width"]
+    return g[0] if g else None
+
+
+def clock_want(lib_cell: Group) -> ClockWant:
+    ck = _pin(lib_cell, "CK")
+    g = _mpw_group(ck)
+    return ClockWant(_float(ck, "min_period"), _tab(g, "rise_constraint"),
+                     _tab(g, "fall_constraint"), _float(ck, "max_transition"))
+
+
+def reset_want(lib_cell: Group) -> ResetWant:
+    pr = _pin(lib_cell, RESET)
+    return ResetWant(_tab(_constraint_group(pr, "recovery_rising"), "rise_constraint"),
+                     _tab(_constraint_group(pr, "removal_rising"), "rise_constraint"),
+                     _tab(_mpw_group(pr), "fall_constraint"))
+
+
+def make_plan(lib: Group, corner: Corner, th: Thresholds | None = None) -> Plan:
     cells = []
     for cell, (_, kind) in BENCH_CELLS.items():
         if kind == "tie":               # no tables: simulated whatever the file holds
@@ -1308,14 +1585,16 @@ def make_plan(lib: Group, corner: Corner) -> Plan:
                 for k2 in ("rise_constraint", "fall_constraint"):
                     if not c2 and g2.find(k2) and table(g2.one(k2))[1]:
                         c2 = tuple(table(g2.one(k2))[1])
-        cells.append(CellPlan(cell, kind, tuple(i1), tuple(i2), r1, r2, c2))
+        lc = lib.one("cell", cell)
+        cells.append(CellPlan(cell, kind, tuple(i1), tuple(i2), r1, r2, c2,
+                              clock_want(lc) if kind in DIVS else None,
+                              reset_want(lc) if kind == "div2r" else None))
     lim = output_slew_limit(lib)
-    return Plan(corner, tuple(cells), None if lim is None else float(f"{lim:.4g}"))
+    return Plan(corner, tuple(cells), None if lim is None else float(f"{lim:.4g}"), th)
 
 
 # --------------------------------------------------------------- simulate ---
 
-_MEMO: dict = {}
 _NETS: dict = {}
 
 
@@ -1324,11 +1603,12 @@ class CellSims:
     plan: CellPlan
     timing: dict = field(default_factory=dict)     # "fast", "slow_r", "slow_f" -> Run
     leak: Run | None = None
-    period: Search | None = None
-    slew: Search | None = None
+    period: dict | None = None                     # clock_bounds
+    slew: dict | None = None                       # slew_bounds
     ladder: dict = field(default_factory=dict)     # input edge rising -> [Run per load]
     tie: Run | None = None                         # a tie cell's power-up hold
-    reset: dict = field(default_factory=dict)      # div2r: "clear_fast", ... -> result
+    reset: dict = field(default_factory=dict)      # div2r: "clear_fast", "release_fast",
+                                                   # ..., "rpulse" -> result
 
 
 def netlists(run_root=RUN_ROOT, gds_dir=None) -> dict:
@@ -1354,130 +1634,114 @@ def slow_load(cp: CellPlan) -> float:
     return SLOW_LOAD * min(cp.loads) * 1e-12
 
 
-def _slow_timing(corner, nets, cp: CellPlan, rising, folder) -> Run:
-    target = slow_target(cp)
-    load = slow_load(cp)
-    return calibrated(lambda d, k: timing_run(corner, nets, cp.cell, d, load, folder / f"cal{k}"),
-                      target, DRIVERS.get(cp.cell, 1) * target / PER_PF[rising], rising,
-                      PROBE)
+def input_edges(cp: CellPlan) -> tuple:
+    """The input edges a cell's slow point and ladder calibrate: a combinational cell's
+    rise and fall, a divider's CK rise."""
+    return (True, False) if cp.kind in COMB else (True,)
 
 
-def _ladder(corner, nets, cp: CellPlan, rising, limit_ns, folder) -> list:
+def _slow_timing(corner, nets, cp: CellPlan, folder) -> dict:
+    """{"slow_r", "slow_f": Run}: each input edge calibrated to the slow point's slew (the
+    fall from the rise's runs on: every run has both edges)."""
+    target, load, seen = slow_target(cp), slow_load(cp), []
+    return {"slow_r" if rising else "slow_f": calibrated(
+        lambda d, n: timing_run(corner, nets, cp.cell, d, load, folder / f"cal{n}"),
+        target, DRIVERS.get(cp.cell, 1) * target / PER_PF[rising], pin_slew(rising),
+        seen=seen)[1] for rising in input_edges(cp)}
+
+
+def _ladder(corner, nets, cp: CellPlan, limit_ns, folder) -> dict:
+    """{input edge rising: [Run per load]}: the edge calibrated to the limit at the smallest
+    load (the fall from the rise's runs on), the same drive at the other loads."""
     target = limit_ns * 1e-9
     loads = [c * 1e-12 for c in cp.loads]
-    first = calibrated(lambda d, k: timing_run(corner, nets, cp.cell, d, loads[0],
-                                               folder / f"cal{k}"),
-                       target, DRIVERS.get(cp.cell, 1) * target / PER_PF[rising], rising,
-                       PROBE)
-    out = [first]
-    for j, c in enumerate(loads[1:], 1):
-        out.append(timing_run(corner, nets, cp.cell, first.drive, c, folder / f"load{j}"))
+    seen, out = [], {}
+    for rising in input_edges(cp):
+        drive, first = calibrated(
+            lambda d, n: timing_run(corner, nets, cp.cell, d, loads[0], folder / f"cal{n}"),
+            target, DRIVERS.get(cp.cell, 1) * target / PER_PF[rising], pin_slew(rising),
+            seen=seen)
+        out[rising] = [first] + [
+            timing_run(corner, nets, cp.cell, drive, c, folder / f"{'rf'[not rising]}{j}")
+            for j, c in enumerate(loads[1:], 1)]
     return out
 
 
 def jobs_for(plan: Plan, nets, root: Path) -> list:
-    """[(key, seconds guess, callable)] of every simulation the plan needs."""
-    c, out = plan.corner, []
+    """[(key, seconds guess, callable, (cell, CellSims field, entry or None: the field, a
+    dict field's entries))] of every simulation the plan needs; a key holds what its job
+    simulates and nothing else (a file whose tables share the index values and loads
+    shares the runs)."""
+    c, th, out = plan.corner, plan.th, []
     for cp in plan.cells:
         d = root / c.key / cp.cell
-        k = (str(root), c.key, cp.cell, cp.slews, cp.loads)
+        k = (str(root), c.key, cp.cell)
+
+        def add(key, secs, f, field_, entry=None):
+            out.append((k + key, secs, f, (cp.cell, field_, entry)))
         if cp.kind == "tie":
-            out.append((k + ("tie",), 1, lambda cp=cp, d=d: tie_run(c, nets, cp.cell,
-                                                                    d / "tie")))
+            add(("tie",), 1, lambda cp=cp, d=d: tie_run(c, nets, cp.cell, d / "tie"), "tie")
             continue
         fast_load = FAST_LOAD * max(cp.loads) * 1e-12
-        out.append((k + ("fast",), 1, lambda cp=cp, d=d, ld=fast_load: timing_run(
-            c, nets, cp.cell, FAST, ld, d / "fast")))
-        out.append((k + ("slow_r",), 2, lambda cp=cp, d=d: _slow_timing(
-            c, nets, cp, True, d / "slow_r")))
-        if cp.kind in COMB:
-            out.append((k + ("slow_f",), 2, lambda cp=cp, d=d: _slow_timing(
-                c, nets, cp, False, d / "slow_f")))
-        out.append((k + ("leak",), 1, lambda cp=cp, d=d: leak_run(c, nets, cp.cell,
-                                                                  d / "leakage")))
+        add(("fast", fast_load), 1, lambda cp=cp, d=d, ld=fast_load: timing_run(
+            c, nets, cp.cell, FAST, ld, d / "fast"), "timing", "fast")
+        add(("slow", slow_target(cp), slow_load(cp)), 3,
+            lambda cp=cp, d=d: _slow_timing(c, nets, cp, d / "slow"), "timing")
+        add(("leak",), 3, lambda cp=cp, d=d: leak_run(c, nets, cp.cell, d / "leakage"),
+            "leak")
         if cp.kind in DIVS:
-            out.append((k + ("period",), 10, lambda cp=cp, d=d: search_period(
-                c, nets, cp.cell, FAST, PERIOD_RANGE, PERIOD_STEPS, d / "period")))
-            out.append((k + ("slew",), 16, lambda cp=cp, d=d: search_slew(
-                c, nets, cp.cell, d / "slew")))
+            add(("period", cp.clock, th), 10, lambda cp=cp, d=d, k=k: clock_bounds(
+                c, nets, cp, k, cp.clock, th, d), "period")
+            add(("slew", cp.clock.max_transition, th), 20, lambda cp=cp, d=d, k=k: slew_bounds(
+                c, nets, cp, k, cp.clock.max_transition, th, d), "slew")
         if cp.kind == "div2r":
-            out += _reset_jobs(c, nets, cp, k, d)
+            out += _reset_jobs(c, nets, cp, k, d, th)
         if plan.limit is not None:
-            for rising in ((True, False) if cp.kind in COMB else (True,)):
-                out.append((k + ("ladder", rising, plan.limit), 4,
-                            lambda cp=cp, d=d, rising=rising: _ladder(
-                                c, nets, cp, rising, plan.limit,
-                                d / f"ladder_{'r' if rising else 'f'}_{plan.limit:g}")))
+            add(("ladder", plan.limit, cp.loads), 6, lambda cp=cp, d=d: _ladder(
+                c, nets, cp, plan.limit, d / f"ladder_{plan.limit:g}"), "ladder")
     return out
 
 
-def _slow_release(c, nets, cp, d, point) -> dict:
-    """Point "slow": RESET_B's rise calibrated to the clear table's largest slew; point
-    "ckslow": CK's rise calibrated to the recovery table's largest CK slew (the fast
-    RESET_B); then both release searches there: {"recovery_<point>": .., ...}."""
-    if point == "slow":
-        drive, ck = slow_rb_drive(c, nets, cp, d / "rb_slow"), FAST
-    else:
-        target = max(cp.ckslews or cp.slews[:1]) * 1e-9
-        drive, ck = FAST, slow_ck_drive(c, nets, cp, d / "ck_slow", target)
-    return {f"{what}_{point}": release_search(c, nets, cp.cell, drive, what,
-                                              d / f"{what}_{point}", ck)
-            for what in ("recovery", "removal")}
-
-
-def _reset_jobs(c, nets, cp, k, d) -> list:
+def _reset_jobs(c, nets, cp, k, d, th) -> list:
     """A div2r's reset simulations: the clear arc in both CK phases at the fast and slow
-    points, recovery and removal at both, the RESET_B pulse in both CK phases."""
-    idx = (cp.rslews, cp.rloads, cp.ckslews)
-    out = [(k + ("reset", point) + idx, 30,
-            lambda point=point: _slow_release(c, nets, cp, d, point))
-           for point in ("slow", "ckslow")]
-    for point in ("fast", "slow"):
-        out.append((k + ("reset", f"clear_{point}") + idx, 6,
-                    lambda point=point: _clear_pair(c, nets, cp, point, d / f"clear_{point}")))
-    for what in ("recovery", "removal"):
-        out.append((k + ("reset", f"{what}_fast") + idx, 12,
-                    lambda what=what: release_search(c, nets, cp.cell, FAST, what,
-                                                     d / f"{what}_fast")))
-    for hi in (True, False):
-        out.append((k + ("reset", f"rpulse_{'high' if hi else 'low'}") + idx, 10,
-                    lambda hi=hi: pulse_search(c, nets, cp.cell, hi,
-                                               d / f"rpulse_{'high' if hi else 'low'}")))
+    points, recovery and removal at the fast, slow and ckslow points, the RESET_B pulse."""
+    loads = cp.rloads or cp.loads
+    slot = (cp.cell, "reset")
+    out = [(k + ("clear_fast", max(loads)), 5,
+            lambda: _clear_pair(c, nets, cp, "fast", d / "clear_fast"), slot + ("clear_fast",)),
+           (k + ("clear_slow", max(cp.rslews or cp.slews), sorted(loads)[-2]), 5,
+            lambda: _clear_pair(c, nets, cp, "slow", d / "clear_slow"), slot + ("clear_slow",)),
+           (k + ("rpulse", cp.reset.pulse, th), 4,
+            lambda: pulse_bounds(c, nets, cp, k, cp.reset.pulse, th, d), slot + ("rpulse",))]
+    for point in ("fast", "slow", "ckslow"):
+        out.append((k + ("release", point, release_target(cp, point), cp.reset.recovery,
+                         cp.reset.removal, th), 8,
+                    lambda point=point: release_bounds(c, nets, cp, k, point, cp.reset, th, d),
+                    slot + (f"release_{point}",)))
     return out
 
 
 def simulate(plan: Plan, nets: dict, run_root=RUN_ROOT, jobs=2, log=None) -> dict:
     """{cell: CellSims}; every simulation is run once per process (memoized)."""
     root = Path(run_root).resolve()
-    todo = [j for j in jobs_for(plan, nets, root) if j[0] not in _MEMO]
-    todo.sort(key=lambda j: -j[1])
+    wanted = jobs_for(plan, nets, root)
+    todo = sorted({j[0]: j for j in wanted if j[0] not in _MEMO}.values(), key=lambda j: -j[1])
     if todo:
         if log:
             log(f"xsim: {len(todo)} simulation jobs at {plan.corner.key}, {jobs} at a time")
         with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-            futs = [(key, pool.submit(f)) for key, _, f in todo]
+            futs = [(j[0], pool.submit(j[2])) for j in todo]
             for key, fut in futs:
                 _MEMO[key] = fut.result()
-    sims = {}
-    for cp in plan.cells:
-        s = CellSims(cp)
-        for key, _, _ in jobs_for(Plan(plan.corner, (cp,), plan.limit), nets, root):
-            v, what = _MEMO[key], key[5]
-            if what in ("fast", "slow_r", "slow_f"):
-                s.timing[what] = v
-            elif what == "leak":
-                s.leak = v
-            elif what == "tie":
-                s.tie = v
-            elif what in ("period", "slew"):
-                setattr(s, what, v)
-            elif what == "ladder":
-                s.ladder[key[6]] = v
-            elif what == "reset" and key[6] in ("slow", "ckslow"):
-                s.reset.update(v)               # both release searches at the slow point
-            elif what == "reset":
-                s.reset[key[6]] = v
-        sims[cp.cell] = s
+    sims = {cp.cell: CellSims(cp) for cp in plan.cells}
+    for key, _, _, (cell, name, entry) in wanted:
+        field_ = getattr(sims[cell], name)
+        if entry is not None:
+            field_[entry] = _MEMO[key]
+        elif isinstance(field_, dict):
+            field_.update(_MEMO[key])
+        else:
+            setattr(sims[cell], name, _MEMO[key])
     return sims
 
 
@@ -1716,9 +1980,8 @@ def _tie(out: _Out, lib_cell: Group, s: CellSims):
         levels[point] = x
         out.cmp(cell, pin, "function", point, func or None, f"{x:.4g}xVDD",
                 f"{TOL_TIE:.0%}VDD", want is not None and abs(x - want) <= TOL_TIE)
-    t = r.w["time"]
     a, b, _ = r.windows[0]
-    sim = floor(t, r.w["i(vdut)"], r.vdd, a, b) * 1e12
+    sim = cached(r, ("floor",), lambda: floor(r.w["time"], r.w["i(vdut)"], r.vdd, a, b)) * 1e12
     lv = {pin: int(levels["open"] > 0.5)}
     for g in lib_cell.find("leakage_power"):
         when = (g.get("when") or "").strip('"')
@@ -1733,80 +1996,51 @@ def _tie(out: _Out, lib_cell: Group, s: CellSims):
             sim, TOL_LEAK)
 
 
-def _mean_slews(r: Run, th: Thresholds) -> tuple[float, float]:
-    """Mean 20-80 % (header) rise and fall slews of the pin over a clock run's window, ns."""
-    t, pin, vdd = r.w["time"], r.w["v(pin)"], r.vdd
-    a, b = r.windows[0][0], r.windows[-1][0]
-    rs, fs, x = [], [], a
-    while (e := edge(t, pin, vdd, x, b, th, "in")) is not None:
-        (rs if e.rising else fs).append(e.slew)
-        x = e.t + 1e-15
-    good = lambda v: [y for y in v if math.isfinite(y)]  # noqa: E731
-    return (float(np.mean(good(rs))) * 1e9 if good(rs) else math.nan,
-            float(np.mean(good(fs))) * 1e9 if good(fs) else math.nan)
+WORDS = {"divides": ("divides", "does_not_divide"), "toggles": ("toggles", "does_not_toggle"),
+         "held": ("holds_Q_low", "lets_Q_rise"), "clears": ("clears", "does_not_clear")}
 
 
-def _window_phases(r: Run, th: Thresholds):
-    return phases(r.w["time"], r.w["v(pin)"], r.vdd, th, r.windows[0][0], r.windows[-1][0])
+def _end(out: _Out, cell, pin, entry, point, e: End | None, crit, note="", rule=""):
+    """One bracket end's line: lib the end's position (ns; "-" where the file has no
+    value), sim the deciding probe's position and what the cell did there, tol what the
+    end asks; ok when a probe decided it so."""
+    yes, no = WORDS[crit]
+    if e is None:
+        out.cmp(cell, pin, entry, point, None, "-", yes + rule, False)
+        return
+    sim = "-"
+    if e.probe is not None and crit in e.probe.ok:
+        pos = "-" if e.pos is None else f"{e.pos * 1e9:.4g}"
+        sim = (f"{pos} ({yes if e.probe.ok[crit] else no}{note}"
+               f"{'' if e.holds is not None else ', beyond the window'})")
+    out.cmp(cell, pin, entry, point, e.at * 1e9, sim, (yes if e.want else no) + rule,
+            e.holds is True)
 
 
 def _clock(out: _Out, lib_cell: Group, s: CellSims, th: Thresholds):
-    cell = s.plan.cell
-    ck = _pin(lib_cell, "CK")
-    # min_period
-    per = s.period
-    mp = _float(ck, "min_period")
-    if per is None or per.passing is None:
-        out.cmp(cell, "CK", "min_period", "divides", mp, "none", "lib>=sim", False)
-    else:
-        pp = per.passing.period * 1e9
-        pf = per.failing.period * 1e9 if per.failing else None
-        out.cmp(cell, "CK", "min_period", "divides", mp, pp, "lib>=sim",
-                mp is not None and mp >= pp)
-        lf = PERIOD_FAIL * mp if mp is not None else None
-        out.cmp(cell, "CK", "min_period", f"{PERIOD_FAIL:g}x_fails", lf, pf, "lib<=sim",
-                lf is not None and pf is not None and lf <= pf)
-    # min_pulse_width: the fast point (the table's first slew is the only one where a
-    # pulse limit is the cell's; beyond it a ramp as long as the pulse sets it)
-    mpw = [g for g in (ck.find("timing") if ck else [])
-           if g.get("timing_type") == "min_pulse_width"]
-    tabs = {k: (mpw[0].find(k) or [None])[0] if mpw else None
-            for k in ("rise_constraint", "fall_constraint")}
-    if per is None or per.calib is None or per.passing is None:
-        for k in tabs:
-            out.cmp(cell, "CK", k, "fast", None, "no dividing train", "lib>=sim", False)
-    else:
-        sr, sf = _mean_slews(per.calib, th)
-        hp, lp = _window_phases(per.passing, th)
-        hf, lf_ = _window_phases(per.failing, th) if per.failing else ([], [])
-        for k, x, wp, wf in (("rise_constraint", sr, hp, hf), ("fall_constraint", sf, lp, lf_)):
-            lib_w = lookup(tabs[k], x) if tabs[k] is not None else None
-            pt = f"fast(s={x:.4g})"
-            simp = max(wp) * 1e9 if wp else None
-            out.cmp(cell, "CK", k, pt + " divides", lib_w, simp, "lib>=sim",
-                    lib_w is not None and simp is not None and lib_w >= simp)
-            simf = min(wf) * 1e9 if wf else None
-            lw = MPW_FAIL * lib_w if lib_w is not None else None
-            out.cmp(cell, "CK", k, pt + f" {MPW_FAIL:g}x_fails", lw, simf, "lib<=sim",
-                    lw is not None and simf is not None and lw <= simf)
-    # max_transition: it divides with CK edges of max_transition, and not with edges
-    # of SLEW_FAIL x it (the measured limit lies in between)
-    mt = _float(ck, "max_transition")
-    sl = s.slew
-    good = _mean_slews(sl.edge, th)[0] if sl is not None and sl.edge is not None else None
-    bad = _mean_slews(sl.edge_fail, th)[0] if sl is not None and sl.edge_fail else None
-    out.cmp(cell, "CK", "max_transition", "divides", mt, good, "lib<=sim",
-            mt is not None and good is not None and mt <= good)
-    lf = SLEW_FAIL * mt if mt is not None else None
-    if sl is not None and sl.passing is not None and sl.failing is None:
+    """min_period, CK min_pulse_width (at the fast point: the table's first slew is the only
+    one where a pulse limit is the cell's; beyond it a ramp as long as the pulse sets it)
+    and CK max_transition: each bound's pass and fail ends."""
+    cell, per, sl = s.plan.cell, s.period, s.slew
+    ends = per.get("min_period") or (None, None)
+    for e, pt in zip(ends, ("divides", f"{PERIOD_FAIL:g}x_fails")):
+        _end(out, cell, "CK", "min_period", pt, e, "divides")
+    for k, (key, x) in enumerate(zip(("rise_constraint", "fall_constraint"), per["slews"])):
+        ends = per.get(key) or (None, None)
+        for e, pt in zip(ends, ("divides", f"{MPW_FAIL:g}x_fails")):
+            _end(out, cell, "CK", key, f"fast(s={x:.4g}) {pt}", e, "divides")
+    _end(out, cell, "CK", "max_transition", "divides", sl.get("divides"), "divides")
+    if sl["geo"]:
         # divides with the bench's slowest drive: the limit is the edge that fills the half
         # period at EDGE_PERIOD (20-80 % of it, as the header measures slews)
+        mt = _float(_pin(lib_cell, "CK"), "max_transition")
+        lf = SLEW_FAIL * mt if mt is not None else None
         geo = (th.hi_rise - th.lo_rise) * EDGE_PERIOD / 2 / th.derate * 1e9
         out.cmp(cell, "CK", "max_transition", f"{SLEW_FAIL:g}x_reaches_half_period", lf, geo,
                 "lib>=sim", lf is not None and lf >= geo)
     else:
-        out.cmp(cell, "CK", "max_transition", f"{SLEW_FAIL:g}x_fails", lf, bad, "lib>=sim",
-                lf is not None and bad is not None and lf >= bad)
+        _end(out, cell, "CK", "max_transition", f"{SLEW_FAIL:g}x_fails", sl.get("fails"),
+             "divides")
 
 
 def _reset(out: _Out, lib_cell: Group, s: CellSims, th: Thresholds, vdd: float):
@@ -1816,8 +2050,8 @@ def _reset(out: _Out, lib_cell: Group, s: CellSims, th: Thresholds, vdd: float):
     pr = _pin(lib_cell, RESET)
     cg = clear_group(lib_cell)
     _clear_arc(out, cell, cg, pr, s, th, vdd)
-    _release(out, cell, pr, s, th, vdd)
-    _reset_pulse(out, cell, pr, s, th, vdd)
+    _release(out, cell, pr, s)
+    _reset_pulse(out, cell, s)
     mt = _float(pr, "max_transition")
     bound = max(s.plan.rslews) if s.plan.rslews else None
     out.cmp(cell, RESET, "max_transition", "table_bound", mt, bound, "lib<=sim",
@@ -1878,68 +2112,45 @@ def _constraint_group(pr: Group, ttype: str) -> Group | None:
     return None
 
 
-def _release(out, cell, pr, s: CellSims, th, vdd):
-    """recovery / removal: the bench's own boundary (pin offset of the passing end of its
-    search) against the file's table at the pins' measured slews: sim <= lib <= sim + tol,
-    tol = 20 ps + 5 % of (RESET_B + CK slew) (TOL_RELEASE): char adds 10 ps + 3 % of the
-    slews to its ramp-found boundary; a real edge put the boundary up to 25 ps (2 % of a
-    1.29 ns RESET_B slew, ss) after and 6 ps before the ramp's; both searches resolve to
-    <= 7 ps.  The slow and ckslow points catch a table halved or doubled (their values
-    are 0.13-0.45 ns from 0); the fast point's are near 0.  The type must name the CK
-    edge that toggles Q (rising) and the table RESET_B's release (rise_constraint)."""
-    for what in ("recovery", "removal"):
+def _release(out, cell, pr, s: CellSims):
+    """recovery / removal at each point: at the pins' slews of the reference release, a
+    release the file's value ahead of the CK edge (recovery: Q still toggles) or after it
+    (removal: Q stays low) does what it should (at_lib), and one tol closer to the edge
+    does not (at_lib-tol), tol = 20 ps + 5 % of (RESET_B + CK slew) (TOL_RELEASE): char
+    adds 10 ps + 3 % of the slews to its ramp-found boundary; a real edge put the boundary
+    up to 25 ps (2 % of a 1.29 ns RESET_B slew, ss) after and 6 ps before the ramp's.  The
+    slow and ckslow points catch a table halved or doubled (their values are 0.13-0.45 ns
+    from 0); the fast point's are near 0.  The type must name the CK edge that toggles Q
+    (rising) and the table RESET_B's release (rise_constraint)."""
+    for what, crit in (("recovery", "toggles"), ("removal", "held")):
         want = f"{what}_rising"
-        g = _constraint_group(pr, want)
         types = sorted(x.get("timing_type") for x in (pr.find("timing") if pr else [])
                        if (x.get("timing_type") or "").startswith(what))
         out.cmp(cell, RESET, f"{what}_type", "CK", " ".join(types) or None, want, "equal",
                 types == [want])
         for point in ("fast", "slow", "ckslow"):
-            srch = s.reset[f"{what}_{point}"]
-            tab = g.find("rise_constraint") if g else []
-            if srch.passing is None or srch.failing is None:
-                out.cmp(cell, RESET, want, point, None, "no bracket", "searched", False)
-                continue
-            ckr, rbr = pin_edges(srch.passing.w, vdd, th)
-            ahead = (ckr.t - rbr.t) * 1e9
-            sim = ahead if what == "recovery" else -ahead
-            x1, x2 = rbr.slew * 1e9, ckr.slew * 1e9
-            lib = lookup(tab[0], x1, x2) if tab else None
-            tol = TOL_RELEASE[0] + TOL_RELEASE[1] * (x1 + x2)
-            ok = lib is not None and sim - 1e-6 <= lib <= sim + tol
-            out.cmp(cell, RESET, want, f"{point}(rb={x1:.4g},ck={x2:.4g})", lib, sim,
-                    f"sim..+{tol:.3g}ns", ok)
+            r = s.reset[f"release_{point}"]
+            pt = f"{point}(rb={r['slews'][0] * 1e9:.4g},ck={r['slews'][1] * 1e9:.4g})"
+            b = r[what] or (None, None, None, None)
+            tol = "" if b[1] is None else f"(tol={b[1] * 1e9:.3g}ns)"
+            _end(out, cell, RESET, want, f"{pt} at_lib", b[2], crit)
+            _end(out, cell, RESET, want, f"{pt} at_lib-tol", b[3], crit, rule=tol)
 
 
-def _reset_pulse(out, cell, pr, s: CellSims, th, vdd):
-    """RESET_B's low min_pulse_width (fall_constraint) at the fast drive: it clears with a
-    pulse of the table's value in both CK phases (>= the narrowest clearing pulse of each),
-    and not with MPW_FAIL x it (<= the widest failing pulse of the phase that needs the
-    longer one)."""
-    g = [x for x in (pr.find("timing") if pr else [])
-         if x.get("timing_type") == "min_pulse_width"]
-    tab = g[0].find("fall_constraint") if g else []
-    widths = {}
-    for hi in (True, False):
-        ps = s.reset[f"rpulse_{'high' if hi else 'low'}"]
-        if ps.passing is None or ps.failing is None:
-            out.cmp(cell, RESET, "fall_constraint", f"pulse_CK{'high' if hi else 'low'}", None,
-                    "no bracket", "searched", False)
-            return
-        t = ps.passing["time"]
-        e = edge(t, ps.passing["v(pin)"], vdd, float(ps.passing["t_pulse"][0]), t[-1], th, "in")
-        widths[hi] = (pulse_width(ps.passing, vdd, th), pulse_width(ps.failing, vdd, th),
-                      e.slew if e is not None else math.nan)
-    need = max(widths, key=lambda k: widths[k][0])
-    wp, wf, sl = widths[need]
-    x = sl * 1e9
-    lib = lookup(tab[0], x) if tab else None
-    pt = f"pulse_CK{'high' if need else 'low'}(s={x:.4g})"
-    out.cmp(cell, RESET, "fall_constraint", pt + " clears", lib, wp * 1e9, "lib>=sim",
-            lib is not None and lib >= wp * 1e9)
-    lw = MPW_FAIL * lib if lib is not None else None
-    out.cmp(cell, RESET, "fall_constraint", pt + f" {MPW_FAIL:g}x_fails", lw, wf * 1e9,
-            "lib<=sim", lw is not None and lw <= wf * 1e9)
+def _reset_pulse(out, cell, s: CellSims):
+    """RESET_B's low min_pulse_width (fall_constraint) at the fast drive: a pulse of the
+    table's value clears Q in both CK phases, one of MPW_FAIL x it does not in one; the
+    line names the phase that decided (the first that fails to clear / that fails)."""
+    r = s.reset["rpulse"]
+    pt = f"pulse(s={r['slew'] * 1e9:.4g})"
+    for name, want in (("clears", True), (f"{MPW_FAIL:g}x_fails", False)):
+        tried = r["clears" if want else "fails"]
+        hi = next((h for h, e in tried.items() if (e.holds is True) != want), None)
+        if hi is None and tried:
+            hi = list(tried)[-1]
+        e = tried.get(hi)
+        _end(out, cell, RESET, "fall_constraint", f"{pt} {name}", e, "clears",
+             note=f", CK {'high' if hi else 'low'}")
 
 
 def _max_cap(out: _Out, lib_cell: Group, s: CellSims, th: Thresholds, limit):
@@ -2055,7 +2266,7 @@ def check(path, corner_key=None, jobs=2, run_root=RUN_ROOT, log=None) -> list[Li
     lib = load(path)
     corner = expected_corner(path, corner_key)
     th = Thresholds.of(lib)
-    plan = make_plan(lib, corner)
+    plan = make_plan(lib, corner, th)
     sims = simulate(plan, netlists(run_root), run_root, jobs, log)
     return compare(lib, corner, sims, path, th)
 

@@ -21,9 +21,10 @@ and doubled, swapped with each other, recovery's edge swapped (recovery_falling)
 pulse width halved and doubled, its capacitances, a reset state's leakage; the CK->Q arc's
 rise and fall swapped.
 
-`edge_case(src, out_dir, line, old, target, tag)` moves one table (or pin capacitance) so that its
-value at the point of one comparison `line` of the committed file becomes `target`: the
-cases just past and just inside a tolerance (tests/test_liberty_xsim.py).
+`edge_case(src, out_dir, line, old, target, tag)` moves one table (or pin attribute: a
+capacitance, min_period, max_transition) so that its value at the point of one comparison
+`line` of the committed file becomes `target`: the cases just past and just inside a
+tolerance or a bound (tests/test_liberty_xsim.py).
 """
 from __future__ import annotations
 
@@ -290,7 +291,7 @@ DAMAGES = {
 # A comparison line names (cell, pin, entry, point); edge_case moves the Liberty entry it
 # compared so that the file's value at that point becomes a chosen target: additively for a
 # constraint table (a lookup is linear in the values, so the value moves by the shift),
-# by a factor for a delay or transition table and for a capacitance.
+# by a factor for a delay or transition table, a capacitance, min_period and max_transition.
 
 def _entry_of(lib, cell, pin, entry):
     """(group, attribute or table name, additive) that a comparison line's entry names."""
@@ -298,9 +299,10 @@ def _entry_of(lib, cell, pin, entry):
         return _timing(lib, cell, "Q", related=RB).one(entry), None, False
     if entry in ("recovery_rising", "removal_rising"):
         return _timing(lib, cell, pin, ttype=entry).one("rise_constraint"), None, True
-    if entry == "fall_constraint" and pin == RB:
+    if entry in ("rise_constraint", "fall_constraint"):     # a pin's min_pulse_width
         return _timing(lib, cell, pin, ttype="min_pulse_width").one(entry), None, True
-    if entry in ("capacitance", "rise_capacitance", "fall_capacitance"):
+    if entry in ("capacitance", "rise_capacitance", "fall_capacitance", "min_period",
+                 "max_transition"):
         return _pin(lib, cell, pin), entry, False
     raise KeyError(f"no edge case for {cell} {pin} {entry}")
 

@@ -138,7 +138,7 @@ resettable `cideq_msr_div2` at least 1.3 × (issue 8; lowest 1.38 × at ff 125 �
 | LEF | regenerated from the GDS, equal byte for byte; pins on their net's metal; every signal pin has an on-grid access point | tests/test_lef.py |
 | Liberty | three corners (docs/liberty.md): OpenSTA reads each; one arc per cell (and for `cideq_msr_div2` its clear arc, recovery, removal and both pulse widths) re-simulated within max(5 %, 2 ps); a fresh characterization within 1 % (0.5 ps); Verilog `specify` delays (and `$recrem`) from the typical file | tests/test_liberty_committed.py, tests/test_liberty_format.py |
 | clock and reset limits | `min_period`, `min_pulse_width`, CK `max_transition`, output `max_capacitance` measured per corner; RESET_B's recovery, removal and low pulse width (`cideq_msr_div2`, docs/liberty.md "Reset"); OpenSTA at ss and ff: 1 % past each fails, 1 % inside passes | tests/test_liberty_limits.py |
-| Liberty cross-check | `cideq.liberty.xsim`, a separately written bench (a ramp through `cideq_inv_1`, thresholds from the file): every entry type at every corner, the reset entries with their own searches; damaged copies fail; each new tolerance just past fails and just inside passes | tests/test_liberty_xsim.py, tests/cases/damage_liberty.py |
+| Liberty cross-check | `cideq.liberty.xsim`, a separately written bench (a ramp through `cideq_inv_1`, thresholds from the file): every entry type at every corner, the bounds (min_period, pulse widths, max_transition, recovery, removal) simulated at their bracket ends; damaged copies fail; each new tolerance and each bound's end just past fails and just inside passes | tests/test_liberty_xsim.py, tests/cases/damage_liberty.py |
 | block | div16 (below: `cideq_buf_4` on the input, `cideq_tspc_div2_2`, `cideq_tspc_div2`, two `cideq_msr_div2` on `reset_b`, a `cideq_buf_16` on each output, taps, fill) through ORFS on `CideqTallSite`; the routed block holds exactly the instances of div16.v; merged GDS clean in the kit DRC, in `cideq check tall` and matching in the kit LVS; taps on rows of any length | flow/div16/run.sh, tests/test_flow_div16.py, tests/test_flow_taps.py, tests/test_check_tall_block.py |
 | block timing | flow/div16/spec.csv writes the SDC and derates; STA at ss/tt/ff with Liberty and SPEF (OpenRCX max/nom/min) per corner: every msr RESET_B's recovery and removal (reset_b's input delay relative to clk_d2), every divider CK's pulse width and period, slews and capacitances; what STA used equals the spec (damaged copies fail); every violation is a row of tests/unmet.csv and every such row a violation | flow/div16/sta.tcl, flow/div16/check.py, tests/test_div16_spec.py |
 | block reset | the extracted block (Magic, every cell of div16.v) at tt 27 °C: after every release of reset_b in the spec's window, from all four TSPC start states, the ÷16 output has one phase relative to clk_d4; an msr stage left out of the reset changes it | tests/test_div16_reset.py, cideq/sim/block.py |

@@ -250,16 +250,16 @@ simulating `char`'s own ramp at the same slew and load:
 | `rise/fall_capacitance`, `capacitance` | 10 %: the charge into the pin over the edge ÷ VDD; for CK, the mean over one Q period |
 | `internal_power` | max(20 %, 0.1 fJ), see below |
 | `leakage_power` (per `when`), `cell_leakage_power` | 25 %, see below |
-| `min_period` (CK) | divides at `min_period`, and not at 0.7 × it |
-| `min_pulse_width` (CK) | divides with both phases at the table value, and not at 0.7 × it, at the fast slew |
-| `max_transition` (CK) | divides with CK edges of `max_transition`, and not with edges of 2.5 × it; the static `cideq_msr_div2` is tried with the bench's slowest drive (1 pF) first; where it divides there too (every corner), 2.5 × it must reach the edge that fills the half period at 10 ns (3 ns) |
+| `min_period` (CK) | divides at `min_period`, and not at 0.7 × it (bracket ends, below) |
+| `min_pulse_width` (CK) | at the fast slew: a train whose widest high (low) phase is the table value divides, one whose narrowest is 0.7 × it does not |
+| `max_transition` (CK) | divides with CK rises of `max_transition` (a drive within 3 % slower), and not with rises of 2.5 × it (within 3 % faster); the static `cideq_msr_div2` is tried with the bench's slowest drive (1 pF) first; where it divides there too (every corner), 2.5 × it must reach the edge that fills the half period at 10 ns (3 ns) |
 | `max_transition` (other inputs) | ≤ the largest `index_1` of the cell's tables |
 | `max_capacitance` (outputs) | the slower output transition at that load, with an input edge of the library comment's `output_slew_limit`, within 15 % of that limit |
 | `output_slew_limit` | within 1 % of the CK slew at which the file's `min_pulse_width` reaches its `min_period` (the smallest over the dividers) |
 | clear arc `timing_sense`, `timing_type` | what RESET_B's edges do to Q: Q falls as RESET_B falls and does nothing as it rises (`positive_unate`, `clear`) |
 | clear arc `cell_fall`, `fall_transition` | max(5 %, 2 ps), max(5 %, 4 ps) against the slower of a run with CK high and one with CK low, at the fast point and a slow one (RESET_B's fall calibrated to 1.263 ns, the second-largest load as a divider's slow point: at 1.5 × the smallest, Q's transition followed the real edge's tail, 0.093 against 0.086 ns at tt) |
-| `recovery_rising`, `removal_rising` | the bench's own boundary at three points (fast; RESET_B slow; CK slow), the table at the pins' measured slews: sim ≤ lib ≤ sim + 20 ps + 5 % of (RESET_B + CK slew); the group's `timing_type` names CK's rise |
-| `min_pulse_width` (RESET_B) | clears with the table's value, not with 0.7 × it, at the fast slew, in the CK phase that needs the longer pulse (both run) |
+| `recovery_rising`, `removal_rising` | at three points (fast; RESET_B slow; CK slow), the table at the pins' slews in a reference release: a release the table's value ahead of the CK edge (recovery) still toggles Q, or after it (removal) leaves Q low, and one 20 ps + 5 % of (RESET_B + CK slew) nearer the edge does not (boundary ≤ lib ≤ boundary + that); the group's `timing_type` names CK's rise |
+| `min_pulse_width` (RESET_B) | at the fast slew: a pulse of the table's value clears in both CK phases, one of 0.7 × it fails to clear in one |
 | RESET_B `capacitance`, `rise/fall_capacitance` | 10 %, from the clear runs |
 | `max_transition` (RESET_B) | ≤ the clear table's largest slew |
 
@@ -295,11 +295,12 @@ hold from the DC operating point, so its 2 µs hold is already the settled state
 **Clock limits.** A divider "divides" when Q crosses VDD/2 exactly once per CK
 interval, alternating, with full swing (90 %/10 %) between crossings.
 
-- **`min_period` and `min_pulse_width`.** A geometric bisection (9 steps, 1 ns down
-  to 0.05 ns) on the period of a CK with 50 % duty at the pin; Q is loaded FO4, and
-  32 rising edges are judged after 8. For `min_pulse_width`, the widest (narrowest)
-  high and low phases of the last dividing (failing) train are compared with the
-  table at the pin's measured slew.
+- **`min_period` and `min_pulse_width`.** Trains of CK with 50 % duty at the pin (the
+  source's duty set from a 1 ns train, which also gives the fast slews the pulse-width
+  tables are looked up at); Q is loaded FO4, and 32 rising edges are judged after 8.
+  A train of period `min_period` must divide and one of 0.7 × it must not; a train
+  whose widest high (low) phase is the table's value must divide and one whose
+  narrowest phase is 0.7 × it must not (a train placed by its period, within 0.5 %).
   - The failing side of `min_pulse_width` is 0.7 × the table, not 0.8 ×. `char`'s
     value is 1.1 × half the shortest period of a *ramp* train, and a real edge of
     the same 20–80 % slew divides with up to 12 % narrower pulses (ss, 0.044 ns).
@@ -307,11 +308,27 @@ interval, alternating, with full swing (90 %/10 %) between crossings.
   - Only the table's first slew is checked. Its other slews are the ramp's geometric
     limit (a pulse as long as its edge), not a property of the cell; a real edge
     divides there as a runt.
-- **`max_transition`.** A geometric bisection (7 steps) on the inverter's output
-  capacitance (0.02–1 pF) at a 10 ns period, with 4 + 16 edges. The slews of the
-  last dividing and first failing drives are measured at a 40 ns period, where
-  their edges complete. The rising CK edge is the one that limits a TSPC: with ideal
+- **`max_transition`.** The inverter's output capacitance (30 ps source ramp) is set
+  so that the CK rise, measured at a 40 ns period where the edges complete (two rises
+  after one cycle; the run ends with them), is `max_transition` (up to 3 % slower) or
+  2.5 × it (up to 3 % faster); that drive is then run at a 10 ns period with 4 + 16
+  edges.  The capacitance is found by secant from the cell's 40 ns runs so far, the
+  other end's included.  The rising CK edge is the one that limits a TSPC: with ideal
   ramps, a slow falling edge alone divides up to 3 ns.
+
+**Bracket ends.** The bounds (`min_period`, the pulse widths, `max_transition`,
+recovery, removal) are not searched for; each is simulated at its two ends, where the
+file's value puts them: the pass end (the cell must divide, clear, toggle Q, hold Q
+low) and the fail end (0.7 ×, 2.5 ×, the value less the tolerance: it must not).  One
+run decides an end when its position measured at the pins lies on the end's far side,
+at most a window beyond it (a period exactly at it; a CK pulse width 0.5 %, RESET_B's
+1 %, a CK slew 3 %, a release 1 ps).  The benches are monotone, as the bisections they
+replace assumed too: a run that passes at a position at least as hard as the end's
+decides it passing, one that fails at a position at most as hard decides it failing,
+so a run made for one end, bound or file also decides another's where it lies so (the
+nearest deciding run decides).  An end no run decides is aimed at (up to 4 runs); one
+still undecided fails.  The line's `sim` is the deciding run's position and what the
+cell did there.
 
 ### Damaged copies
 
@@ -338,13 +355,18 @@ from the `output_slew_limit` line for damage to `min_period` or `min_pulse_width
   state's leakage halved;
 - the ss file under the ff file's name (66 copies in all, plus this one).
 
-**Tolerance edges.** For each new tolerance a copy is moved so that the file's value
-at one comparison's point lies 2 % of the tolerance band past it (that comparison
-fails) and one 2 % inside it (it passes): recovery's upper bound (RESET_B-slow point)
-and lower bound (fast point), removal's upper (CK-slow) and lower (RESET_B-slow),
-RESET_B's pulse width (clears at the table value; 0.7 × it fails), the clear arc's
-`cell_fall` (fast point) and RESET_B's capacitance (`dmg.edge_case`; a lower bound
-`lib ≥ sim` is moved 0.5 ps).
+**Tolerance edges.** For the clear arc's `cell_fall` (fast point) and RESET_B's
+capacitance a copy is moved so that the file's value at the comparison's point lies
+2 % of the tolerance band past it (that comparison fails) and one 2 % inside it (it
+passes) (`dmg.edge_case`).  For each end of a bound checked at its bracket ends —
+recovery's fail end (RESET_B-slow point) and pass end (fast point), removal's fail end
+(CK-slow) and pass end (RESET_B-slow), RESET_B's pulse width, `cideq_tspc_div2`'s
+`min_period` and CK pulse widths (rise and fall) at every corner, its `max_transition`
+at tt — copies bisect the file's value across the place where that end's verdict
+flips until the failing and the passing value lie 1 ps (a recovery / removal pass
+end), 4 % of the tolerance (its fail end) or 4 % of the value apart; the start past
+the flip is the end moved onto the other end's committed position.
 
-The simulations run once per corner and test session. A copy is only compared
-again.
+The simulations run once per corner and test session. A copy is compared again and
+simulates only a bound's end that no run so far decides (most damaged bounds: one
+run; the bisections: about one a step).
