@@ -169,11 +169,12 @@ python -m cideq.liberty.xsim lib/cideq_tall_typ_1p20V_27C.lib [--jobs 2] [--corn
 ```
 
 One line per comparison, `cell pin entry point: lib X sim Y tol Z ok|FAIL` (Liberty
-units: ns, pF, pJ, pW); exit 1 on any FAIL, 2 with one line on bad input. About
-55 s per corner on 2 cores (≈ 120 ngspice runs; the buffers and ties add ≈ 40 runs
-of 0.1–0.2 s, ≈ 4 s of the 55); tests/test_liberty_xsim.py, three corners and 41
-damaged copies, takes 3 min 41 s to 4 min 4 s at `CIDEQ_JOBS=2` (other work on the
-machine).
+units: ns, pF, pJ, pW); exit 1 on any FAIL, 2 with one line on bad input. 85–97 s per
+corner on 2 cores (150–170 ngspice runs; 170–190 s with the bisections the bracket ends
+replaced, 250–280 runs); tests/test_liberty_xsim.py, three corners, 66 damaged copies
+each and the bound ends' bisections, 8 min 33 s and 697 runs at `CIDEQ_JOBS=2`
+(12 min 5 s and 941 runs before, measured back to back, `taskset -c 4,5`, other work on
+the machine).
 
 Cells: `cideq_inv_1`, the buffers `cideq_buf_1`, `cideq_buf_4` and `cideq_buf_16` (A → Y,
 the inverter's bench and points), the dividers `cideq_tspc_div2` and
