@@ -42,7 +42,8 @@ slew / derate).  Tables are looked up at the pin's measured slew and the attache
 load (linear in each index, bilinear in two, linear beyond the ends).
 
 Points.  "fast": a 30 ps source ramp, no Cslow, load 0.9 x the table's largest.
-"slow": Cslow set by secant (<= 4 runs) so the edge under test has the table's
+"slow": Cslow set by secant (<= 4 runs; a combinational cell's fall starts from its
+rise's runs, each of which has both edges) so the edge under test has the table's
 largest slew (a divider: the largest up to 0.7 ns; its last slew is its CK
 max_transition), load 1.5 x the table's smallest (a divider: its second-largest).
 A ramp-made table describes a real edge where the output does not move during the
