@@ -70,7 +70,7 @@ views: draw                   # rewrite the committed views from the cells (then
 	$(PY) -m cideq.liberty.check verilog $(LIB) $(filter-out %tap.v %fill_1.v %tiehi.v %tielo.v,$(VERILOG)) --write
 
 test: setup
-	$(PY) -m pytest -q -p no:cacheprovider $(TESTS)
+	$(PY) -m pytest -q -p no:cacheprovider --durations=25 $(TESTS)
 
 clean:
 	rm -rf build

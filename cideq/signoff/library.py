@@ -84,8 +84,10 @@ def signoff(lib_gds, cdl_dir, tap_cell="cideq_tap", cells=None, steps=("xor", "d
         out["xor"] = kit_twins(lib_gds, cells=cells + [tap_cell])
     with ThreadPoolExecutor(max_workers=max(1, min(int(jobs), 2))) as ex:
         if "drc" in steps:
+            # the pair array first: its run is as long as the cells' together
+            arr = ex.submit(_drc_array, lib_gds, cells, tap_cell, tap_every)
             futs = {c: ex.submit(_drc_one, lib_gds, c, tap_cell) for c in [tap_cell] + cells}
-            futs[ARRAY] = ex.submit(_drc_array, lib_gds, cells, tap_cell, tap_every)
+            futs[ARRAY] = arr
             out["drc"] = {k: f.result() for k, f in futs.items()}
         if "lvs" in steps:
             futs = {c: ex.submit(_lvs_one, lib_gds, c, tap_cell, cdl_dir, companion) for c in cells}
