@@ -45,7 +45,7 @@ def cmd_draw(a):
         print(p)
 
 
-CHECKS = ("tall",)
+CHECKS = ("tall", "dyn")
 
 
 def cmd_check(a):
@@ -60,8 +60,8 @@ def cmd_check(a):
             raise base.BadInput(f"no such GDS: {gds}")
         report = Path(a.report) if a.report else base.default_report(gds, a.kind)
         base.check_report_path(report, [gds])      # before the check runs: refused early
-        from .checks import tall
-        n = tall.run(gds, a.cell, report, clk=a.clk)
+        from .checks import dyn, tall
+        n = {"tall": tall, "dyn": dyn}[a.kind].run(gds, a.cell, report, clk=a.clk)
     except base.BadInput as e:
         raise UserError(str(e))
     except kit.NoKit:
@@ -106,7 +106,7 @@ def build_parser():
     c.add_argument("--cell", help="check this cell only (default: every cell of the library)")
     c.add_argument("--report", help="report path, a .lyrdb that is not an input (default: X.KIND.lyrdb "
                    "beside X.gds); missing folders are created")
-    c.add_argument("--clk", default="CK", help="clock pin name (default CK)")
+    c.add_argument("--clk", default="CK", help="clock net name (default CK)")
     c.set_defaults(func=cmd_check)
     f = sub.add_parser("lef", help="write the cell LEF from the built GDS")
     f.add_argument("gds", nargs="?", default="build/lib.gds")

@@ -113,6 +113,98 @@ def _layer_rows():
     return rows
 
 
+# ---------------------------------------------------------------- capacitance data of the kit
+MAGIC_EXTRACT = "libs.tech/magic/ihp-sg13g2-extract.tech"
+MOS_PARM = "libs.tech/ngspice/models/sg13g2_moslv_parm.lib"
+MOS_CORNERS = "libs.tech/ngspice/models/cornerMOSlv.lib"
+# Magic's type groups (nominal section, variants ()) by kit layer; Activ is the source/drain
+# diffusion (alldifflvnonfet), GatPoly the poly outside the channel (allpoly: fet types excluded)
+PEX_TYPES = {"Activ": "alldifflvnonfet", "GatPoly": "allpoly", "Metal1": "allm1", "Metal2": "allm2",
+             "Metal3": "allm3", "Metal4": "allm4", "Metal5": "allm5", "TopMetal1": "allm6",
+             "TopMetal2": "allm7"}
+# conductor pairs with no conductor between them (upper, lower): the overlaps `check dyn` counts
+PEX_ADJACENT = [("Metal1", "Activ"), ("Metal1", "GatPoly"), ("Metal2", "Metal1"), ("Metal3", "Metal2"),
+                ("Metal4", "Metal3"), ("Metal5", "Metal4"), ("TopMetal1", "Metal5"),
+                ("TopMetal2", "TopMetal1")]
+# the PSP parameters of the 1.2 V devices that give the capacitance of a node's own terminals
+MOS_MODELS = {"sg13_lv_nmos": "sg13g2_lv_nmos_psp", "sg13_lv_pmos": "sg13g2_lv_pmos_psp"}
+MOS_PARAMS = {"toxo": ("m", "gate oxide thickness"), "epsroxo": ("", "relative permittivity of the gate oxide"),
+              "cjorbot": ("F/m2", "zero-bias junction capacitance per area of source/drain"),
+              "cjorsti": ("F/m", "zero-bias junction capacitance per length of source/drain edge (STI)")}
+
+
+def _pex_rows():
+    """The nominal parasitic capacitance table of the kit's Magic extraction (variants (), the
+    section `magic_extract` uses): sidewall c and offset per layer, overlap per adjacent pair."""
+    src = kit.path(MAGIC_EXTRACT).read_text().splitlines()
+    start = src.index("variants ()")
+    end = next(i for i in range(start + 1, len(src)) if src[i].startswith("variants"))
+    layer_of = {t: l for l, t in PEX_TYPES.items()}
+    ref = f"{MAGIC_EXTRACT}:variants ()"
+    rows = []
+    halo = next(l.split()[1] for l in src if l.split()[:1] == ["sidehalo"])
+    rows.append(["PEX.sidehalo", halo, "um", "kit", f"{MAGIC_EXTRACT}:sidehalo",
+                 "Magic: distance up to which facing edges couple (sidewall capacitance)"])
+    side, over = {}, {}
+    for line in src[start:end]:
+        w = line.split()
+        if w[:1] == ["defaultsidewall"] and w[1].split(",")[0] in layer_of:
+            side[layer_of[w[1].split(",")[0]]] = (w[3], w[4] if len(w) > 4 else "0", " ".join(w))
+        elif w[:1] == ["defaultoverlap"] and len(w) == 6:
+            a, b = layer_of.get(w[1].split(",")[0]), layer_of.get(w[3].split(",")[0])
+            if (a, b) in PEX_ADJACENT:
+                over[(a, b)] = (w[5], " ".join(w))
+    for layer in PEX_TYPES:
+        if layer in side:
+            c, off, text = side[layer]
+            rows.append([f"PEX.{layer}.sidewall", c, "aF/um", "kit", f"{ref} {text}",
+                         f"Magic: sidewall coupling of two facing {layer} edges, C = c × run / (separation + offset)"])
+            rows.append([f"PEX.{layer}.sidewall_offset", off, "um", "kit", f"{ref} {text}",
+                         f"Magic: offset added to the separation of two facing {layer} edges"])
+    for a, b in PEX_ADJACENT:
+        if (a, b) in over:
+            c, text = over[(a, b)]
+            rows.append([f"PEX.{a}/{b}.overlap", c, "aF/um2", "kit", f"{ref} {text}",
+                         f"Magic: parallel-plate capacitance of {a} over {b} per overlap area"])
+    return rows
+
+
+def _spice_params(text):
+    """{name: value text} of `name = value` pairs (a value may be a quoted expression)."""
+    return {m.group(1).lower(): m.group(2).strip("'")
+            for m in re.finditer(r"(\w+)\s*=\s*('[^']*'|[^\s']+)", text)}
+
+
+def _evaluate(expr, params):
+    """A model expression of numbers, + - * / ( ) and parameter names (pre_layout = 0, corner
+    parameters from `params`)."""
+    names = dict(params, pre_layout="0")
+    py = re.sub(r"[A-Za-z_]\w*", lambda m: f"({names[m.group(0).lower()]})"
+                if m.group(0).lower() in names else m.group(0), expr)
+    if not re.fullmatch(r"[\d.eE+\-*/() ]+", py):
+        raise ValueError(f"cannot evaluate model expression {expr!r}")
+    return float(eval(py, {"__builtins__": {}}))
+
+
+def _mos_rows(corner="mos_ss"):
+    """PSP capacitance parameters of the 1.2 V NMOS/PMOS at `corner` (cornerMOSlv.lib's
+    parameters, pre_layout = 0), one row each."""
+    corners = kit.path(MOS_CORNERS).read_text()
+    m = re.search(rf"^\.LIB\s+{corner}\s*$(.*?)^\.ENDL", corners, re.M | re.S | re.I)
+    cparams = _spice_params(m.group(1))
+    rows = []
+    parm = kit.path(MOS_PARM).read_text()
+    for dev, model in MOS_MODELS.items():
+        m = re.search(rf"^\.model\s+{model}\s+\S+(.*?)(?=^\.model|\Z)", parm, re.M | re.S)
+        block = _spice_params(m.group(1).replace("\n+", " "))
+        for name, (unit, what) in MOS_PARAMS.items():
+            val = _evaluate(block[name], cparams)
+            rows.append([f"MOS.{dev}.{name}", f"{val:.6g}", unit, "kit",
+                         f"{MOS_PARM}:.model {model} {name}; {MOS_CORNERS}:{corner}",
+                         f"PSP model of {dev} at {corner}: {what}"])
+    return rows
+
+
 def kit_rows():
     values = json.loads(kit.path(kit.RULE_JSON).read_text())["drc_rules"]
     texts = _deck_texts()
@@ -129,7 +221,7 @@ def kit_rows():
         m = re.search(r"=\s*([0-9.]+)\s*$", text)   # maximal-deck texts state their number
         val = m.group(1) if m else ""
         rows.append([name, val, _unit(name, text) if val else "", "kit", deck, text])
-    return rows + _lef_rows() + _layer_rows()
+    return rows + _lef_rows() + _layer_rows() + _pex_rows() + _mos_rows()
 
 
 # ---------------------------------------------------------------- the table

@@ -275,9 +275,10 @@ class Report:
             self.counts[rule] = 0
         return self._cats[rule]
 
-    def flag(self, rule, text, cell_name, shapes, note=None):
-        """Low level: one item per shape under category `rule` described by `text`.  Checks call
-        flag_rule, which takes the text from the table."""
+    def flag(self, rule, text, cell_name, shapes, note=None, one_item=False):
+        """Low level: one item per shape under category `rule` described by `text` (one_item: one
+        item holding every shape, one finding).  Checks call flag_rule, which takes the text from
+        the table."""
         cat = self.category(rule, text)
         if cell_name not in self._cells:
             self._cells[cell_name] = self.db.create_cell(cell_name)
@@ -288,18 +289,19 @@ class Report:
             items = list(shapes) if isinstance(shapes, (list, tuple)) else [shapes]
         if not items:
             items = [db.Box()]
-        for s in items:
+        for group in ([items] if one_item else [[s] for s in items]):
             item = self.db.create_item(cell.rdb_id(), cat.rdb_id())
-            if isinstance(s, (db.Polygon, db.Box, db.Edge, db.EdgePair)):
-                # the micron shape itself: wrapping it again (db.DPolygon(...)) rounds
-                # the marker to whole microns
-                item.add_value(s.to_dtype(self.dbu))
-            else:
-                item.add_value(str(s))
+            for s in group:
+                if isinstance(s, (db.Polygon, db.Box, db.Edge, db.EdgePair)):
+                    # the micron shape itself: wrapping it again (db.DPolygon(...)) rounds
+                    # the marker to whole microns
+                    item.add_value(s.to_dtype(self.dbu))
+                else:
+                    item.add_value(str(s))
             if note:
                 item.add_value(note)
             self.counts[rule] += 1
-        return len(items)
+        return 1 if one_item else len(items)
 
     def rule_text(self, rule) -> str:
         """'tall.a: <text of row check.tall.a, placeholders filled from the table>'."""
@@ -307,13 +309,15 @@ class Report:
             self.R = Rules()
         return f"{rule}: {self.R.message('check.' + rule)}"
 
-    def flag_rule(self, rule, cell_name, shapes, note=None):
+    def flag_rule(self, rule, cell_name, shapes, note=None, one_item=False):
         """Flag shapes of cell_name under rule (e.g. 'tall.a').  The category text is the table's
         row check.<rule> with each {row} filled from the table; the check writes no number.
-        note: an optional name (pin, net, layer, tie kind) stored on each item as text."""
+        note: an optional name (pin, net, layer, tie kind) stored on each item as text (a
+        measured value may be part of it: the limit it is held against comes from the table).
+        one_item: every shape in one item (one finding)."""
         if note is not None and not isinstance(note, str):
             raise TypeError(f"{rule}: a note names things; numbers come from the table ({note!r})")
-        return self.flag(rule, self.rule_text(rule), cell_name, shapes, note=note)
+        return self.flag(rule, self.rule_text(rule), cell_name, shapes, note=note, one_item=one_item)
 
     def save(self, path: Path):
         """Write the report to path (a .lyrdb that is not an input and not another kind of file;
