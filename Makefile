@@ -16,7 +16,7 @@ export TMPDIR := /tmp
 
 # central cells and the routed block first, then sequential cells with their arcs, then the rest
 TESTS ?= tests/test_rules.py tests/test_template_doc.py tests/test_check_tall.py \
-	tests/test_check_tall_block.py tests/test_flow_taps.py \
+	tests/test_check_tall_block.py tests/test_check_dyn.py tests/test_flow_taps.py \
 	tests/test_signoff_xor.py tests/test_signoff_lib.py tests/test_damage_cells.py \
 	tests/test_flow_div16.py \
 	tests/test_div16_spec.py tests/test_div16_reset.py tests/test_divbench_gates.py tests/test_bench_report.py \
@@ -37,6 +37,7 @@ draw: setup
 
 check: draw
 	$(CIDEQ) check tall build/lib.gds --report build/run/drc/lib/cideq_tall.lyrdb
+	$(CIDEQ) check dyn build/lib.gds --report build/run/drc/lib/cideq_dyn.lyrdb
 
 signoff-cells: draw           # XOR against the kit, kit DRC and LVS of every cell and the array
 	$(PY) -m cideq.signoff all --gds build/lib.gds --cdl cdl --tap cideq_tap --jobs $(JOBS)

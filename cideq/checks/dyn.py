@@ -40,6 +40,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .. import kit
 from ..rules import PEX_ADJACENT, Rules
 from .base import BadInput, Layers, Report, default_report, load
 from . import netlist, switch
@@ -382,6 +383,7 @@ def run(gds: Path, cell_name=None, report: Path = None, clk="CK", quiet=False, r
     """Check every top cell of gds (or one); write the report; return the number of findings
     (with quiet=True: {rule: count}, printing nothing).  results: a list that receives each
     cell's CellResult."""
+    kit.root()                                     # Magic's tech and the PSP rows: no kit, no check
     R = Rules()
     ly = load(gds, R)
     cells = [ly.cell(cell_name)] if cell_name else list(ly.top_cells())

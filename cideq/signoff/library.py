@@ -1,5 +1,5 @@
-"""Sign-off of the whole library: XOR against the kit, kit DRC of every cell
-tap-wrapped and of the pair array (every ordered pair of cells abutted, in all four
+"""Sign-off of the whole library: XOR against the kit, kit DRC (cideq check tall and check dyn
+beside it, on the same layout) of every cell tap-wrapped and of the pair array (every ordered pair of cells abutted, in all four
 orientations: cideq.signoff.drc.pair_array), kit LVS of every cell tap-wrapped.
 
 At most `jobs` (default 2) kit runs at a time, each with --mp=1.
@@ -27,20 +27,24 @@ def library_cells(lib_gds, tap_cell):
     return [n for n in names if n != tap_cell]
 
 
-def _with_tall(gds, top, rd, counts):
-    """The kit's counts plus cideq check tall on the same layout; its .lyrdb beside the kit's."""
-    from ..checks import tall
-    rep = tall.run(gds, top, rd / "cideq_tall.lyrdb", quiet=True)
-    return dict(counts, **{f"cideq {k}": v for k, v in rep.items() if v})
+def _with_checks(gds, top, rd, counts):
+    """The kit's counts plus cideq check tall and check dyn on the same layout; their .lyrdb
+    (cideq_tall.lyrdb, cideq_dyn.lyrdb) beside the kit's."""
+    from ..checks import dyn, tall
+    out = dict(counts)
+    for kind, check in (("tall", tall), ("dyn", dyn)):
+        rep = check.run(gds, top, rd / f"cideq_{kind}.lyrdb", quiet=True)
+        out.update({f"cideq {k}": v for k, v in rep.items() if v})
+    return out
 
 
 def _drc_one(lib_gds, cell, tap_cell):
     rd = run_dir_for("drc", cell)
     rd.mkdir(parents=True, exist_ok=True)
     if cell == tap_cell:
-        return _with_tall(lib_gds, cell, rd, run_drc(lib_gds, cell, rd))
+        return _with_checks(lib_gds, cell, rd, run_drc(lib_gds, cell, rd))
     gds = tap_wrap(lib_gds, cell, tap_cell, rd / f"{cell}_tapwrap.gds")
-    return _with_tall(gds, f"{cell}_tapwrap", rd, run_drc(gds, f"{cell}_tapwrap", rd))
+    return _with_checks(gds, f"{cell}_tapwrap", rd, run_drc(gds, f"{cell}_tapwrap", rd))
 
 
 def _drc_array(lib_gds, cells, tap_cell, tap_every):
@@ -54,7 +58,7 @@ def _drc_array(lib_gds, cells, tap_cell, tap_every):
     widest = max(boundary_box(lay, lay.cell(c)).width() for c in cells) * 2 * lay.dbu
     if widest > tap_every:
         raise ValueError(f"two of the widest cell ({widest:.2f} µm) exceed tap_every {tap_every} µm")
-    return _with_tall(gds, ARRAY, rd, run_drc(gds, ARRAY, rd))
+    return _with_checks(gds, ARRAY, rd, run_drc(gds, ARRAY, rd))
 
 
 def _lvs_one(lib_gds, cell, tap_cell, cdl_dir, companion):
