@@ -17,7 +17,9 @@ bench, cideq.sim.divbench.CORNERS):
   step at the same edge; the node's disturbance is the largest over the edges after SKIP cycles
   (the divider runs, so the node floats at either level at some of them);
 - cc* where the disturbance reaches dyn.fraction × VDD, interpolated linearly between the copies
-  of a coarse and then a fine grid of coupling ratios;
+  of a coarse and then a fine grid of coupling ratios (none when the node's disturbance stays
+  below it up to the coarse grid's largest ratio: its push is bled back, e.g. a node pushed past
+  VDD through the clocked PMOS that held it, or the node is still held during the edge);
 - r* = cc* / (C(node) + cc*): the ratio the check computes for a clock wire of capacitance cc*
   beside the node (the wire adds cc* to the node's extracted capacitance).
 
@@ -131,32 +133,40 @@ def crossing(ratios, dist, level):
     return None
 
 
-def node_limit(res, node, c_node, folder: Path, vdd, fraction):
-    """(cc* in fF, r*, largest disturbance in V on the coarse grid); cc* and r* are None when
-    the node's disturbance stays below the fraction up to the coarse grid's largest ratio (every
-    edge pushes it past the rail it floats at, and the device that held it bleeds the push back)."""
+def measure(res, node, ratios, folder: Path, vdd, tag):
+    """The node's disturbance (V) in copies coupled to CK at each coupling ratio of `ratios`
+    (r = cc / (C(node) + cc)), from one deck in folder/<cell>_<node>_<tag>."""
     label = res.labels[node]
+    c_node = res.c_par[node] + res.c_dev[node]
     sub, ports = subckt(res.spice, res.name, [res.labels[n] for n in res.labels])
     edges = phase_edges(res.dynamic[node], "CK")
+    ccs = [0.0] + [c_node * r / (1 - r) * 1e-15 for r in ratios]
+    data = divbench.run_deck(folder / f"{res.name}_{label}_{tag}",
+                             deck(res.name, sub, copy_lines(res.name, ports, res.labels, label, ccs),
+                                  label, vdd, len(ccs)))
+    if not in_step(data, len(ccs), edges, vdd):
+        raise RuntimeError(f"{res.name} {label}: a copy fell out of step ({tag})")
+    return disturbances(data, len(ccs), edges)[1:]
+
+
+def node_limit(res, node, folder: Path, vdd, fraction):
+    """(cc* in fF, r*, largest disturbance in V on the coarse grid); cc* and r* are None when
+    the node's disturbance stays below the fraction up to the coarse grid's largest ratio (its
+    push is bled back, or the node is still held during the edge)."""
     level = fraction * vdd
     lo, hi = COARSE
     for grid in ("coarse", "fine"):
         ratios = [lo + (hi - lo) * i / (COPIES - 2) for i in range(COPIES - 1)]
-        ccs = [0.0] + [c_node * r / (1 - r) * 1e-15 for r in ratios]      # r = cc / (C + cc)
-        data = divbench.run_deck(folder / f"{res.name}_{label}_{grid}",
-                                 deck(res.name, sub, copy_lines(res.name, ports, res.labels, label, ccs),
-                                      label, vdd, len(ccs)))
-        if not in_step(data, len(ccs), edges, vdd):
-            raise RuntimeError(f"{res.name} {label}: a copy fell out of step ({grid} grid)")
-        dist = disturbances(data, len(ccs), edges)[1:]
+        dist = measure(res, node, ratios, folder, vdd, grid)
         worst = worst if grid == "fine" else max(dist)
         r = crossing(ratios, dist, level)
         if r is None and grid == "coarse":
             return None, None, worst
         if r is None:
-            raise RuntimeError(f"{res.name} {label}: the fine grid {ratios[0]:.4f}..{ratios[-1]:.4f} "
-                               f"misses the crossing the coarse grid found")
+            raise RuntimeError(f"{res.name} {res.labels[node]}: the fine grid {ratios[0]:.4f}.."
+                               f"{ratios[-1]:.4f} misses the crossing the coarse grid found")
         lo, hi = max(0.0, r - FINE), r + FINE
+    c_node = res.c_par[node] + res.c_dev[node]
     return c_node * r / (1 - r), r, worst
 
 
@@ -175,22 +185,23 @@ def main(argv=None):
         res = dyn.analyse_cell(ly, cell, R, run_dir=folder / "dynamic" / cell.name, every_node=True)
         for node in sorted(res.dynamic, key=res.name_of):
             c_node = res.c_par[node] + res.c_dev[node]
-            cc, r, worst = node_limit(res, node, c_node, folder, vdd, fraction)
-            rows.append((cell.name, res.name_of(node), " and ".join(res.dynamic[node]),
+            cc, r, worst = node_limit(res, node, folder, vdd, fraction)
+            exposed = "yes" if any(res.analysis.exposed(node, c) for c in res.analysis.clocks) else "no"
+            rows.append((cell.name, res.name_of(node), " and ".join(res.dynamic[node]), exposed,
                          res.c_par[node], res.c_dev[node], c_node, cc, r, worst))
-    found = [row[7] for row in rows if row[7] is not None]
+    found = [row[8] for row in rows if row[8] is not None]
     if not found:
         raise SystemExit("no dynamic node reaches the disturbance: nothing to derive the limit from")
     print(f"coupling limit bench: {CORNER} {TEMP:g} °C VDD {vdd:g} V, CK edges "
           f"{divbench.EDGE * 1e12:g} ps, period {PERIOD * 1e9:g} ns, disturbance "
           f"{fraction:g} × VDD = {fraction * vdd * 1e3:.1f} mV\n")
-    print(f"| cell | node | dynamic in | C Magic (fF) | C terminals (fF) | C(node) (fF) | cc* (fF) "
-          f"| r* = cc* / (C(node) + cc*) | largest disturbance up to ratio {COARSE[1]:g} (mV) |")
-    print("|---|---|---|---|---|---|---|---|---|")
-    for cell, node, ph, cp, cd, cn, cc, r, worst in rows:
+    print(f"| cell | node | dynamic in | exposed to CK | C Magic (fF) | C terminals (fF) | C(node) (fF) "
+          f"| cc* (fF) | r* = cc* / (C(node) + cc*) | largest disturbance up to ratio {COARSE[1]:g} (mV) |")
+    print("|---|---|---|---|---|---|---|---|---|---|")
+    for cell, node, ph, ex, cp, cd, cn, cc, r, worst in rows:
         star = (f"{cc:.4f} | {r:.4f}" if r is not None else
-                "not reached | none (the push is past the rail and bled back)")
-        print(f"| {cell} | {node} | {ph} | {cp:.4f} | {cd:.4f} | {cn:.4f} | {star} | {worst * 1e3:.1f} |")
+                "not reached | none (the push does not stay: bled back, or held through the edge)")
+        print(f"| {cell} | {node} | {ph} | {ex} | {cp:.4f} | {cd:.4f} | {cn:.4f} | {star} | {worst * 1e3:.1f} |")
     limit = math.floor(min(found) * 1000) / 1000
     print(f"\ndyn.ratio_limit = {limit:.3f}  (smallest r*, rounded down to 3 decimals; "
           f"an ideal divider gives {fraction:g})")

@@ -3,6 +3,7 @@ copies at the limit (tests/cases/damage_dyn.py) and the command line."""
 import hashlib
 import subprocess
 import sys
+from pathlib import Path
 
 import klayout.db as db
 import klayout.rdb as rdb
@@ -159,6 +160,25 @@ def test_unexposed_node_above_the_ratio_is_no_finding(lib_gds, run_dir):
     assert cp.ratio > R("dyn.ratio_limit"), cp.ratio
     assert not res.analysis.exposed(a, "CK")
     assert dyn.run(lib_gds, "cideq_tspc_div2", run_dir / "a.lyrdb", quiet=True) == {}
+
+
+def test_limit_is_the_bench_s(lib_gds, run_dir):
+    """dyn.ratio_limit confirmed by its bench (bench/dyn_limit.py) by a bracket: at the limit no
+    dynamic node of the library moves by more than dyn.fraction of VDD at ss 125 °C; one step of
+    the row's last decimal more, one does (the limit is rounded down, not loosened)."""
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+    import dyn_limit as bench
+    limit, vdd = R("dyn.ratio_limit"), bench.divbench.CORNERS[bench.CORNER][1]
+    level, step = R("dyn.fraction") * vdd, 10 ** -len(R.text("dyn.ratio_limit").split(".")[1])
+    ly = load(lib_gds, R)
+    beyond = []
+    for cell in TSPC:
+        res = dyn.analyse_cell(ly, ly.cell(cell), R, run_dir=run_dir / cell, every_node=True)
+        for node in res.dynamic:
+            at, past = bench.measure(res, node, [limit, limit + step], run_dir, vdd, "bracket")
+            assert at <= level, (cell, res.name_of(node), at)
+            beyond.append(past)
+    assert max(beyond) > level, beyond
 
 
 # ---------------------------------------------------------------- damaged copies at the limit

@@ -11,7 +11,10 @@ The rule (docs/check_dyn.md):
    not held.  A static cell (every net with a pull-up or a pull-down for every input, latches
    held through their feedback inverters) has none.
 2. Aggressors: the clock net (--clk) and every net the phases force to opposite values (a local
-   buffered or inverted clock).
+   buffered or inverted clock).  A pair counts when the aggressor's edge can disturb the node
+   (switch.Analysis.exposed): the clock's own edge pushes a node toward the clock's new value, so
+   a node that can float only at that value (precharged, or held there by its data until the
+   edge) is not disturbed by it.
 3. Coupling Cc of an aggressor to a node, from the nets' shapes (the extraction's, not labels):
    - beside: facing edges of the two nets on one layer, parallel, projecting onto each other,
      nearer than PEX.sidehalo and not shielded by another shape of that layer between them:
@@ -153,11 +156,11 @@ def unshielded(ep: db.EdgePair, others: db.Region) -> int:
     return free + max(0, hi - at)
 
 
-def beside(R: Rules, layer, node: db.Region, aggr: dict, others: db.Region):
+def beside(R: Rules, layer, node: db.Region, aggr: dict, layer_shapes: db.Region):
     """{aggressor: [Run]} of the aggressors' edges facing node's on one layer: parallel, projecting
     onto each other, nearer than PEX.sidehalo, the stretches no shape of the layer (another net's,
-    the node's own or an aggressor's) shields (aggr: {net: Region on this layer}; others: every
-    other shape of the layer near the node)."""
+    the node's own or an aggressor's) shields (aggr: {net: Region on this layer}; layer_shapes:
+    the layer's shapes near the node, any net)."""
     theirs = db.Region()
     for reg in aggr.values():
         theirs += reg
@@ -166,7 +169,7 @@ def beside(R: Rules, layer, node: db.Region, aggr: dict, others: db.Region):
         return out
     pairs = node.separation_check(theirs, R.nm("PEX.sidehalo"), False, db.Region.Projection,
                                   None, None, None, False)
-    blockers = others + node + theirs
+    blockers = layer_shapes + node + theirs
     for ep in pairs.each():
         run = unshielded(ep, blockers)
         if run:
@@ -186,7 +189,7 @@ def over(R: Rules, upper, lower, node: dict, aggr: dict):
     return out
 
 
-def reach(ex, L: Layers, R: Rules, net) -> db.Box:
+def reach(ex, R: Rules, net) -> db.Box:
     """The box of a net's conductors grown by PEX.sidehalo: nothing outside it couples to the net."""
     box = db.Box()
     for layer in netlist.CONDUCTORS:
@@ -196,17 +199,14 @@ def reach(ex, L: Layers, R: Rules, net) -> db.Box:
 
 def couplings(ex, L: Layers, R: Rules, node, aggressors):
     """[Coupling] of every aggressor with a run beside or over node (without C(node))."""
-    near = db.Region(reach(ex, L, R, node))
+    near = db.Region(reach(ex, R, node))
     runs = {a: [] for a in aggressors}
     for layer in SIDEWALL:
         mine = conductor(ex, node, layer, facing=True)
         if mine.is_empty():
             continue
         theirs = {a: conductor(ex, a, layer, facing=True) & near for a in aggressors}
-        others = local(L, layer, near.bbox(), facing=True) - mine
-        for reg in theirs.values():
-            others -= reg
-        for a, found in beside(R, layer, mine, theirs, others).items():
+        for a, found in beside(R, layer, mine, theirs, local(L, layer, near.bbox(), facing=True)).items():
             runs[a] += found
     shapes = lambda net: {l: conductor(ex, net, l) for l in netlist.CONDUCTORS}
     mine = shapes(node)
@@ -257,7 +257,7 @@ def label_names(nets, display):
     return out
 
 
-def labelled_copy(ly, cell, ex, L: Layers, labels: dict, out: Path, R: Rules):
+def labelled_copy(ly, cell, ex, labels: dict, out: Path, R: Rules):
     """A flat copy of cell with no text but one label per net of `labels` (Metal1.text on its
     Metal1, else on its field GatPoly, else on the first metal it has), written to out."""
     copy = db.Layout()
@@ -296,13 +296,13 @@ def magic_caps(spice: Path, names) -> dict:
     return total
 
 
-def extracted_caps(ly, cell, ex, L: Layers, R: Rules, nets, run_dir: Path):
+def extracted_caps(ly, cell, ex, R: Rules, nets, run_dir: Path):
     """{net: fF} from Magic (cideq.sim.extract.magic_extract) of a flat, relabelled copy, and the
     netlist's path.  Every net asked for must come back under its label."""
     from ..sim.extract import magic_extract
     ports = [n for n in ex.labelled() if ex.net(n) is not None]
     labels = label_names(list(dict.fromkeys(ports + list(nets))), ex.names)
-    gds = labelled_copy(ly, cell, ex, L, labels, run_dir / f"{cell.name}.gds", R)
+    gds = labelled_copy(ly, cell, ex, labels, run_dir / f"{cell.name}.gds", R)
     spice = magic_extract(gds, cell.name, run_dir=run_dir)
     got = magic_caps(spice, labels.values())
     text = spice.read_text()
@@ -330,7 +330,7 @@ def analyse_cell(ly, cell, R: Rules, clk="CK", run_dir: Path = None, cdl_dir=net
                        f"name its clock net with --clk")
     res = CellResult(cell.name, an, clk, display=dict(ex.names))
     L = Layers(ly, cell, R)
-    boxes = {n: reach(ex, L, R, n) for n in set(an.dynamic) | an.follows}
+    boxes = {n: reach(ex, R, n) for n in set(an.dynamic) | an.follows}
     for node in sorted(an.dynamic):
         near = [a for a in sorted(an.follows) if an.exposed(node, a) and boxes[node].overlaps(boxes[a])]
         res.couplings += couplings(ex, L, R, node, near) if near else []
@@ -340,7 +340,7 @@ def analyse_cell(ly, cell, R: Rules, clk="CK", run_dir: Path = None, cdl_dir=net
     with tempfile.TemporaryDirectory(prefix="cideq_dyn_") as tmp:
         where = Path(run_dir) if run_dir else Path(tmp)
         where.mkdir(parents=True, exist_ok=True)
-        res.c_par, spice, labels = extracted_caps(ly, cell, ex, L, R, nodes, where)
+        res.c_par, spice, labels = extracted_caps(ly, cell, ex, R, nodes, where)
         res.spice = spice if run_dir else None
         res.labels = labels
     res.c_dev = {n: device_cap(ex, R, n) for n in nodes}
@@ -351,11 +351,15 @@ def analyse_cell(ly, cell, R: Rules, clk="CK", run_dir: Path = None, cdl_dir=net
 
 def coupling_limit(R: Rules, rep: Report, res: CellResult):
     """Rule dyn.a: every aggressor–node pair couples at most dyn.ratio_limit of the node's
-    capacitance; one finding per pair, its marker every run, its text both nets and the ratio."""
+    capacitance; one finding per pair, its marker every run, its text both nets, the ratio against
+    the limit and Cc by layer (the number of runs in brackets)."""
     limit = R("dyn.ratio_limit")
     for c in res.couplings:
         if c.ratio > limit:
-            runs = ", ".join(f"{r.layer} {r.cc:.4f} fF" for r in c.runs if r.cc >= 5e-5)
+            by = {}
+            for r in c.runs:
+                by.setdefault(r.layer, []).append(r.cc)
+            runs = ", ".join(f"{layer} {sum(cc):.4f} fF ({len(cc)})" for layer, cc in by.items())
             rep.flag_rule("dyn.a", res.name, [r.shape for r in c.runs], one_item=True,
                           note=f"{res.name_of(c.aggressor)} / {res.name_of(c.node)}: Cc / C(node) = "
                                f"{c.cc:.4f} / {c.c_node:.4f} fF = {c.ratio:.4f} > "
@@ -366,8 +370,8 @@ LEVEL = {0: "0", 1: "1", None: "any level"}
 
 
 def summary(res: CellResult) -> str:
-    """'cell: dynamic nodes A (CK high, floats at 1), ...' or 'cell: no dynamic node'; a node the
-    clock's edge can disturb is marked exposed."""
+    """'cell: dynamic nodes A (CK high, floats at 1: not exposed to CK), QB (CK low, floats at 0 or
+    1)' or 'cell: no dynamic node'; a node no clock's edge can disturb says so."""
     if not res.dynamic:
         return f"{res.name}: no dynamic node"
 

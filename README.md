@@ -31,29 +31,46 @@ Tests — everything CI runs (sign-off steps included; each fails on a miss):
     cideq rules drift                 # kit rows whose value changed in the kit
     cideq draw --template tall cells/ # every cell → build/<cell>.gds and build/lib.gds
     cideq check tall build/lib.gds    # template, guard ring, tap distance, pin tracks → .lyrdb
+    cideq check dyn build/tspc_div2.gds --clk CK   # dynamic nodes and the clock wires beside/over them → .lyrdb
     make temp-sweep JOBS=N            # the divider bench at 3 corners x 3 temperatures → reports/temp_sweep.csv
     python -m cideq.sim.xcheck reports/temp_sweep.csv   # the independent bench confirms the report (tt, ss; make temp-sweep runs it)
     make views JOBS=N                 # Liberty at tt/ss/ff with clock limits, LEF, Verilog delays (then review the diff)
     python -m cideq.liberty.xsim lib/cideq_tall_slow_1p08V_125C.lib   # independent re-simulation of every entry type
     make block JOBS=N                 # div16: ORFS, kit DRC/LVS, check tall, STA at the spec's corners
 
-`check dyn`, `check sym`, `lvs-extra`, `qa` and `report --kit` come with the
-next cells (prescalers, static and CML dividers).
+`cideq check dyn` ([docs/check_dyn.md](docs/check_dyn.md)) extracts each cell's
+netlist from its layout (klayout.db, the kit's connectivity), finds its dynamic
+nodes at switch level (nets that a clock phase leaves held by no conducting path
+to a supply, for some data), and reports every clock net (`--clk`, and nets that
+follow it) whose wires run beside a node the clock's edge can disturb (same
+layer, facing, the kit's Magic sidewall model) or over/under it (adjacent
+layers, parallel plate) with Cc / C(node) above `dyn.ratio_limit` (0.069: the
+ratio at which one clock edge moves a floating node by 10 % of VDD at ss
+125 °C, `bench/dyn_limit.py`); C(node) is Magic's extracted capacitance plus
+the node's transistor terminals.  It prints each cell's dynamic nodes: none in
+the static cells; A, B, QB in both TSPC cells, QB exposed to CK.  The whole
+library takes 0.12 s per cell (reports/check_dyn_bench.md).
+
+`check sym`, `lvs-extra`, `qa` and `report --kit` come with the next cells
+(prescalers, static and CML dividers).
 
 Every `cideq check` exits 0 when clean, 1 on findings, 2 on bad input or an
 unwritable report, with one line on stderr.  Its report is a `.lyrdb` (default
 beside the GDS); it never overwrites an input or a file that is not a report
 database.  Each rule's text is a `check.*` row of the rule table
-(`cideq rules show check.tall.c`), numbers filled in from the table.
+(`cideq rules show check.tall.c`, `cideq rules show check.dyn.a`), numbers filled in from the table.
 
 ## Layout of the repository
 
 | path | what |
 |---|---|
-| `rules/rules.csv` | the one rule table: kit rows (read by `cideq rules fill` from the rule-deck JSON, the decks' messages, the tech LEF, the layer properties) and `tall.*` project rows that say why |
+| `rules/rules.csv` | the one rule table: kit rows (read by `cideq rules fill` from the rule-deck JSON, the decks' messages, the tech LEF, the layer properties, the Magic capacitance table `PEX.*`, the PSP capacitance parameters `MOS.*`) and `tall.*`, `dyn.*` project rows that say why |
 | `docs/template.md` | the tall template's arithmetic |
+| `docs/check_dyn.md` | `cideq check dyn`: the switch-level rule, the coupling model, C(node), the limit's bench and figures |
 | `docs/bench.md` | the divider bench: driver, loads, criteria, numerics, figures, targets |
 | `reports/check_tall_bench.md` | `cideq check tall` against the kit DRC on a 40 × 40 TSPC array and the kit library (`bench/check_tall_bench.py`) |
+| `reports/check_dyn_bench.md` | `cideq check dyn`'s time per cell on the library, single cells and the pair array |
+| `bench/dyn_limit.py` | the bench that derives `dyn.ratio_limit` (ss 125 °C, SPICE template `bench/dyn_limit.sp.tmpl`) |
 | `reports/temp_sweep.csv` | the divider figures, written by `make temp-sweep`, committed; CI measures part of it again |
 | `cells/<name>/` | a cell's generator (`<name>.py`) and Verilog model (`<name>.v`) |
 | `cdl/` | hand-written schematics, one per cell |
@@ -129,7 +146,8 @@ resettable `cideq_msr_div2` at least 1.3 × (issue 8; lowest 1.38 × at ff 125 �
 |---|---|---|
 | rule table | `cideq rules drift` is empty | tests/test_rules.py |
 | own checks | `cideq check tall` clean on every cell in every orientation, on abutted pairs and arrays; for every rule a damaged copy just past its limit fails and one just inside passes, on each side and for each kind; the same findings from the hierarchy as from a flat copy; exit codes and report safety | tests/test_check_tall.py, tests/test_check_tall_block.py, tests/test_check_hier.py, tests/test_check_plumbing.py, tests/cases/damage_tall.py, tests/cases/damage_block.py |
-| kit DRC | `run_drc.py --no_density` full deck on every cell between two taps and on the pair array (`cideq.signoff.drc.pair_array`: every ordered pair of cells abutted, in the four orientation pairs R0/MY × R0/MY, rows alternating R0 and MX so that rows share VDD and VSS edges; every cell in R0, MY, MX and R180); `cideq check tall` writes its `.lyrdb` beside each kit report | `cideq.signoff`, build/run/drc/<cell>/ |
+| dynamic nodes | `cideq check dyn` clean on the library and on every cell alone; static cells without dynamic nodes, the TSPC cells' A, B, QB named; the switch-level rule on hand-written netlists; a CK run along QB on the same layer (above, below) and on the adjacent layer (over, under): the longest clean run passes, one grid step more is one finding whose marker covers the run; Cc against the table; `dyn.ratio_limit` confirmed by its bench (bracket at ss 125 °C); exit codes | tests/test_check_dyn.py, tests/cases/damage_dyn.py |
+| kit DRC | `run_drc.py --no_density` full deck on every cell between two taps and on the pair array (`cideq.signoff.drc.pair_array`: every ordered pair of cells abutted, in the four orientation pairs R0/MY × R0/MY, rows alternating R0 and MX so that rows share VDD and VSS edges; every cell in R0, MY, MX and R180); `cideq check tall` and `cideq check dyn` write their `.lyrdb` beside each kit report | `cideq.signoff`, build/run/drc/<cell>/ |
 | kit LVS | `run_lvs.py --run_mode=deep` against `cdl/`, pass read from the log | `cideq.signoff`, build/run/lvs/<cell>/ |
 | kit DRC/LVS on damaged copies | the same runners fail on copies damaged by script, each for its own reason, beside the undamaged cell (the control): older cells: inverter gate contact removed, TSPC stack gates swapped, fill shorted, tap without ptap; new cells (`cideq_msr_div2`, buffers, ties): CK and RESET_B swapped in the layout and in the schematic (LVS names both pins), a Metal2 wire of the slave node c cut by one Mn.b gap (kit DRC clean, LVS names c), the only Cont of a node removed, found by extraction (RESET_B, A, and the gate poly of n1/n2 in the ties; LVS names the node), a pin bar moved to one grid step below M1.b (kit DRC reports M1.b and nothing else) and to exactly M1.b (clean); the DRC cases run as one kit DRC of tap-wrapped rows, markers read back per case | tests/test_signoff_lib.py, tests/test_damage_cells.py, tests/cases/damage_cells.py |
 | no kit copy | XOR of Activ, GatPoly, Metal1 against every sg13g2_stdcell cell | `cideq.signoff.xor` |
