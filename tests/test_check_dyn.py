@@ -147,6 +147,21 @@ def test_library_clean_static_cells_without_dynamic_nodes(lib_gds, run_dir):
         assert _results(lib_gds, cell, run_dir)[0] == {}, cell
 
 
+def test_kit_cells_static_but_for_tristate_outputs(kit_root):
+    """The kit's own cells, drawn by others, each with its clock: every flip-flop, latch and mux has
+    no dynamic node (pass-gate data pins are inputs; an inverted select is not free against its
+    select); a tristate output floats while disabled, at either level."""
+    ly = load(kit_root / "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds", R)
+    clocks = {"sg13g2_dfrbp_1": "CLK", "sg13g2_sdfbbp_1": "CLK", "sg13g2_dlhq_1": "GATE",
+              "sg13g2_dllrq_1": "GATE_N", "sg13g2_mux2_1": "CK", "sg13g2_mux4_1": "CK"}
+    for cell, clk in clocks.items():
+        assert dyn.analyse_cell(ly, ly.cell(cell), R, clk).dynamic == {}, cell
+    res = dyn.analyse_cell(ly, ly.cell("sg13g2_ebufn_2"), R, "TE_B")
+    assert {res.name_of(n): p for n, p in res.dynamic.items()} == {"Z": ["TE_B high"]}
+    with pytest.raises(BadInput, match="sg13g2_ebufn_2: dynamic node.s. Z but no net labelled CK"):
+        dyn.analyse_cell(ly, ly.cell("sg13g2_ebufn_2"), R, "CK")
+
+
 def test_unexposed_node_above_the_ratio_is_no_finding(lib_gds, run_dir):
     """A of cideq_tspc_div2 runs beside CK past the limit's ratio, but the rising edge only pushes it
     past VDD, where CK low left it: no finding.  (The limit's bench: its push is bled back.)"""

@@ -4,8 +4,10 @@ Layers and connections as the kit's LVS deck derives them (libs.tech/klayout/tec
 general_derivations.lvs, general_connections.lvs): N+ Activ = Activ not under pSD, P+ Activ =
 Activ under pSD; a 1.2 V NMOS gate is GatPoly over N+ Activ outside NWell, a PMOS gate GatPoly
 over P+ Activ in NWell, neither under ThickGateOx; source/drain is the rest of that Activ next to
-a gate; Activ, GatPoly -> Cont -> Metal1 -> Via1 -> Metal2 -> ... -> TopMetal2; net names from
-the text layers x/25.  Bodies are not connected to the supplies (no tap in a tapless cell): the
+a gate; ptap = P+ Activ outside NWell, ntap = N+ Activ in NWell (neither under GatPoly); a source
+butted against a tap joins it across their shared edge (nsd_ptap_abutt; the salicide block is not
+read); Activ, GatPoly -> Cont -> Metal1 -> Via1 -> Metal2 -> ... -> TopMetal2; net names from the
+text layers x/25.  Bodies are not connected to the supplies (no tap in a tapless cell): the
 body terminal plays no part in `check dyn` and is dropped before any comparison.
 
 Why klayout.db and not Magic for the netlist: one in-process extraction gives the devices, their
@@ -47,14 +49,21 @@ class Extracted:
         psdf = (pact & nwell).interacting(pgate) - pgate
         sub = nact - nwell
         field = poly - activ                     # GatPoly outside the channel (and off any Activ)
+        ptap, ntap = (pact - nwell) - poly, (nact & nwell) - poly
+        # a source butted against a tap (the kit's cells): joined across their shared edge
+        n_abut = (nsd.edges() & ptap.edges()).extended(0, 0, 1, 1, False)
+        p_abut = (psdf.edges() & ntap.edges()).extended(0, 0, 1, 1, False)
         for name, r in (("ngate", ngate), ("pgate", pgate), ("nsd", nsd), ("psd", psdf), ("sub", sub),
-                        ("field", field)):
+                        ("field", field), ("ptap", ptap), ("ntap", ntap), ("n_abut", n_abut),
+                        ("p_abut", p_abut)):
             l2n.register(r, name)
         l2n.extract_devices(db.DeviceExtractorMOS4Transistor(NMOS), {"SD": nsd, "G": ngate, "P": poly, "W": sub})
         l2n.extract_devices(db.DeviceExtractorMOS4Transistor(PMOS), {"SD": psdf, "G": pgate, "P": poly, "W": nwell})
-        for r in [nsd, psdf, poly, cont, sub, nwell] + metals + vias:
+        for r in [nsd, psdf, poly, cont, sub, nwell, ptap, ntap, n_abut, p_abut] + metals + vias:
             l2n.connect(r)
-        for a, b in [(nsd, cont), (psdf, cont), (poly, cont), (cont, metals[0]), (poly, field)]:
+        for a, b in [(nsd, cont), (psdf, cont), (poly, cont), (cont, metals[0]), (poly, field),
+                     (ptap, cont), (ntap, cont), (nsd, n_abut), (n_abut, ptap), (psdf, p_abut),
+                     (p_abut, ntap)]:
             l2n.connect(a, b)
         for lower, via, upper in zip(metals, vias, metals[1:]):
             l2n.connect(lower, via)

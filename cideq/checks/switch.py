@@ -21,11 +21,12 @@ The rule (`cideq check dyn`, docs/check_dyn.md):
   conducting transistors to a supply or to a forced net.  A latch node held through its feedback
   inverter is held: whatever the data, the inverter's pull-up or pull-down conducts.
 - A *dynamic node* is an observed net that some phase leaves not held (floating for some data).
-  Observed: a gate of some transistor, or a labelled net on a transistor's channel (the cell's
-  output).  A net only between channels (a stack's inner node) is read by no gate; a labelled net
-  on no channel is an input, held by its driver; the supplies and the clock are driven.  A gate
-  net on no channel and without a label (a gate whose contact is missing) is held by nothing in
-  any phase.
+  Observed: a gate of some transistor, or a labelled net the cell drives (its output).  A net
+  only between channels (a stack's inner node) is read by no gate.  A labelled net that no chain
+  of channels, whatever their gates, joins to a supply is an input, held by its driver (a pin on
+  gates only, or a pass-gate input such as a mux's data pin); the supplies and the clock are
+  driven.  A gate net on no channel and without a label (a gate whose contact is missing) is held
+  by nothing in any phase.
 
 - The level a dynamic node floats at.  The clock edge into a phase leaves it floating at the
   value it held in the other phase under the same data values (data keep their value across the
@@ -38,10 +39,12 @@ The rule (`cideq check dyn`, docs/check_dyn.md):
   TSPC, at 1 when CK falls) is exposed.  Any other aggressor (a buffered clock switches after the
   data may have moved) exposes every dynamic node.
 
-Data values are free per net, not derived from each other (Q is not known to be the inverse of
-QB): the analysis may call a node dynamic or exposed that a full logic analysis would find held or
-undisturbed, never the reverse (given data that keep their value across the edge), and a static
-CMOS cell, whose every net has a pull-up or a pull-down for every
+Data values are free per net, checked against each other one level deep only: an assignment in
+which a data gate the cell drives (an inverted select, a buffered signal) takes a value its own
+channel group surely gives the other way is dropped (`consistent`); deeper relations are not
+followed.  So the analysis may call a node dynamic or exposed that a full logic analysis would
+find held or undisturbed, never the reverse (given data that keep their value across the edge),
+and a static CMOS cell, whose every net has a pull-up or a pull-down for every
 input, has none.
 """
 from dataclasses import dataclass
@@ -127,16 +130,42 @@ def _reach(nets, on, values):
     return out
 
 
-def outcomes(nets, sws, values):
-    """For every assignment of the group's unknown gates: {net: values reached}."""
+def sure_value(net, group, values, assigned):
+    """The value a net the cell drives takes for sure when the data gates hold `assigned`: its own
+    group enumerated over its other data gates; None when that is not one value."""
+    nets, sws = group
+    rest = sorted({sw.gate for sw in sws if conducts(sw, values, assigned) is None})
+    if len(rest) > MAX_FREE:
+        return None
+    seen = set()
+    for bits in product((0, 1), repeat=len(rest)):
+        got = _reached(net, group, values, dict(assigned, **dict(zip(rest, bits))))
+        if len(got) != 1:
+            return None
+        seen |= got
+    return next(iter(seen)) if len(seen) == 1 else None
+
+
+def consistent(assigned, index, values, own=()):
+    """False when an assignment contradicts itself one level deep: a data gate the cell drives (an
+    inverted select, a buffered signal; not a net of the group `own`) that its own group, under the
+    other assigned values, surely sets to the other value."""
+    return all(g in own or g not in index or sure_value(g, index[g], values, assigned) in (None, v)
+               for g, v in assigned.items())
+
+
+def outcomes(nets, sws, values, index):
+    """For every consistent assignment of the group's unknown gates: {net: values reached}.
+    index: the phase's group_index."""
     free = sorted({sw.gate for sw in sws if conducts(sw, values) is None})
     if len(free) > MAX_FREE:
         raise TooManyGates(f"{len(free)} data gates in one channel group (at most {MAX_FREE}): "
                            f"{', '.join(sorted(nets)[:4])} ...")
     for bits in product((0, 1), repeat=len(free)):
         assigned = dict(zip(free, bits))
-        on = [sw for sw in sws if conducts(sw, values, assigned)]
-        yield _reach(nets, on, values)
+        if consistent(assigned, index, values, nets):
+            on = [sw for sw in sws if conducts(sw, values, assigned)]
+            yield _reach(nets, on, values)
 
 
 def settle(switches, fixed: dict) -> dict:
@@ -144,10 +173,11 @@ def settle(switches, fixed: dict) -> dict:
     values = dict(fixed)
     while True:
         found = {}
-        for nets, sws in groups(switches, values):
+        index = group_index(switches, values)
+        for nets, sws in {id(g): g for g in index.values()}.values():
             reached = {n: set() for n in nets}
             forced = set(nets)
-            for out in outcomes(nets, sws, values):
+            for out in outcomes(nets, sws, values, index):
                 for n in list(forced):
                     if len(out[n]) != 1:
                         forced.discard(n)
@@ -163,9 +193,10 @@ def floating(switches, values: dict) -> set:
     whose every switch is off reaches nothing in every assignment)."""
     channel = {n for sw in switches for n in (sw.a, sw.b)}
     out = channel - set(values)
-    for nets, sws in groups(switches, values):
+    index = group_index(switches, values)
+    for nets, sws in {id(g): g for g in index.values()}.values():
         out -= nets
-        for got in outcomes(nets, sws, values):
+        for got in outcomes(nets, sws, values, index):
             out |= {n for n in nets if not got[n]}
     return out
 
@@ -185,13 +216,13 @@ def _reached(net, group, values, assigned):
     return _reach(nets, on, values)[net]
 
 
-def start_levels(net, now: dict, before: dict, g_now: dict, g_before: dict) -> set:
+def start_levels(net, now: dict, before: dict, i_now: dict, i_before: dict) -> set:
     """The levels net can hold when the clock edge into phase `now` leaves it floating: for every
     assignment of the data gates of its channel groups in both phases (one value per net, the same
     on both sides of the edge; a net a phase forces takes that value in that phase), when net
     reaches nothing in `now`, the value it reaches in `before` (None: no single value).
-    g_now, g_before: the phases' group_index."""
-    g_now, g_before = g_now.get(net, (set(), set())), g_before.get(net, (set(), set()))
+    i_now, i_before: the phases' group_index."""
+    g_now, g_before = i_now.get(net, (set(), set())), i_before.get(net, (set(), set()))
     free = sorted({sw.gate for vals, (_, sws) in ((now, g_now), (before, g_before))
                    for sw in sws if conducts(sw, vals) is None})
     if len(free) > MAX_FREE:
@@ -199,7 +230,8 @@ def start_levels(net, now: dict, before: dict, g_now: dict, g_before: dict) -> s
     levels = set()
     for bits in product((0, 1), repeat=len(free)):
         assigned = dict(zip(free, bits))
-        if not _reached(net, g_now, now, assigned):
+        if consistent(assigned, i_now, now, g_now[0]) and not _reached(net, g_now, now, assigned) \
+                and consistent(assigned, i_before, before, g_before[0]):
             got = _reached(net, g_before, before, assigned)
             levels.add(next(iter(got)) if len(got) == 1 else None)
     return levels
@@ -225,6 +257,26 @@ class Analysis:
         return any(lv - {self.edge[p]} for p, lv in self.levels.get(net, {}).items())
 
 
+def inputs(switches, supplies: dict, labelled) -> set:
+    """The labelled nets the cell cannot drive: no chain of channels, whatever their gates, joins
+    them to a supply (a gate-only pin, or a pass-gate input such as a mux's data pin).  The others
+    are the cell's outputs."""
+    reach_supply = set(supplies)
+    adj = {}
+    for sw in switches:
+        adj.setdefault(sw.a, set()).add(sw.b)
+        adj.setdefault(sw.b, set()).add(sw.a)
+    stack = [n for n in supplies if n in adj]
+    while stack:
+        n = stack.pop()
+        for m in adj[n]:
+            if m not in reach_supply:
+                reach_supply.add(m)
+                if m not in supplies:
+                    stack.append(m)
+    return set(labelled) - reach_supply
+
+
 def analyse(switches, supplies: dict, clocks=(), labelled=(), clock_name="CK") -> Analysis:
     """The switch-level rule on a cell: phases, dynamic nodes, clock followers and the levels each
     dynamic node floats at.  supplies: {net: 0/1}; clocks: the clock nets, all low in one phase
@@ -233,7 +285,7 @@ def analyse(switches, supplies: dict, clocks=(), labelled=(), clock_name="CK") -
     clocks = frozenset(clocks)
     channel = {n for sw in switches for n in (sw.a, sw.b)}
     gates = {sw.gate for sw in switches}
-    driven = set(supplies) | clocks | (set(labelled) - channel)       # supplies, clock, inputs
+    driven = set(supplies) | clocks | inputs(switches, supplies, labelled)
     observed = (gates | (set(labelled) & channel)) - driven
     fixed = dict(supplies)
     phases, edge = {}, {}

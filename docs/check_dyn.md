@@ -50,11 +50,12 @@ project's reference: the node's extracted capacitance (section 4).
   forced net.  A latch node held through its feedback inverter is held (the
   inverter's pull-up or pull-down conducts for either data value).
 - Dynamic node: an *observed* net that some phase leaves not held.  Observed: a
-  gate of some transistor, or a labelled net on a channel (the cell's output).
-  Not observed: a net only between channels (a stack's inner node, read by no
-  gate), a labelled net on no channel (an input, held by its driver), the
-  supplies and the clock.  A gate net with no channel and no label (a missing
-  contact) is held by nothing in either phase.
+  gate of some transistor, or a labelled net the cell drives (its output).  Not
+  observed: a net only between channels (a stack's inner node, read by no gate),
+  an input (a labelled net that no chain of channels, whatever their gates,
+  joins to a supply: a pin on gates only, or a pass-gate data pin; held by its
+  driver), the supplies and the clock.  A gate net with no channel and no label
+  (a missing contact) is held by nothing in either phase.
 - The level it floats at: the clock edge into a phase leaves the node at the
   value it held in the other phase under the same data values (data keep their
   value across the edge; they move after it).  A node the other phase forces
@@ -66,17 +67,24 @@ project's reference: the node's extracted capacitance (section 4).
   CK falls).  Any other aggressor (a net following the clock switches after the
   data may have moved) exposes every node.
 
-Data are free per net, not derived from each other (Q is not known to be !QB):
-the rule may call a node dynamic or exposed that a full logic analysis finds
-held or undisturbed, not the reverse (given data that hold across the edge).
-Limits: an input that drives a channel (a pass-gate input port) is read as an
-output (the library has none: every input drives gates only); at most 16 data
-gates per channel group (more is reported as an error, exit 2).
+Data are free per net, checked against each other one level deep: an
+assignment in which a data gate the cell drives (an inverted select S_N, a
+buffered signal) takes the value its own channel group surely gives the other
+way is dropped; deeper relations are not followed (Q is not known to be !QB
+through the stage that drives QB).  So the rule may call a node dynamic or
+exposed that a full logic analysis finds held or undisturbed, not the reverse
+(given data that hold across the edge).  At most 16 data gates per channel group
+(more is reported as an error, exit 2).
 
 On the library: every static cell (`cideq_inv_1`, buffers, ties, tap, fill,
 `cideq_msr_div2`) has no dynamic node; both TSPC cells have A (CK high, floats
 at 1), B (CK high, floats at 1) and QB (CK low, floats at 0 or 1), and only QB
-is exposed to CK.
+is exposed to CK.  On the kit's own 84 cells, each with its clock (CLK, GATE,
+GATE_N): no flip-flop, latch, scan flip-flop or mux has a dynamic node; the
+outputs Z of the six tristate cells (`sg13g2_ebufn_*`, `sg13g2_einvn_*`) float
+while disabled, at either level (their enable is no clock: the check refuses
+them unless `--clk` names it), in 2.2 s for all 84 (no Magic: no clock wire
+near an exposed node).
 
 ## 3. Aggressors and Cc
 
