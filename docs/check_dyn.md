@@ -109,8 +109,9 @@ The constants are rows read from the kit by `cideq rules fill`
 `magic_extract` uses), checked by `cideq rules drift`.  Checked against the
 table in tests: a CK run 2 µm longer at M1.b adds exactly 2 × 233.6 aF, a 1 µm
 wide Metal2-over-Metal1 run 2 × 67.2 aF; Magic's extraction of the same copies
-adds 0.37 fF and 0.134 fF to the node (0.467 and 0.134 fF counted: Magic also
-takes the node's fringe to the substrate away under the new wire).
+adds 0.37 fF and 0.134 fF to the node's total (0.467 and 0.134 fF counted as
+Cc; beside, Magic also drops the node's fringe to the substrate that the new
+wire now shields).
 
 ## 4. C(node)
 
