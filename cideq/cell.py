@@ -190,14 +190,16 @@ def m2(c: CellDraw, *points, width=None):
     c.add(g.wire("Metal2", list(points), width or c.R("Mn.a")))
 
 
-def inverter_stage(c: CellDraw, x0, fingers, pad_y):
+def inverter_stage(c: CellDraw, x0, fingers, pad_y, gate_top=None):
     """One static inverter of `fingers` parallel NMOS/PMOS pairs on shared diffusion, drawn
     from its Activ's left edge x0: columns S | g | D | g | S ... (S: VSS below, VDD above).
 
     The gates are joined by a GatPoly bar at pad_y, in the gap between the bands; the input
     pad sits on that bar over the first (supply) column, whose Metal1 stops in its band.
+    pad_y None: no bar and no pad; the input comes over GatPoly from above, the gate lines
+    running on up to gate_top (e.g. the top of the bridge above the PMOS band).
     Supply columns run to their rails; drain columns cross the gap and are joined at pad_y.
-    Returns {"pad": x of the input pad, "drains": [x], "x1": the Activ's right edge}.
+    Returns {"pad": x of the input pad, "gates": [x], "drains": [x], "x1": the Activ's right edge}.
     """
     t, p = c.t, Pitch(c.t)
     s = g._snap
@@ -207,10 +209,11 @@ def inverter_stage(c: CellDraw, x0, fingers, pad_y):
     for kind in "np":
         mos_row(c, kind, x0, x1, cols)
     for x in gates:
-        gate_line(c, x, t.n_bot - c.R("Gat.c"), t.p_top + c.R("Gat.c"))
+        gate_line(c, x, t.n_bot - c.R("Gat.c"), gate_top or t.p_top + c.R("Gat.c"))
     ph = g.pad_half(c.R)
-    c.add(g.poly_pad(c.R, cols[0], pad_y),
-          g.rect("GatPoly", cols[0], pad_y - ph, gates[-1] + t.gate_l / 2, pad_y + ph))
+    if pad_y is not None:
+        c.add(g.poly_pad(c.R, cols[0], pad_y),
+              g.rect("GatPoly", cols[0], pad_y - ph, gates[-1] + t.gate_l / 2, pad_y + ph))
     nm_, pm_ = s((t.n_bot + t.n_top) / 2), s((t.p_bot + t.p_top) / 2)
     drains = cols[1::2]
     for x in cols[0::2]:
@@ -219,8 +222,10 @@ def inverter_stage(c: CellDraw, x0, fingers, pad_y):
     for x in drains:
         m1(c, (x, nm_), (x, pm_))
     if len(drains) > 1:
+        if pad_y is None:
+            raise ValueError("an inverter of several fingers joins its drains at pad_y")
         m1(c, (drains[0], pad_y), (drains[-1], pad_y))
-    return {"pad": cols[0], "drains": drains, "x1": x1}
+    return {"pad": cols[0], "gates": gates, "drains": drains, "x1": x1}
 
 
 def buffer_cell(t, name, sites, fingers):
