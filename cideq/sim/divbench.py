@@ -97,19 +97,29 @@ def _cell_modules():
 # inputs a divider may have beside CK, held at a level for the toggle-rate bench (the net
 # they are wired to; the Verilog model sees the same level): an active-low reset inactive
 BENCH_TIES = {"RESET_B": "vdd"}
+# clocked cells of cells/ that are drawn and signed off but not yet in this bench, with what
+# the bench still lacks for them: library_duts leaves them out by name (the report has no
+# rows for them yet, and CI re-measures the report's rows).  Each entry must name a clocked
+# cell with an input the bench cannot wire yet; once it can, the entry is an error.
+PENDING = {"cideq_tspc_div23": "issue 9: the dual-modulus prescaler needs a row per modulus "
+                               "(MC high: divide by 3, MC low: by 2) and its figures"}
 
 
 def library_duts() -> dict:
     """Every clocked cell of cells/ (a CK input and a Q output), in name order, then the
     kit flip-flop wired as a divider (Q_N->D, RESET_B high).  A cell's RESET_B input is
-    tied high (BENCH_TIES), as the kit flip-flop's."""
-    out = {}
+    tied high (BENCH_TIES), as the kit flip-flop's.  A cell with an input the bench cannot
+    wire is an error, unless PENDING names it (it is then left out)."""
+    out, pending = {}, set()
     for mod in _cell_modules():
         pins = getattr(mod, "PINS", {})
         if pins.get("CK") != "input" or pins.get("Q") != "output":
             continue
         extra = [p for p in pins if p not in ("CK", "Q", "VDD", "VSS")]
         unwired = [p for p in extra if not (p in BENCH_TIES and pins[p] == "input")]
+        if unwired and mod.CELL in PENDING:
+            pending.add(mod.CELL)
+            continue
         if unwired:
             raise BenchError(f"{mod.CELL}: pins {unwired} need a wiring in the bench")
         ties = tuple((p, BENCH_TIES[p]) for p in extra)
@@ -120,13 +130,18 @@ def library_duts() -> dict:
     out[KIT_FF] = Dut(KIT_FF, (("CLK", "ck"), ("Q", "q"), ("Q_N", "qn"), ("D", "qn"),
                                ("RESET_B", "vdd"), ("VDD", "vdd"), ("VSS", "vss")),
                       ("q", "qn"), False, "kit", cdl="kit")
+    stale = sorted(set(PENDING) - pending)
+    if stale:
+        raise BenchError(f"PENDING names {stale}: no clocked cell of cells/ with an input the "
+                         "bench cannot wire (remove the entry)")
     return out
 
 
 def dut(cell: str) -> Dut:
     d = library_duts()
     if cell not in d:
-        raise BenchError(f"no clocked cell {cell!r} (known: {', '.join(d)})")
+        why = f" (pending: {PENDING[cell]})" if cell in PENDING else ""
+        raise BenchError(f"no clocked cell {cell!r} in the bench{why} (known: {', '.join(d)})")
     return d[cell]
 
 
@@ -314,6 +329,37 @@ def run_deck(folder: Path, text: str) -> dict:
     assert p.returncode == 0 and raw.is_file(), f"ngspice failed; see {folder / 'ngspice.log'}"
     data = read_raw(raw)
     data["_log"], data["_folder"] = p.stdout, folder
+    return data
+
+
+def driven_transient(folder: Path, cell: str, dut_spice: Path, chain, corner, temp, period,
+                     cycles, step_div, pins: dict, driven: dict, title: str) -> dict:
+    """One transient of a divider cell with inputs beside CK: the bench's source, clock
+    driver `chain`, FO4 on q, separate supplies, Gear at reltol 1e-5, step period/step_div;
+    each net of `driven` ({net: PWL text}) made by one extracted cideq_inv_1 on the clock
+    driver's supply from a PWL source at net + "n" (so the PWL is the net's complement).
+    pins: the DUT's ports -> nets (ck, q, vdd, vss and the driven nets).  Saves v(ck), v(q)
+    and the driven nets; returns run_deck's vectors with "_vdd"."""
+    models, vdd = CORNERS[corner]
+    inv_sp = netlist(INV)
+    body = chain_lines(chain, inv_sp)
+    for net in driven:
+        body.append(_inst(f"{net}drv", inv_sp, INV, {"A": f"{net}n", "Y": net, "VDD": "vclk",
+                                                     "VSS": "vss"}))
+    body.append(_inst("dut", dut_spice, cell, pins))
+    body += load_lines(("q",), inv_sp)
+    vectors = " ".join(["v(ck)"] + [f"v({n})" for n in driven] + ["v(q)"])
+    lines = [f"* {title}, {corner} {temp:g} C", f".lib {kit.path(kit.MOS_LIB)} {models}",
+             f".include {inv_sp}", f".include {dut_spice}", f".temp {temp:g}", f".option {OPTIONS}",
+             f"Vdut vdd 0 {vdd:g}", f"Vclk vclk 0 {vdd:g}", f"Vld vld 0 {vdd:g}",
+             f"Vsrc src 0 PULSE(0 {vdd:g} {period / 2:.6e} {EDGE:.6e} {EDGE:.6e} "
+             f"{period / 2 - EDGE:.6e} {period:.6e})",
+             *[f"V{net} {net}n 0 PWL({pwl})" for net, pwl in driven.items()], *body,
+             f".tran {period / step_div:.6e} {cycles * period:.6e}",
+             ".control", f"save {vectors}", "run", "set filetype=ascii",
+             f"write out.raw {vectors}", ".endc", ".end", ""]
+    data = run_deck(folder, "\n".join(lines))
+    data["_vdd"] = vdd
     return data
 
 
