@@ -82,7 +82,7 @@ def cmd_lef(a):
     from . import lef
     gds = _existing(a.gds)
     lib = _existing(a.liberty)
-    print(lef.write_lef(gds, Path(a.out), liberty=lib))
+    print(lef.write_library_lef(gds, Path(a.out), lib, _existing(a.cells)))
 
 
 def build_parser():
@@ -112,6 +112,8 @@ def build_parser():
     f.add_argument("gds", nargs="?", default="build/lib.gds")
     f.add_argument("--liberty", default="lib/cideq_tall_typ_1p20V_27C.lib")
     f.add_argument("--out", default="lef/cideq_tall.lef")
+    f.add_argument("--cells", default="cells", help="the generators, whose PINS give the pin "
+                   "directions of a cell the Liberty does not have yet (default cells/)")
     f.set_defaults(func=cmd_lef)
     return p
 

@@ -213,11 +213,22 @@ def _boundary(cell, layout, rules):
 
 
 # ---------------------------------------------------------------- writer
+def generator_pins(cells_dir):
+    """{cell: {pin: 'INPUT'|'OUTPUT'|'INOUT'}} from the PINS table of every generator under
+    cells_dir (cells/<name>/<name>.py), supplies left out."""
+    from .draw import cell_modules
+    return {m.CELL: {p: d.upper() for p, d in m.PINS.items() if p not in POWER}
+            for m in cell_modules(cells_dir) if hasattr(m, "PINS")}
+
+
 def lef_text(lib_gds, site=SITE_NAME, liberty=None, directions=None, classes=None, rules=None,
-             site_size=None):
+             site_size=None, uncharacterized=None):
     """The LEF text for every top cell of lib_gds.
 
     directions: {cell: {pin: 'INPUT'|'OUTPUT'|'INOUT'}} overrides the Liberty.
+    uncharacterized: the same table (generator_pins) for the cells the Liberty does not have
+    at all (a new cell before its characterization: every pin USE SIGNAL); a cell the
+    Liberty has takes every pin from it.
     classes: {cell: 'CORE WELLTAP'|...} overrides default_class().
     site_size: (width, height) in um instead of the rule rows tall.site_width / tall.height.
     """
@@ -254,6 +265,8 @@ def lef_text(lib_gds, site=SITE_NAME, liberty=None, directions=None, classes=Non
                 out += ["    DIRECTION INOUT ;", f"    USE {POWER[pin]} ;", "    SHAPE ABUTMENT ;"]
             else:
                 d = directions.get(name, {}).get(pin)
+                if d is None and name not in lib_pins:
+                    d = (uncharacterized or {}).get(name, {}).get(pin)
                 clock = False
                 if d is None:
                     if pin not in lib_pins.get(name, {}):
@@ -289,14 +302,23 @@ def lef_text(lib_gds, site=SITE_NAME, liberty=None, directions=None, classes=Non
 
 
 def write_lef(lib_gds, out_lef, site=SITE_NAME, liberty=None, directions=None, classes=None,
-              site_size=None):
+              site_size=None, uncharacterized=None):
     """Write the cell LEF of every top cell in lib_gds; returns the path."""
     text = lef_text(lib_gds, site, liberty=liberty, directions=directions, classes=classes,
-                    site_size=site_size)
+                    site_size=site_size, uncharacterized=uncharacterized)
     out = Path(out_lef)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     return out
+
+
+CELLS_DIR = Path(__file__).resolve().parents[1] / "cells"
+
+
+def write_library_lef(lib_gds, out_lef, liberty, cells_dir=CELLS_DIR):
+    """The library's LEF (lef/cideq_tall.lef): pin directions from the Liberty, and for a
+    cell the Liberty does not have yet from its generator's PINS (generator_pins)."""
+    return write_lef(lib_gds, out_lef, liberty=liberty, uncharacterized=generator_pins(cells_dir))
 
 
 # ---------------------------------------------------------------- reading a LEF back

@@ -673,6 +673,144 @@ MACRO cideq_tspc_div2
   END
 END cideq_tspc_div2
 
+MACRO cideq_tspc_div23
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN cideq_tspc_div23 0 0 ;
+  SIZE 14.880 BY 5.040 ;
+  SYMMETRY X Y ;
+  SITE CideqTallSite ;
+  PIN CK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.6240 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.450 1.530 4.610 2.255 ;
+        RECT 3.015 2.115 3.225 2.665 ;
+        RECT 4.170 2.255 4.610 2.545 ;
+      LAYER Metal2 ;
+        RECT 2.975 2.300 4.420 2.500 ;
+    END
+  END CK
+  PIN MC
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2210 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 11.175 0.340 11.385 0.985 ;
+    END
+  END MC
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.6460 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 13.605 0.790 13.765 3.700 ;
+        RECT 13.765 1.570 14.265 2.580 ;
+    END
+  END Q
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.280 2.760 0.440 4.880 ;
+        RECT 2.165 2.760 2.325 4.880 ;
+        RECT 4.195 2.760 4.355 4.880 ;
+        RECT 5.300 2.760 5.460 4.880 ;
+        RECT 7.660 2.760 7.820 4.880 ;
+        RECT 8.765 2.760 8.925 4.880 ;
+        RECT 10.945 2.760 11.105 4.880 ;
+        RECT 12.075 2.760 12.235 4.880 ;
+        RECT 13.095 2.760 13.255 4.880 ;
+        RECT 14.115 2.760 14.275 4.880 ;
+        RECT 0.000 4.880 14.880 5.200 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.160 14.880 0.160 ;
+        RECT 0.280 0.160 0.440 1.390 ;
+        RECT 1.545 0.160 1.705 1.390 ;
+        RECT 3.695 0.160 3.855 1.390 ;
+        RECT 5.300 0.160 5.460 1.390 ;
+        RECT 7.660 0.160 7.820 1.390 ;
+        RECT 9.265 0.160 9.425 1.390 ;
+        RECT 11.565 0.160 11.725 1.390 ;
+        RECT 12.075 0.160 12.235 1.390 ;
+        RECT 13.095 0.160 13.255 1.390 ;
+        RECT 14.115 0.160 14.275 1.390 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 1.885 0.340 2.095 0.770 ;
+      RECT 6.710 0.340 6.920 0.630 ;
+      RECT 6.735 0.630 6.895 2.110 ;
+      RECT 0.790 0.790 0.950 4.095 ;
+      RECT 2.675 0.790 2.835 1.580 ;
+      RECT 4.790 0.790 4.950 1.950 ;
+      RECT 6.225 0.790 6.385 1.950 ;
+      RECT 8.170 0.790 8.330 3.700 ;
+      RECT 10.435 0.790 10.595 1.740 ;
+      RECT 12.585 0.790 12.745 2.020 ;
+      RECT 3.970 1.530 4.130 1.790 ;
+      RECT 5.575 1.530 5.735 2.530 ;
+      RECT 7.385 1.530 7.545 1.950 ;
+      RECT 8.510 1.530 8.670 2.255 ;
+      RECT 8.990 1.530 9.150 1.580 ;
+      RECT 2.675 1.580 3.970 1.740 ;
+      RECT 8.990 1.580 10.435 1.740 ;
+      RECT 3.405 1.740 3.565 3.700 ;
+      RECT 8.990 1.740 9.150 1.790 ;
+      RECT 9.705 1.740 9.865 3.700 ;
+      RECT 1.545 1.950 2.835 2.110 ;
+      RECT 4.790 1.950 5.575 2.110 ;
+      RECT 5.915 1.950 6.385 2.110 ;
+      RECT 6.895 1.950 7.205 2.110 ;
+      RECT 7.385 1.950 8.170 2.110 ;
+      RECT 10.435 1.950 11.725 2.110 ;
+      RECT 13.095 1.970 13.255 2.230 ;
+      RECT 12.585 2.020 13.095 2.180 ;
+      RECT 1.545 2.110 1.705 3.700 ;
+      RECT 2.675 2.110 2.835 3.700 ;
+      RECT 4.790 2.110 4.950 3.700 ;
+      RECT 5.915 2.110 6.075 4.370 ;
+      RECT 7.045 2.110 7.205 3.700 ;
+      RECT 7.385 2.110 7.545 2.530 ;
+      RECT 10.435 2.110 10.595 3.700 ;
+      RECT 11.565 2.110 11.725 3.700 ;
+      RECT 10.045 2.115 10.255 2.545 ;
+      RECT 12.585 2.180 12.745 3.700 ;
+      RECT 8.510 2.255 8.950 2.545 ;
+      RECT 0.765 4.095 0.975 4.385 ;
+      RECT 10.450 4.095 10.765 4.385 ;
+    LAYER Via1 ;
+      RECT 1.895 0.390 2.085 0.580 ;
+      RECT 6.720 0.390 6.910 0.580 ;
+      RECT 3.025 2.305 3.215 2.495 ;
+      RECT 4.180 2.305 4.370 2.495 ;
+      RECT 8.750 2.305 8.940 2.495 ;
+      RECT 10.055 2.305 10.245 2.495 ;
+      RECT 0.775 4.145 0.965 4.335 ;
+      RECT 10.565 4.145 10.755 4.335 ;
+    LAYER Metal2 ;
+      RECT 1.845 0.385 6.960 0.585 ;
+      RECT 8.700 2.300 10.295 2.500 ;
+      RECT 0.725 4.140 10.805 4.340 ;
+  END
+END cideq_tspc_div23
+
 MACRO cideq_tspc_div2_2
   CLASS CORE ;
   ORIGIN 0 0 ;

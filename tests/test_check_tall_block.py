@@ -117,7 +117,8 @@ def test_tap_distance_marker_is_the_far_activ(lib_gds, run_dir):
 
 
 _CELLS = ["cideq_fill_1", "cideq_inv_1", "cideq_tap", "cideq_tspc_div2", "cideq_tspc_div2_2",
-          "cideq_msr_div2", "cideq_buf_4", "cideq_buf_16"]      # with every cell of the div16 block
+          "cideq_tspc_div23", "cideq_msr_div2", "cideq_buf_4",
+          "cideq_buf_16"]      # with every cell of the div16 block
 
 
 @pytest.mark.parametrize("flat", [False, True], ids=["block", "flat"])

@@ -146,6 +146,34 @@ def test_missing_direction_is_an_error(lib):
         lef.lef_text(lib[0], site_size=(0.48, 5.04))
 
 
+def test_uncharacterized_cell_takes_the_generator_table(lib, tmp_path):
+    """A cell the Liberty does not have takes its directions from the table (USE SIGNAL); a
+    cell the Liberty has never does, even for a pin the Liberty lacks."""
+    gds, liberty = lib
+    only_inv = tmp_path / "inv.lib"
+    only_inv.write_text(LIBERTY.replace("cell (t_div)", "cell (t_other)"))
+    table = {"t_div": {"CK": "INPUT", "Q": "OUTPUT"}, "t_inv": {"A": "OUTPUT", "Y": "OUTPUT"}}
+    text = lef.lef_text(gds, site_size=(0.48, 5.04), liberty=only_inv, uncharacterized=table)
+    div = text[text.index("MACRO t_div"):text.index("END t_div")]
+    inv = text[text.index("MACRO t_inv"):text.index("END t_inv")]
+    assert "  PIN CK\n    DIRECTION INPUT ;\n    USE SIGNAL ;" in div
+    assert "  PIN A\n    DIRECTION INPUT ;" in inv          # from the Liberty, not the table
+    with pytest.raises(lef.LefError, match="t_div: no direction for pin Q"):
+        lef.lef_text(gds, site_size=(0.48, 5.04), liberty=only_inv,
+                     uncharacterized={"t_div": {"CK": "INPUT"}})
+    no_a = tmp_path / "no_a.lib"
+    no_a.write_text(LIBERTY.replace("pin (A) { direction : input ; capacitance : 0.001 ; }", ""))
+    with pytest.raises(lef.LefError, match="t_inv: no direction for pin A"):
+        lef.lef_text(gds, site_size=(0.48, 5.04), liberty=no_a, uncharacterized=table)
+
+
+def test_generator_pins_are_the_cells_tables():
+    pins = lef.generator_pins(ROOT / "cells")
+    assert pins["cideq_tspc_div23"] == {"CK": "INPUT", "MC": "INPUT", "Q": "OUTPUT"}
+    assert pins["cideq_inv_1"] == {"A": "INPUT", "Y": "OUTPUT"}
+    assert pins["cideq_tap"] == {}
+
+
 def test_unlabelled_pin_is_an_error(lib, tmp_path):
     ly = db.Layout()
     ly.read(str(lib[0]))
@@ -202,7 +230,7 @@ def needs_lib(lib_gds):
 
 
 def test_committed_lef_regenerates_byte_for_byte(needs_lib, tmp_path):
-    out = lef.write_lef(LIB_GDS, tmp_path / "cideq_tall.lef", liberty=LIB_LIB)
+    out = lef.write_library_lef(LIB_GDS, tmp_path / "cideq_tall.lef", LIB_LIB, ROOT / "cells")
     assert LIB_LEF.exists(), "lef/cideq_tall.lef is not committed"
     assert out.read_bytes() == LIB_LEF.read_bytes()
 

@@ -28,13 +28,13 @@ MARGIN_X, MARGIN_Y = 2.4, 5.04   # die to core (multiples of 0.48 / of the row h
 
 def cmd_lef(lib_gds, liberty, committed, out):
     from cideq import lef
-    lef.write_lef(lib_gds, out, liberty=liberty)
+    lef.write_library_lef(lib_gds, out, liberty)
     committed, out = Path(committed), Path(out)
     if committed.exists():
         if committed.read_bytes() != out.read_bytes():
             print(f"lef: {committed} differs from the LEF written from {lib_gds}: regenerate and commit it "
-                  f"(python -c 'from cideq.lef import write_lef; write_lef(\"{lib_gds}\", \"{committed}\", "
-                  f"liberty=\"{liberty}\")')")
+                  f"(python -c 'from cideq.lef import write_library_lef; write_library_lef(\"{lib_gds}\", "
+                  f"\"{committed}\", \"{liberty}\")')")
             return 1
         used = committed
     else:
