@@ -27,18 +27,17 @@ One ngspice process per run, one thread, one folder per run under build/run/test
 Without the kit these tests fail with `nokit`.
 """
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from cideq import kit
 from cideq.sim import divbench
+from cideq.sim import model as vmodel
 
 ROOT = Path(__file__).resolve().parents[1]
 RUN = ROOT / "build" / "run" / "test" / "msr_div2"
 CELL = "cideq_msr_div2"
-INV = divbench.INV
 MODEL = ROOT / "cells" / "msr_div2" / "msr_div2.v"
 CORNERS = (("tt", 27.0), ("ss", 125.0))
 T = 2e-9
@@ -76,59 +75,18 @@ def dut(lib_gds):
 
 
 def _transient(d, corner, temp):
-    models, vdd = divbench.CORNERS[corner]
-    dut_sp, inv_sp = divbench.netlist(CELL), divbench.netlist(INV)
-    chain = divbench.driver(d)
-    body = divbench.chain_lines(chain, inv_sp)
-    body.append(divbench._inst("rbdrv", inv_sp, INV, {"A": "rbn", "Y": "rb", "VDD": "vclk",
-                                                       "VSS": "vss"}))
-    body.append(divbench._inst("dut", dut_sp, CELL, {"CK": "ck", "RESET_B": "rb", "Q": "q",
-                                                      "VDD": "vdd", "VSS": "vss"}))
-    body += divbench.load_lines(("q",), inv_sp)
-    lines = [f"* {CELL}: reset and divide, {corner} {temp:g} C (tests/test_cell_msr_div2.py)",
-             f".lib {kit.path(kit.MOS_LIB)} {models}", f".include {inv_sp}",
-             f".include {dut_sp}", f".temp {temp:g}", f".option {divbench.OPTIONS}",
-             f"Vdut vdd 0 {vdd:g}", f"Vclk vclk 0 {vdd:g}", f"Vld vld 0 {vdd:g}",
-             f"Vsrc src 0 PULSE(0 {vdd:g} {T / 2:.6e} {EDGE:.6e} {EDGE:.6e} "
-             f"{T / 2 - EDGE:.6e} {T:.6e})",
-             f"Vrb rbn 0 PWL({_src_pwl(vdd)})", *body,
-             f".tran {T / STEP_DIV:.6e} {CYCLES * T:.6e}",
-             ".control", "save v(ck) v(rb) v(q)", "run", "set filetype=ascii",
-             "write out.raw v(ck) v(rb) v(q)", ".endc", ".end", ""]
-    data = divbench.run_deck(RUN / f"{corner}_{temp:g}C", "\n".join(lines))
-    data["_vdd"] = vdd
-    return data
+    return divbench.driven_transient(
+        RUN / f"{corner}_{temp:g}C", CELL, divbench.netlist(CELL), divbench.driver(d), corner, temp,
+        T, CYCLES, STEP_DIV, {"CK": "ck", "RESET_B": "rb", "Q": "q", "VDD": "vdd", "VSS": "vss"},
+        {"rb": _src_pwl(divbench.CORNERS[corner][1])},
+        f"{CELL}: reset and divide (tests/test_cell_msr_div2.py)")
 
 
 def model_samples(ck_edges, rb_edges, samples, run_dir):
     """Q of the Verilog model sampled 1 ps before each time in `samples`, with CK and
     RESET_B switched at the given times [(t, level)] (RESET_B low at t = 0, CK low)."""
-    ev = [(t, "CK", v) for t, v in ck_edges] + [(t, "RB", v) for t, v in rb_edges]
-    ev += [(t - 1e-12, "S", k) for k, t in enumerate(samples)]
-    ev.sort(key=lambda e: e[0])
-    body, now = [], 0
-    for t, what, v in ev:
-        ps = round(t * 1e12)
-        if ps > now:
-            body.append(f"    #{ps - now};")
-            now = ps
-        if what == "S":
-            body.append(f'    $display("Q %0d %b", {v}, Q);')
-        else:
-            body.append(f"    {what} = 1'b{v};")
-    tb = (f"`timescale 1ps/1ps\nmodule tb;\n  reg CK = 1'b0;\n  reg RB = 1'b0;\n  wire Q;\n"
-          f"  {CELL} dut (.CK(CK), .RESET_B(RB), .Q(Q));\n  initial begin\n"
-          + "\n".join(body) + "\n    $finish;\n  end\nendmodule\n")
-    run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / "tb.v").write_text(tb)
-    p = subprocess.run(["iverilog", "-gspecify", "-s", "tb", "-o", "tb.vvp", "tb.v", str(MODEL)],
-                       cwd=run_dir, capture_output=True, text=True)
-    assert p.returncode == 0, p.stderr
-    p = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=run_dir, capture_output=True, text=True)
-    assert p.returncode == 0, p.stderr
-    out = [ln.split() for ln in p.stdout.splitlines() if ln.startswith("Q ")]
-    assert len(out) == len(samples), p.stdout
-    return [int(x[2]) if x[2] in "01" else -1 for x in out]
+    events = [(t, "CK", v) for t, v in ck_edges] + [(t, "RESET_B", v) for t, v in rb_edges]
+    return vmodel.sampled(MODEL, CELL, {"CK": 0, "RESET_B": 0}, events, samples, run_dir)[0]
 
 
 @pytest.fixture(scope="module")

@@ -89,3 +89,45 @@ def _cached(vfile, _mtime, module, cycles, ck, q, period_ns, run_dir, tie=()):
     if len(seq) != cycles:
         raise ModelError(f"model printed {len(seq)} samples, expected {cycles}")
     return tuple(seq)
+
+
+def sampled(vfile, module, inputs: dict, events, samples, run_dir, starts=({},), q="Q"):
+    """The model's `q` sampled 1 ps before each time in `samples` (s), with its inputs
+    switched at the given times: inputs {port: level at t = 0}, events [(t, port, level)].
+    One instance per entry of `starts`, {reg: level} forced at t = 1 ps (a state the silicon
+    may start in); {} leaves the model's own initial state.  Returns [[q before each sample]
+    per start], x/z as -1."""
+    ev = [(t, port, v) for t, port, v in events] + [(t - 1e-12, "", k) for k, t in enumerate(samples)]
+    ev.sort(key=lambda e: e[0])
+    n = len(starts)
+    body, now = [], 0
+    for t, port, v in ev:
+        ps = round(t * 1e12)
+        if ps > now:
+            body.append(f"    #{ps - now};")
+            now = ps
+        if port:
+            body.append(f"    {port} = 1'b{v};")
+        else:
+            body.append(f'    $display("Q %0d{" %b" * n}", {v}, {", ".join(f"q{i}" for i in range(n))});')
+    conn = ", ".join(f".{p}({p})" for p in inputs)
+    inst = "\n".join(f"  {module} d{i} ({conn}, .{q}(q{i}));" for i in range(n))
+    force = " ".join(f"d{i}.{r} = 1'b{lv};" for i, st in enumerate(starts) for r, lv in st.items())
+    regs = "\n".join(f"  reg {p} = 1'b{lv};" for p, lv in inputs.items())
+    tb = (f"`timescale 1ps/1ps\nmodule tb;\n{regs}\n  wire {', '.join(f'q{i}' for i in range(n))};\n"
+          f"{inst}\n  initial begin #1; {force} end\n  initial begin\n" + "\n".join(body)
+          + "\n    $finish;\n  end\nendmodule\n")
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / "tb.v").write_text(tb)
+    p = subprocess.run(["iverilog", "-gspecify", "-s", "tb", "-o", "tb.vvp", "tb.v",
+                        str(Path(vfile).resolve())], cwd=run_dir, capture_output=True, text=True)
+    if p.returncode != 0:
+        raise ModelError(f"iverilog failed on {vfile}: {p.stderr.strip()}")
+    p = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=run_dir, capture_output=True, text=True)
+    if p.returncode != 0:
+        raise ModelError(f"vvp failed on {vfile}: {p.stderr.strip()}")
+    out = [ln.split() for ln in p.stdout.splitlines() if ln.startswith("Q ")]
+    if len(out) != len(samples):
+        raise ModelError(f"model printed {len(out)} samples, expected {len(samples)}")
+    return [[int(x[2 + i]) if x[2 + i] in "01" else -1 for x in out] for i in range(n)]
