@@ -1,4 +1,5 @@
-"""The sign-off's kit runs catch damage on the new cells (cideq_msr_div2, the buffers, the ties).
+"""The sign-off's kit runs catch damage on the new cells (cideq_msr_div2, cideq_tspc_div23, the
+buffers, the ties).
 
 Damaged copies are made by tests/cases/damage_cells.py from the library drawn from source
 (build/lib.gds); each one goes through the runners the sign-off uses (cideq.signoff): kit LVS
@@ -8,8 +9,10 @@ two taps (drc.tap_wrap), every DRC case in its own row of one layout, one run, m
 back per case.  Every test also puts the undamaged cell through the same runner (the
 control) and asserts the reason of the failure, not only that it failed:
 
-  1. CK and RESET_B of cideq_msr_div2 swapped, in the layout (labels) and in a schematic copy
-  2. one Metal2 wire of the slave node c of cideq_msr_div2 cut by one Mn.b gap (DRC clean)
+  1. two inputs swapped, in the layout (labels) and in a schematic copy: CK and RESET_B of
+     cideq_msr_div2, CK and MC of cideq_tspc_div23
+  2. one Metal2 wire of an inner node cut by one Mn.b gap (DRC clean): the slave node c of
+     cideq_msr_div2, flip-flop 2's dynamic node S2 of cideq_tspc_div23
   3. the only Cont of a node removed, every new cell
   4. a pin bar moved to one grid step below M1.b (only M1.b reported) and to exactly M1.b
      (clean), every new cell
@@ -34,10 +37,10 @@ CDL = ROOT / "cdl"
 TAP = "cideq_tap"
 RUN = ROOT / "build" / "run" / "test" / "damage_cells"
 JOBS = 2
-MSR = "cideq_msr_div2"
-SWAP = ("CK", "RESET_B")
-CUT_NET = "c"                      # the slave's storage node
-CUT_LAYER = "Metal2"
+MSR, DIV23 = "cideq_msr_div2", "cideq_tspc_div23"
+SWAPS = {MSR: ("CK", "RESET_B"), DIV23: ("CK", "MC")}
+# (node, layer) cut: the slave's storage node; the second flip-flop's stage-3 node
+CUTS = {MSR: ("c", "Metal2"), DIV23: ("S2", "Metal2")}
 SPACE_RULE = {c: "M1.b" for c in D.NEW_CELLS}   # a pin bar's space to the next net's Metal1
 
 
@@ -91,15 +94,20 @@ def runs(lib_gds):
     for cell in D.NEW_CELLS:
         out.jobs["lvs", "control", cell] = (_lvs, lib_gds, cell, f"control_{cell}")
         drc_cases["control", cell] = (lib_gds, cell)
-    # 1. swapped pins
-    gds, out.info["swap", "layout"] = D.swap_pin_labels(lib_gds, cases / "swap_labels.gds", MSR, *SWAP)
-    out.jobs["lvs", "swap", "layout"] = (_lvs, gds, MSR, "swap_layout")
-    cdl, out.info["swap", "schematic"] = D.swap_pins_in_cdl(_cdl(MSR), cases / f"{MSR}.cdl", MSR, *SWAP)
-    out.jobs["lvs", "swap", "schematic"] = (_lvs, lib_gds, MSR, "swap_schematic", cdl)
-    # 2. a cut inner node
-    gds, out.info["cut"] = D.cut_net(lib_gds, _cdl(MSR), cases / "cut.gds", MSR, CUT_NET, CUT_LAYER)
-    out.jobs["lvs", "cut"] = (_lvs, gds, MSR, "cut")
-    drc_cases["cut", MSR] = (gds, MSR)
+    for cell, pair in SWAPS.items():
+        # 1. swapped pins
+        gds, out.info["swap", cell, "layout"] = D.swap_pin_labels(
+            lib_gds, cases / f"swap_labels_{cell}.gds", cell, *pair)
+        out.jobs["lvs", "swap", cell, "layout"] = (_lvs, gds, cell, f"swap_layout_{cell}")
+        cdl, out.info["swap", cell, "schematic"] = D.swap_pins_in_cdl(
+            _cdl(cell), cases / f"{cell}.cdl", cell, *pair)
+        out.jobs["lvs", "swap", cell, "schematic"] = (_lvs, lib_gds, cell, f"swap_schematic_{cell}", cdl)
+    for cell, (node, layer) in CUTS.items():
+        # 2. a cut inner node
+        gds, out.info["cut", cell] = D.cut_net(lib_gds, _cdl(cell), cases / f"cut_{cell}.gds", cell,
+                                               node, layer)
+        out.jobs["lvs", "cut", cell] = (_lvs, gds, cell, f"cut_{cell}")
+        drc_cases["cut", cell] = (gds, cell)
     for cell in D.NEW_CELLS:
         # 3. the only contact of a node
         gds, out.info["nocont", cell] = D.only_contact(lib_gds, _cdl(cell), cases / f"nocont_{cell}.gds", cell)
@@ -168,29 +176,31 @@ def _failed_on(summary, node):
     assert any(_names(x, node) for x in _bad(summary)), f"{node} is not the reason:\n{summary}"
 
 
-# ==================================================================== 1. CK and RESET_B swapped
+# ==================================================================== 1. two inputs swapped
 @pytest.mark.parametrize("where", ["layout", "schematic"])
-def test_lvs_fails_on_swapped_ck_and_reset(runs, where):
-    _pass(runs, MSR)
-    ok, summary = runs["lvs", "swap", where]
+@pytest.mark.parametrize("cell", sorted(SWAPS))
+def test_lvs_fails_on_swapped_inputs(runs, cell, where):
+    _pass(runs, cell)
+    ok, summary = runs["lvs", "swap", cell, where]
     assert not ok, summary
-    a, b = SWAP
-    for p in SWAP:
+    a, b = SWAPS[cell]
+    for p in (a, b):
         _failed_on(summary, p)
     bad = _bad(summary)
     assert f"pin {a}/{b} (names differ)" in bad and f"pin {b}/{a} (names differ)" in bad, summary
 
 
 # ==================================================================== 2. an inner node cut
-def test_lvs_fails_on_a_cut_inner_node(runs):
-    cut = runs.info["cut"]
+@pytest.mark.parametrize("cell", sorted(CUTS))
+def test_lvs_fails_on_a_cut_inner_node(runs, cell):
+    cut, layer = runs.info["cut", cell], CUTS[cell][1]
     assert cut.nets_after == cut.nets_before + 1, cut
-    gap, width = D.R.nm(D.SPACE[CUT_LAYER]), D.R.nm(D.WIDTH[CUT_LAYER])
+    gap, width = D.R.nm(D.SPACE[layer]), D.R.nm(D.WIDTH[layer])
     assert sorted((cut.box.width(), cut.box.height())) == sorted((gap, width)), cut
-    assert runs["drc", "control", MSR] == {}
-    assert runs["drc", "cut", MSR] == {}, "the cut is not one legal gap"
-    _pass(runs, MSR)
-    ok, summary = runs["lvs", "cut"]
+    assert runs["drc", "control", cell] == {}
+    assert runs["drc", "cut", cell] == {}, "the cut is not one legal gap"
+    _pass(runs, cell)
+    ok, summary = runs["lvs", "cut", cell]
     assert not ok, summary
     _failed_on(summary, cut.net)
 

@@ -1,6 +1,7 @@
 """Damaged copies of the new cells for the kit DRC and LVS, made by script from build/lib.gds.
 
-Cells: cideq_msr_div2, cideq_buf_1, cideq_buf_4, cideq_buf_16, cideq_tiehi, cideq_tielo.
+Cells: cideq_msr_div2, cideq_tspc_div23, cideq_buf_1, cideq_buf_4, cideq_buf_16, cideq_tiehi,
+cideq_tielo.
 Four classes of damage, each a function that writes one library GDS (every cell, the damaged
 one changed, so that the sign-off's tap wrap finds its tap) or one CDL, and returns what it did:
 
@@ -33,7 +34,7 @@ from cideq.signoff import drc
 
 R = Rules()
 GRID = R.nm("grid")
-NEW_CELLS = ("cideq_msr_div2", "cideq_buf_1", "cideq_buf_4", "cideq_buf_16",
+NEW_CELLS = ("cideq_msr_div2", "cideq_tspc_div23", "cideq_buf_1", "cideq_buf_4", "cideq_buf_16",
              "cideq_tiehi", "cideq_tielo")
 SUPPLIES = ("VDD", "VSS")
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
