@@ -80,12 +80,14 @@ database.  Each rule's text is a `check.*` row of the rule table
 | `cideq_msr_div2` | 21 | 10.08 × 5.04 | static master-slave divide-by-2 with asynchronous active-low reset RESET_B (Q = 0 while low, in either CK phase); clocked-inverter master input, NAND reset in master and slave, transmission-gate slave; for the stages that must start in a known phase |
 | `cideq_tspc_div2` | 12 | 5.76 × 5.04 | TSPC divide-by-2 (CK → Q), clocked NMOS in a ptap ring; minimum size, for the slower stages |
 | `cideq_tspc_div2_2` | 17 | 8.16 × 5.04 | TSPC divide-by-2 for the input rate: stage-3 pull-up and output inverter ×2, a Q-gated keeper on QB and a leaker on A (lowest toggle rate at ff 125 °C under 1 MHz) |
+| `cideq_tspc_div23` | 31 | 14.88 × 5.04 | TSPC 2/3 dual-modulus prescaler (CK, MC → Q): MC high divides by 3, low by 2, MC sampled on the rising CK edge and acting one edge later; two TSPC flip-flops with the modulus logic in their first stages (NAND(S1, S2), NAND(!S1, MC)), one ptap ring round all four clocked stages, Q buffered; not yet in the divider report or the Liberty (issue 9) |
 
 Areas against the kit: `cideq_inv_1` 7.26 µm² (kit `sg13g2_inv_1` 5.44 µm²,
 the tall row costs 33 %); `cideq_tspc_div2` 29.03 µm² and `cideq_tspc_div2_2`
 41.13 µm² (kit `sg13g2_dfrbp_1` 52.6 µm², 55 % and 78 %); `cideq_msr_div2`
 50.80 µm², 97 % of the kit flip-flop it replaces as a resettable divider (the issue-8
-target: ≤ 52.6 µm², met).
+target: ≤ 52.6 µm², met); `cideq_tspc_div23` 75.00 µm² (two flip-flops and the modulus
+logic, 1.43 × the kit flip-flop).
 
 ## Divider figures
 
@@ -131,11 +133,11 @@ resettable `cideq_msr_div2` at least 1.3 × (issue 8; lowest 1.38 × at ff 125 �
 | own checks | `cideq check tall` clean on every cell in every orientation, on abutted pairs and arrays; for every rule a damaged copy just past its limit fails and one just inside passes, on each side and for each kind; the same findings from the hierarchy as from a flat copy; exit codes and report safety | tests/test_check_tall.py, tests/test_check_tall_block.py, tests/test_check_hier.py, tests/test_check_plumbing.py, tests/cases/damage_tall.py, tests/cases/damage_block.py |
 | kit DRC | `run_drc.py --no_density` full deck on every cell between two taps and on the pair array (`cideq.signoff.drc.pair_array`: every ordered pair of cells abutted, in the four orientation pairs R0/MY × R0/MY, rows alternating R0 and MX so that rows share VDD and VSS edges; every cell in R0, MY, MX and R180); `cideq check tall` writes its `.lyrdb` beside each kit report | `cideq.signoff`, build/run/drc/<cell>/ |
 | kit LVS | `run_lvs.py --run_mode=deep` against `cdl/`, pass read from the log | `cideq.signoff`, build/run/lvs/<cell>/ |
-| kit DRC/LVS on damaged copies | the same runners fail on copies damaged by script, each for its own reason, beside the undamaged cell (the control): older cells: inverter gate contact removed, TSPC stack gates swapped, fill shorted, tap without ptap; new cells (`cideq_msr_div2`, buffers, ties): CK and RESET_B swapped in the layout and in the schematic (LVS names both pins), a Metal2 wire of the slave node c cut by one Mn.b gap (kit DRC clean, LVS names c), the only Cont of a node removed, found by extraction (RESET_B, A, and the gate poly of n1/n2 in the ties; LVS names the node), a pin bar moved to one grid step below M1.b (kit DRC reports M1.b and nothing else) and to exactly M1.b (clean); the DRC cases run as one kit DRC of tap-wrapped rows, markers read back per case | tests/test_signoff_lib.py, tests/test_damage_cells.py, tests/cases/damage_cells.py |
+| kit DRC/LVS on damaged copies | the same runners fail on copies damaged by script, each for its own reason, beside the undamaged cell (the control): older cells: inverter gate contact removed, TSPC stack gates swapped, fill shorted, tap without ptap; new cells (`cideq_msr_div2`, `cideq_tspc_div23`, buffers, ties): CK and RESET_B (CK and MC) swapped in the layout and in the schematic (LVS names both pins), a Metal2 wire of the slave node c (of flip-flop 2's node S2) cut by one Mn.b gap (kit DRC clean, LVS names the node), the only Cont of a node removed, found by extraction (RESET_B, A, and the gate poly of n1/n2 in the ties; LVS names the node), a pin bar moved to one grid step below M1.b (kit DRC reports M1.b and nothing else) and to exactly M1.b (clean); the DRC cases run as one kit DRC of tap-wrapped rows, markers read back per case | tests/test_signoff_lib.py, tests/test_damage_cells.py, tests/cases/damage_cells.py |
 | no kit copy | XOR of Activ, GatPoly, Metal1 against every sg13g2_stdcell cell | `cideq.signoff.xor` |
-| extraction + ngspice | Magic extraction, the divider bench (docs/bench.md): every clocked cell divides like its Verilog model at tt 27 °C and ss 125 °C; fmax at tt 27 °C and ss 125 °C and fmin at ff 125 °C measured again within 1 % of the committed report; its bisection, criteria and driver rule gated on synthetic waveforms | tests/test_bench_report.py, tests/test_divbench_gates.py |
+| extraction + ngspice | Magic extraction, the divider bench (docs/bench.md): every clocked cell divides like its Verilog model at tt 27 °C and ss 125 °C; fmax at tt 27 °C and ss 125 °C and fmin at ff 125 °C measured again within 1 % of the committed report; its bisection, criteria and driver rule gated on synthetic waveforms.  `cideq_tspc_div23` (not yet in the report): at 1 GHz, tt 27 °C and ss 125 °C, with its clock driver and FO4, MC through a `cideq_inv_1`, the Q sequence equals its Verilog model in both moduli and across six modulus changes | tests/test_bench_report.py, tests/test_divbench_gates.py, tests/test_cell_tspc_div23.py |
 | independent cross-check | `cideq.sim.xcheck`, a separately written bench (own PWL stimulus, `.meas` measurement): every figure of the report at tt and ss confirmed when `make temp-sweep` writes it, the rows at tt 27 °C and ss 125 °C again in CI; damaged copies (a figure doubled, a delay from the falling CK edge, fmin in place of fmax, values just past each tolerance) fail, values just inside pass | tests/test_xcheck.py, tests/cases/damage_report.py |
-| LEF | regenerated from the GDS, equal byte for byte; pins on their net's metal; every signal pin has an on-grid access point | tests/test_lef.py |
+| LEF | regenerated from the GDS, equal byte for byte; pins on their net's metal; every signal pin has an on-grid access point; pin directions from the Liberty, for a cell it does not have yet (`cideq_tspc_div23`) from its generator's `PINS` | tests/test_lef.py |
 | Liberty | three corners (docs/liberty.md): OpenSTA reads each; one arc per cell (and for `cideq_msr_div2` its clear arc, recovery, removal and both pulse widths) re-simulated within max(5 %, 2 ps); a fresh characterization within 1 % (0.5 ps) (tables simulated afresh, each searched limit confirmed by a two-run bracket of its search, the search itself where the bracket does not hold); Verilog `specify` delays (and `$recrem`) from the typical file | tests/test_liberty_committed.py, tests/test_liberty_format.py |
 | clock and reset limits | `min_period`, `min_pulse_width`, CK `max_transition`, output `max_capacitance` measured per corner; RESET_B's recovery, removal and low pulse width (`cideq_msr_div2`, docs/liberty.md "Reset"); OpenSTA at ss and ff: 1 % past each fails, 1 % inside passes | tests/test_liberty_limits.py |
 | Liberty cross-check | `cideq.liberty.xsim`, a separately written bench (a ramp through `cideq_inv_1`, thresholds from the file): every entry type at every corner, the reset entries with their own searches; damaged copies fail; each new tolerance just past fails and just inside passes | tests/test_liberty_xsim.py, tests/cases/damage_liberty.py |

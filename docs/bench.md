@@ -127,7 +127,9 @@ Limits are counts (bisection steps, cycles), never seconds.
 
 `make temp-sweep` (`python -m cideq.sim.sweep --jobs N`) writes
 `reports/temp_sweep.csv`, one row per clocked cell of `cells/` and the kit
-flip-flop × corner × temperature, columns
+flip-flop × corner × temperature (a cell that `cideq.sim.divbench.PENDING` names is left
+out, with what the bench still lacks for it: `cideq_tspc_div23` until the report has a row
+per modulus), columns
 
     cell,corner,vdd_V,temp_C,clock_driver,ck_cap_fF,fmax_GHz,fmax50_GHz,fmin_MHz,droop_node,tcq_rise_ps,tcq_fall_ps,E_dut_fJ,E_clk_fJ
 
