@@ -11,6 +11,9 @@ CORNER_LIBS := tt:lib/cideq_tall_typ_1p20V_27C.lib ss:lib/cideq_tall_slow_1p08V_
 	ff:lib/cideq_tall_fast_1p32V_m40C.lib
 LEF   := lef/cideq_tall.lef
 VERILOG := $(wildcard cells/*/*.v)
+# models with specify delays from the Liberty (cideq_tspc_div23: not characterised yet, issue 9,
+# tests/unmet.csv; its model's delays are placeholders until it is)
+TIMED_VERILOG := $(filter-out %tap.v %fill_1.v %tiehi.v %tielo.v %tspc_div23.v,$(VERILOG))
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 
@@ -58,7 +61,7 @@ views-check: draw             # committed LEF, Liberty (3 corners) and Verilog e
 	  $(PY) -m cideq.liberty.char --corner $$c --out build/views/$$(basename $$f) --workers $(JOBS); \
 	  $(PY) -m cideq.liberty.check regen $$f build/views/$$(basename $$f); \
 	  $(PY) -m cideq.liberty.check sta $$f; done
-	$(PY) -m cideq.liberty.check verilog $(LIB) $(filter-out %tap.v %fill_1.v %tiehi.v %tielo.v,$(VERILOG))
+	$(PY) -m cideq.liberty.check verilog $(LIB) $(TIMED_VERILOG)
 
 block: draw                   # div16 through ORFS, kit DRC and LVS of the merged GDS
 	NUM_CORES=$(JOBS) bash flow/div16/run.sh
@@ -70,7 +73,7 @@ views: draw                   # rewrite the committed views from the cells (then
 	set -e; for cl in $(CORNER_LIBS); do \
 	  $(PY) -m cideq.liberty.char --corner $${cl%%:*} --out $${cl#*:} --workers $(JOBS); done
 	$(CIDEQ) lef build/lib.gds --liberty $(LIB) --out $(LEF)
-	$(PY) -m cideq.liberty.check verilog $(LIB) $(filter-out %tap.v %fill_1.v %tiehi.v %tielo.v,$(VERILOG)) --write
+	$(PY) -m cideq.liberty.check verilog $(LIB) $(TIMED_VERILOG) --write
 
 test: setup
 	$(PY) -m pytest -q -p no:cacheprovider --durations=25 $(TESTS)

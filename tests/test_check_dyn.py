@@ -21,6 +21,7 @@ SUP = {"VDD": 1, "VSS": 0}
 STATIC = ("cideq_buf_1", "cideq_buf_16", "cideq_buf_4", "cideq_fill_1", "cideq_inv_1", "cideq_msr_div2",
           "cideq_tap", "cideq_tiehi", "cideq_tielo")
 TSPC = ("cideq_tspc_div2", "cideq_tspc_div2_2")
+DIV23 = "cideq_tspc_div23"      # two TSPC flip-flops: A1, B1, S1 and A2, B2, S2 (cdl names)
 
 
 # ---------------------------------------------------------------- the switch-level rule
@@ -134,7 +135,7 @@ def _results(gds, cell=None, tmp=None):
 
 def test_library_clean_static_cells_without_dynamic_nodes(lib_gds, run_dir):
     n, res = _results(lib_gds, tmp=run_dir)
-    assert n == {} and set(res) == set(STATIC) | set(TSPC)
+    assert n == {} and set(res) == set(STATIC) | set(TSPC) | {DIV23}
     for cell in STATIC:
         assert res[cell].dynamic == {} and dyn.summary(res[cell]) == f"{cell}: no dynamic node"
     for cell in TSPC:
@@ -143,7 +144,11 @@ def test_library_clean_static_cells_without_dynamic_nodes(lib_gds, run_dir):
         assert named == {"A": ["CK high"], "B": ["CK high"], "QB": ["CK low"]}, cell
         assert [r.name_of(c.node) for c in r.couplings] == ["QB"]
         assert all(c.ratio < R("dyn.ratio_limit") for c in r.couplings)
-    for cell in STATIC + TSPC:                      # every cell of lib.gds checked one by one
+    r = res[DIV23]
+    assert {r.name_of(k): v for k, v in r.dynamic.items()} == {
+        n: ["CK high"] for n in ("A1", "B1", "A2", "B2")} | {"S1": ["CK low"], "S2": ["CK low"]}
+    assert all(c.ratio < R("dyn.ratio_limit") for c in r.couplings)
+    for cell in STATIC + TSPC + (DIV23,):           # every cell of lib.gds checked one by one
         assert _results(lib_gds, cell, run_dir)[0] == {}, cell
 
 
