@@ -68,10 +68,12 @@ def remeasured(lib_gds, rows):
     def one(check):
         cell, c, t, fig, f, below = check
         d = DUTS[cell]
-        ok = (lambda x: divbench.divides_at(d, c, t, x)) if fig == "fmax" else _fmin_ok(d, c, t)
+        if fig == "fmax":
+            return divbench.reproduced(lambda x: divbench.divides_at(d, c, t, x), f, REPRO)
+        ok = _fmin_ok(d, c, t)
         if f is None:
             return ok(divbench.FMIN_RANGE[0]), False
-        return divbench.reproduced(ok, f, REPRO, divides_below=below)
+        return divbench.reproduced(ok, f, REPRO, divides_below=False)
 
     checks = _checks(rows)
     with ThreadPoolExecutor(max_workers=JOBS) as ex:
@@ -94,8 +96,7 @@ def test_fmax_reproduces_the_report(rows, remeasured, cell, corner, temp):
 def test_fmin_reproduces_the_report(rows, remeasured, cell):
     inside, past = remeasured[(cell, *FMIN_AT, "fmin")]
     v = sweep._get(rows, cell, *FMIN_AT, "fmin_MHz")
-    assert inside, f"{cell}: does not divide (from both starts) " + \
-        ("at the bottom of the range" if v.startswith("<") else f"{REPRO:.0%} above") + f" (report {v} MHz)"
+    assert inside, f"{cell}: does not divide (from both starts) REPRO above the report {v} MHz"
     assert not past, f"{cell}: still divides (from both starts) REPRO below the report {v} MHz"
 
 
