@@ -106,6 +106,24 @@ def test_readme_figures_come_from_the_report(rows):
                                       "--table reports/temp_sweep.csv`"
 
 
+def _ratio_range(rows, cell):
+    """(lowest, corner, temp), (highest, corner, temp) of fmax(cell) / fmax(kit flip-flop)."""
+    r = [(float(sweep._get(rows, cell, c, t, "fmax_GHz")) /
+          float(sweep._get(rows, divbench.KIT_FF, c, t, "fmax_GHz")), c, t)
+         for c in divbench.CORNERS for t in divbench.TEMPS]
+    return min(r), max(r)
+
+
+@pytest.mark.parametrize("cell", ["cideq_tspc_div2_2", "cideq_msr_div2"])
+def test_readme_ratios_to_the_kit_flipflop_come_from_the_report(rows, cell):
+    """The README's ratio to the kit flip-flop (the issue-5 and issue-8 targets) is the
+    report's lowest and highest, at the points the report gives them."""
+    text = " ".join((ROOT / "README.md").read_text().split())
+    (lo, c0, t0), (hi, c1, t1) = _ratio_range(rows, cell)
+    want = f"`{cell}` reaches {lo:.2f} × ({c0} {t0:g} °C) to {hi:.2f} × ({c1} {t1:g} °C)"
+    assert want in text, f"README: expected {want!r}"
+
+
 def test_unmet_lists_exactly_the_targets_not_met(rows):
     """The bench's rows of tests/unmet.csv (those naming one of its target figures) are
     exactly its targets not met, in order."""

@@ -77,12 +77,21 @@ class BenchError(RuntimeError):
 class Dut:
     cell: str
     pins: tuple               # ((port, bench net), ...): nets ck, q, vdd, vss or internal
-    outputs: tuple            # bench nets that get the FO4 load
+    outputs: tuple            # bench nets that get the FO4 load (never a feedback net)
     dynamic: bool             # has a lowest toggle rate (TSPC)
     gds: str                  # "kit" or the GDS file name under build/
     model: str = ""           # Verilog model (repo-relative); "" = the generic divide-by-2
     module: str = ""
     cdl: str = ""             # schematic that names the extracted nets ("" = none)
+
+    def __post_init__(self):
+        # a net on two DUT ports is a divider's feedback (Q_N->D): it carries that input and
+        # nothing more; a load there would slow the loop and no cideq divider has one
+        nets = [n for _, n in self.pins]
+        fed_back = [n for n in self.outputs if nets.count(n) > 1]
+        if fed_back:
+            raise BenchError(f"{self.cell}: {fed_back} feed back into the DUT; a feedback net "
+                             "carries no load")
 
     @property
     def pin_map(self):
@@ -107,7 +116,7 @@ PENDING = {"cideq_tspc_div23": "issue 9: the dual-modulus prescaler needs a row 
 
 def library_duts() -> dict:
     """Every clocked cell of cells/ (a CK input and a Q output), in name order, then the
-    kit flip-flop wired as a divider (Q_N->D, RESET_B high).  A cell's RESET_B input is
+    kit flip-flop wired as a divider (Q_N->D and nothing else, FO4 on Q, RESET_B high).  A cell's RESET_B input is
     tied high (BENCH_TIES), as the kit flip-flop's.  A cell with an input the bench cannot
     wire is an error, unless PENDING names it (it is then left out)."""
     out, pending = {}, set()
@@ -127,9 +136,11 @@ def library_duts() -> dict:
                             (("VDD", "vdd"), ("VSS", "vss")),
                             ("q",), bool(getattr(mod, "DYNAMIC", False)), f"{mod.SHORT}.gds",
                             f"cells/{mod.SHORT}/{mod.SHORT}.v", mod.CELL, f"cdl/{mod.CELL}.cdl")
+    # the kit flip-flop as a divider uses it: Q_N drives D and nothing else (its feedback,
+    # internal and unloaded in a cideq divider), Q carries the FO4 as every cideq output does
     out[KIT_FF] = Dut(KIT_FF, (("CLK", "ck"), ("Q", "q"), ("Q_N", "qn"), ("D", "qn"),
                                ("RESET_B", "vdd"), ("VDD", "vdd"), ("VSS", "vss")),
-                      ("q", "qn"), False, "kit", cdl="kit")
+                      ("q",), False, "kit", cdl="kit")
     stale = sorted(set(PENDING) - pending)
     if stale:
         raise BenchError(f"PENDING names {stale}: no clocked cell of cells/ with an input the "

@@ -11,7 +11,7 @@ RESET_B high) and cideq_inv_1, pre_layout=0, a tapless cell's NWell tied to VDD
 and its substrate to VSS; cornerMOSlv.lib at the corner; 20 ps (0-100 %) source
 edges at every frequency, 50 % duty; a chain of stages of parallel inv_1 copies
 between source and CK (sized below); four inv_1 inputs (FO4) on every DUT output
-(Q, and Q_N of the kit flip-flop); separate supplies Vdut / Vclk / Vld; Gear
+but a feedback (the kit flip-flop's Q_N drives its D and nothing else); separate supplies Vdut / Vclk / Vld; Gear
 integration, maximum step T/100 (T/300 for the fmin runs, FINE), no initial state
 forced.  Newton/LTE tolerance
 reltol 1e-5 (RELTOL; as docs/bench.md): at 1e-3 the droop of a floating
@@ -282,7 +282,10 @@ def dut(cell: str) -> Dut:
             pins[p] = table[p.upper()]
         if "ck" not in pins.values() or "q" not in pins.values():
             raise BadInput(f"{cell}: needs a clock and a Q port, has {ports}")
-        outputs = sorted({n for n in pins.values() if n in ("q", "qn")})
+        # FO4 on every output net, but not on a net that also drives a DUT input: that is
+        # the divider's feedback (the kit flip-flop's Q_N->D), unloaded as in a cideq divider
+        nets = list(pins.values())
+        outputs = sorted({n for n in nets if n in ("q", "qn") and nets.count(n) == 1})
         d = Dut(cell, spice, ports, pins, outputs, _model_seq(cell, WINDOW + MAX_PHASE + 1, ports))
         if any(x not in (0, 1) for x in d.model):
             raise XcheckError(f"{cell}: Verilog model gives x/z: {d.model}")

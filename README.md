@@ -80,6 +80,7 @@ database.  Each rule's text is a `check.*` row of the rule table
 | `cideq/` | the tool: rule table, geometry, template, checks, sign-off runners |
 | `flow/div16/` | the OpenROAD block (ORFS layout: config.mk, one Tcl per step) |
 | `tests/cases/` | inputs the project writes (damaged copies are made by script) |
+| `tests/fixtures/` | files taken from elsewhere: copies of the cases of `../shared/cases/` (a test compares each with the shared copy where that lies beside the clone) |
 | `tests/unmet.csv` | figures not yet met (figure, target, measured, issue) |
 
 ## Cells
@@ -114,8 +115,8 @@ extracted `cideq_inv_1` sized for the cell's clock pin, four extracted
 `cideq_inv_1` inputs on every output, full-swing criterion (each Q swing
 reaches 10 % and 90 % of VDD, one Q event per CK edge over 64 cycles, the Q
 sequence equal to the Verilog model), 12-step bisections confirmed 1 % beyond.
-The kit's `sg13g2_dfrbp_1` is wired as a divider (Q_N→D, RESET_B high) in the
-same bench.  fmax is the full-swing figure with the 50 %-crossing figure in
+The kit's `sg13g2_dfrbp_1` is wired as a divider uses it (Q_N→D and nothing else,
+RESET_B high, FO4 on Q like every cideq output) in the same bench.  fmax is the full-swing figure with the 50 %-crossing figure in
 brackets; fmin the lowest toggle rate from either start (dynamic cells);
 energy per input cycle from the cell's own supply plus the clock driver's.
 The table is `python -m cideq.sim.sweep --table reports/temp_sweep.csv`:
@@ -131,16 +132,24 @@ The table is `python -m cideq.sim.sweep --table reports/temp_sweep.csv`:
 | `cideq_tspc_div2_2` | tt | 6.206 GHz (6.586) | 6.106 GHz (6.469) | 5.887 GHz (6.304) | <0.01 MHz | <0.01 MHz | 0.1489 MHz | 31.14 + 17.75 fJ |
 | `cideq_tspc_div2_2` | ss | 3.553 GHz (3.605) | 3.726 GHz (3.801) | 3.784 GHz (4.004) | <0.01 MHz | <0.01 MHz | 0.02858 MHz | does not divide |
 | `cideq_tspc_div2_2` | ff | 9.248 GHz (9.864) | 8.909 GHz (9.515) | 8.286 GHz (8.867) | <0.01 MHz | 0.03134 MHz | 0.8186 MHz | 39.13 + 22.16 fJ |
-| `sg13g2_dfrbp_1` | tt | 2.653 GHz (2.653) | 2.630 GHz (2.630) | 2.588 GHz (2.588) | static | static | static | does not divide |
-| `sg13g2_dfrbp_1` | ss | 1.550 GHz (1.550) | 1.569 GHz (1.569) | 1.611 GHz (1.611) | static | static | static | does not divide |
-| `sg13g2_dfrbp_1` | ff | 4.107 GHz (4.107) | 3.995 GHz (3.995) | 3.795 GHz (3.795) | static | static | static | does not divide |
+| `sg13g2_dfrbp_1` | tt | 3.222 GHz (3.222) | 3.230 GHz (3.230) | 3.234 GHz (3.234) | static | static | static | does not divide |
+| `sg13g2_dfrbp_1` | ss | 1.807 GHz (1.807) | 1.850 GHz (1.850) | 1.950 GHz (1.950) | static | static | static | does not divide |
+| `sg13g2_dfrbp_1` | ff | 5.156 GHz (5.156) | 5.053 GHz (5.055) | 4.853 GHz (4.855) | static | static | static | 78.93 + 18.98 fJ |
 
 Targets of docs/bench.md not yet met are the rows of `tests/unmet.csv`
 (`python -m cideq.sim.sweep --unmet reports/temp_sweep.csv`): the 6 GHz
-highest toggle rate at ss 125 °C, and the 1 MHz lowest toggle rate of the ×1
-divider at ff 125 °C.  The highest toggle rate of `cideq_tspc_div2_2` is at
-least 1.8 × the kit flip-flop's at every corner and temperature, and that of the static
-resettable `cideq_msr_div2` at least 1.3 × (issue 8; lowest 1.38 × at ff 125 °C).
+highest toggle rate at ss 125 °C, the 1 MHz lowest toggle rate of the ×1
+divider at ff 125 °C, and both ratios to the kit flip-flop.  Against the kit
+flip-flop wired as a divider uses it, `cideq_tspc_div2_2` reaches 1.71 ×
+(ff 125 °C) to 2.01 × (ss 27 °C): at least 1.8 × at every tt and ss point,
+**not at ff** (1.79 / 1.76 / 1.71 × at −40 / 27 / 125 °C; target 1.8 ×,
+issue 5); the static resettable `cideq_msr_div2` reaches 1.08 × (ff 125 °C) to
+1.20 × (ss -40 °C), **below its 1.3 × target everywhere** (issue 8).  Until
+issue 17 the bench also hung four inverter inputs on the flip-flop's Q_N, its
+feedback node, which cost it 18–22 % of its toggle rate: the "≥ 1.8 ×" and
+"≥ 1.3 × (lowest 1.38 ×)" stated then did not hold.  shared/cases/c-kitflop
+(tests/fixtures/c-kitflop) runs in CI: the flip-flop so wired divides at
+3.10 GHz (tt 27 °C) and 1.88 GHz (ss 125 °C) in this bench.
 
 ## Sign-off steps (each fails CI on a miss)
 

@@ -2,8 +2,9 @@
 
 Every toggle rate, delay and energy the project reports (README, `reports/`,
 `tests/unmet.csv`) comes from this one bench, `cideq.sim.divbench`.  The kit's
-`sg13g2_dfrbp_1`, wired as a divide-by-2 (Q_N→D, RESET_B high), is measured in
-the same bench, driven and loaded the same way.  A second, separately written
+`sg13g2_dfrbp_1`, wired as a divide-by-2 (Q_N→D and nothing else on Q_N,
+RESET_B high), is measured in the same bench, driven the same way and loaded the
+same way (FO4 on its one output, Q).  A second, separately written
 bench (`cideq.sim.xcheck`, own stimulus and own measurement) confirms each
 figure of the committed report; see the end of this page.
 
@@ -52,8 +53,15 @@ Vsrc ──► inv_1 ×m1 ──► inv_1 ×m2 ──► … ──► inv_1 ×m
   made by a cell, never by the source.  The same chain is used at every corner
   and temperature; the report names it (`clock_driver`, e.g. `1-2`).
 - **Loads**: every DUT output drives the inputs of four extracted
-  `cideq_inv_1` (FO4) on their own supply Vld, their outputs open.  For the
-  kit flip-flop Q and Q_N (Q_N also feeds D) each get four.
+  `cideq_inv_1` (FO4) on their own supply Vld, their outputs open.  A net
+  that feeds back into the DUT carries that input and nothing more: the kit
+  flip-flop is wired as a divider uses it, Q_N driving D alone (its feedback,
+  like the internal, unloaded loop node of a cideq divider) and Q carrying the
+  four, so that it has one loaded output like every cideq divider
+  (`divbench.Dut` refuses a load on a net wired to two DUT ports; the
+  cross-check loads the same nets).  Until issue 17 the bench also put four
+  inverter inputs on Q_N, which cost the flip-flop 18–22 % of its toggle rate
+  and made every ratio to it look that much better.
 - **Supplies**: Vdut (the DUT alone), Vclk (the clock driver), Vld (the loads),
   all at the corner's VDD; VSS is node 0.
 
@@ -158,7 +166,10 @@ bisection lands within 1 %" says, under the bisection's own assumption of one
 edge, in two runs per figure instead of the search's 15 (30 for fmin); CI time
 for this part fell from 20 to 3 minutes on 2 cores.  It also checks that every clocked
 cell divides like its Verilog model at tt 27 °C and ss 125 °C at 1 GHz (the
-sign-off simulation).  `make temp-sweep` runs the rest.
+sign-off simulation).  `tests/test_case_kitflop.py` runs shared/cases/c-kitflop
+(copied to `tests/fixtures/c-kitflop`): both benches' decks load the kit flip-flop's Q
+with four inverter inputs and its Q_N with none, and this bench finds it dividing at the
+case's rates at tt 27 °C and ss 125 °C.  `make temp-sweep` runs the rest.
 
 ## Targets (issue 5)
 
