@@ -19,7 +19,7 @@ export TMPDIR := /tmp
 
 # central cells and the routed block first, then sequential cells with their arcs, then the rest
 # (files named one by one: pytest given a folder as well collects it in name order)
-TESTS_FIRST := tests/test_rules.py tests/test_template_doc.py tests/test_check_tall.py \
+TESTS_FIRST := tests/test_rules.py tests/test_template_doc.py tests/test_check_tall.py tests/test_case_ring_phases.py \
 	tests/test_check_tall_block.py tests/test_check_dyn.py tests/test_flow_taps.py \
 	tests/test_signoff_xor.py tests/test_signoff_lib.py tests/test_damage_cells.py \
 	tests/test_flow_div16.py \

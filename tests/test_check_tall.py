@@ -132,3 +132,49 @@ def test_clock_label_missing_exits_2_on_the_command_line(lib_gds, run_dir):
                           "--report", str(run_dir / "lib.lyrdb")], capture_output=True, text=True)
     assert out.returncode == 2 and len(out.stderr.strip().splitlines()) == 1, out.stderr
     assert "CLK" in out.stderr and "--clk" in out.stderr
+
+
+def _items(lyrdb, rule="tall.c"):
+    """[(cell, note, Region of the marker)] of one rule's findings."""
+    import klayout.db as db
+    rep = rdb.ReportDatabase()
+    rep.load(str(lyrdb))
+    out = []
+    for it in rep.each_item():
+        if rep.category_by_id(it.category_id()).name() != rule:
+            continue
+        note, shape = "", db.Region()
+        for v in it.each_value():
+            if v.is_string():
+                note = v.string()
+            elif v.is_polygon():
+                shape.insert(v.polygon().to_itype(0.001))
+        out.append((rep.cell_by_id(it.cell_id()).name(), note, shape))
+    return out
+
+
+@pytest.mark.parametrize("clocked", [True, False])
+def test_nmos_on_every_clock_phase_outside_a_ring_is_flagged(lib_gds, run_dir, clocked):
+    """tall.c follows the clock through the cell (issue 18): a row tap | buf_1 | inv_1 | tap with
+    the buffer's input labelled CK holds NMOS on the clock, on the clock inverted once and on the
+    clock buffered, none in a ring: one finding each, its marker exactly that stage's NMOS gate,
+    its note CK or '<net> (follows CK)', and nothing else.  With the input not labelled CK the
+    same row has no clocked NMOS and no finding."""
+    import klayout.db as db
+    import ring_phases
+    from cideq.checks.base import Layers, load
+    gds, top, stages = ring_phases.chain(lib_gds, run_dir / "chain.gds", clocked)
+    got = _run(gds, run_dir, "chain")
+    if not clocked:
+        assert got == {}
+        return
+    assert got == {"tall.c": 3}
+    ly = load(gds)
+    L = Layers(ly, ly.cell(top), tall.Rules())
+    items = _items(run_dir / "chain.lyrdb")
+    for stage, (x0, x1) in stages.items():
+        want = L.ngate & db.Region(db.Box(x0, -1000, x1, 6000))
+        hit = [note for _, note, shape in items if (shape ^ want).is_empty()]
+        assert not want.is_empty() and len(hit) == 1, (stage, [(n, s.bbox()) for _, n, s in items])
+        note = hit[0]
+        assert (note == "CK") == (stage == "CK") and (stage == "CK" or note.endswith("(follows CK)"))

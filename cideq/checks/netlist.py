@@ -99,13 +99,16 @@ class Extracted:
         """Names of the nets carrying a label (the cell's ports)."""
         return sorted(n.name for n in self.nets() if n.name)
 
-    def switches(self):
+    def switches(self, key=None):
+        """The transistors as switches, each net given by key(net) (default its name; a flat
+        layout may give two nets one label: key=lambda n: n.cluster_id keeps them apart)."""
+        key = key or (lambda n: n.expanded_name())
         out = []
         for d in (self.circuit.each_device() if self.circuit else []):
             kind = {NMOS: switch.N, PMOS: switch.P}.get(d.device_class().name)
             nets = [d.net_for_terminal(t) for t in ("G", "S", "D")]
             if kind and all(nets):
-                out.append(switch.Switch(kind, *(n.expanded_name() for n in nets)))
+                out.append(switch.Switch(kind, *(key(n) for n in nets)))
         return out
 
     def net(self, name):
@@ -119,13 +122,16 @@ class Extracted:
         diffusion; GatPoly: all of the net's poly; GatPoly.field: its poly off Activ)."""
         key = (name, layer)
         if key not in self._shapes:
-            reg = db.Region()
             net = self.net(name)
-            if net is not None:
-                for r in self._layers[layer]:
-                    reg += self.l2n.shapes_of_net(net, r, True)
-            self._shapes[key] = reg.merged()
+            self._shapes[key] = self.net_shapes(net, layer) if net is not None else db.Region()
         return self._shapes[key]
+
+    def net_shapes(self, net, layer) -> db.Region:
+        """The shapes of a net (object) on a conductor layer, flat, merged (as shapes)."""
+        reg = db.Region()
+        for r in self._layers[layer]:
+            reg += self.l2n.shapes_of_net(net, r, True)
+        return reg.merged()
 
     def devices_on(self, name):
         """[(device class, terminal, device parameters)] of the devices with a terminal on net name."""

@@ -33,9 +33,10 @@ import klayout.db as db
 
 from ..rules import Rules
 from .base import BadInput, Layers, Report, foreign_layers, load, net_of_label
-from . import hier
+from . import hier, netlist, switch
 
 POWER = ("VDD", "VSS")
+SUPPLY_LEVEL = {"VDD": 1, "VSS": 0}
 UP, FLIP = "R0", "MX"          # a row's orientation: VSS rail below (R0, MY) or VDD rail below (MX, R180)
 
 
@@ -221,8 +222,33 @@ def ring_insides(L, R: Rules):
     return closed.not_interacting(untied).holes()
 
 
+def clock_phases(L, R: Rules, clk):
+    """{name: GatPoly} of the clock nets and of every net that follows them: a net the two clock
+    phases force to opposite levels (switch level, cideq.checks.switch.settle, the rule by which
+    `cideq check dyn` finds its aggressors).  A buffered or inverted clock made inside the cell
+    (cideq_msr_div2's ckb and ckp) switches its NMOS on every clock edge like the clock itself.
+    Nets are kept apart by their extracted identity (a flat layout labels many nets CK or Q) and
+    named from the cell's schematic (cdl/) where it matches the layout."""
+    ex = netlist.extract(L.ly, L.cell, R)
+    key = lambda n: f"#{n.cluster_id}"          # the switch analysis names nets by strings
+    nets = {key(n): n for n in ex.nets()}
+    level = {i: SUPPLY_LEVEL.get(netlist.base_name(n.name)) for i, n in nets.items() if n.name}
+    supplies = {i: v for i, v in level.items() if v is not None}
+    clocks = {i for i, n in nets.items() if n.name and netlist.base_name(n.name) == clk}
+    sws = ex.switches(key=key)
+    lo = switch.settle(sws, dict(supplies, **{i: 0 for i in clocks}))
+    hi = switch.settle(sws, dict(supplies, **{i: 1 for i in clocks}))
+    follow = sorted(clocks | {i for i in lo if i in hi and lo[i] != hi[i]})
+    out = {}
+    for i in follow:
+        name = ex.display(nets[i].expanded_name())
+        out[name] = out.get(name, db.Region()) + ex.net_shapes(nets[i], "GatPoly")
+    return out
+
+
 def guard_rings(L, R: Rules, rep: Report, name, clk):
-    """Rule tall.c: every NMOS gate of the clock net (label clk) inside a closed, tied ptap ring.
+    """Rule tall.c: every NMOS gate of the clock net (label clk) or of a net that follows it
+    (clock_phases) inside a closed, tied ptap ring; one finding per net, its note the net's name.
     A layout with a ptap ring but no label clk is bad input, never a silent skip."""
     net = net_of_label(L, clk)
     if net is None:
@@ -230,12 +256,16 @@ def guard_rings(L, R: Rules, rep: Report, name, clk):
             raise BadInput(f"{name}: has a ptap guard ring (clocked NMOS) but no label {clk}: "
                            f"name its clock net with --clk")
         return
-    clocked = L.ngate.interacting(net["GatPoly"])
-    if clocked.is_empty():
-        return
-    bad = clocked - clocked.inside(ring_insides(L, R))
-    if not bad.is_empty():
-        rep.flag_rule("tall.c", name, bad, note=clk)
+    inside = None
+    for n, poly in clock_phases(L, R, clk).items():
+        clocked = L.ngate.interacting(poly)
+        if clocked.is_empty():
+            continue
+        inside = ring_insides(L, R) if inside is None else inside
+        bad = clocked - clocked.inside(inside)
+        if not bad.is_empty():
+            base = netlist.base_name(n)
+            rep.flag_rule("tall.c", name, bad, note=clk if base == clk else f"{n} (follows {clk})")
 
 
 def pins(L, R: Rules, rep: Report, name, b, rows):

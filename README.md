@@ -156,7 +156,7 @@ feedback node, which cost it 18–22 % of its toggle rate: the "≥ 1.8 ×" and
 | step | how | where |
 |---|---|---|
 | rule table | `cideq rules drift` is empty | tests/test_rules.py |
-| own checks | `cideq check tall` clean on every cell in every orientation, on abutted pairs and arrays; for every rule a damaged copy just past its limit fails and one just inside passes, on each side and for each kind; the same findings from the hierarchy as from a flat copy; exit codes and report safety | tests/test_check_tall.py, tests/test_check_tall_block.py, tests/test_check_hier.py, tests/test_check_plumbing.py, tests/cases/damage_tall.py, tests/cases/damage_block.py |
+| own checks | `cideq check tall` clean on every cell in every orientation, on abutted pairs and arrays; for every rule a damaged copy just past its limit fails and one just inside passes, on each side and for each kind; the same findings from the hierarchy as from a flat copy; exit codes and report safety.  tall.c asks the ring of every NMOS on the clock or on a net that follows it (switch level: forced to opposite levels by the two clock phases, e.g. an inverted or buffered clock made in the cell): a row whose NMOS sit on the clock, the clock inverted once and the clock buffered, none ringed, gives one exact marker each (and none without a clock); shared/cases/c-ring-phases (every clocked NMOS of `cideq_msr_div2` ringed or flagged on its gate) | tests/test_check_tall.py, tests/test_check_tall_block.py, tests/test_check_hier.py, tests/test_check_plumbing.py, tests/test_case_ring_phases.py, tests/cases/damage_tall.py, tests/cases/damage_block.py, tests/cases/ring_phases.py |
 | dynamic nodes | `cideq check dyn` clean on the library and on every cell alone; static cells without dynamic nodes, the TSPC cells' A, B, QB named; the switch-level rule on hand-written netlists; a CK run along QB on the same layer (above, below) and on the adjacent layer (over, under): the longest clean run passes, one grid step more is one finding whose marker covers the run; Cc against the table; `dyn.ratio_limit` confirmed by its bench (bracket at ss 125 °C); exit codes | tests/test_check_dyn.py, tests/cases/damage_dyn.py |
 | kit DRC | `run_drc.py --no_density` full deck on every cell between two taps and on the pair array (`cideq.signoff.drc.pair_array`: every ordered pair of cells abutted, in the four orientation pairs R0/MY × R0/MY, rows alternating R0 and MX so that rows share VDD and VSS edges; every cell in R0, MY, MX and R180); `cideq check tall` and `cideq check dyn` write their `.lyrdb` beside each kit report | `cideq.signoff`, build/run/drc/<cell>/ |
 | kit LVS | `run_lvs.py --run_mode=deep` against `cdl/`, pass read from the log | `cideq.signoff`, build/run/lvs/<cell>/ |
