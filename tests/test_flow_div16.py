@@ -99,6 +99,8 @@ def test_div16_block_routes_and_passes_kit_drc_and_lvs(div16_run):
     assert out.returncode == 0 and "div16: PASS" in out.stdout, log[-4000:]
     assert "drc: 0 violation(s)" in out.stdout and "lvs: PASS" in out.stdout, log[-4000:]
     assert "check tall: 0 finding(s)" in out.stdout, log[-4000:]
+    assert re.search(r"^supply: 0 problem\(s\); [1-9]\d* VDD and [1-9]\d* VSS cell label", out.stdout,
+                     re.M), log[-4000:]
     # the routed block holds every instance of div16.v (dont_touch: no buffer added, none resized),
     # plus taps and fill, and no other cell
     m = re.search(r"^masters: (.*)$", out.stdout, re.M)

@@ -7,6 +7,7 @@
   drc LYRDB [LOG]                              count kit DRC items by category (LOG: maximal deck ran)
   lvs_gds GDS OUT TOP                          LVS copy: cells flattened, their labels dropped
   lvs LOG                                      read the LVS result
+  supply GDS TOP                               every cell's VDD/VSS joined by metal to the block's pins
   sta STA_DIR [SPEC] [UNMET]                   the STA step's checks per corner; the violations
                                                must be exactly the div16 STA rows of UNMET
 Each prints one summary line and exits non-zero on a miss.
@@ -159,6 +160,100 @@ def cmd_lvs_gds(gds, out, top):
     ly.write(str(out))
     print(f"lvs_gds: {out}: flattened, {dropped} cell label(s) dropped, geometry identical")
     return 0
+
+
+SUPPLIES = ("VDD", "VSS")
+
+
+def supply_opens(gds, top):
+    """The supply pins of placed cells that metal does not join to the block's pin of their name.
+
+    Connectivity of metal and vias alone (Metal1 ... TopMetal2 through Via1 ... TopVia2; no Cont,
+    no diffusion, no substrate), on a flattened copy: the kit's LVS deck joins every ptap to one
+    substrate net, so a VSS rail cut off from the straps still matches there when its cells have
+    ptaps of their own (KIT_NOTES; issue 19).  Probes: every VDD/VSS label of a placed cell
+    (its rail) and every VDD/VSS label of TOP (the block's pins, on any metal).  Returns
+    (problems, {supply: number of cell labels probed}); a problem is one line naming the cells
+    (master and lower-left corner) on each net that is not the block's."""
+    import klayout.db as kdb
+    from cideq.checks.netlist import METALS, VIAS
+    from cideq.rules import Rules
+    R = Rules()
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    t = ly.cell(top)
+    if t is None:
+        return [f"supply: no cell {top} in {gds}"], {}
+    li = {n: ly.find_layer(*R.layer(n)) for n in METALS + VIAS + [f"{m}.text" for m in METALS]}
+    # the labels, before flattening: whose they are (the block's, or a placed cell's and which)
+    labels = []                                            # (supply, metal, point, owner or None)
+    for m in METALS:
+        if li[f"{m}.text"] is None:
+            continue
+        it = t.begin_shapes_rec(li[f"{m}.text"])
+        while not it.at_end():
+            sh = it.shape()
+            if sh.is_text() and sh.text_string in SUPPLIES:
+                p = it.trans() * kdb.Point(sh.text.trans.disp.x, sh.text.trans.disp.y)
+                owner = None
+                if it.path():                              # a placed cell's label: its instance
+                    inst = it.path()[0].inst()
+                    bnd = ly.find_layer(*R.layer("prBoundary.boundary"))
+                    box = inst.cell.bbox_per_layer(bnd) if bnd is not None else inst.cell.bbox()
+                    owner = (inst.cell.name, box.transformed(inst.trans).p1)
+                labels.append((sh.text_string, m, p, owner))
+            it.next()
+    flat = t.dup()
+    flat.flatten(-1, True)
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, flat, []))
+    l2n.threads = 1
+    regs = {n: l2n.make_layer(li[n], n) for n in METALS + VIAS if li[n] is not None}
+    for n in regs:
+        l2n.connect(regs[n])
+    for lower, via, upper in zip(METALS, VIAS, METALS[1:]):
+        if all(x in regs for x in (lower, via, upper)):
+            l2n.connect(regs[lower], regs[via])
+            l2n.connect(regs[via], regs[upper])
+    l2n.extract_netlist()
+
+    def net_at(metal, p):
+        if metal not in regs:
+            return None
+        n = l2n.probe_net(regs[metal], kdb.DPoint(p.x * ly.dbu, p.y * ly.dbu))
+        return n.cluster_id if n is not None else None
+
+    problems, probed = [], {s: 0 for s in SUPPLIES}
+    pins = {s: {net_at(m, p) for s2, m, p, o in labels if o is None and s2 == s} - {None}
+            for s in SUPPLIES}
+    for s in SUPPLIES:
+        if not pins[s]:
+            problems.append(f"supply: {top} has no {s} pin label on metal")
+    if pins["VDD"] & pins["VSS"]:
+        problems.append("supply: the block's VDD and VSS pins are one metal net (short)")
+    opens = {}
+    for s, m, p, owner in labels:
+        if owner is None:
+            continue
+        probed[s] += 1
+        n = net_at(m, p)
+        if n not in pins[s]:
+            opens.setdefault((s, n), set()).add((owner[0], owner[1].x, owner[1].y))
+    for (s, _), cells in sorted(opens.items(), key=lambda kv: (kv[0][0], sorted(kv[1]))):
+        named = ", ".join(f"{m} at ({x * ly.dbu:.2f}, {y * ly.dbu:.2f})" for m, x, y in sorted(cells))
+        problems.append(f"supply: {s} of {len(cells)} cell(s) on a metal net not joined to the "
+                        f"block's {s} pin: {named}")
+    flat.delete()
+    return problems, probed
+
+
+def cmd_supply(gds, top):
+    """Every placed cell's VDD and VSS joined by metal and vias to the block's VDD and VSS pins."""
+    problems, probed = supply_opens(gds, top)
+    for line in problems:
+        print(line)
+    print(f"supply: {len(problems)} problem(s); {probed.get('VDD', 0)} VDD and "
+          f"{probed.get('VSS', 0)} VSS cell label(s) probed by metal connectivity")
+    return 1 if problems or not all(probed.values()) else 0
 
 
 def cmd_lvs(log):
@@ -369,7 +464,7 @@ def cmd_sta(sta_dir, spec_csv=None, unmet_csv=None):
 
 def main(argv):
     cmds = {"lef": cmd_lef, "floorplan": cmd_floorplan, "masters": cmd_masters, "route_drc": cmd_route_drc,
-            "drc": cmd_drc, "lvs": cmd_lvs, "lvs_gds": cmd_lvs_gds, "sta": cmd_sta}
+            "drc": cmd_drc, "lvs": cmd_lvs, "lvs_gds": cmd_lvs_gds, "supply": cmd_supply, "sta": cmd_sta}
     if len(argv) < 2 or argv[1] not in cmds:
         print(__doc__, file=sys.stderr)
         return 2

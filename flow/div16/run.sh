@@ -133,6 +133,12 @@ echo "div16: kit LVS exit code $lvs_rc"
 T4=$(now)
 "$PY" "$HERE/check.py" lvs "$RUN/lvs.log" || status=1
 
+# ---- 6b. supplies by metal alone: the kit deck joins every ptap to one substrate net, so
+# a rail cut off from the power grid still matches in LVS when its cells have ptaps (issue
+# 19).  Every placed cell's VDD/VSS label must reach the block's pin of its name through
+# metal and vias (check.py supply_opens).
+"$PY" "$HERE/check.py" supply "$GDS" div16 || status=1
+
 # ---- 7. STA at the corners of spec.csv (issue 6).  Per corner: OpenRCX extracts a
 # SPEF from the routed block with the corner's rules (rcx.tcl), then OpenSTA reads
 # the corner's Liberty and SPEF, the flow's final SDC and the corner's derates and

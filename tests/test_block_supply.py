@@ -1,0 +1,109 @@
+"""shared/cases/c-vss-open (issue 19): a supply rail of the routed block cut off from the power
+grid must fail the block's sign-off, though the kit's LVS (the substrate joins every ptap) and
+DRC pass it.  The sign-off step is `check.py supply` (run.sh step 6b): every placed cell's VDD
+and VSS label joined to the block's pin of that name by metal and vias alone.
+
+Damaged copies of each routed block's final GDS (tests/cases/damage_supply.py), hierarchy kept:
+every via stack of one rail removed (the case; VSS and VDD), the same with one stack left (just
+inside: still joined), and one cell's rail segment cut at both ends (VSS and VDD)."""
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+import damage_supply as dmg
+
+ROOT = Path(__file__).resolve().parent.parent
+CASE = ROOT / "tests" / "fixtures" / "c-vss-open"
+SHARED = ROOT.parent / "shared" / "cases" / "c-vss-open"
+CHECK = ROOT / "flow" / "div16" / "check.py"
+BLOCKS = {"div16": ROOT / "build" / "run" / "flow" / "div16" / "results" / "ihp-sg13g2" / "div16" /
+          "base" / "6_final.gds"}
+sys.path.insert(0, str(CHECK.parent))
+import check  # noqa: E402  (flow/div16/check.py)
+
+
+def test_fixture_is_the_shared_case():
+    if not SHARED.is_dir():
+        return          # a clone without shared/ beside it: the committed copy is the case
+    assert (CASE / "README.md").read_bytes() == (SHARED / "README.md").read_bytes()
+
+
+@pytest.fixture(scope="module")
+def routed(div16_run):
+    assert div16_run.returncode == 0, (div16_run.stdout + div16_run.stderr)[-3000:]
+    for gds in BLOCKS.values():
+        assert gds.is_file(), gds
+    return BLOCKS
+
+
+def _signoff(gds, top):
+    """The block sign-off's supply step as run.sh runs it: (exit code, output)."""
+    out = subprocess.run([sys.executable, str(CHECK), "supply", str(gds), top], capture_output=True,
+                         text=True)
+    return out.returncode, out.stdout
+
+
+def _named(cells):
+    return ", ".join(f"{m} at ({x / 1000:.2f}, {y / 1000:.2f})" for m, (x, y) in sorted(cells))
+
+
+@pytest.mark.parametrize("top", sorted(BLOCKS))
+def test_routed_block_passes(routed, top):
+    rc, out = _signoff(routed[top], top)
+    assert rc == 0 and "supply: 0 problem(s)" in out, out
+
+
+@pytest.mark.parametrize("supply", ["VSS", "VDD"])
+@pytest.mark.parametrize("top", sorted(BLOCKS))
+def test_rail_cut_off_from_the_grid_fails(routed, tmp_path, top, supply):
+    """The case: every via stack between the lowest `supply` rail and the straps removed.  One
+    problem, naming exactly the cells on that rail (VSS on div16: the 15 vias of ROW_0)."""
+    gds, info = dmg.rail_cut_off(routed[top], tmp_path / "cut.gds", top, supply)
+    assert info["removed"] and info["cells"]
+    rc, out = _signoff(gds, top)
+    problems = [ln for ln in out.splitlines() if ln.startswith("supply: ") and "problem(s)" not in ln]
+    assert rc == 1 and len(problems) == 1, out
+    assert problems[0].endswith(f"not joined to the block's {supply} pin: {_named(info['cells'])}"), out
+
+
+@pytest.mark.parametrize("supply", ["VSS", "VDD"])
+@pytest.mark.parametrize("top", sorted(BLOCKS))
+def test_one_stack_left_still_joins_the_rail(routed, tmp_path, top, supply):
+    gds, info = dmg.rail_cut_off(routed[top], tmp_path / "cut1.gds", top, supply, keep=1)
+    assert info["removed"]
+    rc, out = _signoff(gds, top)
+    assert rc == 0 and "supply: 0 problem(s)" in out, out
+
+
+@pytest.mark.parametrize("supply", ["VSS", "VDD"])
+@pytest.mark.parametrize("top", sorted(BLOCKS))
+def test_one_cell_cut_off_fails(routed, tmp_path, top, supply):
+    """One cell's rail segment cut at both ends (the issue's u_msr4 case): that cell, no other."""
+    gds, info = dmg.cell_cut_off(routed[top], tmp_path / "cell.gds", None, top, supply)
+    rc, out = _signoff(gds, top)
+    problems = [ln for ln in out.splitlines() if ln.startswith("supply: ") and "problem(s)" not in ln]
+    assert rc == 1 and len(problems) == 1, out
+    assert problems[0].endswith(f"1 cell(s) on a metal net not joined to the block's {supply} pin: "
+                                f"{_named(info['cells'])}"), out
+
+
+def test_missing_pin_and_short_are_problems(tmp_path):
+    """A block without a VSS pin label, and one whose VDD and VSS pins are one net."""
+    import klayout.db as db
+    from cideq.rules import Rules
+    R = Rules()
+    ly = db.Layout()
+    top = ly.create_cell("blk")
+    m4, t4 = ly.layer(*R.layer("Metal4")), ly.layer(*R.layer("Metal4.text"))
+    top.shapes(m4).insert(db.Box(0, 0, 1000, 200))
+    top.shapes(t4).insert(db.Text("VDD", db.Trans(100, 100)))
+    p = tmp_path / "blk.gds"
+    ly.write(str(p))
+    problems, _ = check.supply_opens(p, "blk")
+    assert any("no VSS pin" in x for x in problems)
+    top.shapes(t4).insert(db.Text("VSS", db.Trans(900, 100)))
+    ly.write(str(p))
+    problems, _ = check.supply_opens(p, "blk")
+    assert any("one metal net (short)" in x for x in problems)

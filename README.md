@@ -168,7 +168,7 @@ feedback node, which cost it 18–22 % of its toggle rate: the "≥ 1.8 ×" and
 | Liberty | three corners (docs/liberty.md): OpenSTA reads each; one arc per cell (and for `cideq_msr_div2` its clear arc, recovery, removal and both pulse widths) re-simulated within max(5 %, 2 ps); a fresh characterization within 1 % (0.5 ps) (tables simulated afresh, each searched limit confirmed by a two-run bracket of its search, the search itself where the bracket does not hold); Verilog `specify` delays (and `$recrem`) from the typical file | tests/test_liberty_committed.py, tests/test_liberty_format.py |
 | clock and reset limits | `min_period`, `min_pulse_width`, CK `max_transition`, output `max_capacitance` measured per corner; RESET_B's recovery, removal and low pulse width (`cideq_msr_div2`, docs/liberty.md "Reset"); OpenSTA at ss and ff: 1 % past each fails, 1 % inside passes | tests/test_liberty_limits.py |
 | Liberty cross-check | `cideq.liberty.xsim`, a separately written bench (a ramp through `cideq_inv_1`, thresholds from the file): every entry type at every corner, the bounds (min_period, pulse widths, max_transition, recovery, removal) simulated at their bracket ends; damaged copies fail; each new tolerance and each bound's end just past fails and just inside passes | tests/test_liberty_xsim.py, tests/cases/damage_liberty.py |
-| block | div16 (below: `cideq_buf_4` on the input, `cideq_tspc_div2_2`, `cideq_tspc_div2`, two `cideq_msr_div2` on `reset_b`, a `cideq_buf_16` on each output, taps, fill) through ORFS on `CideqTallSite`; the routed block holds exactly the instances of div16.v; merged GDS clean in the kit DRC, in `cideq check tall` and matching in the kit LVS; taps on rows of any length | flow/div16/run.sh, tests/test_flow_div16.py, tests/test_flow_taps.py, tests/test_check_tall_block.py |
+| block | div16 (below: `cideq_buf_4` on the input, `cideq_tspc_div2_2`, `cideq_tspc_div2`, two `cideq_msr_div2` on `reset_b`, a `cideq_buf_16` on each output, taps, fill) through ORFS on `CideqTallSite`; the routed block holds exactly the instances of div16.v; merged GDS clean in the kit DRC, in `cideq check tall` and matching in the kit LVS; every placed cell's VDD and VSS joined to the block's pins by metal and vias alone (`check.py supply`: the kit LVS joins every ptap to one substrate net and so passes a rail cut off from the grid); shared/cases/c-vss-open (every via stack of one rail removed, VSS and VDD) and one cell's rail segment cut at both ends fail, with one stack left it passes; taps on rows of any length | flow/div16/run.sh, tests/test_flow_div16.py, tests/test_block_supply.py, tests/cases/damage_supply.py, tests/test_flow_taps.py, tests/test_check_tall_block.py |
 | block timing | flow/div16/spec.csv writes the SDC and derates; STA at ss/tt/ff with Liberty and SPEF (OpenRCX max/nom/min) per corner: every msr RESET_B's recovery and removal (reset_b's input delay relative to clk_d2), every divider CK's pulse width and period, slews and capacitances; what STA used equals the spec (damaged copies fail); every violation is a row of tests/unmet.csv and every such row a violation | flow/div16/sta.tcl, flow/div16/check.py, tests/test_div16_spec.py |
 | block reset | the extracted block (Magic, every cell of div16.v) at tt 27 °C: after every release of reset_b in the spec's window, from all four TSPC start states, the ÷16 output has one phase relative to clk_d4; an msr stage left out of the reset changes it | tests/test_div16_reset.py, cideq/sim/block.py |
 
@@ -177,7 +177,10 @@ floating NWell to VDD and its floating substrate to VSS (as the row's tap
 cells do).  The block's LVS
 runs on a flattened copy of the routed GDS without the cells' own labels
 (every transistor and net of the block is compared; the cells' ports are
-compared in the per-cell LVS).
+compared in the per-cell LVS).  What it cannot see: a supply open that the
+substrate bridges (the deck ties every ptap to one substrate net, and the
+ring cells carry ptaps), so the block's sign-off checks its supplies by metal
+connectivity as well (`check.py supply`, issue 19).
 
 ## The div16 block
 
