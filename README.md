@@ -169,7 +169,7 @@ feedback node, which cost it 18–22 % of its toggle rate: the "≥ 1.8 ×" and
 | clock and reset limits | `min_period`, `min_pulse_width`, CK `max_transition`, output `max_capacitance` measured per corner; RESET_B's recovery, removal and low pulse width (`cideq_msr_div2`, docs/liberty.md "Reset"); OpenSTA at ss and ff: 1 % past each fails, 1 % inside passes | tests/test_liberty_limits.py |
 | Liberty cross-check | `cideq.liberty.xsim`, a separately written bench (a ramp through `cideq_inv_1`, thresholds from the file): every entry type at every corner, the bounds (min_period, pulse widths, max_transition, recovery, removal) simulated at their bracket ends; damaged copies fail; each new tolerance and each bound's end just past fails and just inside passes | tests/test_liberty_xsim.py, tests/cases/damage_liberty.py |
 | block | div16 (below: `cideq_buf_4` on the input, `cideq_tspc_div2_2`, `cideq_tspc_div2`, two `cideq_msr_div2` on `reset_b`, a `cideq_buf_16` on each output, taps, fill) through ORFS on `CideqTallSite`; the routed block holds exactly the instances of div16.v; merged GDS clean in the kit DRC, in `cideq check tall` and matching in the kit LVS; every placed cell's VDD and VSS joined to the block's pins by metal and vias alone (`check.py supply`: the kit LVS joins every ptap to one substrate net and so passes a rail cut off from the grid); shared/cases/c-vss-open (every via stack of one rail removed, VSS and VDD) and one cell's rail segment cut at both ends fail, with one stack left it passes; taps on rows of any length | flow/div16/run.sh, tests/test_flow_div16.py, tests/test_block_supply.py, tests/cases/damage_supply.py, tests/test_flow_taps.py, tests/test_check_tall_block.py |
-| block timing | flow/div16/spec.csv writes the SDC and derates; STA at ss/tt/ff with Liberty and SPEF (OpenRCX max/nom/min) per corner: every msr RESET_B's recovery and removal (reset_b's input delay relative to clk_d2), every divider CK's pulse width and period, slews and capacitances; what STA used equals the spec (damaged copies fail); every violation is a row of tests/unmet.csv and every such row a violation | flow/div16/sta.tcl, flow/div16/check.py, tests/test_div16_spec.py |
+| block timing | flow/div16/spec.csv writes the SDC and derates; STA at ss/tt/ff with Liberty and SPEF (OpenRCX max/nom/min) per corner: every msr RESET_B's recovery and removal (reset_b's input delay relative to clk_d2), every divider CK's pulse width and period, slews and capacitances; what STA used equals the spec (damaged copies fail); every violation is a row of tests/unmet.csv and every such row a violation; each "worst slack" line names the endpoint with the smallest slack (shared/cases/c-worst-slack: two unequal endpoints in both orders for min_period, recovery and max_slew; a copy of check.py patched to take the largest fails them) | flow/div16/sta.tcl, flow/div16/check.py, tests/test_div16_spec.py, tests/test_case_worst_slack.py, tests/cases/worst_slack.py |
 | block reset | the extracted block (Magic, every cell of div16.v) at tt 27 °C: after every release of reset_b in the spec's window, from all four TSPC start states, the ÷16 output has one phase relative to clk_d4; an msr stage left out of the reset changes it | tests/test_div16_reset.py, cideq/sim/block.py |
 
 Notes: the cells are tapless, so Magic's extraction of a lone cell ties its
