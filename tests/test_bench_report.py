@@ -136,8 +136,11 @@ def test_unmet_lists_exactly_the_targets_not_met(rows):
 @pytest.mark.parametrize("cell", sorted(DUTS))
 def test_extracted_cell_divides_like_its_model_at_tt_and_ss(lib_gds, cell):
     """Sign-off: extraction + ngspice equals the Verilog model (full-swing criterion, 64
-    cycles) at tt 27 °C and ss 125 °C, at 1 GHz (the delay frequency of the report)."""
+    cycles) at tt 27 °C and ss 125 °C, at 1 GHz (the delay frequency of the report), Q before
+    every falling and every rising CK edge (divbench.follows_model: the clock edge too)."""
     d = DUTS[cell]
     for corner, temp in FMAX_AT:
         p = divbench.point(d, corner, temp, divbench.F_DELAY, tag="tcq")
         assert p.verdict.divides, f"{cell} {corner} {temp:g} C: {p.verdict.why}"
+        why = divbench.follows_model(p, d, corner)
+        assert not why, f"{cell} {corner} {temp:g} C: {why}"

@@ -20,7 +20,8 @@ CK is high.  Checks, on the waveforms at the cell's pins:
     at its 18.6 ps input slew into 1-23 fF, is 0.24-0.29 ns at typ 1.20 V 25 °C and
     0.38-0.46 ns at slow 1.08 V 125 °C; measured here into FO4, CK high/low: 0.15/0.28 ns at
     tt 27 °C, 0.24/0.46 ns at ss 125 °C);
-  * Q before every CK rising edge (at its pin, full swing) equals the Verilog model
+  * Q before every CK rising and falling edge (at its pin, full swing; a falling edge within
+    CLEAR_WITHIN after a RESET_B edge left out) equals the Verilog model
     (cells/msr_div2/msr_div2.v, iverilog) driven by the same CK and RESET_B edges, as
     measured at the pins: no phase freedom, the reset fixes the state.
 One ngspice process per run, one thread, one folder per run under build/run/test/msr_div2/.
@@ -143,7 +144,9 @@ def test_q_follows_the_verilog_model_through_reset(runs, corner, temp):
     data = runs[(corner, temp)]
     t, q, vdd = data["time"], data["v(q)"], data["_vdd"]
     ck, rb = _edges(data)
-    rises = [x for x, d in ck if d > 0]
+    # before every CK edge: a model on the wrong edge differs (issue 20); a falling edge within
+    # CLEAR_WITHIN after a RESET_B edge is left out (the clear's delay decides Q there, not CK)
+    rises = [x for x, d in ck if d > 0 or not any(0 <= x - r < CLEAR_WITHIN for r, _ in rb)]
     spice = []
     for x in rises:
         v = divbench.interp(t, q, x)

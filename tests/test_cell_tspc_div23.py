@@ -112,15 +112,16 @@ def test_mc_changes_clear_of_the_rising_clock_edges(runs, corner, temp):
                                     f"{gap:.2f} T from a rising CK edge"
 
 
-def _levels(data):
-    """(rising CK edges, Q's level before each): full swing asserted from SETTLE on."""
+def _levels(data, both=False):
+    """(rising CK edges, Q's level before each): full swing asserted from SETTLE on.  both:
+    every CK edge, rising and falling (a model on the wrong clock edge differs, issue 20)."""
     t, q, vdd = data["time"], data["v(q)"], data["_vdd"]
     ck, _ = _edges(data)
-    rises = [x for x, d in ck if d > 0]
+    rises = [x for x, d in ck if both or d > 0]
     levels = []
     for k, x in enumerate(rises):
         v = divbench.interp(t, q, x)
-        if k >= SETTLE:
+        if k >= SETTLE * (2 if both else 1):
             assert v <= FULL * vdd or v >= (1 - FULL) * vdd, \
                 f"Q at {v / vdd:.0%} of VDD at the CK edge {x:.4e} s"
         levels.append(int(v > vdd / 2))
@@ -131,13 +132,14 @@ def _levels(data):
 def test_q_follows_the_verilog_model_across_modulus_changes(runs, corner, temp):
     data = runs[(corner, temp)]
     ck, mc = _edges(data)
-    rises, spice = _levels(data)
+    rises, spice = _levels(data, both=True)
     refs = model_samples([(x, int(d > 0)) for x, d in ck], [(x, int(d > 0)) for x, d in mc],
                          rises, data["_folder"] / "model")
-    got = spice[SETTLE:]
-    same = [STARTS[i] for i, r in enumerate(refs) if r[SETTLE:] == got]
+    skip = 2 * SETTLE                 # samples: one before each rising and each falling edge
+    got = spice[skip:]
+    same = [STARTS[i] for i, r in enumerate(refs) if r[skip:] == got]
     assert same, f"{corner} {temp:g} C: Q differs from the model from every start state\n" \
-                 f"  spice {got}\n" + "\n".join(f"  model {s} {r[SETTLE:]}"
+                 f"  spice {got}\n" + "\n".join(f"  model {s} {r[skip:]}"
                                                  for s, r in zip(STARTS, refs))
 
 

@@ -131,6 +131,35 @@ def follows(data):
     return "" if na == ny else f"{na} A edges, {ny} Y edges"
 
 
+def model_agrees(data, vfile, module, run_dir):
+    """'' when Y, just before every source edge after the first, is within FULL of the rail the
+    cell's Verilog model gives for the A the run had (A's own edges played to the model);
+    else the first disagreement.  The comparison reads the model, so an inverting model of a
+    buffer, or a non-inverting one of an inverter, differs (issue 20)."""
+    from cideq.sim import model as vmodel
+    t, a, y, vdd = data["time"], data["v(a)"], data["v(y)"], data["_vdd"]
+    samples = [k * PERIOD / 2 - 2 * EDGE for k in range(2, 2 * CYCLES + 1)]
+    events = [(x, "A", int(d > 0)) for x, d in divbench.crossings(t, a, vdd / 2)]
+    want = vmodel.sampled(vfile, module, {"A": int(divbench.interp(t, a, 0.0) > vdd / 2)}, events,
+                          samples, run_dir, q="Y")[0]
+    for ts, w in zip(samples, want):
+        vy = divbench.interp(t, y, ts)
+        if w not in (0, 1):
+            return f"t={ts * 1e9:.3f} ns: the model gives x/z"
+        if abs(vy - w * vdd) > FULL * vdd:
+            return f"t={ts * 1e9:.3f} ns: Y={vy:.3f} V, the model {w}"
+    return ""
+
+
+def committed_model(cell):
+    short = cell.removeprefix("cideq_")
+    return ROOT / "cells" / short / f"{short}.v"
+
+
+COMB = (INV,) + BUFS
+COMB_LOAD = {INV: "fo4", "cideq_buf_1": "fo4", "cideq_buf_4": BLOCK_LOAD, "cideq_buf_16": BLOCK_LOAD}
+
+
 def tie_run(spice, cell, corner):
     """Start-up transient (VDD 0 -> VDD in 1 ns, 20 ns) and operating point of a tie cell."""
     pin, _ = TIES[cell]
@@ -149,9 +178,19 @@ def tie_run(spice, cell, corner):
 
 # ------------------------------------------------------------------ buffers
 @pytest.mark.parametrize("corner", sorted(CORNERS))
+@pytest.mark.parametrize("cell", COMB)
+def test_comb_cell_equals_its_verilog_model(spice, cell, corner):
+    """Sign-off of the inverter and the buffers: the extracted cell in ngspice against its own
+    Verilog model (cells/<name>/<name>.v) at tt 27 °C and ss 125 °C."""
+    data = buffer_run(spice, cell, corner, COMB_LOAD[cell])
+    why = model_agrees(data, committed_model(cell), cell, RUN / cell / f"{corner}_model")
+    assert not why, f"{cell} {corner}: {why}"
+
+
+@pytest.mark.parametrize("corner", sorted(CORNERS))
 @pytest.mark.parametrize("cell", BUFS)
 def test_buffer_follows_input(spice, cell, corner):
-    load = "fo4" if cell == "cideq_buf_1" else BLOCK_LOAD
+    load = COMB_LOAD[cell]
     data = buffer_run(spice, cell, corner, load)
     why = follows(data)
     assert not why, f"{cell} {corner}: {why}"

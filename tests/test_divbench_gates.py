@@ -260,3 +260,35 @@ def test_raw_reader(tmp_path):
     raw.write_text(raw.read_text().replace("No. Points: 2", "No. Points: 3"))
     with pytest.raises(b.BenchError, match="short"):
         b.read_raw(raw)
+
+
+# ---------------------------------------------------------------- the clock edge (issue 20)
+RISE_REF = [(k % 2, k % 2) for k in range(b.NCYC + b.MAX_PHASE)]          # Q moves after rising k
+FALL_REF = [(1 - k % 2, k % 2) for k in range(b.NCYC + b.MAX_PHASE)]      # Q moves after falling k
+
+
+def _edge_levels(delay):
+    t, ck = square(N)
+    q = divider_q(t, N, delay=delay)
+    v = b.judge(t, ck, q, VDD, REF)
+    return b.edge_levels(t, ck, q, VDD, v.edges)
+
+
+@pytest.mark.parametrize("delay,rising", [(100e-12, True), (T / 2 - 10e-12, True),
+                                          (T / 2, False), (T / 2 + 100e-12, False)])
+def test_edge_levels_tell_the_clock_edges_apart(delay, rising):
+    """Q toggling `delay` after each rising CK edge (VDD/2 at delay + 15 ps): up to 5 ps before
+    the falling edge's VDD/2 crossing (T/2 + 10 ps) it matches a rising-edge model only; from
+    5 ps after it (the silicon of a falling-edge model), a falling-edge model only.  Sampled before rising edges
+    alone, both would alternate and both models would match."""
+    got = _edge_levels(delay)
+    assert b.matches(got, RISE_REF) == rising
+    assert b.matches(got, FALL_REF) == (not rising)
+    assert b.matches([r for _, r in got], [r for _, r in RISE_REF])    # the old, blind comparison
+
+
+def test_edge_levels_need_one_falling_edge_per_interval():
+    t, ck = square(N)
+    q = divider_q(t, N)
+    v = b.judge(t, ck, q, VDD, REF)
+    assert b.edge_levels(t, [VDD] * len(t), q, VDD, v.edges) is None

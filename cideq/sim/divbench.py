@@ -504,6 +504,27 @@ class Verdict:
     levels: list = field(default_factory=list)     # Q level at each window edge
 
 
+def level_at(t, q, ev, x, vdd) -> int:
+    """Q's level at time x: that of its last event (VDD/2 crossing) before x, or v(Q) > VDD/2
+    where there was none."""
+    before = [s for tx, s in ev if tx < x]
+    return (1 if before[-1] > 0 else 0) if before else int(interp(t, q, x) > vdd / 2)
+
+
+def edge_levels(t, ck, q, vdd, edges):
+    """[(Q before the falling CK edge inside [t_k, t_k+1), Q at t_k+1)] over the window's
+    intervals (edges: its rising edges t_k), or None when an interval has not one falling edge."""
+    falls = [x for x, _ in crossings(t, ck, vdd / 2, rising=False)]
+    ev = crossings(t, q, vdd / 2)
+    out = []
+    for a, b in zip(edges, edges[1:]):
+        f = [x for x in falls if a < x < b]
+        if len(f) != 1:
+            return None
+        out.append((level_at(t, q, ev, f[0], vdd), level_at(t, q, ev, b, vdd)))
+    return out
+
+
 def judge(t, ck, q, vdd, ref, settle=SETTLE, ncyc=NCYC, max_phase=MAX_PHASE) -> Verdict:
     """Apply docs/bench.md's "divides" to one transient (t, v(CK), v(Q)).
 
@@ -521,10 +542,7 @@ def judge(t, ck, q, vdd, ref, settle=SETTLE, ncyc=NCYC, max_phase=MAX_PHASE) -> 
             why50 = f"{c} Q events between CK rising edges {settle + k} and {settle + k + 1}"
             break
     # 3. levels at each window edge against the model at some phase
-    levels = []
-    for x in edges[:-1]:
-        before = [s for tx, s in ev if tx < x]
-        levels.append((1 if before[-1] > 0 else 0) if before else int(interp(t, q, x) > vdd / 2))
+    levels = [level_at(t, q, ev, x, vdd) for x in edges[:-1]]
     if not why50 and not matches(levels, ref, max_phase):
         why50 = "Q levels differ from the Verilog model at every phase"
     # 2. full swing of every event in the window (and the level before the first one)
@@ -621,6 +639,38 @@ def reference(d: Dut) -> list:
     else:
         vfile, module, ties = repo_root() / REF_MODEL, REF_MODULE, {}
     return list(vmodel.q_sequence(vfile, module, NCYC + MAX_PHASE, ties=ties))
+
+
+def reference_edges(d: Dut, model=None) -> list:
+    """The Verilog model's (Q before falling edge k, Q before rising edge k+1) per cycle
+    (NCYC + MAX_PHASE long), the bench's ties held; model: (file, module) in place of the
+    DUT's own (a test's stand-in)."""
+    if model:
+        vfile, module = model
+    elif d.model:
+        vfile, module = repo_root() / d.model, d.module
+    else:
+        vfile, module = repo_root() / REF_MODEL, REF_MODULE
+    ties = model_ties(d) if (model or d.model) else {}
+    return list(vmodel.q_sequence(vfile, module, NCYC + MAX_PHASE, ties=ties, both=True))
+
+
+def follows_model(p, d: Dut, corner, model=None) -> str:
+    """The sign-off's edge check of a run at a rate where Q settles within half a period
+    (F_DELAY): Q before every falling and every rising CK edge of the window equals the model
+    sampled the same way, at some phase of whole cycles ('' when it does, else why).  Sampled
+    before rising edges alone, a divide-by-2 on either clock edge alternates and the "some
+    phase" freedom absorbs the half-period shift; the falling-edge samples tell the edges
+    apart."""
+    data, vdd = p.data, CORNERS[corner][1]
+    got = edge_levels(data["time"], data["v(ck)"], data["v(q)"], vdd, p.verdict.edges)
+    if got is None:
+        return "a window interval without exactly one falling CK edge"
+    ref = reference_edges(d, model)
+    if any(-1 in r for r in ref):
+        return f"the model gives x/z: {ref[:8]}"
+    return "" if matches(got, ref) else \
+        "Q before the falling and rising CK edges differs from the Verilog model at every phase"
 
 
 # ---------------------------------------------------------------- capacitance, driver

@@ -1,7 +1,9 @@
 """Run a cell's Verilog model with iverilog/vvp and return Q once per input cycle.
 
 Testbench: CK starts low, rising edge k at T/2 + k*T; Q is printed SAMPLE_BEFORE*T before
-edge k+1 (the value after edge k), the same sampling as the SPICE bench.  Specify delays
+edge k+1 (the value after edge k), the same sampling as the SPICE bench; with both=True also
+SAMPLE_BEFORE*T before falling edge k, so that a model that moves Q on the wrong clock edge
+differs (sampled before rising edges alone, a divide-by-2 on either edge alternates).  Specify delays
 are on (-gspecify); the default period (10 ns) is long compared to them.  Only the CK and Q
 ports are connected, and the inputs given in `ties` (e.g. RESET_B held high), each to a
 constant; supply ports, if any, are left open.
@@ -37,7 +39,8 @@ module cideq_tb;
     #({half:.6f});
     for (k = 0; k < {cycles}; k = k + 1) begin
       CK = 1'b1;
-      #({half:.6f}) CK = 1'b0;
+      #({wait:.6f}) $display("F %0d %b", k, Q);
+      #({rest:.6f}) CK = 1'b0;
       #({wait:.6f}) $display("Q %0d %b", k, Q);
       #({rest:.6f});
     end
@@ -48,8 +51,9 @@ endmodule
 
 
 def q_sequence(vfile, module, cycles, ck="CK", q="Q", period_ns=PERIOD_NS, run_dir=None,
-               ties=None):
-    """ties: {input port: 0 or 1} held constant for the whole run."""
+               ties=None, both=False):
+    """Q after each rising edge k (sampled before edge k+1); both: (Q before falling edge k,
+    Q before rising edge k+1) per cycle.  ties: {input port: 0 or 1} held constant."""
     vfile = Path(vfile).resolve()
     if not vfile.is_file():
         raise ModelError(f"no such Verilog model: {vfile}")
@@ -57,8 +61,9 @@ def q_sequence(vfile, module, cycles, ck="CK", q="Q", period_ns=PERIOD_NS, run_d
     if any(v not in (0, 1) for _, v in tie):
         raise ModelError(f"ties must be 0 or 1: {dict(tie)}")
     with _LOCK:
-        return list(_cached(str(vfile), vfile.stat().st_mtime_ns, module, cycles, ck, q,
-                            period_ns, str(run_dir) if run_dir else None, tie))
+        got = _cached(str(vfile), vfile.stat().st_mtime_ns, module, cycles, ck, q,
+                      period_ns, str(run_dir) if run_dir else None, tie)
+    return list(got) if both else [r for _, r in got]
 
 
 @functools.lru_cache(maxsize=64)
@@ -81,14 +86,15 @@ def _cached(vfile, _mtime, module, cycles, ck, q, period_ns, run_dir, tie=()):
                        cwd=run)
     if p.returncode != 0:
         raise ModelError(f"vvp failed on {vfile}: {p.stderr.strip()}")
-    seq = []
+    seq = {"F": [], "Q": []}
     for line in p.stdout.splitlines():
         t = line.split()
-        if len(t) == 3 and t[0] == "Q":
-            seq.append(int(t[2]) if t[2] in "01" else -1)
-    if len(seq) != cycles:
-        raise ModelError(f"model printed {len(seq)} samples, expected {cycles}")
-    return tuple(seq)
+        if len(t) == 3 and t[0] in seq:
+            seq[t[0]].append(int(t[2]) if t[2] in "01" else -1)
+    if len(seq["Q"]) != cycles or len(seq["F"]) != cycles:
+        raise ModelError(f"model printed {len(seq['Q'])} + {len(seq['F'])} samples, expected "
+                         f"{cycles} each")
+    return tuple(zip(seq["F"], seq["Q"]))
 
 
 def sampled(vfile, module, inputs: dict, events, samples, run_dir, starts=({},), q="Q"):

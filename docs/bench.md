@@ -113,7 +113,19 @@ k = SETTLE … SETTLE + N − 1.  A Q *event* is a crossing of VDD/2 by v(Q).
    each rising edge, at some phase 0…7 (the initial state is not forced).  For a
    divide-by-2 the model toggles on every rising edge, so 1 and 3 together mean:
    Q rises exactly once and falls exactly once per two CK rising edges, one event
-   in every interval.
+   in every interval.  This says how often Q moves, not on which clock edge:
+   sampled before rising edges alone, a divide-by-2 on either edge alternates
+   and the phase freedom absorbs the half-period shift (issue 20).  So the
+   rate figures use 1–3, and the sign-off adds 4.
+4. **Clock edge** (sign-off, at 1 GHz, where Q settles well within half a
+   period): Q's level just before the falling CK edge of each interval and at
+   its end, (Q before fall k, Q at t_k+1), equals the model sampled the same way
+   (`model.q_sequence(..., both=True)`), at some phase of whole cycles
+   (`divbench.follows_model`).  A model on the wrong edge, or silicon that
+   moves Q after the falling edge, differs.  The per-cell tests of
+   `cideq_msr_div2` and `cideq_tspc_div23` sample their models before every
+   CK edge, rising and falling, for the same reason; the inverter and buffers
+   are compared with their own models (`test_cells_buf_tie.model_agrees`).
 
 The **50 % figure** (`fmax50`) applies 1 and 3 only.  It is reported beside
 the full-swing figure, labelled, never instead of it.
@@ -165,7 +177,7 @@ at the two ends of that band (`divbench.reproduced`): fmax must divide at
 bisection lands within 1 %" says, under the bisection's own assumption of one
 edge, in two runs per figure instead of the search's 15 (30 for fmin); CI time
 for this part fell from 20 to 3 minutes on 2 cores.  It also checks that every clocked
-cell divides like its Verilog model at tt 27 °C and ss 125 °C at 1 GHz (the
+cell divides like its Verilog model, on its clock edge (criterion 4), at tt 27 °C and ss 125 °C at 1 GHz (the
 sign-off simulation).  `tests/test_case_kitflop.py` runs shared/cases/c-kitflop
 (copied to `tests/fixtures/c-kitflop`): both benches' decks load the kit flip-flop's Q
 with four inverter inputs and its Q_N with none, and this bench finds it dividing at the
