@@ -21,7 +21,7 @@ export TMPDIR := /tmp
 # (files named one by one: pytest given a folder as well collects it in name order)
 TESTS_FIRST := tests/test_rules.py tests/test_template_doc.py tests/test_check_tall.py tests/test_case_ring_phases.py \
 	tests/test_check_tall_block.py tests/test_check_dyn.py tests/test_flow_taps.py \
-	tests/test_signoff_xor.py tests/test_signoff_lib.py tests/test_damage_cells.py \
+	tests/test_signoff_xor.py tests/test_signoff_lib.py tests/test_case_lvs_ports.py tests/test_damage_cells.py \
 	tests/test_flow_div16.py tests/test_block_supply.py \
 	tests/test_div16_spec.py tests/test_case_worst_slack.py tests/test_div16_reset.py tests/test_divbench_gates.py tests/test_bench_report.py tests/test_case_kitflop.py tests/test_case_model_sense.py \
 	tests/test_xcheck.py tests/test_cell_msr_div2.py tests/test_liberty_committed.py tests/test_liberty_limits.py \

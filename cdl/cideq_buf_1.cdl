@@ -1,4 +1,4 @@
-* cideq_buf_1 -- hand-written schematic (not extracted)
+* cideq_buf_1 -- schematic written from the circuit design, independently of the layout (not extracted from it)
 * Non-inverting buffer: two minimum inverters.
 .SUBCKT cideq_buf_1 A Y VDD VSS
 * stage 1

@@ -1,4 +1,4 @@
-* cideq_buf_4 -- hand-written schematic (not extracted)
+* cideq_buf_4 -- schematic written from the circuit design, independently of the layout (not extracted from it)
 * Non-inverting clock buffer.  Fingers of one device are written as one M line with the
 * summed width (the kit LVS combines parallel fingers).
 .SUBCKT cideq_buf_4 A Y VDD VSS

@@ -1,4 +1,4 @@
-* cideq_msr_div2 -- hand-written schematic (not extracted)
+* cideq_msr_div2 -- schematic written from the circuit design, independently of the layout (not extracted from it)
 * Static master-slave divide-by-2 with asynchronous active-low reset (Q = 0 while RESET_B is low).
 * Local two-phase clock (ckb = !CK, ckp = !ckb); master: clocked-inverter input a = !sd (transparent
 * while CK is low), NAND mb = !(a & RESET_B), keeper f = !mb fed back through a transmission gate

@@ -1,4 +1,4 @@
-* cideq_tielo -- hand-written schematic (not extracted)
+* cideq_tielo -- schematic written from the circuit design, independently of the layout (not extracted from it)
 * Tie-low: a diode-connected PMOS holds n2 high; the NMOS it gates drives LO to VSS.
 .SUBCKT cideq_tielo LO VDD VSS
 MP0 n2 n2 VDD VDD sg13_lv_pmos w=1.00u l=0.13u

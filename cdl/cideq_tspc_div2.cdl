@@ -1,4 +1,4 @@
-* cideq_tspc_div2 -- hand-written schematic (not extracted)
+* cideq_tspc_div2 -- schematic written from the circuit design, independently of the layout (not extracted from it)
 * Yuan-Svensson TSPC flip-flop with D = QB, plus a static output inverter.
 .SUBCKT cideq_tspc_div2 CK Q VDD VSS
 * stage 1: p-latch, A = not QB while CK is low

@@ -1,4 +1,4 @@
-* cideq_tspc_div23 -- hand-written schematic (not extracted)
+* cideq_tspc_div23 -- schematic written from the circuit design, independently of the layout (not extracted from it)
 * TSPC 2/3 dual-modulus prescaler: MC high divides CK by 3, MC low by 2.  Two Yuan-Svensson TSPC
 * flip-flops on the rising CK edge; the modulus logic sits in their first (p-latch) stages:
 * flip-flop 1 latches A1 = NAND(S1, S2), flip-flop 2 latches A2 = NAND(QI, MC).  S1, S2 are the

@@ -1,4 +1,4 @@
-* cideq_tspc_div2_2 -- hand-written schematic (not extracted)
+* cideq_tspc_div2_2 -- schematic written from the circuit design, independently of the layout (not extracted from it)
 * TSPC divide-by-2 (D = QB) with a wider stage-3 pull-up and output inverter,
 * a Q-gated keeper on QB and a gate-grounded leaker on A.  Fingers of one device are written as one
 * M line with the summed width (the kit LVS combines parallel fingers).

@@ -133,13 +133,35 @@ def _renamed(text, name):
     return "\n".join(body)
 
 
-def tapwrap_cdl(cell, cell_cdl, tap_cell, out_cdl, tap_cdl=None, companions=()) -> Path:
+def documented_pins(cell, cells_dir=None):
+    """The pin order of a cideq cell as its views give it: its generator's PINS (the Verilog
+    module's ports, then VDD VSS), or None for a cell without a generator (a test's stand-in)."""
+    from ..draw import cell_modules
+    from ..sim.extract import repo_root
+    short = cell[len("cideq_"):] if cell.startswith("cideq_") else None
+    folder = Path(cells_dir) if cells_dir else repo_root() / "cells"
+    if not short or not (folder / short / f"{short}.py").is_file():
+        return None
+    mod = next((m for m in cell_modules(folder) if m.CELL == cell), None)
+    return list(mod.PINS) if mod is not None else None
+
+
+def tapwrap_cdl(cell, cell_cdl, tap_cell, out_cdl, tap_cdl=None, companions=(),
+                pin_order=None) -> Path:
     """Write the schematic of `<cell>_tapwrap` (the layout of drc.tap_wrap).
 
     The wrapper has the pins of the cell (then the companions' other pins), in
-    order, and instantiates the tap, the cell's own hand-written subckt (from
+    order, and instantiates the tap, the cell's own schematic subckt (from
     `cell_cdl`), the companions (`[(name, cdl), ...]`) and the tap again,
     every pin joined to the wrapper net of the same name.
+
+    The instances and the wrapper list the pins in each cell's documented order (pin_order
+    {name: [pins]}, default documented_pins: the generator's PINS, the order of its Verilog
+    module and LEF), not in the order of the `.SUBCKT` line under test: a schematic whose
+    `.SUBCKT` line lists its ports in another order then connects them to the wrong nets and
+    LVS fails, as any netlist that instantiates the cell by position would (issue 21).  A
+    cell without a documented order (a test's stand-in) keeps its own.  A schematic whose
+    ports are not the documented pins is a ValueError.
 
     Each cell's subckt is written as `<cell>__sch` (its devices untouched).
     The rename is what makes deep LVS work: a tapless cell's extracted circuit
@@ -156,6 +178,11 @@ def tapwrap_cdl(cell, cell_cdl, tap_cell, out_cdl, tap_cdl=None, companions=()) 
     pins = []
     for name, cdl in parts:
         n, p, text = read_subckt(cdl, name)
+        want = (pin_order or {}).get(name) or documented_pins(name)
+        if want is not None:
+            if sorted(want) != sorted(p):
+                raise ValueError(f"{cdl}: ports {p} of {name} are not its pins {want}")
+            p = list(want)
         subs.append((n, p, text))
         pins += [x for x in p if x not in pins]
     if tap_cdl:
@@ -202,5 +229,8 @@ def lvs_tapwrapped(lib_gds, cell, tap_cell, cell_cdl, run_dir=None, tap_cdl=None
     run_dir.mkdir(parents=True, exist_ok=True)
     gds = tap_wrap(lib_gds, cell, tap_cell, run_dir / f"{cell}_tapwrap.gds",
                    companions=[n for n, _ in comps])
-    cdl = tapwrap_cdl(cell, cell_cdl, tap_cell, run_dir / f"{cell}_tapwrap.cdl", tap_cdl, comps)
+    try:
+        cdl = tapwrap_cdl(cell, cell_cdl, tap_cell, run_dir / f"{cell}_tapwrap.cdl", tap_cdl, comps)
+    except ValueError as e:             # the schematic's ports are not the cell's pins
+        return False, f"FAIL {cell}: {e}"
     return run_lvs(gds, cdl, f"{cell}_tapwrap", run_dir)

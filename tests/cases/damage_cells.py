@@ -19,7 +19,7 @@ wraps it, into one layout for one kit DRC run and read its markers back per case
 
 Nets are found by extraction: `Extraction` runs klayout.db's LayoutToNetlist on the cell
 (Activ/GatPoly/Cont/Metal1/Via1/Metal2, MOS3 devices on N+/P+ Activ under GatPoly) and names
-its nets by comparing it with the cell's hand-written schematic (db.NetlistComparer), so a
+its nets by comparing it with the cell's schematic (db.NetlistComparer), so a
 schematic name ("c", "n1") leads to the layout geometry of that node.  Every number comes from
 the rule table (cideq.rules); the generators check their own result (the net really splits,
 the move really lands on rule - grid) and raise otherwise.

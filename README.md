@@ -73,7 +73,7 @@ database.  Each rule's text is a `check.*` row of the rule table
 | `bench/dyn_limit.py` | the bench that derives `dyn.ratio_limit` (ss 125 °C, SPICE template `bench/dyn_limit.sp.tmpl`) |
 | `reports/temp_sweep.csv` | the divider figures, written by `make temp-sweep`, committed; CI measures part of it again |
 | `cells/<name>/` | a cell's generator (`<name>.py`) and Verilog model (`<name>.v`) |
-| `cdl/` | hand-written schematics, one per cell |
+| `cdl/` | schematics, one per cell, written from the circuit design independently of the layout (never extracted from it: LVS compares the layout with them); each `.SUBCKT` line lists the ports in the cell's documented order (its generator's `PINS`, as its Verilog and LEF) |
 | `lef/`, `lib/` | generated LEF and Liberty (typ 1.20 V 27 °C, slow 1.08 V 125 °C, fast 1.32 V −40 °C), committed; CI regenerates the tables, confirms the searched limits by bracket (docs/liberty.md) and compares |
 | `docs/liberty.md` | Liberty corners, clock limits and the independent cross-check |
 | `flow/div16/spec.csv` | the block's spec: clocks, uncertainty, derates, limits, loads, corner ↔ Liberty ↔ RC |
@@ -159,7 +159,7 @@ feedback node, which cost it 18–22 % of its toggle rate: the "≥ 1.8 ×" and
 | own checks | `cideq check tall` clean on every cell in every orientation, on abutted pairs and arrays; for every rule a damaged copy just past its limit fails and one just inside passes, on each side and for each kind; the same findings from the hierarchy as from a flat copy; exit codes and report safety.  tall.c asks the ring of every NMOS on the clock or on a net that follows it (switch level: forced to opposite levels by the two clock phases, e.g. an inverted or buffered clock made in the cell): a row whose NMOS sit on the clock, the clock inverted once and the clock buffered, none ringed, gives one exact marker each (and none without a clock); shared/cases/c-ring-phases (every clocked NMOS of `cideq_msr_div2` ringed or flagged on its gate) | tests/test_check_tall.py, tests/test_check_tall_block.py, tests/test_check_hier.py, tests/test_check_plumbing.py, tests/test_case_ring_phases.py, tests/cases/damage_tall.py, tests/cases/damage_block.py, tests/cases/ring_phases.py |
 | dynamic nodes | `cideq check dyn` clean on the library and on every cell alone; static cells without dynamic nodes, the TSPC cells' A, B, QB named; the switch-level rule on hand-written netlists; a CK run along QB on the same layer (above, below) and on the adjacent layer (over, under): the longest clean run passes, one grid step more is one finding whose marker covers the run; Cc against the table; `dyn.ratio_limit` confirmed by its bench (bracket at ss 125 °C); exit codes | tests/test_check_dyn.py, tests/cases/damage_dyn.py |
 | kit DRC | `run_drc.py --no_density` full deck on every cell between two taps and on the pair array (`cideq.signoff.drc.pair_array`: every ordered pair of cells abutted, in the four orientation pairs R0/MY × R0/MY, rows alternating R0 and MX so that rows share VDD and VSS edges; every cell in R0, MY, MX and R180); `cideq check tall` and `cideq check dyn` write their `.lyrdb` beside each kit report | `cideq.signoff`, build/run/drc/<cell>/ |
-| kit LVS | `run_lvs.py --run_mode=deep` against `cdl/`, pass read from the log | `cideq.signoff`, build/run/lvs/<cell>/ |
+| kit LVS | `run_lvs.py --run_mode=deep` against `cdl/`, pass read from the log; the wrapper instantiates each cell in its documented pin order, so a `.SUBCKT` line with two ports swapped fails (shared/cases/c-lvs-ports: CK/Q and CK/RESET_B swapped, W and L one 5 nm step off, all NO MATCH; the committed schematics MATCH) | `cideq.signoff`, build/run/lvs/<cell>/, tests/test_case_lvs_ports.py |
 | kit DRC/LVS on damaged copies | the same runners fail on copies damaged by script, each for its own reason, beside the undamaged cell (the control): older cells: inverter gate contact removed, TSPC stack gates swapped, fill shorted, tap without ptap; new cells (`cideq_msr_div2`, `cideq_tspc_div23`, buffers, ties): CK and RESET_B (CK and MC) swapped in the layout and in the schematic (LVS names both pins), a Metal2 wire of the slave node c (of flip-flop 2's node S2) cut by one Mn.b gap (kit DRC clean, LVS names the node), the only Cont of a node removed, found by extraction (RESET_B, A, and the gate poly of n1/n2 in the ties; LVS names the node), a pin bar moved to one grid step below M1.b (kit DRC reports M1.b and nothing else) and to exactly M1.b (clean); the DRC cases run as one kit DRC of tap-wrapped rows, markers read back per case | tests/test_signoff_lib.py, tests/test_damage_cells.py, tests/cases/damage_cells.py |
 | no kit copy | XOR of Activ, GatPoly, Metal1 against every sg13g2_stdcell cell | `cideq.signoff.xor` |
 | extraction + ngspice | Magic extraction, the divider bench (docs/bench.md): every clocked cell divides like its Verilog model at tt 27 °C and ss 125 °C, Q sampled before every falling and every rising CK edge (a model on the wrong clock edge fails); the inverter and the buffers against their own Verilog models (a buffer model that inverts, an inverter model that does not, fail: shared/cases/c-model-sense, every row at both corners); fmax at tt 27 °C and ss 125 °C and fmin at ff 125 °C measured again within 1 % of the committed report; its bisection, criteria and driver rule gated on synthetic waveforms.  `cideq_tspc_div23` (not yet in the report): at 1 GHz, tt 27 °C and ss 125 °C, with its clock driver and FO4, MC through a `cideq_inv_1`, the Q sequence equals its Verilog model in both moduli and across six modulus changes | tests/test_bench_report.py, tests/test_divbench_gates.py, tests/test_cell_tspc_div23.py, tests/test_cells_buf_tie.py, tests/test_case_model_sense.py |
