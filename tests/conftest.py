@@ -41,10 +41,28 @@ def div16_run(lib_gds):
     """flow/div16/run.sh once per session (ORFS, kit DRC/LVS, check tall, STA at the
     spec's corners): the CompletedProcess.  The run folder goes first, so that a run
     that stops early leaves nothing of an earlier one."""
+    return _block_run("div16", ROOT / "flow" / "div16" / "div16.v")
+
+
+# shared/cases/c-block-all (issue 22): the netlist the flow reads is the committed copy itself
+ALL_CELLS_V = ROOT / "tests" / "fixtures" / "c-block-all" / "all_cells.v"
+
+
+@pytest.fixture(scope="session")
+def all_cells_run(lib_gds):
+    """flow/div16/run.sh once per session on all_cells (tests/fixtures/c-block-all/all_cells.v:
+    every row cell with Liberty views), in build/run/flow/all_cells/: the CompletedProcess."""
+    return _block_run("all_cells", ALL_CELLS_V)
+
+
+def _block_run(design, netlist):
+    """run.sh on one design (CIDEQ_DESIGN, CIDEQ_NETLIST set here, whatever the shell holds);
+    its run folder goes first."""
     import os
     import shutil
     import subprocess
-    shutil.rmtree(BUILD / "run" / "flow" / "div16", ignore_errors=True)
-    env = dict(os.environ, NUM_CORES=os.environ.get("NUM_CORES", "2"))
+    shutil.rmtree(BUILD / "run" / "flow" / design, ignore_errors=True)
+    env = dict(os.environ, NUM_CORES=os.environ.get("NUM_CORES", "2"), CIDEQ_DESIGN=design,
+               CIDEQ_NETLIST=str(netlist))
     return subprocess.run(["bash", str(ROOT / "flow" / "div16" / "run.sh")], capture_output=True,
                           text=True, env=env)

@@ -1,4 +1,4 @@
-"""Helpers of run.sh for the div16 block (python check.py COMMAND ...).
+"""Helpers of run.sh for a block (div16, all_cells; python check.py COMMAND ...).
 
   lef LIB_GDS LIBERTY COMMITTED_LEF OUT_LEF   write the LEF, compare, pin-check, pin access
   floorplan LEF NETLIST                        print CIDEQ_* floorplan variables
@@ -8,8 +8,9 @@
   lvs_gds GDS OUT TOP                          LVS copy: cells flattened, their labels dropped
   lvs LOG                                      read the LVS result
   supply GDS TOP                               every cell's VDD/VSS joined by metal to the block's pins
-  sta STA_DIR [SPEC] [UNMET]                   the STA step's checks per corner; the violations
-                                               must be exactly the div16 STA rows of UNMET
+  sta STA_DIR [SPEC] [UNMET] [DESIGN]          the STA step's checks per corner; the violations
+                                               must be exactly the "DESIGN STA" rows of UNMET
+                                               (DESIGN div16 unless given; "" = default)
 Each prints one summary line and exits non-zero on a miss.
 """
 import math
@@ -272,8 +273,22 @@ STA_KINDS = {   # report_check_types kind -> (what the limit column is, what the
     "min_pulse_width": ("required", "width", "pin"),
     "min_period": ("period", "min period", "pin"),
 }
-STA_ISSUE = "6"
-STA_FIGURE = "div16 STA"          # unmet.csv figures: "div16 STA <corner> <check> <net or pin>"
+# unmet.csv figures: "<design> STA <corner> <check> <net or pin>", listed under the issue that
+# brought the design's STA in: a violation is met only by a row of its own design and issue
+STA_ISSUES = {"div16": "6", "all_cells": "22"}
+STA_DESIGN = "div16"               # the design when none is named
+
+
+def sta_issue(design=STA_DESIGN):
+    if design not in STA_ISSUES:
+        raise KeyError(f"sta: no unmet.csv issue for design {design!r}: add it to check.py STA_ISSUES")
+    return STA_ISSUES[design]
+
+
+def sta_figure(design=STA_DESIGN):
+    return f"{design} STA"
+
+
 STA_SLACK_TOL = 0.002             # ns / pF: an unmet row's slack against the run's
 STA_ROW = re.compile(r"^(\S+)(?: \((high|low)\))?\s+(-?[\d.]+)\s+(-?[\d.]+)\s+(-?[\d.]+) \((MET|VIOLATED)\)\s*$")
 
@@ -312,12 +327,13 @@ def sta_endpoints(rpt):
     return out
 
 
-def sta_unmet(unmet_csv):
+def sta_unmet(unmet_csv, design=STA_DESIGN):
     import csv
     rows = {}
+    issue, figure = sta_issue(design), sta_figure(design)
     with open(unmet_csv, newline="") as f:
         for r in csv.DictReader(f):
-            if r["issue"].strip() == STA_ISSUE and r["figure"].startswith(STA_FIGURE + " "):
+            if r["issue"].strip() == issue and r["figure"].startswith(figure + " "):
                 rows[r["figure"]] = r
     return rows
 
@@ -330,13 +346,14 @@ def load_spec(spec_csv=None):
     return specpy.load(spec_csv)
 
 
-def sta_findings(sta_dir, spec):
+def sta_findings(sta_dir, spec, design=STA_DESIGN):
     """The STA step's checks at every corner of the spec.  Returns (lines, violations,
     misses): one report line per corner and check; violations {figure: (target, measured,
     slack)}; misses: checks that did not run (a missing report, no min_period on the
     clock pins), which are failures, not passes."""
     import csv
     sta_dir = Path(sta_dir)
+    figure = sta_figure(design)
     lines, violations, misses = [], {}, []
     for c in spec.corners:
         if not (sta_dir / c / "done").exists():
@@ -373,7 +390,7 @@ def sta_findings(sta_dir, spec):
                 if s < 0:
                     what = {"setup": "setup", "hold": "hold", "recovery": "recovery (RESET_B release before the "
                             "next CK edge)", "removal": "removal (RESET_B release after the CK edge)"}[check]
-                    fig = f"{STA_FIGURE} {c} {check} {pin}"
+                    fig = f"{figure} {c} {check} {pin}"
                     if fig not in violations or s < violations[fig][2]:
                         violations[fig] = (f"{what} slack >= 0 ns", f"slack {s:.3f} ns (group {grp})", s)
         ck_pins = set()
@@ -427,35 +444,41 @@ def sta_findings(sta_dir, spec):
                           "min_period": f"clock period {lim:.3f} ns >= min_period"}[kind]
                 measured = {"min_period": f"min_period {val:.3f} ns (slack {s:.3f} ns)"}.get(
                     kind, f"{val:.3f} {unit} at {pin} (slack {s:.3f} {unit})")
-                violations[f"{STA_FIGURE} {c} {kind} {o}"] = (target, measured, s)
+                violations[f"{figure} {c} {kind} {o}"] = (target, measured, s)
     return lines, violations, misses
 
 
-def sta_unmet_problems(violations, rows, unmet_name="unmet.csv"):
+def sta_unmet_problems(violations, rows, unmet_name="unmet.csv", design=STA_DESIGN):
     """Every violation a row (with the run's slack), every row a violation."""
     problems = []
+    issue = sta_issue(design)
     for fig, (target, measured, s) in sorted(violations.items()):
         r = rows.get(fig)
         if r is None:
-            problems.append(f"sta: VIOLATION not in {unmet_name} (issue {STA_ISSUE}): {fig}; row: "
-                            f"\"{fig}\",{target},{measured},{STA_ISSUE}")
+            problems.append(f"sta: VIOLATION not in {unmet_name} (issue {issue}): {fig}; row: "
+                            f"\"{fig}\",{target},{measured},{issue}")
             continue
         m = re.search(r"slack (-?[\d.]+)", r["measured"])
         if not m or abs(float(m.group(1)) - s) > STA_SLACK_TOL:
             problems.append(f"sta: {unmet_name} row {fig!r} says {r['measured']!r}, the run measured {measured}")
     for fig in sorted(set(rows) - set(violations)):
-        problems.append(f"sta: {unmet_name} row {fig!r} (issue {STA_ISSUE}) is not violated in this run: remove it")
+        problems.append(f"sta: {unmet_name} row {fig!r} (issue {issue}) is not violated in this run: remove it")
     return problems
 
 
-def cmd_sta(sta_dir, spec_csv=None, unmet_csv=None):
+def cmd_sta(sta_dir, spec_csv=None, unmet_csv=None, design=None):
     """One line per corner and check (worst slack and where); exits 1 unless every check
-    ran and the violations are exactly the "div16 STA" rows of issue 6 in tests/unmet.csv."""
-    spec = load_spec(spec_csv)
+    ran and the violations are exactly the "<design> STA" rows of its issue in tests/unmet.csv
+    (div16: issue 6)."""
+    design = design or STA_DESIGN
+    if design not in STA_ISSUES:
+        print(f"sta: no unmet.csv issue for design {design!r}: add it to check.py STA_ISSUES")
+        return 2
+    spec = load_spec(spec_csv or None)
     unmet_csv = Path(unmet_csv or ROOT / "tests" / "unmet.csv")
-    lines, violations, misses = sta_findings(sta_dir, spec)
-    rows = sta_unmet(unmet_csv) if unmet_csv.exists() else {}
-    problems = sta_unmet_problems(violations, rows, unmet_csv.name)
+    lines, violations, misses = sta_findings(sta_dir, spec, design)
+    rows = sta_unmet(unmet_csv, design) if unmet_csv.exists() else {}
+    problems = sta_unmet_problems(violations, rows, unmet_csv.name, design)
     for line in lines + problems + misses:
         print(line)
     print(f"sta: {len(violations)} violation(s) at {len(spec.corners)} corner(s), "

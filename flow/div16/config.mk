@@ -1,14 +1,18 @@
-# ORFS design config for the cideq div16 block.  Used by run.sh, which sets
-# CIDEQ_FLOW_DIR (this folder) and CIDEQ_PLATFORM (the platform copy made at run
-# time under build/run/flow/platform, holding cideq/ with our LEF, Liberty, GDS).
-export DESIGN_NAME     = div16
-export DESIGN_NICKNAME = div16
+# ORFS design config for a block of cideq cells (div16 unless CIDEQ_DESIGN says
+# otherwise).  Used by run.sh, which sets CIDEQ_FLOW_DIR (this folder), CIDEQ_PLATFORM
+# (the platform copy made at run time under build/run/flow/<design>/platform, holding
+# cideq/ with our LEF, Liberty, GDS, CDL), CIDEQ_DESIGN (the top module) and
+# CIDEQ_NETLIST (its netlist).
+export CIDEQ_DESIGN    ?= div16
+export CIDEQ_NETLIST   ?= $(CIDEQ_FLOW_DIR)/div16.v
+export DESIGN_NAME     = $(CIDEQ_DESIGN)
+export DESIGN_NICKNAME = $(CIDEQ_DESIGN)
 export PLATFORM        = ihp-sg13g2
 export PLATFORM_DIR    = $(CIDEQ_PLATFORM)
 
 # Hand-written structural netlist, read as is: no synthesis, no remapping.
-export VERILOG_FILES       = $(CIDEQ_FLOW_DIR)/div16.v
-export SYNTH_NETLIST_FILES = $(CIDEQ_FLOW_DIR)/div16.v
+export VERILOG_FILES       = $(CIDEQ_NETLIST)
+export SYNTH_NETLIST_FILES = $(CIDEQ_NETLIST)
 export SDC_FILE            = $(CIDEQ_FLOW_DIR)/constraint.sdc
 
 # Our cells, beside the kit's (the kit LEF/Liberty stay loaded; run.sh fails if

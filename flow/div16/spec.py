@@ -1,10 +1,12 @@
-"""The div16 timing spec (spec.csv) and what the flow made of it (python spec.py COMMAND ...).
+"""The blocks' timing spec (spec.csv; div16, and all_cells with the same clock ports and pins)
+and what the flow made of it (python spec.py COMMAND ...).
 
   sdc [FLOW_DIR]          write constraint.sdc and derate_<corner>.sdc from spec.csv
   check [FLOW_DIR]        the SDC files and config.mk against spec.csv (files as `sdc` writes them)
   corners                 one line per corner: CORNER LIBERTY RC RULES_PATH (for run.sh)
-  used STA_DIR            what the STA step used (per corner: its write_sdc, the Liberty files
-                          it read, the rules its SPEF was extracted with) against spec.csv
+  used STA_DIR [NETLIST]  what the STA step used (per corner: its write_sdc, the Liberty files
+                          it read, the rules its SPEF was extracted with) against spec.csv;
+                          NETLIST is the block's (default div16.v): its dividers' CK pins
 
 FLOW_DIR defaults to this folder; spec.csv is read from FLOW_DIR (or CIDEQ_SPEC).
 Each prints one line per problem and a summary line; exits 1 on a problem, 2 on bad input.
@@ -178,7 +180,7 @@ def fmt(v):
 
 def sdc_text(spec):
     clk, port, period = spec.input_clock
-    L = ["# div16 timing constraints.  WRITTEN BY flow/div16/spec.py FROM flow/div16/spec.csv:",
+    L = ["# div16 (and all_cells) timing constraints.  WRITTEN BY flow/div16/spec.py FROM flow/div16/spec.csv:",
          "# do not edit; change spec.csv, run `python flow/div16/spec.py sdc` (`check` compares).",
          "# Per-corner derates are in derate_<corner>.sdc (sta.tcl reads the one of each corner).",
          f"# {1 / period:g} GHz input; each stage divides by two.",
@@ -207,7 +209,8 @@ def sdc_text(spec):
     none = [f"{kind} {p}" for kind in ("input_delay", "output_delay")
             for p, d in spec.delays(kind).items() if d == "none"]
     if none:
-        L.append("# No " + ", ".join(none) + ": the ports carry clocks, not data (spec.csv says why).")
+        L.append("# No " + ", ".join(none) + ": the ports carry clocks or constants, not data (spec.csv says "
+                 "why; a block without one of these ports has nothing there to constrain).")
     for kind in ("input_delay", "output_delay"):
         for p, d in spec.delays(kind).items():
             if d == "none":
@@ -225,7 +228,7 @@ def sdc_text(spec):
 
 
 def derate_text(spec, corner):
-    L = [f"# div16 derates at corner {corner}.  WRITTEN BY flow/div16/spec.py FROM flow/div16/spec.csv:",
+    L = [f"# div16 (and all_cells) derates at corner {corner}.  WRITTEN BY flow/div16/spec.py FROM flow/div16/spec.csv:",
          "# do not edit.  sta.tcl reads it after the SDC of the flow, for this corner only."]
     for item in DERATE_ITEMS:
         side, what = item.split()
@@ -499,10 +502,29 @@ def rounded(v):
     return round(v, 4)      # write_sdc -digits 4
 
 
-def check_used(spec, sta_dir):
-    """Every value the STA step used, against the spec.  Returns (problems, info lines)."""
+def netlist_ports(netlist):
+    """[(port, direction)] of a structural Verilog netlist's input/output/inout declarations."""
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", "", Path(netlist).read_text(), flags=re.S)
+    out = []
+    for direction, names in re.findall(r"^\s*(input|output|inout)\b(?:\s*\[[^\]]*\])?\s*([^;]+);", text, re.M):
+        out += [(n.strip(), direction) for n in names.split(",") if n.strip()]
+    return out
+
+
+def check_used(spec, sta_dir, netlist=None):
+    """Every value the STA step used, against the spec, for the block of `netlist` (div16.v
+    unless given); and every port of the block has its input_delay / output_delay row (a
+    value, or none and why).  Returns (problems, info lines)."""
     sta_dir = Path(sta_dir)
+    netlist = Path(netlist or HERE / "div16.v")
     problems, info = [], []
+    for p, direction in netlist_ports(netlist):
+        kind = {"input": "input_delay", "output": "output_delay"}.get(direction)
+        if kind is None:
+            problems.append(f"used: {netlist.name}: port {p} is {direction}: the spec times inputs and outputs only")
+        elif p not in spec.delays(kind):
+            problems.append(f"used: {netlist.name}: {direction} {p} has no {kind} row in {Path(spec.path).name} "
+                            f"(a value, or none and why): the spec says nothing of how it is timed")
     clk, port, period = spec.input_clock
     used_corners = {}
     for inputs in sorted(sta_dir.glob("*/inputs.csv")):
@@ -565,7 +587,7 @@ def check_used(spec, sta_dir):
         for e in extra:
             problems.append(f"used: corner {c}: constraint not in the spec: {e}")
         # every divider's CK pin carries its Liberty pulse widths (high and low, > 0)
-        want_mpw = {f"{inst}/{pin}" for inst, pin in pulse_width_pins(libs)}
+        want_mpw = {f"{inst}/{pin}" for inst, pin in pulse_width_pins(libs, netlist)}
         got_mpw = {}
         for key, v in vals.items():
             if key[0] == "min_pulse_width":
@@ -666,9 +688,9 @@ def check_used(spec, sta_dir):
     return problems, info
 
 
-def cmd_used(sta_dir):
+def cmd_used(sta_dir, netlist=None):
     spec = load()
-    problems, info = check_used(spec, sta_dir)
+    problems, info = check_used(spec, sta_dir, netlist)
     for line in info + problems:
         print(line)
     print(f"used: SDC, derates, limits, loads, corners and RC of the STA step against {spec.path.name}: "
