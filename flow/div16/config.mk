@@ -43,6 +43,16 @@ override export RCX_RULES = $(CIDEQ_RCX_RULES_tt)
 # Our site, tracks, taps, fill and power grid.
 override export PLACE_SITE = CideqTallSite
 override export FILL_CELLS = cideq_fill_1
+
+# Every cell the flow may name is ours (the platform sets these to kit cells with a plain
+# `=`, hence override): the tie cells repair_tie_fanout (floorplan) places and keeps, the
+# buffer and ABC driver of synthesis (not run: the netlist is read as is), and the CDL of
+# ORFS's own netlist export.  The kit's are 3.78 um tall and have no place on our rows.
+override export TIEHI_CELL_AND_PORT    = cideq_tiehi HI
+override export TIELO_CELL_AND_PORT    = cideq_tielo LO
+override export MIN_BUF_CELL_AND_PORTS = cideq_buf_1 A Y
+override export ABC_DRIVER_CELL        = cideq_buf_4
+override export CDL_FILE               = $(CIDEQ_PLATFORM)/cideq/cideq_cells.cdl
 export MAKE_TRACKS = $(CIDEQ_FLOW_DIR)/make_tracks.tcl
 export TAPCELL_TCL = $(CIDEQ_FLOW_DIR)/tapcell.tcl
 export PDN_TCL     = $(CIDEQ_FLOW_DIR)/pdn.tcl
