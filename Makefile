@@ -22,7 +22,7 @@ export TMPDIR := /tmp
 TESTS_FIRST := tests/test_rules.py tests/test_template_doc.py tests/test_check_tall.py tests/test_case_ring_phases.py \
 	tests/test_check_tall_block.py tests/test_check_dyn.py tests/test_flow_taps.py \
 	tests/test_signoff_xor.py tests/test_signoff_lib.py tests/test_case_lvs_ports.py tests/test_damage_cells.py \
-	tests/test_flow_div16.py tests/test_block_supply.py \
+	tests/test_flow_div16.py tests/test_block_supply.py tests/test_flow_all_cells.py \
 	tests/test_div16_spec.py tests/test_case_worst_slack.py tests/test_div16_reset.py tests/test_divbench_gates.py tests/test_bench_report.py tests/test_case_kitflop.py tests/test_case_model_sense.py \
 	tests/test_xcheck.py tests/test_cell_msr_div2.py tests/test_liberty_committed.py tests/test_liberty_limits.py \
 	tests/test_liberty_xsim.py tests/test_lef.py
@@ -63,8 +63,10 @@ views-check: draw             # committed LEF, Liberty (3 corners) and Verilog e
 	  $(PY) -m cideq.liberty.check sta $$f; done
 	$(PY) -m cideq.liberty.check verilog $(LIB) $(TIMED_VERILOG)
 
-block: draw                   # div16 through ORFS, kit DRC and LVS of the merged GDS
+block: draw                   # div16 and all_cells: ORFS, kit DRC/LVS of the merged GDS, STA
 	NUM_CORES=$(JOBS) bash flow/div16/run.sh
+	NUM_CORES=$(JOBS) CIDEQ_DESIGN=all_cells CIDEQ_NETLIST=tests/fixtures/c-block-all/all_cells.v \
+	  bash flow/div16/run.sh
 
 signoff: check signoff-cells sim views-check block
 	@echo "signoff: all steps passed"

@@ -22,7 +22,7 @@ set_max_capacitance 0.1 [current_design]
 # the loads the outputs drive
 set_load 0.05 [get_ports clk_div2]
 set_load 0.07 [get_ports clk_div16]
-# No input_delay clk_in, output_delay clk_div2, output_delay clk_div16: the ports carry clocks or constants, not data (spec.csv says why; a block without one of these ports has nothing there to constrain).
+# No input_delay clk_in, output_delay clk_div2, output_delay clk_div16, output_delay y_aux, output_delay tie_hi, output_delay tie_lo: the ports carry clocks or constants, not data (spec.csv says why; a block without one of these ports has nothing there to constrain).
 # reset_b: input delay relative to clk_d2 (spec.csv says why)
 set_input_delay -max 0.5 -clock clk_d2 [get_ports reset_b]
 set_input_delay -min 0.4 -clock clk_d2 [get_ports reset_b]
