@@ -36,7 +36,7 @@ Tests — everything CI runs (sign-off steps included; each fails on a miss):
     python -m cideq.sim.xcheck reports/temp_sweep.csv   # the independent bench confirms the report (tt, ss; make temp-sweep runs it)
     make views JOBS=N                 # Liberty at tt/ss/ff with clock limits, LEF, Verilog delays (then review the diff)
     python -m cideq.liberty.xsim lib/cideq_tall_slow_1p08V_125C.lib   # independent re-simulation of every entry type
-    make block JOBS=N                 # div16: ORFS, kit DRC/LVS, check tall, STA at the spec's corners
+    make block JOBS=N                 # div16 and all_cells: ORFS, kit DRC/LVS, check tall, STA at the spec's corners
 
 `cideq check dyn` ([docs/check_dyn.md](docs/check_dyn.md)) extracts each cell's
 netlist from its layout (klayout.db, the kit's connectivity), finds its dynamic
@@ -76,9 +76,10 @@ database.  Each rule's text is a `check.*` row of the rule table
 | `cdl/` | schematics, one per cell, written from the circuit design independently of the layout (never extracted from it: LVS compares the layout with them); each `.SUBCKT` line lists the ports in the cell's documented order (its generator's `PINS`, as its Verilog and LEF) |
 | `lef/`, `lib/` | generated LEF and Liberty (typ 1.20 V 27 °C, slow 1.08 V 125 °C, fast 1.32 V −40 °C), committed; CI regenerates the tables, confirms the searched limits by bracket (docs/liberty.md) and compares |
 | `docs/liberty.md` | Liberty corners, clock limits and the independent cross-check |
-| `flow/div16/spec.csv` | the block's spec: clocks, uncertainty, derates, limits, loads, corner ↔ Liberty ↔ RC |
+| `flow/div16/spec.csv` | the blocks' spec (div16 and all_cells: the same clock ports and pins): clocks, uncertainty, derates, limits, loads, how every port is timed, corner ↔ Liberty ↔ RC |
 | `cideq/` | the tool: rule table, geometry, template, checks, sign-off runners |
-| `flow/div16/` | the OpenROAD block (ORFS layout: config.mk, one Tcl per step) |
+| `flow/div16/` | the OpenROAD block flow (ORFS layout: config.mk, one Tcl per step) and div16's netlist; run.sh routes div16, or with `CIDEQ_DESIGN`/`CIDEQ_NETLIST` another block of our cells into build/run/flow/<design>/, with the same scripts and checks; config.mk names only our cells to ORFS: site, fill, and the tie cells (`cideq_tiehi` HI, `cideq_tielo` LO), the synthesis buffer and driver |
+| `tests/fixtures/c-block-all/all_cells.v` | the second routed block, all_cells (shared/cases/c-block-all), read by the flow where it lies: the div16 chain plus one `cideq_inv_1`, one `cideq_buf_1`, one `cideq_tiehi` and one `cideq_tielo`, so every row cell that has Liberty views is placed, routed, DRC'd, LVS'd and timed in a block. `cideq_tspc_div23` has no Liberty yet and is therefore in no routed block |
 | `tests/cases/` | inputs the project writes (damaged copies are made by script) |
 | `tests/fixtures/` | files taken from elsewhere: copies of the cases of `../shared/cases/` (a test compares each with the shared copy where that lies beside the clone) |
 | `tests/unmet.csv` | figures not yet met (figure, target, measured, issue) |
@@ -93,7 +94,7 @@ database.  Each rule's text is a `check.*` row of the rule table
 | `cideq_buf_1` | 5 | 2.40 × 5.04 | buffer, two inverter stages of one finger |
 | `cideq_buf_4` | 9 | 4.32 × 5.04 | clock buffer: first stage two fingers, output four (4 × `cideq_buf_1`'s) |
 | `cideq_tiehi` | 3 | 1.44 × 5.04 | tie-high HI through a PMOS whose gate a diode-connected NMOS holds low (no gate on a rail) |
-| `cideq_tielo` | 3 | 1.44 × 5.04 | tie-low LO, the mirror of `cideq_tiehi`; two cells, since the flow places one tie beside each tied pin |
+| `cideq_tielo` | 3 | 1.44 × 5.04 | tie-low LO, the mirror of `cideq_tiehi`; two cells, since the flow places one tie beside each tied pin; the block flow's tie cells (config.mk), both placed in all_cells |
 | `cideq_buf_16` | 24 | 11.52 × 5.04 | clock buffer: first stage four fingers, output sixteen; the block's output driver (70 fF at ss 125 °C: 54.5 ps 20–80 % slew, the spec's limit 75 ps) |
 | `cideq_msr_div2` | 21 | 10.08 × 5.04 | static master-slave divide-by-2 with asynchronous active-low reset RESET_B (Q = 0 while low, in either CK phase); clocked-inverter master input, NAND reset in master and slave, transmission-gate slave; for the stages that must start in a known phase |
 | `cideq_tspc_div2` | 12 | 5.76 × 5.04 | TSPC divide-by-2 (CK → Q), clocked NMOS in a ptap ring; minimum size, for the slower stages |
@@ -168,8 +169,8 @@ feedback node, which cost it 18–22 % of its toggle rate: the "≥ 1.8 ×" and
 | Liberty | three corners (docs/liberty.md): OpenSTA reads each; one arc per cell (and for `cideq_msr_div2` its clear arc, recovery, removal and both pulse widths) re-simulated within max(5 %, 2 ps); a fresh characterization within 1 % (0.5 ps) (tables simulated afresh, each searched limit confirmed by a two-run bracket of its search, the search itself where the bracket does not hold); Verilog `specify` delays (and `$recrem`) from the typical file | tests/test_liberty_committed.py, tests/test_liberty_format.py |
 | clock and reset limits | `min_period`, `min_pulse_width`, CK `max_transition`, output `max_capacitance` measured per corner; RESET_B's recovery, removal and low pulse width (`cideq_msr_div2`, docs/liberty.md "Reset"); OpenSTA at ss and ff: 1 % past each fails, 1 % inside passes | tests/test_liberty_limits.py |
 | Liberty cross-check | `cideq.liberty.xsim`, a separately written bench (a ramp through `cideq_inv_1`, thresholds from the file): every entry type at every corner, the bounds (min_period, pulse widths, max_transition, recovery, removal) simulated at their bracket ends; damaged copies fail; each new tolerance and each bound's end just past fails and just inside passes | tests/test_liberty_xsim.py, tests/cases/damage_liberty.py |
-| block | div16 (below: `cideq_buf_4` on the input, `cideq_tspc_div2_2`, `cideq_tspc_div2`, two `cideq_msr_div2` on `reset_b`, a `cideq_buf_16` on each output, taps, fill) through ORFS on `CideqTallSite`; the routed block holds exactly the instances of div16.v; merged GDS clean in the kit DRC, in `cideq check tall` and matching in the kit LVS; every placed cell's VDD and VSS joined to the block's pins by metal and vias alone (`check.py supply`: the kit LVS joins every ptap to one substrate net and so passes a rail cut off from the grid); shared/cases/c-vss-open (every via stack of one rail removed, VSS and VDD) and one cell's rail segment cut at both ends fail, with one stack left it passes; taps on rows of any length | flow/div16/run.sh, tests/test_flow_div16.py, tests/test_block_supply.py, tests/cases/damage_supply.py, tests/test_flow_taps.py, tests/test_check_tall_block.py |
-| block timing | flow/div16/spec.csv writes the SDC and derates; STA at ss/tt/ff with Liberty and SPEF (OpenRCX max/nom/min) per corner: every msr RESET_B's recovery and removal (reset_b's input delay relative to clk_d2), every divider CK's pulse width and period, slews and capacitances; what STA used equals the spec (damaged copies fail); every violation is a row of tests/unmet.csv and every such row a violation; each "worst slack" line names the endpoint with the smallest slack (shared/cases/c-worst-slack: two unequal endpoints in both orders for min_period, recovery and max_slew; a copy of check.py patched to take the largest fails them) | flow/div16/sta.tcl, flow/div16/check.py, tests/test_div16_spec.py, tests/test_case_worst_slack.py, tests/cases/worst_slack.py |
+| block | div16 (below: `cideq_buf_4` on the input, `cideq_tspc_div2_2`, `cideq_tspc_div2`, two `cideq_msr_div2` on `reset_b`, a `cideq_buf_16` on each output, taps, fill) through ORFS on `CideqTallSite`; the routed block holds exactly the instances of div16.v; merged GDS clean in the kit DRC, in `cideq check tall` and matching in the kit LVS; every placed cell's VDD and VSS joined to the block's pins by metal and vias alone (`check.py supply`: the kit LVS joins every ptap to one substrate net and so passes a rail cut off from the grid); shared/cases/c-vss-open (every via stack of one rail removed, VSS and VDD) and one cell's rail segment cut at both ends fail, with one stack left it passes; taps on rows of any length.  A second block, all_cells (shared/cases/c-block-all: the div16 chain plus `cideq_inv_1`, `cideq_buf_1`, `cideq_tiehi`, `cideq_tielo`), places every row cell that has Liberty views; the same flow and checks route it, DRC, LVS, check tall, supply and STA it (below), and it holds exactly its netlist's instances by name, taps and fill: the tie cells are ours (config.mk), no kit cell.  `cideq_tspc_div23` has no Liberty yet and is in no routed block | flow/div16/run.sh, tests/test_flow_div16.py, tests/test_block_supply.py, tests/test_flow_all_cells.py, tests/cases/damage_supply.py, tests/test_flow_taps.py, tests/test_check_tall_block.py |
+| block timing | flow/div16/spec.csv writes the SDC and derates; STA at ss/tt/ff with Liberty and SPEF (OpenRCX max/nom/min) per corner: every msr RESET_B's recovery and removal (reset_b's input delay relative to clk_d2), every divider CK's pulse width and period, slews and capacitances; what STA used equals the spec (damaged copies fail) and the spec says how every port of the block is timed (all_cells' y_aux, tie_hi, tie_lo: a clock and two constants, no output delay; a spec without one of their rows fails); every violation is a row of tests/unmet.csv under its block's own figure and issue ("div16 STA ..." issue 6, "all_cells STA ..." issue 22) and every such row a violation; each "worst slack" line names the endpoint with the smallest slack (shared/cases/c-worst-slack: two unequal endpoints in both orders for min_period, recovery and max_slew; a copy of check.py patched to take the largest fails them) | flow/div16/sta.tcl, flow/div16/check.py, tests/test_div16_spec.py, tests/test_flow_all_cells.py, tests/test_case_worst_slack.py, tests/cases/worst_slack.py |
 | block reset | the extracted block (Magic, every cell of div16.v) at tt 27 °C: after every release of reset_b in the spec's window, from all four TSPC start states, the ÷16 output has one phase relative to clk_d4; an msr stage left out of the reset changes it | tests/test_div16_reset.py, cideq/sim/block.py |
 
 Notes: the cells are tapless, so Magic's extraction of a lone cell ties its
@@ -221,3 +222,26 @@ clk_div2 period apart (u_tspc2's state: 1.92 or 2.92 periods after the
 launching clk_div2 edge), relative to clk_in one of four (u_tspc1's state
 adds one clk_in cycle).  With an msr stage left out of the reset, the phase
 changes.
+
+## The all_cells block
+
+`tests/fixtures/c-block-all/all_cells.v` (shared/cases/c-block-all, issue 22):
+the div16 chain with its instance and net names, plus `cideq_inv_1` on q2
+(u_inv), `cideq_buf_1` after it to the output y_aux (u_buf1), and
+`cideq_tiehi`/`cideq_tielo` to the outputs tie_hi/tie_lo (u_hi, u_lo): every
+row cell that has Liberty views.  `cideq_tspc_div23` has none yet (issue 9),
+so it is in no routed block.  The same flow runs it (`CIDEQ_DESIGN=all_cells
+CIDEQ_NETLIST=tests/fixtures/c-block-all/all_cells.v bash flow/div16/run.sh`,
+`make block`) with the same spec: y_aux is clk_d4 inverted and buffered, a
+clock like clk_div2, and tie_hi/tie_lo are constants, so none has an output
+delay, and nothing specified receives them, so none has a load (spec.csv says
+why).  The tie cells the flow places are ours (config.mk overrides the
+platform's `TIEHI_CELL_AND_PORT`/`TIELO_CELL_AND_PORT`, and the synthesis
+buffer and driver, with our cells).
+
+Routed on 3 rows of 51.84 µm: 11 instances, 9 taps, 173 fill; the router,
+the kit DRC (full deck) and LVS clean, every cell's supplies joined by metal.
+Its STA violations at ss are div16's five, with the same causes
+(tests/unmet.csv, issue 22), plus the slews of q2 (cideq_tspc_div2's Q now
+drives u_inv as well: 10.5 fF, 0.090 ns) and q3 (u_msr4 placed on the row
+above u_msr3: 5.7 fF, 0.076 ns), both met in div16.
