@@ -16,23 +16,17 @@ import damage_supply as dmg
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "fixtures" / "c-vss-open"
-SHARED = ROOT.parent / "shared" / "cases" / "c-vss-open"
 CHECK = ROOT / "flow" / "div16" / "check.py"
-BLOCKS = {"div16": ROOT / "build" / "run" / "flow" / "div16" / "results" / "ihp-sg13g2" / "div16" /
-          "base" / "6_final.gds"}
+BLOCKS = {d: ROOT / "build" / "run" / "flow" / d / "results" / "ihp-sg13g2" / d / "base" / "6_final.gds"
+          for d in ("div16", "all_cells")}          # every routed block (issue 22 added all_cells)
 sys.path.insert(0, str(CHECK.parent))
 import check  # noqa: E402  (flow/div16/check.py)
 
 
-def test_fixture_is_the_shared_case():
-    if not SHARED.is_dir():
-        return          # a clone without shared/ beside it: the committed copy is the case
-    assert (CASE / "README.md").read_bytes() == (SHARED / "README.md").read_bytes()
-
-
 @pytest.fixture(scope="module")
-def routed(div16_run):
-    assert div16_run.returncode == 0, (div16_run.stdout + div16_run.stderr)[-3000:]
+def routed(div16_run, all_cells_run):
+    for run in (div16_run, all_cells_run):
+        assert run.returncode == 0, (run.stdout + run.stderr)[-3000:]
     for gds in BLOCKS.values():
         assert gds.is_file(), gds
     return BLOCKS

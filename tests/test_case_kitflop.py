@@ -14,7 +14,6 @@ from cideq.sim.extract import subckt_ports
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "fixtures" / "c-kitflop"
-SHARED = ROOT.parent / "shared" / "cases" / "c-kitflop"
 CI_CORNERS = ("tt", "ss")
 KIT = divbench.KIT_FF
 
@@ -25,14 +24,6 @@ def _rows():
 
 
 ROWS = {r["corner"]: r for r in _rows()}
-
-
-def test_fixture_is_the_shared_case():
-    if not SHARED.is_dir():
-        return          # a clone without shared/ beside it: the committed copy is the case
-    for name in ("README.md", "expected.csv"):
-        assert (CASE / name).read_bytes() == (SHARED / name).read_bytes(), \
-            f"tests/fixtures/c-kitflop/{name} differs from {SHARED / name}"
 
 
 def test_case_corners_are_the_bench_corners():

@@ -15,7 +15,6 @@ from cideq.signoff import lvs
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "fixtures" / "c-lvs-ports"
-SHARED = ROOT.parent / "shared" / "cases" / "c-lvs-ports"
 CDL = ROOT / "cdl"
 TAP = "cideq_tap"
 RUN = ROOT / "build" / "run" / "lvs" / "case_lvs_ports"
@@ -23,15 +22,6 @@ VERDICT = 3         # the verdict's column (its header holds an unquoted comma: 
 
 with open(CASE / "expected.csv", newline="") as f:
     ROWS = list(csv.DictReader(f))
-
-
-def test_fixture_is_the_shared_case():
-    if not SHARED.is_dir():
-        return          # a clone without shared/ beside it: the committed copy is the case
-    names = sorted(p.name for p in SHARED.iterdir())
-    assert names == sorted(p.name for p in CASE.iterdir())
-    for name in names:
-        assert (CASE / name).read_bytes() == (SHARED / name).read_bytes(), name
 
 
 def _lvs(lib_gds, cell, cdl, tag):

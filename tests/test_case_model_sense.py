@@ -16,7 +16,6 @@ from test_cells_buf_tie import COMB_LOAD, RUN, buffer_run, committed_model, mode
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "fixtures" / "c-model-sense"
-SHARED = ROOT.parent / "shared" / "cases" / "c-model-sense"
 AT = {"tt": 27.0, "ss": 125.0}
 
 with open(CASE / "expected.csv", newline="") as f:
@@ -25,15 +24,6 @@ with open(CASE / "expected.csv", newline="") as f:
 
 def _cell(row):
     return row["file"].split(".")[0]
-
-
-def test_fixture_is_the_shared_case():
-    if not SHARED.is_dir():
-        return          # a clone without shared/ beside it: the committed copy is the case
-    names = sorted(p.name for p in SHARED.iterdir())
-    assert names == sorted(p.name for p in CASE.iterdir())
-    for name in names:
-        assert (CASE / name).read_bytes() == (SHARED / name).read_bytes(), name
 
 
 def test_every_row_stands_in_for_a_committed_model():

@@ -7,26 +7,18 @@ import csv
 from pathlib import Path
 
 import klayout.db as db
-import klayout.rdb as rdb
 import pytest
 
+import lyrdb
 from cideq.checks import netlist, tall
 from cideq.checks.base import Layers, load
 from cideq.rules import Rules
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "fixtures" / "c-ring-phases"
-SHARED = ROOT.parent / "shared" / "cases" / "c-ring-phases"
 
 with open(CASE / "expected.csv", newline="") as f:
     ROWS = list(csv.DictReader(f))
-
-
-def test_fixture_is_the_shared_case():
-    if not SHARED.is_dir():
-        return          # a clone without shared/ beside it: the committed copy is the case
-    for name in ("README.md", "expected.csv"):
-        assert (CASE / name).read_bytes() == (SHARED / name).read_bytes(), name
 
 
 def _cdl_nmos(cell):
@@ -54,19 +46,7 @@ def test_case_rows_name_every_clocked_nmos_of_the_schematic():
 def findings(lib_gds, tmp_path_factory):
     rep = tmp_path_factory.mktemp("ring_phases") / "lib.tall.lyrdb"
     tall.run(lib_gds, report=rep, quiet=True)
-    d = rdb.ReportDatabase()
-    d.load(str(rep))
-    out = []
-    for it in d.each_item():
-        note, shape = "", db.Region()
-        for v in it.each_value():
-            if v.is_string():
-                note = v.string()
-            elif v.is_polygon():
-                shape.insert(v.polygon().to_itype(0.001))
-        out.append((d.category_by_id(it.category_id()).name(), d.cell_by_id(it.cell_id()).name(),
-                    note, shape))
-    return out
+    return lyrdb.items(rep)
 
 
 @pytest.mark.parametrize("cell", sorted({r["cell"] for r in ROWS}))

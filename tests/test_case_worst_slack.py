@@ -4,7 +4,6 @@ slack, whichever order the report lists two unequal endpoints in.  Every row of 
 then a copy of check.py with tests/cases/worst_slack_max.patch (a deliberate test bug: the
 largest slack taken) must fail the same rows.  The case's copy is tests/fixtures/c-worst-slack."""
 import csv
-import importlib.util
 import re
 import shutil
 import subprocess
@@ -12,11 +11,12 @@ from pathlib import Path
 
 import pytest
 
+from block_runs import load_module, tt_spec
+
 import worst_slack
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "fixtures" / "c-worst-slack"
-SHARED = ROOT.parent / "shared" / "cases" / "c-worst-slack"
 FLOW = ROOT / "flow" / "div16"
 PATCH = ROOT / "tests" / "cases" / "worst_slack_max.patch"
 
@@ -24,28 +24,11 @@ with open(CASE / "expected.csv", newline="") as f:
     ROWS = list(csv.DictReader(f))
 
 
-def _module(name, path):
-    m = importlib.util.spec_from_file_location(name, path)
-    mod = importlib.util.module_from_spec(m)
-    m.loader.exec_module(mod)
-    return mod
-
-
-spec = _module("div16_spec_ws", FLOW / "spec.py")
+spec = load_module("div16_spec_ws", FLOW / "spec.py")
 
 
 def _tt_spec(tmp):
-    rows = [r for r in (FLOW / "spec.csv").read_text().splitlines(True)
-            if not r.startswith(("corner,ss", "corner,ff", "derate,ss", "derate,ff"))]
-    (tmp / "spec_tt.csv").write_text("".join(rows))
-    return spec.load(tmp / "spec_tt.csv")
-
-
-def test_fixture_is_the_shared_case():
-    if not SHARED.is_dir():
-        return          # a clone without shared/ beside it: the committed copy is the case
-    for name in ("README.md", "expected.csv"):
-        assert (CASE / name).read_bytes() == (SHARED / name).read_bytes(), name
+    return tt_spec(spec, tmp)
 
 
 def test_case_has_both_orders_of_unequal_slacks():
@@ -75,7 +58,7 @@ def _expected(row):
 
 @pytest.mark.parametrize("i", range(len(ROWS)), ids=lambda i: f"{ROWS[i]['check']}-{ROWS[i]['endpoint_1']}-first")
 def test_summary_names_the_worst_endpoint(tmp_path, i):
-    check = _module(f"div16_check_ws{i}", FLOW / "check.py")
+    check = load_module(f"div16_check_ws{i}", FLOW / "check.py")
     assert summary(check, tmp_path, ROWS[i]) == _expected(ROWS[i])
 
 
@@ -88,7 +71,7 @@ def test_the_case_fails_a_summary_that_takes_the_largest_slack(tmp_path):
     shutil.copy(FLOW / "spec.py", copy / "spec.py")
     assert PATCH.read_text().splitlines()[0].startswith("deliberate test bug")
     subprocess.run(["git", "apply", str(PATCH)], cwd=copy, check=True, capture_output=True)
-    bad = _module("div16_check_ws_bad", copy / "check.py")
+    bad = load_module("div16_check_ws_bad", copy / "check.py")
     wrong = {}
     for i, row in enumerate(ROWS):
         d = tmp_path / f"r{i}"

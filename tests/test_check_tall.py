@@ -134,25 +134,6 @@ def test_clock_label_missing_exits_2_on_the_command_line(lib_gds, run_dir):
     assert "CLK" in out.stderr and "--clk" in out.stderr
 
 
-def _items(lyrdb, rule="tall.c"):
-    """[(cell, note, Region of the marker)] of one rule's findings."""
-    import klayout.db as db
-    rep = rdb.ReportDatabase()
-    rep.load(str(lyrdb))
-    out = []
-    for it in rep.each_item():
-        if rep.category_by_id(it.category_id()).name() != rule:
-            continue
-        note, shape = "", db.Region()
-        for v in it.each_value():
-            if v.is_string():
-                note = v.string()
-            elif v.is_polygon():
-                shape.insert(v.polygon().to_itype(0.001))
-        out.append((rep.cell_by_id(it.cell_id()).name(), note, shape))
-    return out
-
-
 @pytest.mark.parametrize("clocked", [True, False])
 def test_nmos_on_every_clock_phase_outside_a_ring_is_flagged(lib_gds, run_dir, clocked):
     """tall.c follows the clock through the cell (issue 18): a row tap | buf_1 | inv_1 | tap with
@@ -171,7 +152,8 @@ def test_nmos_on_every_clock_phase_outside_a_ring_is_flagged(lib_gds, run_dir, c
     assert got == {"tall.c": 3}
     ly = load(gds)
     L = Layers(ly, ly.cell(top), tall.Rules())
-    items = _items(run_dir / "chain.lyrdb")
+    from lyrdb import items as report_items
+    items = [(cell, note, shape) for _, cell, note, shape in report_items(run_dir / "chain.lyrdb", "tall.c")]
     for stage, (x0, x1) in stages.items():
         want = L.ngate & db.Region(db.Box(x0, -1000, x1, 6000))
         hit = [note for _, note, shape in items if (shape ^ want).is_empty()]

@@ -9,13 +9,14 @@ of the STA record or of config.mk with one value changed must fail
 (tests/cases/damage_div16_spec.py).  The STA violations must be exactly the "div16 STA"
 rows of issue 6 in tests/unmet.csv.
 """
-import importlib.util
 import os
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+
+from block_runs import load_module, tt_spec
 
 import damage_div16_spec as damage
 
@@ -25,15 +26,8 @@ SPEC = FLOW / "spec.csv"
 STA_DIR = ROOT / "build" / "run" / "flow" / "div16" / "sta"
 
 
-def _module(name, path):
-    m = importlib.util.spec_from_file_location(name, path)
-    mod = importlib.util.module_from_spec(m)
-    m.loader.exec_module(mod)
-    return mod
-
-
-spec = _module("div16_spec", FLOW / "spec.py")
-check = _module("div16_check", FLOW / "check.py")
+spec = load_module("div16_spec", FLOW / "spec.py")
+check = load_module("div16_check", FLOW / "check.py")
 _check = check
 
 
@@ -108,10 +102,7 @@ def _sta(tmp, **kw):
 
 
 def _tt_spec(tmp):
-    rows = [r for r in SPEC.read_text().splitlines(True)
-            if not r.startswith(("corner,ss", "corner,ff", "derate,ss", "derate,ff"))]
-    (tmp / "spec_tt.csv").write_text("".join(rows))
-    return spec.load(tmp / "spec_tt.csv")
+    return tt_spec(spec, tmp)
 
 
 def test_sta_all_met(run_dir):

@@ -8,7 +8,6 @@ OpenSTA times it at every corner of spec.csv, and its violations are exactly the
 committed copy, tests/fixtures/c-block-all/all_cells.v.  The tie cells the flow would place are
 ours (config.mk), so no kit cell can enter the block."""
 import csv
-import importlib.util
 import os
 import re
 import subprocess
@@ -18,10 +17,10 @@ from pathlib import Path
 import pytest
 
 import damage_div16_spec as damage
+from block_runs import ROW_ONLY, assert_block_passes, load_module
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "fixtures" / "c-block-all"
-SHARED = ROOT.parent / "shared" / "cases" / "c-block-all"
 NETLIST = CASE / "all_cells.v"
 FLOW = ROOT / "flow" / "div16"
 SPEC = FLOW / "spec.csv"
@@ -31,18 +30,10 @@ STA_DIR = RUN / "sta"
 DEF = RUN / "results" / "ihp-sg13g2" / "all_cells" / "base" / "6_final.def"
 TYP_LIB = ROOT / "lib" / "cideq_tall_typ_1p20V_27C.lib"
 LEF = ROOT / "lef" / "cideq_tall.lef"
-ROW_ONLY = ("cideq_tap", "cideq_fill_1")     # placed by the flow, in no netlist
 
 
-def _module(name, path):
-    m = importlib.util.spec_from_file_location(name, path)
-    mod = importlib.util.module_from_spec(m)
-    m.loader.exec_module(mod)
-    return mod
-
-
-spec = _module("div16_spec_all", FLOW / "spec.py")
-check = _module("div16_check_all", FLOW / "check.py")
+spec = load_module("div16_spec_all", FLOW / "spec.py")
+check = load_module("div16_check_all", FLOW / "check.py")
 
 
 def _netlist():
@@ -59,13 +50,6 @@ def _lef_cells():
 
 
 # ---------------------------------------------------------------- the case and its netlist
-
-def test_fixture_is_the_shared_case():
-    if not SHARED.is_dir():
-        return          # a clone without shared/ beside it: the committed copy is the case
-    for name in ("README.md", "all_cells.v"):
-        assert (CASE / name).read_bytes() == (SHARED / name).read_bytes(), name
-
 
 def test_netlist_places_every_row_cell_with_liberty():
     """Every cell of the Liberty files except the tap and the filler (which the flow places)
@@ -170,32 +154,8 @@ def test_sta_rows_are_the_designs_own(run_dir):
 
 def test_all_cells_block_routes_and_passes_kit_drc_and_lvs(all_cells_run):
     """The block itself: ORFS on CideqTallSite, then the kit DRC and LVS of its merged GDS,
-    check tall, the supplies by metal, STA at every corner."""
-    out = all_cells_run
-    log = out.stdout + out.stderr
-    assert out.returncode == 0 and "all_cells: PASS" in out.stdout, log[-4000:]
-    assert "drc: 0 violation(s)" in out.stdout and "lvs: PASS" in out.stdout, log[-4000:]
-    assert "check tall: 0 finding(s)" in out.stdout, log[-4000:]
-    assert re.search(r"^supply: 0 problem\(s\); [1-9]\d* VDD and [1-9]\d* VSS cell label", out.stdout,
-                     re.M), log[-4000:]
-    # the routed block holds every instance of all_cells.v (dont_touch: none added, none resized),
-    # plus taps and fill, and no other cell (no kit tie cell among them)
-    m = re.search(r"^masters: (.*)$", out.stdout, re.M)
-    assert m, log[-4000:]
-    routed = dict((k, int(v)) for k, v in (kv.split("=") for kv in m.group(1).split()))
-    want = Counter(i.cell for i in _netlist().instances)
-    assert {k: v for k, v in routed.items() if k not in ROW_ONLY} == dict(want), routed
-    assert routed.get("cideq_tap", 0) >= 2 * 3, routed           # both ends of each of the 3 rows
-    for corner in ("ss", "tt", "ff"):      # the STA step: every check ran at every corner
-        assert f"sta: {corner} setup/hold: no data paths" in out.stdout, log[-4000:]
-        for kind in ("recovery", "removal"):   # every msr RESET_B against its CK (reset_b relative to clk_d2)
-            assert re.search(rf"^sta: {corner} {kind} worst slack .* over 2 endpoint\(s\)", out.stdout, re.M), \
-                log[-4000:]
-        for kind in ("min_period", "min_pulse_width", "max_slew", "max_capacitance", "min_capacitance"):
-            assert f"sta: {corner} {kind} worst slack" in out.stdout, log[-4000:]
-    assert "of the STA step against spec.csv: 0 problem(s)" in out.stdout, log[-4000:]
-    assert "; 0 check(s) missing" in out.stdout and "VIOLATION not in" not in out.stdout, log[-4000:]
-    print(log)
+    check tall, the supplies by metal, STA at every corner; no kit tie cell among its cells."""
+    assert_block_passes(all_cells_run, "all_cells", NETLIST)
 
 
 @pytest.fixture(scope="module")

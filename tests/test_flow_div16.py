@@ -90,33 +90,7 @@ def test_netlist_shape():
 
 
 def test_div16_block_routes_and_passes_kit_drc_and_lvs(div16_run):
-    """The block itself: ORFS on CideqTallSite, then the kit DRC and LVS of its merged GDS."""
-    import re
-    from collections import Counter
-    from cideq.sim import block
-    out = div16_run
-    log = out.stdout + out.stderr
-    assert out.returncode == 0 and "div16: PASS" in out.stdout, log[-4000:]
-    assert "drc: 0 violation(s)" in out.stdout and "lvs: PASS" in out.stdout, log[-4000:]
-    assert "check tall: 0 finding(s)" in out.stdout, log[-4000:]
-    assert re.search(r"^supply: 0 problem\(s\); [1-9]\d* VDD and [1-9]\d* VSS cell label", out.stdout,
-                     re.M), log[-4000:]
-    # the routed block holds every instance of div16.v (dont_touch: no buffer added, none resized),
-    # plus taps and fill, and no other cell
-    m = re.search(r"^masters: (.*)$", out.stdout, re.M)
-    assert m, log[-4000:]
-    routed = dict((k, int(v)) for k, v in (kv.split("=") for kv in m.group(1).split()))
-    want = Counter(i.cell for i in block.read_verilog(ROOT / "flow" / "div16" / "div16.v").instances)
-    assert {k: v for k, v in routed.items() if k not in ("cideq_tap", "cideq_fill_1")} == dict(want), routed
-    assert routed.get("cideq_tap", 0) >= 2 * 3, routed           # both ends of each of the 3 rows
-    for corner in ("ss", "tt", "ff"):      # the STA step (issue 6): every check ran at every corner
-        assert f"sta: {corner} setup/hold: no data paths" in out.stdout, log[-4000:]
-        for check in ("recovery", "removal"):   # every msr RESET_B against its CK (reset_b relative to clk_d2)
-            assert re.search(rf"^sta: {corner} {check} worst slack .* over 2 endpoint\(s\)", out.stdout, re.M), \
-                log[-4000:]
-        assert f"sta: {corner} min_period worst slack" in out.stdout, log[-4000:]
-        assert f"sta: {corner} min_pulse_width worst slack" in out.stdout, log[-4000:]
-        assert f"sta: {corner} max_slew worst slack" in out.stdout, log[-4000:]
-    assert "of the STA step against spec.csv: 0 problem(s)" in out.stdout, log[-4000:]
-    assert "; 0 check(s) missing" in out.stdout and "VIOLATION not in" not in out.stdout, log[-4000:]
-    print(log)
+    """The block itself: ORFS on CideqTallSite, then the kit DRC and LVS of its merged GDS,
+    check tall, the supplies by metal, STA at every corner (block_runs.assert_block_passes)."""
+    from block_runs import assert_block_passes
+    assert_block_passes(div16_run, "div16", ROOT / "flow" / "div16" / "div16.v")
