@@ -28,31 +28,60 @@ Why this topology (figures: the project's divider bench on the schematic, tt 27 
   wide, the narrowest contacted Activ): the keeper is cut off while the input writes, so
   nothing fights; keepers as wide as the forward devices gave 2.84 GHz instead of 3.28 GHz.
 * The clock pin drives one inverter; the two phases are made inside (ckb, ckp), so their
-  edges do not depend on the slope at CK, and C_CK is 3.1 fF extracted (6.3 fF on the
-  unbuffered schematic).  The buffer costs 2 % of the toggle rate (4.18 -> 4.10 GHz).
+  edges do not depend on the slope at CK (6.3 fF on the unbuffered schematic against one
+  inverter's input).  The buffer costs 2 % of the toggle rate (4.18 -> 4.10 GHz).
 * No Q_N pin: the loop node sd would drive it through one more inverter (4 % of the rate).
 
-Layout (tall template, 21 sites).  MN0, the one NMOS on CK, sits with MN0B in a closed ptap
-ring at the left edge (template rule tall.c); the NMOS on the inner phases ckb/ckp (MN1,
-MN5, MN6, MN10) are in the tapless part, like all others.  Columns, left to right
-(N row / P row, "|" a contact; the order with the fewest diffusion breaks, found by search):
+Layout (tall template, 21 sites = 10.08 µm).  One closed, tied ptap ring round the whole cell
+(CellDraw.guard_ring(0, w)), so that all six NMOS whose gate is CK, ckb or ckp (MN0, MN0B,
+MN1, MN10, MN5, MN6) sit inside it, and the other eight with them.  Why one ring and why round
+everything: the clocked NMOS stand in the middles of both long strips (S2, S3 below), and a ring
+wall inside the cell costs Act.b + ring + pSD spacing (0.72 µm from N+ outside to N+ inside)
+and breaks a strip at a shared contact (another 0.30 µm); with the ring's side bars on the cell
+edges the ring costs 2 x 0.30 µm over the Act.b a tapless cell keeps, and the cell still fits
+its 21 sites (Activ from 0.51 to 9.12 µm).  The ring's bottom bar is the VSS tie strip under
+the rail; the middle of its top bar (1.88-2.18 µm, across the channel) would be farther than
+LU.d1 along the ring from those ties, so the top bar has a VSS contact near each end too (from
+S2's first VSS contact, and from the rail right of the Q bar).
 
-  ring  S1: ckp | MN0B ckb | VSS | MN0 CK | ckb                   (PMOS alike, VDD)
-        S2: VSS | MN3 RB | n1  | MN2 a | mb | MN6 ckp | c | MN10 ckb | e | MN8 sd | n2  | MN9 RB | VSS
-            mb  | MP3 RB | VDD | MP2 a | mb | MP6 ckb | c | MP10 ckp | e | MP8 sd | VDD | MP9 RB | e
-        S3: sd | MN7 c | VSS | MN1A sd | n0 | MN1 ckb | a | MN5 ckp | f | MN4 mb | VSS | MN12 c | Q
-            sd | MP7 c | VDD | MP1A sd | p0 | MP1 ckp | a | MP5 ckb | f | MP4 mb | VDD | MP12 c | Q
+Inside the ring no GatPoly crosses from the NMOS to the PMOS band (it would cross the ring's
+top bar): every gate that both halves share (RESET_B, a, sd, c, mb, CK, MN0B/MP0B's ckb) has a
+contacted pad on the NMOS pad row (1.66 µm) and one on the PMOS pad row (2.40 µm), joined by
+Metal1 over the top bar, as in the other ring cells.  Columns, left to right (N row / P row;
+"|" a contact, "(x)" an uncontacted node):
 
-The keepers sit at the bottom of their bands (one contact per column).  The two
-transmission-gate pairs (MN6 MN10 / MP6 MP10 and MN1 MN5 / MP1 MP5) have complementary clocks
-on their N and P gates; inside a pair the two ckp gates are one GatPoly line bent across the
-channel between the bands and the two ckb pads are joined in Metal1 across it, so a pair
-takes ckp from above and ckb from the side.  ckp runs on a GatPoly bridge above the PMOS band
-(from S1's ckp contact), ckb on Metal1 in the lower pad row; RESET_B (MN3/MN9) and c (MN7/MN12)
-on GatPoly bridges below the NMOS band.  Source/drain nets join their N and P contacts in
-Metal2 (vertical), which leaves the channel between the bands to Metal1; a and mb cross the
-cell in Metal2 above the PMOS band, c in Metal2 below the NMOS band, none over the rails.
-Pins CK, RESET_B, Q: Metal1 bars on Metal2 tracks with Via1 room on Metal1 track 5.
+  S2  VSS | MN3 RB | (n1) | MN2 a | mb | MN6 ckp | c | MN10 ckb | e | MN8 sd | (n2) | MN9 RB | VSS
+      mb  | MP3 RB |  VDD | MP2 a | mb | MP6 ckb | c | MP10 ckp | e | MP8 sd |  VDD | MP9 RB | e
+  S1  ckp | MN0B ckb | VSS | MN0 CK | ckb          (PMOS alike, VDD in the middle)
+  S3  sd | MN7 c | VSS | MN1A sd | (n0) | MN1 ckb | a | MN5 ckp | f | MN4 mb | VSS | MN12 c | Q
+      sd | MP7 c | VDD | MP1A sd | (p0) | MP1 ckp | a | MP5 ckb | f | MP4 mb | VDD | MP12 c | Q
+
+(the S2 and S3 orders are the earlier layout's, found by search for the fewest diffusion
+breaks).  The clock buffer S1 stands between S2 and S3 so that both phases leave it both ways
+on the template's two GatPoly bridges.  In each transmission-gate pair the gate nearer S1 takes
+its phase from a bridge that passes through S1: ckb on the bridge below the NMOS band (MN10,
+MN0B, MN1; fed by a pad right of MN0, from ckb's NMOS contact), ckp on the bridge above the PMOS
+band (MP10, MP1; fed by a pad on ckp's PMOS contact).  The far gate of each pair has its own
+pads outside the bands: MN6, MN5 below the NMOS band on ckp's Metal2 row (from ckp's NMOS
+contact), MP6, MP5 above the PMOS band on ckb's Metal2 row at the top (from ckb's PMOS
+contact).  So no clock crosses the channel at the transmission gates, and their middle nodes c
+and a cross it in straight Metal1.  MP0B takes ckb from MN0B's pad, MN0/MP0 take CK from the
+pin bar on their column.
+
+Every source/drain node joins its NMOS and PMOS contacts in Metal1 across the channel, moved
+sideways (up to 0.135 µm) where a neighbour's pads are.  The data nodes run in Metal2 rows: c in
+the channel (1.80 µm) from its column to MN7 and MN12; sd on the PMOS pad row from its column to
+MN1A and MN8; over the PMOS band a, e and mb, a and mb dropping onto MN2's and MN4's PMOS pads;
+RESET_B below the NMOS band, rising to MN3's and MN9's columns.  The rows are spread over the
+room there is, so that no two nodes that switch together in opposite directions (a and mb, c
+and sd) run side by side at the minimum space.  Pins CK, RESET_B, Q: Metal1 bars on Metal2
+tracks with Via1 room on Metal1 track 5.
+
+What the ring costs in speed (Magic extraction, pre_layout=0, the bench's full-swing highest
+toggle rate at tt 27 °C): 3.32 GHz against 3.67 GHz of the earlier layout, whose inner clocked
+NMOS stood outside any ring.  The channel now carries two pads and a Metal1 column per shared
+gate instead of a straight GatPoly line, and a, mb, c, sd cross S1 in Metal2: their wiring
+capacitance is 12.3 fF together (9.6 fF before), ckb's and ckp's 7.5 fF (5.7 fF).
 """
 import math
 
@@ -65,90 +94,111 @@ PINS = {"CK": "input", "RESET_B": "input", "Q": "output", "VDD": "inout", "VSS":
 SITES = 21
 
 
+def _up(v):
+    """To the grid, upwards."""
+    return math.ceil(round(v * 1000, 6) / g.GRID_NM) * g.GRID_NM / 1000
+
+
 def draw(t):
     R, p = t.R, Pitch(t)
     c = CellDraw(CELL, SITES, t)
     c.wells()
     s = g._snap
 
-    def up(v):                               # to the grid, upwards
-        return math.ceil(round(v * 1000, 6) / g.GRID_NM) * g.GRID_NM / 1000
-
-    def down(v):                             # to the grid, downwards
-        return math.floor(round(v * 1000, 6) / g.GRID_NM) * g.GRID_NM / 1000
-
     gl, gc, gb, gd = t.gate_l, R("Gat.c"), R("Gat.b"), R("Gat.d")
-    ca, cc, ce = R("Cnt.a"), R("Cnt.c"), R("Cnt.e")
+    ca, cc = R("Cnt.a"), R("Cnt.c")
     ma, mb_, mc1 = R("M1.a"), R("M1.b"), R("M1.c1")
     va, vc, vc1 = R("V1.a"), R("V1.c"), R("V1.c1")
-    m2c1, m2a, m2b = R("M2.c1"), R("Mn.a"), R("Mn.b")
+    m2a, m2b, m2c1 = R("Mn.a"), R("Mn.b"), R("M2.c1")
     ph = g.pad_half(R)                       # half a poly pad
-    wk = s(ca + 2 * cc)                      # keeper width: the narrowest contacted Activ
-    cg = p.cont_gate                         # contact to gate (contacted pitch / 2)
-    ac = p.act_cont                          # Activ edge to contact centre
-    n0, n1 = t.n_bot, t.n_top
-    p0, p1 = t.p_bot, t.p_top
-    nk = (n0, s(n0 + wk))                    # narrow NMOS: at the bottom of the band
-    pk = (p0, s(p0 + wk))                    # narrow PMOS: at the bottom of the band
-    n_end = s(n0 - gc)                       # bare gate end caps
-    p_end = s(p1 + gc)
     hv = s(va / 2)
+    wk = s(ca + 2 * cc)                      # keeper width: the narrowest contacted Activ
+    cg, ac = p.cont_gate, p.act_cont         # contact to gate; Activ edge to contact centre
+    n0, n1, p0, p1 = t.n_bot, t.n_top, t.p_bot, t.p_top
+    full_n, full_p = (n0, n1), (p0, p1)
+    nk, pk = (n0, s(n0 + wk)), (p0, s(p0 + wk))          # narrow devices: bottom of their band
+    NR, PR = t.npad_y, t.ppad_y                          # the NMOS / PMOS pad rows
 
-    # ---------------- levels of the channel between the bands (Metal1 tracks T1..T3)
-    T1 = t.npad_y                                        # pads just clear of the NMOS band
-    stripe_p = s(p0 + cc - mc1)                          # lowest Metal1 of a PMOS contact
-    # T3: a via landing (V1.a + 2 V1.c tall) still M1.b under the PMOS contacts
-    T3 = s(stripe_p - mb_ - hv - vc)
-    assert T3 + ca / 2 <= p0 - ce + 1e-9                 # pad contact clear of the PMOS band
-    # the bent ckp GatPoly between the T1 and T3 pads (Gat.b each side)
-    yj0, yj1 = s(T1 + ph + gb), s(T3 - ph - gb)
-    assert yj1 - yj0 >= gl - 1e-9, "no room for the bent gate between the pad rows"
-    yj0 = down((yj0 + yj1 - gl) / 2)                    # centred between the pads
-    yj1 = s(yj0 + gl)
-    T2 = s((T1 + T3) / 2)                                # RESET_B pad row
-    assert T2 - ca / 2 - (T1 + ca / 2) >= mb_ - 1e-9
-    yv_n = s((nk[0] + nk[1]) / 2)                        # Via1 on an NMOS contact (narrow level)
-    yv_p = s((pk[0] + pk[1]) / 2)                        # Via1 on a PMOS contact (narrow level)
+    def stripe(y0, y1):
+        """Metal1 (bottom, top) of a source/drain contact column on Activ [y0, y1]."""
+        b = g.sd_contact(R, 0.0, y0, y1)["Metal1"][0]
+        return b.bottom / 1000, b.top / 1000
+
+    ytop_n, ytop_nk = stripe(*full_n)[1], stripe(*nk)[1]
+    ybot_p, ybot_pk = stripe(*full_p)[0], stripe(*pk)[0]
+
+    # ---------------- half-widths of the Metal1 that columns in the channel keep M1.b apart
+    w_wire = s(ma / 2)                       # a Metal1 wire
+    w_padh = s(ca / 2 + mc1)                 # a pad with its endcaps sideways
+    w_padv = s(ca / 2)                       # a pad with its endcaps up and down
+    w_land = s(hv + vc)                      # a Via1 landing across its Metal1 wire
+    w_bar = s(c.pin_w / 2)                   # a pin bar
+    h_land1, h_land2 = s(hv + vc1), s(hv + m2c1)         # a Via1 landing's half length, M1 / M2
+
+    # ---------------- Metal2 rows (y), bottom to top
     rail_top = t.rail_w / 2
-    # Metal2 rows: below the NMOS band (c), above the PMOS band (a, mb); clear of the rails'
-    # Via1 stacks (the block's power grid lands Metal2 on the rails: Mn.b from them) and of
-    # the source/drain Metal2 straps
-    y2_lo = s(rail_top + m2b + m2a / 2)
-    # the pad row below the NMOS band is the same level: a Via1 landing there clears the VSS
-    # rail and the NMOS contacts by M1.b, its contact clears the band by Cnt.e
-    yb = y2_lo
-    assert yb - hv - vc - rail_top >= mb_ - 1e-9
-    assert n0 + cc - mc1 - (yb + hv + vc) >= mb_ - 1e-9
-    assert n0 - (yb + ca / 2) >= ce - 1e-9
-    y2_a = s(yv_p + hv + m2c1 + m2b + m2a / 2)           # a: above the straps' upper ends
-    y2_mb = s(min(t.H - rail_top - m2b - m2a / 2, t.H - rail_top - mb_ - hv - vc))   # mb
-    assert y2_mb - y2_a >= m2a + m2b - 1e-9
+    pitch2 = s(m2a + m2b)
+    # ckp below the NMOS band, on the pads of MN6, MN5 (Mn.b clear of the rail's Metal2)
+    y_ckp = s(rail_top + m2b + m2a / 2)
+    # c in the channel, as low as its Via1 landings on the gate columns stay clear of the NMOS
+    # contacts (M1.b) and RESET_B's Via1 on MN9/MP9's column fits one Mn.b below it (the column
+    # run down over MN9's gate, M1.b above MN9's narrow contact)
+    y_c = s(max(ytop_n + mb_ + h_land1, ytop_nk + mb_ + h_land1 + h_land2 + m2b + m2a / 2))
+    y_rbv = s(y_c - m2a / 2 - m2b - h_land2)
+    # RESET_B halfway between the ckp and c rows
+    y_rb = s((y_ckp + y_c) / 2)
+    assert y_rb - y_ckp >= pitch2 - 1e-9 and y_rbv >= y_rb
+    # sd on the PMOS pad row (Via1 on the PMOS pads; Metal2 landings along the row)
+    y_sd = PR
+    assert y_sd - y_c >= pitch2 + (h_land2 - m2a / 2) - 1e-9     # drops onto the pads over c
+    # ckb at the top, above the top pads; mb as high as its Via1 landings on S2's PMOS
+    # contacts stay M1.b below MP6's top pad; e and a one Metal2 pitch below each
+    y_ckb = s(y_sd + 5 * pitch2)
+    assert y_ckb + m2a / 2 <= t.H - rail_top - m2b + 1e-9
+    assert y_ckb + h_land1 <= t.H - rail_top - mb_ + 1e-9
+    y_mb = s(t.tpad_y - ca / 2 - mb_ - h_land1)
+    y_e, y_a = s(y_mb - pitch2), s(y_mb - 2 * pitch2)
+    assert y_a - y_sd >= pitch2 - 1e-9
 
-    # ---------------- columns
-    # S1 in the ring at the left edge
-    a1 = p.ring_in
+    # ---------------- gate line ends
+    n_end = s(n0 - gc)                       # below the NMOS band
+    n_cap, nk_cap = s(n1 + gc), s(nk[1] + gc)
+    p_low = s(p0 - gc)                       # below the PMOS band
+    p_end, pk_cap = s(p1 + gc), s(pk[1] + gc)
+
+    # ================================================================ columns
+    def strip(a):
+        """13 positions at the contacted pitch from Activ edge a: s0 g1 s1 ... g6 s6."""
+        return [s(a + ac + k * cg) for k in range(13)]
+
+    def sd(st, k):
+        return st[2 * k]
+
+    def gx(st, k):
+        return st[2 * k - 1]
+
+    # S2 (master NAND, slave transmission gate, slave keeper) at the ring's left wall
+    a2 = p.ring_in
+    S2 = strip(a2)
+    e2 = s(S2[12] + ac)
+    # S1 (clock buffer), its CK gate on a Metal2 track: the pin bar is the gate's column
+    kck = next(k for k in range(SITES) if t.m2_track(k) >= e2 + p.act_act + ac + 3 * cg - 1e-9)
+    x_ck = t.m2_track(kck)
+    a1 = s(x_ck - ac - 3 * cg)
     S1 = [s(a1 + ac + k * cg) for k in range(5)]          # ckp, MN0B, VSS, MN0, ckb
     e1 = s(S1[4] + ac)
-    xr1 = s(e1 + p.ring_in)
-    # S2 and S3, contacted pitch throughout
-    a2 = s(xr1 + p.ring_out)
-    S2 = [s(a2 + ac + k * cg) for k in range(13)]         # s0 g1 s1 g2 ... g6 s6
-    e2 = s(S2[12] + ac)
-    a3 = s(e2 + p.act_act)
-    # Q (last contact of S3) on a Metal2 track: the pin
-    kq = next(k for k in range(SITES) if t.m2_track(k) >= a3 + ac + 12 * cg - 1e-9)
-    a3 = s(t.m2_track(kq) - 12 * cg - ac)
-    S3 = [s(a3 + ac + k * cg) for k in range(13)]
+    x_ckp = s(S1[1] - w_padv - mb_ - w_wire)              # ckp across the channel: left of MN0B
+    x_ckb = s(x_ck + max(w_bar, w_padv) + mb_ + w_wire)   # ckb: right of the CK bar
+    # S3 (slave inverter, master input and keeper, output); its sd column, left of MN7's pads,
+    # holds a Via1 on the sd row one M1.b right of the ckb column
+    jog_sd = s(w_padh + mb_ + w_wire - cg)
+    s0_3 = max(s(e1 + p.act_act + ac), s(x_ckb + w_wire + mb_ + w_land + jog_sd))
+    a3 = s(s0_3 - ac)
+    S3 = strip(a3)
     e3 = s(S3[12] + ac)
-    assert e3 + p.edge <= c.w + 1e-9, f"cell needs {e3 + p.edge} µm, is {c.w}"
+    assert e3 <= c.w - p.ring_in + 1e-9, f"cell needs {e3 + p.ring_in} µm, is {c.w}"
 
-    def sd(strip, k):
-        return strip[2 * k]
-
-    def gx(strip, k):
-        return strip[2 * k - 1]
-
-    # ---------------- helpers
+    # ================================================================ helpers
     def act(x0, x1, y0, y1):
         c.add(g.rect("Activ", x0, y0, x1, y1))
 
@@ -165,7 +215,7 @@ def draw(t):
         """Contacted poly pad, Metal1 endcaps left and right (one Cnt.a high)."""
         c.add(g.rect("GatPoly", x - ph, y - ph, x + ph, y + ph),
               g.rect("Cont", x - ca / 2, y - ca / 2, x + ca / 2, y + ca / 2),
-              g.rect("Metal1", x - ca / 2 - mc1, y - ca / 2, x + ca / 2 + mc1, y + ca / 2))
+              g.rect("Metal1", x - w_padh, y - ca / 2, x + w_padh, y + ca / 2))
 
     def pad_v(x, y):
         c.add(g.poly_pad(R, x, y))
@@ -173,122 +223,39 @@ def draw(t):
     def via(x, y, m1_vertical=True, m2_vertical=True):
         c.add(g.via1(R, x, y, m1_vertical=m1_vertical, m2_vertical=m2_vertical))
 
-    def box1(x0, y0, x1, y1, layer="Metal1"):
-        c.add(g.rect(layer, x0, y0, x1, y1))
+    def box1(x0, y0, x1, y1):
+        c.add(g.rect("Metal1", x0, y0, x1, y1))
 
-    ypin = t.m1_track(5)                                 # pin Via1 row (middle of the channel)
-    pin_lo, pin_hi = s(ypin - hv - vc1), s(ypin + hv + vc1)
+    def grow_h(x, y, h):
+        """Metal1 h high centred on (x, y), wide enough for M1.d."""
+        w = _up(R("M1.d") / h)
+        box1(s(x - w / 2), s(y - h / 2), s(x + w / 2), s(y + h / 2))
 
-    # a pin bar over an NMOS contact column (full height) and under a PMOS one clears both
-    assert pin_lo - (n1 - cc + mc1) >= mb_ - 1e-9 and stripe_p - pin_hi >= mb_ - 1e-9
-
-    m1_area = R("M1.d")
-
-    def landing(x, y0, y1, w=None):
-        """Metal1 column x from y0 up to at least M1.d of area (a small contact + Via1)."""
-        w = w or s(va + 2 * vc)
-        y1 = max(y1, up(y0 + m1_area / w))
-        box1(s(x - w / 2), y0, s(x + w / 2), y1)
-
-    # ================================================================ S1 (ring)
-    c.guard_ring(0.0, xr1)
-    act(a1, e1, n0, n1)
-    act(a1, e1, p0, p1)
-    # NMOS contacts: one contact each, at the bottom of the band (the pads above stay clear)
-    for x in (S1[0], S1[2], S1[4]):
+    # ================================================================ Activ and contacts
+    # S1: one strip, one contact per NMOS column at the bottom of the band (pads above)
+    act(a1, e1, *full_n)
+    act(a1, e1, *full_p)
+    for x in S1[0::2]:
         contact(x, *nk)
-        contact(x, p0, p1)
-    x_b, x_ck = S1[1], S1[3]                              # MN0B/MP0B (ckb), MN0/MP0 (CK)
-    ppad = t.ppad_y
-    vgate(x_b, t.bridge_y[0], T1)                         # MN0B: down to the ring's bridge
-    vgate(x_ck, n_end, T1)                                # MN0
-    for x in (x_b, x_ck):
-        pad_v(x, T1)
-        pad_v(x, ppad)
-        vgate(x, ppad, p_end)
-        m1(c, (x, T1), (x, ppad))                          # N pad to P pad
-    # ckb reaches MN0B's gate through a GatPoly bridge below the band, contacted right of
-    # the ckb contact
-    x_bp = s(x_ck + gl / 2 + gb + ph)
-    assert x_bp + ph + gd <= xr1 - t.ring_w + 1e-9
-    poly(x_b - gl / 2, t.bridge_y[0], x_bp + ph, t.bridge_y[1])
-    pad_h(x_bp, yb)
-    box1(S1[4] - ma / 2, yb - ca / 2, x_bp, nk[0] + cc)  # ckb contact down to the pad
-    # VSS / VDD
-    m1(c, (S1[2], 0), (S1[2], yv_n))
-    m1(c, (S1[2], yv_p), (S1[2], t.H))
-    # ckp: N contact to P contact left of the MN0B pads (M1.b as if they had side endcaps)
-    xj = s(x_b - ca / 2 - mc1 - mb_ - ma / 2)
-    assert xj < S1[0]
-    m1(c, (S1[0], yv_n), (xj, yv_n), (xj, yv_p), (S1[0], yv_p))
-    # ckb: N contact to P contact in Metal2, clear of the CK pin's Via1 access
-    kck = next(k for k in range(SITES) if t.m2_track(k) >= x_ck - 1e-9)   # over the ckb column
-    x_ckpin = t.m2_track(kck)
-    assert x_ckpin + c.pin_w / 2 <= S1[4] + cg
-    x_ckb2 = s(x_ckpin + m2a / 2 + m2b + m2a / 2)        # the strap, one Mn.b from the access
-    via(S1[4], yv_n, m2_vertical=False)
-    via(S1[4], yv_p, m2_vertical=False)
-    m2(c, (S1[4], yv_n), (x_ckb2, yv_n), (x_ckb2, yv_p), (S1[4], yv_p))
-
-    # CK: the pads' strap and the pin bar on the next Metal2 track
-    box1(x_ck - ma / 2, pin_lo, x_ckpin, pin_hi)
-    c.pin("CK", kck, pin_lo, pin_hi, track_y=ypin)
-
-    # ================================================================ S2
-    full_n, full_p = (n0, n1), (p0, p1)
-    xj2 = s(gx(S2, 4) - gl / 2 - gd)                     # full -> narrow at c (s3)
+        contact(x, *full_p)
+    # S2: full up to c (s3), narrow from there (MN10 and the keeper)
+    xj2 = s(gx(S2, 4) - gl / 2 - gd)
     assert xj2 - (gx(S2, 3) + gl / 2) >= R("Act.c") - 1e-9
     for y in (full_n, full_p):
         act(a2, xj2, *y)
     act(s(sd(S2, 3) - ac), e2, *nk)
     act(s(sd(S2, 3) - ac), e2, *pk)
-    # contacts (N): VSS, mb full; c, e, VSS narrow; (P): mb, VDD, mb full; c, e, VDD, e narrow
-    contact(sd(S2, 0), *full_n)
-    contact(sd(S2, 2), *full_n)
+    for k in (0, 2):
+        contact(sd(S2, k), *full_n)
     for k in (3, 4, 6):
         contact(sd(S2, k), *nk)
     for k in (0, 1, 2):
         contact(sd(S2, k), *full_p)
     for k in (3, 4, 5, 6):
         contact(sd(S2, k), *pk)
-    g_rb1, g_a, g_tg2, g_tgs, g_ns, g_rb2 = (gx(S2, k) for k in range(1, 7))
-    # RESET_B gates: down to their bridge below the NMOS band
-    for x in (g_rb1, g_rb2):
-        vgate(x, t.bridge_y[0], p_end)
-    poly(g_rb1 - gl / 2, t.bridge_y[0], g_rb2 + gl / 2, t.bridge_y[1])
-    vgate(g_a, n_end, p_end)
-    vgate(g_ns, n_end, p_end)
-
-    def tg_pair(xl, xr, ck_left_n):
-        """Two transmission-gate columns xl, xr.  ck_left_n: the left column's NMOS gate is
-        ckp (S2: MN6 left) -- the ckp GatPoly runs from the left NMOS gate to the right PMOS
-        gate, which goes on up to the ckp bridge; the ckb Metal1 joins the right NMOS pad (T1)
-        and the left PMOS pad (T3).  Otherwise mirrored: ckp from the left PMOS gate (up to
-        the bridge) to the right NMOS gate, ckb from the left NMOS pad to the right PMOS pad."""
-        if ck_left_n:
-            vgate(xl, n_end, yj1)                          # ckp: left N gate up
-            poly(xl - gl / 2, yj0, xr + gl / 2, yj1)
-            vgate(xr, yj0, t.tbridge_y[1])                 # right P gate up to the bridge
-            vgate(xr, n_end, T1)                           # ckb: right N gate to its pad
-            pad_h(xr, T1)
-            vgate(xl, T3, p_end)                           # left P gate from its pad
-            pad_h(xl, T3)
-            m1(c, (xr, T1), (xr, T3), (xl, T3))
-        else:
-            vgate(xl, yj0, t.tbridge_y[1])                 # ckp: left P gate down
-            poly(xl - gl / 2, yj0, xr + gl / 2, yj1)
-            vgate(xr, n_end, yj1)                          # right N gate up
-            vgate(xl, n_end, T1)                           # ckb: left N gate to its pad
-            pad_h(xl, T1)
-            vgate(xr, T3, p_end)                           # right P gate from its pad
-            pad_h(xr, T3)
-            m1(c, (xl, T1), (xl, T3), (xr, T3))
-
-    tg_pair(g_tg2, g_tgs, True)
-
-    # ================================================================ S3
-    xj3a = s(gx(S3, 4) - gl / 2 - gd)                    # full -> narrow at a (s3)
-    xj3b = s(gx(S3, 5) + gl / 2 + gd)                    # narrow -> full at VSS (s5)
+    # S3: full, narrow from a (s3) to VSS (s5), full again
+    xj3a = s(gx(S3, 4) - gl / 2 - gd)
+    xj3b = s(gx(S3, 5) + gl / 2 + gd)
     assert xj3a - (gx(S3, 3) + gl / 2) >= R("Act.c") - 1e-9
     assert gx(S3, 6) - gl / 2 - xj3b >= R("Act.c") - 1e-9
     for y in (full_n, full_p):
@@ -302,100 +269,164 @@ def draw(t):
     for k in (3, 4, 5):
         contact(sd(S3, k), *nk)
         contact(sd(S3, k), *pk)
-    g_si, g_c2d, g_c2c, g_tgm, g_fi, g_qi = (gx(S3, k) for k in range(1, 7))
-    for x in (g_si, g_qi):                               # c: down to its bridge
-        vgate(x, t.bridge_y[0], p_end)
-    poly(g_si - gl / 2, t.bridge_y[0], g_qi + gl / 2, t.bridge_y[1])
-    vgate(g_c2d, n_end, p_end)
-    vgate(g_fi, n_end, t.tpad_y)                          # mb: up to its pad above the band
-    tg_pair(g_c2c, g_tgm, False)
 
-    # ckp bridge above the PMOS band: S1's ckp contact -> MP10 (S2) -> MP1 (S3)
-    poly(S1[0] - ph, t.tbridge_y[0], g_c2c + gl / 2, t.tbridge_y[1])
+    # ================================================================ the ring round the cell
+    c.guard_ring(0.0, c.w)
+
+    # ================================================================ gates
+    g_rb1, g_a, g_mn6, g_mn10, g_sdk, g_rb2 = (gx(S2, k) for k in range(1, 7))
+    g_mn0b = S1[1]
+    g_c1, g_sd1, g_mn1, g_mn5, g_mb, g_c2 = (gx(S3, k) for k in range(1, 7))
+    narrow = {g_mn10, g_sdk, g_rb2, g_mn5, g_mb}          # the 0.30 µm devices
+
+    # shared gates: NMOS pad on NR (endcaps sideways: M1.b over the full NMOS contacts) and
+    # PMOS pad on PR, joined by Metal1 over the ring's top bar, as wide as a Via1 landing on it
+    for x in (g_rb1, g_a, g_sdk, g_rb2, g_c1, g_sd1, g_mb, g_c2):
+        vgate(x, n_end, NR)
+        vgate(x, PR, pk_cap if x in narrow else p_end)
+        pad_h(x, NR)
+        pad_v(x, PR)
+        box1(s(x - w_land), NR, s(x + w_land), PR)
+    # S1: MN0B on the ckb bridge, MN0 bare below; NMOS and PMOS pads joined (CK: the pin bar)
+    vgate(g_mn0b, t.bridge_y[0], NR)
+    vgate(x_ck, n_end, NR)
+    for x in (g_mn0b, x_ck):
+        pad_v(x, NR)
+        pad_v(x, PR)
+        vgate(x, PR, p_end)
+        m1(c, (x, NR), (x, PR))
+    # transmission gates: the gate nearer S1 on the bridges (ckb below, ckp above), the far one
+    # on pads of its own outside the bands (ckp below, ckb above), a Via1 on each
+    for x in (g_mn10, g_mn1):
+        vgate(x, t.bridge_y[0], nk_cap if x in narrow else n_cap)
+        vgate(x, p_low, t.tbridge_y[1])
+    for x in (g_mn6, g_mn5):
+        vgate(x, s(y_ckp - ph), nk_cap if x in narrow else n_cap)
+        vgate(x, p_low, s(t.tpad_y + ph))
+        pad_h(x, y_ckp)
+        via(x, y_ckp, m1_vertical=False, m2_vertical=False)
+        grow_h(x, y_ckp, s(va + 2 * vc))
+        pad_h(x, t.tpad_y)
+        box1(s(x - w_land), t.tpad_y, s(x + w_land), y_ckb)
+        via(x, y_ckb)
+    poly(g_mn10 - gl / 2, t.bridge_y[0], g_mn1 + gl / 2, t.bridge_y[1])      # ckb
+    poly(g_mn10 - gl / 2, t.tbridge_y[0], g_mn1 + gl / 2, t.tbridge_y[1])    # ckp
+    assert g_mn6 + ph + gb <= g_mn10 - gl / 2 + 1e-9 and g_mn5 - ph - gb >= g_mn1 + gl / 2 - 1e-9
+
+    # ================================================================ S1: the two phases
+    y_nk = s((nk[0] + nk[1]) / 2)
+    y_pl, y_pkl = s(ybot_p + w_wire), s(ybot_pk + w_wire)          # along the PMOS contacts' foot
+    # ckb: NMOS contact down to a pad on its bridge right of MN0, across the channel right of the
+    # CK bar to its PMOS contact, up to its Metal2 row
+    x_bp = s(x_ck + gl / 2 + gb + ph)
+    pad_h(x_bp, y_ckp)
+    box1(S1[4] - w_wire, y_ckp - ca / 2, x_bp, nk[0] + cc)
+    m1(c, (S1[4], y_nk), (x_ckb, y_nk), (x_ckb, y_pl), (S1[4], y_pl))
+    box1(S1[4] - w_wire, p1 - cc, S1[4] + w_wire, s(y_ckb + h_land1))
+    via(S1[4], y_ckb)
+    # ckp: NMOS contact down to its Metal2 row, across the channel left of MN0B, PMOS contact up
+    # to a pad on its bridge
+    box1(S1[0] - w_wire, s(y_ckp - hv - vc), S1[0] + w_wire, nk[0] + cc)
+    via(S1[0], y_ckp, m1_vertical=False, m2_vertical=False)
+    m1(c, (S1[0], y_nk), (x_ckp, y_nk), (x_ckp, y_pl), (S1[0], y_pl))
     pad_h(S1[0], t.tpad_y)
-    m1(c, (S1[0], yv_p), (S1[0], t.tpad_y))
+    m1(c, (S1[0], p1 - cc), (S1[0], t.tpad_y))
+    m2(c, (g_mn6, y_ckp), (g_mn5, y_ckp))
+    m2(c, (g_mn6, y_ckb), (g_mn5, y_ckb))
+    # VSS / VDD
+    m1(c, (S1[2], 0), (S1[2], nk[0] + cc))
+    m1(c, (S1[2], p1 - cc), (S1[2], t.H))
+    # CK: the pin bar on MN0/MP0's column
+    ypin = t.m1_track(5)
+    pin_lo, pin_hi = s(ypin - h_land1), s(ypin + h_land1)
+    c.pin("CK", kck, pin_lo, pin_hi, track_y=ypin)
 
-    # ================================================================ supplies
-    for x in (sd(S2, 0), sd(S2, 6), sd(S3, 1), sd(S3, 5)):
-        m1(c, (x, 0), (x, yv_n))
+    # ================================================================ supplies of S2, S3
+    for x, y in ((sd(S2, 0), ytop_n), (sd(S2, 6), ytop_nk), (sd(S3, 1), ytop_n), (sd(S3, 5), ytop_nk)):
+        m1(c, (x, 0), (x, s((n0 + y) / 2)))
     for x in (sd(S2, 1), sd(S2, 5), sd(S3, 1), sd(S3, 5)):
-        m1(c, (x, yv_p), (x, t.H))
+        m1(c, (x, s(p0 + wk / 2)), (x, t.H))
 
-    # ================================================================ Metal2 straps (N row to P row)
-    def strap(x, top=None, narrow_n=True, narrow_p=True, y_n=None):
-        # lower end: Metal2 endcaps sideways (the c row below stays Mn.b clear); upper end
-        # along the strap (the a row's vertical drop passes beside it)
-        y_n = yv_n if y_n is None else y_n
-        via(x, y_n, m1_vertical=True, m2_vertical=False)
-        via(x, yv_p, m1_vertical=True, m2_vertical=True)
-        if narrow_n:
-            landing(x, s(yv_n - hv - vc1), s(yv_n + hv + vc1))
-        if narrow_p:
-            landing(x, s(yv_p - hv - vc1), s(yv_p + hv + vc1))
-        m2(c, (x, y_n), (x, top if top is not None else yv_p))
+    # ================================================================ source/drain across the channel
+    def cross(x_con, x_col, n_lvl, y_p):
+        """Metal1 from the NMOS contact at x_con (Activ n_lvl) through column x_col to the
+        PMOS contact's foot at y_p."""
+        yn = s((n_lvl[0] + n_lvl[1]) / 2)
+        m1(c, (x_con, yn), (x_col, yn), (x_col, y_p), (x_con, y_p))
 
-    strap(sd(S2, 2), narrow_n=False, narrow_p=False)     # mb
-    strap(sd(S2, 3))                                     # c
-    strap(sd(S2, 4))                                     # e
-    # sd: its Via1 in the middle of the full contact column, clear of the c pad below
-    strap(sd(S3, 0), narrow_n=False, narrow_p=False, y_n=s((n0 + n1) / 2))
-    strap(sd(S3, 3), y2_a)                               # a, on up to its Metal2 row
-    strap(sd(S3, 4))                                     # f
-    # e: the PMOS e at S2's end
-    via(sd(S2, 6), yv_p, m1_vertical=True, m2_vertical=False)
-    landing(sd(S2, 6), s(yv_p - hv - vc1), s(yv_p + hv + vc1))
-    m2(c, (sd(S2, 4), yv_p), (sd(S2, 6), yv_p))
-
-    # ================================================================ routes
-    # ckb: Metal1 on T1 from S1's strap to the pairs' NMOS pads
-    via(x_ckb2, T1)
-    m1(c, (x_ckb2, T1), (g_c2c, T1))
-    # RESET_B pin left of S2, joined to MN3/MP3's pad on T2
-    krb = next(k for k in range(SITES) if t.m2_track(k) >= x_ckb2 + m2a + m2b + m2a / 2 - 1e-9)
-    x_rb = t.m2_track(krb)
-    pad_h(g_rb1, T2)
-    m1(c, (x_rb, T2), (g_rb1, T2))
-    c.pin("RESET_B", krb, pin_lo, pin_hi, track_y=ypin)
-    # sd: strap -> MN8/MP8 (S2) and MN1A/MP1A (S3) on T3
-    pad_h(g_ns, T3)
-    pad_h(g_c2d, T3)
-    m1(c, (g_ns, T3), (g_c2d, T3))
-    m1(c, (sd(S3, 0), T3), (sd(S3, 0), yv_p))           # the PMOS sd contact down to T3
-    # a: Metal2 row above the PMOS band, down to MN2/MP2's pad on T3 left of the mb strap
-    x_a2 = s(sd(S2, 2) - m2a - m2b)
-    pad_h(g_a, T3)
-    via(x_a2, T3, m1_vertical=False)
-    m1(c, (x_a2, T3), (g_a, T3))
-    # M1.d: the landing widened to the left; on the right only the pad (one Cnt.a high), so that
-    # it stays M1.b below the mb strap's landing on the PMOS contact
-    la = up((m1_area - (ca / 2 + mc1) * ca) / (va + 2 * vc))
-    box1(s(g_a - la), s(T3 - hv - vc), g_a, s(T3 + hv + vc))
-    m2(c, (x_a2, T3), (x_a2, y2_a), (sd(S3, 3), y2_a))
-    # mb: PMOS contacts (S2 s0, s2) up to a Metal2 row under the VDD rail, to MN4/MP4's pad
-    for x in (sd(S2, 0), sd(S2, 2)):
-        m1(c, (x, yv_p), (x, y2_mb))
-        via(x, y2_mb, m1_vertical=False)
-    # MN4/MP4's pad left of its gate, M1.b clear of the VDD column beside it
-    x_fp = s(sd(S3, 5) - ma / 2 - mb_ - (va / 2 + vc1))
-    assert x_fp + ph >= g_fi - gl / 2                   # the pad reaches the gate line
-    pad_h(x_fp, t.tpad_y)
-    poly(x_fp, s(t.tpad_y - gl / 2), g_fi, s(t.tpad_y + gl / 2))
-    box1(s(x_fp - va / 2 - vc1), s(t.tpad_y - ca / 2), s(x_fp + va / 2 + vc1), s(y2_mb + hv + vc))
-    via(x_fp, y2_mb, m1_vertical=False)
-    m2(c, (sd(S2, 0), y2_mb), (x_fp, y2_mb))
-    # c: S2's c contact down to a Metal2 row below the NMOS band, to the c bridge's pad
-    x_cp = s(sd(S3, 1) - ma / 2 - mb_ - (va / 2 + vc1))
-    pad_h(x_cp, yb)
-    poly(x_cp - ph, t.bridge_y[0], g_si, t.bridge_y[1])
-    via(x_cp, yb, m1_vertical=False, m2_vertical=False)
-    lc = up(m1_area / (va + 2 * vc))                    # M1.d: the landing widened to the left
-    box1(s(x_cp + va / 2 + vc1 - lc), s(yb - hv - vc), s(x_cp + va / 2 + vc1), s(yb + hv + vc))
-    wv = s(va + 2 * vc)
-    box1(s(sd(S2, 3) - wv / 2), s(yb - hv - vc), s(sd(S2, 3) + wv / 2), s(yv_n))
-    via(sd(S2, 3), yb, m1_vertical=False, m2_vertical=False)
-    m2(c, (sd(S2, 3), y2_lo), (x_cp, y2_lo))
-    # Q: contact to contact, the pin bar on its Metal2 track
-    m1(c, (sd(S3, 6), yv_n), (sd(S3, 6), yv_p))
+    clear_padh = s(w_padh + mb_ + w_wire)                # a column beside NR pads
+    clear_pr = s(w_land + mb_ + w_wire)                  # beside a Via1 on a PR pad
+    cross(sd(S2, 2), s(g_a + clear_padh), full_n, y_pl)                     # mb, right of a's pads
+    cross(sd(S2, 3), sd(S2, 3), nk, y_pkl)                                  # c
+    cross(sd(S2, 4), s(g_sdk - max(clear_padh, clear_pr)), nk, y_pkl)       # e, left of sd's
+    x_sd = s(sd(S3, 0) - jog_sd)
+    cross(sd(S3, 0), x_sd, full_n, y_pl)                                    # sd, left of MN7's
+    cross(sd(S3, 3), sd(S3, 3), nk, y_pkl)                                  # a
+    cross(sd(S3, 4), s(g_mb - max(clear_padh, clear_pr)), nk, y_pkl)        # f, left of mb's
+    # Q: contact to contact through the pin bar on the next Metal2 track right of MN12's pads
+    kq = next(k for k in range(SITES)
+              if t.m2_track(k) >= g_c2 + max(w_padh, w_land) + mb_ + w_bar - 1e-9)
+    xq = t.m2_track(kq)
+    yqn, yqp = s((n0 + n1) / 2), s((p0 + p1) / 2)
+    box1(sd(S3, 6) - w_wire, s(yqn - w_wire), xq, s(yqn + w_wire))
+    box1(sd(S3, 6) - w_wire, s(yqp - w_wire), xq, s(yqp + w_wire))
+    box1(s(xq - w_bar), s(yqn - w_wire), s(xq + w_bar), s(yqp + w_wire))
     c.pin("Q", kq, pin_lo, pin_hi, track_y=ypin)
+
+    # ================================================================ ties on the ring's top bar
+    # its middle is farther than LU.d1 along the ring from the ties under the rail: a VSS contact
+    # on the bar near each end, left of MN3/MP3 (from S2's first VSS contact) and right of the
+    # Q bar (from the rail), each half a M1.b from the cell edge
+    y_tie = s((t.ring_top[0] + t.ring_top[1]) / 2)
+    y_tie_top = s(y_tie + ca / 2 + mc1)
+    x_tl, x_tr = s(g_rb1 - clear_padh), s(xq + w_bar + mb_ + w_wire)
+    assert x_tl - w_wire >= mb_ / 2 - 1e-9 and x_tr + w_wire <= c.w - mb_ / 2 + 1e-9
+    for x in (x_tl, x_tr):
+        c.add(g.rect("Cont", x - ca / 2, y_tie - ca / 2, x + ca / 2, y_tie + ca / 2))
+        box1(s(x - w_wire), y_tie_top - ma, s(x + w_wire), y_tie_top)
+    y_l = s(ytop_n - w_wire)                              # along the top of S2's VSS contact
+    m1(c, (sd(S2, 0), y_l), (x_tl, y_l), (x_tl, s(y_tie_top - w_wire)))
+    m1(c, (x_tr, 0), (x_tr, s(y_tie_top - w_wire)))
+
+    # ================================================================ Metal2 of the data nodes
+    def stripe_via(x, y, bottom):
+        """Via1 at row y on the PMOS contact column x, the column as wide as the Via1's landing
+        from the contact's foot (`bottom`) up to it."""
+        box1(s(x - w_land), bottom, s(x + w_land), s(max(y + h_land1, bottom + ma)))
+        via(x, y, m2_vertical=False)
+
+    # RESET_B: from its row up to MN3/MP3's column (Via1 on the c row's level) and to
+    # MN9/MP9's (the column run down over MN9's gate to a Via1 below the c row); the pin bar on
+    # the Metal2 track beside MN9/MP9's column
+    via(g_rb1, y_c)
+    via(g_rb2, y_rbv)
+    box1(s(g_rb2 - w_land), s(y_rbv - h_land1), s(g_rb2 + w_land), NR)
+    m2(c, (g_rb1, y_c), (g_rb1, y_rb), (g_rb2, y_rb), (g_rb2, y_rbv))
+    krb = min(range(SITES), key=lambda k: abs(t.m2_track(k) - g_rb2))
+    assert abs(t.m2_track(krb) - g_rb2) <= w_bar + w_wire                       # on the column
+    assert t.m2_track(krb) + w_bar + mb_ + w_wire <= x_ckp + 1e-9
+    c.pin("RESET_B", krb, pin_lo, pin_hi, track_y=ypin)
+    # c: from its column (S2 s3) to MN7/MP7's and MN12/MP12's columns
+    for x in (sd(S2, 3), g_c1, g_c2):
+        via(x, y_c, m2_vertical=False)
+    m2(c, (sd(S2, 3), y_c), (g_c2, y_c))
+    # sd: MN8/MP8's PMOS pad, its column (S3 s0), MN1A/MP1A's PMOS pad
+    for x in (g_sdk, x_sd, g_sd1):
+        via(x, y_sd, m2_vertical=False)
+    m2(c, (g_sdk, y_sd), (g_sd1, y_sd))
+    # a: its PMOS contact (S3 s3), down onto MN2/MP2's PMOS pad
+    stripe_via(sd(S3, 3), y_a, ybot_pk)
+    m2(c, (sd(S3, 3), y_a), (g_a, y_a), (g_a, PR))
+    via(g_a, PR)
+    # e: between its PMOS contacts (S2 s4, s6)
+    for x in (sd(S2, 4), sd(S2, 6)):
+        stripe_via(x, y_e, ybot_pk)
+    m2(c, (sd(S2, 4), y_e), (sd(S2, 6), y_e))
+    # mb: its PMOS contacts (S2 s0, s2), down onto MN4/MP4's PMOS pad
+    for x in (sd(S2, 0), sd(S2, 2)):
+        stripe_via(x, y_mb, ybot_p)
+    m2(c, (sd(S2, 0), y_mb), (g_mb, y_mb), (g_mb, PR))
+    via(g_mb, PR)
+
     c.rails()
     return c

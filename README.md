@@ -205,9 +205,9 @@ holds it low, and no single window meets both at ss.
 
 **Power grid.** flow/div16/pdn.tcl stacks one cut per layer from the Metal1
 rails to the Metal4 straps with the tech LEF's narrow `Via1_XX_s`/`Via2_XX_s`
-landings: `cideq_msr_div2` runs Metal2 0.325 µm from its VDD rail's centre
-line, and the generated 1 × 2 via array's 0.29 µm tall Metal2 landing came
-0.18 µm from it (kit DRC M2.b, 0.21 µm; the router did not flag it).
+landings: `cideq_msr_div2` ran Metal2 0.325 µm from its VDD rail's centre
+line (its layout before the ring of issue 18; now 0.37 µm from VSS's), and the
+generated 1 × 2 via array's 0.29 µm tall Metal2 landing came 0.18 µm from it (kit DRC M2.b, 0.21 µm; the router did not flag it).
 
 **Phase after reset** (tests/test_div16_reset.py: the Magic-extracted block at
 tt 27 °C, 3 releases at the window's min/middle/max from each of the 4 TSPC
