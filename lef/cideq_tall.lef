@@ -327,8 +327,9 @@ MACRO cideq_msr_div2
       ANTENNAGATEAREA 0.2210 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.345 1.530 1.505 2.530 ;
-        RECT 1.505 1.955 1.785 2.245 ;
+        RECT 4.960 1.530 5.120 1.955 ;
+        RECT 4.935 1.955 5.145 2.245 ;
+        RECT 4.960 2.245 5.120 2.530 ;
     END
   END CK
   PIN Q
@@ -337,9 +338,13 @@ MACRO cideq_msr_div2
     ANTENNADIFFAREA 0.5780 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 9.280 0.790 9.440 1.955 ;
-        RECT 9.255 1.955 9.465 2.245 ;
-        RECT 9.280 2.245 9.440 3.700 ;
+        RECT 8.885 0.790 9.045 1.170 ;
+        RECT 9.045 1.010 9.465 1.170 ;
+        RECT 8.885 1.170 9.045 1.390 ;
+        RECT 9.255 1.170 9.465 3.150 ;
+        RECT 8.885 2.760 9.045 3.150 ;
+        RECT 8.885 3.150 9.045 3.700 ;
+        RECT 9.045 3.150 9.465 3.310 ;
     END
   END Q
   PIN RESET_B
@@ -349,8 +354,18 @@ MACRO cideq_msr_div2
       ANTENNAGATEAREA 0.2990 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.535 1.955 2.745 2.245 ;
-        RECT 2.745 1.980 3.085 2.140 ;
+        RECT 3.360 1.200 3.570 1.580 ;
+        RECT 0.785 1.580 1.045 1.740 ;
+        RECT 3.335 1.580 3.595 1.740 ;
+        RECT 0.810 1.740 1.020 2.400 ;
+        RECT 3.360 1.740 3.570 2.400 ;
+        RECT 3.570 1.955 3.705 2.245 ;
+        RECT 0.835 2.400 0.995 2.530 ;
+        RECT 3.385 2.400 3.545 2.530 ;
+      LAYER Metal2 ;
+        RECT 0.815 1.035 3.365 1.235 ;
+        RECT 3.365 1.035 3.565 1.490 ;
+        RECT 0.815 1.235 1.015 1.945 ;
     END
   END RESET_B
   PIN VDD
@@ -359,11 +374,11 @@ MACRO cideq_msr_div2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 5.170 2.750 5.330 4.880 ;
-        RECT 8.770 2.750 8.930 4.880 ;
+        RECT 3.130 2.750 3.290 4.880 ;
+        RECT 8.375 2.750 8.535 4.880 ;
         RECT 1.090 2.760 1.250 4.880 ;
-        RECT 3.130 2.760 3.290 4.880 ;
-        RECT 6.730 2.760 6.890 4.880 ;
+        RECT 4.705 2.760 4.865 4.880 ;
+        RECT 6.335 2.760 6.495 4.880 ;
         RECT 0.000 4.880 10.080 5.200 ;
     END
   END VDD
@@ -374,112 +389,117 @@ MACRO cideq_msr_div2
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.160 10.080 0.160 ;
-        RECT 1.090 0.160 1.250 1.020 ;
-        RECT 2.620 0.160 2.780 1.390 ;
-        RECT 5.680 0.160 5.840 1.020 ;
-        RECT 6.730 0.160 6.890 1.390 ;
-        RECT 8.770 0.160 8.930 1.020 ;
+        RECT 0.580 0.160 0.740 1.230 ;
+        RECT 3.640 0.160 3.800 1.020 ;
+        RECT 4.705 0.160 4.865 1.020 ;
+        RECT 6.335 0.160 6.495 1.390 ;
+        RECT 8.375 0.160 8.535 1.020 ;
+        RECT 9.645 0.160 9.805 2.160 ;
+        RECT 0.445 1.230 0.740 1.390 ;
+        RECT 0.445 1.390 0.605 2.160 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 4.085 0.365 4.375 0.575 ;
-      RECT 6.120 0.365 6.550 0.575 ;
-      RECT 1.600 0.390 1.950 0.550 ;
-      RECT 1.600 0.550 1.820 0.745 ;
-      RECT 4.125 0.575 4.335 1.175 ;
-      RECT 1.575 0.745 1.820 0.810 ;
-      RECT 3.615 0.745 3.825 1.035 ;
-      RECT 4.635 0.745 4.845 1.175 ;
-      RECT 7.725 0.745 7.935 1.175 ;
-      RECT 8.235 0.745 8.445 1.175 ;
-      RECT 0.580 0.760 0.740 0.810 ;
-      RECT 6.220 0.790 6.380 0.945 ;
-      RECT 0.445 0.810 0.740 1.020 ;
-      RECT 1.575 0.810 1.785 1.035 ;
-      RECT 6.195 0.945 6.405 1.235 ;
-      RECT 0.445 1.020 0.605 2.760 ;
-      RECT 3.640 1.035 3.800 1.390 ;
-      RECT 6.220 1.235 6.380 1.390 ;
-      RECT 1.985 1.515 2.195 1.740 ;
-      RECT 0.835 1.530 0.995 2.530 ;
-      RECT 2.195 1.580 7.705 1.740 ;
-      RECT 1.985 1.740 2.195 1.805 ;
-      RECT 4.405 1.740 4.565 2.385 ;
-      RECT 7.495 1.740 7.655 2.385 ;
-      RECT 3.135 2.360 3.465 2.570 ;
-      RECT 3.465 2.385 3.595 2.545 ;
-      RECT 3.845 2.385 4.565 2.545 ;
-      RECT 4.865 2.385 7.195 2.545 ;
-      RECT 7.495 2.385 8.215 2.545 ;
-      RECT 6.220 2.545 6.380 2.735 ;
-      RECT 1.575 2.735 1.785 3.025 ;
-      RECT 3.615 2.735 3.825 3.025 ;
-      RECT 4.125 2.735 4.335 3.165 ;
-      RECT 4.635 2.735 4.845 3.165 ;
-      RECT 5.655 2.735 5.865 3.165 ;
-      RECT 6.195 2.735 6.405 3.025 ;
-      RECT 7.725 2.735 7.935 3.165 ;
-      RECT 8.235 2.735 8.445 3.165 ;
-      RECT 0.445 2.760 0.740 2.960 ;
-      RECT 2.620 2.760 2.780 4.465 ;
-      RECT 0.580 2.960 0.740 4.160 ;
-      RECT 1.600 3.025 1.760 3.700 ;
-      RECT 3.640 3.025 3.800 4.465 ;
-      RECT 6.220 3.025 6.380 3.700 ;
-      RECT 0.530 4.160 0.790 4.320 ;
-      RECT 8.300 4.160 8.590 4.675 ;
-      RECT 2.555 4.465 2.845 4.675 ;
-      RECT 3.575 4.465 3.865 4.675 ;
+      RECT 1.720 0.365 2.150 0.575 ;
+      RECT 4.130 0.365 4.420 0.575 ;
+      RECT 7.475 0.365 7.905 0.575 ;
+      RECT 5.215 0.390 5.375 1.020 ;
+      RECT 5.375 0.390 5.565 0.550 ;
+      RECT 5.375 0.550 5.435 2.920 ;
+      RECT 4.195 0.575 4.355 0.810 ;
+      RECT 2.110 0.760 2.270 1.655 ;
+      RECT 2.620 0.760 2.780 0.810 ;
+      RECT 7.355 0.760 7.515 2.750 ;
+      RECT 7.865 0.760 8.025 1.020 ;
+      RECT 1.600 0.790 1.760 1.390 ;
+      RECT 5.825 0.790 5.850 2.760 ;
+      RECT 5.850 0.790 5.985 1.390 ;
+      RECT 2.485 0.810 2.780 1.020 ;
+      RECT 4.110 0.810 4.355 1.020 ;
+      RECT 5.435 0.810 5.485 2.920 ;
+      RECT 7.730 0.810 7.865 2.910 ;
+      RECT 1.760 1.010 1.895 1.390 ;
+      RECT 5.690 1.010 5.825 2.920 ;
+      RECT 2.485 1.020 2.645 2.750 ;
+      RECT 4.110 1.020 4.270 2.760 ;
+      RECT 5.325 1.020 5.375 4.305 ;
+      RECT 7.865 1.020 7.890 2.750 ;
+      RECT 1.735 1.390 1.895 2.760 ;
+      RECT 4.450 1.530 4.610 2.530 ;
+      RECT 1.295 1.580 1.555 1.740 ;
+      RECT 2.825 1.580 3.085 1.740 ;
+      RECT 6.030 1.580 6.290 1.740 ;
+      RECT 6.540 1.580 6.800 1.740 ;
+      RECT 8.070 1.580 8.330 1.740 ;
+      RECT 8.580 1.580 8.840 1.740 ;
+      RECT 2.085 1.655 2.295 1.945 ;
+      RECT 1.320 1.740 1.530 2.545 ;
+      RECT 2.850 1.740 3.060 2.545 ;
+      RECT 6.055 1.740 6.265 2.400 ;
+      RECT 6.565 1.740 6.775 2.545 ;
+      RECT 8.095 1.740 8.305 2.545 ;
+      RECT 8.605 1.740 8.815 2.400 ;
+      RECT 2.110 1.945 2.270 3.010 ;
+      RECT 5.665 2.255 5.690 2.545 ;
+      RECT 5.850 2.255 5.875 2.545 ;
+      RECT 6.080 2.400 6.240 2.530 ;
+      RECT 8.630 2.400 8.790 2.530 ;
+      RECT 2.485 2.750 2.805 2.910 ;
+      RECT 3.615 2.750 3.825 3.570 ;
+      RECT 7.330 2.750 7.540 3.160 ;
+      RECT 7.865 2.750 8.025 3.010 ;
+      RECT 0.555 2.760 0.765 3.980 ;
+      RECT 1.575 2.760 1.895 2.920 ;
+      RECT 4.110 2.760 4.355 2.920 ;
+      RECT 5.215 2.760 5.325 4.305 ;
+      RECT 5.825 2.760 5.985 3.700 ;
+      RECT 2.595 2.910 2.805 3.570 ;
+      RECT 1.575 2.920 1.785 3.980 ;
+      RECT 4.195 2.920 4.355 4.160 ;
+      RECT 1.805 4.160 2.065 4.320 ;
+      RECT 4.145 4.160 4.405 4.320 ;
+      RECT 7.560 4.160 7.820 4.320 ;
+      RECT 5.190 4.305 5.400 4.595 ;
+      RECT 1.830 4.320 2.040 4.595 ;
+      RECT 7.585 4.320 7.795 4.595 ;
     LAYER Via1 ;
-      RECT 4.135 0.375 4.325 0.565 ;
-      RECT 6.310 0.375 6.500 0.565 ;
-      RECT 1.585 0.795 1.775 0.985 ;
-      RECT 3.625 0.795 3.815 0.985 ;
-      RECT 4.135 0.795 4.325 0.985 ;
-      RECT 4.645 0.795 4.835 0.985 ;
-      RECT 7.735 0.795 7.925 0.985 ;
-      RECT 8.245 0.795 8.435 0.985 ;
-      RECT 6.205 0.995 6.395 1.185 ;
-      RECT 1.995 1.565 2.185 1.755 ;
-      RECT 3.215 2.370 3.405 2.560 ;
-      RECT 1.585 2.785 1.775 2.975 ;
-      RECT 3.625 2.785 3.815 2.975 ;
-      RECT 4.135 2.785 4.325 2.975 ;
-      RECT 4.645 2.785 4.835 2.975 ;
-      RECT 5.665 2.785 5.855 2.975 ;
-      RECT 6.205 2.785 6.395 2.975 ;
-      RECT 7.735 2.785 7.925 2.975 ;
-      RECT 8.245 2.785 8.435 2.975 ;
-      RECT 2.605 4.475 2.795 4.665 ;
-      RECT 3.625 4.475 3.815 4.665 ;
-      RECT 8.350 4.475 8.540 4.665 ;
+      RECT 1.840 0.375 2.030 0.565 ;
+      RECT 4.180 0.375 4.370 0.565 ;
+      RECT 7.595 0.375 7.785 0.565 ;
+      RECT 3.370 1.250 3.560 1.440 ;
+      RECT 0.820 1.705 1.010 1.895 ;
+      RECT 2.095 1.705 2.285 1.895 ;
+      RECT 6.065 1.705 6.255 1.895 ;
+      RECT 8.615 1.705 8.805 1.895 ;
+      RECT 1.330 2.305 1.520 2.495 ;
+      RECT 2.860 2.305 3.050 2.495 ;
+      RECT 5.675 2.305 5.865 2.495 ;
+      RECT 6.575 2.305 6.765 2.495 ;
+      RECT 8.105 2.305 8.295 2.495 ;
+      RECT 7.340 2.920 7.530 3.110 ;
+      RECT 2.605 3.330 2.795 3.520 ;
+      RECT 3.625 3.330 3.815 3.520 ;
+      RECT 0.565 3.740 0.755 3.930 ;
+      RECT 1.585 3.740 1.775 3.930 ;
+      RECT 1.840 4.355 2.030 4.545 ;
+      RECT 5.200 4.355 5.390 4.545 ;
+      RECT 7.595 4.355 7.785 4.545 ;
     LAYER Metal2 ;
-      RECT 4.085 0.370 6.550 0.570 ;
-      RECT 1.535 0.790 2.190 0.990 ;
-      RECT 3.575 0.790 3.865 0.990 ;
-      RECT 4.085 0.790 4.375 0.990 ;
-      RECT 4.595 0.790 4.885 0.990 ;
-      RECT 7.685 0.790 7.975 0.990 ;
-      RECT 8.195 0.790 8.485 0.990 ;
-      RECT 1.990 0.990 2.190 2.780 ;
-      RECT 3.620 0.990 3.820 3.025 ;
-      RECT 4.130 0.990 4.330 3.025 ;
-      RECT 4.640 0.990 4.840 3.025 ;
-      RECT 6.155 0.990 6.445 1.190 ;
-      RECT 7.730 0.990 7.930 3.435 ;
-      RECT 8.240 0.990 8.440 3.025 ;
-      RECT 6.200 1.190 6.400 3.025 ;
-      RECT 3.210 2.320 3.410 3.235 ;
-      RECT 1.535 2.780 2.190 2.980 ;
-      RECT 4.840 2.780 5.905 2.980 ;
-      RECT 3.210 3.235 7.730 3.435 ;
-      RECT 2.600 4.425 2.800 4.470 ;
-      RECT 3.620 4.425 3.820 4.470 ;
-      RECT 8.345 4.425 8.545 4.715 ;
-      RECT 2.600 4.470 8.345 4.670 ;
-      RECT 2.600 4.670 2.800 4.715 ;
-      RECT 3.620 4.670 3.820 4.715 ;
+      RECT 1.790 0.370 7.835 0.570 ;
+      RECT 2.045 1.700 8.855 1.900 ;
+      RECT 1.325 2.255 1.525 3.115 ;
+      RECT 8.100 2.255 8.300 3.935 ;
+      RECT 2.810 2.300 6.815 2.500 ;
+      RECT 1.525 2.915 7.580 3.115 ;
+      RECT 2.555 3.325 3.865 3.525 ;
+      RECT 0.515 3.735 8.100 3.935 ;
+      RECT 1.835 4.305 2.035 4.350 ;
+      RECT 5.195 4.305 5.395 4.350 ;
+      RECT 7.590 4.305 7.790 4.595 ;
+      RECT 1.835 4.350 7.590 4.550 ;
+      RECT 1.835 4.550 2.035 4.595 ;
+      RECT 5.195 4.550 5.395 4.595 ;
   END
 END cideq_msr_div2
 
