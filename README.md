@@ -95,7 +95,7 @@ database.  Each rule's text is a `check.*` row of the rule table
 | `cideq_tiehi` | 3 | 1.44 × 5.04 | tie-high HI through a PMOS whose gate a diode-connected NMOS holds low (no gate on a rail) |
 | `cideq_tielo` | 3 | 1.44 × 5.04 | tie-low LO, the mirror of `cideq_tiehi`; two cells, since the flow places one tie beside each tied pin |
 | `cideq_buf_16` | 24 | 11.52 × 5.04 | clock buffer: first stage four fingers, output sixteen; the block's output driver (70 fF at ss 125 °C: 54.5 ps 20–80 % slew, the spec's limit 75 ps) |
-| `cideq_msr_div2` | 21 | 10.08 × 5.04 | static master-slave divide-by-2 with asynchronous active-low reset RESET_B (Q = 0 while low, in either CK phase); clocked-inverter master input, NAND reset in master and slave, transmission-gate slave; for the stages that must start in a known phase |
+| `cideq_msr_div2` | 21 | 10.08 × 5.04 | static master-slave divide-by-2 with asynchronous active-low reset RESET_B (Q = 0 while low, in either CK phase); clocked-inverter master input, NAND reset in master and slave, transmission-gate slave; one ptap ring round the whole cell (the six NMOS on CK and its phases ckb, ckp in it); for the stages that must start in a known phase |
 | `cideq_tspc_div2` | 12 | 5.76 × 5.04 | TSPC divide-by-2 (CK → Q), clocked NMOS in a ptap ring; minimum size, for the slower stages |
 | `cideq_tspc_div2_2` | 17 | 8.16 × 5.04 | TSPC divide-by-2 for the input rate: stage-3 pull-up and output inverter ×2, a Q-gated keeper on QB and a leaker on A (lowest toggle rate at ff 125 °C under 1 MHz) |
 | `cideq_tspc_div23` | 31 | 14.88 × 5.04 | TSPC 2/3 dual-modulus prescaler (CK, MC → Q): MC high divides by 3, low by 2, MC sampled on the rising CK edge and acting one edge later; two TSPC flip-flops with the modulus logic in their first stages (NAND(S1, S2), NAND(!S1, MC)), one ptap ring round all four clocked stages, Q buffered; not yet in the divider report or the Liberty (issue 9) |
