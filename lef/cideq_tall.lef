@@ -338,13 +338,11 @@ MACRO cideq_msr_div2
     ANTENNADIFFAREA 0.5780 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 8.885 0.790 9.045 1.170 ;
-        RECT 9.045 1.010 9.465 1.170 ;
-        RECT 8.885 1.170 9.045 1.390 ;
-        RECT 9.255 1.170 9.465 3.150 ;
-        RECT 8.885 2.760 9.045 3.150 ;
-        RECT 8.885 3.150 9.045 3.700 ;
-        RECT 9.045 3.150 9.465 3.310 ;
+        RECT 9.120 0.790 9.280 1.390 ;
+        RECT 9.280 1.230 9.440 1.955 ;
+        RECT 9.255 1.955 9.465 2.245 ;
+        RECT 9.280 2.245 9.440 2.920 ;
+        RECT 9.120 2.760 9.280 3.700 ;
     END
   END Q
   PIN RESET_B
@@ -355,13 +353,13 @@ MACRO cideq_msr_div2
     PORT
       LAYER Metal1 ;
         RECT 3.360 1.200 3.570 1.580 ;
-        RECT 0.785 1.580 1.045 1.740 ;
+        RECT 0.720 1.580 0.835 1.955 ;
+        RECT 0.835 1.580 1.045 1.740 ;
         RECT 3.335 1.580 3.595 1.740 ;
-        RECT 0.810 1.740 1.020 2.400 ;
-        RECT 3.360 1.740 3.570 2.400 ;
-        RECT 3.570 1.955 3.705 2.245 ;
-        RECT 0.835 2.400 0.995 2.530 ;
-        RECT 3.385 2.400 3.545 2.530 ;
+        RECT 0.835 1.740 1.020 1.945 ;
+        RECT 3.385 1.740 3.545 2.530 ;
+        RECT 0.835 1.945 0.995 2.530 ;
+        RECT 0.615 1.955 0.835 2.245 ;
       LAYER Metal2 ;
         RECT 0.815 1.035 3.365 1.235 ;
         RECT 3.365 1.035 3.565 1.490 ;
@@ -375,10 +373,10 @@ MACRO cideq_msr_div2
     PORT
       LAYER Metal1 ;
         RECT 3.130 2.750 3.290 4.880 ;
-        RECT 8.375 2.750 8.535 4.880 ;
+        RECT 8.610 2.750 8.770 4.880 ;
         RECT 1.090 2.760 1.250 4.880 ;
         RECT 4.705 2.760 4.865 4.880 ;
-        RECT 6.335 2.760 6.495 4.880 ;
+        RECT 6.570 2.760 6.730 4.880 ;
         RECT 0.000 4.880 10.080 5.200 ;
     END
   END VDD
@@ -389,117 +387,126 @@ MACRO cideq_msr_div2
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.160 10.080 0.160 ;
-        RECT 0.580 0.160 0.740 1.230 ;
+        RECT 0.580 0.160 0.740 1.390 ;
         RECT 3.640 0.160 3.800 1.020 ;
         RECT 4.705 0.160 4.865 1.020 ;
-        RECT 6.335 0.160 6.495 1.390 ;
-        RECT 8.375 0.160 8.535 1.020 ;
-        RECT 9.645 0.160 9.805 2.160 ;
-        RECT 0.445 1.230 0.740 1.390 ;
-        RECT 0.445 1.390 0.605 2.160 ;
+        RECT 6.570 0.160 6.730 1.390 ;
+        RECT 8.610 0.160 8.770 1.020 ;
+        RECT 9.830 0.160 9.990 2.160 ;
+        RECT 0.090 1.230 0.580 1.390 ;
+        RECT 0.090 1.390 0.250 2.160 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
       RECT 1.720 0.365 2.150 0.575 ;
       RECT 4.130 0.365 4.420 0.575 ;
-      RECT 7.475 0.365 7.905 0.575 ;
+      RECT 7.710 0.365 8.140 0.575 ;
       RECT 5.215 0.390 5.375 1.020 ;
       RECT 5.375 0.390 5.565 0.550 ;
       RECT 5.375 0.550 5.435 2.920 ;
       RECT 4.195 0.575 4.355 0.810 ;
       RECT 2.110 0.760 2.270 1.655 ;
       RECT 2.620 0.760 2.780 0.810 ;
-      RECT 7.355 0.760 7.515 2.750 ;
-      RECT 7.865 0.760 8.025 1.020 ;
+      RECT 7.590 0.760 7.750 2.750 ;
+      RECT 8.100 0.760 8.260 1.020 ;
       RECT 1.600 0.790 1.760 1.390 ;
-      RECT 5.825 0.790 5.850 2.760 ;
-      RECT 5.850 0.790 5.985 1.390 ;
+      RECT 6.060 0.790 6.220 1.390 ;
       RECT 2.485 0.810 2.780 1.020 ;
       RECT 4.110 0.810 4.355 1.020 ;
       RECT 5.435 0.810 5.485 2.920 ;
-      RECT 7.730 0.810 7.865 2.910 ;
+      RECT 7.965 0.810 8.100 2.910 ;
       RECT 1.760 1.010 1.895 1.390 ;
-      RECT 5.690 1.010 5.825 2.920 ;
+      RECT 5.690 1.010 6.060 1.170 ;
       RECT 2.485 1.020 2.645 2.750 ;
       RECT 4.110 1.020 4.270 2.760 ;
-      RECT 5.325 1.020 5.375 4.305 ;
-      RECT 7.865 1.020 7.890 2.750 ;
+      RECT 5.325 1.020 5.375 4.410 ;
+      RECT 8.100 1.020 8.125 2.750 ;
+      RECT 5.690 1.170 5.850 2.665 ;
       RECT 1.735 1.390 1.895 2.760 ;
       RECT 4.450 1.530 4.610 2.530 ;
       RECT 1.295 1.580 1.555 1.740 ;
       RECT 2.825 1.580 3.085 1.740 ;
-      RECT 6.030 1.580 6.290 1.740 ;
-      RECT 6.540 1.580 6.800 1.740 ;
-      RECT 8.070 1.580 8.330 1.740 ;
-      RECT 8.580 1.580 8.840 1.740 ;
+      RECT 6.265 1.580 6.525 1.740 ;
+      RECT 6.890 1.580 7.150 1.740 ;
+      RECT 8.305 1.580 8.565 1.740 ;
+      RECT 8.815 1.580 9.075 1.740 ;
       RECT 2.085 1.655 2.295 1.945 ;
-      RECT 1.320 1.740 1.530 2.545 ;
-      RECT 2.850 1.740 3.060 2.545 ;
-      RECT 6.055 1.740 6.265 2.400 ;
-      RECT 6.565 1.740 6.775 2.545 ;
-      RECT 8.095 1.740 8.305 2.545 ;
-      RECT 8.605 1.740 8.815 2.400 ;
+      RECT 1.345 1.740 1.505 2.255 ;
+      RECT 2.875 1.740 3.035 2.255 ;
+      RECT 6.290 1.740 6.500 1.945 ;
+      RECT 6.940 1.740 7.100 2.255 ;
+      RECT 8.355 1.740 8.515 2.255 ;
+      RECT 8.865 1.740 9.025 2.255 ;
       RECT 2.110 1.945 2.270 3.010 ;
-      RECT 5.665 2.255 5.690 2.545 ;
-      RECT 5.850 2.255 5.875 2.545 ;
-      RECT 6.080 2.400 6.240 2.530 ;
-      RECT 8.630 2.400 8.790 2.530 ;
+      RECT 6.315 1.945 6.475 2.530 ;
+      RECT 1.320 2.255 1.530 2.545 ;
+      RECT 2.850 2.255 3.060 2.545 ;
+      RECT 6.915 2.255 7.125 2.545 ;
+      RECT 8.330 2.255 8.540 2.545 ;
+      RECT 8.840 2.255 9.050 2.545 ;
+      RECT 5.665 2.665 5.875 2.760 ;
       RECT 2.485 2.750 2.805 2.910 ;
-      RECT 3.615 2.750 3.825 3.570 ;
-      RECT 7.330 2.750 7.540 3.160 ;
-      RECT 7.865 2.750 8.025 3.010 ;
-      RECT 0.555 2.760 0.765 3.980 ;
+      RECT 3.615 2.750 3.825 3.825 ;
+      RECT 7.565 2.750 7.775 3.390 ;
+      RECT 8.100 2.750 8.260 3.010 ;
+      RECT 0.555 2.760 0.765 3.825 ;
       RECT 1.575 2.760 1.895 2.920 ;
       RECT 4.110 2.760 4.355 2.920 ;
-      RECT 5.215 2.760 5.325 4.305 ;
-      RECT 5.825 2.760 5.985 3.700 ;
-      RECT 2.595 2.910 2.805 3.570 ;
-      RECT 1.575 2.920 1.785 3.980 ;
+      RECT 5.215 2.760 5.325 4.410 ;
+      RECT 5.665 2.760 6.220 2.920 ;
+      RECT 2.595 2.910 2.805 3.825 ;
+      RECT 1.575 2.920 1.785 3.825 ;
       RECT 4.195 2.920 4.355 4.160 ;
+      RECT 5.665 2.920 5.875 2.955 ;
+      RECT 6.060 2.920 6.220 3.700 ;
       RECT 1.805 4.160 2.065 4.320 ;
       RECT 4.145 4.160 4.405 4.320 ;
-      RECT 7.560 4.160 7.820 4.320 ;
-      RECT 5.190 4.305 5.400 4.595 ;
-      RECT 1.830 4.320 2.040 4.595 ;
-      RECT 7.585 4.320 7.795 4.595 ;
+      RECT 7.795 4.160 8.055 4.320 ;
+      RECT 1.830 4.320 2.040 4.700 ;
+      RECT 7.820 4.320 8.030 4.700 ;
+      RECT 5.190 4.410 5.400 4.700 ;
     LAYER Via1 ;
       RECT 1.840 0.375 2.030 0.565 ;
       RECT 4.180 0.375 4.370 0.565 ;
-      RECT 7.595 0.375 7.785 0.565 ;
+      RECT 7.830 0.375 8.020 0.565 ;
       RECT 3.370 1.250 3.560 1.440 ;
       RECT 0.820 1.705 1.010 1.895 ;
       RECT 2.095 1.705 2.285 1.895 ;
-      RECT 6.065 1.705 6.255 1.895 ;
-      RECT 8.615 1.705 8.805 1.895 ;
+      RECT 6.300 1.705 6.490 1.895 ;
       RECT 1.330 2.305 1.520 2.495 ;
       RECT 2.860 2.305 3.050 2.495 ;
-      RECT 5.675 2.305 5.865 2.495 ;
-      RECT 6.575 2.305 6.765 2.495 ;
-      RECT 8.105 2.305 8.295 2.495 ;
-      RECT 7.340 2.920 7.530 3.110 ;
-      RECT 2.605 3.330 2.795 3.520 ;
-      RECT 3.625 3.330 3.815 3.520 ;
-      RECT 0.565 3.740 0.755 3.930 ;
-      RECT 1.585 3.740 1.775 3.930 ;
-      RECT 1.840 4.355 2.030 4.545 ;
-      RECT 5.200 4.355 5.390 4.545 ;
-      RECT 7.595 4.355 7.785 4.545 ;
+      RECT 6.925 2.305 7.115 2.495 ;
+      RECT 8.340 2.305 8.530 2.495 ;
+      RECT 8.850 2.305 9.040 2.495 ;
+      RECT 5.675 2.715 5.865 2.905 ;
+      RECT 7.575 3.150 7.765 3.340 ;
+      RECT 0.565 3.585 0.755 3.775 ;
+      RECT 1.585 3.585 1.775 3.775 ;
+      RECT 2.605 3.585 2.795 3.775 ;
+      RECT 3.625 3.585 3.815 3.775 ;
+      RECT 1.840 4.460 2.030 4.650 ;
+      RECT 5.200 4.460 5.390 4.650 ;
+      RECT 7.830 4.460 8.020 4.650 ;
     LAYER Metal2 ;
-      RECT 1.790 0.370 7.835 0.570 ;
-      RECT 2.045 1.700 8.855 1.900 ;
-      RECT 1.325 2.255 1.525 3.115 ;
-      RECT 8.100 2.255 8.300 3.935 ;
-      RECT 2.810 2.300 6.815 2.500 ;
-      RECT 1.525 2.915 7.580 3.115 ;
-      RECT 2.555 3.325 3.865 3.525 ;
-      RECT 0.515 3.735 8.100 3.935 ;
-      RECT 1.835 4.305 2.035 4.350 ;
-      RECT 5.195 4.305 5.395 4.350 ;
-      RECT 7.590 4.305 7.790 4.595 ;
-      RECT 1.835 4.350 7.590 4.550 ;
-      RECT 1.835 4.550 2.035 4.595 ;
-      RECT 5.195 4.550 5.395 4.595 ;
+      RECT 1.790 0.370 8.070 0.570 ;
+      RECT 4.375 1.590 5.705 1.700 ;
+      RECT 2.045 1.700 9.045 1.790 ;
+      RECT 2.045 1.790 4.575 1.900 ;
+      RECT 5.505 1.790 8.845 1.900 ;
+      RECT 8.845 1.790 9.045 2.545 ;
+      RECT 1.325 2.255 1.525 3.345 ;
+      RECT 6.920 2.255 7.120 2.910 ;
+      RECT 8.335 2.255 8.535 4.215 ;
+      RECT 2.810 2.300 3.110 2.500 ;
+      RECT 3.110 2.300 3.310 2.710 ;
+      RECT 3.110 2.710 6.920 2.910 ;
+      RECT 1.525 3.145 7.815 3.345 ;
+      RECT 0.515 3.580 1.825 3.780 ;
+      RECT 2.555 3.580 3.865 3.780 ;
+      RECT 0.560 3.780 0.760 4.015 ;
+      RECT 0.560 4.015 8.335 4.215 ;
+      RECT 1.790 4.455 8.070 4.655 ;
   END
 END cideq_msr_div2
 

@@ -69,19 +69,24 @@ and a cross it in straight Metal1.  MP0B takes ckb from MN0B's pad, MN0/MP0 take
 pin bar on their column.
 
 Every source/drain node joins its NMOS and PMOS contacts in Metal1 across the channel, moved
-sideways (up to 0.135 µm) where a neighbour's pads are.  The data nodes run in Metal2 rows: c in
-the channel (1.80 µm) from its column to MN7 and MN12; sd on the PMOS pad row from its column to
-MN1A and MN8; over the PMOS band a, e and mb, a and mb dropping onto MN2's and MN4's PMOS pads;
-RESET_B below the NMOS band, rising to MN3's and MN9's columns.  The rows are spread over the
-room there is, so that no two nodes that switch together in opposite directions (a and mb, c
-and sd) run side by side at the minimum space.  Pins CK, RESET_B, Q: Metal1 bars on Metal2
-tracks with Via1 room on Metal1 track 5.
+sideways (up to 0.37 µm: sd, left of MN7's pads) where a neighbour's pads are.  The data nodes
+run in Metal2: c in the channel (1.80 µm) from its column to MN7's and MN12's columns, stepping
+down under the CK column so that the CK pin keeps a clean Via1 on Metal1 track 5; sd from its
+column over the PMOS band (2.81 µm) down onto MN8's and MN1A's PMOS pads (MN1A's pads sit off
+their gate, away from MN7's c column); a, e, mb spread over the PMOS band between sd's row and
+ckb's, a and mb dropping onto MN2's and MN4's PMOS pads; RESET_B below the NMOS band, rising
+to MN3's and MN9's columns.  c and sd, which switch together in opposite directions, do not run
+side by side.  Pins CK, RESET_B, Q: Metal1 bars on Metal2 tracks with Via1 room on Metal1 track
+5 (RESET_B beside MN3/MP3's column, Q right of MN12/MP12's pads).
 
-What the ring costs in speed (Magic extraction, pre_layout=0, the bench's full-swing highest
-toggle rate at tt 27 °C): 3.32 GHz against 3.67 GHz of the earlier layout, whose inner clocked
-NMOS stood outside any ring.  The channel now carries two pads and a Metal1 column per shared
-gate instead of a straight GatPoly line, and a, mb, c, sd cross S1 in Metal2: their wiring
-capacitance is 12.3 fF together (9.6 fF before), ckb's and ckp's 7.5 fF (5.7 fF).
+What the ring costs in speed (Magic extraction, pre_layout=0): the bench's full-swing highest
+toggle rate is 3.26 GHz at tt 27 °C and 2.0 GHz at ss 1.08 V 125 °C, against 3.67 / 2.27 GHz
+of the earlier layout, whose inner clocked NMOS stood outside any ring (-11 %, -12 %).  The channel
+now carries two pads and a Metal1 column per shared gate instead of a straight GatPoly line,
+and a, mb, c, sd cross S1 in Metal2: their wiring capacitance is 13.4 fF together (9.6 fF
+before), ckb's and ckp's 8.2 fF (5.7 fF).  The clear through the slave keeper while CK is low
+(RESET_B -> e -> c -> Q) is slower by as much: at ss 125 °C Q falls to 50 % 0.51 ns after
+RESET_B (0.47 ns before).
 """
 import math
 
@@ -97,6 +102,11 @@ SITES = 21
 def _up(v):
     """To the grid, upwards."""
     return math.ceil(round(v * 1000, 6) / g.GRID_NM) * g.GRID_NM / 1000
+
+
+def _down(v):
+    """To the grid, downwards."""
+    return math.floor(round(v * 1000, 6) / g.GRID_NM) * g.GRID_NM / 1000
 
 
 def draw(t):
@@ -148,17 +158,16 @@ def draw(t):
     # RESET_B halfway between the ckp and c rows
     y_rb = s((y_ckp + y_c) / 2)
     assert y_rb - y_ckp >= pitch2 - 1e-9 and y_rbv >= y_rb
-    # sd on the PMOS pad row (Via1 on the PMOS pads; Metal2 landings along the row)
+    # the PMOS pad row: Via1 on the PMOS pads, Metal2 landings along the row, Mn.b over c's row
     y_sd = PR
-    assert y_sd - y_c >= pitch2 + (h_land2 - m2a / 2) - 1e-9     # drops onto the pads over c
-    # ckb at the top, above the top pads; mb as high as its Via1 landings on S2's PMOS
-    # contacts stay M1.b below MP6's top pad; e and a one Metal2 pitch below each
-    y_ckb = s(y_sd + 5 * pitch2)
-    assert y_ckb + m2a / 2 <= t.H - rail_top - m2b + 1e-9
-    assert y_ckb + h_land1 <= t.H - rail_top - mb_ + 1e-9
-    y_mb = s(t.tpad_y - ca / 2 - mb_ - h_land1)
-    y_e, y_a = s(y_mb - pitch2), s(y_mb - 2 * pitch2)
-    assert y_a - y_sd >= pitch2 - 1e-9
+    assert y_sd - y_c >= pitch2 + (h_land2 - m2a / 2) - 1e-9
+    # over the PMOS band: sd's leg to MN8/MP8 one Metal2 pitch over the pad row; ckb at the top,
+    # above the top pads (Mn.b under the rail's Metal2, its landings M1.b under the rail); a, e,
+    # mb spread evenly between them
+    y_sdl = s(y_sd + pitch2)
+    y_ckb = s(min(t.H - rail_top - m2b - m2a / 2, t.H - rail_top - mb_ - h_land1))
+    y_a, y_e, y_mb = (_down(y_sdl + k * (y_ckb - y_sdl) / 4) for k in (1, 2, 3))
+    assert y_a - y_sdl >= pitch2 - 1e-9
 
     # ---------------- gate line ends
     n_end = s(n0 - gc)                       # below the NMOS band
@@ -191,9 +200,13 @@ def draw(t):
     x_ckb = s(x_ck + max(w_bar, w_padv) + mb_ + w_wire)   # ckb: right of the CK bar
     # S3 (slave inverter, master input and keeper, output); its sd column, left of MN7's pads,
     # holds a Via1 on the sd row one M1.b right of the ckb column
-    jog_sd = s(w_padh + mb_ + w_wire - cg)
-    s0_3 = max(s(e1 + p.act_act + ac), s(x_ckb + w_wire + mb_ + w_land + jog_sd))
-    a3 = s(s0_3 - ac)
+    x_sd = s(x_ckb + w_wire + mb_ + w_land)
+    # S3 as far right as the Q bar (on the track right of MN12/MP12's pads) lets it: the sd
+    # column then stands farther from MN7/MP7's c column (sd and c switch in opposite directions)
+    xq = max(t.m2_track(k) for k in range(SITES)
+             if t.m2_track(k) + w_bar + mb_ + w_wire + w_wire <= c.w - mb_ / 2 + 1e-9)
+    a3 = s(min(xq - max(w_padh, w_land) - mb_ - w_bar - 11 * cg - ac, c.w - p.ring_in - 12 * cg - 2 * ac))
+    assert a3 >= max(e1 + p.act_act, x_sd + w_land + mb_ + w_wire - ac) - 1e-9
     S3 = strip(a3)
     e3 = s(S3[12] + ac)
     assert e3 <= c.w - p.ring_in + 1e-9, f"cell needs {e3 + p.ring_in} µm, is {c.w}"
@@ -281,12 +294,17 @@ def draw(t):
 
     # shared gates: NMOS pad on NR (endcaps sideways: M1.b over the full NMOS contacts) and
     # PMOS pad on PR, joined by Metal1 over the ring's top bar, as wide as a Via1 landing on it
-    for x in (g_rb1, g_a, g_sdk, g_rb2, g_c1, g_sd1, g_mb, g_c2):
+    # MN1A/MP1A's pads (sd) sit off their gate towards the free node n0/p0, as far as Gat.b
+    # from MN1's gate allows: farther from MN7/MP7's column (c)
+    x_sd1 = s(g_sd1 + 2 * cg - gl / 2 - gb - ph)
+    assert x_sd1 - ph <= g_sd1 + gl / 2
+    for x, xp in ((g_rb1, g_rb1), (g_a, g_a), (g_sdk, g_sdk), (g_rb2, g_rb2), (g_c1, g_c1),
+                  (g_sd1, x_sd1), (g_mb, g_mb), (g_c2, g_c2)):
         vgate(x, n_end, NR)
         vgate(x, PR, pk_cap if x in narrow else p_end)
-        pad_h(x, NR)
-        pad_v(x, PR)
-        box1(s(x - w_land), NR, s(x + w_land), PR)
+        pad_h(xp, NR)
+        pad_v(xp, PR)
+        m1(c, (xp, NR), (xp, PR))
     # S1: MN0B on the ckb bridge, MN0 bare below; NMOS and PMOS pads joined (CK: the pin bar)
     vgate(g_mn0b, t.bridge_y[0], NR)
     vgate(x_ck, n_end, NR)
@@ -308,7 +326,7 @@ def draw(t):
         grow_h(x, y_ckp, s(va + 2 * vc))
         pad_h(x, t.tpad_y)
         box1(s(x - w_land), t.tpad_y, s(x + w_land), y_ckb)
-        via(x, y_ckb)
+        via(x, y_ckb, m2_vertical=False)
     poly(g_mn10 - gl / 2, t.bridge_y[0], g_mn1 + gl / 2, t.bridge_y[1])      # ckb
     poly(g_mn10 - gl / 2, t.tbridge_y[0], g_mn1 + gl / 2, t.tbridge_y[1])    # ckp
     assert g_mn6 + ph + gb <= g_mn10 - gl / 2 + 1e-9 and g_mn5 - ph - gb >= g_mn1 + gl / 2 - 1e-9
@@ -323,7 +341,7 @@ def draw(t):
     box1(S1[4] - w_wire, y_ckp - ca / 2, x_bp, nk[0] + cc)
     m1(c, (S1[4], y_nk), (x_ckb, y_nk), (x_ckb, y_pl), (S1[4], y_pl))
     box1(S1[4] - w_wire, p1 - cc, S1[4] + w_wire, s(y_ckb + h_land1))
-    via(S1[4], y_ckb)
+    via(S1[4], y_ckb, m2_vertical=False)
     # ckp: NMOS contact down to its Metal2 row, across the channel left of MN0B, PMOS contact up
     # to a pad on its bridge
     box1(S1[0] - w_wire, s(y_ckp - hv - vc), S1[0] + w_wire, nk[0] + cc)
@@ -359,18 +377,16 @@ def draw(t):
     cross(sd(S2, 2), s(g_a + clear_padh), full_n, y_pl)                     # mb, right of a's pads
     cross(sd(S2, 3), sd(S2, 3), nk, y_pkl)                                  # c
     cross(sd(S2, 4), s(g_sdk - max(clear_padh, clear_pr)), nk, y_pkl)       # e, left of sd's
-    x_sd = s(sd(S3, 0) - jog_sd)
     cross(sd(S3, 0), x_sd, full_n, y_pl)                                    # sd, left of MN7's
     cross(sd(S3, 3), sd(S3, 3), nk, y_pkl)                                  # a
     cross(sd(S3, 4), s(g_mb - max(clear_padh, clear_pr)), nk, y_pkl)        # f, left of mb's
     # Q: contact to contact through the pin bar on the next Metal2 track right of MN12's pads
-    kq = next(k for k in range(SITES)
-              if t.m2_track(k) >= g_c2 + max(w_padh, w_land) + mb_ + w_bar - 1e-9)
-    xq = t.m2_track(kq)
-    yqn, yqp = s((n0 + n1) / 2), s((p0 + p1) / 2)
+    kq = next(k for k in range(SITES) if abs(t.m2_track(k) - xq) < 1e-9)
+    assert xq >= g_c2 + max(w_padh, w_land) + mb_ + w_bar - 1e-9
+    yqn, yqp = s(ytop_n - w_wire), y_pl                 # along the contacts' inner ends
     box1(sd(S3, 6) - w_wire, s(yqn - w_wire), xq, s(yqn + w_wire))
     box1(sd(S3, 6) - w_wire, s(yqp - w_wire), xq, s(yqp + w_wire))
-    box1(s(xq - w_bar), s(yqn - w_wire), s(xq + w_bar), s(yqp + w_wire))
+    m1(c, (xq, yqn), (xq, yqp))
     c.pin("Q", kq, pin_lo, pin_hi, track_y=ypin)
 
     # ================================================================ ties on the ring's top bar
@@ -379,7 +395,15 @@ def draw(t):
     # Q bar (from the rail), each half a M1.b from the cell edge
     y_tie = s((t.ring_top[0] + t.ring_top[1]) / 2)
     y_tie_top = s(y_tie + ca / 2 + mc1)
-    x_tl, x_tr = s(g_rb1 - clear_padh), s(xq + w_bar + mb_ + w_wire)
+    # the RESET_B pin bar goes on the Metal2 track beside MN3/MP3's column (away from c's row,
+    # which passes MN9/MP9's); the left tie as far left as the edge lets it
+    krb = min(range(SITES), key=lambda k: abs(t.m2_track(k) - g_rb1))
+    x_rb = t.m2_track(krb)
+    assert abs(x_rb - g_rb1) <= w_bar + w_land                                   # on the column
+    x_tl = s(mb_ / 2 + w_wire)                                 # far from the RESET_B bar
+    assert x_tl + w_wire + mb_ <= min(g_rb1 - w_padh, x_rb - w_bar) + 1e-9
+    x_tr = s(c.w - mb_ / 2 - w_wire)                      # as far right as the edge lets it
+    assert x_tr - w_wire - mb_ >= xq + w_bar - 1e-9
     assert x_tl - w_wire >= mb_ / 2 - 1e-9 and x_tr + w_wire <= c.w - mb_ / 2 + 1e-9
     for x in (x_tl, x_tr):
         c.add(g.rect("Cont", x - ca / 2, y_tie - ca / 2, x + ca / 2, y_tie + ca / 2))
@@ -397,23 +421,33 @@ def draw(t):
 
     # RESET_B: from its row up to MN3/MP3's column (Via1 on the c row's level) and to
     # MN9/MP9's (the column run down over MN9's gate to a Via1 below the c row); the pin bar on
-    # the Metal2 track beside MN9/MP9's column
+    # the Metal2 track beside MN3/MP3's column, joined to it
     via(g_rb1, y_c)
     via(g_rb2, y_rbv)
     box1(s(g_rb2 - w_land), s(y_rbv - h_land1), s(g_rb2 + w_land), NR)
     m2(c, (g_rb1, y_c), (g_rb1, y_rb), (g_rb2, y_rb), (g_rb2, y_rbv))
-    krb = min(range(SITES), key=lambda k: abs(t.m2_track(k) - g_rb2))
-    assert abs(t.m2_track(krb) - g_rb2) <= w_bar + w_wire                       # on the column
-    assert t.m2_track(krb) + w_bar + mb_ + w_wire <= x_ckp + 1e-9
     c.pin("RESET_B", krb, pin_lo, pin_hi, track_y=ypin)
+    box1(min(x_rb, g_rb1), NR - ca / 2, max(x_rb, g_rb1), pin_hi)    # bar to column and Via1
+    # c crosses S1 in the channel: over S1 it steps down, leaving the CK column a clean Via1 on
+    # the pin's Metal1 track (its Metal2 landing Mn.b from c's row)
+    h_pin2 = s(hv + R("M2.c"))                            # a Metal2 landing along the row
+    y_c1 = s(ypin - h_pin2 - m2b - m2a / 2)
+    assert y_c1 <= y_c
+    xs0 = s(x_ck - h_land1 - m2b - m2a / 2 - (y_c - y_c1))    # the steps, clear of the landing
+    xs1 = s(x_ck + h_land1 + m2b + m2a / 2 + (y_c - y_c1))
+    assert xs0 - m2a / 2 >= g_rb2 + m2a / 2 + m2b - 1e-9 and xs1 <= x_sd
     # c: from its column (S2 s3) to MN7/MP7's and MN12/MP12's columns
-    for x in (sd(S2, 3), g_c1, g_c2):
+    for x in (sd(S2, 3), g_c1):
         via(x, y_c, m2_vertical=False)
-    m2(c, (sd(S2, 3), y_c), (g_c2, y_c))
-    # sd: MN8/MP8's PMOS pad, its column (S3 s0), MN1A/MP1A's PMOS pad
-    for x in (g_sdk, x_sd, g_sd1):
-        via(x, y_sd, m2_vertical=False)
-    m2(c, (g_sdk, y_sd), (g_sd1, y_sd))
+    via(g_c2, PR)                                         # on the PMOS pad, away from Q's contact
+    m2(c, (sd(S2, 3), y_c), (xs0, y_c), (xs0, y_c1), (xs1, y_c1), (xs1, y_c), (g_c2, y_c), (g_c2, PR))
+    # sd: from its column (S3 s0) over the PMOS band, down onto MN8/MP8's and MN1A/MP1A's
+    # pads (away from c's row: sd and c switch in opposite directions)
+    via(x_sd, y_sdl, m2_vertical=False)
+    via(g_sdk, PR, m2_vertical=False)
+    via(x_sd1, PR)
+    x_sdd = sd(S2, 5)                                     # over MP8/MP9's VDD contact
+    m2(c, (g_sdk, PR), (x_sdd, PR), (x_sdd, y_sdl), (x_sd1, y_sdl), (x_sd1, PR))
     # a: its PMOS contact (S3 s3), down onto MN2/MP2's PMOS pad
     stripe_via(sd(S3, 3), y_a, ybot_pk)
     m2(c, (sd(S3, 3), y_a), (g_a, y_a), (g_a, PR))
@@ -422,10 +456,12 @@ def draw(t):
     for x in (sd(S2, 4), sd(S2, 6)):
         stripe_via(x, y_e, ybot_pk)
     m2(c, (sd(S2, 4), y_e), (sd(S2, 6), y_e))
-    # mb: its PMOS contacts (S2 s0, s2), down onto MN4/MP4's PMOS pad
+    # mb: its PMOS contacts (S2 s0, s2) on e's row, up to its own at s0 (clear of MP6's pad),
+    # down onto MN4/MP4's PMOS pad
     for x in (sd(S2, 0), sd(S2, 2)):
-        stripe_via(x, y_mb, ybot_p)
-    m2(c, (sd(S2, 0), y_mb), (g_mb, y_mb), (g_mb, PR))
+        stripe_via(x, y_e, ybot_p)
+    assert sd(S2, 2) + h_land1 + m2b <= sd(S2, 4) - h_land1 + 1e-9
+    m2(c, (sd(S2, 2), y_e), (sd(S2, 0), y_e), (sd(S2, 0), y_mb), (g_mb, y_mb), (g_mb, PR))
     via(g_mb, PR)
 
     c.rails()
