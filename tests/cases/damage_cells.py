@@ -439,14 +439,18 @@ def plan_pin_move(ly, cell, rule="M1.b"):
     space to the nearest Metal1 of another net straight ahead; the candidates are those
     larger than the rule (so that the just-inside twin is a real move) where the bar, moved to
     rule - grid, stays joined to its own Metal1 and comes closer than the rule to nothing
-    but that neighbour (KLayout's own space check on the moved layer); the smallest move
-    wins.  Returns PinMove (move = space - rule + grid)."""
+    but that neighbour (KLayout's own space check on the moved layer) and leaves no Metal1
+    narrower than M1.a (a bar that is part of a wider column, moved sideways, necks the
+    column: that would be a width damage, not a space one); the smallest move wins.
+    Returns PinMove (move = space - rule + grid)."""
     c = _cell(ly, cell)
     m1, cuts = _region(ly, c, "Metal1"), _cuts(ly, c)
     r = R.nm(rule)
     base = m1.space_check(r)
     if not base.is_empty():
         raise DamageError(f"{cell}: Metal1 already below {rule}")
+    if not m1.width_check(R.nm("M1.a")).is_empty():
+        raise DamageError(f"{cell}: Metal1 already below M1.a")
     cands = []
     for pin, bar in sorted(_pin_bars(ly, c).items()):
         own = m1.interacting(db.Region(bar))
@@ -466,6 +470,8 @@ def plan_pin_move(ly, cell, rule="M1.b"):
                   or near.contains(e.second.p1) and near.contains(e.second.p2) for e in hits.each()]
             if not on or not all(on) or {e.distance() for e in hits.each()} != {r - GRID}:
                 continue                                   # something else came too close
+            if not new.width_check(R.nm("M1.a")).is_empty():
+                continue                                   # the move necks a wire
             cands.append((move, pin, d, s, bar))
     if not cands:
         raise DamageError(f"{cell}: no pin bar can be moved to {rule} - grid alone")
