@@ -327,8 +327,9 @@ MACRO cideq_msr_div2
       ANTENNAGATEAREA 0.2210 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.345 1.530 1.505 2.530 ;
-        RECT 1.505 1.955 1.785 2.245 ;
+        RECT 4.960 1.530 5.120 1.955 ;
+        RECT 4.935 1.955 5.145 2.245 ;
+        RECT 4.960 2.245 5.120 2.530 ;
     END
   END CK
   PIN Q
@@ -337,9 +338,11 @@ MACRO cideq_msr_div2
     ANTENNADIFFAREA 0.5780 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 9.280 0.790 9.440 1.955 ;
+        RECT 9.120 0.790 9.280 1.390 ;
+        RECT 9.280 1.230 9.440 1.955 ;
         RECT 9.255 1.955 9.465 2.245 ;
-        RECT 9.280 2.245 9.440 3.700 ;
+        RECT 9.280 2.245 9.440 2.920 ;
+        RECT 9.120 2.760 9.280 3.700 ;
     END
   END Q
   PIN RESET_B
@@ -349,8 +352,18 @@ MACRO cideq_msr_div2
       ANTENNAGATEAREA 0.2990 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.535 1.955 2.745 2.245 ;
-        RECT 2.745 1.980 3.085 2.140 ;
+        RECT 3.360 1.200 3.570 1.580 ;
+        RECT 0.720 1.580 0.835 1.955 ;
+        RECT 0.835 1.580 1.045 1.740 ;
+        RECT 3.335 1.580 3.595 1.740 ;
+        RECT 0.835 1.740 1.020 1.945 ;
+        RECT 3.385 1.740 3.545 2.530 ;
+        RECT 0.835 1.945 0.995 2.530 ;
+        RECT 0.615 1.955 0.835 2.245 ;
+      LAYER Metal2 ;
+        RECT 0.815 1.035 3.365 1.235 ;
+        RECT 3.365 1.035 3.565 1.490 ;
+        RECT 0.815 1.235 1.015 1.945 ;
     END
   END RESET_B
   PIN VDD
@@ -359,11 +372,11 @@ MACRO cideq_msr_div2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 5.170 2.750 5.330 4.880 ;
-        RECT 8.770 2.750 8.930 4.880 ;
+        RECT 3.130 2.750 3.290 4.880 ;
+        RECT 8.610 2.750 8.770 4.880 ;
         RECT 1.090 2.760 1.250 4.880 ;
-        RECT 3.130 2.760 3.290 4.880 ;
-        RECT 6.730 2.760 6.890 4.880 ;
+        RECT 4.705 2.760 4.865 4.880 ;
+        RECT 6.570 2.760 6.730 4.880 ;
         RECT 0.000 4.880 10.080 5.200 ;
     END
   END VDD
@@ -374,112 +387,126 @@ MACRO cideq_msr_div2
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.160 10.080 0.160 ;
-        RECT 1.090 0.160 1.250 1.020 ;
-        RECT 2.620 0.160 2.780 1.390 ;
-        RECT 5.680 0.160 5.840 1.020 ;
-        RECT 6.730 0.160 6.890 1.390 ;
-        RECT 8.770 0.160 8.930 1.020 ;
+        RECT 0.580 0.160 0.740 1.390 ;
+        RECT 3.640 0.160 3.800 1.020 ;
+        RECT 4.705 0.160 4.865 1.020 ;
+        RECT 6.570 0.160 6.730 1.390 ;
+        RECT 8.610 0.160 8.770 1.020 ;
+        RECT 9.830 0.160 9.990 2.160 ;
+        RECT 0.090 1.230 0.580 1.390 ;
+        RECT 0.090 1.390 0.250 2.160 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 4.085 0.365 4.375 0.575 ;
-      RECT 6.120 0.365 6.550 0.575 ;
-      RECT 1.600 0.390 1.950 0.550 ;
-      RECT 1.600 0.550 1.820 0.745 ;
-      RECT 4.125 0.575 4.335 1.175 ;
-      RECT 1.575 0.745 1.820 0.810 ;
-      RECT 3.615 0.745 3.825 1.035 ;
-      RECT 4.635 0.745 4.845 1.175 ;
-      RECT 7.725 0.745 7.935 1.175 ;
-      RECT 8.235 0.745 8.445 1.175 ;
-      RECT 0.580 0.760 0.740 0.810 ;
-      RECT 6.220 0.790 6.380 0.945 ;
-      RECT 0.445 0.810 0.740 1.020 ;
-      RECT 1.575 0.810 1.785 1.035 ;
-      RECT 6.195 0.945 6.405 1.235 ;
-      RECT 0.445 1.020 0.605 2.760 ;
-      RECT 3.640 1.035 3.800 1.390 ;
-      RECT 6.220 1.235 6.380 1.390 ;
-      RECT 1.985 1.515 2.195 1.740 ;
-      RECT 0.835 1.530 0.995 2.530 ;
-      RECT 2.195 1.580 7.705 1.740 ;
-      RECT 1.985 1.740 2.195 1.805 ;
-      RECT 4.405 1.740 4.565 2.385 ;
-      RECT 7.495 1.740 7.655 2.385 ;
-      RECT 3.135 2.360 3.465 2.570 ;
-      RECT 3.465 2.385 3.595 2.545 ;
-      RECT 3.845 2.385 4.565 2.545 ;
-      RECT 4.865 2.385 7.195 2.545 ;
-      RECT 7.495 2.385 8.215 2.545 ;
-      RECT 6.220 2.545 6.380 2.735 ;
-      RECT 1.575 2.735 1.785 3.025 ;
-      RECT 3.615 2.735 3.825 3.025 ;
-      RECT 4.125 2.735 4.335 3.165 ;
-      RECT 4.635 2.735 4.845 3.165 ;
-      RECT 5.655 2.735 5.865 3.165 ;
-      RECT 6.195 2.735 6.405 3.025 ;
-      RECT 7.725 2.735 7.935 3.165 ;
-      RECT 8.235 2.735 8.445 3.165 ;
-      RECT 0.445 2.760 0.740 2.960 ;
-      RECT 2.620 2.760 2.780 4.465 ;
-      RECT 0.580 2.960 0.740 4.160 ;
-      RECT 1.600 3.025 1.760 3.700 ;
-      RECT 3.640 3.025 3.800 4.465 ;
-      RECT 6.220 3.025 6.380 3.700 ;
-      RECT 0.530 4.160 0.790 4.320 ;
-      RECT 8.300 4.160 8.590 4.675 ;
-      RECT 2.555 4.465 2.845 4.675 ;
-      RECT 3.575 4.465 3.865 4.675 ;
+      RECT 1.720 0.365 2.150 0.575 ;
+      RECT 4.130 0.365 4.420 0.575 ;
+      RECT 7.710 0.365 8.140 0.575 ;
+      RECT 5.215 0.390 5.375 1.020 ;
+      RECT 5.375 0.390 5.565 0.550 ;
+      RECT 5.375 0.550 5.435 2.920 ;
+      RECT 4.195 0.575 4.355 0.810 ;
+      RECT 2.110 0.760 2.270 1.655 ;
+      RECT 2.620 0.760 2.780 0.810 ;
+      RECT 7.590 0.760 7.750 2.750 ;
+      RECT 8.100 0.760 8.260 1.020 ;
+      RECT 1.600 0.790 1.760 1.390 ;
+      RECT 6.060 0.790 6.220 1.390 ;
+      RECT 2.485 0.810 2.780 1.020 ;
+      RECT 4.110 0.810 4.355 1.020 ;
+      RECT 5.435 0.810 5.485 2.920 ;
+      RECT 7.965 0.810 8.100 2.910 ;
+      RECT 1.760 1.010 1.895 1.390 ;
+      RECT 5.690 1.010 6.060 1.170 ;
+      RECT 2.485 1.020 2.645 2.750 ;
+      RECT 4.110 1.020 4.270 2.760 ;
+      RECT 5.325 1.020 5.375 4.410 ;
+      RECT 8.100 1.020 8.125 2.750 ;
+      RECT 5.690 1.170 5.850 2.665 ;
+      RECT 1.735 1.390 1.895 2.760 ;
+      RECT 4.450 1.530 4.610 2.530 ;
+      RECT 1.295 1.580 1.555 1.740 ;
+      RECT 2.825 1.580 3.085 1.740 ;
+      RECT 6.265 1.580 6.525 1.740 ;
+      RECT 6.890 1.580 7.150 1.740 ;
+      RECT 8.305 1.580 8.565 1.740 ;
+      RECT 8.815 1.580 9.075 1.740 ;
+      RECT 2.085 1.655 2.295 1.945 ;
+      RECT 1.345 1.740 1.505 2.255 ;
+      RECT 2.875 1.740 3.035 2.255 ;
+      RECT 6.290 1.740 6.500 1.945 ;
+      RECT 6.940 1.740 7.100 2.255 ;
+      RECT 8.355 1.740 8.515 2.255 ;
+      RECT 8.865 1.740 9.025 2.255 ;
+      RECT 2.110 1.945 2.270 3.010 ;
+      RECT 6.315 1.945 6.475 2.530 ;
+      RECT 1.320 2.255 1.530 2.545 ;
+      RECT 2.850 2.255 3.060 2.545 ;
+      RECT 6.915 2.255 7.125 2.545 ;
+      RECT 8.330 2.255 8.540 2.545 ;
+      RECT 8.840 2.255 9.050 2.545 ;
+      RECT 5.665 2.665 5.875 2.760 ;
+      RECT 2.485 2.750 2.805 2.910 ;
+      RECT 3.615 2.750 3.825 3.825 ;
+      RECT 7.565 2.750 7.775 3.390 ;
+      RECT 8.100 2.750 8.260 3.010 ;
+      RECT 0.555 2.760 0.765 3.825 ;
+      RECT 1.575 2.760 1.895 2.920 ;
+      RECT 4.110 2.760 4.355 2.920 ;
+      RECT 5.215 2.760 5.325 4.410 ;
+      RECT 5.665 2.760 6.220 2.920 ;
+      RECT 2.595 2.910 2.805 3.825 ;
+      RECT 1.575 2.920 1.785 3.825 ;
+      RECT 4.195 2.920 4.355 4.160 ;
+      RECT 5.665 2.920 5.875 2.955 ;
+      RECT 6.060 2.920 6.220 3.700 ;
+      RECT 1.805 4.160 2.065 4.320 ;
+      RECT 4.145 4.160 4.405 4.320 ;
+      RECT 7.795 4.160 8.055 4.320 ;
+      RECT 1.830 4.320 2.040 4.700 ;
+      RECT 7.820 4.320 8.030 4.700 ;
+      RECT 5.190 4.410 5.400 4.700 ;
     LAYER Via1 ;
-      RECT 4.135 0.375 4.325 0.565 ;
-      RECT 6.310 0.375 6.500 0.565 ;
-      RECT 1.585 0.795 1.775 0.985 ;
-      RECT 3.625 0.795 3.815 0.985 ;
-      RECT 4.135 0.795 4.325 0.985 ;
-      RECT 4.645 0.795 4.835 0.985 ;
-      RECT 7.735 0.795 7.925 0.985 ;
-      RECT 8.245 0.795 8.435 0.985 ;
-      RECT 6.205 0.995 6.395 1.185 ;
-      RECT 1.995 1.565 2.185 1.755 ;
-      RECT 3.215 2.370 3.405 2.560 ;
-      RECT 1.585 2.785 1.775 2.975 ;
-      RECT 3.625 2.785 3.815 2.975 ;
-      RECT 4.135 2.785 4.325 2.975 ;
-      RECT 4.645 2.785 4.835 2.975 ;
-      RECT 5.665 2.785 5.855 2.975 ;
-      RECT 6.205 2.785 6.395 2.975 ;
-      RECT 7.735 2.785 7.925 2.975 ;
-      RECT 8.245 2.785 8.435 2.975 ;
-      RECT 2.605 4.475 2.795 4.665 ;
-      RECT 3.625 4.475 3.815 4.665 ;
-      RECT 8.350 4.475 8.540 4.665 ;
+      RECT 1.840 0.375 2.030 0.565 ;
+      RECT 4.180 0.375 4.370 0.565 ;
+      RECT 7.830 0.375 8.020 0.565 ;
+      RECT 3.370 1.250 3.560 1.440 ;
+      RECT 0.820 1.705 1.010 1.895 ;
+      RECT 2.095 1.705 2.285 1.895 ;
+      RECT 6.300 1.705 6.490 1.895 ;
+      RECT 1.330 2.305 1.520 2.495 ;
+      RECT 2.860 2.305 3.050 2.495 ;
+      RECT 6.925 2.305 7.115 2.495 ;
+      RECT 8.340 2.305 8.530 2.495 ;
+      RECT 8.850 2.305 9.040 2.495 ;
+      RECT 5.675 2.715 5.865 2.905 ;
+      RECT 7.575 3.150 7.765 3.340 ;
+      RECT 0.565 3.585 0.755 3.775 ;
+      RECT 1.585 3.585 1.775 3.775 ;
+      RECT 2.605 3.585 2.795 3.775 ;
+      RECT 3.625 3.585 3.815 3.775 ;
+      RECT 1.840 4.460 2.030 4.650 ;
+      RECT 5.200 4.460 5.390 4.650 ;
+      RECT 7.830 4.460 8.020 4.650 ;
     LAYER Metal2 ;
-      RECT 4.085 0.370 6.550 0.570 ;
-      RECT 1.535 0.790 2.190 0.990 ;
-      RECT 3.575 0.790 3.865 0.990 ;
-      RECT 4.085 0.790 4.375 0.990 ;
-      RECT 4.595 0.790 4.885 0.990 ;
-      RECT 7.685 0.790 7.975 0.990 ;
-      RECT 8.195 0.790 8.485 0.990 ;
-      RECT 1.990 0.990 2.190 2.780 ;
-      RECT 3.620 0.990 3.820 3.025 ;
-      RECT 4.130 0.990 4.330 3.025 ;
-      RECT 4.640 0.990 4.840 3.025 ;
-      RECT 6.155 0.990 6.445 1.190 ;
-      RECT 7.730 0.990 7.930 3.435 ;
-      RECT 8.240 0.990 8.440 3.025 ;
-      RECT 6.200 1.190 6.400 3.025 ;
-      RECT 3.210 2.320 3.410 3.235 ;
-      RECT 1.535 2.780 2.190 2.980 ;
-      RECT 4.840 2.780 5.905 2.980 ;
-      RECT 3.210 3.235 7.730 3.435 ;
-      RECT 2.600 4.425 2.800 4.470 ;
-      RECT 3.620 4.425 3.820 4.470 ;
-      RECT 8.345 4.425 8.545 4.715 ;
-      RECT 2.600 4.470 8.345 4.670 ;
-      RECT 2.600 4.670 2.800 4.715 ;
-      RECT 3.620 4.670 3.820 4.715 ;
+      RECT 1.790 0.370 8.070 0.570 ;
+      RECT 4.375 1.590 5.705 1.700 ;
+      RECT 2.045 1.700 9.045 1.790 ;
+      RECT 2.045 1.790 4.575 1.900 ;
+      RECT 5.505 1.790 8.845 1.900 ;
+      RECT 8.845 1.790 9.045 2.545 ;
+      RECT 1.325 2.255 1.525 3.345 ;
+      RECT 6.920 2.255 7.120 2.910 ;
+      RECT 8.335 2.255 8.535 4.215 ;
+      RECT 2.810 2.300 3.110 2.500 ;
+      RECT 3.110 2.300 3.310 2.710 ;
+      RECT 3.110 2.710 6.920 2.910 ;
+      RECT 1.525 3.145 7.815 3.345 ;
+      RECT 0.515 3.580 1.825 3.780 ;
+      RECT 2.555 3.580 3.865 3.780 ;
+      RECT 0.560 3.780 0.760 4.015 ;
+      RECT 0.560 4.015 8.335 4.215 ;
+      RECT 1.790 4.455 8.070 4.655 ;
   END
 END cideq_msr_div2
 
