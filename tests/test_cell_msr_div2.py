@@ -18,8 +18,7 @@ CK is high.  Checks, on the waveforms at the cell's pins:
     RESET_B falls while Q is high, from the moment Q gets there on; Q crosses VDD/2 within
     CLEAR_WITHIN of RESET_B (50 % to 50 %, as a Liberty clear arc: the kit sg13g2_dfrbp_1's,
     at its 18.6 ps input slew into 1-23 fF, is 0.24-0.29 ns at typ 1.20 V 25 °C and
-    0.38-0.46 ns at slow 1.08 V 125 °C; measured here into FO4, CK high/low: 0.15/0.28 ns at
-    tt 27 °C, 0.24/0.46 ns at ss 125 °C);
+    0.38-0.46 ns at slow 1.08 V 125 °C; the test prints what it measures here into FO4);
   * Q before every CK rising and falling edge (at its pin, full swing; a falling edge within
     CLEAR_WITHIN after a RESET_B edge left out) equals the Verilog model
     (cells/msr_div2/msr_div2.v, iverilog) driven by the same CK and RESET_B edges, as
@@ -51,11 +50,13 @@ CLEAR_WITHIN = 0.6e-9            # Q at VDD/2 at most this long after RESET_B (5
 # RESET_B edges: (what, source CK edge it follows in periods, the CK phase it is meant for,
 # offset after that edge in periods); the source edge also waits the clock driver's nominal
 # delay (CK at the cell lags the source by about two inverter delays).  The assertion while
-# CK is low comes early in the phase, so the clear is complete before the next rising edge.
+# CK is low comes early in the phase, so the clear is complete before the next rising edge:
+# 0.12 T after it (the ringed layout of issue 18 clears through the slave keeper to 10 % of VDD
+# in 0.66 ns at ss 125 °C; at 0.15 T the next rising edge came 0.656 ns after RESET_B).
 SCHEDULE = (("release", 3.5, "high", 0.25),     # after rising edge 3: the next rise sets Q
             ("assert", 8.5, "high", 0.25),      # Q is 1 after rising edges 4, 6, 8
             ("release", 12.0, "low", 0.25),
-            ("assert", 15.0, "low", 0.15),      # Q is 1 after rising edges 12, 14
+            ("assert", 15.0, "low", 0.12),      # Q is 1 after rising edges 12, 14
             ("release", 17.5, "high", 0.25))
 DRIVER_DELAY = 0.075e-9
 
@@ -127,6 +128,9 @@ def test_q_is_low_while_reset_is_low(runs, corner, temp):
         start = a
         if k:                                    # RESET_B fell while Q was high
             half = [x for x, d in divbench.crossings(t, q, vdd / 2) if d < 0 and x >= a]
+            if half:
+                print(f"{corner} {temp:g} C: RESET_B falls at {a * 1e9:.3f} ns, Q at VDD/2 "
+                      f"{(half[0] - a) * 1e12:.0f} ps later")
             assert half and half[0] - a <= CLEAR_WITHIN, \
                 f"{corner} {temp:g} C: Q not at VDD/2 within {CLEAR_WITHIN:.2e} s of RESET_B " \
                 f"falling at {a:.4e} s"

@@ -18,8 +18,8 @@ module cideq_msr_div2 (CK, RESET_B, Q);
     else q <= ~q;
   buf (Q, q);
   specify
-    (posedge CK => (Q +: 1'b1)) = (0.296, 0.270);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.479);
-    $recrem(posedge RESET_B, posedge CK, 0.045, 0.056);
+    (posedge CK => (Q +: 1'b1)) = (0.318, 0.287);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.517);
+    $recrem(posedge RESET_B, posedge CK, 0.034, 0.076);
   endspecify
 endmodule

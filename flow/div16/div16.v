@@ -5,9 +5,10 @@
 // The split: an msr stage goes where its input rate keeps the Liberty's margin at ss 1.08 V
 // 125 C.  One TSPC + three msr was routed and timed first: at ss the msr stage at 2 GHz meets
 // its CK min_period by 0.015 ns (0.4848 ns against the 0.500 ns period; the bench's highest
-// toggle rate, 2.27 GHz, is 0.44 ns) but fails its min_pulse_width: the TSPC stage's high
-// pulse is 0.238 ns against the 0.274 ns required (slack -0.036 ns), the low 0.261 against
-// 0.284 (-0.023).  So two TSPC + two msr: at 1 GHz the first msr stage has period and pulse
+// toggle rate then, 2.27 GHz, is 0.44 ns; since the ptap ring of issue 18 it is 2.00 GHz and
+// min_period 0.55 ns) but fails its min_pulse_width: the TSPC stage's high pulse is
+// 0.238 ns against the 0.274 ns required (slack -0.036 ns), the low 0.261 against 0.284
+// (-0.023).  So two TSPC + two msr: at 1 GHz the first msr stage has period and pulse
 // slacks of about 0.5 and 0.19 ns at ss, and cideq_tspc_div2 at 2 GHz (min_period 0.3011 ns,
 // pulse width 0.201 ns at ss) meets both.  The TSPC stages cannot be reset: after a reset
 // the ÷16 phase is fixed relative to clk_d4 (u_tspc2/Q), and relative to clk_div2 it keeps

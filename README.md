@@ -124,9 +124,9 @@ The table is `python -m cideq.sim.sweep --table reports/temp_sweep.csv`:
 
 | cell | corner | fmax -40 °C (50 %) | fmax 27 °C (50 %) | fmax 125 °C (50 %) | fmin -40 °C | fmin 27 °C | fmin 125 °C | E_dut + E_clk at 4 GHz, 27 °C |
 |---|---|---|---|---|---|---|---|---|
-| `cideq_msr_div2` | tt | 3.695 GHz (3.776) | 3.668 GHz (3.777) | 3.618 GHz (3.757) | static | static | static | does not divide |
-| `cideq_msr_div2` | ss | 2.161 GHz (2.181) | 2.192 GHz (2.222) | 2.269 GHz (2.319) | static | static | static | does not divide |
-| `cideq_msr_div2` | ff | 5.718 GHz (5.936) | 5.553 GHz (5.803) | 5.241 GHz (5.538) | static | static | static | 71.42 + 18.63 fJ |
+| `cideq_msr_div2` | tt | 3.268 GHz (3.268) | 3.265 GHz (3.268) | 3.234 GHz (3.249) | static | static | static | does not divide |
+| `cideq_msr_div2` | ss | 1.877 GHz (1.877) | 1.919 GHz (1.919) | 2.000 GHz (2.003) | static | static | static | does not divide |
+| `cideq_msr_div2` | ff | 5.118 GHz (5.147) | 4.976 GHz (5.035) | 4.691 GHz (4.815) | static | static | static | 80.22 + 19.13 fJ |
 | `cideq_tspc_div2` | tt | 5.945 GHz (6.784) | 5.787 GHz (6.632) | 5.506 GHz (6.365) | <0.01 MHz | <0.01 MHz | 0.2387 MHz | 24.13 + 17.82 fJ |
 | `cideq_tspc_div2` | ss | 3.734 GHz (4.201) | 3.695 GHz (4.176) | 3.653 GHz (4.156) | <0.01 MHz | <0.01 MHz | 0.04217 MHz | does not divide |
 | `cideq_tspc_div2` | ff | 8.667 GHz (9.992) | 8.286 GHz (9.622) | 7.629 GHz (8.970) | <0.01 MHz | 0.04521 MHz | 1.389 MHz | 30.18 + 22.15 fJ |
@@ -144,8 +144,11 @@ divider at ff 125 °C, and both ratios to the kit flip-flop.  Against the kit
 flip-flop wired as a divider uses it, `cideq_tspc_div2_2` reaches 1.71 ×
 (ff 125 °C) to 2.01 × (ss 27 °C): at least 1.8 × at every tt and ss point,
 **not at ff** (1.79 / 1.76 / 1.71 × at −40 / 27 / 125 °C; target 1.8 ×,
-issue 5); the static resettable `cideq_msr_div2` reaches 1.08 × (ff 125 °C) to
-1.20 × (ss -40 °C), **below its 1.3 × target everywhere** (issue 8).  Until
+issue 5); the static resettable `cideq_msr_div2` reaches 0.97 × (ff 125 °C) to
+1.04 × (ss -40 °C), **below its 1.3 × target everywhere and slower than the
+kit flip-flop at ff** (0.99 / 0.98 / 0.97 × at −40 / 27 / 125 °C; issue 8):
+the closed ptap ring round its clocked NMOS (issue 18) lengthened its wiring
+and cost it 11–12 % (it reached 1.08–1.20 × before).  Until
 issue 17 the bench also hung four inverter inputs on the flip-flop's Q_N, its
 feedback node, which cost it 18–22 % of its toggle rate: the "≥ 1.8 ×" and
 "≥ 1.3 × (lowest 1.38 ×)" stated then did not hold.  shared/cases/c-kitflop
@@ -197,7 +200,9 @@ fails there at the 2 GHz msr stage: its CK min_period is met by 0.015 ns
 (0.4848 ns against 0.500 ns) but its min_pulse_width is not (high pulse
 0.238 ns against 0.274 ns, slack −0.036 ns; low 0.261 against 0.284).  With
 two TSPC stages the first msr stage runs at 1 GHz (period slack ≈ 0.5 ns,
-pulse-width slack ≈ 0.19 ns at ss).
+pulse-width slack ≈ 0.19 ns at ss).  Since the ptap ring of issue 18 the msr
+stage's ss 125 °C toggle rate is 2.00 GHz (min_period 0.55 ns): at 2 GHz it
+would now miss its period as well.
 
 **Reset.** The user releases `reset_b` from a flop on clk_div2 (the one output
 that runs while the msr stages are held).  spec.csv asks for its change
@@ -205,7 +210,11 @@ that runs while the msr stages are held).  spec.csv asks for its change
 recovery and removal against its own CK from there.  u_msr3's checks (its CK,
 clk_d4, runs through reset) are met at every corner; u_msr4's removal at ss is
 not (tests/unmet.csv): STA times clk_d8 as if it ran through reset, but u_msr3
-holds it low, and no single window meets both at ss.
+holds it low, and no single window meets both at ss.  With the ringed
+`cideq_msr_div2` (issue 18: slower clock-to-Q and output edge) u_msr4's removal
+slack at ss fell from −0.146 to −0.213 ns, q4's slew at ss from 0.109 to
+0.117 ns, and q4's slew misses at tt by 1 ps (all_cells: q4 at tt on the limit,
+u_msr4's removal at tt −0.007 ns); each is a row of tests/unmet.csv.
 
 **Power grid.** flow/div16/pdn.tcl stacks one cut per layer from the Metal1
 rails to the Metal4 straps with the tech LEF's narrow `Via1_XX_s`/`Via2_XX_s`

@@ -70,21 +70,21 @@ Limits at each corner (ns, pF; from the committed files):
 | cideq_tall_typ_1p20V_27C.lib | `cideq_buf_1` | — | — | — | Y 0.019786 pF | 0.0974 ns |
 | cideq_tall_typ_1p20V_27C.lib | `cideq_buf_4` | — | — | — | Y 0.079827 pF | 0.0974 ns |
 | cideq_tall_typ_1p20V_27C.lib | `cideq_buf_16` | — | — | — | Y 0.309677 pF | 0.0974 ns |
-| cideq_tall_typ_1p20V_27C.lib | `cideq_msr_div2` | 0.2999 ns | 0.1629 ns | 2.3976 ns | Q 0.017297 pF | 0.0974 ns |
+| cideq_tall_typ_1p20V_27C.lib | `cideq_msr_div2` | 0.3369 ns | 0.1819 ns | 2.3976 ns | Q 0.016219 pF | 0.0974 ns |
 | cideq_tall_slow_1p08V_125C.lib | `cideq_inv_1` | — | — | — | Y 0.018594 pF | 0.1482 ns |
 | cideq_tall_slow_1p08V_125C.lib | `cideq_tspc_div2` | 0.3011 ns | 0.1532 ns | 2.1742 ns | Q 0.018815 pF | 0.1482 ns |
 | cideq_tall_slow_1p08V_125C.lib | `cideq_tspc_div2_2` | 0.2907 ns | 0.1371 ns | 2.3976 ns | Q 0.03325 pF | 0.1482 ns |
 | cideq_tall_slow_1p08V_125C.lib | `cideq_buf_1` | — | — | — | Y 0.019385 pF | 0.1482 ns |
 | cideq_tall_slow_1p08V_125C.lib | `cideq_buf_4` | — | — | — | Y 0.078265 pF | 0.1482 ns |
 | cideq_tall_slow_1p08V_125C.lib | `cideq_buf_16` | — | — | — | Y 0.302316 pF | 0.1482 ns |
-| cideq_tall_slow_1p08V_125C.lib | `cideq_msr_div2` | 0.4848 ns | 0.26 ns | 2.3976 ns | Q 0.016773 pF | 0.1482 ns |
+| cideq_tall_slow_1p08V_125C.lib | `cideq_msr_div2` | 0.55 ns | 0.2904 ns | 2.3976 ns | Q 0.015595 pF | 0.1482 ns |
 | cideq_tall_fast_1p32V_m40C.lib | `cideq_inv_1` | — | — | — | Y 0.016195 pF | 0.0557 ns |
 | cideq_tall_fast_1p32V_m40C.lib | `cideq_tspc_div2` | 0.1269 ns | 0.0697 ns | 0.4709 ns | Q 0.01655 pF | 0.0557 ns |
 | cideq_tall_fast_1p32V_m40C.lib | `cideq_tspc_div2_2` | 0.1189 ns | 0.0647 ns | 0.5826 ns | Q 0.028301 pF | 0.0557 ns |
 | cideq_tall_fast_1p32V_m40C.lib | `cideq_buf_1` | — | — | — | Y 0.017399 pF | 0.0557 ns |
 | cideq_tall_fast_1p32V_m40C.lib | `cideq_buf_4` | — | — | — | Y 0.069904 pF | 0.0557 ns |
 | cideq_tall_fast_1p32V_m40C.lib | `cideq_buf_16` | — | — | — | Y 0.267982 pF | 0.0557 ns |
-| cideq_tall_fast_1p32V_m40C.lib | `cideq_msr_div2` | 0.1924 ns | 0.1072 ns | 2.3976 ns | Q 0.013788 pF | 0.0557 ns |
+| cideq_tall_fast_1p32V_m40C.lib | `cideq_msr_div2` | 0.2149 ns | 0.1183 ns | 2.3976 ns | Q 0.012576 pF | 0.0557 ns |
 
 ## Reset (`cideq_msr_div2`)
 
@@ -97,11 +97,11 @@ the "reset" section of `cideq/liberty/char.py`).
 | entry | where | method |
 |---|---|---|
 | `ff` `clear : "!RESET_B"` | cell | Q's flip-flop is cleared while RESET_B is low |
-| clear arc (`timing_type clear`, `positive_unate`; `cell_fall`, `fall_transition`) | Q, related RESET_B; RESET_B slew (the inverter's 5 slews) × Q load | RESET_B released, one CK pulse sets Q, then with **CK low** RESET_B falls: 50 % RESET_B to 50 % Q, Q's 20–80 % fall.  CK low is the slower phase: the slave keeper (0.30 µm devices) pulls Q's node then, with CK high the master NAND through the slave's input gate (tt, extracted, 0.3294 ns and 23.4 fF: 0.48 against 0.31 ns; 18.6 ps and 1 fF: 0.21 against 0.11 ns); xsim compares with the slower of both phases at each point |
+| clear arc (`timing_type clear`, `positive_unate`; `cell_fall`, `fall_transition`) | Q, related RESET_B; RESET_B slew (the inverter's 5 slews) × Q load | RESET_B released, one CK pulse sets Q, then with **CK low** RESET_B falls: 50 % RESET_B to 50 % Q, Q's 20–80 % fall.  CK low is the slower phase: the slave keeper (0.30 µm devices) pulls Q's node then, with CK high the master NAND through the slave's input gate (tt, extracted, 0.3294 ns and 23.4 fF: 0.48 against 0.31 ns; 18.6 ps and 1 fF: 0.21 against 0.11 ns; measured on the layout before the ptap ring of issue 18); xsim compares with the slower of both phases at each point |
 | `recovery_rising` | RESET_B, related CK; RESET_B slew (0.0186, 0.3294, 1.263 ns) × CK slew (0.0186, 0.174, 0.6408 ns) | the latest release (RESET_B 50 %) ahead of a rising CK edge (CK 50 %) at which that edge still toggles Q: Q reaches 90 % of VDD within 1.10 × (`PUSHOUT`) the CK→Q time (CK 50 % to Q 90 %) of a release whose ramp ends 0.15 ns before CK's begins.  Negative: a release after the edge that still toggles |
 | `removal_rising` | as recovery | the earliest release after a rising CK edge at which Q stays below 10 % of VDD through the edge and the release, watched 1 ns after the later of the two |
 | | | both: one bisection on the release time over ±(0.15 ns + half the two ramps) (`search_release`): each run, at the middle of the wider bracket, narrows every bracket its outcome bears on (a release that holds Q at 0 does not toggle it), until each bracket is 2 span / 2⁹ wide (0.7 ps at 18.6 ps slews, 6.8 ps at the slowest) — at most 18 runs, 14–17 seen at tt, against 18 for two separate bisections (and two end runs, not four); both ends run and checked first (a boundary outside stops the characterization), Q on 12 fF (FO4). The value is the passing end + 10 ps + 3 % of (RESET_B + CK slew) (`reset_margin`): the independent bench's real edges put the boundary up to 25 ps (2 % of a 1.29 ns RESET_B slew, ss) later than the ramps' |
-| `min_pulse_width` (`fall_constraint`: a low pulse) | RESET_B, the inverter's 5 slews | 1.10 (`PERIOD_MARGIN`) × the shortest RESET_B low pulse (50 % to 50 %) after which Q has fallen below 10 % of VDD and stays there (1 ns), with CK low, the phase that needs the longer pulse (tt: 0.19 against 0.10 ns at 18.6 ps); 9-step geometric bisection between 5 ps and 1 ns + two ramps |
+| `min_pulse_width` (`fall_constraint`: a low pulse) | RESET_B, the inverter's 5 slews | 1.10 (`PERIOD_MARGIN`) × the shortest RESET_B low pulse (50 % to 50 %) after which Q has fallen below 10 % of VDD and stays there (1 ns), with CK low, the phase that needs the longer pulse (tt: 0.19 against 0.10 ns at 18.6 ps, on the layout before the ptap ring of issue 18); 9-step geometric bisection between 5 ps and 1 ns + two ramps |
 | capacitance, `rise/fall_capacitance` | RESET_B | charge from RESET_B's source over its fall (the clear) and its rise (the release) / VDD, at the clear table's middle point |
 | `max_transition` | RESET_B | the table's largest slew, 1.263 ns |
 | leakage `when` over CK, RESET_B, Q | cell | the divider's four (CK, Q) states with RESET_B high, then RESET_B low for 7 more groups: `!CK&!RESET_B&!Q`, `CK&!RESET_B&!Q` (the leakage section) |
@@ -111,9 +111,9 @@ reset-table lib/*.lib`):
 
 | file | cell | RESET_B->Q cell_fall (18.6 ps, 1 fF / mid) | recovery (first / mid) | removal (first / mid) | RESET_B min_pulse_width (18.6 ps) | RESET_B capacitance |
 |---|---|---|---|---|---|---|
-| cideq_tall_typ_1p20V_27C.lib | `cideq_msr_div2` | 0.2128 / 0.4786 ns | 0.0083 / 0.0451 ns | 0.05 / 0.0562 ns | 0.2078 ns | 0.004141 pF |
-| cideq_tall_slow_1p08V_125C.lib | `cideq_msr_div2` | 0.3454 / 0.7079 ns | 0.0111 / 0.054 ns | 0.0755 / 0.074 ns | 0.3293 ns | 0.004077 pF |
-| cideq_tall_fast_1p32V_m40C.lib | `cideq_msr_div2` | 0.1327 / 0.3312 ns | 0.0083 / 0.0429 ns | 0.0352 / 0.0451 ns | 0.1325 ns | 0.0043 pF |
+| cideq_tall_typ_1p20V_27C.lib | `cideq_msr_div2` | 0.2364 / 0.517 ns | -0.0009 / 0.034 ns | 0.0592 / 0.0763 ns | 0.2307 ns | 0.004652 pF |
+| cideq_tall_slow_1p08V_125C.lib | `cideq_msr_div2` | 0.3799 / 0.767 ns | -0.003 / 0.0384 ns | 0.091 / 0.103 ns | 0.3656 ns | 0.004641 pF |
+| cideq_tall_fast_1p32V_m40C.lib | `cideq_msr_div2` | 0.1483 / 0.3562 ns | 0.0026 / 0.034 ns | 0.0422 / 0.0585 ns | 0.1471 ns | 0.00481 pF |
 
 **How OpenSTA sees them** (tests/test_liberty_limits.py, ss and ff, 1 % or 1 ps past
 each limit fails, as far inside passes):
