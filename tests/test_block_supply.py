@@ -5,7 +5,8 @@ and VSS label joined to the block's pin of that name by metal and vias alone.
 
 Damaged copies of each routed block's final GDS (tests/cases/damage_supply.py), hierarchy kept:
 every via stack of one rail removed (the case; VSS and VDD), the same with one stack left (just
-inside: still joined), and one cell's rail segment cut at both ends (VSS and VDD)."""
+inside: still joined), and one logic cell's rail segment cut at both ends (VSS and VDD; on a rail
+between two rows the segment takes in the other row's cells up to a common cell edge)."""
 import subprocess
 import sys
 from pathlib import Path
@@ -74,13 +75,17 @@ def test_one_stack_left_still_joins_the_rail(routed, tmp_path, top, supply):
 @pytest.mark.parametrize("supply", ["VSS", "VDD"])
 @pytest.mark.parametrize("top", sorted(BLOCKS))
 def test_one_cell_cut_off_fails(routed, tmp_path, top, supply):
-    """One cell's rail segment cut at both ends (the issue's u_msr4 case): that cell, no other."""
+    """One logic cell's rail cut off (the issue's u_msr4 case) on whatever rail the placement
+    gives it: on an edge rail of the core its own segment, on a rail between rows the shortest
+    segment whose ends are cell edges in both rows (damage_supply.rail_span).  One problem,
+    naming exactly the cells in the segment, the logic cell among them."""
     gds, info = dmg.cell_cut_off(routed[top], tmp_path / "cell.gds", None, top, supply)
+    assert any(not m.startswith(("cideq_fill", "cideq_tap")) for m, _ in info["cells"]), info
     rc, out = _signoff(gds, top)
     problems = [ln for ln in out.splitlines() if ln.startswith("supply: ") and "problem(s)" not in ln]
     assert rc == 1 and len(problems) == 1, out
-    assert problems[0].endswith(f"1 cell(s) on a metal net not joined to the block's {supply} pin: "
-                                f"{_named(info['cells'])}"), out
+    assert problems[0].endswith(f"{len(info['cells'])} cell(s) on a metal net not joined to the "
+                                f"block's {supply} pin: {_named(info['cells'])}"), out
 
 
 def test_missing_pin_and_short_are_problems(tmp_path):
@@ -101,3 +106,20 @@ def test_missing_pin_and_short_are_problems(tmp_path):
     ly.write(str(p))
     problems, _ = check.supply_opens(p, "blk")
     assert any("one metal net (short)" in x for x in problems)
+
+
+def test_rail_span_ends_on_cell_edges_of_every_row():
+    """damage_supply.rail_span: a cell alone on an edge rail keeps its own span; on a rail
+    between two rows the span grows over the cells that straddle an end, on either row, until
+    both ends are cell edges in both rows."""
+    import klayout.db as db
+    below = [(None, db.Box(0, 0, 400, 100)), (None, db.Box(400, 0, 1000, 100)),
+             (None, db.Box(1000, 0, 1400, 100))]
+    assert dmg.rail_span(below, 400, 1000) == (400, 1000)
+    above = [(None, db.Box(0, 100, 600, 200)), (None, db.Box(600, 100, 1000, 200)),
+             (None, db.Box(1000, 100, 1400, 200))]
+    assert dmg.rail_span(below + above, 400, 1000) == (0, 1000)
+    assert dmg.rail_span(below + above, 1000, 1400) == (1000, 1400)
+    stagger = [(None, db.Box(0, 100, 200, 200)), (None, db.Box(200, 100, 1200, 200)),
+               (None, db.Box(1200, 100, 1400, 200))]
+    assert dmg.rail_span(below + stagger, 400, 1000) == (0, 1400)

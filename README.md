@@ -172,7 +172,7 @@ feedback node, which cost it 18–22 % of its toggle rate: the "≥ 1.8 ×" and
 | Liberty | three corners (docs/liberty.md): OpenSTA reads each; one arc per cell (and for `cideq_msr_div2` its clear arc, recovery, removal and both pulse widths) re-simulated within max(5 %, 2 ps); a fresh characterization within 1 % (0.5 ps) (tables simulated afresh, each searched limit confirmed by a two-run bracket of its search, the search itself where the bracket does not hold); Verilog `specify` delays (and `$recrem`) from the typical file | tests/test_liberty_committed.py, tests/test_liberty_format.py |
 | clock and reset limits | `min_period`, `min_pulse_width`, CK `max_transition`, output `max_capacitance` measured per corner; RESET_B's recovery, removal and low pulse width (`cideq_msr_div2`, docs/liberty.md "Reset"); OpenSTA at ss and ff: 1 % past each fails, 1 % inside passes | tests/test_liberty_limits.py |
 | Liberty cross-check | `cideq.liberty.xsim`, a separately written bench (a ramp through `cideq_inv_1`, thresholds from the file): every entry type at every corner, the bounds (min_period, pulse widths, max_transition, recovery, removal) simulated at their bracket ends; damaged copies fail; each new tolerance and each bound's end just past fails and just inside passes | tests/test_liberty_xsim.py, tests/cases/damage_liberty.py |
-| block | div16 (below: `cideq_buf_4` on the input, `cideq_tspc_div2_2`, `cideq_tspc_div2`, two `cideq_msr_div2` on `reset_b`, a `cideq_buf_16` on each output, taps, fill) through ORFS on `CideqTallSite`; the routed block holds exactly the instances of div16.v; merged GDS clean in the kit DRC, in `cideq check tall` and matching in the kit LVS; every placed cell's VDD and VSS joined to the block's pins by metal and vias alone (`check.py supply`: the kit LVS joins every ptap to one substrate net and so passes a rail cut off from the grid); shared/cases/c-vss-open (every via stack of one rail removed, VSS and VDD) and one cell's rail segment cut at both ends fail, with one stack left it passes; taps on rows of any length.  A second block, all_cells (shared/cases/c-block-all: the div16 chain plus `cideq_inv_1`, `cideq_buf_1`, `cideq_tiehi`, `cideq_tielo`), places every row cell that has Liberty views; the same flow and checks route it, DRC, LVS, check tall, supply and STA it (below), and it holds exactly its netlist's instances by name, taps and fill: the tie cells are ours (config.mk), no kit cell.  `cideq_tspc_div23` has no Liberty yet and is in no routed block | flow/div16/run.sh, tests/test_flow_div16.py, tests/test_block_supply.py, tests/test_flow_all_cells.py, tests/cases/damage_supply.py, tests/test_flow_taps.py, tests/test_check_tall_block.py |
+| block | div16 (below: `cideq_buf_4` on the input, `cideq_tspc_div2_2`, `cideq_tspc_div2`, two `cideq_msr_div2` on `reset_b`, a `cideq_buf_16` on each output, taps, fill) through ORFS on `CideqTallSite`; the routed block holds exactly the instances of div16.v; merged GDS clean in the kit DRC, in `cideq check tall` and matching in the kit LVS; every placed cell's VDD and VSS joined to the block's pins by metal and vias alone (`check.py supply`: the kit LVS joins every ptap to one substrate net and so passes a rail cut off from the grid); shared/cases/c-vss-open (every via stack of one rail removed, VSS and VDD) and one logic cell's rail cut off (its own segment cut at both ends on an edge rail; on a rail between two rows the shortest segment whose ends are cell edges in both rows, wherever the placer put the cell) fail, naming exactly the cells cut off, with one stack left it passes; taps on rows of any length.  A second block, all_cells (shared/cases/c-block-all: the div16 chain plus `cideq_inv_1`, `cideq_buf_1`, `cideq_tiehi`, `cideq_tielo`), places every row cell that has Liberty views; the same flow and checks route it, DRC, LVS, check tall, supply and STA it (below), and it holds exactly its netlist's instances by name, taps and fill: the tie cells are ours (config.mk), no kit cell.  `cideq_tspc_div23` has no Liberty yet and is in no routed block | flow/div16/run.sh, tests/test_flow_div16.py, tests/test_block_supply.py, tests/test_flow_all_cells.py, tests/cases/damage_supply.py, tests/test_flow_taps.py, tests/test_check_tall_block.py |
 | block timing | flow/div16/spec.csv writes the SDC and derates; STA at ss/tt/ff with Liberty and SPEF (OpenRCX max/nom/min) per corner: every msr RESET_B's recovery and removal (reset_b's input delay relative to clk_d2), every divider CK's pulse width and period, slews and capacitances; what STA used equals the spec (damaged copies fail) and the spec says how every port of the block is timed (all_cells' y_aux, tie_hi, tie_lo: a clock and two constants, no output delay; a spec without one of their rows fails); every violation is a row of tests/unmet.csv under its block's own figure and issue ("div16 STA ..." issue 6, "all_cells STA ..." issue 22) and every such row a violation; each "worst slack" line names the endpoint with the smallest slack (shared/cases/c-worst-slack: two unequal endpoints in both orders for min_period, recovery and max_slew; a copy of check.py patched to take the largest fails them) | flow/div16/sta.tcl, flow/div16/check.py, tests/test_div16_spec.py, tests/test_flow_all_cells.py, tests/test_case_worst_slack.py, tests/cases/worst_slack.py |
 | block reset | the extracted block (Magic, every cell of div16.v) at tt 27 °C: after every release of reset_b in the spec's window, from all four TSPC start states, the ÷16 output has one phase relative to clk_d4; an msr stage left out of the reset changes it | tests/test_div16_reset.py, cideq/sim/block.py |
 
