@@ -17,7 +17,7 @@ from pathlib import Path
 import pytest
 
 import damage_div16_spec as damage
-from block_runs import ROW_ONLY, assert_block_passes, load_module
+from block_runs import ROW_ONLY, assert_block_passes, load_module, tt_spec
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "fixtures" / "c-block-all"
@@ -134,11 +134,9 @@ def test_flow_reads_the_design_and_netlist():
 def test_sta_rows_are_the_designs_own(run_dir):
     """A violation of all_cells is met by an "all_cells STA" row of issue 22 only: not by the
     same row under issue 6, nor by div16's row of the same check."""
-    rows = [r for r in SPEC.read_text().splitlines(True)
-            if not r.startswith(("corner,ss", "corner,ff", "derate,ss", "derate,ff"))]
-    (run_dir / "spec_tt.csv").write_text("".join(rows))
+    s = tt_spec(spec, run_dir)                    # writes run_dir/spec_tt.csv
     d = damage.synthetic_sta(run_dir / "sta", slew_slack=-0.02)
-    lines, violations, misses = check.sta_findings(d, spec.load(run_dir / "spec_tt.csv"), "all_cells")
+    lines, violations, misses = check.sta_findings(d, s, "all_cells")
     fig = "all_cells STA tt max_slew clk_div2"
     assert set(violations) == {fig} and not misses
     row = ("max slew <= 0.075 ns", "0.095 ns (slack -0.020 ns)")
@@ -200,7 +198,6 @@ def test_sta_violations_are_the_unmet_rows(routed):
     lines, violations, misses = check.sta_findings(STA_DIR, s, "all_cells")
     rows = check.sta_unmet(UNMET, "all_cells")
     assert misses == [], "\n".join(lines + misses)
-    assert set(violations) == set(rows), "\n".join(check.sta_unmet_problems(violations, rows, design="all_cells"))
     assert check.sta_unmet_problems(violations, rows, design="all_cells") == []
     with open(UNMET, newline="") as f:
         for r in csv.DictReader(f):

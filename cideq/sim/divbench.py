@@ -630,28 +630,27 @@ def model_ties(d: Dut) -> dict:
             if net in ("vdd", "vss") and port not in ("VDD", "VSS")}
 
 
-def reference(d: Dut) -> list:
-    """The Verilog model's Q before each rising edge (NCYC + MAX_PHASE long), with the
-    inputs the bench ties held at the same level."""
+def _model_of(d: Dut, model=None):
+    """(file, module, ties) of the Verilog model the bench compares `d` with: `model` (file,
+    module) in place of the DUT's own where given (a test's stand-in), else the DUT's, else the
+    reference divider's; the inputs the bench ties held at the same level."""
+    if model:
+        return model[0], model[1], model_ties(d)
     if d.model:
-        vfile, module = repo_root() / d.model, d.module
-        ties = model_ties(d)
-    else:
-        vfile, module, ties = repo_root() / REF_MODEL, REF_MODULE, {}
+        return repo_root() / d.model, d.module, model_ties(d)
+    return repo_root() / REF_MODEL, REF_MODULE, {}
+
+
+def reference(d: Dut) -> list:
+    """The Verilog model's Q before each rising edge (NCYC + MAX_PHASE long)."""
+    vfile, module, ties = _model_of(d)
     return list(vmodel.q_sequence(vfile, module, NCYC + MAX_PHASE, ties=ties))
 
 
 def reference_edges(d: Dut, model=None) -> list:
     """The Verilog model's (Q before falling edge k, Q before rising edge k+1) per cycle
-    (NCYC + MAX_PHASE long), the bench's ties held; model: (file, module) in place of the
-    DUT's own (a test's stand-in)."""
-    if model:
-        vfile, module = model
-    elif d.model:
-        vfile, module = repo_root() / d.model, d.module
-    else:
-        vfile, module = repo_root() / REF_MODEL, REF_MODULE
-    ties = model_ties(d) if (model or d.model) else {}
+    (NCYC + MAX_PHASE long); model: (file, module) in place of the DUT's own."""
+    vfile, module, ties = _model_of(d, model)
     return list(vmodel.q_sequence(vfile, module, NCYC + MAX_PHASE, ties=ties, both=True))
 
 

@@ -188,6 +188,7 @@ def supply_opens(gds, top):
     li = {n: ly.find_layer(*R.layer(n)) for n in METALS + VIAS + [f"{m}.text" for m in METALS]}
     # the labels, before flattening: whose they are (the block's, or a placed cell's and which)
     labels = []                                            # (supply, metal, point, owner or None)
+    bnd = ly.find_layer(*R.layer("prBoundary.boundary"))
     for m in METALS:
         if li[f"{m}.text"] is None:
             continue
@@ -199,7 +200,6 @@ def supply_opens(gds, top):
                 owner = None
                 if it.path():                              # a placed cell's label: its instance
                     inst = it.path()[0].inst()
-                    bnd = ly.find_layer(*R.layer("prBoundary.boundary"))
                     box = inst.cell.bbox_per_layer(bnd) if bnd is not None else inst.cell.bbox()
                     owner = (inst.cell.name, box.transformed(inst.trans).p1)
                 labels.append((sh.text_string, m, p, owner))
