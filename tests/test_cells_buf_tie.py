@@ -6,7 +6,9 @@ the sign-off.
 Buffer bench: a 20 ps-edge source drives one extracted cideq_inv_1, which drives A (so A has a
 real edge); Y drives LOAD (four extracted cideq_inv_1 inputs, "fo4") or a 70 fF capacitor.
 Tie bench: VDD ramps from 0 in 1 ns (start-up), the output drives four extracted cideq_inv_1
-inputs; the level is read at the end of the transient and from the operating point.
+inputs; the level is read at the end of the transient and from the operating point, and must
+be the rail of the level the cell's Verilog model drives (a tie has no logic: this DC test is
+its comparison with the model, so a model that drives the other level, x or z fails).
 One ngspice process per run, one thread, one folder per run under build/run/test/buf_tie/.
 Without the kit these tests fail with `nokit`.
 """
@@ -21,7 +23,11 @@ from cideq.sim.extract import magic_extract
 ROOT = Path(__file__).resolve().parents[1]
 RUN = ROOT / "build" / "run" / "test" / "buf_tie"
 BUFS = ("cideq_buf_1", "cideq_buf_4", "cideq_buf_16")
-TIES = {"cideq_tiehi": ("HI", 1), "cideq_tielo": ("LO", 0)}
+# the tie cells: every cell of cells/ with one output and no input, {cell: output pin}; the
+# level is the one its Verilog model drives
+TIES = {m.CELL: outs[0] for m in divbench._cell_modules()
+        for outs in [[p for p, d in getattr(m, "PINS", {}).items() if d == "output"]]
+        if len(outs) == 1 and "input" not in m.PINS.values()}
 NEW = BUFS + tuple(TIES)
 INV = "cideq_inv_1"
 CORNERS = {"tt": ("mos_tt", 1.20, 27.0), "ss": ("mos_ss", 1.08, 125.0)}
@@ -38,6 +44,7 @@ KIT_BUF4 = "sg13g2_buf_4"       # the kit's x4 buffer in the same bench (output 
 KIT_BUF4_SS_SLEW = 126.6e-12
 FULL = 0.02                     # full swing: within 2 % of VDD of the rail before each edge
 TIE_TOL = 1e-3                  # V: a tie output within 1 mV of its rail
+TIE_END = 20e-9                 # the tie bench's transient
 
 
 # ------------------------------------------------------------------ netlists and runs
@@ -162,12 +169,12 @@ COMB_LOAD = {INV: "fo4", "cideq_buf_1": "fo4", "cideq_buf_4": BLOCK_LOAD, "cideq
 
 def tie_run(spice, cell, corner):
     """Start-up transient (VDD 0 -> VDD in 1 ns, 20 ns) and operating point of a tie cell."""
-    pin, _ = TIES[cell]
+    pin = TIES[cell]
     lines, vdd = _head(spice, (INV, cell), corner)
     lines += [f"Vdd vdd 0 PWL(0 0 1n {vdd:g})",
               divbench._inst("dut", spice[cell], cell, {pin: "out", "VDD": "vdd", "VSS": "vss"}),
               *_loads(spice, "out", "fo4"),
-              ".tran 5p 20n",
+              f".tran 5p {TIE_END:.6e}",
               ".control", "run", "set filetype=ascii", "write out.raw v(vdd) v(out)",
               f"alter Vdd dc = {vdd:g}", "op", "print v(out)", ".endc", ".end", ""]
     data = _run(RUN / cell / corner, "\n".join(lines), ("v(vdd)", "v(out)"))
@@ -252,17 +259,52 @@ def test_buffer_delays_tt(spice):
         assert got["cideq_buf_16", BLOCK_LOAD][d][1] < got["cideq_buf_4", BLOCK_LOAD][d][1]
 
 
+def tie_agrees(run, vfile, module, run_dir):
+    """'' when the tie's output (tie_run's (vdd, level after start-up, operating point)) is
+    within TIE_TOL of the rail of the level the Verilog model `vfile` drives on the cell's
+    output pin (the model run with no inputs, sampled at the start and the end of the
+    transient); else the first disagreement."""
+    from cideq.sim import model as vmodel
+    vdd, end, op = run
+    levels = vmodel.sampled(vfile, module, {}, [], [1e-9, TIE_END], run_dir, q=TIES[module])[0]
+    if any(w not in (0, 1) for w in levels):
+        return f"the model gives x/z on {TIES[module]}: {levels}"
+    if len(set(levels)) != 1:
+        return f"the model's {TIES[module]} is not constant: {levels}"
+    want = levels[0] * vdd
+    for what, v in (("after start-up", end), ("operating point", op)):
+        if abs(v - want) > TIE_TOL:
+            return f"{TIES[module]} {what} {v:.6f} V, the model {levels[0]} ({want:g} V)"
+    return ""
+
+
 # ------------------------------------------------------------------ ties
 @pytest.mark.parametrize("corner", sorted(CORNERS))
 @pytest.mark.parametrize("cell", sorted(TIES))
-def test_tie_output_at_its_rail(spice, cell, corner):
-    vdd, end, op = tie_run(spice, cell, corner)
-    want = vdd * TIES[cell][1]
-    print(f"{cell} {corner}: after start-up {end:.6f} V, operating point {op:.6f} V (rail {want:g} V)")
-    assert abs(end - want) <= TIE_TOL and abs(op - want) <= TIE_TOL
+def test_tie_equals_its_verilog_model(spice, cell, corner):
+    """Sign-off of the tie cells: the extracted cell's DC level (after start-up and at the
+    operating point) is the rail of the level its Verilog model drives (cells/<name>/<name>.v)."""
+    run = tie_run(spice, cell, corner)
+    print(f"{cell} {corner}: after start-up {run[1]:.6f} V, operating point {run[2]:.6f} V")
+    why = tie_agrees(run, committed_model(cell), cell, RUN / cell / f"{corner}_model")
+    assert not why, f"{cell} {corner}: {why}"
 
 
 # ------------------------------------------------------------------ sign-off membership
+def test_every_cell_with_an_output_is_compared_with_its_model():
+    """Every cell of cells/ with an output pin is compared, extracted, with its own Verilog
+    model: the dividers in the divider bench (tests/test_bench_report.py), the cell the bench
+    leaves pending in its own test (tests/test_cell_tspc_div23.py), the inverter and buffers and
+    the ties here.  A cell with none of these fails."""
+    from test_cell_tspc_div23 import CELL as DIV23
+    compared = {*divbench.library_duts(), *divbench.PENDING, *COMB, *TIES}
+    assert set(divbench.PENDING) == {DIV23}
+    assert set(TIES) == {"cideq_tiehi", "cideq_tielo"}
+    for m in divbench._cell_modules():
+        if "output" in getattr(m, "PINS", {}).values():
+            assert m.CELL in compared, f"{m.CELL}: no test compares the extracted cell with its model"
+
+
 def test_new_cells_are_in_the_signoff(lib_gds):
     """The library sign-off (tests/test_signoff_lib.py: XOR, tap-wrapped DRC and the array, LVS)
     and tests/test_check_tall.py take their cells from build/lib.gds: the new cells are there,

@@ -101,8 +101,8 @@ def sampled(vfile, module, inputs: dict, events, samples, run_dir, starts=({},),
     """The model's `q` sampled 1 ps before each time in `samples` (s), with its inputs
     switched at the given times: inputs {port: level at t = 0}, events [(t, port, level)].
     One instance per entry of `starts`, {reg: level} forced at t = 1 ps (a state the silicon
-    may start in); {} leaves the model's own initial state.  Returns [[q before each sample]
-    per start], x/z as -1."""
+    may start in); {} leaves the model's own initial state.  A cell without inputs (a tie)
+    takes inputs={} and events=[].  Returns [[q before each sample] per start], x/z as -1."""
     ev = [(t, port, v) for t, port, v in events] + [(t - 1e-12, "", k) for k, t in enumerate(samples)]
     ev.sort(key=lambda e: e[0])
     n = len(starts)
@@ -116,11 +116,11 @@ def sampled(vfile, module, inputs: dict, events, samples, run_dir, starts=({},),
             body.append(f"    {port} = 1'b{v};")
         else:
             body.append(f'    $display("Q %0d{" %b" * n}", {v}, {", ".join(f"q{i}" for i in range(n))});')
-    conn = ", ".join(f".{p}({p})" for p in inputs)
-    inst = "\n".join(f"  {module} d{i} ({conn}, .{q}(q{i}));" for i in range(n))
+    conn = [f".{p}({p})" for p in inputs]
+    inst = "\n".join(f"  {module} d{i} ({', '.join(conn + [f'.{q}(q{i})'])});" for i in range(n))
     force = " ".join(f"d{i}.{r} = 1'b{lv};" for i, st in enumerate(starts) for r, lv in st.items())
-    regs = "\n".join(f"  reg {p} = 1'b{lv};" for p, lv in inputs.items())
-    tb = (f"`timescale 1ps/1ps\nmodule tb;\n{regs}\n  wire {', '.join(f'q{i}' for i in range(n))};\n"
+    regs = "".join(f"  reg {p} = 1'b{lv};\n" for p, lv in inputs.items())
+    tb = (f"`timescale 1ps/1ps\nmodule tb;\n{regs}  wire {', '.join(f'q{i}' for i in range(n))};\n"
           f"{inst}\n  initial begin #1; {force} end\n  initial begin\n" + "\n".join(body)
           + "\n    $finish;\n  end\nendmodule\n")
     run_dir = Path(run_dir)

@@ -166,7 +166,7 @@ feedback node, which cost it 18–22 % of its toggle rate: the "≥ 1.8 ×" and
 | kit LVS | `run_lvs.py --run_mode=deep` against `cdl/`, pass read from the log; the wrapper instantiates each cell in its documented pin order, so a `.SUBCKT` line with two ports swapped fails (shared/cases/c-lvs-ports: CK/Q and CK/RESET_B swapped, W and L one 5 nm step off, all NO MATCH; the committed schematics MATCH) | `cideq.signoff`, build/run/lvs/<cell>/, tests/test_case_lvs_ports.py |
 | kit DRC/LVS on damaged copies | the same runners fail on copies damaged by script, each for its own reason, beside the undamaged cell (the control): older cells: inverter gate contact removed, TSPC stack gates swapped, fill shorted, tap without ptap; new cells (`cideq_msr_div2`, `cideq_tspc_div23`, buffers, ties): CK and RESET_B (CK and MC) swapped in the layout and in the schematic (LVS names both pins), a Metal2 wire of the slave node c (of flip-flop 2's node S2) cut by one Mn.b gap (kit DRC clean, LVS names the node), the only Cont of a node removed, found by extraction (RESET_B, A, and the gate poly of n1/n2 in the ties; LVS names the node), a pin bar moved to one grid step below M1.b (kit DRC reports M1.b and nothing else) and to exactly M1.b (clean); the DRC cases run as one kit DRC of tap-wrapped rows, markers read back per case | tests/test_signoff_lib.py, tests/test_damage_cells.py, tests/cases/damage_cells.py |
 | no kit copy | XOR of Activ, GatPoly, Metal1 against every sg13g2_stdcell cell | `cideq.signoff.xor` |
-| extraction + ngspice | Magic extraction, the divider bench (docs/bench.md): every clocked cell divides like its Verilog model at tt 27 °C and ss 125 °C, Q sampled before every falling and every rising CK edge (a model on the wrong clock edge fails); the inverter and the buffers against their own Verilog models (a buffer model that inverts, an inverter model that does not, fail: shared/cases/c-model-sense, every row at both corners); fmax at tt 27 °C and ss 125 °C and fmin at ff 125 °C measured again within 1 % of the committed report; its bisection, criteria and driver rule gated on synthetic waveforms.  `cideq_tspc_div23` (not yet in the report): at 1 GHz, tt 27 °C and ss 125 °C, with its clock driver and FO4, MC through a `cideq_inv_1`, the Q sequence equals its Verilog model in both moduli and across six modulus changes | tests/test_bench_report.py, tests/test_divbench_gates.py, tests/test_cell_tspc_div23.py, tests/test_cells_buf_tie.py, tests/test_case_model_sense.py |
+| extraction + ngspice | Magic extraction, the divider bench (docs/bench.md): every clocked cell divides like its Verilog model at tt 27 °C and ss 125 °C, Q sampled before every falling and every rising CK edge (a model on the wrong clock edge fails); the inverter and the buffers against their own Verilog models (a buffer model that inverts, an inverter model that does not, fail: shared/cases/c-model-sense, every row at both corners); a tie cell (no input) has a DC test in place of a logic one: its output after start-up and at the operating point, driving FO4, within 1 mV of the rail of the level its own Verilog model drives (a model driving the other level, x or z fails: shared/cases/c-tie-model, both rows at both corners); every cell with an output is compared with its model in one of these tests; fmax at tt 27 °C and ss 125 °C and fmin at ff 125 °C measured again within 1 % of the committed report; its bisection, criteria and driver rule gated on synthetic waveforms.  `cideq_tspc_div23` (not yet in the report): at 1 GHz, tt 27 °C and ss 125 °C, with its clock driver and FO4, MC through a `cideq_inv_1`, the Q sequence equals its Verilog model in both moduli and across six modulus changes | tests/test_bench_report.py, tests/test_divbench_gates.py, tests/test_cell_tspc_div23.py, tests/test_cells_buf_tie.py, tests/test_case_model_sense.py, tests/test_case_tie_model.py |
 | independent cross-check | `cideq.sim.xcheck`, a separately written bench (own PWL stimulus, `.meas` measurement): every figure of the report at tt and ss confirmed when `make temp-sweep` writes it, the rows at tt 27 °C and ss 125 °C again in CI; damaged copies (a figure doubled, a delay from the falling CK edge, fmin in place of fmax, values just past each tolerance) fail, values just inside pass | tests/test_xcheck.py, tests/cases/damage_report.py |
 | LEF | regenerated from the GDS, equal byte for byte; pins on their net's metal; every signal pin has an on-grid access point; pin directions from the Liberty, for a cell it does not have yet (`cideq_tspc_div23`) from its generator's `PINS` | tests/test_lef.py |
 | Liberty | three corners (docs/liberty.md): OpenSTA reads each; one arc per cell (and for `cideq_msr_div2` its clear arc, recovery, removal and both pulse widths) re-simulated within max(5 %, 2 ps); a fresh characterization within 1 % (0.5 ps) (tables simulated afresh, each searched limit confirmed by a two-run bracket of its search, the search itself where the bracket does not hold); Verilog `specify` delays (and `$recrem`) from the typical file | tests/test_liberty_committed.py, tests/test_liberty_format.py |
