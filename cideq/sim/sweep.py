@@ -13,6 +13,7 @@ from __future__ import annotations
 
 import argparse
 import csv
+import re
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -231,7 +232,9 @@ ISSUE_STATIC = 8
 
 
 def div2_tspc(rows) -> list:
-    return sorted({r["cell"] for r in rows if r["cell"].startswith("cideq_tspc_div2")})
+    """The TSPC divide-by-2 cells of the report (cideq_tspc_div2, cideq_tspc_div2_<n>; not the
+    2/3 prescaler cideq_tspc_div23)."""
+    return sorted({r["cell"] for r in rows if re.fullmatch(r"cideq_tspc_div2(_\d+)?", r["cell"])})
 
 
 def div2_static(rows) -> list:
@@ -270,14 +273,26 @@ def _targets_static(rows: list) -> list:
     return out
 
 
+def fastest_tspc(rows: list) -> tuple:
+    """(cell, fmax GHz): the TSPC divide-by-2 with the largest fmax at the fmax target's
+    corner and temperature (TARGET_FMAX), the one the targets are judged on; the first in
+    name order on a tie; None without TSPC divide-by-2 rows."""
+    c, t, _ = TARGET_FMAX
+    best = None
+    for cell in div2_tspc(rows):
+        f = float(_get(rows, cell, c, t, "fmax_GHz") or 0)
+        if best is None or f > best[1]:
+            best = (cell, f)
+    return best
+
+
 def _targets_tspc(rows: list) -> list:
     out = []
     cells = div2_tspc(rows)
     if not cells:
         return out
     c, t, goal = TARGET_FMAX
-    fast = max(cells, key=lambda x: float(_get(rows, x, c, t, "fmax_GHz") or 0))
-    f = float(_get(rows, fast, c, t, "fmax_GHz") or 0)
+    fast, f = fastest_tspc(rows)
     out.append((f"TSPC div2 fmax {c} {t:g}C (fastest: {fast})", f">= {goal:g} GHz",
                 f"{f:.3f} GHz", f >= goal, ISSUE))
     worst = worst_kit_ratio(rows, fast)

@@ -20,10 +20,15 @@ def load_module(name, path):
 
 def tt_spec(spec_mod, tmp):
     """flow/div16/spec.csv cut to its tt corner (synthetic STA folders hold one corner)."""
-    rows = [r for r in (FLOW / "spec.csv").read_text().splitlines(True)
-            if not r.startswith(("corner,ss", "corner,ff", "derate,ss", "derate,ff"))]
-    (Path(tmp) / "spec_tt.csv").write_text("".join(rows))
-    return spec_mod.load(Path(tmp) / "spec_tt.csv")
+    return corner_spec(spec_mod, tmp, "tt")
+
+
+def corner_spec(spec_mod, tmp, corner):
+    """flow/div16/spec.csv cut to one of its corners."""
+    others = tuple(f"{k},{c}," for c in ("tt", "ss", "ff") if c != corner for k in ("corner", "derate"))
+    rows = [r for r in (FLOW / "spec.csv").read_text().splitlines(True) if not r.startswith(others)]
+    (Path(tmp) / f"spec_{corner}.csv").write_text("".join(rows))
+    return spec_mod.load(Path(tmp) / f"spec_{corner}.csv")
 
 
 def assert_block_passes(out, design, netlist):
