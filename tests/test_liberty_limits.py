@@ -93,6 +93,30 @@ def test_min_pulse_width(tmp_path, corner, cell, phase):
         assert violated(tmp_path, lib, cell, "pulse", period, wf, sdc=sdc) is bad, (phase, f, w)
 
 
+@pytest.mark.parametrize("order", ["rise slow", "fall slow"])
+@pytest.mark.parametrize("cell", [c for c in DIVIDERS if not char.CELLS[c].reset])
+def test_min_pulse_width_is_taken_at_the_larger_clock_slew(tmp_path, cell, order):
+    """cideq_apply_mpw puts the width of the LARGER of the clock pin's rise and fall slews
+    (OpenSTA's slew_max: a slower edge needs a wider pulse) on the pin, whichever edge is the
+    slower: at ss, one edge at the calm slew and the other at half the CK max_transition, the
+    high pulse 1 % narrower than the width at the slower slew fails, 1 % wider passes (the
+    width at the faster slew lies more than 2 % below it, so the smaller slew would pass)."""
+    lib = _lib("ss")
+    (tmp_path / "mpw.tcl").write_text(check.mpw_tcl([lib]))
+    assert f"cideq_mpw({cell})" in (tmp_path / "mpw.tcl").read_text()
+    fast = CALM["slew"]
+    slow = 0.5 * float(_pin(lib, cell, "CK").get("max_transition"))
+    w = check.min_pulse_width(lib, cell, slow)[0]
+    assert check.min_pulse_width(lib, cell, fast)[0] < w / 1.02, (cell, fast, slow)
+    rise, fall = (slow, fast) if order == "rise slow" else (fast, slow)
+    sdc = (f"set_input_transition -rise {rise:.6f} [get_ports clk]\n"
+           f"set_input_transition -fall {fall:.6f} [get_ports clk]\n"
+           f"source {tmp_path / 'mpw.tcl'}\nputs \"mpw on [cideq_apply_mpw] pin(s)\"\n")
+    period = 10 * float(_pin(lib, cell, "CK").get("min_period")) + 4 * slow
+    for f, bad in ((INSIDE, True), (PAST, False)):
+        assert violated(tmp_path, lib, cell, "pulse", period, (0.0, w * f), sdc=sdc) is bad, (order, f, w)
+
+
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("cell", DIVIDERS)
 def test_ck_max_transition(tmp_path, corner, cell):

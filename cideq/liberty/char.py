@@ -952,7 +952,13 @@ def release_run(nl: Netlist, before: float, rb_slew: float, ck_slew: float,
             + f"Vck ck 0 {pwl_clock([t_ck], trc, vdd)}\n"
             + f"Cload q 0 {LIMIT_LOAD * 1e-12:.6e}\n")
     d = run_spice(body, folder, tstop, RESET_MAXSTEP, ["v(q)"], corner=nl.corner)
-    t, q = d["time"], d["v(q)"]
+    return release_of(d["time"], d["v(q)"], t_ck, trc, vdd)
+
+
+def release_of(t, q, t_ck, trc, vdd) -> Release:
+    """The Release of a waveform Q(t) around a CK rising edge at t_ck (50 %, ramp trc): the
+    CK->Q time to 90 % of VDD, and Q's HIGHEST level from the start of the edge on (a Q that
+    rises anywhere after the edge is not held, whether before or after a low stretch)."""
     k = bisect.bisect_left(t, t_ck - trc / 2)
     try:
         t90 = cross(t, q, 0.9 * vdd, t_ck - trc / 2, True) - t_ck
@@ -1040,8 +1046,14 @@ def pulse_clears(nl: Netlist, width: float, slew_ns: float, folder: Path) -> boo
     t, q = d["time"], d["v(q)"]
     if value_at(t, q, t_as - tr / 2) < 0.9 * vdd:
         raise CharError(f"{folder}: Q not at VDD before the RESET_B pulse")
+    return stays_low(t, q, t_as - tr / 2, vdd)
+
+
+def stays_low(t, q, t_from, vdd) -> bool:
+    """Q falls below 10 % of VDD after t_from and its HIGHEST level after that crossing, to
+    the end of the run, stays below it (a bounce anywhere after the fall is no clear)."""
     try:
-        low = cross(t, q, 0.1 * vdd, t_as - tr / 2, False)
+        low = cross(t, q, 0.1 * vdd, t_from, False)
     except CharError:
         return False
     k = bisect.bisect_left(t, low)
