@@ -52,7 +52,7 @@ sim: draw                     # the divider bench (docs/bench.md) against the co
 
 temp-sweep: draw              # every clocked cell and the kit flip-flop, 3 corners x 3 temperatures,
 	$(PY) -m cideq.sim.sweep --jobs $(JOBS) --out reports/temp_sweep.csv --png-dir build/reports
-	$(PY) -m cideq.sim.xcheck reports/temp_sweep.csv --jobs $(JOBS)   # every tt/ss row cross-checked
+	$(PY) -m cideq.sim.xcheck reports/temp_sweep.csv --corners tt,ss,ff --jobs $(JOBS)   # every row cross-checked
 
 views-check: draw             # committed LEF, Liberty (3 corners) and Verilog equal their regeneration
 	$(CIDEQ) lef build/lib.gds --liberty $(LIB) --out build/views/cideq_tall.lef

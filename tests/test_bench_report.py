@@ -115,6 +115,77 @@ def _ratio_range(rows, cell):
 
 
 @pytest.mark.parametrize("cell", ["cideq_tspc_div2_2", "cideq_msr_div2"])
+def test_readme_ratios_at_ff_come_from_the_report(rows, cell):
+    """The README's ratios at ff, one per temperature ("1.79 / 1.76 / 1.71 × at −40 / 27 /
+    125 °C"), are the report's."""
+    text = " ".join((ROOT / "README.md").read_text().split())
+    r = [float(sweep._get(rows, cell, "ff", t, "fmax_GHz")) /
+         float(sweep._get(rows, divbench.KIT_FF, "ff", t, "fmax_GHz")) for t in divbench.TEMPS]
+    temps = " / ".join(f"{'−' if t < 0 else ''}{abs(t):g}" for t in divbench.TEMPS)
+    want = f"({' / '.join(f'{x:.2f}' for x in r)} × at {temps} °C"
+    assert want in text, f"README: expected {want!r}"
+    if cell == "cideq_tspc_div2_2":       # "at least 1.8 × at every tt and ss point, not at ff"
+        assert f"at least {sweep.TARGET_RATIO:g} × at every tt and ss point" in text
+        assert min(float(sweep._get(rows, cell, c, t, "fmax_GHz")) /
+                   float(sweep._get(rows, divbench.KIT_FF, c, t, "fmax_GHz"))
+                   for c in ("tt", "ss") for t in divbench.TEMPS) >= sweep.TARGET_RATIO
+        assert min(r) < sweep.TARGET_RATIO
+
+
+def _report_at(commit):
+    """The rows of reports/temp_sweep.csv as committed at `commit` (the clone's history)."""
+    import io
+    import subprocess
+    p = subprocess.run(["git", "show", f"{commit}:reports/temp_sweep.csv"], cwd=ROOT,
+                       capture_output=True, text=True)
+    assert p.returncode == 0, f"no reports/temp_sweep.csv at commit {commit} in this clone: {p.stderr.strip()}"
+    return list(csv.DictReader(io.StringIO(p.stdout)))
+
+
+def _point(c, t):
+    return f"{c} {'−' if t < 0 else ''}{abs(t):g} °C"
+
+
+# The costs of a change the docs state, measured by two committed reports: (what, cell, the
+# report with the cost, the report without it, the sentence with {lo} {hi} {lo_at} {hi_at}
+# filled in, the files that state it)
+CHANGES = [("the msr ring (issue 18)", "cideq_msr_div2", "eed1fc7", "32e9a75",
+            "{lo:.1f}–{hi:.1f} % of its fmax ({lo_at} to {hi_at}; it reached", ("README.md",)),
+           ("the kit flip-flop's loaded Q_N (issue 17)", divbench.KIT_FF, "1e04085", "32e9a75",
+            "{lo:.1f}–{hi:.1f} % of its toggle rate ({lo_at} to {hi_at}; the report at "
+            "commits 1e04085 and 32e9a75)", ("README.md", "docs/bench.md"))]
+
+
+@pytest.mark.parametrize("change", CHANGES, ids=lambda c: c[0])
+def test_stated_costs_come_from_the_two_reports(change):
+    """A cost the docs state ("cost it a–b %") is the range, over every corner x temperature,
+    of 1 - fmax(with) / fmax(without) in the two committed reports they name."""
+    _, cell, with_, without, sentence, docs = change
+    a, b = _report_at(with_), _report_at(without)
+    cost = sorted((1 - float(sweep._get(a, cell, c, t, "fmax_GHz")) /
+                   float(sweep._get(b, cell, c, t, "fmax_GHz")), c, t)
+                  for c in divbench.CORNERS for t in divbench.TEMPS)
+    (lo, c0, t0), (hi, c1, t1) = cost[0], cost[-1]
+    want = sentence.format(lo=100 * lo, hi=100 * hi, lo_at=_point(c0, t0), hi_at=_point(c1, t1))
+    for doc in docs:
+        text = " ".join((ROOT / doc).read_text().split())
+        assert f"cost {'it' if doc == 'README.md' else 'the flip-flop'} {want}" in text, \
+            f"{doc}: expected {want!r}"
+
+
+def test_readme_ratios_before_the_changes_come_from_their_reports():
+    """"it reached 1.08–1.20 × before" (the msr ratio before its ring) and "lowest 1.38 ×"
+    (before issue 17's bench) from the reports the README names."""
+    text = " ".join((ROOT / "README.md").read_text().split())
+    for commit, sentence in (("32e9a75", "it reached {lo:.2f}–{hi:.2f} × before; "
+                                         "reports/temp_sweep.csv at commits 32e9a75 and eed1fc7)"),
+                             ("1e04085", "(lowest {lo:.2f} ×)")):
+        (lo, *_), (hi, *_) = _ratio_range(_report_at(commit), "cideq_msr_div2")
+        want = sentence.format(lo=lo, hi=hi)
+        assert want in text, f"README: expected {want!r}"
+
+
+@pytest.mark.parametrize("cell", ["cideq_tspc_div2_2", "cideq_msr_div2"])
 def test_readme_ratios_to_the_kit_flipflop_come_from_the_report(rows, cell):
     """The README's ratio to the kit flip-flop (the issue-5 and issue-8 targets) is the
     report's lowest and highest, at the points the report gives them."""

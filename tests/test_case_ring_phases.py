@@ -4,6 +4,7 @@ with a net that follows it (ckb = !CK, ckp = !ckb) sits in a closed, tied ptap r
 of the case is tests/fixtures/c-ring-phases (equal to ../shared/cases/c-ring-phases where that
 lies beside the clone)."""
 import csv
+from collections import Counter
 from pathlib import Path
 
 import klayout.db as db
@@ -77,3 +78,50 @@ def test_every_clock_phase_nmos_is_ringed_or_flagged(lib_gds, findings, cell):
                 f"{cell}: NMOS gate on {net} at {gp.bbox()} neither in a ring nor flagged exactly"
             used += 1
     assert used == len(mine), f"{cell}: tall.c markers on other gates: {[n for n, _ in mine]}"
+
+
+def _ringed_cells(lib_gds):
+    """The library cells that have a ptap guard ring (the template's mark of clocked NMOS)."""
+    ly = db.Layout()
+    ly.read(str(lib_gds))
+    R = Rules()
+    return sorted(c.name for c in ly.top_cells()
+                  if c.name.startswith("cideq_") and tall._has_ring(Layers(ly, c, R), R))
+
+
+@pytest.mark.parametrize("cell", ["cideq_msr_div2", "cideq_tspc_div2", "cideq_tspc_div2_2", "cideq_tspc_div23"])
+def test_a_cut_ring_gives_one_finding_per_clocked_gate(lib_gds, tmp_path, cell):
+    """docs/template.md, tall.c: one finding per NMOS gate of the clock or of a net that follows
+    it outside a closed ring, its marker that gate, its note the net.  Each ringed cell, flattened,
+    with its ring's top bar cut by one grid step of Activ: every clocked NMOS of its schematic is
+    outside, and the report holds exactly one tall.c item per such gate (cideq_msr_div2: CK 1,
+    ckb 3, ckp 2, as cdl/ has them)."""
+    import damage_tall
+    assert cell in _ringed_cells(lib_gds)
+    ly, top = damage_tall.lone(lib_gds, cell, f"{cell}_cut")
+    top.name = cell             # the cell's own name: its nets named from cdl/
+    damage_tall._ring_cut("top", "in", ly, top, True)
+    gds, _ = damage_tall.save(ly, top, tmp_path / f"{cell}_cut.gds")
+    rep = tmp_path / "cut.lyrdb"
+    tall.run(gds, report=rep, quiet=True)
+    found = lyrdb.items(rep)
+    assert {f[0] for f in found} == {"tall.c"}, sorted({f[0] for f in found})
+    R = Rules()
+    lc = db.Layout()
+    lc.read(str(gds))
+    L = Layers(lc, lc.cell(cell), R)
+    assert tall.ring_insides(L, R).is_empty()
+    phases = tall.clock_phases(L, R, "CK")
+    cdl = _cdl_nmos(cell)
+    want = 0
+    for net, poly in phases.items():
+        gates = list(L.ngate.interacting(poly).each())
+        assert len(gates) == sum(1 for g in cdl.values() if g == net), (net, len(gates))
+        for gp in gates:
+            hit = [note for _, _, note, shape in found if (shape ^ db.Region(gp)).is_empty()]
+            assert len(hit) == 1 and hit[0].split()[0] == net, (net, gp.bbox(), hit)
+        want += len(gates)
+    assert len(found) == want == sum(1 for g in cdl.values() if g in phases), \
+        (cell, len(found), want, sorted(phases))
+    if cell == "cideq_msr_div2":
+        assert sorted(Counter(n.split()[0] for _, _, n, _ in found).items()) == [("CK", 1), ("ckb", 3), ("ckp", 2)]

@@ -2,8 +2,9 @@
 flags damaged copies of it on exactly the damaged row and figure.
 
 CI checks the rows at tt 27 °C and ss 125 °C (the request's "CI runs typical and slow at one
-temperature each"; `make temp-sweep` cross-checks every row at tt and ss) and the row the
-damage goes into.  All checks run in one process: xcheck caches every ngspice run by its deck,
+temperature each"), at ff 125 °C (where the ratios to the kit flip-flop are at their worst and
+the x1 divider's fmin is judged; `make temp-sweep` cross-checks every row at tt, ss and ff) and
+the row the damage goes into (tests/test_case_ff_report.py: two ff 27 °C rows damaged).  All checks run in one process: xcheck caches every ngspice run by its deck,
 so a damaged copy costs only the runs its changed value needs.  ngspice processes at a time:
 $CIDEQ_JOBS (default 2).  $CIDEQ_XCHECK_REPORT points the tests at another report
 (development before reports/temp_sweep.csv is committed); CI uses the committed one.
@@ -19,7 +20,7 @@ from cideq.sim import xcheck
 ROOT = Path(__file__).resolve().parent.parent
 REPORT = Path(os.environ.get("CIDEQ_XCHECK_REPORT", ROOT / "reports" / "temp_sweep.csv"))
 JOBS = int(os.environ.get("CIDEQ_JOBS", "2"))
-CI_POINTS = (("tt", 27.0), ("ss", 125.0))
+CI_POINTS = (("tt", 27.0), ("ss", 125.0), ("ff", 125.0))
 
 
 @pytest.fixture(scope="module")
@@ -94,6 +95,20 @@ def test_every_row_at_the_ci_points_is_checked(report, committed, target):
 def test_damage_fails_on_its_row_and_figure_only(report, committed, target, out_dir, make):
     path, line, column = getattr(dmg, make)(report, out_dir / f"{make}.csv", target)
     assert failing(check_copy(path, target)) == {(line, column)}
+
+
+@pytest.fixture(scope="module")
+def ff_target(report, target):
+    """The damage's cell at ff 125 °C (a CI point): every figure of its row doubled must fail."""
+    return (target[0], "ff", 125.0)
+
+
+@pytest.mark.parametrize("column", [dmg.KINDS[k][0] for k in sorted(dmg.KINDS)])
+def test_an_ff_figure_doubled_fails_on_its_row_and_figure_only(report, committed, ff_target,
+                                                              out_dir, column):
+    path, line, col = dmg.doubled(report, out_dir / f"ff_{column}.csv", ff_target, column)
+    found = xcheck.check(path, ["ff"], [ff_target[0]], JOBS, [ff_target[2]])
+    assert {(f.row, f.figure) for f in found if not f.ok} == {(line, col)}
 
 
 @pytest.mark.parametrize("kind", sorted(dmg.KINDS))

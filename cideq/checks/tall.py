@@ -248,7 +248,8 @@ def clock_phases(L, R: Rules, clk):
 
 def guard_rings(L, R: Rules, rep: Report, name, clk):
     """Rule tall.c: every NMOS gate of the clock net (label clk) or of a net that follows it
-    (clock_phases) inside a closed, tied ptap ring; one finding per net, its note the net's name.
+    (clock_phases) inside a closed, tied ptap ring; one finding per NMOS gate outside, its marker
+    the gate, its note the gate's net.
     A layout with a ptap ring but no label clk is bad input, never a silent skip."""
     net = net_of_label(L, clk)
     if net is None:

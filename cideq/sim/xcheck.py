@@ -26,9 +26,10 @@ definition's 64: with 20, sporadic failures near fmin were missed), then one
 more cycle.
 
 Own measurement, ngspice `.meas` only (12 printed digits): every upward VDD/2
-crossing of v(ck) at the DUT pin (WHEN ... RISE=k); from the window start on,
-every VDD/2 crossing of v(q) both ways, every 90 %-rising and 10 %-falling
-crossing of v(q), v(q) at the window start; INTEG of i(Vdut) and i(Vclk) over
+crossing of v(ck) at the DUT pin (WHEN ... RISE=k); from t = 0 on (not from the
+window start: ngspice loses a crossing that falls on a FROM time, and Q can cross
+there), every VDD/2 crossing of v(q) both ways, every 90 %-rising and 10 %-falling
+crossing of v(q), v(q) at t = 0; INTEG of i(Vdut) and i(Vclk) over
 WINDOW whole source cycles between mid-low points of the source.  Python only
 orders these times:
 
@@ -59,7 +60,7 @@ A run that ngspice stops with "timestep too small" is repeated with a maximum
 step of T/1000, then T/3000 (ATTEMPTS; seen only below fmin); one that stops in
 all three counts as not dividing and its finding says so.
 
-Checks, for every report row at the chosen corners (default tt and ss):
+Checks, for every report row at the chosen corners (default all three):
 fmax: divides at (1-tol) fmax and not at (1+tol) fmax from at least one start
 (above fmax a cell may lock into dividing again from one start); fmax50: the
 same on the 50 % criterion; fmin (where given; "<X" means divides at X, checked at
@@ -75,7 +76,10 @@ and sg13g2_dfrbp_1, 12 rows, run from a copy of the working tree on
 bench lies within +-0.5 % of the reported value (36 of 36 checks at 0.995 and
 1.005 x reported); fmin at 125 C within +-1 %; tcq within 0.05 %; E_dut within
 0.01 %, E_clk within 0.13 %; ck_cap within 0.04 % (TSPC 5.032 fF, kit FF
-3.310 fF, inv_1 input 2.976 fF; chain 1-1 for both).
+3.310 fF, inv_1 input 2.976 fF; chain 1-1 for both).  On the committed report,
+every row at tt, ss and ff (36 rows, 2026-12-18, Q measured from t = 0): 342
+findings, 0 disagree; tcq within 0.09 %, E_dut 0.04 %, E_clk 0.16 %, ck_cap
+0.5 % (the report's two decimals); every fmax, fmax50 and fmin bracket holds.
 
 * fmax, fmax50: 3 %, six times the measured spread.  A doubled fmax fails (no
   division at 1.94 fmax), as does fmin written as fmax (MHz as GHz: it divides
@@ -90,7 +94,7 @@ bench lies within +-0.5 % of the reported value (36 of 36 checks at 0.995 and
 * E_dut, E_clk: 3 % (measured 0.13 %).  Doubled fails.
 * ck_cap_fF: 3 % (measured 0.04 %).  Doubled fails.  clock_driver: equal.
 
-  python -m cideq.sim.xcheck REPORT [--corners tt,ss] [--cells a,b] [--temps 27,125] [--jobs N]
+  python -m cideq.sim.xcheck REPORT [--corners tt,ss,ff] [--cells a,b] [--temps 27,125] [--jobs N]
 
 prints one line per finding and exits 0 when all agree, 1 on any
 disagreement, 2 with one line on bad input.
@@ -148,8 +152,8 @@ RELTOL = 1e-5
 MEAS_DIGITS = 12       # printed digits of every .meas result (ngspice default 5: 10 ns at 1 ms)
 TOL = {"fmax": 0.03, "fmax50": 0.03, "fmin": 0.05, "tcq": 0.03, "E": 0.03, "ck_cap": 0.03}
 # largest |reported/measured - 1| seen against the main bench (see the docstring)
-AGREEMENT = {"fmax": 0.005, "fmax50": 0.005, "fmin": 0.01, "tcq": 0.0005, "E": 0.0013,
-             "ck_cap": 0.0004}
+AGREEMENT = {"fmax": 0.005, "fmax50": 0.005, "fmin": 0.01, "tcq": 0.0009, "E": 0.0016,
+             "ck_cap": 0.005}
 
 KIT_DFF = "sg13g2_dfrbp_1"
 KIT_PINS = {"CLK": "ck", "D": "qn", "Q": "q", "Q_N": "qn", "RESET_B": "vdut",
@@ -380,7 +384,6 @@ def divider_deck(d: Dut, corner, temp, freq, chain, attempt=0, start="high",
                        f"{d.cell} {corner} {temp:g} C {freq:.9g} Hz chain {fmt_chain(chain)}"
                        f", source starts {start} (attempt {attempt})", attempt)
     tstop = t_rise(SETTLE + WINDOW, period, start) + period
-    tw0 = t_rise(SETTLE, period, start) - period / 2
     lines.append(f"Vsrc src 0 PWL({_pwl(vdd, period, tstop, start)})")
     lines += _chain(chain, inv) + [_dut_line(d)]
     for n in d.outputs:
@@ -389,16 +392,18 @@ def divider_deck(d: Dut, corner, temp, freq, chain, attempt=0, start="high",
     h = _step(period, attempt) / (FINE if fine else 1)
     lines.append(f".tran {_f(h)} {_f(tstop)} 0 {_f(h)}")
     vh, v10, v90 = vdd / 2, 0.1 * vdd, 0.9 * vdd
-    win = f"FROM={_f(tw0)} TO={_f(tstop)}"
     for k in range(1, SETTLE + WINDOW + 2):
         lines.append(f".meas tran ckr{k} WHEN v(ck)={_f(vh)} RISE={k}")
+    # Q's crossings over the whole run, not from the window start: a crossing that falls on
+    # a measurement's FROM is lost by ngspice (seen: cideq_tspc_div2_2 ff 125 C at 4 GHz, chain
+    # delay + tcq = T/2, Q at 0.659 V of 0.66 at the window start, its rise not measured)
     for k in range(1, _M50 + 1):
-        lines.append(f".meas tran qr{k} WHEN v(q)={_f(vh)} RISE={k} {win}")
-        lines.append(f".meas tran qf{k} WHEN v(q)={_f(vh)} FALL={k} {win}")
+        lines.append(f".meas tran qr{k} WHEN v(q)={_f(vh)} RISE={k}")
+        lines.append(f".meas tran qf{k} WHEN v(q)={_f(vh)} FALL={k}")
     for k in range(1, _MFULL + 1):
-        lines.append(f".meas tran qhi{k} WHEN v(q)={_f(v90)} RISE={k} {win}")
-        lines.append(f".meas tran qlo{k} WHEN v(q)={_f(v10)} FALL={k} {win}")
-    lines.append(f".meas tran q0 FIND v(q) AT={_f(tw0)}")
+        lines.append(f".meas tran qhi{k} WHEN v(q)={_f(v90)} RISE={k}")
+        lines.append(f".meas tran qlo{k} WHEN v(q)={_f(v10)} FALL={k}")
+    lines.append(".meas tran q0 FIND v(q) AT=0")
     e0 = t_rise(SETTLE, period, start) - period / 4
     e1 = e0 + WINDOW * period
     lines.append(f".meas tran edut INTEG i(vdut) FROM={_f(e0)} TO={_f(e1)}")
@@ -407,9 +412,9 @@ def divider_deck(d: Dut, corner, temp, freq, chain, attempt=0, start="high",
     return "\n".join(lines) + "\n"
 
 
-_M50 = WINDOW // 2 + 4          # VDD/2 crossings measured per direction from the window start
-_MFULL = 4 * WINDOW + 8         # 90 % rising / 10 % falling crossings measured (a CK edge can
-#                                 dip Q through 90 % and back: up to ~3 a Q period seen)
+_M50 = (SETTLE + WINDOW) // 2 + 6   # VDD/2 crossings measured per direction from t = 0
+_MFULL = 4 * (SETTLE + WINDOW) + 8  # 90 % rising / 10 % falling crossings measured (a CK edge
+#                                     can dip Q through 90 % and back: up to ~3 a Q period seen)
 
 
 def cap_deck(what: str, netlist: Path, cell: str, attempt=0) -> str:
@@ -565,7 +570,7 @@ def analyse(vals: dict, d: Dut, freq: float, vdd: float, start="high") -> Divide
     ev = sorted([(t, 1) for t in qr] + [(t, 0) for t in qf])
     q0 = vals.get("q0")
     if q0 is None:
-        res.why = "no v(q) at the window start"
+        res.why = "no v(q) at t = 0"
         return res
     level0 = 1 if q0 > vdd / 2 else 0
     # Q level just before each CK rising edge ck[0..WINDOW]
@@ -599,10 +604,12 @@ def analyse(vals: dict, d: Dut, freq: float, vdd: float, start="high") -> Divide
                 full, res.why = False, f"Q {'rise' if up else 'fall'} at {t:.4e} s not full swing"
                 break
             if i == 0:
-                prv = max([e[0] for e in ev if e[0] < t], default=tw0)
+                # the crossing before it (Q's crossings are measured from t = 0), or none:
+                # Q at the other rail at t = 0
+                prv = max([e[0] for e in ev if e[0] < t], default=None)
                 back = lo if up else hi
                 was = (q0 <= 0.1 * vdd) if up else (q0 >= 0.9 * vdd)
-                if not (any(prv < x < t for x in back) or (prv == tw0 and was)):
+                if not (any((prv or 0.0) < x < t for x in back) or (prv is None and was)):
                     full, res.why = False, f"Q before {t:.4e} s not at the opposite rail"
                     break
     res.divides = full
@@ -720,7 +727,7 @@ def read_report(path) -> list:
     return rows
 
 
-def check(report, corners=("tt", "ss"), cells=None, jobs=2, temps=None) -> list:
+def check(report, corners=tuple(CORNERS), cells=None, jobs=2, temps=None) -> list:
     """Cross-check every row of `report` at `corners` (and `cells`, default all; `temps`,
     default all) with at most `jobs` ngspice processes at a time.  Returns a list of
     Finding."""
@@ -900,7 +907,7 @@ def main(argv=None) -> int:
                                 description="Cross-check the divider report with a "
                                             "separately written bench.")
     p.add_argument("report")
-    p.add_argument("--corners", default="tt,ss")
+    p.add_argument("--corners", default=",".join(CORNERS))
     p.add_argument("--cells", default="")
     p.add_argument("--temps", default="", help="comma list of °C (default: every row's)")
     p.add_argument("--jobs", type=int, default=2)

@@ -10,7 +10,7 @@ export DESIGN_NICKNAME = $(CIDEQ_DESIGN)
 export PLATFORM        = ihp-sg13g2
 export PLATFORM_DIR    = $(CIDEQ_PLATFORM)
 
-# Hand-written structural netlist, read as is: no synthesis, no remapping.
+# The block's structural netlist (CIDEQ_NETLIST), read as is: no synthesis, no remapping.
 export VERILOG_FILES       = $(CIDEQ_NETLIST)
 export SYNTH_NETLIST_FILES = $(CIDEQ_NETLIST)
 export SDC_FILE            = $(CIDEQ_FLOW_DIR)/constraint.sdc
@@ -65,7 +65,7 @@ export PRE_FLOORPLAN_TCL = $(CIDEQ_FLOW_DIR)/dont_touch.tcl
 export SKIP_CTS_REPAIR_TIMING = 1
 # CTS builds a tree only for the block input's net (one sink, so none is built): the
 # divided clocks' nets reach a CK and an output buffer, and a tree there would cut
-# into the hand-written netlist (dont_touch instances).
+# into the structural netlist (dont_touch instances).
 export CTS_ARGS = -clk_nets ck0
 export SKIP_INCREMENTAL_REPAIR = 1
 export SKIP_LAST_GASP = 1

@@ -1,4 +1,4 @@
-# Keep the hand-written netlist as it is.  Signal nets are marked dont_touch
+# Keep the block's structural netlist as it is.  Signal nets are marked dont_touch
 # before the supplies exist; the supplies are connected before the instances are
 # marked (later global connections skip dont_touch instances).  Then
 # floorplan/place/CTS/route repairs insert no buffers and resize nothing.

@@ -5,6 +5,7 @@ Each function reads a report, changes one figure of one row and writes the copy 
 changed, which is what cideq.sim.xcheck must flag -- and nothing else.
 
 * fmax_doubled          fmax_GHz x 2
+* doubled               any numeric figure x 2 (the ff rows: tests/test_xcheck.py)
 * tcq_from_falling_edge tcq_rise_ps + half the 1 GHz period (delay taken from the CK
                         falling edge instead of the rising one)
 * fmin_as_fmax          fmin_MHz converted to GHz, written into fmax_GHz
@@ -76,6 +77,11 @@ def _change(report, out, where, column, fn):
 
 def fmax_doubled(report, out, where):
     return _change(report, out, where, "fmax_GHz", lambda r: _num(2 * float(r["fmax_GHz"])))
+
+
+def doubled(report, out, where, column):
+    """Any numeric figure of the row x 2."""
+    return _change(report, out, where, column, lambda r: _num(2 * float(r[column])))
 
 
 def tcq_from_falling_edge(report, out, where):

@@ -33,7 +33,7 @@ Tests — everything CI runs (sign-off steps included; each fails on a miss):
     cideq check tall build/lib.gds    # template, guard ring, tap distance, pin tracks → .lyrdb
     cideq check dyn build/tspc_div2.gds --clk CK   # dynamic nodes and the clock wires beside/over them → .lyrdb
     make temp-sweep JOBS=N            # the divider bench at 3 corners x 3 temperatures → reports/temp_sweep.csv
-    python -m cideq.sim.xcheck reports/temp_sweep.csv   # the independent bench confirms the report (tt, ss; make temp-sweep runs it)
+    python -m cideq.sim.xcheck reports/temp_sweep.csv   # the independent bench confirms every row of the report (tt, ss, ff; make temp-sweep runs it)
     make views JOBS=N                 # Liberty at tt/ss/ff with clock limits, LEF, Verilog delays (then review the diff)
     python -m cideq.liberty.xsim lib/cideq_tall_slow_1p08V_125C.lib   # independent re-simulation of every entry type
     make block JOBS=N                 # div16 and all_cells: ORFS, kit DRC/LVS, check tall, STA at the spec's corners
@@ -148,9 +148,11 @@ issue 5); the static resettable `cideq_msr_div2` reaches 0.97 × (ff 125 °C) to
 1.04 × (ss -40 °C), **below its 1.3 × target everywhere and slower than the
 kit flip-flop at ff** (0.99 / 0.98 / 0.97 × at −40 / 27 / 125 °C; issue 8):
 the closed ptap ring round its clocked NMOS (issue 18) lengthened its wiring
-and cost it 11–12 % (it reached 1.08–1.20 × before).  Until
-issue 17 the bench also hung four inverter inputs on the flip-flop's Q_N, its
-feedback node, which cost it 18–22 % of its toggle rate: the "≥ 1.8 ×" and
+and cost it 10.4–13.1 % of its fmax (ff 27 °C to ss −40 °C; it reached
+1.08–1.20 × before; reports/temp_sweep.csv at commits 32e9a75 and eed1fc7).
+Until issue 17 the bench also hung four inverter inputs on the flip-flop's Q_N,
+its feedback node, which cost it 14.2–21.8 % of its toggle rate (ss −40 °C to
+ff 125 °C; the report at commits 1e04085 and 32e9a75): the "≥ 1.8 ×" and
 "≥ 1.3 × (lowest 1.38 ×)" stated then did not hold.  shared/cases/c-kitflop
 (tests/fixtures/c-kitflop) runs in CI: the flip-flop so wired divides at
 3.10 GHz (tt 27 °C) and 1.88 GHz (ss 125 °C) in this bench.
@@ -160,20 +162,21 @@ feedback node, which cost it 18–22 % of its toggle rate: the "≥ 1.8 ×" and
 | step | how | where |
 |---|---|---|
 | rule table | `cideq rules drift` is empty | tests/test_rules.py |
-| own checks | `cideq check tall` clean on every cell in every orientation, on abutted pairs and arrays; for every rule a damaged copy just past its limit fails and one just inside passes, on each side and for each kind; the same findings from the hierarchy as from a flat copy; exit codes and report safety.  tall.c asks the ring of every NMOS on the clock or on a net that follows it (switch level: forced to opposite levels by the two clock phases, e.g. an inverted or buffered clock made in the cell): a row whose NMOS sit on the clock, the clock inverted once and the clock buffered, none ringed, gives one exact marker each (and none without a clock); shared/cases/c-ring-phases (every clocked NMOS of `cideq_msr_div2` ringed or flagged on its gate) | tests/test_check_tall.py, tests/test_check_tall_block.py, tests/test_check_hier.py, tests/test_check_plumbing.py, tests/test_case_ring_phases.py, tests/cases/damage_tall.py, tests/cases/damage_block.py, tests/cases/ring_phases.py |
-| dynamic nodes | `cideq check dyn` clean on the library and on every cell alone; static cells without dynamic nodes, the TSPC cells' A, B, QB named; the switch-level rule on hand-written netlists; a CK run along QB on the same layer (above, below) and on the adjacent layer (over, under): the longest clean run passes, one grid step more is one finding whose marker covers the run; Cc against the table; `dyn.ratio_limit` confirmed by its bench (bracket at ss 125 °C); exit codes | tests/test_check_dyn.py, tests/cases/damage_dyn.py |
+| own checks | `cideq check tall` clean on every cell in every orientation, on abutted pairs and arrays; for every rule a damaged copy just past its limit fails and one just inside passes, on each side and for each kind; the same findings from the hierarchy as from a flat copy; exit codes and report safety.  tall.c asks the ring of every NMOS on the clock or on a net that follows it (switch level: forced to opposite levels by the two clock phases, e.g. an inverted or buffered clock made in the cell): a row whose NMOS sit on the clock, the clock inverted once and the clock buffered, none ringed, gives one exact marker each (and none without a clock); one finding per NMOS gate outside a ring, its note the net (every ringed cell with its ring cut: one per clocked NMOS of its schematic); shared/cases/c-ring-phases (every clocked NMOS of `cideq_msr_div2` ringed or flagged on its gate) | tests/test_check_tall.py, tests/test_check_tall_block.py, tests/test_check_hier.py, tests/test_check_plumbing.py, tests/test_case_ring_phases.py, tests/cases/damage_tall.py, tests/cases/damage_block.py, tests/cases/ring_phases.py |
+| dynamic nodes | `cideq check dyn` clean on the library and on every cell alone; static cells without dynamic nodes, the TSPC cells' A, B, QB named; the switch-level rule on small netlists written in the test file; a CK run along QB on the same layer (above, below) and on the adjacent layer (over, under): the longest clean run passes, one grid step more is one finding whose marker covers the run; Cc against the table; `dyn.ratio_limit` confirmed by its bench (bracket at ss 125 °C); exit codes | tests/test_check_dyn.py, tests/cases/damage_dyn.py |
 | kit DRC | `run_drc.py --no_density` full deck on every cell between two taps and on the pair array (`cideq.signoff.drc.pair_array`: every ordered pair of cells abutted, in the four orientation pairs R0/MY × R0/MY, rows alternating R0 and MX so that rows share VDD and VSS edges; every cell in R0, MY, MX and R180); `cideq check tall` and `cideq check dyn` write their `.lyrdb` beside each kit report | `cideq.signoff`, build/run/drc/<cell>/ |
 | kit LVS | `run_lvs.py --run_mode=deep` against `cdl/`, pass read from the log; the wrapper instantiates each cell in its documented pin order, so a `.SUBCKT` line with two ports swapped fails (shared/cases/c-lvs-ports: CK/Q and CK/RESET_B swapped, W and L one 5 nm step off, all NO MATCH; the committed schematics MATCH) | `cideq.signoff`, build/run/lvs/<cell>/, tests/test_case_lvs_ports.py |
 | kit DRC/LVS on damaged copies | the same runners fail on copies damaged by script, each for its own reason, beside the undamaged cell (the control): older cells: inverter gate contact removed, TSPC stack gates swapped, fill shorted, tap without ptap; new cells (`cideq_msr_div2`, `cideq_tspc_div23`, buffers, ties): CK and RESET_B (CK and MC) swapped in the layout and in the schematic (LVS names both pins), a Metal2 wire of the slave node c (of flip-flop 2's node S2) cut by one Mn.b gap (kit DRC clean, LVS names the node), the only Cont of a node removed, found by extraction (RESET_B, A, and the gate poly of n1/n2 in the ties; LVS names the node), a pin bar moved to one grid step below M1.b (kit DRC reports M1.b and nothing else) and to exactly M1.b (clean); the DRC cases run as one kit DRC of tap-wrapped rows, markers read back per case | tests/test_signoff_lib.py, tests/test_damage_cells.py, tests/cases/damage_cells.py |
 | no kit copy | XOR of Activ, GatPoly, Metal1 against every sg13g2_stdcell cell | `cideq.signoff.xor` |
 | extraction + ngspice | Magic extraction, the divider bench (docs/bench.md): every clocked cell divides like its Verilog model at tt 27 °C and ss 125 °C, Q sampled before every falling and every rising CK edge (a model on the wrong clock edge fails); the inverter and the buffers against their own Verilog models (a buffer model that inverts, an inverter model that does not, fail: shared/cases/c-model-sense, every row at both corners); a tie cell (no input) has a DC test in place of a logic one: its output after start-up and at the operating point, driving FO4, within 1 mV of the rail of the level its own Verilog model drives (a model driving the other level, x or z fails: shared/cases/c-tie-model, both rows at both corners); every cell with an output is compared with its model in one of these tests; fmax at tt 27 °C and ss 125 °C and fmin at ff 125 °C measured again within 1 % of the committed report; its bisection, criteria and driver rule gated on synthetic waveforms.  `cideq_tspc_div23` (not yet in the report): at 1 GHz, tt 27 °C and ss 125 °C, with its clock driver and FO4, MC through a `cideq_inv_1`, the Q sequence equals its Verilog model in both moduli and across six modulus changes | tests/test_bench_report.py, tests/test_divbench_gates.py, tests/test_cell_tspc_div23.py, tests/test_cells_buf_tie.py, tests/test_case_model_sense.py, tests/test_case_tie_model.py |
-| independent cross-check | `cideq.sim.xcheck`, a separately written bench (own PWL stimulus, `.meas` measurement): every figure of the report at tt and ss confirmed when `make temp-sweep` writes it, the rows at tt 27 °C and ss 125 °C again in CI; damaged copies (a figure doubled, a delay from the falling CK edge, fmin in place of fmax, values just past each tolerance) fail, values just inside pass | tests/test_xcheck.py, tests/cases/damage_report.py |
+| independent cross-check | `cideq.sim.xcheck`, a separately written bench (own PWL stimulus, `.meas` measurement): every figure of the report at tt, ss and ff confirmed when `make temp-sweep` writes it, the rows at tt 27 °C, ss 125 °C and ff 125 °C again in CI; damaged copies (a figure doubled, a delay from the falling CK edge, fmin in place of fmax, values just past each tolerance) fail, values just inside pass; shared/cases/c-ff-report (two ff 27 °C rows, a fmax, a fmax50 and an energy doubled) fails on exactly those three | tests/test_xcheck.py, tests/test_case_ff_report.py, tests/cases/damage_report.py |
 | LEF | regenerated from the GDS, equal byte for byte; pins on their net's metal; every signal pin has an on-grid access point; pin directions from the Liberty, for a cell it does not have yet (`cideq_tspc_div23`) from its generator's `PINS` | tests/test_lef.py |
 | Liberty | three corners (docs/liberty.md): OpenSTA reads each; one arc per cell (and for `cideq_msr_div2` its clear arc, recovery, removal and both pulse widths) re-simulated within max(5 %, 2 ps); a fresh characterization within 1 % (0.5 ps) (tables simulated afresh, each searched limit confirmed by a two-run bracket of its search, the search itself where the bracket does not hold); Verilog `specify` delays (and `$recrem`) from the typical file | tests/test_liberty_committed.py, tests/test_liberty_format.py |
 | clock and reset limits | `min_period`, `min_pulse_width`, CK `max_transition`, output `max_capacitance` measured per corner; RESET_B's recovery, removal and low pulse width (`cideq_msr_div2`, docs/liberty.md "Reset"); OpenSTA at ss and ff: 1 % past each fails, 1 % inside passes | tests/test_liberty_limits.py |
 | Liberty cross-check | `cideq.liberty.xsim`, a separately written bench (a ramp through `cideq_inv_1`, thresholds from the file): every entry type at every corner, the bounds (min_period, pulse widths, max_transition, recovery, removal) simulated at their bracket ends; damaged copies fail; each new tolerance and each bound's end just past fails and just inside passes | tests/test_liberty_xsim.py, tests/cases/damage_liberty.py |
 | block | div16 (below: `cideq_buf_4` on the input, `cideq_tspc_div2_2`, `cideq_tspc_div2`, two `cideq_msr_div2` on `reset_b`, a `cideq_buf_16` on each output, taps, fill) through ORFS on `CideqTallSite`; the routed block holds exactly the instances of div16.v; merged GDS clean in the kit DRC, in `cideq check tall` and matching in the kit LVS; every placed cell's VDD and VSS joined to the block's pins by metal and vias alone (`check.py supply`: the kit LVS joins every ptap to one substrate net and so passes a rail cut off from the grid); shared/cases/c-vss-open (every via stack of one rail removed, VSS and VDD) and one logic cell's rail cut off (its own segment cut at both ends on an edge rail; on a rail between two rows the shortest segment whose ends are cell edges in both rows, wherever the placer put the cell) fail, naming exactly the cells cut off, with one stack left it passes; taps on rows of any length.  A second block, all_cells (shared/cases/c-block-all: the div16 chain plus `cideq_inv_1`, `cideq_buf_1`, `cideq_tiehi`, `cideq_tielo`), places every row cell that has Liberty views; the same flow and checks route it, DRC, LVS, check tall, supply and STA it (below), and it holds exactly its netlist's instances by name, taps and fill: the tie cells are ours (config.mk), no kit cell.  `cideq_tspc_div23` has no Liberty yet and is in no routed block | flow/div16/run.sh, tests/test_flow_div16.py, tests/test_block_supply.py, tests/test_flow_all_cells.py, tests/cases/damage_supply.py, tests/test_flow_taps.py, tests/test_check_tall_block.py |
 | block timing | flow/div16/spec.csv writes the SDC and derates; STA at ss/tt/ff with Liberty and SPEF (OpenRCX max/nom/min) per corner: every msr RESET_B's recovery and removal (reset_b's input delay relative to clk_d2), every divider CK's pulse width and period, slews and capacitances; what STA used equals the spec (damaged copies fail) and the spec says how every port of the block is timed (all_cells' y_aux, tie_hi, tie_lo: a clock and two constants, no output delay; a spec without one of their rows fails); every violation is a row of tests/unmet.csv under its block's own figure and issue ("div16 STA ..." issue 6, "all_cells STA ..." issue 22) and every such row a violation; each "worst slack" line names the endpoint with the smallest slack (shared/cases/c-worst-slack: two unequal endpoints in both orders for min_period, recovery and max_slew; a copy of check.py patched to take the largest fails them) | flow/div16/sta.tcl, flow/div16/check.py, tests/test_div16_spec.py, tests/test_flow_all_cells.py, tests/test_case_worst_slack.py, tests/cases/worst_slack.py |
+| larger / smaller of several | every value written to Liberty, to the report or to tests/unmet.csv as the larger or the smaller of several is tested on unequal inputs in both orders, so that exchanging min and max fails: shared/cases/c-minmax (an output's `max_capacitance` from the larger of rise and fall transition, the fastest TSPC divide-by-2 the targets are judged on, a violation reported twice keeps the smaller slack; each of the three exchanged by a deliberate test bug on a copy gives the case's wrong answer), a limit check reported twice for one pin or net, the output-slew limit (the smallest over the dividers), the ratio to the kit flip-flop (the smallest over the points), a leakage state's floor, a reset release that holds Q and a reset pulse that clears (Q's highest level after the edge, after the fall), the limits at the tables' ends, and the clock pin's `min_pulse_width` taken at the larger of its rise and fall slew (OpenSTA).  Not so tested, only by their own data (damaged copies of what they check fail): the choices inside the two cross-check benches (`cideq.sim.xcheck`, `cideq.liberty.xsim`), `bench/dyn_limit.py`'s smallest ratio, and the worse edge the buffer tests take | tests/test_case_minmax.py, tests/test_minmax_rules.py, tests/test_liberty_limits.py |
 | block reset | the extracted block (Magic, every cell of div16.v) at tt 27 °C: after every release of reset_b in the spec's window, from all four TSPC start states, the ÷16 output has one phase relative to clk_d4; an msr stage left out of the reset changes it | tests/test_div16_reset.py, cideq/sim/block.py |
 
 Notes: the cells are tapless, so Magic's extraction of a lone cell ties its

@@ -60,8 +60,9 @@ Vsrc ──► inv_1 ×m1 ──► inv_1 ×m2 ──► … ──► inv_1 ×m
   four, so that it has one loaded output like every cideq divider
   (`divbench.Dut` refuses a load on a net wired to two DUT ports; the
   cross-check loads the same nets).  Until issue 17 the bench also put four
-  inverter inputs on Q_N, which cost the flip-flop 18–22 % of its toggle rate
-  and made every ratio to it look that much better.
+  inverter inputs on Q_N, which cost the flip-flop 14.2–21.8 % of its toggle rate
+  (ss −40 °C to ff 125 °C; the report at commits 1e04085 and 32e9a75) and made
+  every ratio to it look that much better.
 - **Supplies**: Vdut (the DUT alone), Vclk (the clock driver), Vld (the loads),
   all at the corner's VDD; VSS is node 0.
 
@@ -206,19 +207,27 @@ A target not met is a row of `tests/unmet.csv`.
 second bench written separately: the same physical circuit (extracted DUT and
 `cideq_inv_1`, 20 ps edges, the driver rule, FO4, separate supplies,
 `reltol=1e-5`), but its own stimulus (a PWL clock written edge by edge,
-starting high), its own window (10 settling cycles, 20 measured) and its own
-measurement (ngspice `.meas` of every crossing, no waveform file), its own
-pin-capacitance measurement and chain.  For every row at tt and ss it checks:
+starting high), its own window (10 settling cycles, 64 measured) and its own
+measurement (ngspice `.meas` of every crossing from t = 0, no waveform file), its own
+pin-capacitance measurement and chain.  For every row, at tt, ss and ff, it checks:
 fmax and fmax50 divide at 0.97 × and not at 1.03 ×; fmin divides (from both
 starts) at 1.05 × and not at 0.95 ×; tcq, energies and C_CK within 3 %; the
 driver chain equal.  The tolerances and the agreement measured between the two
-benches are in the module's docstring.  `make temp-sweep` runs it on every tt
-and ss row of the report it has just written (the target fails on any
+benches are in the module's docstring.  `make temp-sweep` runs it on every row
+of the report it has just written, tt, ss and ff (the target fails on any
 disagreement).  `tests/test_xcheck.py` (CI) runs it on the committed report's
-rows at tt 27 °C and ss 125 °C (the typical and the slow corner at one
-temperature each, as CI measures the bench itself) and on the row the damage
-goes into (the first dynamic cell at tt 125 °C), and on damaged copies made by
-`tests/cases/damage_report.py`
+rows at tt 27 °C, ss 125 °C and ff 125 °C (the typical and the slow corner at one
+temperature each, as CI measures the bench itself, and the fast corner at the
+point where the ratios' worst values and the ×1 divider's fmin are judged) and on
+the row the damage goes into (the first dynamic cell at tt 125 °C), and on
+damaged copies made by `tests/cases/damage_report.py`
 (a figure doubled, a delay taken from the falling CK edge, fmin written as
 fmax, a changed driver, and each figure kind just past its tolerance on each
-side, which must fail, and just inside, which must pass).
+side, which must fail, and just inside, which must pass);
+`tests/test_case_ff_report.py` runs shared/cases/c-ff-report (two ff 27 °C rows
+with a fmax, a fmax50 and an energy doubled: exactly those three disagree).
+Until issue 27 the cross-check measured Q's crossings from the window start, and
+ngspice loses a crossing that falls on a FROM time: `cideq_tspc_div2_2` at ff
+125 °C and 4 GHz (clock driver delay + tcq = T/2) looked as if it did not divide
+there, and its reported energies as if they should be blank; it now measures from
+t = 0.

@@ -107,7 +107,7 @@ means:
 |---|---|---|
 | tall.a | the outline is n × `tall.site_width` by m × `tall.height` with its lower left on the origin; every prBoundary box of a flat layout and every placed cell of a block stands on the site grid of its row, upright or flipped (no 90° turn, no magnification) | on the grid |
 | tall.b | a Metal1 rail `tall.rail_width` wide across the outline on every row edge, labelled with one supply: the one both rows beside it put there (VSS below an R0 row, VDD below an MX row), so that neighbouring rows are mirrored (two R0 rows stacked put VDD and VSS on one rail); in a block, every one-row cell in its row's orientation (R0 or MY where VSS is below, MX or R180 where VDD is) | the rail's full width and length; the label of its supply, no other |
-| tall.c | every NMOS gate of the clock net (`--clk`, default CK), or of a net that follows it, inside a closed, tied ptap ring.  Follows: the cell's netlist (klayout.db, the kit's connectivity) at switch level, the clock low in one phase and high in the other, supplies fixed: a net both phases force, to opposite levels (a clock inverted or buffered inside the cell, as `cideq_msr_div2`'s ckb and ckp; the rule by which `cideq check dyn` finds its aggressors).  One finding per net, its note the net's name (from `cdl/` where the schematic matches).  Closed: ptap Activ without GatPoly over it, merged edge to edge only (a corner-only touch is an opening).  Tied: every part of the ring within LU.d1 of one of its Cont under Metal1 of the VSS net, measured along the ring's Activ.  A layout with a ptap ring (the mark of clocked NMOS) but no label of the clock's name is bad input (exit 2, one line), never a skipped rule | a one-grid gap, a corner-only touch, GatPoly across a bar, no contact, a part LU.d1 + one grid step away fail; a notch leaving one grid step (from inside or outside), a one-grid overlap at a corner, GatPoly one grid step short of across, a part exactly LU.d1 away pass |
+| tall.c | every NMOS gate of the clock net (`--clk`, default CK), or of a net that follows it, inside a closed, tied ptap ring.  Follows: the cell's netlist (klayout.db, the kit's connectivity) at switch level, the clock low in one phase and high in the other, supplies fixed: a net both phases force, to opposite levels (a clock inverted or buffered inside the cell, as `cideq_msr_div2`'s ckb and ckp; the rule by which `cideq check dyn` finds its aggressors).  One finding per NMOS gate outside a closed, tied ring, its marker that gate, its note the gate's net (from `cdl/` where the schematic matches; a net that follows the clock noted "(follows CK)"): `cideq_msr_div2` with its ring cut gives six, CK 1, ckb 3, ckp 2, as its schematic has them.  Closed: ptap Activ without GatPoly over it, merged edge to edge only (a corner-only touch is an opening).  Tied: every part of the ring within LU.d1 of one of its Cont under Metal1 of the VSS net, measured along the ring's Activ.  A layout with a ptap ring (the mark of clocked NMOS) but no label of the clock's name is bad input (exit 2, one line), never a skipped rule | a one-grid gap, a corner-only touch, GatPoly across a bar, no contact, a part LU.d1 + one grid step away fail; a notch leaving one grid step (from inside or outside), a one-grid overlap at a corner, GatPoly one grid step short of across, a part exactly LU.d1 away pass |
 | tall.d | every N+ Activ within `tall.tap_distance` of a tying ptap (as LU.b, through the substrate) and every P+ Activ in NWell within it of a tying ntap of its own NWell (as LU.a, grown through the well).  A tie ties where it is within LU.d1 (ptap) / LU.d (ntap) of a Cont under Metal1 of its rail's net (VSS, VDD), along its own Activ: an uncontacted tie, or one on another net, is no tap | Activ exactly `tall.tap_distance` from the tie passes, one grid step farther fails (N+ and P+, tap on either side); a tie ties exactly LU.d1 (LU.d) past its contact, not one grid step more; a tie missing, uncontacted or off its net is no tap |
 | tall.e | every Metal1 (Metal2) label on a Metal1.pin (Metal2.pin) shape, edges included; every pin shape on drawn metal of its layer; every signal pin a bar centred on a Metal2 track (x = `tall.m2_track_offset` + k × `tall.site_width`), at least V1.a + 2·V1.c (Metal2: V1.a + 2·M2.c) wide, holding a Via1 on a Metal1 track of its row (y = `tall.m1_track_offset` + k × LEF.Metal1.pitch from the row's VSS edge) with V1.c1 (Metal2: M2.c1) beyond it at both ends | on the track, exactly that wide and long, the label on the shape's edge pass |
 | tall.f | in every row, NWell from `tall.nwell_bottom` to `tall.nwell_top` and pSD from `tall.psd_bottom` to `tall.psd_top`, measured from the row's VSS edge, across the outline's whole width; no NWell in the NMOS half (below `tall.nwell_bottom`) | the band edges exactly there pass; NWell one grid step lower fails too |
