@@ -279,6 +279,23 @@ def tie_agrees(run, vfile, module, run_dir):
 
 
 # ------------------------------------------------------------------ ties
+@pytest.mark.parametrize("where", ["after start-up", "operating point"])
+@pytest.mark.parametrize("cell", sorted(TIES))
+def test_tie_gate_at_its_limit(tmp_path, cell, where):
+    """tie_agrees on synthetic levels: the output TIE_TOL plus one tenth of it away from its
+    model's rail fails, a tenth inside passes, after start-up and at the operating point, for
+    both ties (each toward the other rail, the only side a tie can leave its rail on)."""
+    from cideq.sim import model as vmodel
+    vdd = 1.2
+    level = vmodel.sampled(committed_model(cell), cell, {}, [], [1e-9], tmp_path / "level", q=TIES[cell])[0][0]
+    rail, off = (vdd, -1) if level == 1 else (0.0, 1)
+    for k, bad in ((1.1, True), (0.9, False)):
+        v = rail + off * k * TIE_TOL
+        run = (vdd, v, rail) if where == "after start-up" else (vdd, rail, v)
+        why = tie_agrees(run, committed_model(cell), cell, tmp_path / f"{k}")
+        assert bool(why) is bad, (cell, where, k, why)
+
+
 @pytest.mark.parametrize("corner", sorted(CORNERS))
 @pytest.mark.parametrize("cell", sorted(TIES))
 def test_tie_equals_its_verilog_model(spice, cell, corner):
