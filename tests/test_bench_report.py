@@ -106,6 +106,11 @@ def test_readme_figures_come_from_the_report(rows):
                                       "--table reports/temp_sweep.csv`"
 
 
+def _temp(t):
+    """A temperature as the README writes it: −40, 27, 125 (a minus sign, not a hyphen)."""
+    return f"{'−' if t < 0 else ''}{abs(t):g}"
+
+
 def _ratio_range(rows, cell):
     """(lowest, corner, temp), (highest, corner, temp) of fmax(cell) / fmax(kit flip-flop)."""
     r = [(float(sweep._get(rows, cell, c, t, "fmax_GHz")) /
@@ -121,7 +126,7 @@ def test_readme_ratios_at_ff_come_from_the_report(rows, cell):
     text = " ".join((ROOT / "README.md").read_text().split())
     r = [float(sweep._get(rows, cell, "ff", t, "fmax_GHz")) /
          float(sweep._get(rows, divbench.KIT_FF, "ff", t, "fmax_GHz")) for t in divbench.TEMPS]
-    temps = " / ".join(f"{'−' if t < 0 else ''}{abs(t):g}" for t in divbench.TEMPS)
+    temps = " / ".join(_temp(t) for t in divbench.TEMPS)
     want = f"({' / '.join(f'{x:.2f}' for x in r)} × at {temps} °C"
     assert want in text, f"README: expected {want!r}"
     if cell == "cideq_tspc_div2_2":       # "at least 1.8 × at every tt and ss point, not at ff"
@@ -143,7 +148,7 @@ def _report_at(commit):
 
 
 def _point(c, t):
-    return f"{c} {'−' if t < 0 else ''}{abs(t):g} °C"
+    return f"{c} {_temp(t)} °C"
 
 
 # The costs of a change the docs state, measured by two committed reports: (what, cell, the
@@ -191,7 +196,7 @@ def test_readme_ratios_to_the_kit_flipflop_come_from_the_report(rows, cell):
     report's lowest and highest, at the points the report gives them."""
     text = " ".join((ROOT / "README.md").read_text().split())
     (lo, c0, t0), (hi, c1, t1) = _ratio_range(rows, cell)
-    want = f"`{cell}` reaches {lo:.2f} × ({c0} {t0:g} °C) to {hi:.2f} × ({c1} {t1:g} °C)"
+    want = f"`{cell}` reaches {lo:.2f} × ({_point(c0, t0)}) to {hi:.2f} × ({_point(c1, t1)})"
     assert want in text, f"README: expected {want!r}"
 
 

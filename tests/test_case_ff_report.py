@@ -5,12 +5,12 @@ in place of the committed rows in a copy of the report.  The independent bench
 doubled figures and agree with every other figure of the two rows, and with the committed rows.
 The copy of the case is tests/fixtures/c-ff-report (equal to ../shared/cases/c-ff-report where
 that lies beside the clone).  ngspice processes at a time: $CIDEQ_JOBS (default 2)."""
-import csv
 import os
 from pathlib import Path
 
 import pytest
 
+import damage_report as dmg
 from cideq.sim import xcheck
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,20 +21,14 @@ EVERY_OTHER = "every other column"
 VERDICT = "expected verdict of the independent comparison"
 
 
-def _rows(path):
-    with open(path, newline="") as f:
-        rd = csv.DictReader(f)
-        return rd.fieldnames, list(rd)
-
-
 def _key(r):
     return r["cell"], r["corner"], float(r["temp_C"])
 
 
 @pytest.fixture(scope="module")
 def case():
-    cols, damaged = _rows(CASE / "damaged_rows.csv")
-    _, expected = _rows(CASE / "expected.csv")
+    cols, damaged = dmg.read(CASE / "damaged_rows.csv")
+    _, expected = dmg.read(CASE / "expected.csv")
     assert cols == xcheck.COLUMNS
     return damaged, expected
 
@@ -43,7 +37,7 @@ def case():
 def copy(kit_root, case, tmp_path_factory):
     """The committed report with the case's rows in place of its own: (path, {key: line})."""
     damaged, _ = case
-    cols, rows = _rows(REPORT)
+    cols, rows = dmg.read(REPORT)
     by = {_key(r): r for r in damaged}
     lines = {}
     for i, r in enumerate(rows):
@@ -51,11 +45,7 @@ def copy(kit_root, case, tmp_path_factory):
             rows[i] = by.pop(_key(r))
             lines[_key(r)] = i + 2
     assert not by, f"rows of the case not in {REPORT}: {sorted(by)}"
-    path = tmp_path_factory.mktemp("c-ff-report") / "temp_sweep.csv"
-    with open(path, "w", newline="") as f:
-        w = csv.DictWriter(f, fieldnames=cols, lineterminator="\n")
-        w.writeheader()
-        w.writerows(rows)
+    path = dmg.write(tmp_path_factory.mktemp("c-ff-report") / "temp_sweep.csv", cols, rows)
     return path, lines
 
 
@@ -69,7 +59,7 @@ def test_the_case_changes_only_the_figures_it_names(case):
     """The damaged rows equal the committed ones but in the figures expected.csv names (so the
     case is still this report's: a regenerated report would make this fail first)."""
     damaged, expected = case
-    committed = {_key(r): r for r in _rows(REPORT)[1]}
+    committed = {_key(r): r for r in dmg.read(REPORT)[1]}
     for r in damaged:
         named = {e["figure"]: e for e in expected if (e["cell"], e["corner"], float(e["temp_C"]))
                  == _key(r) and e["figure"] != EVERY_OTHER}

@@ -86,7 +86,7 @@ def _ringed_cells(lib_gds):
     ly.read(str(lib_gds))
     R = Rules()
     return sorted(c.name for c in ly.top_cells()
-                  if c.name.startswith("cideq_") and tall._has_ring(Layers(ly, c, R), R))
+                  if c.name.startswith("cideq_") and tall.has_ring(Layers(ly, c, R), R))
 
 
 @pytest.mark.parametrize("cell", ["cideq_msr_div2", "cideq_tspc_div2", "cideq_tspc_div2_2", "cideq_tspc_div23"])
@@ -100,7 +100,7 @@ def test_a_cut_ring_gives_one_finding_per_clocked_gate(lib_gds, tmp_path, cell):
     assert cell in _ringed_cells(lib_gds)
     ly, top = damage_tall.lone(lib_gds, cell, f"{cell}_cut")
     top.name = cell             # the cell's own name: its nets named from cdl/
-    damage_tall._ring_cut("top", "in", ly, top, True)
+    damage_tall.ring_cut("top", "in", ly, top, True)
     gds, _ = damage_tall.save(ly, top, tmp_path / f"{cell}_cut.gds")
     rep = tmp_path / "cut.lyrdb"
     tall.run(gds, report=rep, quiet=True)

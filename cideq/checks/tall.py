@@ -201,7 +201,7 @@ def bands(L, R: Rules, rep: Report, name, b, rows):
                 rep.flag_rule("tall.f", name, miss, note=layer)
 
 
-def _has_ring(L, R: Rules):
+def has_ring(L, R: Rules):
     """Any ptap loop, however broken (one grid closes it; corner touches, GatPoly and missing
     contacts do not matter): the template's mark of clocked NMOS."""
     ring = L.ptap.sized(_um(R, "grid"))
@@ -253,7 +253,7 @@ def guard_rings(L, R: Rules, rep: Report, name, clk):
     A layout with a ptap ring but no label clk is bad input, never a silent skip."""
     net = net_of_label(L, clk)
     if net is None:
-        if _has_ring(L, R):
+        if has_ring(L, R):
             raise BadInput(f"{name}: has a ptap guard ring (clocked NMOS) but no label {clk}: "
                            f"name its clock net with --clk")
         return

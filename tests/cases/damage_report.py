@@ -39,13 +39,14 @@ KINDS = {
 }
 
 
-def _read(report):
+def read(report):
+    """(columns, rows) of a report or of any CSV with a header."""
     with open(report, newline="") as f:
         rd = csv.DictReader(f)
         return rd.fieldnames, list(rd)
 
 
-def _write(out, cols, rows):
+def write(out, cols, rows):
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     with open(out, "w", newline="") as f:
@@ -57,7 +58,7 @@ def _write(out, cols, rows):
 
 def find_row(report, cell, corner, temp):
     """Index (0-based, data rows) of the row for cell/corner/temp."""
-    _, rows = _read(report)
+    _, rows = read(report)
     for i, r in enumerate(rows):
         if r["cell"] == cell and r["corner"] == corner and float(r["temp_C"]) == float(temp):
             return i
@@ -69,10 +70,10 @@ def _num(x):
 
 
 def _change(report, out, where, column, fn):
-    cols, rows = _read(report)
+    cols, rows = read(report)
     i = find_row(report, *where)
     rows[i][column] = fn(rows[i])
-    return _write(out, cols, rows), i + 2, column
+    return write(out, cols, rows), i + 2, column
 
 
 def fmax_doubled(report, out, where):

@@ -346,7 +346,7 @@ def _free_spot(ly, top, side, thick):
     raise ValueError(f"no free spot on the ring's {side} bar")
 
 
-def _ring_cut(side, where, ly, top, damage):
+def ring_cut(side, where, ly, top, damage):
     """Activ cut one grid step wide across the ring's `side` bar (past); inside: the same cut
     stopping one grid step short of the bar's outer edge (where="in": a notch from the hole) or
     of its inner edge (where="out": a notch from outside)."""
@@ -413,7 +413,7 @@ def _ring_reach(side, ly, top, damage):
 
 for _side in ("top", "bottom", "left", "right"):
     for _where in ("in", "out"):
-        lone_case(f"c_gap_{_side}_{_where}", "tall.c", RING_CELL, partial(_ring_cut, _side, _where))
+        lone_case(f"c_gap_{_side}_{_where}", "tall.c", RING_CELL, partial(ring_cut, _side, _where))
         lone_case(f"c_poly_{_side}_{_where}", "tall.c", RING_CELL, partial(_ring_poly, _side, _where))
 for _corner in ("top-left", "top-right", "bottom-left", "bottom-right"):
     lone_case(f"c_corner_{_corner}", "tall.c", RING_CELL, partial(_ring_corner, _corner))

@@ -22,7 +22,10 @@ Tests — everything CI runs (sign-off steps included; each fails on a miss):
 
     make setup && make test
 
-`.ci/run` runs the second command and prints `tests/unmet.csv` last.
+`.ci/run` runs the second command and prints `tests/unmet.csv` last.  The
+tests read reports/temp_sweep.csv as three earlier commits hold it (the costs and ratios
+the README states before a change, tests/test_bench_report.py): run them in a full clone; in a
+shallow one (`git clone --depth`) those tests fail and name the missing commit.
 
 ## Commands
 
@@ -145,7 +148,7 @@ flip-flop wired as a divider uses it, `cideq_tspc_div2_2` reaches 1.71 ×
 (ff 125 °C) to 2.01 × (ss 27 °C): at least 1.8 × at every tt and ss point,
 **not at ff** (1.79 / 1.76 / 1.71 × at −40 / 27 / 125 °C; target 1.8 ×,
 issue 5); the static resettable `cideq_msr_div2` reaches 0.97 × (ff 125 °C) to
-1.04 × (ss -40 °C), **below its 1.3 × target everywhere and slower than the
+1.04 × (ss −40 °C), **below its 1.3 × target everywhere and slower than the
 kit flip-flop at ff** (0.99 / 0.98 / 0.97 × at −40 / 27 / 125 °C; issue 8):
 the closed ptap ring round its clocked NMOS (issue 18) lengthened its wiring
 and cost it 10.4–13.1 % of its fmax (ff 27 °C to ss −40 °C; it reached
